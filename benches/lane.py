@@ -1,0 +1,678 @@
+#!/usr/bin/env python3
+"""Enatrim lane bench: PRBS7 through a channel into the whole receiver lane."""
+
+import argparse
+import concurrent.futures
+import json
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from enatrim import channel, measure, prbs, spice  # noqa: E402
+
+UI = prbs.UNIT_INTERVAL
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 8 * UI
+BIT_RATE = 1 / UI
+SETTLE = 16
+COMPARE = 127
+SEED = 0x7F
+TX_DELAY = 200e-12
+CLOCK_EDGE = 50e-12 / 0.6
+RESET_CYCLES = 3
+PAD_CAPACITANCE = 200e-15
+BIAS_CURRENT = 100e-6
+BIAS_SHUNT = 1e6
+CONTROL_RESISTANCE = 1e3
+WORD_READ_DELAY = WORD_PERIOD / 4
+SLICERS = ("evenp", "evenm", "oddp", "oddm")
+
+# picked by the sampling sweep at typical, long and short channel
+BOOST = {"long": 3, "short": 1}
+H1_CODE = {"long": 10, "short": 3}
+CLOCK_DELAY = {"long": 400e-12, "short": 400e-12}
+TRIM = {slicer: (0, 0) for slicer in SLICERS}
+LATE_CODE = 8
+
+# nets inside one dfe_phase
+PHASE_CLOCK = "clk_s"
+PHASE_OUTPUTS = {"p": ("opp", "onp"), "m": ("opm", "onm")}
+
+# threshold search, open-circuit differential drive at the pads
+SEARCH_LIMIT = 1.0
+SEARCH_STEPS = 11
+SEARCH_CYCLES = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+def slicer_phase(slicer):
+    return slicer[:-1], slicer[-1]
+
+
+def bus(name, code, width):
+    return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+def control_values(channel_name, boost, h1_code):
+    values = {"pre": 0, "cal": 0, "qsel": 0, "track": 0, "clr": 0}
+    values.update(bus("cph", 0, 5))
+    values.update(bus("late", LATE_CODE, 4))
+    values.update(bus("boost", boost, 2))
+    for slicer in SLICERS:
+        trim_code, trim_sign = TRIM[slicer]
+        values.update(bus(f"th_{slicer}", h1_code, 5))
+        values[f"th_{slicer}_sign"] = 0
+        values.update(bus(f"tr_{slicer}", trim_code, 6))
+        values[f"tr_{slicer}_sign"] = trim_sign
+    return values
+
+
+def phase_codes(phase):
+    names = []
+    for polarity in "pm":
+        slicer = phase + polarity
+        names += [f"th_{slicer}{bit}" for bit in range(5)] + [f"th_{slicer}_sign"]
+        names += [f"tr_{slicer}{bit}" for bit in range(6)] + [f"tr_{slicer}_sign"]
+    return names
+
+
+def control_sources(values):
+    lines = ["vhigh control_high 0 {vdd}", "vlow control_low 0 0"]
+    for name, level in values.items():
+        rail = "control_high" if level else "control_low"
+        lines.append(f"rc_{name} {rail} {name} {CONTROL_RESISTANCE:g}")
+    return lines
+
+
+def lane_ports(values):
+    codes = []
+    for slicer in SLICERS:
+        codes += [f"th_{slicer}{bit}" for bit in range(5)] + [f"th_{slicer}_sign"]
+        codes += [f"tr_{slicer}{bit}" for bit in range(6)] + [f"tr_{slicer}_sign"]
+    flags = [f"{flag}_{slicer}" for slicer in SLICERS for flag in ("up", "dn", "lateup", "latedn")]
+    ports = ["padp", "padn", "ckp", "ckn", "ibias", "pre", "cal", "qsel"]
+    ports += [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(4)]
+    ports += ["boost0", "boost1"] + codes + ["track", "clr", "rst"]
+    ports += [f"word{bit}" for bit in range(8)] + ["wclk"] + flags + ["vdd", "0"]
+    missing = [name for name in codes if name not in values]
+    if missing:
+        raise BenchError(f"no value for {missing}")
+    return ports
+
+
+def continued(words, width=100):
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def transmitter(bits):
+    """PWL sources starting at zero differential, so that the coupling caps charge to the mean."""
+    times, high, low = prbs.waveform(bits, delay=TX_DELAY)
+    start = [0.0, TX_DELAY - prbs.EDGE / 2, TX_DELAY + prbs.EDGE / 2]
+    times = np.concatenate((start, times[1:]))
+    high = np.concatenate(([prbs.COMMON, prbs.COMMON, high[0]], high[1:]))
+    low = np.concatenate(([prbs.COMMON, prbs.COMMON, low[0]], low[1:]))
+    return [
+        f"vtxp txsp 0 {prbs.pwl_text(times, high)}",
+        f"vtxn txsn 0 {prbs.pwl_text(times, low)}",
+    ]
+
+
+def clock_sources(delay, prefix=""):
+    start = (TX_DELAY + delay - CLOCK_EDGE / 2) % CLOCK_PERIOD
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    timing = f"{start:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {width:.6g} {CLOCK_PERIOD:.6g}"
+    return [
+        f"v{prefix}ckp {prefix}cksp 0 pulse(0 {{vdd}} {timing})",
+        f"v{prefix}ckn {prefix}cksn 0 pulse({{vdd}} 0 {timing})",
+    ], start + CLOCK_EDGE / 2
+
+
+def includes(setup, extra=()):
+    paths = [setup["header"], *setup["netlists"], ROOT / "spice" / "dfe_phase.sp", *extra]
+    for path in paths:
+        if not pathlib.Path(path).is_file():
+            raise BenchError(f"missing {path}")
+    return [f".include {path}" for path in paths]
+
+
+def numbers(log, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"ngspice printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+# pad capacitance and centre tap
+
+def input_deck(setup):
+    lines = [
+        "Enatrim lane, input capacitance and common mode",
+        *includes(setup),
+        "vdd vdd 0 {vdd}",
+        "vpre pre 0 0",
+        "xterm padp padn vcm pre vdd 0 rx_term",
+        "vesd pad 0 dc 0.8 ac 1",
+        "xesd pad vdd 0 rx_esd",
+        ".control",
+        "op",
+        "let common = v(vcm)",
+        "print common",
+        "alter vesd dc = common",
+        "ac lin 1 625meg 625meg",
+        "let esd = -imag(i(vesd)) / (2 * pi * 625e6)",
+        "print esd",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# thresholds, one chain per slicer so that all four are searched at once
+
+def search_deck(setup, values, boost, drive, common):
+    lines = [
+        "Enatrim lane, slicer thresholds",
+        *includes(setup),
+        "vdd vdd 0 {vdd}",
+        *control_sources(values),
+    ]
+    clocks, _ = clock_sources(0.0)
+    lines += clocks
+    for index, slicer in enumerate(SLICERS):
+        phase, polarity = slicer_phase(slicer)
+        clock = "clk_i" if phase == "even" else "clk_ib"
+        select = "control_high" if polarity == "p" else "control_low"
+        selectb = "control_low" if polarity == "p" else "control_high"
+        k = f"_{index}"
+        flags = [f"{flag}_{polarity}{k}" for polarity in "pm" for flag in ("up", "dn", "lateup", "latedn")]
+        lines += [
+            f"* {slicer}",
+            f"vp{k} sp{k} 0 {common + drive[slicer] / 2:.6f}",
+            f"vn{k} sn{k} 0 {common - drive[slicer] / 2:.6f}",
+            f"rp{k} sp{k} padp{k} 50",
+            f"rn{k} sn{k} padn{k} 50",
+            f"xterm{k} padp{k} padn{k} vcm{k} pre vdd 0 rx_term",
+            f"ib{k} 0 ibias{k} {BIAS_CURRENT:g}",
+            f"rb{k} ibias{k} 0 {BIAS_SHUNT:g}",
+            f"xbias{k} ibias{k} nctle{k} ndac{k} vdd 0 bias",
+            f"xctle{k} padp{k} padn{k} datap{k} datan{k} boost0 boost1 nctle{k} vdd 0 ctle",
+            f"cwp{k} datap{k} 0 30f",
+            f"cwn{k} datan{k} 0 30f",
+            f"rckp{k} cksp ckp{k} 50",
+            f"rckn{k} cksn ckn{k} 50",
+            f"xclk{k} ckp{k} ckn{k} qsel cph0 cph1 cph2 cph3 cph4 clk_i{k} clk_ib{k} clk_cal{k} vdd 0 clkbuf",
+            continued([f"xphase{k}", f"datap{k}", f"datan{k}", f"{clock}{k}", f"clk_cal{k}", "cal",
+                       "late0", "late1", "late2", "late3", select, selectb,
+                       *phase_codes(phase), "track", "clr", *flags,
+                       f"q{k}", f"qb{k}", f"ndac{k}", "vdd", "0", "dfe_phase"]),
+        ]
+    vectors = {"vdd_level": "v(vdd)"}
+    for index, slicer in enumerate(SLICERS):
+        _, polarity = slicer_phase(slicer)
+        positive, negative = PHASE_OUTPUTS[polarity]
+        vectors[f"input_{slicer}"] = f"v(datap_{index}) - v(datan_{index})"
+        vectors[f"clock_{slicer}"] = f"v(xphase_{index}.{PHASE_CLOCK})"
+        vectors[f"op_{slicer}"] = f"v(xphase_{index}.{positive})"
+        vectors[f"on_{slicer}"] = f"v(xphase_{index}.{negative})"
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {SEARCH_CYCLES * CLOCK_PERIOD:.6g} 0 10p",
+        *[f"let {vector} = {expression}" for vector, expression in vectors.items()],
+        continued(["wrdata", "search.txt", *vectors]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", list(vectors)
+
+
+def last_decision(record, slicer):
+    time = record["time"]
+    half = 0.5 * float(np.mean(record["vdd_level"]))
+    edges = measure.crossings(time, record[f"clock_{slicer}"], half, "rise")
+    edges = edges[edges + 1.5 * UI <= time[-1]]
+    if edges.size < 2:
+        raise BenchError(f"{slicer} was clocked fewer than twice in the threshold search")
+    edge = edges[-1]
+    window = (time >= edge) & (time <= edge + 1.5 * UI)
+    fired_p = np.max(record[f"op_{slicer}"][window]) > half
+    fired_n = np.max(record[f"on_{slicer}"][window]) > half
+    sampled = float(measure.sample(time, record[f"input_{slicer}"], [edge])[0])
+    if fired_p and fired_n:
+        raise BenchError(f"{slicer} fired both outputs in the threshold search")
+    return (1 if fired_p else 0 if fired_n else None), sampled
+
+
+def search_trial(setup, values, boost, drive, common, folder):
+    deck, vectors = search_deck(setup, values, boost, drive, common)
+    spice.run(deck, folder)
+    record = measure.read_wrdata(pathlib.Path(folder) / "search.txt", vectors)
+    return {slicer: last_decision(record, slicer) for slicer in SLICERS}
+
+
+def thresholds(setup, values, boost, common, folder):
+    """Bisect the drive of every chain to the point where its slicer's decision flips."""
+    low = {slicer: -SEARCH_LIMIT for slicer in SLICERS}
+    high = {slicer: SEARCH_LIMIT for slicer in SLICERS}
+    below, above = {}, {}
+    for name, drive, want in (("low", low, 0), ("high", high, 1)):
+        result = search_trial(setup, values, boost, drive, common, folder / name)
+        for slicer, (decision, sampled) in result.items():
+            if decision != want:
+                raise BenchError(f"{slicer} threshold lies outside the search range")
+            (below if want == 0 else above)[slicer] = sampled
+
+    done = set()
+    for step in range(SEARCH_STEPS):
+        middle = {slicer: 0.5 * (low[slicer] + high[slicer]) for slicer in SLICERS}
+        result = search_trial(setup, values, boost, middle, common, folder / f"step{step:02d}")
+        for slicer, (decision, sampled) in result.items():
+            if slicer in done:
+                continue
+            if decision is None:
+                below[slicer] = above[slicer] = sampled
+                done.add(slicer)
+            elif decision == 1:
+                high[slicer], above[slicer] = middle[slicer], sampled
+            else:
+                low[slicer], below[slicer] = middle[slicer], sampled
+    return {slicer: 0.5 * (below[slicer] + above[slicer]) for slicer in SLICERS}
+
+
+# lane transient
+
+def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
+    clocks, first_clock = clock_sources(clock_delay)
+    release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD
+    channel_file = ROOT / "build" / "channel" / f"channel_{name}.sp"
+    flags = [f"{flag}_{slicer}" for slicer in SLICERS for flag in ("up", "dn", "lateup", "latedn")]
+    lines = [
+        f"Enatrim lane, {name} channel, {setup['corner']}",
+        *includes(setup, [ROOT / "spice" / "rx_lane.sp", channel_file]),
+        "vdd vdd 0 {vdd}",
+        "",
+        *transmitter(bits),
+        "rtxp txsp txp 50",
+        "rtxn txsn txn 50",
+        f"xchannel txp txn padp padn 0 channel_{name}",
+        f"cpadp padp 0 {pad_bench:.6g}",
+        f"cpadn padn 0 {pad_bench:.6g}",
+        "",
+        *clocks,
+        "rckp cksp ckp 50",
+        "rckn cksn ckn 50",
+        "",
+        f"ibias 0 ibias {BIAS_CURRENT:g}",
+        f"rbias ibias 0 {BIAS_SHUNT:g}",
+        "",
+        *control_sources(values),
+        f"vrst rst_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + CLOCK_EDGE:.6g} 0)",
+        f"rc_rst rst_source rst {CONTROL_RESISTANCE:g}",
+        "",
+        continued(["xlane", *lane_ports(values), "rx_lane"]),
+        *[f"cword{bit} word{bit} 0 10f" for bit in range(8)],
+        "cwclk wclk 0 10f",
+        *[f"c{flag} {flag} 0 5f" for flag in flags],
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.6g} 0 10p",
+        "rusage time",
+    ]
+    vectors = {
+        "pad": "v(padp) - v(padn)",
+        "data": "v(xlane.datap) - v(xlane.datan)",
+        "supply": "-i(vdd)",
+        "bias_voltage": "v(ibias)",
+        "vdd_level": "v(vdd)",
+        "wclk": "v(wclk)",
+        "clock_even": f"v(xlane.xeven.{PHASE_CLOCK})",
+        "clock_odd": f"v(xlane.xodd.{PHASE_CLOCK})",
+        "sel_even": "v(xlane.q_odd)",
+        "sel_odd": "v(xlane.q_even)",
+    }
+    for slicer in SLICERS:
+        phase, polarity = slicer_phase(slicer)
+        positive, negative = PHASE_OUTPUTS[polarity]
+        vectors[f"op_{slicer}"] = f"v(xlane.x{phase}.{positive})"
+        vectors[f"on_{slicer}"] = f"v(xlane.x{phase}.{negative})"
+    for bit in range(8):
+        vectors[f"word{bit}"] = f"v(word{bit})"
+    lines += [f"let {vector} = {expression}" for vector, expression in vectors.items()]
+    lines += [continued(["wrdata", "lane.txt", *vectors]), ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(vectors)
+
+
+def lane_stop(name, clock_delay, compare):
+    _, first_clock = clock_sources(clock_delay)
+    release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD
+    arrival = TX_DELAY + channel.LINES[name].delay
+    words = -(-(SETTLE + compare) // 8)
+    return max(arrival, release + 3 * CLOCK_PERIOD) + (words + 1) * WORD_PERIOD + WORD_READ_DELAY
+
+
+# measurements
+
+def channel_delay(record, bits):
+    """Pad crossings against the transmitter's bit boundaries."""
+    time = record["time"]
+    boundaries = np.array([TX_DELAY + index * UI for index in range(1, len(bits))
+                           if bits[index] != bits[index - 1]])
+    pad = np.concatenate([measure.crossings(time, record["pad"], 0.0, way) for way in ("rise", "fall")])
+    pad = np.sort(pad)
+    if pad.size < 10:
+        raise BenchError("too few pad crossings to measure the channel delay")
+
+    # coarse delay by correlation of the signs, then the median of matched crossings
+    grid = np.arange(0.0, time[-1], 5e-12)
+    sent = np.where(np.array(bits)[np.clip(((grid - TX_DELAY) // UI).astype(int), 0, len(bits) - 1)] == 1, 1.0, -1.0)
+    sent[grid < TX_DELAY] = 0.0
+    received = np.sign(np.interp(grid, time, record["pad"]))
+    size = 2 * grid.size
+    score = np.fft.irfft(np.conj(np.fft.rfft(sent, size)) * np.fft.rfft(received, size), size)
+    coarse = int(np.argmax(score[:grid.size // 2])) * 5e-12
+
+    shifted = boundaries + coarse
+    nearest = np.abs(pad[:, None] - shifted[None, :]).argmin(axis=1)
+    error = pad - shifted[nearest]
+    matched = np.abs(error) < UI / 2
+    if np.count_nonzero(matched) < 10:
+        raise BenchError("pad crossings do not follow the transmitter")
+    return coarse + float(np.median(error[matched]))
+
+
+def slicer_decisions(record, phase, level):
+    time = record["time"]
+    edges = measure.crossings(time, record[f"clock_{phase}"], level, "rise")
+    edges = edges[edges + 1.5 * UI <= time[-1]]
+    decided = {}
+    for polarity in "pm":
+        slicer = phase + polarity
+        values = []
+        for edge in edges:
+            window = (time >= edge) & (time <= edge + 1.5 * UI)
+            fired_p = np.max(record[f"op_{slicer}"][window]) > level
+            fired_n = np.max(record[f"on_{slicer}"][window]) > level
+            values.append(1 if fired_p and not fired_n else 0 if fired_n and not fired_p else -1)
+        decided[polarity] = np.array(values)
+    select = measure.sample(time, record[f"sel_{phase}"], edges + UI / 2) > level
+    samples = measure.sample(time, record["data"], edges)
+    return edges, decided, select, samples
+
+
+def cursors(samples, sent, offset, count):
+    """Least-squares pulse cursors (pre, main, h1, h2) of the slicer-input samples."""
+    rows, values = [], []
+    for index in range(count):
+        position = offset + index
+        if position - 2 < 0 or position + 1 >= len(sent):
+            continue
+        rows.append([2 * sent[position + 1] - 1, 2 * sent[position] - 1,
+                     2 * sent[position - 1] - 1, 2 * sent[position - 2] - 1, 1.0])
+        values.append(samples[index])
+    fit, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    return dict(zip(("pre_mv", "main_mv", "h1_mv", "h2_mv", "offset_mv"), (1e3 * fit).tolist()))
+
+
+def analyse(record, bits, phantom, threshold, compare):
+    time = record["time"]
+    vdd = float(np.mean(record["vdd_level"]))
+    level = vdd / 2
+    sent = phantom + list(bits)
+    lead = len(phantom)
+
+    delay = channel_delay(record, bits)
+    arrival = TX_DELAY + delay
+    results = {"channel_delay_ps": delay * 1e12, "vdd": vdd}
+
+    # words
+    edges = measure.crossings(time, record["wclk"], level, "rise")
+    last_read = time[-1] - WORD_READ_DELAY
+    held = record["wclk"].copy()
+    held[time > last_read] = np.interp(last_read, time, record["wclk"])
+    words = measure.words_at_edges(time, held, [record[f"word{bit}"] for bit in range(8)],
+                                   level, WORD_READ_DELAY)
+    edges = edges[edges <= last_read][:len(words)]
+    keep = edges > arrival
+    edges = edges[keep]
+    words = [word for word, kept in zip(words, keep) if kept]
+    stream = [(word >> bit) & 1 for word in words for bit in range(8)]
+    if len(stream) <= SETTLE:
+        raise BenchError(f"only {len(stream)} word bits after the data reached the pads")
+    offset, errors, compared = measure.align(sent, stream, SETTLE, compare)
+    if offset + SETTLE < lead:
+        raise BenchError("compared bits start before the first transmitted bit")
+    results.update(errors=errors, bits=compared, word_offset=offset - lead)
+
+    # latency and energy over the compared words
+    first_word = SETTLE // 8
+    last_word = (SETTLE + compared - 1) // 8
+    indices = np.arange(first_word, last_word + 1)
+    first_bits = offset - lead + 8 * indices
+    pad_times = TX_DELAY + first_bits * UI + delay
+    results["latency_ui"] = measure.latency_ui(pad_times, edges[indices], UI)
+    bias_current = BIAS_CURRENT - record["bias_voltage"] / BIAS_SHUNT
+    results["energy_pj"] = measure.energy_pj(
+        time, record["supply"], record["vdd_level"], bias_current, record["bias_voltage"],
+        BIT_RATE, edges[first_word], edges[last_word])
+
+    # slicer decisions in time order, the selected slicer's for the stream
+    phases = {phase: slicer_decisions(record, phase, level) for phase in ("even", "odd")}
+    order = []
+    for phase, (edges_phase, decided, select, samples) in phases.items():
+        for index, edge in enumerate(edges_phase):
+            if edge > arrival:
+                order.append((edge, phase, index))
+    order.sort()
+    chosen = []
+    for _, phase, index in order:
+        _, decided, select, _ = phases[phase]
+        value = decided["p" if select[index] else "m"][index]
+        chosen.append(max(value, 0))
+    slicer_offset, slicer_errors, slicer_bits = measure.align(sent, chosen, SETTLE, len(chosen) - SETTLE)
+    if slicer_offset + SETTLE < lead:
+        raise BenchError("compared decisions start before the first transmitted bit")
+    results.update(slicer_errors=slicer_errors, slicer_bits=slicer_bits)
+
+    # eye of every slicer over its selected decisions
+    samples, expected, selected, limits = [], [], [], []
+    for slicer in SLICERS:
+        phase, polarity = slicer_phase(slicer)
+        _, _, select, values = phases[phase]
+        voltage, bit, mask = [], [], []
+        for position, (_, owner, index) in enumerate(order):
+            if owner != phase or position < SETTLE:
+                continue
+            voltage.append(values[index])
+            bit.append(sent[slicer_offset + position])
+            mask.append(int(select[index] == (polarity == "p")))
+        samples.append(voltage)
+        expected.append(bit)
+        selected.append(mask)
+        limits.append(threshold[slicer])
+    eye, per_slicer = measure.eye_mv(samples, expected, limits, selected)
+    results["eye_mv"] = eye
+    results["eye_per_slicer_mv"] = dict(zip(SLICERS, per_slicer))
+
+    all_samples = np.array([phases[phase][3][index] for _, phase, index in order])
+    results["cursors"] = cursors(all_samples[SETTLE:], sent, slicer_offset + SETTLE, len(order) - SETTLE)
+    results["fold_reference"] = float(phases["even"][0][0])
+    results["sampling_even"] = float(np.mean((phases["even"][0] - phases["even"][0][0]) % (2 * UI)))
+    return results
+
+
+def plot_eye(path, record, results, threshold, start):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = record["time"]
+    reference = results["fold_reference"]
+    inside = time >= start
+    fold = (time[inside] - reference + UI / 2) % (2 * UI)
+    data = record["data"][inside] * 1e3
+    breaks = np.flatnonzero(np.diff(fold) < 0) + 1
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=90)
+    for segment_time, segment_data in zip(np.split(fold, breaks), np.split(data, breaks)):
+        axes.plot(segment_time * 1e12, segment_data, color="tab:blue", linewidth=0.4, alpha=0.5)
+    for slicer, style in zip(SLICERS, ("-", "--", "-", "--")):
+        phase, _ = slicer_phase(slicer)
+        centre = UI / 2 if phase == "even" else 3 * UI / 2
+        axes.hlines(threshold[slicer] * 1e3, (centre - UI / 2) * 1e12, (centre + UI / 2) * 1e12,
+                    colors="tab:red", linestyles=style, linewidth=1.0)
+    for centre in (UI / 2, 3 * UI / 2):
+        axes.axvline(centre * 1e12, color="gray", linewidth=0.6)
+    axes.set_xlim(0, 2 * UI * 1e12)
+    axes.set_xlabel("time in two UI, even sampling edge at 400 ps (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"slicer input, eye {results['eye_mv']:.0f} mV, thresholds in red", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# setup
+
+def setup_from(arguments):
+    signoff = {name: os.environ.get(name) for name in
+               ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")}
+    if any(signoff.values()):
+        missing = [name for name, value in signoff.items() if not value]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set")
+        if arguments.standins is not None:
+            raise BenchError("stand-ins are never used under the sign-off command")
+        rundir = pathlib.Path(signoff["SIGNOFF_DIR"])
+        return {"header": pathlib.Path(signoff["SIGNOFF_HEADER"]),
+                "netlists": [pathlib.Path(signoff["SIGNOFF_NETLIST"])],
+                "corner": signoff["SIGNOFF_CORNER"], "rundir": rundir}
+
+    if not arguments.rundir:
+        raise BenchError("--rundir is needed outside the sign-off command")
+    rundir = pathlib.Path(arguments.rundir).absolute()
+    rundir.mkdir(parents=True, exist_ok=True)
+    header = rundir / "header.spice"
+    header.write_text(spice.header(arguments.corner))
+    netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if arguments.standins is not None:
+        text, blocks = standins(arguments.standins)
+        path = rundir / "standins.sp"
+        path.write_text(text)
+        netlists = [netlist for netlist in netlists if netlist.stem not in blocks] + [path]
+    elif not netlists:
+        raise BenchError("no leaf netlists in build/netlist, run make netlists")
+    return {"header": header, "netlists": netlists, "corner": arguments.corner, "rundir": rundir}
+
+
+def standins(selection):
+    """The stand-ins named in selection (all when empty), with the shared functions and models."""
+    text = (ROOT / "benches" / "standins.sp").read_text()
+    pieces = re.split(r"(?m)^(?=\.subckt )", text)
+    shared = [line for line in pieces[0].splitlines() if line.startswith((".func", ".model"))]
+    found = {piece.split()[1]: piece[:piece.index(".ends")] + ".ends\n" for piece in pieces[1:]}
+    wanted = [name for name in selection.split(",") if name] or list(found)
+    unknown = [name for name in wanted if name not in found]
+    if unknown:
+        raise BenchError(f"no stand-in for {', '.join(unknown)}")
+    return "\n".join(shared) + "\n\n" + "\n".join(found[name] for name in wanted), set(wanted)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PRBS7 through a channel into the whole lane")
+    parser.add_argument("--channel", choices=sorted(channel.LINES), required=True)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--rundir")
+    parser.add_argument("--standins", nargs="?", const="", metavar="BLOCKS",
+                        help="behavioural leaves (all, or a comma list), bench bring-up only")
+    parser.add_argument("--plot", help="slicer-input eye plot (png)")
+    parser.add_argument("--clock-delay-ps", type=float, help="sampling phase for sweeps")
+    parser.add_argument("--boost", type=int, choices=range(4), help="boost code for sweeps")
+    parser.add_argument("--h1-code", type=int, choices=range(32), help="threshold code for sweeps")
+    parser.add_argument("--compare", type=int, default=COMPARE, help="compared bits, short sweep runs")
+    arguments = parser.parse_args()
+
+    try:
+        setup = setup_from(arguments)
+        run(setup, arguments)
+    except (BenchError, RuntimeError, ValueError, OSError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def run(setup, arguments):
+    name = arguments.channel
+    compare = arguments.compare
+    boost = BOOST[name] if arguments.boost is None else arguments.boost
+    h1_code = H1_CODE[name] if arguments.h1_code is None else arguments.h1_code
+    clock_delay = CLOCK_DELAY[name] if arguments.clock_delay_ps is None else arguments.clock_delay_ps * 1e-12
+    values = control_values(name, boost, h1_code)
+    rundir = setup["rundir"]
+
+    # pad capacitance and the centre tap for the threshold search
+    log = spice.run(input_deck(setup), rundir / "input")
+    found = numbers(log, ["common", "esd"])
+    pad_bench = PAD_CAPACITANCE - found["esd"]
+    if not 0 < pad_bench < PAD_CAPACITANCE:
+        raise BenchError(f"rx_esd capacitance {found['esd']:.3g} F leaves no bench capacitor")
+
+    stop = lane_stop(name, clock_delay, compare)
+    count = int(np.ceil((stop - TX_DELAY) / UI)) + 2
+    bits = prbs.prbs7(count, SEED)
+    phantom = prbs.prbs7(prbs.PERIOD, SEED)[-40:]
+    deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        lane_job = pool.submit(spice.run, deck, rundir / "lane", 60)
+        search_job = pool.submit(thresholds, setup, values, boost, found["common"], rundir / "search")
+        log = lane_job.result()
+        threshold = search_job.result()
+
+    record = measure.read_wrdata(rundir / "lane" / "lane.txt", vectors)
+    results = analyse(record, bits, phantom, threshold, compare)
+    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    results.update(
+        corner=setup["corner"], channel=name, boost=boost, h1_code=h1_code,
+        clock_delay_ps=clock_delay * 1e12, pad_bench_ff=pad_bench * 1e15,
+        esd_ff=found["esd"] * 1e15, common_v=found["common"],
+        thresholds_mv={slicer: value * 1e3 for slicer, value in threshold.items()},
+        simulated_ui=stop / UI, lane_analysis_s=float(cpu.group(1)) if cpu else None,
+        standins=arguments.standins,
+    )
+    (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
+
+    print(f"errors = {results['errors']}")
+    print(f"bits = {results['bits']}")
+    print(f"eye_mv = {results['eye_mv']:.1f}")
+    print(f"latency_ui = {results['latency_ui']:.2f}")
+    print(f"energy_pj = {results['energy_pj']:.2f}")
+    if arguments.plot:
+        plot_eye(arguments.plot, record, results, threshold, TX_DELAY + results["channel_delay_ps"] * 1e-12
+                 + (SETTLE + 8) * UI)
+    if results["bits"] < compare:
+        raise BenchError(f"only {results['bits']} bits compared")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,8 @@
+bias mirror accuracy
+====================
+
+The first cut mirrored ibias from a diode of four reference units into a PMOS copier, which then sourced 25 µA into a separate nbias_ctle diode and 5 µA into the nbias_dac diode. The copier devices saw drain voltages 0.2 V away from their diodes, so the nbias_ctle reference carried 27.7 µA instead of 25 µA at typical. Narrowing the PMOS to bring the drain voltages together fixed typical, but the PMOS gate then moved with vdd and the reference spread from 22.9 µA (slow) to 27.1 µA (fast).
+
+The reference is now the input diode itself (four units at 25 µA each) with a second stack of four units above it as a level shift, so nbias_ctle needs no copy. The single unit that feeds the DAC copier is cascoded by one unit whose gate is the ibias node, which holds its drain at nbias_ctle. The nbias_ctle reference now carries 24.8 µA and the DAC reference 4.95 to 5.05 µA at all three corners. The remaining 0.2 µA is the 1 MΩ of the bench source.
+
+Runs: ``benches/bias_dc.sp`` in ``/work/runs/frontend/bias_typical``, ``bias_slow`` and ``bias_fast``. The PMOS width sweep of the first cut is in ``/work/runs/frontend/scratch/biasw``. The corner runs of the first cut were made in the same folders and overwritten.

@@ -1,0 +1,663 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 0 0 0 {name=p1 lab=ckp}
+C {ipin.sym} -600 40 0 0 {name=p2 lab=ckn}
+C {ipin.sym} -600 80 0 0 {name=p3 lab=qsel}
+C {ipin.sym} -600 120 0 0 {name=p4 lab=cph0}
+C {ipin.sym} -600 160 0 0 {name=p5 lab=cph1}
+C {ipin.sym} -600 200 0 0 {name=p6 lab=cph2}
+C {ipin.sym} -600 240 0 0 {name=p7 lab=cph3}
+C {ipin.sym} -600 280 0 0 {name=p8 lab=cph4}
+C {opin.sym} -600 320 0 0 {name=p9 lab=clk_i}
+C {opin.sym} -600 360 0 0 {name=p10 lab=clk_ib}
+C {opin.sym} -600 400 0 0 {name=p11 lab=clk_cal}
+C {iopin.sym} -600 440 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -600 480 0 0 {name=p13 lab=vss}
+T {input filter, two poles near 1 ghz with the polyphase load, so the rc-cr stage sees mostly the fundamental} 0 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=2.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l lab=ckp}
+C {lab_pin.sym} 0 30 0 0 {name=l lab=n1p}
+T {800 ohm, pad sees c1 behind it} 20 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 0 {name=l lab=n1p}
+C {lab_pin.sym} 200 30 0 0 {name=l lab=vss}
+T {400 ff, first pole} 220 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l lab=n1p}
+C {lab_pin.sym} 400 30 0 0 {name=l lab=n2p}
+T {1 kohm, second pole} 420 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l lab=n2p}
+C {lab_pin.sym} 600 30 0 0 {name=l lab=vss}
+T {100 ff, second pole} 620 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l lab=n2p}
+C {lab_pin.sym} 800 30 0 0 {name=l lab=ap}
+T {500 ff ac coupling, 30 mhz corner with r3} 820 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R3 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l lab=ap}
+C {lab_pin.sym} 1000 30 0 0 {name=l lab=vt}
+T {10 kohm, biases ap at the limiter trip point} 1020 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R4 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l lab=ap}
+C {lab_pin.sym} 1200 30 0 0 {name=l lab=qp}
+T {rc branch, 10 kohm x 26 ff = 1/(2 pi 625 mhz)} 1220 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C4 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l lab=qp}
+C {lab_pin.sym} 1400 30 0 0 {name=l lab=vss}
+T {26 ff, equal to c5 so the branches stay 90 deg apart} 1420 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C5 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l lab=ap}
+C {lab_pin.sym} 1600 30 0 0 {name=l lab=ip}
+T {cr branch, as c4} 1620 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R5 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l lab=ip}
+C {lab_pin.sym} 1800 30 0 0 {name=l lab=vt}
+T {cr branch, as r4} 1820 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R6 w=1e-6 l=2.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l lab=ckn}
+C {lab_pin.sym} 0 330 0 0 {name=l lab=n1n}
+T {as r1} 20 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C6 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 270 0 0 {name=l lab=n1n}
+C {lab_pin.sym} 200 330 0 0 {name=l lab=vss}
+T {as c1} 220 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R7 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 270 0 0 {name=l lab=n1n}
+C {lab_pin.sym} 400 330 0 0 {name=l lab=n2n}
+T {as r2} 420 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C7 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l lab=n2n}
+C {lab_pin.sym} 600 330 0 0 {name=l lab=vss}
+T {as c2} 620 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C8 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=l lab=n2n}
+C {lab_pin.sym} 800 330 0 0 {name=l lab=an}
+T {as c3} 820 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R8 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l lab=an}
+C {lab_pin.sym} 1000 330 0 0 {name=l lab=vt}
+T {as r3} 1020 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R9 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l lab=an}
+C {lab_pin.sym} 1200 330 0 0 {name=l lab=qn}
+T {as r4} 1220 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C9 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=l lab=qn}
+C {lab_pin.sym} 1400 330 0 0 {name=l lab=vss}
+T {as c4} 1420 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C10 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l lab=an}
+C {lab_pin.sym} 1600 330 0 0 {name=l lab=in}
+T {as c5} 1620 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R10 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 270 0 0 {name=l lab=in}
+C {lab_pin.sym} 1800 330 0 0 {name=l lab=vt}
+T {as r5} 1820 340 0 0 0.15 0.15 {}
+T {trip point reference} 2100 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 90 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 210 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 90 0 0 {name=l lab=vt}
+C {lab_pin.sym} 2080 210 0 0 {name=l lab=vt}
+C {lab_pin.sym} 2120 60 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2120 90 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2120 120 0 1 {name=l lab=vt}
+C {lab_pin.sym} 2120 180 0 1 {name=l lab=vt}
+C {lab_pin.sym} 2120 210 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2120 240 0 1 {name=l lab=vss}
+T {replica of the first limiter stage, about 10 uA} 2150 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 150 0 0 {name=C11 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 120 0 0 {name=l lab=vt}
+C {lab_pin.sym} 2500 180 0 0 {name=l lab=vss}
+T {220 ff, holds vt against common-mode kicks} 2520 190 0 0 0.15 0.15 {}
+T {0 deg limiters and drivers} 0 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 640 0 0 {name=l lab=ip}
+C {lab_pin.sym} -20 760 0 0 {name=l lab=ip}
+C {lab_pin.sym} 20 610 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 640 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 670 0 1 {name=l lab=i1p}
+C {lab_pin.sym} 20 730 0 1 {name=l lab=i1p}
+C {lab_pin.sym} 20 760 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 790 0 1 {name=l lab=vss}
+T {small, self-biased at vt, matches m1 m2} 50 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=M5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 640 0 0 {name=l lab=i1p}
+C {lab_pin.sym} 380 760 0 0 {name=l lab=i1p}
+C {lab_pin.sym} 420 610 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 640 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 670 0 1 {name=l lab=i2p}
+C {lab_pin.sym} 420 730 0 1 {name=l lab=i2p}
+C {lab_pin.sym} 420 760 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 790 0 1 {name=l lab=vss}
+T {second gain stage, p 2.5x n for equal edges} 450 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 640 0 0 {name=l lab=i2p}
+C {lab_pin.sym} 780 760 0 0 {name=l lab=i2p}
+C {lab_pin.sym} 820 610 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 640 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 670 0 1 {name=l lab=i2n}
+C {lab_pin.sym} 820 730 0 1 {name=l lab=i2n}
+C {lab_pin.sym} 820 760 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 790 0 1 {name=l lab=vss}
+T {weak cross-coupling pulls i and ib crossings together} 850 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M9 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 640 0 0 {name=l lab=i2p}
+C {lab_pin.sym} 1180 760 0 0 {name=l lab=i2p}
+C {lab_pin.sym} 1220 610 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 640 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 670 0 1 {name=l lab=i3p}
+C {lab_pin.sym} 1220 730 0 1 {name=l lab=i3p}
+C {lab_pin.sym} 1220 760 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1220 790 0 1 {name=l lab=vss}
+T {predriver, fanout 3 into m11 m12} 1250 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 640 0 0 {name=M11 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=M12 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 640 0 0 {name=l lab=i3p}
+C {lab_pin.sym} 1580 760 0 0 {name=l lab=i3p}
+C {lab_pin.sym} 1620 610 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 640 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 670 0 1 {name=l lab=clk_i}
+C {lab_pin.sym} 1620 730 0 1 {name=l lab=clk_i}
+C {lab_pin.sym} 1620 760 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 790 0 1 {name=l lab=vss}
+T {150 ff in under 60 ps at the slow corner} 1650 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1040 0 0 {name=l lab=in}
+C {lab_pin.sym} -20 1160 0 0 {name=l lab=in}
+C {lab_pin.sym} 20 1010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 1040 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 1070 0 1 {name=l lab=i1n}
+C {lab_pin.sym} 20 1130 0 1 {name=l lab=i1n}
+C {lab_pin.sym} 20 1160 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 1190 0 1 {name=l lab=vss}
+T {as m3 m4} 50 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=M15 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1040 0 0 {name=l lab=i1n}
+C {lab_pin.sym} 380 1160 0 0 {name=l lab=i1n}
+C {lab_pin.sym} 420 1010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 1040 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 1070 0 1 {name=l lab=i2n}
+C {lab_pin.sym} 420 1130 0 1 {name=l lab=i2n}
+C {lab_pin.sym} 420 1160 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 1190 0 1 {name=l lab=vss}
+T {as m5 m6} 450 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1160 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1040 0 0 {name=l lab=i2n}
+C {lab_pin.sym} 780 1160 0 0 {name=l lab=i2n}
+C {lab_pin.sym} 820 1010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 1040 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 1070 0 1 {name=l lab=i2p}
+C {lab_pin.sym} 820 1130 0 1 {name=l lab=i2p}
+C {lab_pin.sym} 820 1160 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 1190 0 1 {name=l lab=vss}
+T {as m7 m8} 850 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=M19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1160 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1040 0 0 {name=l lab=i2n}
+C {lab_pin.sym} 1180 1160 0 0 {name=l lab=i2n}
+C {lab_pin.sym} 1220 1010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 1040 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 1070 0 1 {name=l lab=i3n}
+C {lab_pin.sym} 1220 1130 0 1 {name=l lab=i3n}
+C {lab_pin.sym} 1220 1160 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1220 1190 0 1 {name=l lab=vss}
+T {as m9 m10} 1250 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=M21 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1160 0 0 {name=M22 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1040 0 0 {name=l lab=i3n}
+C {lab_pin.sym} 1580 1160 0 0 {name=l lab=i3n}
+C {lab_pin.sym} 1620 1010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 1040 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 1070 0 1 {name=l lab=clk_ib}
+C {lab_pin.sym} 1620 1130 0 1 {name=l lab=clk_ib}
+C {lab_pin.sym} 1620 1160 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 1190 0 1 {name=l lab=vss}
+T {as m11 m12} 1650 1080 0 0 0.15 0.15 {}
+T {90 deg limiters, scaled copy of the 0 deg chain} 0 1320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1440 0 0 {name=l lab=qp}
+C {lab_pin.sym} -20 1560 0 0 {name=l lab=qp}
+C {lab_pin.sym} 20 1410 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 1440 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 1470 0 1 {name=l lab=q1p}
+C {lab_pin.sym} 20 1530 0 1 {name=l lab=q1p}
+C {lab_pin.sym} 20 1560 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 1590 0 1 {name=l lab=vss}
+T {as m3 m4, same gate load on the rc node} 50 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1440 0 0 {name=M25 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1560 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1440 0 0 {name=l lab=q1p}
+C {lab_pin.sym} 380 1560 0 0 {name=l lab=q1p}
+C {lab_pin.sym} 420 1410 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 1440 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 1470 0 1 {name=l lab=q2p}
+C {lab_pin.sym} 420 1530 0 1 {name=l lab=q2p}
+C {lab_pin.sym} 420 1560 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 1590 0 1 {name=l lab=vss}
+T {as m5 m6} 450 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1440 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1560 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1440 0 0 {name=l lab=q2p}
+C {lab_pin.sym} 780 1560 0 0 {name=l lab=q2p}
+C {lab_pin.sym} 820 1410 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 1440 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 1470 0 1 {name=l lab=q2n}
+C {lab_pin.sym} 820 1530 0 1 {name=l lab=q2n}
+C {lab_pin.sym} 820 1560 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 1590 0 1 {name=l lab=vss}
+T {as m7 m8} 850 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=C12 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1470 0 0 {name=l lab=q2p}
+C {lab_pin.sym} 1000 1530 0 0 {name=l lab=vss}
+T {16 ff, stands in for the m9 m10 gates} 1020 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M30 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1440 0 0 {name=l lab=q2p}
+C {lab_pin.sym} 1180 1560 0 0 {name=l lab=q2p}
+C {lab_pin.sym} 1220 1410 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 1440 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 1470 0 1 {name=l lab=q3p}
+C {lab_pin.sym} 1220 1530 0 1 {name=l lab=q3p}
+C {lab_pin.sym} 1220 1560 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1220 1590 0 1 {name=l lab=vss}
+T {m9 m10 scaled by 1/10} 1250 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1440 0 0 {name=M31 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1440 0 0 {name=l lab=q3p}
+C {lab_pin.sym} 1580 1560 0 0 {name=l lab=q3p}
+C {lab_pin.sym} 1620 1410 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 1440 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 1470 0 1 {name=l lab=clk_q}
+C {lab_pin.sym} 1620 1530 0 1 {name=l lab=clk_q}
+C {lab_pin.sym} 1620 1560 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 1590 0 1 {name=l lab=vss}
+T {m11 m12 scaled by 1/10} 1650 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C13 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l lab=clk_q}
+C {lab_pin.sym} 2000 1530 0 0 {name=l lab=vss}
+T {12 ff, with the mux gate 1/10 of the clk_i load} 2020 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1840 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1840 0 0 {name=l lab=qn}
+C {lab_pin.sym} -20 1960 0 0 {name=l lab=qn}
+C {lab_pin.sym} 20 1810 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 1840 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 1870 0 1 {name=l lab=q1n}
+C {lab_pin.sym} 20 1930 0 1 {name=l lab=q1n}
+C {lab_pin.sym} 20 1960 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 1990 0 1 {name=l lab=vss}
+T {as m23 m24} 50 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1840 0 0 {name=M35 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1960 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1840 0 0 {name=l lab=q1n}
+C {lab_pin.sym} 380 1960 0 0 {name=l lab=q1n}
+C {lab_pin.sym} 420 1810 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 1840 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 1870 0 1 {name=l lab=q2n}
+C {lab_pin.sym} 420 1930 0 1 {name=l lab=q2n}
+C {lab_pin.sym} 420 1960 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 1990 0 1 {name=l lab=vss}
+T {as m25 m26} 450 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1840 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1960 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1840 0 0 {name=l lab=q2n}
+C {lab_pin.sym} 780 1960 0 0 {name=l lab=q2n}
+C {lab_pin.sym} 820 1810 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 1840 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 1870 0 1 {name=l lab=q2p}
+C {lab_pin.sym} 820 1930 0 1 {name=l lab=q2p}
+C {lab_pin.sym} 820 1960 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 1990 0 1 {name=l lab=vss}
+T {as m27 m28} 850 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1900 0 0 {name=C14 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1870 0 0 {name=l lab=q2n}
+C {lab_pin.sym} 1000 1930 0 0 {name=l lab=vss}
+T {as c12} 1020 1940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1960 0 0 {name=M40 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1840 0 0 {name=l lab=q2n}
+C {lab_pin.sym} 1180 1960 0 0 {name=l lab=q2n}
+C {lab_pin.sym} 1220 1810 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 1840 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1220 1870 0 1 {name=l lab=q3n}
+C {lab_pin.sym} 1220 1930 0 1 {name=l lab=q3n}
+C {lab_pin.sym} 1220 1960 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1220 1990 0 1 {name=l lab=vss}
+T {as m29 m30} 1250 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1840 0 0 {name=M41 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1960 0 0 {name=M42 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1840 0 0 {name=l lab=q3n}
+C {lab_pin.sym} 1580 1960 0 0 {name=l lab=q3n}
+C {lab_pin.sym} 1620 1810 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 1840 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 1870 0 1 {name=l lab=clk_qb}
+C {lab_pin.sym} 1620 1930 0 1 {name=l lab=clk_qb}
+C {lab_pin.sym} 1620 1960 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 1990 0 1 {name=l lab=vss}
+T {as m31 m32} 1650 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1900 0 0 {name=C15 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1870 0 0 {name=l lab=clk_qb}
+C {lab_pin.sym} 2000 1930 0 0 {name=l lab=vss}
+T {as c13} 2020 1940 0 0 0.15 0.15 {}
+T {qsel mux, clk_q at qsel=0} 0 2120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2360 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2240 0 0 {name=l lab=qsel}
+C {lab_pin.sym} -20 2360 0 0 {name=l lab=qsel}
+C {lab_pin.sym} 20 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 2270 0 1 {name=l lab=qselb}
+C {lab_pin.sym} 20 2330 0 1 {name=l lab=qselb}
+C {lab_pin.sym} 20 2360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 2390 0 1 {name=l lab=vss}
+T {static select, small} 50 2280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2240 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2240 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2360 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2480 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2240 0 0 {name=l lab=clk_q}
+C {lab_pin.sym} 420 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 2270 0 1 {name=l lab=ma}
+C {lab_pin.sym} 500 2240 0 0 {name=l lab=qselb}
+C {lab_pin.sym} 540 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 540 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 540 2270 0 1 {name=l lab=ma}
+C {lab_pin.sym} 420 2330 0 1 {name=l lab=ma}
+C {lab_pin.sym} 380 2360 0 0 {name=l lab=clk_q}
+C {lab_pin.sym} 420 2360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 2390 0 1 {name=l lab=nsa}
+C {lab_pin.sym} 420 2450 0 1 {name=l lab=nsa}
+C {lab_pin.sym} 380 2480 0 0 {name=l lab=qselb}
+C {lab_pin.sym} 420 2480 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 2510 0 1 {name=l lab=vss}
+T {nand, 1 um stacks for about 30 ps into the next nand} 570 2300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2240 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 2240 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2360 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2480 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2240 0 0 {name=l lab=clk_qb}
+C {lab_pin.sym} 920 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 920 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 920 2270 0 1 {name=l lab=mb}
+C {lab_pin.sym} 1000 2240 0 0 {name=l lab=qsel}
+C {lab_pin.sym} 1040 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1040 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1040 2270 0 1 {name=l lab=mb}
+C {lab_pin.sym} 920 2330 0 1 {name=l lab=mb}
+C {lab_pin.sym} 880 2360 0 0 {name=l lab=clk_qb}
+C {lab_pin.sym} 920 2360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 920 2390 0 1 {name=l lab=nsb}
+C {lab_pin.sym} 920 2450 0 1 {name=l lab=nsb}
+C {lab_pin.sym} 880 2480 0 0 {name=l lab=qsel}
+C {lab_pin.sym} 920 2480 0 1 {name=l lab=vss}
+C {lab_pin.sym} 920 2510 0 1 {name=l lab=vss}
+T {as m45 to m48} 1070 2300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2240 0 0 {name=M53 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 2240 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2360 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2480 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2240 0 0 {name=l lab=ma}
+C {lab_pin.sym} 1420 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1420 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1420 2270 0 1 {name=l lab=d0}
+C {lab_pin.sym} 1500 2240 0 0 {name=l lab=mb}
+C {lab_pin.sym} 1540 2210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1540 2240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1540 2270 0 1 {name=l lab=d0}
+C {lab_pin.sym} 1420 2330 0 1 {name=l lab=d0}
+C {lab_pin.sym} 1380 2360 0 0 {name=l lab=ma}
+C {lab_pin.sym} 1420 2360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1420 2390 0 1 {name=l lab=nsy}
+C {lab_pin.sym} 1420 2450 0 1 {name=l lab=nsy}
+C {lab_pin.sym} 1380 2480 0 0 {name=l lab=mb}
+C {lab_pin.sym} 1420 2480 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1420 2510 0 1 {name=l lab=vss}
+T {as m45 to m48} 1570 2300 0 0 0.15 0.15 {}
+T {cph delay line, eight rc cells, switched cap_cmim units of about 3.6 ff} 0 2620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2740 0 0 {name=l lab=d0}
+C {lab_pin.sym} -20 2860 0 0 {name=l lab=d0}
+C {lab_pin.sym} 20 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 2770 0 1 {name=l lab=e1}
+C {lab_pin.sym} 20 2830 0 1 {name=l lab=e1}
+C {lab_pin.sym} 20 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 2890 0 1 {name=l lab=vss}
+T {small, r8 dominates the cell} 40 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 150 2800 0 0 {name=R11 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2770 0 0 {name=l lab=e1}
+C {lab_pin.sym} 150 2830 0 0 {name=l lab=d1}
+T {10 kohm, rc spread of the kit only} 40 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2700 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2670 0 0 {name=l lab=d1}
+C {lab_pin.sym} 300 2730 0 0 {name=l lab=s1a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2860 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2830 0 1 {name=l lab=s1a}
+C {lab_pin.sym} 280 2860 0 0 {name=l lab=cph0}
+C {lab_pin.sym} 320 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 320 2890 0 1 {name=l lab=vss}
+T {unit, 1 lsb} 320 2720 0 0 0.15 0.15 {}
+T {switch well under 1 kohm} 320 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 450 2700 0 0 {name=C17 model=cap_cmim w=1.5e-6 l=1.5e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 450 2670 0 0 {name=l lab=d1}
+C {lab_pin.sym} 450 2730 0 0 {name=l lab=s1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2860 0 0 {name=M60 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 2830 0 1 {name=l lab=s1b}
+C {lab_pin.sym} 430 2860 0 0 {name=l lab=cph1}
+C {lab_pin.sym} 470 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 470 2890 0 1 {name=l lab=vss}
+T {2 units} 470 2720 0 0 0.15 0.15 {}
+T {2 switches} 470 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2740 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2860 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2740 0 0 {name=l lab=d1}
+C {lab_pin.sym} 680 2860 0 0 {name=l lab=d1}
+C {lab_pin.sym} 720 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 720 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 720 2770 0 1 {name=l lab=e2}
+C {lab_pin.sym} 720 2830 0 1 {name=l lab=e2}
+C {lab_pin.sym} 720 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 720 2890 0 1 {name=l lab=vss}
+T {as m57 m58} 740 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 850 2800 0 0 {name=R12 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 2770 0 0 {name=l lab=e2}
+C {lab_pin.sym} 850 2830 0 0 {name=l lab=d2}
+T {as r11} 740 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 2700 0 0 {name=C18 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1000 2670 0 0 {name=l lab=d2}
+C {lab_pin.sym} 1000 2730 0 0 {name=l lab=s2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2860 0 0 {name=M63 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2830 0 1 {name=l lab=s2}
+C {lab_pin.sym} 980 2860 0 0 {name=l lab=cph2}
+C {lab_pin.sym} 1020 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1020 2890 0 1 {name=l lab=vss}
+T {4 units} 1020 2720 0 0 0.15 0.15 {}
+T {4 switches} 1020 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2740 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2740 0 0 {name=l lab=d2}
+C {lab_pin.sym} 1280 2860 0 0 {name=l lab=d2}
+C {lab_pin.sym} 1320 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1320 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1320 2770 0 1 {name=l lab=e3}
+C {lab_pin.sym} 1320 2830 0 1 {name=l lab=e3}
+C {lab_pin.sym} 1320 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1320 2890 0 1 {name=l lab=vss}
+T {as m57 m58} 1340 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1450 2800 0 0 {name=R13 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1450 2770 0 0 {name=l lab=e3}
+C {lab_pin.sym} 1450 2830 0 0 {name=l lab=d3}
+T {as r11} 1340 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2700 0 0 {name=C19 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1600 2670 0 0 {name=l lab=d3}
+C {lab_pin.sym} 1600 2730 0 0 {name=l lab=s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=M66 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2830 0 1 {name=l lab=s3}
+C {lab_pin.sym} 1580 2860 0 0 {name=l lab=cph3}
+C {lab_pin.sym} 1620 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 2890 0 1 {name=l lab=vss}
+T {half of cph3} 1620 2720 0 0 0.15 0.15 {}
+T {4 switches} 1620 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2740 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2860 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 2740 0 0 {name=l lab=d3}
+C {lab_pin.sym} 1880 2860 0 0 {name=l lab=d3}
+C {lab_pin.sym} 1920 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1920 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1920 2770 0 1 {name=l lab=e4}
+C {lab_pin.sym} 1920 2830 0 1 {name=l lab=e4}
+C {lab_pin.sym} 1920 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1920 2890 0 1 {name=l lab=vss}
+T {as m57 m58} 1940 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2050 2800 0 0 {name=R14 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2050 2770 0 0 {name=l lab=e4}
+C {lab_pin.sym} 2050 2830 0 0 {name=l lab=d4}
+T {as r11} 1940 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 2700 0 0 {name=C20 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2200 2670 0 0 {name=l lab=d4}
+C {lab_pin.sym} 2200 2730 0 0 {name=l lab=s4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2860 0 0 {name=M69 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2830 0 1 {name=l lab=s4}
+C {lab_pin.sym} 2180 2860 0 0 {name=l lab=cph3}
+C {lab_pin.sym} 2220 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2220 2890 0 1 {name=l lab=vss}
+T {half of cph3} 2220 2720 0 0 0.15 0.15 {}
+T {4 switches} 2220 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3140 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3140 0 0 {name=l lab=d4}
+C {lab_pin.sym} -20 3260 0 0 {name=l lab=d4}
+C {lab_pin.sym} 20 3110 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3140 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3170 0 1 {name=l lab=e5}
+C {lab_pin.sym} 20 3230 0 1 {name=l lab=e5}
+C {lab_pin.sym} 20 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 3290 0 1 {name=l lab=vss}
+T {as m57 m58} 40 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 150 3200 0 0 {name=R15 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 3170 0 0 {name=l lab=e5}
+C {lab_pin.sym} 150 3230 0 0 {name=l lab=d5}
+T {as r11} 40 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3100 0 0 {name=C21 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 300 3070 0 0 {name=l lab=d5}
+C {lab_pin.sym} 300 3130 0 0 {name=l lab=s5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=M72 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3230 0 1 {name=l lab=s5}
+C {lab_pin.sym} 280 3260 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 320 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 320 3290 0 1 {name=l lab=vss}
+T {quarter of cph4} 320 3120 0 0 0.15 0.15 {}
+T {4 switches} 320 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3140 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3260 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3140 0 0 {name=l lab=d5}
+C {lab_pin.sym} 680 3260 0 0 {name=l lab=d5}
+C {lab_pin.sym} 720 3110 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 720 3140 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 720 3170 0 1 {name=l lab=e6}
+C {lab_pin.sym} 720 3230 0 1 {name=l lab=e6}
+C {lab_pin.sym} 720 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 720 3290 0 1 {name=l lab=vss}
+T {as m57 m58} 740 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 850 3200 0 0 {name=R16 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 3170 0 0 {name=l lab=e6}
+C {lab_pin.sym} 850 3230 0 0 {name=l lab=d6}
+T {as r11} 740 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 3100 0 0 {name=C22 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1000 3070 0 0 {name=l lab=d6}
+C {lab_pin.sym} 1000 3130 0 0 {name=l lab=s6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3260 0 0 {name=M75 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3230 0 1 {name=l lab=s6}
+C {lab_pin.sym} 980 3260 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 1020 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1020 3290 0 1 {name=l lab=vss}
+T {quarter of cph4} 1020 3120 0 0 0.15 0.15 {}
+T {4 switches} 1020 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3140 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3260 0 0 {name=M77 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3140 0 0 {name=l lab=d6}
+C {lab_pin.sym} 1280 3260 0 0 {name=l lab=d6}
+C {lab_pin.sym} 1320 3110 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1320 3140 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1320 3170 0 1 {name=l lab=e7}
+C {lab_pin.sym} 1320 3230 0 1 {name=l lab=e7}
+C {lab_pin.sym} 1320 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1320 3290 0 1 {name=l lab=vss}
+T {as m57 m58} 1340 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1450 3200 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1450 3170 0 0 {name=l lab=e7}
+C {lab_pin.sym} 1450 3230 0 0 {name=l lab=d7}
+T {as r11} 1340 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3100 0 0 {name=C23 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1600 3070 0 0 {name=l lab=d7}
+C {lab_pin.sym} 1600 3130 0 0 {name=l lab=s7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3260 0 0 {name=M78 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 3230 0 1 {name=l lab=s7}
+C {lab_pin.sym} 1580 3260 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 1620 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 3290 0 1 {name=l lab=vss}
+T {quarter of cph4} 1620 3120 0 0 0.15 0.15 {}
+T {4 switches} 1620 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3140 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3260 0 0 {name=M80 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 3140 0 0 {name=l lab=d7}
+C {lab_pin.sym} 1880 3260 0 0 {name=l lab=d7}
+C {lab_pin.sym} 1920 3110 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1920 3140 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1920 3170 0 1 {name=l lab=e8}
+C {lab_pin.sym} 1920 3230 0 1 {name=l lab=e8}
+C {lab_pin.sym} 1920 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1920 3290 0 1 {name=l lab=vss}
+T {as m57 m58} 1940 3300 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2050 3200 0 0 {name=R18 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2050 3170 0 0 {name=l lab=e8}
+C {lab_pin.sym} 2050 3230 0 0 {name=l lab=d8}
+T {as r11} 1940 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 3100 0 0 {name=C24 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2200 3070 0 0 {name=l lab=d8}
+C {lab_pin.sym} 2200 3130 0 0 {name=l lab=s8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3260 0 0 {name=M81 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 3230 0 1 {name=l lab=s8}
+C {lab_pin.sym} 2180 3260 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 2220 3260 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2220 3290 0 1 {name=l lab=vss}
+T {quarter of cph4} 2220 3120 0 0 0.15 0.15 {}
+T {4 switches} 2220 3300 0 0 0.15 0.15 {}
+T {clk_cal driver} 0 3420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3540 0 0 {name=M82 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3660 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3540 0 0 {name=l lab=d8}
+C {lab_pin.sym} -20 3660 0 0 {name=l lab=d8}
+C {lab_pin.sym} 20 3510 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3540 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3570 0 1 {name=l lab=b1}
+C {lab_pin.sym} 20 3630 0 1 {name=l lab=b1}
+C {lab_pin.sym} 20 3660 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 3690 0 1 {name=l lab=vss}
+T {sharpens the rc edge, fanout 3} 50 3580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3540 0 0 {name=M84 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3660 0 0 {name=M85 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 3540 0 0 {name=l lab=b1}
+C {lab_pin.sym} 380 3660 0 0 {name=l lab=b1}
+C {lab_pin.sym} 420 3510 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 3540 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 3570 0 1 {name=l lab=clk_cal}
+C {lab_pin.sym} 420 3630 0 1 {name=l lab=clk_cal}
+C {lab_pin.sym} 420 3660 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 3690 0 1 {name=l lab=vss}
+T {100 ff of clkmux cal inputs} 450 3580 0 0 0.15 0.15 {}
