@@ -116,8 +116,8 @@ end
 let rz = 1
 let k = 0
 while k < 14
-  let from = 3.0n + 1.6n * k + 1.1n
-  let to = 3.0n + 1.6n * k + 1.55n
+  let from = 3.0n + 1.6n * k + 1.35n
+  let to = 3.0n + 1.6n * k + 1.8n
   let rest = -1
   meas tran rest max v(xdut.opp) from=$&from to=$&to
   meas tran restn max v(xdut.onp) from=$&from to=$&to

@@ -197,6 +197,14 @@ def search_deck(setup, values, boost, drive, common):
     ]
     clocks, _ = clock_sources(0.0)
     lines += clocks
+    lines += [
+        "rckp cksp ckp 50",
+        "rckn cksn ckn 50",
+        "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+        "cwclki clk_i 0 50f",
+        "cwclkib clk_ib 0 50f",
+        "cwclkcal clk_cal 0 30f",
+    ]
     for index, slicer in enumerate(SLICERS):
         phase, polarity = slicer_phase(slicer)
         clock = "clk_i" if phase == "even" else "clk_ib"
@@ -217,10 +225,7 @@ def search_deck(setup, values, boost, drive, common):
             f"xctle{k} padp{k} padn{k} datap{k} datan{k} boost0 boost1 nctle{k} vdd 0 ctle",
             f"cwp{k} datap{k} 0 30f",
             f"cwn{k} datan{k} 0 30f",
-            f"rckp{k} cksp ckp{k} 50",
-            f"rckn{k} cksn ckn{k} 50",
-            f"xclk{k} ckp{k} ckn{k} qsel cph0 cph1 cph2 cph3 cph4 clk_i{k} clk_ib{k} clk_cal{k} vdd 0 clkbuf",
-            continued([f"xphase{k}", f"datap{k}", f"datan{k}", f"{clock}{k}", f"clk_cal{k}", "cal",
+            continued([f"xphase{k}", f"datap{k}", f"datan{k}", clock, "clk_cal", "cal",
                        "late0", "late1", "late2", "late3", select, selectb,
                        *phase_codes(phase), "track", "clr", *flags,
                        f"q{k}", f"qb{k}", f"ndac{k}", "vdd", "0", "dfe_phase"]),

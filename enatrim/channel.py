@@ -10,14 +10,14 @@ import numpy as np
 import skrf
 from scipy.optimize import brentq, nnls
 
+from enatrim.prbs import EDGE, UNIT_INTERVAL
+
 IMPEDANCE = 50.0
 PAD = 200e-15
 COUPLING = 100e-9
 FIT_FREQUENCY = 625e6
 FIT_TOLERANCE = 0.2
 SECTION_DELAY = 25e-12
-UNIT_INTERVAL = 800e-12
-EDGE = 40e-12 / 0.6
 
 SKIN_CORNERS = (15e6, 200e6, 2.5e9)
 DIELECTRIC_CORNERS = (250e6, 3e9)

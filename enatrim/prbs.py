@@ -49,31 +49,40 @@ def checked(bits):
     return bits
 
 
-def waveform(bits, delay=0.0, common=COMMON, swing=SWING, unit=UNIT_INTERVAL, edge=EDGE):
+def waveform(bits, delay=0.0, common=COMMON, swing=SWING, unit=UNIT_INTERVAL, edge=EDGE,
+             rest=False):
     """Open-circuit voltages of both sides as PWL corner points.
 
     Bit k is centred on delay + (k + 0.5) * unit and a bit 1 drives the positive side high.
-    Each edge is linear and centred on the bit boundary. The level of the first bit is
-    held from time zero, and the last bit is held to the end of its interval.
+    Each edge is linear and centred on the bit boundary, and the last bit is held to the end
+    of its interval. Before the first bit both sides rest at the common mode if rest is set,
+    otherwise they hold the first bit's level from time zero.
     """
     bits = checked(bits)
-    if delay < 0:
-        raise ValueError(f"start delay must not be negative, not {delay}")
     if not 0 < edge < unit:
         raise ValueError("edge time must lie between zero and one unit interval")
+    if delay < (edge / 2 if rest else 0.0):
+        raise ValueError(f"start delay too short: {delay}")
 
-    times = [0.0]
-    levels = [bits[0]]
+    levels = [swing if bit else -swing for bit in bits]
+    if rest:
+        times = [0.0, delay - edge / 2, delay + edge / 2]
+        differential = [0.0, 0.0, levels[0]]
+    else:
+        times = [0.0]
+        differential = [levels[0]]
     for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
+        if levels[index] != levels[index - 1]:
             boundary = delay + index * unit
             times += [boundary - edge / 2, boundary + edge / 2]
-            levels += [bits[index - 1], bits[index]]
+            differential += [levels[index - 1], levels[index]]
     times.append(delay + len(bits) * unit)
-    levels.append(bits[-1])
+    differential.append(levels[-1])
 
+    if times[1] == 0.0:
+        times, differential = times[1:], differential[1:]
     times = np.array(times)
-    differential = np.where(np.array(levels) == 1, swing, -swing)
+    differential = np.array(differential)
     return times, common + differential, common - differential
 
 
@@ -93,9 +102,14 @@ def write_pwl(path, times, volts):
     return path
 
 
-def transmitter(bits, positive="txsp", negative="txsn", reference="0", **options):
-    """Bench transmitter sources for both sides; each needs its own 50 ohm series resistor."""
-    times, high, low = waveform(bits, **options)
+def transmitter(bits, positive="txsp", negative="txsn", reference="0", delay=1e-9, **options):
+    """Bench transmitter sources for both sides; each needs its own 50 ohm series resistor.
+
+    The sources rest at zero differential until the first bit, because the operating point
+    would otherwise charge the 100 nF board coupling capacitors to the first bit's level and
+    the received pattern would sit off centre for the whole run.
+    """
+    times, high, low = waveform(bits, delay=delay, rest=True, **options)
     return "\n".join([
         f"vtxp {positive} {reference} {pwl_text(times, high)}",
         f"vtxn {negative} {reference} {pwl_text(times, low)}",

@@ -78,6 +78,24 @@ def test_levels_and_polarity():
     assert decode(times, negative, positive, len(bits), delay) != bits
 
 
+def test_rest_before_first_bit():
+    times, positive, negative = prbs.waveform([1, 0, 1], delay=1e-9, common=0.6, rest=True)
+    assert times[0] == 0.0
+    assert positive[0] == negative[0] == 0.6
+    assert np.interp(1e-9, times, positive - negative) == pytest.approx(0.5)
+    assert np.interp(1.4e-9, times, positive - negative) == pytest.approx(1.0)
+
+    times, positive, negative = prbs.waveform([0, 1], delay=prbs.EDGE / 2, rest=True)
+    assert times[0] == 0.0
+    assert np.all(np.diff(times) > 0)
+
+    times, positive, negative = prbs.waveform([1, 0, 1], delay=1e-9, common=0.6)
+    assert positive[0] - negative[0] == pytest.approx(1.0)
+
+    sources = prbs.transmitter([0, 1, 1]).splitlines()
+    assert sources[1].split()[:4] == ["+", "0.000000e+00", "0.6", f"{1e-9 - prbs.EDGE / 2:.6e}"]
+
+
 def test_edge_time_and_placement():
     bits = [0, 0, 1, 1, 0, 1]
     delay = 1e-9
@@ -125,6 +143,8 @@ def test_bad_bits_raise(bits):
 def test_bad_timing_raises():
     with pytest.raises(ValueError):
         prbs.waveform([1, 0], delay=-1e-9)
+    with pytest.raises(ValueError):
+        prbs.waveform([1, 0], delay=10e-12, rest=True)
     with pytest.raises(ValueError):
         prbs.waveform([1, 0], edge=0.0)
     with pytest.raises(ValueError):

@@ -1,0 +1,184 @@
+DFE phase
+=========
+
+One DFE phase samples the CTLE output on its own data clock and makes one decision per clock period (1.6 ns). It contains the clock mux (clkmux), two StrongARM slicers with their threshold DAC (thdac), trim DAC (trimdac) and phase detector (pd), the decision mux (dfemux) and the SR latch (srlatch). The slicer ``p`` decides against +h1 and the slicer ``m`` against -h1 (Enatrim architecture, Block diagram). The mux passes the slicer that matches the other phase's last decision, and the latch holds that decision for the deserialiser and for the other phase's mux.
+
+The phase is hand-written SPICE (``spice/dfe_phase.sp``) over the leaf schematics, and carries estimated wire loads as capacitors to vss.
+
+Connections
+-----------
+
+Both slicers share the input pair and the slicer clock clk_s. The threshold DAC of the p slicer has its outp on the slicer's thn and its outn on thp, so a positive code with sign 0 raises the threshold to +h1. The m slicer's threshold DAC is wired the other way round (outp on thp), so the same code lowers its threshold to -h1. Each trim DAC has outp on trp and outn on trn. Every DAC is clocked by clk_s and takes nbias. The pd of the p slicer is enabled by sel and the pd of the m slicer by selb, and both take cal, track, clr and clk_late.
+
+The mux takes the p slicer as input a and the m slicer as input b. With sel = 1 (the previous bit was 1) it passes the p slicer, with sel = 0 the m slicer. yp sets the latch (q = 1) and yn resets it.
+
+Ports
+-----
+
+Subcircuit ``dfe_phase``, in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Description
+   * - inp, inn
+     - in
+     - CTLE output pair, common mode 0.70 to 1.05 V
+   * - clk_data
+     - in
+     - data clock of this phase (clk_i or clk_ib), rising edge samples
+   * - clk_cal
+     - in
+     - calibration clock
+   * - cal
+     - in
+     - selects clk_cal for both slicers and enables both pds
+   * - late0 to late3
+     - in
+     - delay code of clk_late after clk_s, late3 is the MSB
+   * - sel, selb
+     - in
+     - other phase's decision q and qb
+   * - thp0 to thp4, thsp
+     - in
+     - threshold code (thp4 is the MSB) and sign of the p slicer
+   * - trp0 to trp5, trsp
+     - in
+     - trim code (trp5 is the MSB) and sign of the p slicer
+   * - thm0 to thm4, thsm
+     - in
+     - threshold code and sign of the m slicer
+   * - trm0 to trm5, trsm
+     - in
+     - trim code and sign of the m slicer
+   * - track
+     - in
+     - enables each pd on the decisions of its selected slicer
+   * - clr
+     - in
+     - clears all pd flags while high
+   * - upp, dnp, lateupp, latednp
+     - out
+     - pd flags of the p slicer
+   * - upm, dnm, lateupm, latednm
+     - out
+     - pd flags of the m slicer
+   * - q, qb
+     - out
+     - decision, held for a whole clock period
+   * - nbias
+     - in
+     - DAC bias from the bias block
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+
+Phase detector
+--------------
+
+Ports: op on clk_late cal track sel clr up dn lateup latedn vdd vss.
+
+Each flag is a latch of two cross-coupled inverters. A flag is set when its NMOS stack pulls the set node low against a long, weak pull-up, and cleared by a pull-down on the other node while clr is high. The stacks conduct only while en is high, where en = cal or (track and sel), forced low while clr is high.
+
+The fired flags are set while op (up) or on (dn) is high. Because op and on rest low and pulse once per decision, this is the same as setting on their rising edge, except that a pulse that started before clr fell is counted.
+
+The late flags record a decision that was still open at the rising edge of clk_late. The node open is nor(op, on) while clk_late is low and is held while clk_late is high, so it tells whether the decision was still open at that edge. lateup is set when op, clk_late and open are high together, and latedn when on, clk_late and open are. A decision 45 ps before clk_late at the pd pins is recorded as early, and one 35 ps after it as late, at all three corners.
+
+clr is asynchronous and dominant. A flag is cleared within 0.6 ns at the slow corner, so clr must stay high for at least 1 ns. The flags drive 20 fF of wire to the logic's synchronisers and settle within 0.5 ns of a set at the slow corner.
+
+Decision mux
+------------
+
+Ports: ap an bp bn sel selb yp yn vdd vss.
+
+Each output is a NAND-NAND and-or (yp = ap and sel or bp and selb), so an output rests low while its inputs rest low. The select is taken through a latch that is open only while all four inputs rest low. The other phase's decision can move while this phase's slicer outputs are still high in their reset tail, and without the latch the mux would then pass the other slicer (see the note dfemux select race).
+
+SR latch
+--------
+
+Ports: s r q qb vdd vss.
+
+A NOR latch (q = nor(r, qb), qb = nor(s, q)), which holds while both inputs rest low. Its series pull-ups only hold the state. An input pulse pulls the opposite output down through a wide NMOS (MN1, MN3) and, through an inverter, pulls its own output up through a wide PMOS (MP5, MP6), so the falling output moves first and the two outputs are never high together. s and r high together is not allowed.
+
+Wire loads
+----------
+
+The loads in ``spice/dfe_phase.sp`` assume 0.2 fF/µm and a 100 µm by 80 µm phase with the clock mux at the left edge, the two slicers stacked in the middle and the mux and latch at the right. The DACs are placed against their slicer, so the integrating nodes carry 2 fF each. The wire from q and qb to the other phase and the deserialiser is in the lane (``spice/rx_lane.sp``).
+
+Results
+-------
+
+Figures from the schematic with estimated wire loads. The phase testbench was run with kit-device stand-ins for slicer, thdac and trimdac, because those schematics did not exist yet, so its figures describe the stand-ins, not the lane's slicer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 12 12 12 14
+
+   * - Figure
+     - Testbench
+     - typical
+     - slow
+     - fast
+     - Unit
+   * - pd flag cases (six reads)
+     - pd_flags
+     - pass
+     - pass
+     - pass
+     -
+   * - pd power, a decision every cycle
+     - pd_flags
+     - 32
+     - 29
+     - 36
+     - µW
+   * - mux delay, input to output
+     - dfemux_select
+     - 65
+     - 92
+     - 48
+     - ps
+   * - latch, first output
+     - dfemux_select
+     - 81
+     - 118
+     - 59
+     - ps
+   * - latch, second output
+     - dfemux_select
+     - 106
+     - 151
+     - 75
+     - ps
+   * - mux and latch power
+     - dfemux_select
+     - 69
+     - 61
+     - 78
+     - µW
+   * - decision held, selection, threshold shift
+     - dfe_phase_hold (stand-ins)
+     - pass
+     - SLOWHOLD
+     - FASTHOLD
+     -
+   * - clk_data to q at 20 mV
+     - dfe_phase_hold (stand-ins)
+     - 638
+     - SLOWDELAY
+     - FASTDELAY
+     - ps
+
+The power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. For four pds, two muxes and two latches this is 266 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
+
+Testbenches
+-----------
+
+``benches/pd_flags.sp`` drives op, on, clk_late and the controls through kit inverters and loads op and on with the real mux and each flag with 20 fF and an inverter. It reads the flags six times: early and late decisions on op and on with cal, the pd disabled (cal and track low, and track with sel low), enabled by track and sel, clr during a pulse, and decisions 45 ps before and 35 ps after clk_late. It prints ``pd_flags_ok``.
+
+``benches/dfemux_select.sp`` drives the four slicer outputs and the select through kit inverters, loads q and qb with another dfemux, a dff and the lane's wire, and runs seven bits through both select values. It prints the delays, ``mux_latch_power_uw`` and ``select_hold_ok``, which checks q and qb over every reset half.
+
+``benches/dfe_phase_hold.sp`` drives the input pair through 350 Ω per side at 0.9 V common mode, the clock through 50 Ω, and sel and selb through kit inverters. q is loaded as in the lane. Fourteen bits are run, six with the threshold codes at 0 and eight at code 12. The inputs of ±20 mV between the two thresholds decide differently for the two select values, and the select moves 450 ps before the sampling edge, while the previous outputs are still high. It prints ``hold_ok`` (q at its expected level over every reset half and the slicer outputs at rest) and ``q_delay_ps`` (clk_data to q, worst of four 20 mV bits with the threshold codes at 0).
