@@ -21,16 +21,16 @@ vqsel qsel 0 pulse(0 {vdd} {start+32*window} 20p 20p {2*window} {4*window})
 
 x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf
 
-* loads on their own supply: one clkmux per data clock, the deserialiser, the divider on clk_i,
-* and wire as cap_cmim to about 150 ff per data clock and 100 ff on clk_cal
+* loads on their own supply: one clkmux per data clock and two clkmux cal inputs, the rest as
+* cap_cmim to about 150 ff per data clock and 100 ff on clk_cal
+* The deserialiser and divider clock pins (about 5 and 10 ff) are folded into the wire capacitors,
+* because their flip-flops make this bench five times slower.
 vload vload 0 {vdd}
 xmux_even clk_i clk_cal 0 0 0 0 0 s_even l_even vload 0 clkmux
 xmux_odd clk_ib clk_cal 0 0 0 0 0 s_odd l_odd vload 0 clkmux
-xdeser 0 0 clk_i clk_ib 0 w0 w1 w2 w3 w4 w5 w6 w7 vload 0 deser
-xdiv clk_i 0 wclk vload 0 clkdiv
-xwire_i clk_i 0 cap_cmim w=9.4u l=9.4u m=1
-xwire_ib clk_ib 0 cap_cmim w=9.4u l=9.4u m=1
-xwire_cal clk_cal 0 cap_cmim w=7.8u l=7.8u m=1
+xwire_i clk_i 0 cap_cmim w=9.6u l=9.6u m=1
+xwire_ib clk_ib 0 cap_cmim w=9.6u l=9.6u m=1
+xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
 
 .control
 set num_threads=1
@@ -86,6 +86,13 @@ echo "skew_ps = $&skew_ps"
 echo "clk_i_rise_ps = $&rise_ps"
 echo "clk_i_fall_ps = $&fall_ps"
 echo "cal_phase0_deg = $&cal_phase0_deg"
+let t_cf = -1
+meas tran t_cf when v(clk_cal)=$&half fall=1 td=$&t_c
+if t_cf < 0
+  let failed = failed + 1
+end
+let cal_duty0_pct = (t_cf - t_c)/period*100
+echo "cal_duty0_pct = $&cal_duty0_pct"
 
 * supply at code 0 and at code 31
 meas tran i_code0 avg i(vdd) from=12.8n to=16n
@@ -98,17 +105,21 @@ echo "supply_code0_ua = $&i_code0"
 echo "power_code0_uw = $&power_code0_uw"
 echo "power_code31_uw = $&power_code31_uw"
 
-* cph sweep, delay of clk_cal after clk_q taken modulo the period and unwrapped
+* cph sweep
+* Each delay is taken from the clk_cal edge in the last period of its code window back to the
+* clk_q edge less than a period before it, then unwrapped, so that the edge was launched under
+* the same code.
 let delays = vector(32)
 let k = 0
 let turns = 0
 let last = 0
 while k < 32
   let tw = 16n + k*4.8n + 3.2n
-  let tq_k = -1
-  meas tran tq_k when v(x1.clk_q)=$&half rise=1 td=$&tw
   let tc_k = -1
-  meas tran tc_k when v(clk_cal)=$&half rise=1 td=$&tq_k
+  meas tran tc_k when v(clk_cal)=$&half rise=1 td=$&tw
+  let tb = tc_k - period
+  let tq_k = -1
+  meas tran tq_k when v(x1.clk_q)=$&half rise=1 td=$&tb
   if tq_k < 0 | tc_k < 0
     let failed = failed + 1
   end
@@ -129,6 +140,16 @@ while k < 31
   let steps[k] = delays[k+1] - delays[k]
   let k = k + 1
 end
+let tw = 16n + 31*4.8n + 3.2n
+let t_c31 = -1
+let t_cf31 = -1
+meas tran t_c31 when v(clk_cal)=$&half rise=1 td=$&tw
+meas tran t_cf31 when v(clk_cal)=$&half fall=1 td=$&t_c31
+if t_c31 < 0 | t_cf31 < 0
+  let failed = failed + 1
+end
+let cal_duty31_pct = (t_cf31 - t_c31)/period*100
+echo "cal_duty31_pct = $&cal_duty31_pct"
 let step_min_ps = vecmin(steps)*1e12
 let step_max_ps = vecmax(steps)*1e12
 let range_ps = (delays[31] - delays[0])*1e12
@@ -144,10 +165,11 @@ end
 
 * qsel=1 moves clk_cal by half a period
 let tw = 16n + 32*4.8n + 3.2n
-let tq_s = -1
 let tc_s = -1
-meas tran tq_s when v(x1.clk_q)=$&half rise=1 td=$&tw
-meas tran tc_s when v(clk_cal)=$&half rise=1 td=$&tq_s
+meas tran tc_s when v(clk_cal)=$&half rise=1 td=$&tw
+let tb = tc_s - period
+let tq_s = -1
+meas tran tq_s when v(x1.clk_q)=$&half rise=1 td=$&tb
 if tq_s < 0 | tc_s < 0
   let failed = failed + 1
 end

@@ -20,7 +20,7 @@ Rzero zero 0 100
 * mV:   -100  +20  -20  +20  -20  +20 | +20  +20  -20  -20 -150 +150 -150 +150
 * sel:     1    1    0    0    1    1 |  1    0    1    0    0    1    1    0
 * q:       0    1    0    1    0    1 |  0    1    0    1    0    1    0    1
-* threshold codes are 0 up to cycle 5 and 12 (about 60 mV) from cycle 6
+* threshold codes are 0 up to cycle 5 and 12 from cycle 6, q is the expected decision
 .param cm=0.9
 vinp sinp 0 pwl(0 {cm-0.05}
 + 4.15n {cm-0.05} 4.2n {cm+0.01}  5.75n {cm+0.01} 5.8n {cm-0.01}  7.35n {cm-0.01} 7.4n {cm+0.01}
@@ -41,7 +41,7 @@ Rcal clk_cal 0 50
 vclkb sclkb 0 pulse({vdd} 0 {3n-25p} 50p 50p 750p 1.6n)
 
 * the other phase's decision moves 450 ps before the sampling edge, earlier than the
-* other phase can deliver it, so that it lands while the slicer outputs are still high
+* other phase would deliver it, so that it lands while the slicer outputs are still high
 vsel ssel 0 pwl(0 {vdd} 5.7n {vdd} 5.75n 0 8.9n 0 8.95n {vdd} 13.7n {vdd} 13.75n 0
 + 15.3n 0 15.35n {vdd} 16.9n {vdd} 16.95n 0 20.1n 0 20.15n {vdd} 23.3n {vdd} 23.35n 0)
 vselb sselb 0 pwl(0 0 5.7n 0 5.75n {vdd} 8.9n {vdd} 8.95n 0 13.7n 0 13.75n {vdd}
@@ -82,42 +82,67 @@ Cf7 lateupm vss 20f
 Cf8 latednm vss 20f
 
 .control
-tran 5p 25.5n
+tran 5p 26.4n
 let supply = mean(v(vdd))
 let vhalf = supply / 2
 
-* q through each reset half, from 950 ps after its sampling edge to 150 ps after the next
+* each bit: the selected slicer's decision, q through the reset half of clk_s that
+* follows, and the slicer outputs at rest from 300 ps into it
 let expect = vector(14)
 compose expect values 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+let selected = vector(14)
+compose selected values 1 1 0 0 1 1 1 0 1 0 0 1 1 0
 let hold = 1
+let pattern = 1
+let rz = 1
 let k = 0
 while k < 14
   let edge = 3.0n + 1.6n * k
-  let from = edge + 0.95n
-  let to = edge + 1.75n
+  let trise0 = -1
+  let tfall = -1
+  let trise = -1
+  meas tran trise0 when v(xdut.clk_s)=vhalf rise=1 td=$&edge
+  meas tran tfall when v(xdut.clk_s)=vhalf fall=1 td=$&edge
+  let next = edge + 1.6n
+  meas tran trise when v(xdut.clk_s)=vhalf rise=1 td=$&next
+  if trise0 < edge or tfall < edge or trise < next
+    let hold = 0
+    echo "dfe_phase_hold bit $&k clk_s edge missing"
+  end
+
+  meas tran firedp max v(xdut.opp) from=$&trise0 to=$&tfall
+  meas tran firedn max v(xdut.onp) from=$&trise0 to=$&tfall
+  if selected[k] < 0.5
+    meas tran firedp max v(xdut.opm) from=$&trise0 to=$&tfall
+    meas tran firedn max v(xdut.onm) from=$&trise0 to=$&tfall
+  end
+  let decision = firedp gt vhalf
+  if (firedp gt vhalf) eq (firedn gt vhalf)
+    let hold = 0
+    echo "dfe_phase_hold bit $&k selected slicer gave no single decision"
+  end
+  if decision ne expect[k]
+    let pattern = 0
+    echo "dfe_phase_hold bit $&k selected slicer decided $&decision"
+  end
+
+  let from = tfall + 50p
+  let to = trise + 50p
   let qlow = -1
   let qhigh = -1
   meas tran qlow min v(q) from=$&from to=$&to
   meas tran qhigh max v(q) from=$&from to=$&to
-  let want = expect[k]
-  if want > 0.5
+  if decision > 0.5
     let held = qlow gt 0.9 * supply
   else
     let held = qhigh lt 0.1 * supply
   end
   if held < 0.5
     let hold = 0
-    echo "dfe_phase_hold cycle $&k q not held at $&want"
+    echo "dfe_phase_hold bit $&k q not held at $&decision"
   end
-  let k = k + 1
-end
 
-* slicer outputs return to zero in the reset half
-let rz = 1
-let k = 0
-while k < 14
-  let from = 3.0n + 1.6n * k + 1.35n
-  let to = 3.0n + 1.6n * k + 1.8n
+  let from = tfall + 300p
   let rest = -1
   meas tran rest max v(xdut.opp) from=$&from to=$&to
   meas tran restn max v(xdut.onp) from=$&from to=$&to
@@ -125,7 +150,7 @@ while k < 14
   meas tran restmn max v(xdut.onm) from=$&from to=$&to
   if rest > 0.1 * supply or restn > 0.1 * supply or restm > 0.1 * supply or restmn > 0.1 * supply
     let rz = 0
-    echo "dfe_phase_hold cycle $&k slicer output not at rest"
+    echo "dfe_phase_hold bit $&k slicer output not at rest"
   end
   let k = k + 1
 end
@@ -141,9 +166,9 @@ while k < 5
   meas tran tclk when v(clk_data)=vhalf rise=1 td=$&from
   meas tran tq when v(q)=vhalf cross=1 td=$&from
   let d = tq - tclk
-  if d < 0
-    let hold = 0
-    echo "dfe_phase_hold cycle $&k q edge missing"
+  if d < 0 or d > 1.6n
+    let pattern = 0
+    echo "dfe_phase_hold bit $&k q edge missing"
   end
   if d > worst
     let worst = d
@@ -154,9 +179,11 @@ let q_delay_ps = worst * 1e12
 
 meas tran iphase avg i(vphase) from=3n to=25.4n
 let phase_power_uw = -iphase * supply * 1e6
-let hold_ok = hold * rz
+let hold_ok = hold
 echo "q_delay_ps = $&q_delay_ps"
 echo "phase_power_uw = $&phase_power_uw"
 echo "hold_ok = $&hold_ok"
+echo "pattern_ok = $&pattern"
+echo "rest_ok = $&rz"
 .endc
 .end

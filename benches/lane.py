@@ -32,6 +32,7 @@ BIAS_SHUNT = 1e6
 CONTROL_RESISTANCE = 1e3
 WORD_READ_DELAY = WORD_PERIOD / 4
 SLICERS = ("evenp", "evenm", "oddp", "oddm")
+SCAN_SHIFTS = np.arange(-400e-12, 400e-12, 50e-12)
 
 # picked by the sampling sweep at typical, long and short channel
 BOOST = {"long": 3, "short": 1}
@@ -40,14 +41,18 @@ CLOCK_DELAY = {"long": 400e-12, "short": 400e-12}
 TRIM = {slicer: (0, 0) for slicer in SLICERS}
 LATE_CODE = 8
 
+# slicers and dacs on one clk_s, as estimated in dfe_phase
+SLICER_CLOCK_LOAD = 80e-15
+
 # nets inside one dfe_phase
 PHASE_CLOCK = "clk_s"
 PHASE_OUTPUTS = {"p": ("opp", "onp"), "m": ("opm", "onm")}
 
 # threshold search, open-circuit differential drive at the pads
 SEARCH_LIMIT = 1.0
-SEARCH_STEPS = 11
-SEARCH_CYCLES = 4
+SEARCH_LEVELS = 3
+SEARCH_ROUNDS = 6
+SEARCH_SETTLE = 2
 
 
 class BenchError(Exception):
@@ -62,7 +67,7 @@ def bus(name, code, width):
     return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def control_values(channel_name, boost, h1_code):
+def control_values(boost, h1_code):
     values = {"pre": 0, "cal": 0, "qsel": 0, "track": 0, "clr": 0}
     values.update(bus("cph", 0, 5))
     values.update(bus("late", LATE_CODE, 4))
@@ -133,13 +138,13 @@ def transmitter(bits):
     ]
 
 
-def clock_sources(delay, prefix=""):
+def clock_sources(delay):
     start = (TX_DELAY + delay - CLOCK_EDGE / 2) % CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     timing = f"{start:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {width:.6g} {CLOCK_PERIOD:.6g}"
     return [
-        f"v{prefix}ckp {prefix}cksp 0 pulse(0 {{vdd}} {timing})",
-        f"v{prefix}ckn {prefix}cksn 0 pulse({{vdd}} 0 {timing})",
+        f"vckp cksp 0 pulse(0 {{vdd}} {timing})",
+        f"vckn cksn 0 pulse({{vdd}} 0 {timing})",
     ], start + CLOCK_EDGE / 2
 
 
@@ -163,16 +168,30 @@ def numbers(log, names):
 
 # pad capacitance and centre tap
 
-def input_deck(setup):
+def input_deck(setup, values):
+    clocks, _ = clock_sources(0.0)
     lines = [
-        "Enatrim lane, input capacitance and common mode",
+        "Enatrim lane, input capacitance, common mode and slicer clock delay",
         *includes(setup),
         "vdd vdd 0 {vdd}",
-        "vpre pre 0 0",
+        *control_sources(values),
         "xterm padp padn vcm pre vdd 0 rx_term",
         "vesd pad 0 dc 0.8 ac 1",
         "xesd pad vdd 0 rx_esd",
+        *clocks,
+        "rckp cksp ckp 50",
+        "rckn cksn ckn 50",
+        "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+        "cwclki clk_i 0 50f",
+        "cwclkib clk_ib 0 50f",
+        "cwclkcal clk_cal 0 30f",
+        "xmuxeven clk_i clk_cal cal late0 late1 late2 late3 clk_even late_even vdd 0 clkmux",
+        "xmuxodd clk_ib clk_cal cal late0 late1 late2 late3 clk_odd late_odd vdd 0 clkmux",
+        f"cclkeven clk_even 0 {SLICER_CLOCK_LOAD:g}",
+        f"cclkodd clk_odd 0 {SLICER_CLOCK_LOAD:g}",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "op",
         "let common = v(vcm)",
         "print common",
@@ -180,24 +199,60 @@ def input_deck(setup):
         "ac lin 1 625meg 625meg",
         "let esd = -imag(i(vesd)) / (2 * pi * 625e6)",
         "print esd",
+        f"tran 2p {4 * CLOCK_PERIOD:.6g} 0 10p",
+        "let clock_even = v(clk_even)",
+        "let clock_odd = v(clk_odd)",
+        "let vdd_level = v(vdd)",
+        "wrdata clocks.txt clock_even clock_odd vdd_level",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def clock_delays(record):
+    """Delay of each phase's slicer clock after its source edge, modulo the clock period."""
+    _, first_clock = clock_sources(0.0)
+    half = 0.5 * float(np.mean(record["vdd_level"]))
+    delays = {}
+    for phase in ("even", "odd"):
+        edges = measure.crossings(record["time"], record[f"clock_{phase}"], half, "rise")
+        if edges.size == 0:
+            raise BenchError(f"the {phase} slicer clock never rose")
+        delays[phase] = float((edges[-1] - sampling_edge(first_clock, phase)) % CLOCK_PERIOD)
+    return delays
+
+
 # thresholds, one chain per slicer so that all four are searched at once
 
-def search_deck(setup, values, boost, drive, common):
+def level_changes(first_edge, count):
+    """Times at which the drive moves to each following level, half a clock period before its edge."""
+    return [first_edge + (SEARCH_SETTLE + index) * CLOCK_PERIOD - UI for index in range(1, count)]
+
+
+def staircase(levels, first_edge, common, sign):
+    """PWL of one pad side, every level held for one sampling edge after a settling hold."""
+    times, volts = [0.0], [levels[0]]
+    for change, level in zip(level_changes(first_edge, len(levels)), levels[1:]):
+        times += [change, change + CLOCK_EDGE]
+        volts += [volts[-1], level]
+    return prbs.pwl_text(times, [common + sign * level / 2 for level in volts])
+
+
+def sampling_edge(first_clock, phase):
+    return first_clock + (0 if phase == "even" else UI)
+
+
+def search_deck(setup, values, drive, common, delays):
+    clocks, first_clock = clock_sources(0.0)
+    count = len(next(iter(drive.values())))
+    stop = first_clock + 2 * UI + (SEARCH_SETTLE + count + 1) * CLOCK_PERIOD
     lines = [
         "Enatrim lane, slicer thresholds",
         *includes(setup),
         "vdd vdd 0 {vdd}",
         *control_sources(values),
-    ]
-    clocks, _ = clock_sources(0.0)
-    lines += clocks
-    lines += [
+        *clocks,
         "rckp cksp ckp 50",
         "rckn cksn ckn 50",
         "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
@@ -208,14 +263,15 @@ def search_deck(setup, values, boost, drive, common):
     for index, slicer in enumerate(SLICERS):
         phase, polarity = slicer_phase(slicer)
         clock = "clk_i" if phase == "even" else "clk_ib"
+        edge = sampling_edge(first_clock, phase) + delays[phase]
         select = "control_high" if polarity == "p" else "control_low"
         selectb = "control_low" if polarity == "p" else "control_high"
         k = f"_{index}"
         flags = [f"{flag}_{polarity}{k}" for polarity in "pm" for flag in ("up", "dn", "lateup", "latedn")]
         lines += [
             f"* {slicer}",
-            f"vp{k} sp{k} 0 {common + drive[slicer] / 2:.6f}",
-            f"vn{k} sn{k} 0 {common - drive[slicer] / 2:.6f}",
+            f"vp{k} sp{k} 0 {staircase(drive[slicer], edge, common, 1)}",
+            f"vn{k} sn{k} 0 {staircase(drive[slicer], edge, common, -1)}",
             f"rp{k} sp{k} padp{k} 50",
             f"rn{k} sn{k} padn{k} 50",
             f"xterm{k} padp{k} padn{k} vcm{k} pre vdd 0 rx_term",
@@ -242,7 +298,7 @@ def search_deck(setup, values, boost, drive, common):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {SEARCH_CYCLES * CLOCK_PERIOD:.6g} 0 10p",
+        f"tran 2p {stop:.6g} 0 10p",
         *[f"let {vector} = {expression}" for vector, expression in vectors.items()],
         continued(["wrdata", "search.txt", *vectors]),
         ".endc",
@@ -251,57 +307,53 @@ def search_deck(setup, values, boost, drive, common):
     return "\n".join(lines) + "\n", list(vectors)
 
 
-def last_decision(record, slicer):
+def staircase_decisions(record, slicer, levels, first_edge):
+    """(drive, sampled input, decision) for every level, decision None when neither output fired."""
     time = record["time"]
     half = 0.5 * float(np.mean(record["vdd_level"]))
     edges = measure.crossings(time, record[f"clock_{slicer}"], half, "rise")
-    edges = edges[edges + 1.5 * UI <= time[-1]]
-    if edges.size < 2:
-        raise BenchError(f"{slicer} was clocked fewer than twice in the threshold search")
-    edge = edges[-1]
-    window = (time >= edge) & (time <= edge + 1.5 * UI)
-    fired_p = np.max(record[f"op_{slicer}"][window]) > half
-    fired_n = np.max(record[f"on_{slicer}"][window]) > half
-    sampled = float(measure.sample(time, record[f"input_{slicer}"], [edge])[0])
-    if fired_p and fired_n:
-        raise BenchError(f"{slicer} fired both outputs in the threshold search")
-    return (1 if fired_p else 0 if fired_n else None), sampled
+    changes = level_changes(first_edge, len(levels))
+    starts = [changes[0] - CLOCK_PERIOD] + changes
+    found = []
+    for level, start in zip(levels, starts):
+        inside = edges[(edges > start + CLOCK_EDGE) & (edges <= start + CLOCK_PERIOD)]
+        if inside.size != 1 or inside[0] + 1.5 * UI > time[-1]:
+            raise BenchError(f"{slicer} has {inside.size} clock edges for one level of the threshold search")
+        edge = inside[0]
+        window = (time >= edge) & (time <= edge + 1.5 * UI)
+        fired_p = np.max(record[f"op_{slicer}"][window]) > half
+        fired_n = np.max(record[f"on_{slicer}"][window]) > half
+        if fired_p and fired_n:
+            raise BenchError(f"{slicer} fired both outputs in the threshold search")
+        sampled = float(measure.sample(time, record[f"input_{slicer}"], [edge])[0])
+        found.append((level, sampled, 1 if fired_p else 0 if fired_n else None))
+    return found
 
 
-def search_trial(setup, values, boost, drive, common, folder):
-    deck, vectors = search_deck(setup, values, boost, drive, common)
-    spice.run(deck, folder)
-    record = measure.read_wrdata(pathlib.Path(folder) / "search.txt", vectors)
-    return {slicer: last_decision(record, slicer) for slicer in SLICERS}
-
-
-def thresholds(setup, values, boost, common, folder):
-    """Bisect the drive of every chain to the point where its slicer's decision flips."""
-    low = {slicer: -SEARCH_LIMIT for slicer in SLICERS}
-    high = {slicer: SEARCH_LIMIT for slicer in SLICERS}
-    below, above = {}, {}
-    for name, drive, want in (("low", low, 0), ("high", high, 1)):
-        result = search_trial(setup, values, boost, drive, common, folder / name)
-        for slicer, (decision, sampled) in result.items():
-            if decision != want:
+def thresholds(setup, values, common, delays, folder):
+    """Narrow each slicer's bracket round by round; the threshold is the middle of the sampled inputs."""
+    drive = {slicer: list(np.linspace(-SEARCH_LIMIT, SEARCH_LIMIT, SEARCH_LEVELS + 2)) for slicer in SLICERS}
+    _, first_clock = clock_sources(0.0)
+    low, high = {}, {}
+    for round_index in range(SEARCH_ROUNDS):
+        deck, vectors = search_deck(setup, values, drive, common, delays)
+        trial = pathlib.Path(folder) / f"round{round_index}"
+        spice.run(deck, trial)
+        record = measure.read_wrdata(trial / "search.txt", vectors)
+        for slicer in SLICERS:
+            phase, _ = slicer_phase(slicer)
+            edge = sampling_edge(first_clock, phase) + delays[phase]
+            found = staircase_decisions(record, slicer, drive[slicer], edge)
+            if round_index == 0 and (found[0][2] != 0 or found[-1][2] != 1):
                 raise BenchError(f"{slicer} threshold lies outside the search range")
-            (below if want == 0 else above)[slicer] = sampled
-
-    done = set()
-    for step in range(SEARCH_STEPS):
-        middle = {slicer: 0.5 * (low[slicer] + high[slicer]) for slicer in SLICERS}
-        result = search_trial(setup, values, boost, middle, common, folder / f"step{step:02d}")
-        for slicer, (decision, sampled) in result.items():
-            if slicer in done:
-                continue
-            if decision is None:
-                below[slicer] = above[slicer] = sampled
-                done.add(slicer)
-            elif decision == 1:
-                high[slicer], above[slicer] = middle[slicer], sampled
-            else:
-                low[slicer], below[slicer] = middle[slicer], sampled
-    return {slicer: 0.5 * (below[slicer] + above[slicer]) for slicer in SLICERS}
+            for level, sampled, decision in found:
+                if decision in (0, None) and (slicer not in low or level > low[slicer][0]):
+                    low[slicer] = (level, sampled)
+                if decision in (1, None) and (slicer not in high or level < high[slicer][0]):
+                    high[slicer] = (level, sampled)
+            bottom, top = low[slicer][0], high[slicer][0]
+            drive[slicer] = list(bottom + (top - bottom) * np.arange(1, SEARCH_LEVELS + 1) / (SEARCH_LEVELS + 1))
+    return {slicer: 0.5 * (low[slicer][1] + high[slicer][1]) for slicer in SLICERS}
 
 
 # lane transient
@@ -523,8 +575,38 @@ def analyse(record, bits, phantom, threshold, compare):
     all_samples = np.array([phases[phase][3][index] for _, phase, index in order])
     results["cursors"] = cursors(all_samples[SETTLE:], sent, slicer_offset + SETTLE, len(order) - SETTLE)
     results["fold_reference"] = float(phases["even"][0][0])
-    results["sampling_even"] = float(np.mean((phases["even"][0] - phases["even"][0][0]) % (2 * UI)))
+    results["phase_scan"] = phase_scan(record, phases, order, sent, slicer_offset, threshold)
     return results
+
+
+def phase_scan(record, phases, order, sent, offset, threshold):
+    """Eye and cursors with every sampling edge moved by a shift, from the same slicer-input record.
+
+    The slicer is chosen by the previous transmitted bit, and kickback at the moved edges is not
+    simulated, so the scan only ranks sampling phases.
+    """
+    time = record["time"]
+    scan = []
+    for shift in SCAN_SHIFTS:
+        times = np.array([phases[phase][0][index] for _, phase, index in order]) + shift
+        if times[-1] > time[-1] or times[SETTLE] < time[0]:
+            continue
+        values = measure.sample(time, record["data"], times[SETTLE:])
+        bits = np.array(sent[offset + SETTLE:offset + len(order)])
+        previous = np.array(sent[offset + SETTLE - 1:offset + len(order) - 1])
+        owners = [phase for _, phase, _ in order[SETTLE:]]
+        samples, expected, selected, limits = [], [], [], []
+        for slicer in SLICERS:
+            phase, polarity = slicer_phase(slicer)
+            mine = np.array([owner == phase for owner in owners])
+            samples.append(values[mine])
+            expected.append(bits[mine])
+            selected.append((previous[mine] == (polarity == "p")).astype(int))
+            limits.append(threshold[slicer])
+        eye, _ = measure.eye_mv(samples, expected, limits, selected)
+        fit = cursors(np.concatenate(([0.0] * SETTLE, values))[SETTLE:], sent, offset + SETTLE, len(values))
+        scan.append({"shift_ps": shift * 1e12, "eye_mv": eye, **fit})
+    return scan
 
 
 def plot_eye(path, record, results, threshold, start):
@@ -632,12 +714,14 @@ def run(setup, arguments):
     boost = BOOST[name] if arguments.boost is None else arguments.boost
     h1_code = H1_CODE[name] if arguments.h1_code is None else arguments.h1_code
     clock_delay = CLOCK_DELAY[name] if arguments.clock_delay_ps is None else arguments.clock_delay_ps * 1e-12
-    values = control_values(name, boost, h1_code)
+    values = control_values(boost, h1_code)
     rundir = setup["rundir"]
 
     # pad capacitance and the centre tap for the threshold search
-    log = spice.run(input_deck(setup), rundir / "input")
+    log = spice.run(input_deck(setup, values), rundir / "input")
     found = numbers(log, ["common", "esd"])
+    delays = clock_delays(measure.read_wrdata(rundir / "input" / "clocks.txt",
+                                              ["clock_even", "clock_odd", "vdd_level"]))
     pad_bench = PAD_CAPACITANCE - found["esd"]
     if not 0 < pad_bench < PAD_CAPACITANCE:
         raise BenchError(f"rx_esd capacitance {found['esd']:.3g} F leaves no bench capacitor")
@@ -650,7 +734,7 @@ def run(setup, arguments):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         lane_job = pool.submit(spice.run, deck, rundir / "lane", 60)
-        search_job = pool.submit(thresholds, setup, values, boost, found["common"], rundir / "search")
+        search_job = pool.submit(thresholds, setup, values, found["common"], delays, rundir / "search")
         log = lane_job.result()
         threshold = search_job.result()
 

@@ -2,6 +2,7 @@
 """Preamble residue at the calibration clock over qsel and the cph delay code."""
 
 import argparse
+import hashlib
 import json
 import pathlib
 import re
@@ -28,9 +29,13 @@ BOOST = {"long": 3, "short": 1}
 SETTLE_UI = 40
 READ_PERIODS = 4
 WINDOW_PERIODS = 3
+CHECK_PERIODS = 4
 CODES = 32
 LIMIT_MV = 30.0
 PLACEMENT_TOLERANCE = 20e-12
+PHASE_STEP = 5e-12
+CLOCK_SETTLE = 16e-9
+CHECKS = [(0, 0), (1, 0), (0, 16), (1, 16)]
 SLICERS = ("evenp", "evenm", "oddp", "oddm")
 
 
@@ -66,9 +71,10 @@ def pwl(points, repeat=None):
     return continued(words)
 
 
-def deck(title, corner, body, channel_file):
+def deck(title, corner, body, channel_file=None):
     text = title + "\n" + "\n".join(body) + "\n"
-    return spice.assemble(text, spice.header(corner), spice.netlists() + [channel_file])
+    extra = [channel_file] if channel_file else []
+    return spice.assemble(text, spice.header(corner), spice.netlists() + extra)
 
 
 # stimulus
@@ -97,7 +103,7 @@ def clock_sources(delay):
 def preamble_sources(stop):
     count = int(np.ceil((stop - TX_DELAY) / UI)) + 4
     count += -count % 4
-    times, high, low = prbs.waveform(prbs.preamble(count), delay=TX_DELAY)
+    times, high, low = prbs.waveform(prbs.preamble(count), delay=TX_DELAY, rest=True)
     return [
         f"vtxp txsp 0 {prbs.pwl_text(times, high)}",
         f"vtxn txsn 0 {prbs.pwl_text(times, low)}",
@@ -125,14 +131,13 @@ def control_sources(values):
     return lines
 
 
-def sweep_sources(start):
-    """qsel and cph stepped through every code, one window each, qsel 0 first."""
+def schedule_sources(start, schedule, periods=WINDOW_PERIODS):
+    """qsel and cph held for one window per (qsel, cph) pair, from start on."""
     changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)]}
-    for window in range(2 * CODES):
-        qsel, code = divmod(window, CODES)
+    for window, (qsel, code) in enumerate(schedule):
         levels = {"qsel": qsel, **{f"cph{bit}": (code >> bit) & 1 for bit in range(5)}}
         for name, level in levels.items():
-            changes[name].append((start + window * WINDOW_PERIODS * PERIOD, level))
+            changes[name].append((start + window * periods * PERIOD, level))
     lines = []
     for name, steps in changes.items():
         points, level = [(0.0, "0")], 0
@@ -167,7 +172,7 @@ def receiver(name, pad_bench, slicers, clocked):
 
     # slicers on clk_s during calibration, held in precharge for the pulse
     if slicers:
-        for index, slicer in enumerate(SLICERS):
+        for slicer in SLICERS:
             clock = ("s_even" if slicer.startswith("even") else "s_odd") if clocked else "control_low"
             lines += [
                 f"x{slicer} datap datan {clock} op_{slicer} on_{slicer} thp_{slicer} thn_{slicer} "
@@ -184,7 +189,7 @@ def receiver(name, pad_bench, slicers, clocked):
     return lines
 
 
-def clocks(delay, slicers, clocked):
+def clocks(delay, slicers_clocked):
     lines = clock_sources(delay) + [
         "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
         "cwclki clk_i 0 50f",
@@ -192,11 +197,18 @@ def clocks(delay, slicers, clocked):
         "cwclkcal clk_cal 0 30f",
         "xmux_even clk_i clk_cal cal late0 late1 late2 late3 s_even late_even vdd 0 clkmux",
         "xmux_odd clk_ib clk_cal cal late0 late1 late2 late3 s_odd late_odd vdd 0 clkmux",
-        "xdeser control_low control_low clk_i clk_ib control_low w0 w1 w2 w3 w4 w5 w6 w7 vdd 0 deser",
-        "xdiv clk_i control_low wclk vdd 0 clkdiv",
     ]
 
-    # clk_s: two slicers where they are clocked, else tails and precharge devices of that size
+    # flip-flop clock inputs of the deserialiser and divider (4 on clk_i, 8 on clk_ib) as
+    # inverters of the same gate width, to keep the long sweeps short
+    for net, flops in (("clk_i", 4), ("clk_ib", 8)):
+        lines += [
+            f"xffn_{net} ff_{net} {net} 0 0 sg13_lv_nmos w={0.75 * flops:g}u l=0.13u ng=1 m=1",
+            f"xffp_{net} ff_{net} {net} vdd vdd sg13_lv_pmos w={1.05 * flops:g}u l=0.13u ng=1 m=1",
+            f"cff_{net} ff_{net} 0 5f",
+        ]
+
+    # clk_s: the slicers where they are clocked, else tails and precharge devices of that size
     for phase in ("even", "odd"):
         net = f"s_{phase}"
         lines += [
@@ -204,7 +216,7 @@ def clocks(delay, slicers, clocked):
             f"cws_{phase} {net} 0 20f",
             f"cwl_{phase} late_{phase} 0 20f",
         ]
-        if not (slicers and clocked):
+        if not slicers_clocked:
             lines += [
                 f"xtail_{phase} 0 {net} 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=4",
                 f"xpre_{phase} vdd {net} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8",
@@ -214,7 +226,7 @@ def clocks(delay, slicers, clocked):
 
 # runs
 
-def pad_capacitor(corner, name, folder):
+def pad_capacitor(corner, folder):
     body = [
         "vdd vdd 0 {vdd}",
         "vpre pre 0 0",
@@ -232,23 +244,31 @@ def pad_capacitor(corner, name, folder):
         ".endc",
         ".end",
     ]
-    channel_file = ROOT / "build" / "channel" / f"channel_{name}.sp"
-    log = spice.run(deck("Enatrim pad capacitance", corner, body, channel_file), folder)
+    log = spice.run(deck("Enatrim pad capacitance", corner, body), folder)
     esd = numbers(log, ["esd"])["esd"]
     if not 0 < esd < PAD_CAPACITANCE:
         raise BenchError(f"rx_esd capacitance {esd:.3g} F leaves no bench capacitor")
     return esd
 
 
-def codes(boost, **extra):
-    values = {"pre": 0, "cal": 1, "boost0": boost & 1, "boost1": boost >> 1}
+def codes(boost=None, **extra):
+    values = {"pre": 0, "cal": 1}
+    if boost is not None:
+        values.update(boost0=boost & 1, boost1=boost >> 1)
     values.update({f"late{bit}": 0 for bit in range(4)})
     values.update(extra)
     return values
 
 
-def probe(corner, name, pad_bench, slicers, folder):
-    """Pulse peak and cursors at the CTLE output, and the clock receiver's latency."""
+def channel_file(name):
+    path = ROOT / "build" / "channel" / f"channel_{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"missing {path}, run make channels")
+    return path
+
+
+def probe(corner, name, boost, pad_bench, slicers, folder):
+    """Pulse at the CTLE output and the clock receiver's latency from ckp to clk_i."""
     arrival = TX_DELAY + channel.LINES[name].delay
     stop = max(arrival + 16 * UI, 16e-9)
     static = {"qsel": 0, **{f"cph{bit}": 0 for bit in range(5)}}
@@ -256,37 +276,44 @@ def probe(corner, name, pad_bench, slicers, folder):
         "vdd vdd 0 {vdd}",
         *pulse_sources(),
         *receiver(name, pad_bench, slicers, clocked=False),
-        *clocks(0.0, slicers, clocked=False),
-        *control_sources(codes(BOOST[name], **static)),
+        *clocks(0.0, slicers_clocked=False),
+        *control_sources(codes(boost, **static)),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.6g} 0 5p",
+        f"tran 2p {stop:.6g} 0 10p",
         "let data = v(datap) - v(datan)",
         "let clock_i = v(clk_i)",
         "wrdata probe.txt data clock_i",
         ".endc",
         ".end",
     ]
-    channel_file = ROOT / "build" / "channel" / f"channel_{name}.sp"
-    spice.run(deck(f"Enatrim pulse probe, {name} channel", corner, body, channel_file), folder)
+    spice.run(deck(f"Enatrim pulse probe, {name} channel", corner, body, channel_file(name)), folder)
     record = measure.read_wrdata(pathlib.Path(folder) / "probe.txt", ["data", "clock_i"])
     time, data = record["time"], record["data"]
 
+    # centre between the half-height points, because a saturated pulse peaks at its front
     base = float(measure.sample(time, data, [TX_DELAY])[0])
     inside = (time > TX_DELAY) & (time < stop - 4 * UI)
     index = np.flatnonzero(inside)[np.argmax(data[inside])]
     peak = parabolic_peak(time, data, index)
-    if peak + 3 * UI > time[-1]:
-        raise BenchError("pulse peak too close to the end of the probe")
-    cursors = measure.sample(time, data, [peak - UI, peak, peak + UI, peak + 2 * UI]) - base
+    half = base + 0.5 * (float(np.max(data[inside])) - base)
+    before = measure.crossings(time, data, half, "rise")
+    after = measure.crossings(time, data, half, "fall")
+    before, after = before[before <= peak], after[after >= peak]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("pulse has no half-height points around its peak")
+    centre = 0.5 * (before[-1] + after[0])
+    if centre + 3 * UI > time[-1]:
+        raise BenchError("pulse centre too close to the end of the probe")
+    cursors = measure.sample(time, data, [centre - UI, centre, centre + UI, centre + 2 * UI]) - base
 
     edges = residue.rising_edges(time, record["clock_i"], start=stop - 2.5 * PERIOD,
                                  level=0.5 * spice.corners()[corner]["vdd"])
     if edges.size < 2:
         raise BenchError("clk_i has too few edges at the end of the probe")
     return {
-        "peak_s": peak,
+        "centre_s": centre, "peak_s": peak, "width_s": after[0] - before[-1],
         "h_minus1_v": float(cursors[0]), "h0_v": float(cursors[1]),
         "h1_v": float(cursors[2]), "h2_v": float(cursors[3]),
         "clock_latency_s": float(np.mod(edges[-1] - TX_DELAY, PERIOD)),
@@ -304,40 +331,99 @@ def parabolic_peak(time, data, index):
     return float(t1 - fit[1] / (2 * fit[0]))
 
 
-def sweep(corner, name, pad_bench, slicers, delay, folder):
+def gray(count):
+    return [index ^ (index >> 1) for index in range(count)]
+
+
+def clock_sweep(corner, delay, folder):
+    """Offset of the clk_cal edge from the clk_i edge before it, per (qsel, cph).
+
+    The codes go in Gray order, forward at qsel 0 and back at qsel 1, and only the last edge
+    of a window is used, because a switched delay capacitor needs about two clock periods to
+    settle after its switch opens.
+    """
+    start = CLOCK_SETTLE
+    schedule = [(0, code) for code in gray(CODES)] + [(1, code) for code in reversed(gray(CODES))]
+    stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + 0.2e-9
+    body = [
+        "vdd vdd 0 {vdd}",
+        *clocks(delay, slicers_clocked=False),
+        *control_sources(codes()),
+        *schedule_sources(start, schedule),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.6g} {start - 2 * PERIOD:.6g} 10p",
+        "let clock_i = v(clk_i)",
+        "let clock_cal = v(clk_cal)",
+        "wrdata clocks.txt clock_i clock_cal",
+        ".endc",
+        ".end",
+    ]
+    spice.run(deck("Enatrim calibration clock sweep", corner, body), folder, minutes=20)
+    return clock_offsets(folder, corner)
+
+
+def clock_offsets(folder, corner):
+    """Offsets from a clock sweep's record; they do not depend on the channel or the clock delay."""
+    folder = pathlib.Path(folder).absolute()
+    header = (folder / "deck.sp").read_text().splitlines()[1]
+    if header != f"* {corner}":
+        raise BenchError(f"clock sweep in {folder} was run at {header[2:]!r}, not {corner}")
+    start = CLOCK_SETTLE
+    schedule = [(0, code) for code in gray(CODES)] + [(1, code) for code in reversed(gray(CODES))]
+    record = measure.read_wrdata(folder / "clocks.txt", ["clock_i", "clock_cal"])
+    time = record["time"]
+    level = 0.5 * spice.corners()[corner]["vdd"]
+    data_edges = residue.rising_edges(time, record["clock_i"], level=level)
+
+    offsets = np.zeros((2, CODES))
+    for window, (qsel, code) in enumerate(schedule):
+        end = start + (window + 1) * WINDOW_PERIODS * PERIOD
+        cal = residue.rising_edges(time, record["clock_cal"], end - PERIOD, end, level)
+        if cal.size != 1:
+            raise BenchError(f"{cal.size} clk_cal edges in the last period at qsel {qsel} cph {code}")
+        before = np.searchsorted(data_edges, cal, side="right") - 1
+        if before[0] < 0:
+            raise BenchError("clk_cal edge before the first clk_i edge")
+        offsets[qsel, code] = float(cal[0] - data_edges[before[0]])
+    return offsets
+
+
+def steady_run(corner, name, boost, pad_bench, slicers, delay, folder):
     steady = TX_DELAY + channel.LINES[name].delay + SETTLE_UI * UI
     start = steady + READ_PERIODS * PERIOD
-    stop = start + 2 * CODES * WINDOW_PERIODS * PERIOD + 0.2e-9
+    stop = start + len(CHECKS) * CHECK_PERIODS * PERIOD + 0.2e-9
     body = [
         "vdd vdd 0 {vdd}",
         *preamble_sources(stop),
         *receiver(name, pad_bench, slicers, clocked=True),
-        *clocks(delay, slicers, clocked=True),
-        *control_sources(codes(BOOST[name])),
-        *sweep_sources(start),
+        *clocks(delay, slicers_clocked=slicers),
+        *control_sources(codes(boost)),
+        *schedule_sources(start, CHECKS, CHECK_PERIODS),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.6g} {steady - 4 * UI:.6g} 5p",
+        f"tran 2p {stop:.6g} {steady - 4 * UI:.6g} 10p",
         "let data = v(datap) - v(datan)",
         "let clock_i = v(clk_i)",
         "let clock_ib = v(clk_ib)",
         "let clock_cal = v(clk_cal)",
-        "wrdata sweep.txt data clock_i clock_ib clock_cal",
+        "wrdata steady.txt data clock_i clock_ib clock_cal",
         ".endc",
         ".end",
     ]
-    channel_file = ROOT / "build" / "channel" / f"channel_{name}.sp"
-    spice.run(deck(f"Enatrim preamble residue, {name} channel", corner, body, channel_file), folder, minutes=20)
-    record = measure.read_wrdata(pathlib.Path(folder) / "sweep.txt", ["data", "clock_i", "clock_ib", "clock_cal"])
+    spice.run(deck(f"Enatrim preamble residue, {name} channel", corner, body, channel_file(name)),
+              folder, minutes=20)
+    record = measure.read_wrdata(pathlib.Path(folder) / "steady.txt", ["data", "clock_i", "clock_ib", "clock_cal"])
     return record, steady, start
 
 
-def analyse(record, corner, steady, start, target):
+def analyse(record, offsets, corner, steady, start, target):
     time, data = record["time"], record["data"]
     level = 0.5 * spice.corners()[corner]["vdd"]
 
-    # data clocks before the sweep, with cph 0 and qsel 0
+    # data clocks before the checks, with cph 0 and qsel 0
     first, second = residue.run_samples(time, data, record["clock_i"], record["clock_ib"],
                                         start=steady, stop=start, level=level)
     edges = residue.rising_edges(time, record["clock_i"], steady, start, level)
@@ -347,27 +433,46 @@ def analyse(record, corner, steady, start, target):
     zeros = np.sort(np.concatenate([measure.crossings(time, data, 0.0, way) for way in ("rise", "fall")]))
     zeros = zeros[(zeros >= steady) & (zeros < start)]
     if zeros.size < 3:
-        raise BenchError("too few preamble crossings before the sweep")
+        raise BenchError("too few preamble crossings before the checks")
     peaks = []
     for left, right in zip(zeros[:-1], zeros[1:]):
         inside = np.flatnonzero((time > left) & (time < right))
         if inside.size:
             peaks.append(time[inside[np.argmax(np.abs(data[inside]))]])
-    peak_offset = float(np.median(np.mod(np.array(peaks) - edges[0] + UI, 2 * UI) - UI))
+    peak_offset = float(np.median(np.mod(np.array(peaks) - edges[0] + UI, PERIOD) - UI))
 
-    # residue per window
-    table = np.zeros((2, CODES))
-    shifted = np.zeros(2)
-    for window in range(2 * CODES):
-        qsel, code = divmod(window, CODES)
-        begin = start + window * WINDOW_PERIODS * PERIOD
-        table[qsel, code] = residue.residue(time, data, record["clock_cal"],
-                                            start=begin + PERIOD, stop=begin + WINDOW_PERIODS * PERIOD,
-                                            level=level)
-        if code == 0:
-            cal = residue.rising_edges(time, record["clock_cal"], begin + PERIOD,
-                                       begin + WINDOW_PERIODS * PERIOD, level)
-            shifted[qsel] = np.mean(np.abs(measure.sample(time, data, cal + peak_offset)))
+    # every code from the steady waveform, each clk_i edge moved by that code's clk_cal offset
+    def folded(offset):
+        shifted = np.interp(time - offset, time, record["clock_i"])
+        return residue.residue(time, data, shifted, start=edges[0] + offset - PERIOD / 4,
+                               stop=edges[-1] + offset + PERIOD / 4, level=level)
+
+    table = np.array([[folded(offsets[qsel, code]) for code in range(CODES)] for qsel in (0, 1)])
+    at_sine_peak = min(folded(offsets[qsel, 0] + peak_offset) for qsel in (0, 1))
+    plan = min(folded(PERIOD / 4), folded(3 * PERIOD / 4))
+
+    # phases around the best one where s stays within the limit, against the largest cph step
+    grid = np.arange(0.0, PERIOD, PHASE_STEP)
+    curve = np.array([folded(offset) for offset in grid])
+    lowest = int(np.argmin(curve))
+    inside = np.roll(curve, -lowest) <= LIMIT_MV * 1e-3
+    if inside.all():
+        window = PERIOD
+    else:
+        window = (int(np.argmin(inside)) + int(np.argmin(inside[::-1]))) * PHASE_STEP
+    steps = [np.diff(np.unwrap(offsets[qsel] * 2 * np.pi / PERIOD)) * PERIOD / (2 * np.pi) for qsel in (0, 1)]
+    step_max = float(max(np.max(np.abs(step)) for step in steps))
+
+    # the same codes at the real clk_cal edges
+    direct, placed = {}, {}
+    for index, (qsel, code) in enumerate(CHECKS):
+        end = start + (index + 1) * CHECK_PERIODS * PERIOD
+        direct[(qsel, code)] = residue.residue(time, data, record["clock_cal"], start=end - 2 * PERIOD,
+                                               stop=end, level=level)
+        cal = residue.rising_edges(time, record["clock_cal"], end - PERIOD, end, level)
+        before = residue.rising_edges(time, record["clock_i"], end - 2 * PERIOD, cal[0], level)
+        placed[(qsel, code)] = float(cal[0] - before[-1])
+    mismatch = max(abs(direct[key] - table[key]) for key in direct)
 
     best_qsel, best_cph = np.unravel_index(np.argmin(table), table.shape)
     return {
@@ -376,9 +481,20 @@ def analyse(record, corner, steady, start, target):
         "clk_i_placement_error_ps": placement * 1e12,
         "sine_peak_after_clk_i_ps": peak_offset * 1e12,
         "residue_mv": (table * 1e3).tolist(),
-        "residue_mv_cph0_qsel0": table[0, 0] * 1e3, "residue_mv_cph0_qsel1": table[1, 0] * 1e3,
-        "residue_mv_cph0": float(np.min(table[:, 0])) * 1e3,
-        "residue_mv_cph0_clk_i_at_sine_peak": float(np.min(shifted)) * 1e3,
+        "cal_offset_ps": (offsets * 1e12).tolist(),
+        "direct_mv": {f"qsel{qsel}_cph{code}": value * 1e3 for (qsel, code), value in direct.items()},
+        "fold_mismatch_mv": mismatch * 1e3,
+        "direct_offset_ps": {f"qsel{qsel}_cph{code}": value * 1e12 for (qsel, code), value in placed.items()},
+        "residue_mv_cph0_qsel0": direct[(0, 0)] * 1e3, "residue_mv_cph0_qsel1": direct[(1, 0)] * 1e3,
+        "residue_mv_cph0": min(direct[(0, 0)], direct[(1, 0)]) * 1e3,
+        "residue_mv_cph0_clk_i_at_sine_peak": at_sine_peak * 1e3,
+        "residue_mv_plan_quadrature": plan * 1e3,
+        "residue_mv_any_phase": float(curve[lowest]) * 1e3,
+        "best_phase_after_clk_i_ps": float(grid[lowest]) * 1e12,
+        "residue_mv_phase": (curve * 1e3).tolist(),
+        "window_within_limit_ps": window * 1e12,
+        "cph_step_max_ps": step_max * 1e12,
+        "cal_offset_cph0_qsel0_ps": offsets[0, 0] * 1e12,
         "residue_mv_best": float(table[best_qsel, best_cph]) * 1e3,
         "best_cph": int(best_cph), "best_qsel": int(best_qsel),
     }
@@ -404,45 +520,54 @@ def plot(path, results, title):
 
 def run(arguments):
     name, corner = arguments.channel, arguments.corner
+    boost = BOOST[name] if arguments.boost is None else arguments.boost
     rundir = pathlib.Path(arguments.rundir).absolute()
-    channel_file = ROOT / "build" / "channel" / f"channel_{name}.sp"
-    if not channel_file.is_file():
-        raise BenchError(f"missing {channel_file}, run make channels")
+    channel_file(name)
     slicers = (ROOT / "build" / "netlist" / "slicer.spice").is_file()
 
-    esd = pad_capacitor(corner, name, rundir / "pad")
+    esd = pad_capacitor(corner, rundir / "pad")
     pad_bench = PAD_CAPACITANCE - esd
 
-    # clk_i on the second bit of a run, at the pulse peak
-    found = probe(corner, name, pad_bench, slicers, rundir / "probe")
-    chain = found["peak_s"] - (TX_DELAY + UI / 2)
+    # clk_i on the second bit of a run, at the centre of the pulse
+    found = probe(corner, name, boost, pad_bench, slicers, rundir / "probe")
+    chain = found["centre_s"] - (TX_DELAY + UI / 2)
     target = TX_DELAY + 1.5 * UI + chain
     delay = float(np.mod(target - TX_DELAY - found["clock_latency_s"], PERIOD))
 
-    record, steady, start = sweep(corner, name, pad_bench, slicers, delay, rundir / "sweep")
-    results = analyse(record, corner, steady, start, target)
+    if arguments.reuse_clocks:
+        offsets = clock_offsets(pathlib.Path(arguments.reuse_clocks) / "clocks", corner)
+    else:
+        offsets = clock_sweep(corner, delay, rundir / "clocks")
+    record, steady, start = steady_run(corner, name, boost, pad_bench, slicers, delay, rundir / "steady")
+    results = analyse(record, offsets, corner, steady, start, target)
     if abs(results["clk_i_placement_error_ps"]) > PLACEMENT_TOLERANCE * 1e12:
-        raise BenchError(f"clk_i landed {results['clk_i_placement_error_ps']:.1f} ps from the pulse peak")
+        raise BenchError(f"clk_i landed {results['clk_i_placement_error_ps']:.1f} ps from the pulse centre")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results.update(
-        corner=corner, channel=name, boost=BOOST[name], slicer_load="slicer" if slicers else "gate pairs",
+        corner=corner, channel=name, boost=boost, slicer_load="slicer" if slicers else "gate pairs",
         esd_ff=esd * 1e15, pad_bench_ff=pad_bench * 1e15,
         clock_delay_ps=delay * 1e12, chain_delay_ps=chain * 1e12,
+        pulse_width_ps=found["width_s"] * 1e12, pulse_peak_after_centre_ps=(found["peak_s"] - found["centre_s"]) * 1e12,
         pulse_h_minus1_mv=found["h_minus1_v"] * 1e3, pulse_h0_mv=found["h0_v"] * 1e3,
         pulse_h1_mv=found["h1_v"] * 1e3, pulse_h2_mv=found["h2_v"] * 1e3,
         cpu_s=usage.ru_utime + usage.ru_stime,
+        netlist_md5={path.stem: hashlib.md5(path.read_bytes()).hexdigest()
+                     for path in sorted((ROOT / "build" / "netlist").glob("*.spice"))},
     )
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
     if arguments.plot:
-        plot(arguments.plot, results, f"{name} channel, {corner}")
+        plot(arguments.plot, results, f"{name} channel, {corner}, boost {boost}")
 
-    for key in ("slicer_load", "esd_ff", "pad_bench_ff", "clock_delay_ps", "chain_delay_ps",
+    for key in ("boost", "slicer_load", "esd_ff", "pad_bench_ff", "clock_delay_ps", "chain_delay_ps",
+                "pulse_width_ps", "pulse_peak_after_centre_ps",
                 "pulse_h_minus1_mv", "pulse_h0_mv", "pulse_h1_mv", "pulse_h2_mv",
                 "h0_minus_h1_mv", "h0_plus_h1_mv", "h0_mv", "h1_mv",
-                "clk_i_placement_error_ps", "sine_peak_after_clk_i_ps",
+                "clk_i_placement_error_ps", "sine_peak_after_clk_i_ps", "fold_mismatch_mv",
                 "residue_mv_cph0_qsel0", "residue_mv_cph0_qsel1", "residue_mv_cph0",
-                "residue_mv_cph0_clk_i_at_sine_peak", "residue_mv_best", "best_cph", "best_qsel", "cpu_s"):
+                "residue_mv_cph0_clk_i_at_sine_peak", "cal_offset_cph0_qsel0_ps",
+                "residue_mv_plan_quadrature", "residue_mv_any_phase", "best_phase_after_clk_i_ps",
+                "window_within_limit_ps", "cph_step_max_ps", "residue_mv_best", "best_cph", "best_qsel", "cpu_s"):
         value = results[key]
         print(f"{key} = {value:.2f}" if isinstance(value, float) else f"{key} = {value}")
 
@@ -452,11 +577,14 @@ def main():
     parser.add_argument("--channel", choices=sorted(channel.LINES), required=True)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--rundir", required=True)
+    parser.add_argument("--boost", type=int, choices=range(4), help="boost code other than the channel's own")
     parser.add_argument("--plot", help="residue against cph (png)")
+    parser.add_argument("--reuse-clocks", metavar="RUNDIR",
+                        help="clock sweep of an earlier run folder at the same corner")
     arguments = parser.parse_args()
     try:
         run(arguments)
-    except (BenchError, RuntimeError, ValueError, OSError, KeyError) as error:
+    except (BenchError, RuntimeError, ValueError, OSError, KeyError, TypeError) as error:
         print(f"preamble residue bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

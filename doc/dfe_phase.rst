@@ -87,6 +87,8 @@ The fired flags are set while op (up) or on (dn) is high. Because op and on rest
 
 The late flags record a decision that was still open at the rising edge of clk_late. The node open is nor(op, on) while clk_late is low and is held while clk_late is high, so it tells whether the decision was still open at that edge. lateup is set when op, clk_late and open are high together, and latedn when on, clk_late and open are. A decision 45 ps before clk_late at the pd pins is recorded as early, and one 35 ps after it as late, at all three corners.
 
+en follows sel without a latch. A select that rises while op or on is still high in its reset tail can therefore count a decision of the slicer that was not selected. This needs the select to arrive earlier than the margin described in the note dfemux select race, less the enable and set delays of about 100 ps, and has not been simulated with the lane's slicer.
+
 clr is asynchronous and dominant. A flag is cleared within 0.6 ns at the slow corner, so clr must stay high for at least 1 ns. The flags drive 20 fF of wire to the logic's synchronisers and settle within 0.5 ns of a set at the slow corner.
 
 Decision mux
@@ -111,7 +113,7 @@ The loads in ``spice/dfe_phase.sp`` assume 0.2 fF/µm and a 100 µm by 80 µm ph
 Results
 -------
 
-Figures from the schematic with estimated wire loads. The phase testbench was run with kit-device stand-ins for slicer, thdac and trimdac, because those schematics did not exist yet, so its figures describe the stand-ins, not the lane's slicer.
+Figures from the schematic with estimated wire loads. The phase testbench used the slicer, thdac, trimdac and clkmux schematics as netlisted at the time of the run, and those blocks were still being designed, so its figures must be taken again once they are final.
 
 .. list-table::
    :header-rows: 1
@@ -159,20 +161,40 @@ Figures from the schematic with estimated wire loads. The phase testbench was ru
      - 61
      - 78
      - µW
-   * - decision held, selection, threshold shift
-     - dfe_phase_hold (stand-ins)
+   * - decision held (hold_ok)
+     - dfe_phase_hold
      - pass
-     - SLOWHOLD
-     - FASTHOLD
+     - pass
+     - pass
+     -
+   * - slicer outputs at rest (rest_ok)
+     - dfe_phase_hold
+     - pass
+     - fail
+     - pass
+     -
+   * - selection and threshold shift (pattern_ok)
+     - dfe_phase_hold
+     - pass
+     - pass
+     - pass
      -
    * - clk_data to q at 20 mV
-     - dfe_phase_hold (stand-ins)
-     - 638
-     - SLOWDELAY
-     - FASTDELAY
+     - dfe_phase_hold
+     - 619
+     - 871
+     - 453
      - ps
+   * - phase power, one decision per period
+     - dfe_phase_hold
+     - 543
+     - 481
+     - 616
+     - µW
 
-The power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. For four pds, two muxes and two latches this is 266 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
+At the slow corner the slicer outputs of bits 0, 1 and 3 to 5 (threshold codes at 0) were still above 10 % of the supply 300 ps after clk_s fell, so rest_ok fails there. q was held in every bit. The phase power includes the slicers, DACs and clkmux.
+
+The pd, mux and latch power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. For four pds, two muxes and two latches this is 266 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
 
 Testbenches
 -----------
@@ -181,4 +203,4 @@ Testbenches
 
 ``benches/dfemux_select.sp`` drives the four slicer outputs and the select through kit inverters, loads q and qb with another dfemux, a dff and the lane's wire, and runs seven bits through both select values. It prints the delays, ``mux_latch_power_uw`` and ``select_hold_ok``, which checks q and qb over every reset half.
 
-``benches/dfe_phase_hold.sp`` drives the input pair through 350 Ω per side at 0.9 V common mode, the clock through 50 Ω, and sel and selb through kit inverters. q is loaded as in the lane. Fourteen bits are run, six with the threshold codes at 0 and eight at code 12. The inputs of ±20 mV between the two thresholds decide differently for the two select values, and the select moves 450 ps before the sampling edge, while the previous outputs are still high. It prints ``hold_ok`` (q at its expected level over every reset half and the slicer outputs at rest) and ``q_delay_ps`` (clk_data to q, worst of four 20 mV bits with the threshold codes at 0).
+``benches/dfe_phase_hold.sp`` drives the input pair through 350 Ω per side at 0.9 V common mode, the clock through 50 Ω, and sel and selb through kit inverters. q is loaded as in the lane. Fourteen bits are run, six with the threshold codes at 0 and eight at code 12. The inputs of ±20 mV between the two thresholds decide differently for the two select values, and the select moves 450 ps before the sampling edge, which at the slow corner is while the previous outputs are still high. For every bit it reads the decision of the selected slicer. It prints ``hold_ok`` (q at that decision over the whole reset half of clk_s that follows), ``rest_ok`` (all four slicer outputs below 10 % of the supply from 300 ps after clk_s falls), ``pattern_ok`` (every selected decision as expected, which needs the right slicer and the threshold shift) and ``q_delay_ps`` (clk_data to q, worst of four 20 mV bits with the threshold codes at 0).

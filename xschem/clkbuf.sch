@@ -127,7 +127,7 @@ C {lab_pin.sym} 20 760 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 790 0 1 {name=l lab=vss}
 T {small, self-biased at vt, matches m1 m2} 50 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=M5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 640 0 0 {name=l lab=i1p}
 C {lab_pin.sym} 380 760 0 0 {name=l lab=i1p}
 C {lab_pin.sym} 420 610 0 1 {name=l lab=vdd}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 420 670 0 1 {name=l lab=i2p}
 C {lab_pin.sym} 420 730 0 1 {name=l lab=i2p}
 C {lab_pin.sym} 420 760 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 790 0 1 {name=l lab=vss}
-T {second gain stage, p 2.5x n for equal edges} 450 680 0 0 0.15 0.15 {}
+T {second gain stage, n 1.3u balances the chain duty cycle} 450 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 640 0 0 {name=l lab=i2p}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 20 1160 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 1190 0 1 {name=l lab=vss}
 T {as m3 m4} 50 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=M15 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=M16 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1040 0 0 {name=l lab=i1n}
 C {lab_pin.sym} 380 1160 0 0 {name=l lab=i1n}
 C {lab_pin.sym} 420 1010 0 1 {name=l lab=vdd}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1620 1130 0 1 {name=l lab=clk_ib}
 C {lab_pin.sym} 1620 1160 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 1190 0 1 {name=l lab=vss}
 T {as m11 m12} 1650 1080 0 0 0.15 0.15 {}
-T {90 deg limiters, scaled copy of the 0 deg chain} 0 1320 0 0 0.25 0.25 {}
+T {90 deg limiters, first two stages as the 0 deg chain} 0 1320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 0 {name=l lab=qp}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 20 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 1590 0 1 {name=l lab=vss}
 T {as m3 m4, same gate load on the rc node} 50 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1440 0 0 {name=M25 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1560 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1560 0 0 {name=M26 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1440 0 0 {name=l lab=q1p}
 C {lab_pin.sym} 380 1560 0 0 {name=l lab=q1p}
 C {lab_pin.sym} 420 1410 0 1 {name=l lab=vdd}
@@ -259,10 +259,6 @@ C {lab_pin.sym} 820 1530 0 1 {name=l lab=q2n}
 C {lab_pin.sym} 820 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 1590 0 1 {name=l lab=vss}
 T {as m7 m8} 850 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=C12 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1470 0 0 {name=l lab=q2p}
-C {lab_pin.sym} 1000 1530 0 0 {name=l lab=vss}
-T {16 ff, stands in for the m9 m10 gates} 1020 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M30 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1440 0 0 {name=l lab=q2p}
@@ -288,7 +284,7 @@ T {m11 m12 scaled by 1/10} 1650 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C13 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l lab=clk_q}
 C {lab_pin.sym} 2000 1530 0 0 {name=l lab=vss}
-T {12 ff, with the mux gate 1/10 of the clk_i load} 2020 1540 0 0 0.15 0.15 {}
+T {12 ff, trims the 90 deg chain to the 0 deg chain delay} 2020 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1840 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1840 0 0 {name=l lab=qn}
@@ -301,7 +297,7 @@ C {lab_pin.sym} 20 1960 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 1990 0 1 {name=l lab=vss}
 T {as m23 m24} 50 1880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1840 0 0 {name=M35 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1960 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1960 0 0 {name=M36 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1840 0 0 {name=l lab=q1n}
 C {lab_pin.sym} 380 1960 0 0 {name=l lab=q1n}
 C {lab_pin.sym} 420 1810 0 1 {name=l lab=vdd}
@@ -322,10 +318,6 @@ C {lab_pin.sym} 820 1930 0 1 {name=l lab=q2p}
 C {lab_pin.sym} 820 1960 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 1990 0 1 {name=l lab=vss}
 T {as m27 m28} 850 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1900 0 0 {name=C14 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1870 0 0 {name=l lab=q2n}
-C {lab_pin.sym} 1000 1930 0 0 {name=l lab=vss}
-T {as c12} 1020 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1960 0 0 {name=M40 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1840 0 0 {name=l lab=q2n}
@@ -427,237 +419,326 @@ C {lab_pin.sym} 1380 2480 0 0 {name=l lab=mb}
 C {lab_pin.sym} 1420 2480 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1420 2510 0 1 {name=l lab=vss}
 T {as m45 to m48} 1570 2300 0 0 0.15 0.15 {}
-T {cph delay line, eight rc cells, switched cap_cmim units of about 3.6 ff} 0 2620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M58 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cph delay line, eight cells of sharpener, driver, rc node with switched cap_cmim units of about 3.6 ff} 0 2620 0 0 0.25 0.25 {}
+T {Each cell restores full swing before its own rc node, so the cell delays add and the line stays monotonic at the slow corner.} 0 2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=M57 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2740 0 0 {name=l lab=d0}
 C {lab_pin.sym} -20 2860 0 0 {name=l lab=d0}
 C {lab_pin.sym} 20 2710 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 20 2740 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 2770 0 1 {name=l lab=e1}
-C {lab_pin.sym} 20 2830 0 1 {name=l lab=e1}
+C {lab_pin.sym} 20 2770 0 1 {name=l lab=f1}
+C {lab_pin.sym} 20 2830 0 1 {name=l lab=f1}
 C {lab_pin.sym} 20 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 2890 0 1 {name=l lab=vss}
-T {small, r8 dominates the cell} 40 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 150 2800 0 0 {name=R11 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 2770 0 0 {name=l lab=e1}
-C {lab_pin.sym} 150 2830 0 0 {name=l lab=d1}
-T {10 kohm, rc spread of the kit only} 40 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2700 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 2670 0 0 {name=l lab=d1}
-C {lab_pin.sym} 300 2730 0 0 {name=l lab=s1a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2860 0 0 {name=M59 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2830 0 1 {name=l lab=s1a}
-C {lab_pin.sym} 280 2860 0 0 {name=l lab=cph0}
-C {lab_pin.sym} 320 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 320 2890 0 1 {name=l lab=vss}
-T {unit, 1 lsb} 320 2720 0 0 0.15 0.15 {}
-T {switch well under 1 kohm} 320 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 450 2700 0 0 {name=C17 model=cap_cmim w=1.5e-6 l=1.5e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 450 2670 0 0 {name=l lab=d1}
-C {lab_pin.sym} 450 2730 0 0 {name=l lab=s1b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 2860 0 0 {name=M60 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 2830 0 1 {name=l lab=s1b}
-C {lab_pin.sym} 430 2860 0 0 {name=l lab=cph1}
-C {lab_pin.sym} 470 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 470 2890 0 1 {name=l lab=vss}
-T {2 units} 470 2720 0 0 0.15 0.15 {}
-T {2 switches} 470 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 2740 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2860 0 0 {name=M62 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 2740 0 0 {name=l lab=d1}
-C {lab_pin.sym} 680 2860 0 0 {name=l lab=d1}
-C {lab_pin.sym} 720 2710 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 720 2740 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 720 2770 0 1 {name=l lab=e2}
-C {lab_pin.sym} 720 2830 0 1 {name=l lab=e2}
-C {lab_pin.sym} 720 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 720 2890 0 1 {name=l lab=vss}
-T {as m57 m58} 740 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 850 2800 0 0 {name=R12 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 850 2770 0 0 {name=l lab=e2}
-C {lab_pin.sym} 850 2830 0 0 {name=l lab=d2}
-T {as r11} 740 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 2700 0 0 {name=C18 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1000 2670 0 0 {name=l lab=d2}
-C {lab_pin.sym} 1000 2730 0 0 {name=l lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2860 0 0 {name=M63 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2830 0 1 {name=l lab=s2}
-C {lab_pin.sym} 980 2860 0 0 {name=l lab=cph2}
-C {lab_pin.sym} 1020 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1020 2890 0 1 {name=l lab=vss}
-T {4 units} 1020 2720 0 0 0.15 0.15 {}
-T {4 switches} 1020 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2740 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2860 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2740 0 0 {name=l lab=d2}
-C {lab_pin.sym} 1280 2860 0 0 {name=l lab=d2}
-C {lab_pin.sym} 1320 2710 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1320 2740 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1320 2770 0 1 {name=l lab=e3}
-C {lab_pin.sym} 1320 2830 0 1 {name=l lab=e3}
-C {lab_pin.sym} 1320 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1320 2890 0 1 {name=l lab=vss}
-T {as m57 m58} 1340 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1450 2800 0 0 {name=R13 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1450 2770 0 0 {name=l lab=e3}
-C {lab_pin.sym} 1450 2830 0 0 {name=l lab=d3}
-T {as r11} 1340 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2700 0 0 {name=C19 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1600 2670 0 0 {name=l lab=d3}
-C {lab_pin.sym} 1600 2730 0 0 {name=l lab=s3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=M66 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2830 0 1 {name=l lab=s3}
-C {lab_pin.sym} 1580 2860 0 0 {name=l lab=cph3}
+T {sharpener, small so the rc node sees little fixed load} 40 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 2740 0 0 {name=M59 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 2860 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 2740 0 0 {name=l lab=f1}
+C {lab_pin.sym} 230 2860 0 0 {name=l lab=f1}
+C {lab_pin.sym} 270 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 270 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 270 2770 0 1 {name=l lab=e1}
+C {lab_pin.sym} 270 2830 0 1 {name=l lab=e1}
+C {lab_pin.sym} 270 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 270 2890 0 1 {name=l lab=vss}
+T {driver, 1.5 kohm against the 10 kohm of r11} 290 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 2800 0 0 {name=R11 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 2770 0 0 {name=l lab=e1}
+C {lab_pin.sym} 400 2830 0 0 {name=l lab=d1}
+T {10 kohm, the step follows the kit's rc spread} 290 2960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 550 2700 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 550 2670 0 0 {name=l lab=d1}
+C {lab_pin.sym} 550 2730 0 0 {name=l lab=s1a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 2860 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 2830 0 1 {name=l lab=s1a}
+C {lab_pin.sym} 530 2860 0 0 {name=l lab=cph0}
+C {lab_pin.sym} 570 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 570 2890 0 1 {name=l lab=vss}
+T {unit, 1 lsb} 570 2720 0 0 0.15 0.15 {}
+T {0.3 um per unit, small off junction} 570 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 680 2700 0 0 {name=C17 model=cap_cmim w=1.5e-6 l=1.5e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 680 2670 0 0 {name=l lab=d1}
+C {lab_pin.sym} 680 2730 0 0 {name=l lab=s1b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2860 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2830 0 1 {name=l lab=s1b}
+C {lab_pin.sym} 660 2860 0 0 {name=l lab=cph1}
+C {lab_pin.sym} 700 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 700 2890 0 1 {name=l lab=vss}
+T {2 units} 700 2720 0 0 0.15 0.15 {}
+T {2 switches} 700 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2740 0 0 {name=M63 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2860 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2740 0 0 {name=l lab=d1}
+C {lab_pin.sym} 780 2860 0 0 {name=l lab=d1}
+C {lab_pin.sym} 820 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 2770 0 1 {name=l lab=f2}
+C {lab_pin.sym} 820 2830 0 1 {name=l lab=f2}
+C {lab_pin.sym} 820 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 2890 0 1 {name=l lab=vss}
+T {as m57 m58} 840 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 2740 0 0 {name=M65 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2860 0 0 {name=M66 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 2740 0 0 {name=l lab=f2}
+C {lab_pin.sym} 1030 2860 0 0 {name=l lab=f2}
+C {lab_pin.sym} 1070 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1070 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1070 2770 0 1 {name=l lab=e2}
+C {lab_pin.sym} 1070 2830 0 1 {name=l lab=e2}
+C {lab_pin.sym} 1070 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1070 2890 0 1 {name=l lab=vss}
+T {as m59 m60} 1090 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=R12 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2770 0 0 {name=l lab=e2}
+C {lab_pin.sym} 1200 2830 0 0 {name=l lab=d2}
+T {as r11} 1090 2960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 2700 0 0 {name=C18 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1350 2670 0 0 {name=l lab=d2}
+C {lab_pin.sym} 1350 2730 0 0 {name=l lab=s2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2860 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 2830 0 1 {name=l lab=s2}
+C {lab_pin.sym} 1330 2860 0 0 {name=l lab=cph2}
+C {lab_pin.sym} 1370 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1370 2890 0 1 {name=l lab=vss}
+T {4 units, cph2} 1370 2720 0 0 0.15 0.15 {}
+T {4 switches} 1370 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2740 0 0 {name=M68 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 2740 0 0 {name=l lab=d2}
+C {lab_pin.sym} 1580 2860 0 0 {name=l lab=d2}
+C {lab_pin.sym} 1620 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 2770 0 1 {name=l lab=f3}
+C {lab_pin.sym} 1620 2830 0 1 {name=l lab=f3}
 C {lab_pin.sym} 1620 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 2890 0 1 {name=l lab=vss}
-T {half of cph3} 1620 2720 0 0 0.15 0.15 {}
-T {4 switches} 1620 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2740 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 2860 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 2740 0 0 {name=l lab=d3}
-C {lab_pin.sym} 1880 2860 0 0 {name=l lab=d3}
-C {lab_pin.sym} 1920 2710 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1920 2740 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1920 2770 0 1 {name=l lab=e4}
-C {lab_pin.sym} 1920 2830 0 1 {name=l lab=e4}
-C {lab_pin.sym} 1920 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1920 2890 0 1 {name=l lab=vss}
-T {as m57 m58} 1940 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2050 2800 0 0 {name=R14 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2050 2770 0 0 {name=l lab=e4}
-C {lab_pin.sym} 2050 2830 0 0 {name=l lab=d4}
-T {as r11} 1940 2930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 2700 0 0 {name=C20 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 2200 2670 0 0 {name=l lab=d4}
-C {lab_pin.sym} 2200 2730 0 0 {name=l lab=s4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2860 0 0 {name=M69 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2830 0 1 {name=l lab=s4}
-C {lab_pin.sym} 2180 2860 0 0 {name=l lab=cph3}
-C {lab_pin.sym} 2220 2860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 2220 2890 0 1 {name=l lab=vss}
-T {half of cph3} 2220 2720 0 0 0.15 0.15 {}
-T {4 switches} 2220 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3140 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3260 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3140 0 0 {name=l lab=d4}
-C {lab_pin.sym} -20 3260 0 0 {name=l lab=d4}
-C {lab_pin.sym} 20 3110 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 3140 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 3170 0 1 {name=l lab=e5}
-C {lab_pin.sym} 20 3230 0 1 {name=l lab=e5}
-C {lab_pin.sym} 20 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 20 3290 0 1 {name=l lab=vss}
-T {as m57 m58} 40 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 150 3200 0 0 {name=R15 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 150 3170 0 0 {name=l lab=e5}
-C {lab_pin.sym} 150 3230 0 0 {name=l lab=d5}
-T {as r11} 40 3330 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 3100 0 0 {name=C21 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 300 3070 0 0 {name=l lab=d5}
-C {lab_pin.sym} 300 3130 0 0 {name=l lab=s5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3260 0 0 {name=M72 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3230 0 1 {name=l lab=s5}
-C {lab_pin.sym} 280 3260 0 0 {name=l lab=cph4}
-C {lab_pin.sym} 320 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 320 3290 0 1 {name=l lab=vss}
-T {quarter of cph4} 320 3120 0 0 0.15 0.15 {}
-T {4 switches} 320 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3140 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 3260 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 3140 0 0 {name=l lab=d5}
-C {lab_pin.sym} 680 3260 0 0 {name=l lab=d5}
-C {lab_pin.sym} 720 3110 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 720 3140 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 720 3170 0 1 {name=l lab=e6}
-C {lab_pin.sym} 720 3230 0 1 {name=l lab=e6}
-C {lab_pin.sym} 720 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 720 3290 0 1 {name=l lab=vss}
-T {as m57 m58} 740 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 850 3200 0 0 {name=R16 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 850 3170 0 0 {name=l lab=e6}
-C {lab_pin.sym} 850 3230 0 0 {name=l lab=d6}
-T {as r11} 740 3330 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 3100 0 0 {name=C22 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1000 3070 0 0 {name=l lab=d6}
-C {lab_pin.sym} 1000 3130 0 0 {name=l lab=s6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3260 0 0 {name=M75 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3230 0 1 {name=l lab=s6}
-C {lab_pin.sym} 980 3260 0 0 {name=l lab=cph4}
-C {lab_pin.sym} 1020 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1020 3290 0 1 {name=l lab=vss}
-T {quarter of cph4} 1020 3120 0 0 0.15 0.15 {}
-T {4 switches} 1020 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3140 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3260 0 0 {name=M77 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 3140 0 0 {name=l lab=d6}
-C {lab_pin.sym} 1280 3260 0 0 {name=l lab=d6}
-C {lab_pin.sym} 1320 3110 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1320 3140 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1320 3170 0 1 {name=l lab=e7}
-C {lab_pin.sym} 1320 3230 0 1 {name=l lab=e7}
-C {lab_pin.sym} 1320 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1320 3290 0 1 {name=l lab=vss}
-T {as m57 m58} 1340 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1450 3200 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1450 3170 0 0 {name=l lab=e7}
-C {lab_pin.sym} 1450 3230 0 0 {name=l lab=d7}
-T {as r11} 1340 3330 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 3100 0 0 {name=C23 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 1600 3070 0 0 {name=l lab=d7}
-C {lab_pin.sym} 1600 3130 0 0 {name=l lab=s7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3260 0 0 {name=M78 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3230 0 1 {name=l lab=s7}
-C {lab_pin.sym} 1580 3260 0 0 {name=l lab=cph4}
-C {lab_pin.sym} 1620 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1620 3290 0 1 {name=l lab=vss}
-T {quarter of cph4} 1620 3120 0 0 0.15 0.15 {}
-T {4 switches} 1620 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 3140 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 3260 0 0 {name=M80 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 3140 0 0 {name=l lab=d7}
-C {lab_pin.sym} 1880 3260 0 0 {name=l lab=d7}
-C {lab_pin.sym} 1920 3110 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1920 3140 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1920 3170 0 1 {name=l lab=e8}
-C {lab_pin.sym} 1920 3230 0 1 {name=l lab=e8}
-C {lab_pin.sym} 1920 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1920 3290 0 1 {name=l lab=vss}
-T {as m57 m58} 1940 3300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2050 3200 0 0 {name=R18 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2050 3170 0 0 {name=l lab=e8}
-C {lab_pin.sym} 2050 3230 0 0 {name=l lab=d8}
-T {as r11} 1940 3330 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 3100 0 0 {name=C24 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 2200 3070 0 0 {name=l lab=d8}
-C {lab_pin.sym} 2200 3130 0 0 {name=l lab=s8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3260 0 0 {name=M81 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 3230 0 1 {name=l lab=s8}
-C {lab_pin.sym} 2180 3260 0 0 {name=l lab=cph4}
-C {lab_pin.sym} 2220 3260 0 1 {name=l lab=vss}
-C {lab_pin.sym} 2220 3290 0 1 {name=l lab=vss}
-T {quarter of cph4} 2220 3120 0 0 0.15 0.15 {}
-T {4 switches} 2220 3300 0 0 0.15 0.15 {}
-T {clk_cal driver} 0 3420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3540 0 0 {name=M82 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3660 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3540 0 0 {name=l lab=d8}
-C {lab_pin.sym} -20 3660 0 0 {name=l lab=d8}
-C {lab_pin.sym} 20 3510 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 3540 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 3570 0 1 {name=l lab=b1}
-C {lab_pin.sym} 20 3630 0 1 {name=l lab=b1}
-C {lab_pin.sym} 20 3660 0 1 {name=l lab=vss}
-C {lab_pin.sym} 20 3690 0 1 {name=l lab=vss}
-T {sharpens the rc edge, fanout 3} 50 3580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3540 0 0 {name=M84 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3660 0 0 {name=M85 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 3540 0 0 {name=l lab=b1}
-C {lab_pin.sym} 380 3660 0 0 {name=l lab=b1}
-C {lab_pin.sym} 420 3510 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 420 3540 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 420 3570 0 1 {name=l lab=clk_cal}
-C {lab_pin.sym} 420 3630 0 1 {name=l lab=clk_cal}
-C {lab_pin.sym} 420 3660 0 1 {name=l lab=vss}
-C {lab_pin.sym} 420 3690 0 1 {name=l lab=vss}
-T {100 ff of clkmux cal inputs} 450 3580 0 0 0.15 0.15 {}
+T {as m57 m58} 1640 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 2740 0 0 {name=M70 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 2860 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1830 2740 0 0 {name=l lab=f3}
+C {lab_pin.sym} 1830 2860 0 0 {name=l lab=f3}
+C {lab_pin.sym} 1870 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1870 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1870 2770 0 1 {name=l lab=e3}
+C {lab_pin.sym} 1870 2830 0 1 {name=l lab=e3}
+C {lab_pin.sym} 1870 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1870 2890 0 1 {name=l lab=vss}
+T {as m59 m60} 1890 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2800 0 0 {name=R13 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2770 0 0 {name=l lab=e3}
+C {lab_pin.sym} 2000 2830 0 0 {name=l lab=d3}
+T {as r11} 1890 2960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2150 2700 0 0 {name=C19 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2150 2670 0 0 {name=l lab=d3}
+C {lab_pin.sym} 2150 2730 0 0 {name=l lab=s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 2860 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 2830 0 1 {name=l lab=s3}
+C {lab_pin.sym} 2130 2860 0 0 {name=l lab=cph3}
+C {lab_pin.sym} 2170 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2170 2890 0 1 {name=l lab=vss}
+T {half of cph3} 2170 2720 0 0 0.15 0.15 {}
+T {4 switches} 2170 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2740 0 0 {name=M73 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2860 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 2740 0 0 {name=l lab=d3}
+C {lab_pin.sym} 2380 2860 0 0 {name=l lab=d3}
+C {lab_pin.sym} 2420 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2420 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2420 2770 0 1 {name=l lab=f4}
+C {lab_pin.sym} 2420 2830 0 1 {name=l lab=f4}
+C {lab_pin.sym} 2420 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2420 2890 0 1 {name=l lab=vss}
+T {as m57 m58} 2440 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 2740 0 0 {name=M75 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 2860 0 0 {name=M76 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 2740 0 0 {name=l lab=f4}
+C {lab_pin.sym} 2630 2860 0 0 {name=l lab=f4}
+C {lab_pin.sym} 2670 2710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2670 2740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2670 2770 0 1 {name=l lab=e4}
+C {lab_pin.sym} 2670 2830 0 1 {name=l lab=e4}
+C {lab_pin.sym} 2670 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2670 2890 0 1 {name=l lab=vss}
+T {as m59 m60} 2690 2930 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2800 2800 0 0 {name=R14 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 2770 0 0 {name=l lab=e4}
+C {lab_pin.sym} 2800 2830 0 0 {name=l lab=d4}
+T {as r11} 2690 2960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2950 2700 0 0 {name=C20 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2950 2670 0 0 {name=l lab=d4}
+C {lab_pin.sym} 2950 2730 0 0 {name=l lab=s4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 2860 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2970 2830 0 1 {name=l lab=s4}
+C {lab_pin.sym} 2930 2860 0 0 {name=l lab=cph3}
+C {lab_pin.sym} 2970 2860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2970 2890 0 1 {name=l lab=vss}
+T {half of cph3} 2970 2720 0 0 0.15 0.15 {}
+T {4 switches} 2970 2900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=M78 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=M79 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3240 0 0 {name=l lab=d4}
+C {lab_pin.sym} -20 3360 0 0 {name=l lab=d4}
+C {lab_pin.sym} 20 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3270 0 1 {name=l lab=f5}
+C {lab_pin.sym} 20 3330 0 1 {name=l lab=f5}
+C {lab_pin.sym} 20 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 3390 0 1 {name=l lab=vss}
+T {as m57 m58} 40 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 3240 0 0 {name=M80 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 3360 0 0 {name=M81 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 3240 0 0 {name=l lab=f5}
+C {lab_pin.sym} 230 3360 0 0 {name=l lab=f5}
+C {lab_pin.sym} 270 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 270 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 270 3270 0 1 {name=l lab=e5}
+C {lab_pin.sym} 270 3330 0 1 {name=l lab=e5}
+C {lab_pin.sym} 270 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 270 3390 0 1 {name=l lab=vss}
+T {as m59 m60} 290 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 3300 0 0 {name=R15 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 3270 0 0 {name=l lab=e5}
+C {lab_pin.sym} 400 3330 0 0 {name=l lab=d5}
+T {as r11} 290 3460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 550 3200 0 0 {name=C21 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 550 3170 0 0 {name=l lab=d5}
+C {lab_pin.sym} 550 3230 0 0 {name=l lab=s5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 3360 0 0 {name=M82 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 3330 0 1 {name=l lab=s5}
+C {lab_pin.sym} 530 3360 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 570 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 570 3390 0 1 {name=l lab=vss}
+T {quarter of cph4} 570 3220 0 0 0.15 0.15 {}
+T {4 switches} 570 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3240 0 0 {name=M83 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3360 0 0 {name=M84 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 3240 0 0 {name=l lab=d5}
+C {lab_pin.sym} 780 3360 0 0 {name=l lab=d5}
+C {lab_pin.sym} 820 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 3270 0 1 {name=l lab=f6}
+C {lab_pin.sym} 820 3330 0 1 {name=l lab=f6}
+C {lab_pin.sym} 820 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 3390 0 1 {name=l lab=vss}
+T {as m57 m58} 840 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 3240 0 0 {name=M85 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 3360 0 0 {name=M86 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 3240 0 0 {name=l lab=f6}
+C {lab_pin.sym} 1030 3360 0 0 {name=l lab=f6}
+C {lab_pin.sym} 1070 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1070 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1070 3270 0 1 {name=l lab=e6}
+C {lab_pin.sym} 1070 3330 0 1 {name=l lab=e6}
+C {lab_pin.sym} 1070 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1070 3390 0 1 {name=l lab=vss}
+T {as m59 m60} 1090 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=R16 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3270 0 0 {name=l lab=e6}
+C {lab_pin.sym} 1200 3330 0 0 {name=l lab=d6}
+T {as r11} 1090 3460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 3200 0 0 {name=C22 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1350 3170 0 0 {name=l lab=d6}
+C {lab_pin.sym} 1350 3230 0 0 {name=l lab=s6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3360 0 0 {name=M87 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 3330 0 1 {name=l lab=s6}
+C {lab_pin.sym} 1330 3360 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 1370 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1370 3390 0 1 {name=l lab=vss}
+T {quarter of cph4} 1370 3220 0 0 0.15 0.15 {}
+T {4 switches} 1370 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3240 0 0 {name=M88 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3360 0 0 {name=M89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3240 0 0 {name=l lab=d6}
+C {lab_pin.sym} 1580 3360 0 0 {name=l lab=d6}
+C {lab_pin.sym} 1620 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1620 3270 0 1 {name=l lab=f7}
+C {lab_pin.sym} 1620 3330 0 1 {name=l lab=f7}
+C {lab_pin.sym} 1620 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1620 3390 0 1 {name=l lab=vss}
+T {as m57 m58} 1640 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 3240 0 0 {name=M90 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 3360 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1830 3240 0 0 {name=l lab=f7}
+C {lab_pin.sym} 1830 3360 0 0 {name=l lab=f7}
+C {lab_pin.sym} 1870 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1870 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1870 3270 0 1 {name=l lab=e7}
+C {lab_pin.sym} 1870 3330 0 1 {name=l lab=e7}
+C {lab_pin.sym} 1870 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1870 3390 0 1 {name=l lab=vss}
+T {as m59 m60} 1890 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 3300 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3270 0 0 {name=l lab=e7}
+C {lab_pin.sym} 2000 3330 0 0 {name=l lab=d7}
+T {as r11} 1890 3460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2150 3200 0 0 {name=C23 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2150 3170 0 0 {name=l lab=d7}
+C {lab_pin.sym} 2150 3230 0 0 {name=l lab=s7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 3360 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 3330 0 1 {name=l lab=s7}
+C {lab_pin.sym} 2130 3360 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 2170 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2170 3390 0 1 {name=l lab=vss}
+T {quarter of cph4} 2170 3220 0 0 0.15 0.15 {}
+T {4 switches} 2170 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3240 0 0 {name=M93 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3360 0 0 {name=M94 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 3240 0 0 {name=l lab=d7}
+C {lab_pin.sym} 2380 3360 0 0 {name=l lab=d7}
+C {lab_pin.sym} 2420 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2420 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2420 3270 0 1 {name=l lab=f8}
+C {lab_pin.sym} 2420 3330 0 1 {name=l lab=f8}
+C {lab_pin.sym} 2420 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2420 3390 0 1 {name=l lab=vss}
+T {as m57 m58} 2440 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 3240 0 0 {name=M95 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 3360 0 0 {name=M96 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 3240 0 0 {name=l lab=f8}
+C {lab_pin.sym} 2630 3360 0 0 {name=l lab=f8}
+C {lab_pin.sym} 2670 3210 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2670 3240 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2670 3270 0 1 {name=l lab=e8}
+C {lab_pin.sym} 2670 3330 0 1 {name=l lab=e8}
+C {lab_pin.sym} 2670 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2670 3390 0 1 {name=l lab=vss}
+T {as m59 m60} 2690 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2800 3300 0 0 {name=R18 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 3270 0 0 {name=l lab=e8}
+C {lab_pin.sym} 2800 3330 0 0 {name=l lab=d8}
+T {as r11} 2690 3460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2950 3200 0 0 {name=C24 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2950 3170 0 0 {name=l lab=d8}
+C {lab_pin.sym} 2950 3230 0 0 {name=l lab=s8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 3360 0 0 {name=M97 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2970 3330 0 1 {name=l lab=s8}
+C {lab_pin.sym} 2930 3360 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 2970 3360 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2970 3390 0 1 {name=l lab=vss}
+T {quarter of cph4} 2970 3220 0 0 0.15 0.15 {}
+T {4 switches} 2970 3400 0 0 0.15 0.15 {}
+T {clk_cal driver} 0 3620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=M98 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3860 0 0 {name=M99 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3740 0 0 {name=l lab=d8}
+C {lab_pin.sym} -20 3860 0 0 {name=l lab=d8}
+C {lab_pin.sym} 20 3710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3770 0 1 {name=l lab=b1}
+C {lab_pin.sym} 20 3830 0 1 {name=l lab=b1}
+C {lab_pin.sym} 20 3860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 3890 0 1 {name=l lab=vss}
+T {sharpens the rc edge, fanout 3} 50 3780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3740 0 0 {name=M100 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3860 0 0 {name=M101 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 3740 0 0 {name=l lab=b1}
+C {lab_pin.sym} 380 3860 0 0 {name=l lab=b1}
+C {lab_pin.sym} 420 3710 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 3740 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 3770 0 1 {name=l lab=clk_cal}
+C {lab_pin.sym} 420 3830 0 1 {name=l lab=clk_cal}
+C {lab_pin.sym} 420 3860 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 3890 0 1 {name=l lab=vss}
+T {100 ff of clkmux cal inputs} 450 3780 0 0 0.15 0.15 {}

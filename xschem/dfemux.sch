@@ -39,7 +39,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {as MP1} 350 -390 0 0 0.15 0.15 {}
+T {half of MP1, light load on the select} 350 -390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 -370 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 -340 0 0 {name=l6 lab=seli}
 C {lab_pin.sym} 340 -310 0 1 {name=l7 lab=nap}
@@ -92,7 +92,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {as MP1} 650 -390 0 0 0.15 0.15 {}
+T {as MP2} 650 -390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 -370 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 600 -340 0 0 {name=l22 lab=selbi}
 C {lab_pin.sym} 640 -310 0 1 {name=l23 lab=nbp}
@@ -198,7 +198,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {as MP1} 350 10 0 0 0.15 0.15 {}
+T {as MP2} 350 10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 300 60 0 0 {name=l54 lab=seli}
 C {lab_pin.sym} 340 90 0 1 {name=l55 lab=nan}
@@ -251,7 +251,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {as MP1} 650 10 0 0 0.15 0.15 {}
+T {as MP2} 650 10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 640 30 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 600 60 0 0 {name=l70 lab=selbi}
 C {lab_pin.sym} 640 90 0 1 {name=l71 lab=nbn}

@@ -30,12 +30,12 @@ C {lab_pin.sym} 480 600 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 520 570 2 0 {name=l6 lab=tailn}
 C {lab_pin.sym} 520 630 2 0 {name=l7 lab=vss}
 C {lab_pin.sym} 520 600 2 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RB w=1e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RB w=1e-6 l=0.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l9 lab=tailp}
 C {lab_pin.sym} 300 630 0 0 {name=l10 lab=tailn}
-T {about 800 ohm: differential degeneration
-cuts the pair's gm most at the fast corner,
-so the dac steps spread less over corners} 240 700 0 0 0.2 0.2 {}
+T {about 300 ohm: differential degeneration cuts
+the pair's gm most at the fast corner, so the
+dac steps in mV spread less over the corners} 240 700 0 0 0.2 0.2 {}
 
 T {input pair} 100 370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M1 l=0.2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -115,25 +115,27 @@ port on the integrating node, which a netlist
 can't give one net under two names} 800 620 0 0 0.2 0.2 {}
 
 T {return-to-zero outputs} 1300 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 150 0 0 {name=l55 lab=latp}
 C {lab_pin.sym} 1320 120 2 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1320 180 2 0 {name=l57 lab=op}
 C {lab_pin.sym} 1320 150 2 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 280 0 0 {name=l59 lab=latp}
 C {lab_pin.sym} 1320 250 2 0 {name=l60 lab=op}
 C {lab_pin.sym} 1320 310 2 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1320 280 2 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 0 {name=l63 lab=latn}
 C {lab_pin.sym} 1620 120 2 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 1620 180 2 0 {name=l65 lab=on}
 C {lab_pin.sym} 1620 150 2 0 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 280 0 0 {name=l67 lab=latn}
 C {lab_pin.sym} 1620 250 2 0 {name=l68 lab=on}
 C {lab_pin.sym} 1620 310 2 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1620 280 2 0 {name=l70 lab=vss}
-T {p 2u n 1u: drives about 11 fF of mux,
-pd clock and wire, op rises in about 40 ps} 1300 350 0 0 0.2 0.2 {}
+T {p 0.6u n 2u: switches near 0.4 V, below the
+latch's metastable level (about 0.55 V), so an
+undecided latch leaves both outputs low.
+still drives the 11 fF of mux, pd and wire} 1300 350 0 0 0.2 0.2 {}

@@ -1,8 +1,8 @@
 dfemux select race
 ==================
 
-The other phase's decision, which is the select of this phase's mux, moves at the other phase's sampling edge plus its clock, slicer, mux and latch delays. This phase's slicer outputs fall only after its own clock falls plus the slicer's reset delay. With the clkmux delay common to both phases the two edges are separated by the other slicer's fastest decision plus the mux and latch delays, less this slicer's reset delay, which is about 100 ps at typical with the kit-device slicer used in the phase testbench. When the select moved inside that window the mux passed the other slicer's still-high output, and the latch was reset or set a second time in the same bit.
+The other phase's decision, which is the select of this phase's mux, moves at the other phase's sampling edge plus its clock, slicer, mux and latch delays. This phase's slicer outputs fall only after its own clock falls plus the slicer's reset delay. With the clkmux delay common to both phases the two edges are separated by the other slicer's fastest decision plus the mux and latch delays, less this slicer's reset delay, and that margin depends on the slicer's reset delay. In an early run of the phase testbench the select moved inside that window, the mux passed the other slicer's still-high output, and the latch was reset in the same bit.
 
-The mux now holds its select in a small latch (MN18, MP18, MN19, MP19 with the keeper MP20, MN20, MP21, MN21) that is open only while all four inputs rest low (rest = nor of the inputs). The select therefore changes only between the last output falling and the next output rising. ``benches/dfe_phase_hold.sp`` moves the select 450 ps before the sampling edge, while the slicer outputs of the previous bit are still high, and the decision is held.
+The mux now holds its select in a small latch (MN18, MP18, MN19, MP19 with the keeper MP20, MN20, MP21, MN21) that is open only while all four inputs rest low (rest = nor of the inputs). The select therefore changes only between the last output falling and the next output rising. ``benches/dfe_phase_hold.sp`` moves the select 450 ps before the sampling edge. At the slow corner the lane's slicer holds its outputs high for about 230 ps after clk_s falls, so the select moves while they are still high, and seli keeps its value until rest rises about 300 ps later. q is held.
 
-Runs: ``/work/runs/dfe/hold_standin_typical`` (slicer, thdac and trimdac as kit-device stand-ins).
+Runs: ``/work/runs/dfe/hold_slow``. The folder of the early run has since been overwritten.
