@@ -36,8 +36,8 @@ SCAN_SHIFTS = np.arange(-400e-12, 400e-12, 50e-12)
 
 # picked by the sampling sweep at typical, long and short channel
 BOOST = {"long": 3, "short": 1}
-H1_CODE = {"long": 10, "short": 3}
-CLOCK_DELAY = {"long": 400e-12, "short": 400e-12}
+H1_CODE = {"long": 0, "short": 3}
+CLOCK_DELAY = {"long": 600e-12, "short": 400e-12}
 TRIM = {slicer: (0, 0) for slicer in SLICERS}
 LATE_CODE = 8
 
@@ -48,10 +48,10 @@ SLICER_CLOCK_LOAD = 80e-15
 PHASE_CLOCK = "clk_s"
 PHASE_OUTPUTS = {"p": ("opp", "onp"), "m": ("opm", "onm")}
 
-# threshold search, open-circuit differential drive at the pads
-SEARCH_LIMIT = 1.0
+# threshold search, differential drive at the slicer inputs
+SEARCH_LIMIT = 0.3
 SEARCH_LEVELS = 3
-SEARCH_ROUNDS = 6
+SEARCH_ROUNDS = 5
 SEARCH_SETTLE = 2
 
 
@@ -125,19 +125,6 @@ def continued(words, width=100):
     return "\n".join(lines)
 
 
-def transmitter(bits):
-    """PWL sources starting at zero differential, so that the coupling caps charge to the mean."""
-    times, high, low = prbs.waveform(bits, delay=TX_DELAY)
-    start = [0.0, TX_DELAY - prbs.EDGE / 2, TX_DELAY + prbs.EDGE / 2]
-    times = np.concatenate((start, times[1:]))
-    high = np.concatenate(([prbs.COMMON, prbs.COMMON, high[0]], high[1:]))
-    low = np.concatenate(([prbs.COMMON, prbs.COMMON, low[0]], low[1:]))
-    return [
-        f"vtxp txsp 0 {prbs.pwl_text(times, high)}",
-        f"vtxn txsn 0 {prbs.pwl_text(times, low)}",
-    ]
-
-
 def clock_sources(delay):
     start = (TX_DELAY + delay - CLOCK_EDGE / 2) % CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
@@ -171,11 +158,16 @@ def numbers(log, names):
 def input_deck(setup, values):
     clocks, _ = clock_sources(0.0)
     lines = [
-        "Enatrim lane, input capacitance, common mode and slicer clock delay",
+        "Enatrim lane, input capacitance, common modes, ctle output resistance, slicer clock delay",
         *includes(setup),
         "vdd vdd 0 {vdd}",
         *control_sources(values),
         "xterm padp padn vcm pre vdd 0 rx_term",
+        f"ib 0 ibias {BIAS_CURRENT:g}",
+        f"rb ibias 0 {BIAS_SHUNT:g}",
+        "xbias ibias nctle ndac vdd 0 bias",
+        "xctle padp padn datap datan boost0 boost1 nctle vdd 0 ctle",
+        "iprobe 0 datap dc 0 ac 1",
         "vesd pad 0 dc 0.8 ac 1",
         "xesd pad vdd 0 rx_esd",
         *clocks,
@@ -194,11 +186,15 @@ def input_deck(setup, values):
         "set wr_vecnames",
         "op",
         "let common = v(vcm)",
-        "print common",
+        "let data_common = v(datap)",
+        "print common data_common",
         "alter vesd dc = common",
         "ac lin 1 625meg 625meg",
         "let esd = -imag(i(vesd)) / (2 * pi * 625e6)",
         "print esd",
+        "ac lin 1 1meg 1meg",
+        "let output_resistance = real(v(datap))",
+        "print output_resistance",
         f"tran 2p {4 * CLOCK_PERIOD:.6g} 0 10p",
         "let clock_even = v(clk_even)",
         "let clock_odd = v(clk_odd)",
@@ -243,10 +239,11 @@ def sampling_edge(first_clock, phase):
     return first_clock + (0 if phase == "even" else UI)
 
 
-def search_deck(setup, values, drive, common, delays):
+def search_deck(setup, values, drive, data, delays):
     clocks, first_clock = clock_sources(0.0)
     count = len(next(iter(drive.values())))
-    stop = first_clock + 2 * UI + (SEARCH_SETTLE + count + 1) * CLOCK_PERIOD
+    last = max(sampling_edge(first_clock, phase) + delays[phase] for phase in ("even", "odd"))
+    stop = last + (SEARCH_SETTLE + count - 1) * CLOCK_PERIOD + 1.75 * UI
     lines = [
         "Enatrim lane, slicer thresholds",
         *includes(setup),
@@ -260,6 +257,11 @@ def search_deck(setup, values, drive, common, delays):
         "cwclkib clk_ib 0 50f",
         "cwclkcal clk_cal 0 30f",
     ]
+    lines += [
+        f"ib 0 ibias {BIAS_CURRENT:g}",
+        f"rb ibias 0 {BIAS_SHUNT:g}",
+        "xbias ibias nctle ndac vdd 0 bias",
+    ]
     for index, slicer in enumerate(SLICERS):
         phase, polarity = slicer_phase(slicer)
         clock = "clk_i" if phase == "even" else "clk_ib"
@@ -270,21 +272,16 @@ def search_deck(setup, values, drive, common, delays):
         flags = [f"{flag}_{polarity}{k}" for polarity in "pm" for flag in ("up", "dn", "lateup", "latedn")]
         lines += [
             f"* {slicer}",
-            f"vp{k} sp{k} 0 {staircase(drive[slicer], edge, common, 1)}",
-            f"vn{k} sn{k} 0 {staircase(drive[slicer], edge, common, -1)}",
-            f"rp{k} sp{k} padp{k} 50",
-            f"rn{k} sn{k} padn{k} 50",
-            f"xterm{k} padp{k} padn{k} vcm{k} pre vdd 0 rx_term",
-            f"ib{k} 0 ibias{k} {BIAS_CURRENT:g}",
-            f"rb{k} ibias{k} 0 {BIAS_SHUNT:g}",
-            f"xbias{k} ibias{k} nctle{k} ndac{k} vdd 0 bias",
-            f"xctle{k} padp{k} padn{k} datap{k} datan{k} boost0 boost1 nctle{k} vdd 0 ctle",
+            f"vp{k} sp{k} 0 {staircase(drive[slicer], edge, data['common'], 1)}",
+            f"vn{k} sn{k} 0 {staircase(drive[slicer], edge, data['common'], -1)}",
+            f"rp{k} sp{k} datap{k} {data['resistance']:.6g}",
+            f"rn{k} sn{k} datan{k} {data['resistance']:.6g}",
             f"cwp{k} datap{k} 0 30f",
             f"cwn{k} datan{k} 0 30f",
             continued([f"xphase{k}", f"datap{k}", f"datan{k}", clock, "clk_cal", "cal",
                        "late0", "late1", "late2", "late3", select, selectb,
                        *phase_codes(phase), "track", "clr", *flags,
-                       f"q{k}", f"qb{k}", f"ndac{k}", "vdd", "0", "dfe_phase"]),
+                       f"q{k}", f"qb{k}", "ndac", "vdd", "0", "dfe_phase"]),
         ]
     vectors = {"vdd_level": "v(vdd)"}
     for index, slicer in enumerate(SLICERS):
@@ -330,13 +327,13 @@ def staircase_decisions(record, slicer, levels, first_edge):
     return found
 
 
-def thresholds(setup, values, common, delays, folder):
+def thresholds(setup, values, data, delays, folder):
     """Narrow each slicer's bracket round by round; the threshold is the middle of the sampled inputs."""
     drive = {slicer: list(np.linspace(-SEARCH_LIMIT, SEARCH_LIMIT, SEARCH_LEVELS + 2)) for slicer in SLICERS}
     _, first_clock = clock_sources(0.0)
     low, high = {}, {}
     for round_index in range(SEARCH_ROUNDS):
-        deck, vectors = search_deck(setup, values, drive, common, delays)
+        deck, vectors = search_deck(setup, values, drive, data, delays)
         trial = pathlib.Path(folder) / f"round{round_index}"
         spice.run(deck, trial)
         record = measure.read_wrdata(trial / "search.txt", vectors)
@@ -368,7 +365,7 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
         *includes(setup, [ROOT / "spice" / "rx_lane.sp", channel_file]),
         "vdd vdd 0 {vdd}",
         "",
-        *transmitter(bits),
+        prbs.transmitter(bits, delay=TX_DELAY),
         "rtxp txsp txp 50",
         "rtxn txsn txn 50",
         f"xchannel txp txn padp padn 0 channel_{name}",
@@ -719,7 +716,8 @@ def run(setup, arguments):
 
     # pad capacitance and the centre tap for the threshold search
     log = spice.run(input_deck(setup, values), rundir / "input")
-    found = numbers(log, ["common", "esd"])
+    found = numbers(log, ["common", "data_common", "esd", "output_resistance"])
+    data = {"common": found["data_common"], "resistance": found["output_resistance"]}
     delays = clock_delays(measure.read_wrdata(rundir / "input" / "clocks.txt",
                                               ["clock_even", "clock_odd", "vdd_level"]))
     pad_bench = PAD_CAPACITANCE - found["esd"]
@@ -734,7 +732,7 @@ def run(setup, arguments):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         lane_job = pool.submit(spice.run, deck, rundir / "lane", 60)
-        search_job = pool.submit(thresholds, setup, values, found["common"], delays, rundir / "search")
+        search_job = pool.submit(thresholds, setup, values, data, delays, rundir / "search")
         log = lane_job.result()
         threshold = search_job.result()
 
@@ -744,7 +742,8 @@ def run(setup, arguments):
     results.update(
         corner=setup["corner"], channel=name, boost=boost, h1_code=h1_code,
         clock_delay_ps=clock_delay * 1e12, pad_bench_ff=pad_bench * 1e15,
-        esd_ff=found["esd"] * 1e15, common_v=found["common"],
+        esd_ff=found["esd"] * 1e15, common_v=found["common"], data_common_v=found["data_common"],
+        ctle_output_ohm=found["output_resistance"], slicer_clock_delay_ps={phase: delay * 1e12 for phase, delay in delays.items()},
         thresholds_mv={slicer: value * 1e3 for slicer, value in threshold.items()},
         simulated_ui=stop / UI, lane_analysis_s=float(cpu.group(1)) if cpu else None,
         standins=arguments.standins,

@@ -331,8 +331,9 @@ def parabolic_peak(time, data, index):
     return float(t1 - fit[1] / (2 * fit[0]))
 
 
-def gray(count):
-    return [index ^ (index >> 1) for index in range(count)]
+def sweep_schedule():
+    gray = [index ^ (index >> 1) for index in range(CODES)]
+    return [(0, code) for code in gray] + [(1, code) for code in reversed(gray)]
 
 
 def clock_sweep(corner, delay, folder):
@@ -343,7 +344,7 @@ def clock_sweep(corner, delay, folder):
     settle after its switch opens.
     """
     start = CLOCK_SETTLE
-    schedule = [(0, code) for code in gray(CODES)] + [(1, code) for code in reversed(gray(CODES))]
+    schedule = sweep_schedule()
     stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + 0.2e-9
     body = [
         "vdd vdd 0 {vdd}",
@@ -371,7 +372,7 @@ def clock_offsets(folder, corner):
     if header != f"* {corner}":
         raise BenchError(f"clock sweep in {folder} was run at {header[2:]!r}, not {corner}")
     start = CLOCK_SETTLE
-    schedule = [(0, code) for code in gray(CODES)] + [(1, code) for code in reversed(gray(CODES))]
+    schedule = sweep_schedule()
     record = measure.read_wrdata(folder / "clocks.txt", ["clock_i", "clock_cal"])
     time = record["time"]
     level = 0.5 * spice.corners()[corner]["vdd"]
@@ -381,12 +382,13 @@ def clock_offsets(folder, corner):
     for window, (qsel, code) in enumerate(schedule):
         end = start + (window + 1) * WINDOW_PERIODS * PERIOD
         cal = residue.rising_edges(time, record["clock_cal"], end - PERIOD, end, level)
-        if cal.size != 1:
-            raise BenchError(f"{cal.size} clk_cal edges in the last period at qsel {qsel} cph {code}")
+        if cal.size == 0:
+            offsets[qsel, code] = np.nan
+            continue
         before = np.searchsorted(data_edges, cal, side="right") - 1
-        if before[0] < 0:
+        if before[-1] < 0:
             raise BenchError("clk_cal edge before the first clk_i edge")
-        offsets[qsel, code] = float(cal[0] - data_edges[before[0]])
+        offsets[qsel, code] = float(cal[-1] - data_edges[before[-1]])
     return offsets
 
 
@@ -447,7 +449,8 @@ def analyse(record, offsets, corner, steady, start, target):
         return residue.residue(time, data, shifted, start=edges[0] + offset - PERIOD / 4,
                                stop=edges[-1] + offset + PERIOD / 4, level=level)
 
-    table = np.array([[folded(offsets[qsel, code]) for code in range(CODES)] for qsel in (0, 1)])
+    table = np.array([[folded(offsets[qsel, code]) if np.isfinite(offsets[qsel, code]) else np.nan
+                       for code in range(CODES)] for qsel in (0, 1)])
     at_sine_peak = min(folded(offsets[qsel, 0] + peak_offset) for qsel in (0, 1))
     plan = min(folded(PERIOD / 4), folded(3 * PERIOD / 4))
 
@@ -460,7 +463,10 @@ def analyse(record, offsets, corner, steady, start, target):
         window = PERIOD
     else:
         window = (int(np.argmin(inside)) + int(np.argmin(inside[::-1]))) * PHASE_STEP
-    steps = [np.diff(np.unwrap(offsets[qsel] * 2 * np.pi / PERIOD)) * PERIOD / (2 * np.pi) for qsel in (0, 1)]
+    steps = []
+    for qsel in (0, 1):
+        live = offsets[qsel][np.isfinite(offsets[qsel])]
+        steps.append(np.diff(np.unwrap(live * 2 * np.pi / PERIOD)) * PERIOD / (2 * np.pi))
     step_max = float(max(np.max(np.abs(step)) for step in steps))
 
     # the same codes at the real clk_cal edges
@@ -474,14 +480,16 @@ def analyse(record, offsets, corner, steady, start, target):
         placed[(qsel, code)] = float(cal[0] - before[-1])
     mismatch = max(abs(direct[key] - table[key]) for key in direct)
 
-    best_qsel, best_cph = np.unravel_index(np.argmin(table), table.shape)
+    best_qsel, best_cph = np.unravel_index(np.nanargmin(table), table.shape)
     return {
         "h0_minus_h1_mv": first * 1e3, "h0_plus_h1_mv": second * 1e3,
         "h0_mv": 0.5 * (first + second) * 1e3, "h1_mv": 0.5 * (second - first) * 1e3,
         "clk_i_placement_error_ps": placement * 1e12,
         "sine_peak_after_clk_i_ps": peak_offset * 1e12,
-        "residue_mv": (table * 1e3).tolist(),
-        "cal_offset_ps": (offsets * 1e12).tolist(),
+        "residue_mv": [[None if np.isnan(value) else value * 1e3 for value in row] for row in table],
+        "cal_offset_ps": [[None if np.isnan(value) else value * 1e12 for value in row] for row in offsets],
+        "dead_codes": [f"qsel{qsel}_cph{code}" for qsel in (0, 1) for code in range(CODES)
+                       if not np.isfinite(offsets[qsel, code])],
         "direct_mv": {f"qsel{qsel}_cph{code}": value * 1e3 for (qsel, code), value in direct.items()},
         "fold_mismatch_mv": mismatch * 1e3,
         "direct_offset_ps": {f"qsel{qsel}_cph{code}": value * 1e12 for (qsel, code), value in placed.items()},
@@ -505,14 +513,22 @@ def plot(path, results, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=90)
+    figure, (codes_axes, phase_axes) = plt.subplots(1, 2, figsize=(9.0, 3.4), dpi=90)
     for qsel, style in ((0, "o-"), (1, "s--")):
-        axes.plot(range(CODES), results["residue_mv"][qsel], style, markersize=3, label=f"qsel {qsel}")
-    axes.axhline(LIMIT_MV, color="tab:red", linewidth=0.8)
-    axes.set_xlabel("cph code")
-    axes.set_ylabel("residue s at clk_cal (mV)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8)
+        values = [np.nan if value is None else value for value in results["residue_mv"][qsel]]
+        codes_axes.plot(range(CODES), values, style, markersize=3, label=f"qsel {qsel}")
+    codes_axes.set_xlabel("cph code")
+    codes_axes.set_ylabel("residue s at clk_cal (mV)")
+    codes_axes.set_title(f"{title}, clk_cal offsets from the clock sweep", fontsize=9)
+    codes_axes.legend(fontsize=8)
+
+    phase = np.arange(len(results["residue_mv_phase"])) * PHASE_STEP * 1e12
+    phase_axes.plot(phase, results["residue_mv_phase"], linewidth=1.0)
+    phase_axes.axvline(PERIOD / 4 * 1e12, color="gray", linewidth=0.6)
+    phase_axes.set_xlabel("sampling instant after clk_i (ps)")
+    phase_axes.set_title("residue against sampling phase, 90 degrees in gray", fontsize=9)
+    for axes in (codes_axes, phase_axes):
+        axes.axhline(LIMIT_MV, color="tab:red", linewidth=0.8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -570,6 +586,9 @@ def run(arguments):
                 "window_within_limit_ps", "cph_step_max_ps", "residue_mv_best", "best_cph", "best_qsel", "cpu_s"):
         value = results[key]
         print(f"{key} = {value:.2f}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"dead_codes = {' '.join(results['dead_codes']) or 'none'}")
+    if results["dead_codes"]:
+        raise BenchError("clk_cal does not toggle at " + ", ".join(results["dead_codes"]))
 
 
 def main():

@@ -40,18 +40,48 @@ xloadn on vdd 0 rzload
 .control
 save v(op) v(on) v(clk) v(inp) v(inn) v(srcp) v(srcn) i(vdd) i(vclk)
 
-* threshold by bisection, decision of the second cycle
+* results live in the constant plot, so every one is made before the first run
 let low = -0.1
 let high = 0.1
 let step = 0
-while step < 13
+let middle = 0
+let threshold = 0
+let offset_mv = 0
+compose overdrive values 1e-3 5e-3 20e-3 50e-3 100e-3 250e-3
+let cases = length(overdrive)
+let decision = vector(cases)
+let unresolved = 0
+let kickback_mv = 0
+let n = 0
+let worst = 0
+let value = 0
+let half = 0
+let window = 0
+let clkrise = 0
+let fired = 0
+let wrong = 0
+let delay = 0
+let kick = 0
+let power_zero_uw = 0
+let power_mid_uw = 0
+let clock_input_ff = 0
+let input_cm_mv = 0
+let resolve_1mv_ps = 0
+let resolve_5mv_ps = 0
+let resolve_20mv_ps = 0
+let resolve_50mv_ps = 0
+let resolve_100mv_ps = 0
+let resolve_250mv_ps = 0
+
+* threshold by bisection, decision of the second cycle
+while step lt 13
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset
-  tran 2p 3.2n
+  tran 10p 3.2n
   meas tran opmax max v(op) from=2.4n to=3.2n
   meas tran onmax max v(on) from=2.4n to=3.2n
-  if opmax > onmax
+  if opmax gt onmax
     let high = middle
   else
     let low = middle
@@ -63,13 +93,7 @@ let offset_mv = 1000*threshold
 
 * crossings at half supply taken from the samples, so that a decision
 * that never comes shows as about 1 s instead of an old value
-compose overdrive values 1e-3 5e-3 20e-3 50e-3 100e-3 250e-3
-let cases = length(overdrive)
-let decision = vector(cases)
-let unresolved = 0
-let kickback_mv = 0
-let n = 0
-while n < cases
+while n lt cases
   let worst = 0
   foreach polarity 1 -1
     let value = threshold + $polarity*overdrive[n]
@@ -77,25 +101,25 @@ while n < cases
     reset
     tran 2p 3.2n
     let half = vecmax(v(clk))/2
-    let window = (time > 2.3e-9) * (time < 3.2e-9)
-    let clkrise = vecmin(time + 1 - (v(clk) > half)*window)
-    if $polarity > 0
-      let fired = vecmin(time + 1 - (v(op) > half)*window)
+    let window = (time gt 2.3e-9) * (time lt 3.2e-9)
+    let clkrise = vecmin(time + 1 - (v(clk) gt half)*window)
+    if $polarity gt 0
+      let fired = vecmin(time + 1 - (v(op) gt half)*window)
       let wrong = vecmax(v(on)*window)
     else
-      let fired = vecmin(time + 1 - (v(on) > half)*window)
+      let fired = vecmin(time + 1 - (v(on) gt half)*window)
       let wrong = vecmax(v(op)*window)
     end
     let delay = fired - clkrise
-    if delay > 0.8e-9 | wrong > half
+    if delay gt 0.8e-9 | wrong gt half
       let unresolved = unresolved + 1
     end
-    if delay > worst
+    if delay gt worst
       let worst = delay
     end
     if n = 2
       let kick = 1000*vecmax(abs(v(inp) - v(inn) - v(srcp) + v(srcn))*window)
-      if kick > kickback_mv
+      if kick gt kickback_mv
         let kickback_mv = kick
       end
     end
@@ -117,6 +141,7 @@ reset
 tran 2p 3.2n
 meas tran supply_idle avg i(vdd) from=1.6n to=3.2n
 meas tran clock_charge integ i(vclk) from=2.3n to=2.75n
+let clock_input_ff = -1e15*clock_charge/vecmax(v(clk))
 let power_zero_uw = -1e6*supply_idle*vecmax(v(clk))
 alterparam thmid = 1
 alterparam trmid = 1
@@ -124,7 +149,6 @@ reset
 tran 2p 3.2n
 meas tran supply_mid avg i(vdd) from=1.6n to=3.2n
 let power_mid_uw = -1e6*supply_mid*vecmax(v(clk))
-let clock_input_ff = -1e15*clock_charge/vecmax(v(clk))
 let input_cm_mv = 500*(v(srcp)[0] + v(srcn)[0])
 
 print input_cm_mv offset_mv

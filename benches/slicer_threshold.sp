@@ -61,9 +61,15 @@ let cases = length(thcode)
 let threshold = vector(cases)
 let undecided = 0
 let both = 0
+let rest = 0
+let value = 0
+let low = 0
+let high = 0
+let step = 0
+let middle = 0
 
 let n = 0
-while n < cases
+while n lt cases
   let rest = thcode[n]
   foreach bit 0 1 2 3 4
     let value = rest - 2*floor(rest/2)
@@ -82,23 +88,23 @@ while n < cases
   alterparam trsign = $&value
 
 * bisection on the differential input, decision of the second cycle
-  let low = -0.4
-  let high = 0.4
+  let low = -0.25
+  let high = 0.25
   let step = 0
-  while step < 13
+  while step lt 12
     let middle = (low + high)/2
     alterparam vdiff = $&middle
     reset
-    tran 2p 3.2n
+    tran 10p 3.2n
     meas tran opmax max v(op) from=2.4n to=3.2n
     meas tran onmax max v(on) from=2.4n to=3.2n
-    if opmax > 0.6 & onmax > 0.6
+    if opmax gt 0.6 & onmax gt 0.6
       let both = both + 1
     end
-    if opmax < 0.6 & onmax < 0.6
+    if opmax lt 0.6 & onmax lt 0.6
       let undecided = undecided + 1
     end
-    if opmax > onmax
+    if opmax gt onmax
       let high = middle
     else
       let low = middle

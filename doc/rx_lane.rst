@@ -76,3 +76,99 @@ Net                         Meaning
 ``x<phase>.clk_s``          slicer clock of a phase
 ``x<phase>.opp`` .. ``onm`` return-to-zero outputs of a phase's two slicers
 ==========================  ====================================================
+
+Lane testbench
+--------------
+
+``benches/lane.py`` carries PRBS7 through one channel into the whole lane in ngspice and
+prints the lane figures. It is run from the project root as
+``python3 benches/lane.py --channel long`` (or ``short``). Under the sign-off command it
+reads the corner header, the leaf netlist and its run folder from ``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST`` and ``SIGNOFF_DIR``. By hand it takes ``--corner`` and ``--rundir`` and
+uses the kit header of that corner with ``build/netlist/*.spice``. The channel subcircuit
+comes from ``build/channel``, so ``make channels`` must have run.
+
+The deck places the following around ``rx_lane``.
+
+====================  ==================================================================
+Part                  Testbench element
+====================  ==================================================================
+transmitter           PRBS7 from seed 0x7F, 2.0 Vppd open circuit from 50 ohm a side,
+                      40 ps 20-80 % edges, at zero differential until the first bit
+channel               ``channel_long`` or ``channel_short``
+pad capacitance       a capacitor a pad making up 200 fF with the rx_esd capacitance,
+                      which is simulated at 625 MHz and the centre-tap voltage in the same
+                      command
+clock                 rail to rail pair from 50 ohm a side, 50 ps 20-80 % edges, rising
+                      ``ckp`` at the sampling delay after the transmitter's bit boundary
+bias                  100 uA with 1 Mohm in parallel
+static controls       DC levels through 1 kohm, ``pre``, ``cal``, ``qsel``, ``track`` and
+                      ``clr`` low
+reset                 ``rst`` released 3.5 clock periods after the first clock edge
+supply                one source, its current recorded
+outputs               10 fF on every word bit and ``wclk``, 5 fF on every flag
+====================  ==================================================================
+
+The run length is 16 settling and 127 compared bits in whole words, plus the channel
+delay, the divider start and one word for the latency, about 168 UI on the long channel.
+
+Slicer thresholds
+~~~~~~~~~~~~~~~~~
+
+The eye is taken against each slicer's input-referred threshold at its codes, which the
+same command measures at the same corner. One dfe_phase a slicer is driven at its inputs
+from bench sources at the CTLE output common mode behind the CTLE output resistance (both
+from an operating point of the CTLE in the same command), with the clock buffer and the
+lane's control levels. Each source steps through a staircase, one level a sampling edge
+after two settling edges, and every round narrows each slicer's bracket by four. The
+threshold is the middle of the sampled inputs at the last decisions below and above it.
+The slicer inputs are driven directly because a staircase through the CTLE does not settle
+within a clock period (its DC gain lies well below its gain at the step), so a bracket
+taken in drive levels there does not hold from one round to the next.
+
+Measurements
+~~~~~~~~~~~~
+
+The received words are read a quarter word period after each rising ``wclk`` edge that
+follows the first bit's arrival at the pads. The word bits are aligned to the transmitted
+sequence, and the bits after the 16 settling bits are compared. The channel delay is the
+median lag of the pad zero crossings behind the transmitter's bit boundaries. A word's
+latency runs from its first bit's start at the pads (the transmitter's bit start plus the
+channel delay) to the ``wclk`` edge that presents it, and the figure is the worst over the
+compared words. The energy is the supply and bias energy between the first and the last
+compared word's ``wclk`` edges, divided by the bits in that time.
+
+Each slicer's decision at each edge of its phase's ``clk_s`` is read from its
+return-to-zero outputs, and the select at half a UI after the edge tells whether the mux
+passed it. The eye uses the CTLE output differential at each ``clk_s`` edge, the
+transmitted bit for that edge from the alignment of the selected decisions, and each
+slicer's selected decisions only. The figure is the worst slicer's eye.
+
+=================  =======================================================================
+Printed figure     Meaning
+=================  =======================================================================
+``errors``         bit errors of the transistor word over the compared bits
+``bits``           compared bits (127 unless the record ends early)
+``eye_mv``         worst slicer's vertical eye at its input, relative to its threshold
+``latency_ui``     worst pad-to-``wclk`` latency of the compared words
+``energy_pj``      supply and bias energy per bit
+=================  =======================================================================
+
+The command exits non-zero on an ngspice error, a missing or garbled record, a threshold
+outside the search range or fewer compared bits than asked for. Further figures (the
+per-slicer eyes and thresholds, least-squares cursors of the slicer input, the channel
+delay, the slicer clock delay and a scan of the eye with every sampling edge moved by
+-400 to +350 ps) are written to ``results.json`` in the run folder. The scan resamples the
+same slicer-input record with the slicer chosen by the previous transmitted bit, so it
+ranks sampling phases but does not replace a run at the chosen phase.
+
+``--plot FILE`` writes the slicer-input eye folded at 2 UI with the four thresholds.
+
+Stand-ins
+~~~~~~~~~
+
+``benches/standins.sp`` holds behavioural models of every leaf with the leaf's name and
+ports, built from B-sources, switches and ideal delay lines. They were used to bring up the
+testbench before the transistor leaves existed. ``--standins`` replaces every leaf by its
+stand-in, and ``--standins slicer,thdac`` only the named ones. The stand-ins are refused
+under the sign-off command, and no figure of the design is taken from them.

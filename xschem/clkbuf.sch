@@ -248,17 +248,6 @@ C {lab_pin.sym} 420 1530 0 1 {name=l lab=q2p}
 C {lab_pin.sym} 420 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1590 0 1 {name=l lab=vss}
 T {as m5 m6} 450 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1440 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1560 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1440 0 0 {name=l lab=q2p}
-C {lab_pin.sym} 780 1560 0 0 {name=l lab=q2p}
-C {lab_pin.sym} 820 1410 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 1440 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 1470 0 1 {name=l lab=q2n}
-C {lab_pin.sym} 820 1530 0 1 {name=l lab=q2n}
-C {lab_pin.sym} 820 1560 0 1 {name=l lab=vss}
-C {lab_pin.sym} 820 1590 0 1 {name=l lab=vss}
-T {as m7 m8} 850 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M30 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1440 0 0 {name=l lab=q2p}
@@ -307,17 +296,6 @@ C {lab_pin.sym} 420 1930 0 1 {name=l lab=q2n}
 C {lab_pin.sym} 420 1960 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1990 0 1 {name=l lab=vss}
 T {as m25 m26} 450 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1840 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1960 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1840 0 0 {name=l lab=q2n}
-C {lab_pin.sym} 780 1960 0 0 {name=l lab=q2n}
-C {lab_pin.sym} 820 1810 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 1840 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 1870 0 1 {name=l lab=q2p}
-C {lab_pin.sym} 820 1930 0 1 {name=l lab=q2p}
-C {lab_pin.sym} 820 1960 0 1 {name=l lab=vss}
-C {lab_pin.sym} 820 1990 0 1 {name=l lab=vss}
-T {as m27 m28} 850 1880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1960 0 0 {name=M40 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1840 0 0 {name=l lab=q2n}
@@ -419,7 +397,7 @@ C {lab_pin.sym} 1380 2480 0 0 {name=l lab=mb}
 C {lab_pin.sym} 1420 2480 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1420 2510 0 1 {name=l lab=vss}
 T {as m45 to m48} 1570 2300 0 0 0.15 0.15 {}
-T {cph delay line, eight cells of sharpener, driver, rc node with switched cap_cmim units of about 3.6 ff} 0 2620 0 0 0.25 0.25 {}
+T {cph delay line, eight cells of sharpener, driver, rc node with switched cap_cmim units of about 3.3 ff} 0 2620 0 0 0.25 0.25 {}
 T {Each cell restores full swing before its own rc node, so the cell delays add and the line stays monotonic at the slow corner.} 0 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=M57 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -432,8 +410,8 @@ C {lab_pin.sym} 20 2830 0 1 {name=l lab=f1}
 C {lab_pin.sym} 20 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 2890 0 1 {name=l lab=vss}
 T {sharpener, small so the rc node sees little fixed load} 40 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 2740 0 0 {name=M59 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 2860 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 2740 0 0 {name=M59 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 2860 0 0 {name=M60 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 2740 0 0 {name=l lab=f1}
 C {lab_pin.sym} 230 2860 0 0 {name=l lab=f1}
 C {lab_pin.sym} 270 2710 0 1 {name=l lab=vdd}
@@ -442,12 +420,12 @@ C {lab_pin.sym} 270 2770 0 1 {name=l lab=e1}
 C {lab_pin.sym} 270 2830 0 1 {name=l lab=e1}
 C {lab_pin.sym} 270 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 270 2890 0 1 {name=l lab=vss}
-T {driver, 1.5 kohm against the 10 kohm of r11} 290 2930 0 0 0.15 0.15 {}
+T {driver, about 1 kohm against the 10 kohm of r11} 290 2930 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 2800 0 0 {name=R11 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2770 0 0 {name=l lab=e1}
 C {lab_pin.sym} 400 2830 0 0 {name=l lab=d1}
 T {10 kohm, the step follows the kit's rc spread} 290 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 550 2700 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 2700 0 0 {name=C16 model=cap_cmim w=1.36e-6 l=1.36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 550 2670 0 0 {name=l lab=d1}
 C {lab_pin.sym} 550 2730 0 0 {name=l lab=s1a}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 2860 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -455,9 +433,9 @@ C {lab_pin.sym} 570 2830 0 1 {name=l lab=s1a}
 C {lab_pin.sym} 530 2860 0 0 {name=l lab=cph0}
 C {lab_pin.sym} 570 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 570 2890 0 1 {name=l lab=vss}
-T {unit, 1 lsb} 570 2720 0 0 0.15 0.15 {}
+T {1 lsb, 0.88 of a unit because cell 1 carries less load} 570 2720 0 0 0.15 0.15 {}
 T {0.3 um per unit, small off junction} 570 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 680 2700 0 0 {name=C17 model=cap_cmim w=1.5e-6 l=1.5e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 2700 0 0 {name=C17 model=cap_cmim w=1.4e-6 l=1.4e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 680 2670 0 0 {name=l lab=d1}
 C {lab_pin.sym} 680 2730 0 0 {name=l lab=s1b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2860 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -465,7 +443,7 @@ C {lab_pin.sym} 700 2830 0 1 {name=l lab=s1b}
 C {lab_pin.sym} 660 2860 0 0 {name=l lab=cph1}
 C {lab_pin.sym} 700 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 700 2890 0 1 {name=l lab=vss}
-T {2 units} 700 2720 0 0 0.15 0.15 {}
+T {2 units of 0.93 each} 700 2720 0 0 0.15 0.15 {}
 T {2 switches} 700 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2740 0 0 {name=M63 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2860 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -478,10 +456,10 @@ C {lab_pin.sym} 820 2830 0 1 {name=l lab=f2}
 C {lab_pin.sym} 820 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 2890 0 1 {name=l lab=vss}
 T {as m57 m58} 840 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 2740 0 0 {name=M65 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2860 0 0 {name=M66 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1030 2740 0 0 {name=l lab=f2}
-C {lab_pin.sym} 1030 2860 0 0 {name=l lab=f2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 2740 0 0 {name=M65 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 2860 0 0 {name=M66 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 2740 0 0 {name=l lab=g2}
+C {lab_pin.sym} 1030 2860 0 0 {name=l lab=g2}
 C {lab_pin.sym} 1070 2710 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1070 2740 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1070 2770 0 1 {name=l lab=e2}
@@ -493,7 +471,7 @@ C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=R12 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 1200 2770 0 0 {name=l lab=e2}
 C {lab_pin.sym} 1200 2830 0 0 {name=l lab=d2}
 T {as r11} 1090 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 2700 0 0 {name=C18 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 2700 0 0 {name=C18 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1350 2670 0 0 {name=l lab=d2}
 C {lab_pin.sym} 1350 2730 0 0 {name=l lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2860 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -514,8 +492,8 @@ C {lab_pin.sym} 1620 2830 0 1 {name=l lab=f3}
 C {lab_pin.sym} 1620 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 2890 0 1 {name=l lab=vss}
 T {as m57 m58} 1640 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 2740 0 0 {name=M70 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 2860 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 2740 0 0 {name=M70 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 2860 0 0 {name=M71 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1830 2740 0 0 {name=l lab=f3}
 C {lab_pin.sym} 1830 2860 0 0 {name=l lab=f3}
 C {lab_pin.sym} 1870 2710 0 1 {name=l lab=vdd}
@@ -529,7 +507,7 @@ C {sg13g2_pr/rppd.sym} 2000 2800 0 0 {name=R13 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2000 2770 0 0 {name=l lab=e3}
 C {lab_pin.sym} 2000 2830 0 0 {name=l lab=d3}
 T {as r11} 1890 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2150 2700 0 0 {name=C19 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2150 2700 0 0 {name=C19 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2150 2670 0 0 {name=l lab=d3}
 C {lab_pin.sym} 2150 2730 0 0 {name=l lab=s3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 2860 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -550,10 +528,10 @@ C {lab_pin.sym} 2420 2830 0 1 {name=l lab=f4}
 C {lab_pin.sym} 2420 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 2420 2890 0 1 {name=l lab=vss}
 T {as m57 m58} 2440 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 2740 0 0 {name=M75 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 2860 0 0 {name=M76 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2630 2740 0 0 {name=l lab=f4}
-C {lab_pin.sym} 2630 2860 0 0 {name=l lab=f4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 2740 0 0 {name=M75 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 2860 0 0 {name=M76 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 2740 0 0 {name=l lab=g4}
+C {lab_pin.sym} 2630 2860 0 0 {name=l lab=g4}
 C {lab_pin.sym} 2670 2710 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 2670 2740 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 2670 2770 0 1 {name=l lab=e4}
@@ -565,7 +543,7 @@ C {sg13g2_pr/rppd.sym} 2800 2800 0 0 {name=R14 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2800 2770 0 0 {name=l lab=e4}
 C {lab_pin.sym} 2800 2830 0 0 {name=l lab=d4}
 T {as r11} 2690 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2950 2700 0 0 {name=C20 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2950 2700 0 0 {name=C20 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2950 2670 0 0 {name=l lab=d4}
 C {lab_pin.sym} 2950 2730 0 0 {name=l lab=s4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 2860 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -586,8 +564,8 @@ C {lab_pin.sym} 20 3330 0 1 {name=l lab=f5}
 C {lab_pin.sym} 20 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 3390 0 1 {name=l lab=vss}
 T {as m57 m58} 40 3400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 3240 0 0 {name=M80 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 3360 0 0 {name=M81 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 3240 0 0 {name=M80 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 3360 0 0 {name=M81 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 3240 0 0 {name=l lab=f5}
 C {lab_pin.sym} 230 3360 0 0 {name=l lab=f5}
 C {lab_pin.sym} 270 3210 0 1 {name=l lab=vdd}
@@ -601,7 +579,7 @@ C {sg13g2_pr/rppd.sym} 400 3300 0 0 {name=R15 w=0.5e-6 l=19.2e-6 model=rppd body
 C {lab_pin.sym} 400 3270 0 0 {name=l lab=e5}
 C {lab_pin.sym} 400 3330 0 0 {name=l lab=d5}
 T {as r11} 290 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 550 3200 0 0 {name=C21 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 3200 0 0 {name=C21 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 550 3170 0 0 {name=l lab=d5}
 C {lab_pin.sym} 550 3230 0 0 {name=l lab=s5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 3360 0 0 {name=M82 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -622,10 +600,10 @@ C {lab_pin.sym} 820 3330 0 1 {name=l lab=f6}
 C {lab_pin.sym} 820 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 3390 0 1 {name=l lab=vss}
 T {as m57 m58} 840 3400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 3240 0 0 {name=M85 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 3360 0 0 {name=M86 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1030 3240 0 0 {name=l lab=f6}
-C {lab_pin.sym} 1030 3360 0 0 {name=l lab=f6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 3240 0 0 {name=M85 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 3360 0 0 {name=M86 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 3240 0 0 {name=l lab=g6}
+C {lab_pin.sym} 1030 3360 0 0 {name=l lab=g6}
 C {lab_pin.sym} 1070 3210 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1070 3240 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1070 3270 0 1 {name=l lab=e6}
@@ -637,7 +615,7 @@ C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=R16 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 1200 3270 0 0 {name=l lab=e6}
 C {lab_pin.sym} 1200 3330 0 0 {name=l lab=d6}
 T {as r11} 1090 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 3200 0 0 {name=C22 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 3200 0 0 {name=C22 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1350 3170 0 0 {name=l lab=d6}
 C {lab_pin.sym} 1350 3230 0 0 {name=l lab=s6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3360 0 0 {name=M87 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -658,8 +636,8 @@ C {lab_pin.sym} 1620 3330 0 1 {name=l lab=f7}
 C {lab_pin.sym} 1620 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 3390 0 1 {name=l lab=vss}
 T {as m57 m58} 1640 3400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 3240 0 0 {name=M90 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 3360 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 3240 0 0 {name=M90 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 3360 0 0 {name=M91 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1830 3240 0 0 {name=l lab=f7}
 C {lab_pin.sym} 1830 3360 0 0 {name=l lab=f7}
 C {lab_pin.sym} 1870 3210 0 1 {name=l lab=vdd}
@@ -673,7 +651,7 @@ C {sg13g2_pr/rppd.sym} 2000 3300 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2000 3270 0 0 {name=l lab=e7}
 C {lab_pin.sym} 2000 3330 0 0 {name=l lab=d7}
 T {as r11} 1890 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2150 3200 0 0 {name=C23 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2150 3200 0 0 {name=C23 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2150 3170 0 0 {name=l lab=d7}
 C {lab_pin.sym} 2150 3230 0 0 {name=l lab=s7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 3360 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -694,10 +672,10 @@ C {lab_pin.sym} 2420 3330 0 1 {name=l lab=f8}
 C {lab_pin.sym} 2420 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 2420 3390 0 1 {name=l lab=vss}
 T {as m57 m58} 2440 3400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 3240 0 0 {name=M95 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 3360 0 0 {name=M96 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2630 3240 0 0 {name=l lab=f8}
-C {lab_pin.sym} 2630 3360 0 0 {name=l lab=f8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 3240 0 0 {name=M95 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2650 3360 0 0 {name=M96 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2630 3240 0 0 {name=l lab=g8}
+C {lab_pin.sym} 2630 3360 0 0 {name=l lab=g8}
 C {lab_pin.sym} 2670 3210 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 2670 3240 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 2670 3270 0 1 {name=l lab=e8}
@@ -709,7 +687,7 @@ C {sg13g2_pr/rppd.sym} 2800 3300 0 0 {name=R18 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2800 3270 0 0 {name=l lab=e8}
 C {lab_pin.sym} 2800 3330 0 0 {name=l lab=d8}
 T {as r11} 2690 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2950 3200 0 0 {name=C24 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2950 3200 0 0 {name=C24 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2950 3170 0 0 {name=l lab=d8}
 C {lab_pin.sym} 2950 3230 0 0 {name=l lab=s8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 3360 0 0 {name=M97 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -719,26 +697,71 @@ C {lab_pin.sym} 2970 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 2970 3390 0 1 {name=l lab=vss}
 T {quarter of cph4} 2970 3220 0 0 0.15 0.15 {}
 T {4 switches} 2970 3400 0 0 0.15 0.15 {}
-T {clk_cal driver} 0 3620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=M98 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3860 0 0 {name=M99 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3740 0 0 {name=l lab=d8}
-C {lab_pin.sym} -20 3860 0 0 {name=l lab=d8}
-C {lab_pin.sym} 20 3710 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 3740 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 3770 0 1 {name=l lab=b1}
-C {lab_pin.sym} 20 3830 0 1 {name=l lab=b1}
-C {lab_pin.sym} 20 3860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 20 3890 0 1 {name=l lab=vss}
-T {sharpens the rc edge, fanout 3} 50 3780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3740 0 0 {name=M100 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3860 0 0 {name=M101 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 3740 0 0 {name=l lab=b1}
-C {lab_pin.sym} 380 3860 0 0 {name=l lab=b1}
-C {lab_pin.sym} 420 3710 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 420 3740 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 420 3770 0 1 {name=l lab=clk_cal}
-C {lab_pin.sym} 420 3830 0 1 {name=l lab=clk_cal}
-C {lab_pin.sym} 420 3860 0 1 {name=l lab=vss}
-C {lab_pin.sym} 420 3890 0 1 {name=l lab=vss}
-T {100 ff of clkmux cal inputs} 450 3780 0 0 0.15 0.15 {}
+T {even cells invert once more, so the sharpener threshold errors of neighbouring cells cancel in the duty cycle} 800 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 925 3010 0 0 {name=M102 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 925 3130 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 905 3010 0 0 {name=l lab=f2}
+C {lab_pin.sym} 905 3130 0 0 {name=l lab=f2}
+C {lab_pin.sym} 945 2980 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 945 3010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 945 3040 0 1 {name=l lab=g2}
+C {lab_pin.sym} 945 3100 0 1 {name=l lab=g2}
+C {lab_pin.sym} 945 3130 0 1 {name=l lab=vss}
+C {lab_pin.sym} 945 3160 0 1 {name=l lab=vss}
+T {as m57 m58} 965 3070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2525 3010 0 0 {name=M104 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2525 3130 0 0 {name=M105 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2505 3010 0 0 {name=l lab=f4}
+C {lab_pin.sym} 2505 3130 0 0 {name=l lab=f4}
+C {lab_pin.sym} 2545 2980 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2545 3010 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2545 3040 0 1 {name=l lab=g4}
+C {lab_pin.sym} 2545 3100 0 1 {name=l lab=g4}
+C {lab_pin.sym} 2545 3130 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2545 3160 0 1 {name=l lab=vss}
+T {as m57 m58} 2565 3070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 925 3510 0 0 {name=M106 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 925 3630 0 0 {name=M107 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 905 3510 0 0 {name=l lab=f6}
+C {lab_pin.sym} 905 3630 0 0 {name=l lab=f6}
+C {lab_pin.sym} 945 3480 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 945 3510 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 945 3540 0 1 {name=l lab=g6}
+C {lab_pin.sym} 945 3600 0 1 {name=l lab=g6}
+C {lab_pin.sym} 945 3630 0 1 {name=l lab=vss}
+C {lab_pin.sym} 945 3660 0 1 {name=l lab=vss}
+T {as m57 m58} 965 3570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2525 3510 0 0 {name=M108 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2525 3630 0 0 {name=M109 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2505 3510 0 0 {name=l lab=f8}
+C {lab_pin.sym} 2505 3630 0 0 {name=l lab=f8}
+C {lab_pin.sym} 2545 3480 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2545 3510 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2545 3540 0 1 {name=l lab=g8}
+C {lab_pin.sym} 2545 3600 0 1 {name=l lab=g8}
+C {lab_pin.sym} 2545 3630 0 1 {name=l lab=vss}
+C {lab_pin.sym} 2545 3660 0 1 {name=l lab=vss}
+T {as m57 m58} 2565 3570 0 0 0.15 0.15 {}
+T {clk_cal driver} 0 3820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=M98 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4060 0 0 {name=M99 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 3940 0 0 {name=l lab=d8}
+C {lab_pin.sym} -20 4060 0 0 {name=l lab=d8}
+C {lab_pin.sym} 20 3910 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3940 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 3970 0 1 {name=l lab=b1}
+C {lab_pin.sym} 20 4030 0 1 {name=l lab=b1}
+C {lab_pin.sym} 20 4060 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 4090 0 1 {name=l lab=vss}
+T {sharpens the rc edge, fanout 3} 50 3980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3940 0 0 {name=M100 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4060 0 0 {name=M101 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 3940 0 0 {name=l lab=b1}
+C {lab_pin.sym} 380 4060 0 0 {name=l lab=b1}
+C {lab_pin.sym} 420 3910 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 3940 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 3970 0 1 {name=l lab=clk_cal}
+C {lab_pin.sym} 420 4030 0 1 {name=l lab=clk_cal}
+C {lab_pin.sym} 420 4060 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 4090 0 1 {name=l lab=vss}
+T {100 ff of clkmux cal inputs, no edge limit} 450 3980 0 0 0.15 0.15 {}

@@ -71,8 +71,8 @@ C {lab_pin.sym} 920 210 0 1 {name=l lab=vss}
 T {as m3 to m6} 1070 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -60 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 180 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 180 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -60 0 0 {name=l lab=ma}
 C {lab_pin.sym} 1420 -90 0 1 {name=l lab=vdd}
 C {lab_pin.sym} 1420 -60 0 1 {name=l lab=vdd}
@@ -89,7 +89,18 @@ C {lab_pin.sym} 1420 150 0 1 {name=l lab=nsy}
 C {lab_pin.sym} 1380 180 0 0 {name=l lab=mb}
 C {lab_pin.sym} 1420 180 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1420 210 0 1 {name=l lab=vss}
-T {2 um, fanout 3.5 into m15 m16} 1570 0 0 0 0.15 0.15 {}
+T {2 um pull-up, fanout 3.5 into m15 m16} 1570 0 0 0 0.15 0.15 {}
+T {two 1 um stacks with the inputs in opposite order, so ma and mb see the same delay} 1570 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 60 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 180 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 30 0 1 {name=l lab=y}
+C {lab_pin.sym} 1680 60 0 0 {name=l lab=mb}
+C {lab_pin.sym} 1720 60 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1720 90 0 1 {name=l lab=nsy2}
+C {lab_pin.sym} 1720 150 0 1 {name=l lab=nsy2}
+C {lab_pin.sym} 1680 180 0 0 {name=l lab=ma}
+C {lab_pin.sym} 1720 180 0 1 {name=l lab=vss}
+C {lab_pin.sym} 1720 210 0 1 {name=l lab=vss}
 T {clk_s driver} 0 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=M15 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M16 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -102,8 +113,8 @@ C {lab_pin.sym} 20 550 0 1 {name=l lab=s1}
 C {lab_pin.sym} 20 580 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 610 0 1 {name=l lab=vss}
 T {predriver, fanout 4 into m17 m18} 50 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 460 0 0 {name=M17 l=0.13u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=M18 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 460 0 0 {name=M17 l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 580 0 0 {name=M18 l=0.13u w=11u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 460 0 0 {name=l lab=s1}
 C {lab_pin.sym} 380 580 0 0 {name=l lab=s1}
 C {lab_pin.sym} 420 430 0 1 {name=l lab=vdd}
@@ -114,8 +125,8 @@ C {lab_pin.sym} 420 580 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 610 0 1 {name=l lab=vss}
 T {80 ff of slicer and dac clocks under 50 ps} 450 500 0 0 0.15 0.15 {}
 T {late clock, a second y nand with r1 in its pull-up, fast reset through m20 m30} 0 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 860 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 860 0 0 {name=M29 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 860 0 0 {name=l lab=ma}

@@ -49,7 +49,7 @@ C {lab_pin.sym} 520 420 2 0 {name=l16 lab=thn}
 C {lab_pin.sym} 520 480 2 0 {name=l17 lab=tailn}
 C {lab_pin.sym} 520 450 2 0 {name=l18 lab=vss}
 T {w=6u l=0.2u: area and length for offset,
-20 mV resolves in about 300 ps at slow} 200 420 0 0 0.2 0.2 {}
+20 mV resolves in about 380 ps at slow} 200 420 0 0 0.2 0.2 {}
 
 T {regenerative pair} 100 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -88,8 +88,8 @@ C {lab_pin.sym} 980 150 0 0 {name=l39 lab=clk}
 C {lab_pin.sym} 1020 120 2 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 1020 180 2 0 {name=l41 lab=latn}
 C {lab_pin.sym} 1020 150 2 0 {name=l42 lab=vdd}
-T {w=1u: latch nodes back at vdd about 100 ps
-after clk falls, so op and on return low early} 800 200 0 0 0.2 0.2 {}
+T {w=1u: resets the latch nodes, and with
+them op and on, once clk falls} 800 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 320 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 820 290 2 0 {name=l44 lab=vdd}

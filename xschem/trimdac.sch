@@ -6,8 +6,7 @@ S {}
 E {}
 T {signed trim dac, lsb 1.25 uA} -400 -160 0 0 0.4 0.4 {}
 T {unit = sg13_lv_nmos w=1u l=1u on nbias (5 uA), four in series give the lsb.
-every switch is 0.15u wide per lsb, so the charge each bit takes from the
-integrating node at the clock edge scales with its weight like its current} -400 -120 0 0 0.25 0.25 {}
+every switch is 0.15u wide per lsb, so all bits run at the same current density} -400 -120 0 0 0.25 0.25 {}
 C {ipin.sym} -400 50 0 0 {name=p1 lab=code0}
 C {ipin.sym} -400 100 0 0 {name=p2 lab=code1}
 C {ipin.sym} -400 150 0 0 {name=p3 lab=code2}
@@ -33,10 +32,9 @@ C {lab_pin.sym} 380 100 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 420 70 2 0 {name=l6 lab=outn}
 C {lab_pin.sym} 420 130 2 0 {name=l7 lab=sumn}
 C {lab_pin.sym} 420 100 2 0 {name=l8 lab=vss}
-T {w=2u: 79 uA at full scale. both sides get one,
-so their load on the slicer stays balanced. while
-clk is low the dac side is cut off and discharged, so at
-the edge it takes charge from the slicer, never gives it} 160 10 0 0 0.2 0.2 {}
+T {w=2u: 79 uA at full scale. one on each side keeps
+the slicer's two nodes equally loaded, and clk low
+cuts the dac off the slicer} 160 10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=MCKP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 60 0 0 {name=l201 lab=clk}
@@ -77,9 +75,8 @@ T {static sign inverter, small} 1100 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 100 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 70 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 1400 130 0 0 {name=l18 lab=vss}
-T {about 1 pF: the mirror drains swing at
-every clock edge and kick nbias through
-the gate, this holds the kick to a few mV} 1440 60 0 0 0.2 0.2 {}
+T {about 1 pF on nbias: the mirror drains swing
+at every clock edge and kick the shared gate line} 1440 60 0 0 0.2 0.2 {}
 
 T {bit 0} 100 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MCP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -125,7 +122,7 @@ C {lab_pin.sym} 120 900 2 0 {name=l50 lab=vss}
 T {4 in series: 1 lsb} 160 750 0 0 0.2 0.2 {}
 T {code pair on both sides keeps
 the outputs' load equal at any
-code and sign; sign pair steers} 100 970 0 0 0.2 0.2 {}
+code and sign. the sign pair steers} 100 970 0 0 0.2 0.2 {}
 
 T {bit 1} 450 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 300 0 0 {name=MCP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
