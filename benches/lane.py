@@ -32,12 +32,16 @@ BIAS_SHUNT = 1e6
 CONTROL_RESISTANCE = 1e3
 WORD_READ_DELAY = WORD_PERIOD / 4
 SLICERS = ("evenp", "evenm", "oddp", "oddm")
+
+# words read before the data reached the slicers are aligned against the PRBS7 period
+# ahead of the first bit, so that they fall into the settling bits
+EARLY_BITS = 40
 SCAN_SHIFTS = np.arange(-400e-12, 400e-12, 50e-12)
 
 # picked by the sampling sweep at typical, long and short channel
 BOOST = {"long": 3, "short": 1}
-H1_CODE = {"long": 0, "short": 3}
-CLOCK_DELAY = {"long": 600e-12, "short": 400e-12}
+H1_CODE = {"long": -3, "short": 3}
+CLOCK_DELAY = {"long": 650e-12, "short": 400e-12}
 TRIM = {slicer: (0, 0) for slicer in SLICERS}
 LATE_CODE = 8
 
@@ -74,8 +78,8 @@ def control_values(boost, h1_code):
     values.update(bus("boost", boost, 2))
     for slicer in SLICERS:
         trim_code, trim_sign = TRIM[slicer]
-        values.update(bus(f"th_{slicer}", h1_code, 5))
-        values[f"th_{slicer}_sign"] = 0
+        values.update(bus(f"th_{slicer}", abs(h1_code), 5))
+        values[f"th_{slicer}_sign"] = int(h1_code < 0)
         values.update(bus(f"tr_{slicer}", trim_code, 6))
         values[f"tr_{slicer}_sign"] = trim_sign
     return values
@@ -153,7 +157,7 @@ def numbers(log, names):
     return found
 
 
-# pad capacitance and centre tap
+# input, ctle output and slicer clocks
 
 def input_deck(setup, values):
     clocks, _ = clock_sources(0.0)
@@ -501,13 +505,12 @@ def analyse(record, bits, phantom, threshold, compare):
     results = {"channel_delay_ps": delay * 1e12, "vdd": vdd}
 
     # words
-    edges = measure.crossings(time, record["wclk"], level, "rise")
     last_read = time[-1] - WORD_READ_DELAY
     held = record["wclk"].copy()
     held[time > last_read] = np.interp(last_read, time, record["wclk"])
+    edges = measure.crossings(time, held, level, "rise")
     words = measure.words_at_edges(time, held, [record[f"word{bit}"] for bit in range(8)],
                                    level, WORD_READ_DELAY)
-    edges = edges[edges <= last_read][:len(words)]
     keep = edges > arrival
     edges = edges[keep]
     words = [word for word, kept in zip(words, keep) if kept]
@@ -693,7 +696,8 @@ def main():
     parser.add_argument("--plot", help="slicer-input eye plot (png)")
     parser.add_argument("--clock-delay-ps", type=float, help="sampling phase for sweeps")
     parser.add_argument("--boost", type=int, choices=range(4), help="boost code for sweeps")
-    parser.add_argument("--h1-code", type=int, choices=range(32), help="threshold code for sweeps")
+    parser.add_argument("--h1-code", type=int, choices=range(-31, 32), metavar="CODE",
+                        help="signed threshold code for sweeps")
     parser.add_argument("--compare", type=int, default=COMPARE, help="compared bits, short sweep runs")
     arguments = parser.parse_args()
 
@@ -727,7 +731,7 @@ def run(setup, arguments):
     stop = lane_stop(name, clock_delay, compare)
     count = int(np.ceil((stop - TX_DELAY) / UI)) + 2
     bits = prbs.prbs7(count, SEED)
-    phantom = prbs.prbs7(prbs.PERIOD, SEED)[-40:]
+    phantom = prbs.prbs7(prbs.PERIOD, SEED)[-EARLY_BITS:]
     deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -11,9 +11,9 @@ After the long channel the preamble is close to a 312.5 MHz sine. If the data cl
 Testbench
 ---------
 
-``benches/preamble_residue.py`` is run from the repository root, for example ``python3 benches/preamble_residue.py --channel long --corner typical --rundir DIR``. Every run contains three ngspice decks on one thread, one after the other:
+``benches/preamble_residue.py`` is run from the repository root, for example ``python3 benches/preamble_residue.py --channel long --corner typical --rundir DIR``. Every run contains four ngspice decks on one thread, one after the other. A small AC deck measures the rx_esd capacitance at the pad common mode, so that the bench capacitor makes up 200 fF per pad. The other three are:
 
-- a pulse probe: one bit at the preamble's level from rest, through the channel model, two rx_esd with bench capacitors to 200 fF per pad, rx_term (pre low), bias (100 µA with 1 MΩ) and the ctle at the channel's boost code (3 long, 1 short), loaded by the four slicers of ``build/netlist`` held in precharge and 30 fF of wire per output;
+- a pulse probe: one bit at the preamble's level from rest, through the channel model, two rx_esd with their bench capacitors, rx_term (pre low), bias (100 µA with 1 MΩ) and the ctle at the channel's boost code (3 long, 1 short), loaded by the four slicers of ``build/netlist`` held in precharge and 30 fF of wire per output;
 - a clock sweep: the clock pair (rail to rail, 50 Ω per side, 50 ps 20-80 % edges) into clkbuf, loaded by two clkmux, wire and the flip-flop clock inputs of the deserialiser and divider (as inverters of the same gate width), with qsel and cph stepped through all 64 settings;
 - a steady run: the bench transmitter sends the preamble (2.0 Vppd open circuit, 50 Ω per side, 40 ps edges) through the same front end, and the slicers are clocked by clk_cal through the two clkmux with cal asserted.
 
@@ -34,7 +34,7 @@ Corner    Channel  Boost  Clock delay  h0 - h1     h0 + h1     h0       h1      
 ========  =======  =====  ===========  ==========  ==========  =======  =======  ===========  ===========
 typical   long     3      885          317.3       285.2       301.2    -16.1    2.3          59.7
 typical   short    1      121          559.3       313.7       436.5    -122.8   8.0          307.0
-slow      long     3      @@SLOW_DELAY@@          @@SLOW_A@@
+slow      long     3      696          390.6       392.9       391.7    1.1      7.5          78.3
 fast      long     3      1020         222.8       189.9       206.4    -16.5    5.9          16.4
 ========  =======  =====  ===========  ==========  ==========  =======  =======  ===========  ===========
 
@@ -46,7 +46,7 @@ Corner    Channel  s at cph 0,      s at cph 0,      Best s      Best code     W
 ========  =======  ===============  ===============  ==========  ============  ===========  ============  ============
 typical   long     283.7            323.7            24.6        0, 12         40           88            119.3
 typical   short    312.9            537.1            79.5        0, 12         10           88            24.7
-slow      long     @@SLOW_B@@
+slow      long     255.3            404.8            37.0        1, 13         35           103           193.1
 fast      long     201.4            182.1            6.8         0, 24         55           28            5.0
 ========  =======  ===============  ===============  ==========  ============  ===========  ============  ============
 
@@ -55,20 +55,36 @@ The last column is the largest difference between the residue at a check code ta
 Findings
 --------
 
-With clk_i at the pulse centre, the plan's 90° phase lands within 2 to 8 mV of the preamble's crossing at typical and fast. The pulses at the CTLE output are close to symmetric (h-1 below 1 mV, and h1 slightly negative at the channel's boost), and a 1100 pattern built from a symmetric pulse crosses zero at the bit boundary. The fundamental-only estimate of 1.41 h1 does not describe these pulses. The crossing is steep, though: about 1.4 mV/ps on the long channel at typical and about 6 mV/ps on the short channel, where the CTLE output is limited near ±560 mV. A data clock 20 ps (long) or 5 ps (short) away from the pulse centre gives more than 30 mV, and at the pulse peak s is 60 mV (long) and 307 mV (short) at typical. The plan takes the data phase from the model's eye and puts clk_cal a fixed quarter period after it, so nothing in the plan keeps s within 30 mV. The concern stands for the plan.
+With clk_i at the pulse centre, the plan's 90° phase lands within 2 to 8 mV of the preamble's crossing in every run. The pulses at the CTLE output are close to symmetric (h-1 below 2 mV, and h1 zero or negative at the channel's boost), and a 1100 pattern built from a symmetric pulse crosses zero at the bit boundary. The fundamental-only estimate of 1.41 h1 does not describe these pulses. The crossing is steep, though: about 1.4 mV/ps on the long channel at typical and about 6 mV/ps on the short channel, where the CTLE output is limited near ±560 mV. A data clock 20 ps (long) or 5 ps (short) away from the pulse centre gives more than 30 mV, and at the pulse peak s is 60 mV (long) and 307 mV (short) at typical. The plan takes the data phase from the model's eye and puts clk_cal a fixed quarter period after it, so nothing in the plan keeps s within 30 mV. The concern stands for the plan.
 
 With qsel, the cph code reaches every phase of the clock period at typical and fast, but it does not bring s within 30 mV in every case:
 
-- cph 0 puts clk_cal about 20 ps after clk_i at typical (within 5° of the data phase) and 440 ps after it at slow, so s at cph 0 is close to a data sample at typical and fast (182 to 537 mV), and the logic must search most of the range.
-- The span of phases with s at or below 30 mV is 10 to 55 ps wide, while the largest cph step is 88 ps at typical (cph 27 to 28). A search can step over the span. On the short channel no code reaches 30 mV (79.5 mV at best, cph 12). A 60 ps step limit is too coarse for spans this narrow.
-- The delay of a code depends on its switching history. In the steady runs the clk_cal offset at a code differed from the clock sweep by 35 ps at cph 0 and by 163 to 169 ps at cph 16 (typical), and by 3 ps at fast. The two steady runs at typical agreed within 0.2 ps with each other. The bottom plates of the delay capacitors float while their switches are open, and their charge, which sets the load on the delay line, drifts over tens of nanoseconds. The best codes in the second table carry this uncertainty at typical and slow.
-- At slow, clk_cal stops toggling at the top codes (cph 29 to 31 for both qsel settings, where the delay line output swings only 0.36 to 0.72 V), and at cph 28 it just crosses half supply.@@SLOW_FINDING@@
+- cph 0 puts clk_cal 23 ps after clk_i at typical, 440 to 580 ps after it at slow and 195 ps before it at fast, so s at cph 0 is 182 to 537 mV and the logic must search much of the range.
+- The span of phases with s at or below 30 mV is 10 to 55 ps wide, while the largest cph step is 88 ps at typical (cph 27 to 28). A search can step over the span. On the short channel at typical no code reaches 30 mV (79.5 mV at best, cph 12), nor on the long channel at slow (37.0 mV at best, qsel 1 and cph 13). A 60 ps step limit is too coarse for spans this narrow.
+- The delay of a code depends on its switching history. In the steady runs the clk_cal offset at a code differed from the clock sweep by 35 ps at cph 0 and by 163 to 169 ps at cph 16 (typical), by 54 to 152 ps at slow and by 3 ps at fast. The two steady runs at typical agreed within 0.2 ps with each other. The likely cause is that the bottom plates of the delay capacitors float while their switches are open, so their charge, which sets the load on the delay line, drifts over tens of nanoseconds. The best codes in the second table carry this uncertainty at typical and slow.
+- At slow, clk_cal stops toggling at the top codes (cph 29 to 31 for both qsel settings, where the delay line output swings only 0.36 to 0.72 V), and at cph 28 it just crosses half supply. The testbench reports these codes and exits with an error.
 
-Note also that the slicers sample at clk_s, which the clkmux delivers 9 ps (typical), 12 ps (slow) and 6 ps (fast) later after clk_cal than after a data clock (clkmux delay testbench). At the short channel's slope that shift alone is worth about 50 mV, and it is not included in the tables, which use clk_cal itself.
+The clkmux path from clk_cal to clk_s is 9 ps (typical), 12 ps (slow) and 6 ps (fast) slower than its path from a data clock (clkmux delay testbench), so the slicers sample that much later than the clk_cal edges used here. At the short channel's slope this shift alone is worth about 50 mV, and it is not in the tables.
 
 The residue against phase carries a small kink about 100 ps before the crossing on the long channel. It lies where the four slicers fire during the read window (clk_s about 260 ps after clk_i), which points to their kickback, and it does not move the crossing.
 
 Runs
 ----
 
-@@RUNS@@
+The tables come from the runs below. The clock sweep depends only on the corner, so the short channel at typical took its clk_cal offsets from the long channel's sweep (``--reuse-clocks``), and the slow run was repeated the same way after the dead codes had stopped the first one. The long channel at typical was first run with a preamble that held the first bit's level from time zero, which left the board coupling capacitors charged. Its clock sweep was kept and its steady run repeated with the preamble at rest before the first bit (``long_typical2``). That run stopped on a check which has since become a reported figure (the last column of the second table), and its figures were taken from its records with the testbench's own analysis.
+
+The clkbuf schematic was being revised while these runs were made, and each run records the checksums of the netlists it found in ``results.json``. The sweep and the steady run of the long channel at typical used the same clkbuf netlist, so the history effect above rests on that pair. At slow and fast the sweep and the steady run may have used different revisions, so their last column is not a clean measure of history. A repeat of the long channel at typical with the clkbuf netlist of the end of this work (``long_typical3``) gave 7.1 mV at 90° with clk_i at the pulse centre, 52 mV with clk_i at the pulse peak, 270 and 325 mV at cph 0 and a 45 ps window.
+
+=========  =======  =====================================  =========  ====================================
+Corner     Channel  Decks in the run                       CPU (s)    Run folder
+=========  =======  =====================================  =========  ====================================
+typical    long     clock sweep, pulse, pad                not timed  /work/runs/review/long_typical
+typical    long     pulse, steady, pad                     not timed  /work/runs/review/long_typical2
+typical    long     pulse, steady, pad (later clkbuf)      218        /work/runs/review/long_typical3
+typical    short    pulse, steady, pad                     157        /work/runs/review/short_typical
+slow       long     clock sweep, pulse, pad                337        /work/runs/review/long_slow
+slow       long     pulse, steady, pad                     203        /work/runs/review/long_slow2
+fast       long     clock sweep, pulse, steady, pad        537        /work/runs/review/long_fast
+=========  =======  =====================================  =========  ====================================
+
+The clock sweep alone costs about 4 to 5 CPU minutes, because it carries clkbuf and its loads through 64 windows of three clock periods, so a complete run of one corner and channel takes about 9 CPU minutes. The pulse and steady decks take about 2.5 to 3.5 minutes together. Each run folder also holds ``results.json`` with the residue for every code and for every phase in 5 ps steps, and the plots of both are in the run's PNG file beside the folder.
