@@ -10,8 +10,9 @@ vckn ckn_src 0 pwl(0 {vdd/2} 0.1n {vdd/2} 0.125n 0 0.875n 0 0.925n {vdd} 1.675n 
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
-* delay code, one code every three clock periods from 16 ns
-.param start=16n window=4.8n
+* delay code, one code every four clock periods from 16 ns
+* The window must exceed the longest delay of the line plus one period (3.4 ns at the slow corner).
+.param start=16n window=6.4n
 vcph0 cph0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
 vcph1 cph1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
 vcph2 cph2 0 pulse(0 {vdd} {start+4*window} 20p 20p {4*window-20p} {8*window})
@@ -34,7 +35,7 @@ xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
 
 .control
 set num_threads=1
-tran 5p 177n 0
+tran 5p 229n 0
 
 let period = 1.6n
 let half = v(vdd)[0]/2
@@ -96,7 +97,7 @@ echo "cal_duty0_pct = $&cal_duty0_pct"
 
 * supply at code 0 and at code 31
 meas tran i_code0 avg i(vdd) from=12.8n to=16n
-let tw = 16n + 31*4.8n + 1.6n
+let tw = 16n + 31*6.4n + 3.2n
 let tw2 = tw + 3.2n
 meas tran i_code31 avg i(vdd) from=$&tw to=$&tw2
 let power_code0_uw = -i_code0*v(vdd)[0]*1e6
@@ -114,7 +115,7 @@ let k = 0
 let turns = 0
 let last = 0
 while k < 32
-  let tw = 16n + k*4.8n + 3.2n
+  let tw = 16n + k*6.4n + 4.8n
   let tc_k = -1
   meas tran tc_k when v(clk_cal)=$&half rise=1 td=$&tw
   let tb = tc_k - period
@@ -140,7 +141,7 @@ while k < 31
   let steps[k] = delays[k+1] - delays[k]
   let k = k + 1
 end
-let tw = 16n + 31*4.8n + 3.2n
+let tw = 16n + 31*6.4n + 4.8n
 let t_c31 = -1
 let t_cf31 = -1
 meas tran t_c31 when v(clk_cal)=$&half rise=1 td=$&tw
@@ -164,7 +165,7 @@ while k < 32
 end
 
 * qsel=1 moves clk_cal by half a period
-let tw = 16n + 32*4.8n + 3.2n
+let tw = 16n + 32*6.4n + 4.8n
 let tc_s = -1
 meas tran tc_s when v(clk_cal)=$&half rise=1 td=$&tw
 let tb = tc_s - period

@@ -38,11 +38,13 @@ SLICERS = ("evenp", "evenm", "oddp", "oddm")
 EARLY_BITS = 40
 SCAN_SHIFTS = np.arange(-400e-12, 400e-12, 50e-12)
 
-# picked by the sampling sweep at typical, long and short channel
+# from the lane sampling sweep at typical, until training sets them
 BOOST = {"long": 3, "short": 1}
-H1_CODE = {"long": -3, "short": 3}
-CLOCK_DELAY = {"long": 650e-12, "short": 400e-12}
+H1_CODE = {"long": -3, "short": -3}
+CLOCK_DELAY = {"long": 650e-12, "short": 600e-12}
 TRIM = {slicer: (0, 0) for slicer in SLICERS}
+
+# mid code, the pds count nothing while track is low
 LATE_CODE = 8
 
 # slicers and dacs on one clk_s, as estimated in dfe_phase
@@ -353,7 +355,8 @@ def thresholds(setup, values, data, delays, folder):
                 if decision in (1, None) and (slicer not in high or level < high[slicer][0]):
                     high[slicer] = (level, sampled)
             bottom, top = low[slicer][0], high[slicer][0]
-            drive[slicer] = list(bottom + (top - bottom) * np.arange(1, SEARCH_LEVELS + 1) / (SEARCH_LEVELS + 1))
+            steps = np.arange(1, SEARCH_LEVELS + 1) / (SEARCH_LEVELS + 1)
+            drive[slicer] = list(bottom + (top - bottom) * steps)
     return {slicer: 0.5 * (low[slicer][1] + high[slicer][1]) for slicer in SLICERS}
 
 
@@ -444,7 +447,8 @@ def channel_delay(record, bits):
 
     # coarse delay by correlation of the signs, then the median of matched crossings
     grid = np.arange(0.0, time[-1], 5e-12)
-    sent = np.where(np.array(bits)[np.clip(((grid - TX_DELAY) // UI).astype(int), 0, len(bits) - 1)] == 1, 1.0, -1.0)
+    index = np.clip(((grid - TX_DELAY) // UI).astype(int), 0, len(bits) - 1)
+    sent = np.where(np.array(bits)[index] == 1, 1.0, -1.0)
     sent[grid < TX_DELAY] = 0.0
     received = np.sign(np.interp(grid, time, record["pad"]))
     size = 2 * grid.size
@@ -493,12 +497,12 @@ def cursors(samples, sent, offset, count):
     return dict(zip(("pre_mv", "main_mv", "h1_mv", "h2_mv", "offset_mv"), (1e3 * fit).tolist()))
 
 
-def analyse(record, bits, phantom, threshold, compare):
+def analyse(record, bits, early, threshold, compare):
     time = record["time"]
     vdd = float(np.mean(record["vdd_level"]))
     level = vdd / 2
-    sent = phantom + list(bits)
-    lead = len(phantom)
+    sent = early + list(bits)
+    lead = len(early)
 
     delay = channel_delay(record, bits)
     arrival = TX_DELAY + delay
@@ -574,7 +578,7 @@ def analyse(record, bits, phantom, threshold, compare):
 
     all_samples = np.array([phases[phase][3][index] for _, phase, index in order])
     results["cursors"] = cursors(all_samples[SETTLE:], sent, slicer_offset + SETTLE, len(order) - SETTLE)
-    results["fold_reference"] = float(phases["even"][0][0])
+    results["fold_reference"] = float(next(edge for edge, phase, _ in order if phase == "even"))
     results["phase_scan"] = phase_scan(record, phases, order, sent, slicer_offset, threshold)
     return results
 
@@ -604,7 +608,7 @@ def phase_scan(record, phases, order, sent, offset, threshold):
             selected.append((previous[mine] == (polarity == "p")).astype(int))
             limits.append(threshold[slicer])
         eye, _ = measure.eye_mv(samples, expected, limits, selected)
-        fit = cursors(np.concatenate(([0.0] * SETTLE, values))[SETTLE:], sent, offset + SETTLE, len(values))
+        fit = cursors(values, sent, offset + SETTLE, len(values))
         scan.append({"shift_ps": shift * 1e12, "eye_mv": eye, **fit})
     return scan
 
@@ -718,7 +722,7 @@ def run(setup, arguments):
     values = control_values(boost, h1_code)
     rundir = setup["rundir"]
 
-    # pad capacitance and the centre tap for the threshold search
+    # pad capacitance, ctle output and slicer clock delays
     log = spice.run(input_deck(setup, values), rundir / "input")
     found = numbers(log, ["common", "data_common", "esd", "output_resistance"])
     data = {"common": found["data_common"], "resistance": found["output_resistance"]}
@@ -731,7 +735,7 @@ def run(setup, arguments):
     stop = lane_stop(name, clock_delay, compare)
     count = int(np.ceil((stop - TX_DELAY) / UI)) + 2
     bits = prbs.prbs7(count, SEED)
-    phantom = prbs.prbs7(prbs.PERIOD, SEED)[-EARLY_BITS:]
+    early = prbs.prbs7(prbs.PERIOD, SEED)[-EARLY_BITS:]
     deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -741,13 +745,14 @@ def run(setup, arguments):
         threshold = search_job.result()
 
     record = measure.read_wrdata(rundir / "lane" / "lane.txt", vectors)
-    results = analyse(record, bits, phantom, threshold, compare)
+    results = analyse(record, bits, early, threshold, compare)
     cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
     results.update(
         corner=setup["corner"], channel=name, boost=boost, h1_code=h1_code,
         clock_delay_ps=clock_delay * 1e12, pad_bench_ff=pad_bench * 1e15,
-        esd_ff=found["esd"] * 1e15, common_v=found["common"], data_common_v=found["data_common"],
-        ctle_output_ohm=found["output_resistance"], slicer_clock_delay_ps={phase: delay * 1e12 for phase, delay in delays.items()},
+        esd_ff=found["esd"] * 1e15, common_v=found["common"],
+        data_common_v=found["data_common"], ctle_output_ohm=found["output_resistance"],
+        slicer_clock_delay_ps={phase: delay * 1e12 for phase, delay in delays.items()},
         thresholds_mv={slicer: value * 1e3 for slicer, value in threshold.items()},
         simulated_ui=stop / UI, lane_analysis_s=float(cpu.group(1)) if cpu else None,
         standins=arguments.standins,
@@ -760,8 +765,8 @@ def run(setup, arguments):
     print(f"latency_ui = {results['latency_ui']:.2f}")
     print(f"energy_pj = {results['energy_pj']:.2f}")
     if arguments.plot:
-        plot_eye(arguments.plot, record, results, threshold, TX_DELAY + results["channel_delay_ps"] * 1e-12
-                 + (SETTLE + 8) * UI)
+        start = TX_DELAY + results["channel_delay_ps"] * 1e-12 + (SETTLE + 8) * UI
+        plot_eye(arguments.plot, record, results, threshold, start)
     if results["bits"] < compare:
         raise BenchError(f"only {results['bits']} bits compared")
 

@@ -65,17 +65,17 @@ Internal nets
 
 The lane testbench probes these nets by their hierarchical names.
 
-==========================  ====================================================
-Net                         Meaning
-==========================  ====================================================
-``datap``, ``datan``        CTLE output, the slicer input pair of both phases
-``clk_i``, ``clk_ib``       data clocks of the even and the odd phase
-``clk_cal``                 calibration clock
-``q_even``, ``qb_even``     even decision, select of the odd phase
-``q_odd``, ``qb_odd``       odd decision, select of the even phase
-``x<phase>.clk_s``          slicer clock of a phase
-``x<phase>.opp`` .. ``onm`` return-to-zero outputs of a phase's two slicers
-==========================  ====================================================
+============================  ====================================================
+Net                           Meaning
+============================  ====================================================
+``datap``, ``datan``          CTLE output, the slicer input pair of both phases
+``clk_i``, ``clk_ib``         data clocks of the even and the odd phase
+``clk_cal``                   calibration clock
+``q_even``, ``qb_even``       even decision, select of the odd phase
+``q_odd``, ``qb_odd``         odd decision, select of the even phase
+``x<phase>.clk_s``            slicer clock of a phase
+``x<phase>.opp`` .. ``onm``   return-to-zero outputs of a phase's two slicers
+============================  ====================================================
 
 Lane testbench
 --------------

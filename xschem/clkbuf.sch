@@ -225,7 +225,7 @@ C {lab_pin.sym} 1620 1130 0 1 {name=l lab=clk_ib}
 C {lab_pin.sym} 1620 1160 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 1190 0 1 {name=l lab=vss}
 T {as m11 m12} 1650 1080 0 0 0.15 0.15 {}
-T {90 deg limiters, first two stages as the 0 deg chain} 0 1320 0 0 0.25 0.25 {}
+T {90 deg limiters, first two stages as the 0 deg chain, no cross-coupling} 0 1320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 0 {name=l lab=qp}
@@ -248,8 +248,8 @@ C {lab_pin.sym} 420 1530 0 1 {name=l lab=q2p}
 C {lab_pin.sym} 420 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1590 0 1 {name=l lab=vss}
 T {as m5 m6} 450 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M30 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1440 0 0 {name=M29 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1560 0 0 {name=M30 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1440 0 0 {name=l lab=q2p}
 C {lab_pin.sym} 1180 1560 0 0 {name=l lab=q2p}
 C {lab_pin.sym} 1220 1410 0 1 {name=l lab=vdd}
@@ -258,9 +258,9 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l lab=q3p}
 C {lab_pin.sym} 1220 1530 0 1 {name=l lab=q3p}
 C {lab_pin.sym} 1220 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1220 1590 0 1 {name=l lab=vss}
-T {m9 m10 scaled by 1/10} 1250 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1440 0 0 {name=M31 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=M32 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3 um long, sets the 90 deg chain delay equal to the 0 deg chain without a dummy load} 1250 1480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1440 0 0 {name=M31 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=M32 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1440 0 0 {name=l lab=q3p}
 C {lab_pin.sym} 1580 1560 0 0 {name=l lab=q3p}
 C {lab_pin.sym} 1620 1410 0 1 {name=l lab=vdd}
@@ -269,11 +269,7 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l lab=clk_q}
 C {lab_pin.sym} 1620 1530 0 1 {name=l lab=clk_q}
 C {lab_pin.sym} 1620 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 1590 0 1 {name=l lab=vss}
-T {m11 m12 scaled by 1/10} 1650 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C13 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l lab=clk_q}
-C {lab_pin.sym} 2000 1530 0 0 {name=l lab=vss}
-T {12 ff, trims the 90 deg chain to the 0 deg chain delay} 2020 1540 0 0 0.15 0.15 {}
+T {as m29 m30, drives the qsel mux only} 1650 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1840 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1840 0 0 {name=l lab=qn}
@@ -296,8 +292,8 @@ C {lab_pin.sym} 420 1930 0 1 {name=l lab=q2n}
 C {lab_pin.sym} 420 1960 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1990 0 1 {name=l lab=vss}
 T {as m25 m26} 450 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1960 0 0 {name=M40 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1840 0 0 {name=M39 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1960 0 0 {name=M40 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1840 0 0 {name=l lab=q2n}
 C {lab_pin.sym} 1180 1960 0 0 {name=l lab=q2n}
 C {lab_pin.sym} 1220 1810 0 1 {name=l lab=vdd}
@@ -307,8 +303,8 @@ C {lab_pin.sym} 1220 1930 0 1 {name=l lab=q3n}
 C {lab_pin.sym} 1220 1960 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1220 1990 0 1 {name=l lab=vss}
 T {as m29 m30} 1250 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1840 0 0 {name=M41 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1960 0 0 {name=M42 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1840 0 0 {name=M41 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1960 0 0 {name=M42 l=0.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1840 0 0 {name=l lab=q3n}
 C {lab_pin.sym} 1580 1960 0 0 {name=l lab=q3n}
 C {lab_pin.sym} 1620 1810 0 1 {name=l lab=vdd}
@@ -318,10 +314,6 @@ C {lab_pin.sym} 1620 1930 0 1 {name=l lab=clk_qb}
 C {lab_pin.sym} 1620 1960 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 1990 0 1 {name=l lab=vss}
 T {as m31 m32} 1650 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1900 0 0 {name=C15 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1870 0 0 {name=l lab=clk_qb}
-C {lab_pin.sym} 2000 1930 0 0 {name=l lab=vss}
-T {as c13} 2020 1940 0 0 0.15 0.15 {}
 T {qsel mux, clk_q at qsel=0} 0 2120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2360 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -397,7 +389,7 @@ C {lab_pin.sym} 1380 2480 0 0 {name=l lab=mb}
 C {lab_pin.sym} 1420 2480 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1420 2510 0 1 {name=l lab=vss}
 T {as m45 to m48} 1570 2300 0 0 0.15 0.15 {}
-T {cph delay line, eight cells of sharpener, driver, rc node with switched cap_cmim units of about 3.3 ff} 0 2620 0 0 0.25 0.25 {}
+T {cph delay line, eight cells of sharpener, driver, rc node with switched cap_cmim units of about 3.4 ff} 0 2620 0 0 0.25 0.25 {}
 T {Each cell restores full swing before its own rc node, so the cell delays add and the line stays monotonic at the slow corner.} 0 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=M57 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -425,7 +417,7 @@ C {sg13g2_pr/rppd.sym} 400 2800 0 0 {name=R11 w=0.5e-6 l=19.2e-6 model=rppd body
 C {lab_pin.sym} 400 2770 0 0 {name=l lab=e1}
 C {lab_pin.sym} 400 2830 0 0 {name=l lab=d1}
 T {10 kohm, the step follows the kit's rc spread} 290 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 550 2700 0 0 {name=C16 model=cap_cmim w=1.36e-6 l=1.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 2700 0 0 {name=C16 model=cap_cmim w=1.43e-6 l=1.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 550 2670 0 0 {name=l lab=d1}
 C {lab_pin.sym} 550 2730 0 0 {name=l lab=s1a}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 2860 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -433,9 +425,9 @@ C {lab_pin.sym} 570 2830 0 1 {name=l lab=s1a}
 C {lab_pin.sym} 530 2860 0 0 {name=l lab=cph0}
 C {lab_pin.sym} 570 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 570 2890 0 1 {name=l lab=vss}
-T {1 lsb, 0.88 of a unit because cell 1 carries less load} 570 2720 0 0 0.15 0.15 {}
+T {1 lsb, 0.95 of a unit, a unit weighs more in the lightly loaded cell 1} 570 2720 0 0 0.15 0.15 {}
 T {0.3 um per unit, small off junction} 570 2900 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 680 2700 0 0 {name=C17 model=cap_cmim w=1.4e-6 l=1.4e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 2700 0 0 {name=C17 model=cap_cmim w=1.43e-6 l=1.43e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 680 2670 0 0 {name=l lab=d1}
 C {lab_pin.sym} 680 2730 0 0 {name=l lab=s1b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2860 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -443,7 +435,7 @@ C {lab_pin.sym} 700 2830 0 1 {name=l lab=s1b}
 C {lab_pin.sym} 660 2860 0 0 {name=l lab=cph1}
 C {lab_pin.sym} 700 2860 0 1 {name=l lab=vss}
 C {lab_pin.sym} 700 2890 0 1 {name=l lab=vss}
-T {2 units of 0.93 each} 700 2720 0 0 0.15 0.15 {}
+T {2 units, trimmed as c16} 700 2720 0 0 0.15 0.15 {}
 T {2 switches} 700 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2740 0 0 {name=M63 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2860 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -471,7 +463,7 @@ C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=R12 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 1200 2770 0 0 {name=l lab=e2}
 C {lab_pin.sym} 1200 2830 0 0 {name=l lab=d2}
 T {as r11} 1090 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 2700 0 0 {name=C18 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 2700 0 0 {name=C18 model=cap_cmim w=1.47e-6 l=1.47e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1350 2670 0 0 {name=l lab=d2}
 C {lab_pin.sym} 1350 2730 0 0 {name=l lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2860 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -507,7 +499,7 @@ C {sg13g2_pr/rppd.sym} 2000 2800 0 0 {name=R13 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2000 2770 0 0 {name=l lab=e3}
 C {lab_pin.sym} 2000 2830 0 0 {name=l lab=d3}
 T {as r11} 1890 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2150 2700 0 0 {name=C19 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2150 2700 0 0 {name=C19 model=cap_cmim w=1.47e-6 l=1.47e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2150 2670 0 0 {name=l lab=d3}
 C {lab_pin.sym} 2150 2730 0 0 {name=l lab=s3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 2860 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -543,7 +535,7 @@ C {sg13g2_pr/rppd.sym} 2800 2800 0 0 {name=R14 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2800 2770 0 0 {name=l lab=e4}
 C {lab_pin.sym} 2800 2830 0 0 {name=l lab=d4}
 T {as r11} 2690 2960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2950 2700 0 0 {name=C20 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2950 2700 0 0 {name=C20 model=cap_cmim w=1.47e-6 l=1.47e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2950 2670 0 0 {name=l lab=d4}
 C {lab_pin.sym} 2950 2730 0 0 {name=l lab=s4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 2860 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -579,7 +571,7 @@ C {sg13g2_pr/rppd.sym} 400 3300 0 0 {name=R15 w=0.5e-6 l=19.2e-6 model=rppd body
 C {lab_pin.sym} 400 3270 0 0 {name=l lab=e5}
 C {lab_pin.sym} 400 3330 0 0 {name=l lab=d5}
 T {as r11} 290 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 550 3200 0 0 {name=C21 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 3200 0 0 {name=C21 model=cap_cmim w=1.49e-6 l=1.49e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 550 3170 0 0 {name=l lab=d5}
 C {lab_pin.sym} 550 3230 0 0 {name=l lab=s5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 3360 0 0 {name=M82 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -587,7 +579,7 @@ C {lab_pin.sym} 570 3330 0 1 {name=l lab=s5}
 C {lab_pin.sym} 530 3360 0 0 {name=l lab=cph4}
 C {lab_pin.sym} 570 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 570 3390 0 1 {name=l lab=vss}
-T {quarter of cph4} 570 3220 0 0 0.15 0.15 {}
+T {quarter of cph4, 1.49 um so the carry into cph4 matches one lsb} 570 3220 0 0 0.15 0.15 {}
 T {4 switches} 570 3400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 3240 0 0 {name=M83 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3360 0 0 {name=M84 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -615,7 +607,7 @@ C {sg13g2_pr/rppd.sym} 1200 3300 0 0 {name=R16 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 1200 3270 0 0 {name=l lab=e6}
 C {lab_pin.sym} 1200 3330 0 0 {name=l lab=d6}
 T {as r11} 1090 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 3200 0 0 {name=C22 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 3200 0 0 {name=C22 model=cap_cmim w=1.49e-6 l=1.49e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1350 3170 0 0 {name=l lab=d6}
 C {lab_pin.sym} 1350 3230 0 0 {name=l lab=s6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 3360 0 0 {name=M87 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -651,7 +643,7 @@ C {sg13g2_pr/rppd.sym} 2000 3300 0 0 {name=R17 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2000 3270 0 0 {name=l lab=e7}
 C {lab_pin.sym} 2000 3330 0 0 {name=l lab=d7}
 T {as r11} 1890 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2150 3200 0 0 {name=C23 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2150 3200 0 0 {name=C23 model=cap_cmim w=1.49e-6 l=1.49e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2150 3170 0 0 {name=l lab=d7}
 C {lab_pin.sym} 2150 3230 0 0 {name=l lab=s7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 3360 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -687,7 +679,7 @@ C {sg13g2_pr/rppd.sym} 2800 3300 0 0 {name=R18 w=0.5e-6 l=19.2e-6 model=rppd bod
 C {lab_pin.sym} 2800 3270 0 0 {name=l lab=e8}
 C {lab_pin.sym} 2800 3330 0 0 {name=l lab=d8}
 T {as r11} 2690 3460 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2950 3200 0 0 {name=C24 model=cap_cmim w=1.45e-6 l=1.45e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2950 3200 0 0 {name=C24 model=cap_cmim w=1.49e-6 l=1.49e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2950 3170 0 0 {name=l lab=d8}
 C {lab_pin.sym} 2950 3230 0 0 {name=l lab=s8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 3360 0 0 {name=M97 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -697,6 +689,60 @@ C {lab_pin.sym} 2970 3360 0 1 {name=l lab=vss}
 C {lab_pin.sym} 2970 3390 0 1 {name=l lab=vss}
 T {quarter of cph4} 2970 3220 0 0 0.15 0.15 {}
 T {4 switches} 2970 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2700 0 0 {name=M110 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2700 0 0 {name=l lab=cph0}
+C {lab_pin.sym} 660 2670 0 1 {name=l lab=d1}
+C {lab_pin.sym} 660 2700 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 660 2730 0 1 {name=l lab=s1a}
+T {ties the open plate to the rc node, so an unselected unit carries no charge history} 560 2600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 2700 0 0 {name=M111 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2700 0 0 {name=l lab=cph1}
+C {lab_pin.sym} 780 2670 0 1 {name=l lab=d1}
+C {lab_pin.sym} 780 2700 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 780 2730 0 1 {name=l lab=s1b}
+T {as m110} 700 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2700 0 0 {name=M112 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2700 0 0 {name=l lab=cph2}
+C {lab_pin.sym} 1460 2670 0 1 {name=l lab=d2}
+C {lab_pin.sym} 1460 2700 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1460 2730 0 1 {name=l lab=s2}
+T {as m110} 1400 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2700 0 0 {name=M113 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2700 0 0 {name=l lab=cph3}
+C {lab_pin.sym} 2260 2670 0 1 {name=l lab=d3}
+C {lab_pin.sym} 2260 2700 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2260 2730 0 1 {name=l lab=s3}
+T {as m110} 2200 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 2700 0 0 {name=M114 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 2700 0 0 {name=l lab=cph3}
+C {lab_pin.sym} 3060 2670 0 1 {name=l lab=d4}
+C {lab_pin.sym} 3060 2700 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 3060 2730 0 1 {name=l lab=s4}
+T {as m110} 3000 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3200 0 0 {name=M115 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3200 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 660 3170 0 1 {name=l lab=d5}
+C {lab_pin.sym} 660 3200 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 660 3230 0 1 {name=l lab=s5}
+T {as m110} 600 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 3200 0 0 {name=M116 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3200 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 1460 3170 0 1 {name=l lab=d6}
+C {lab_pin.sym} 1460 3200 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1460 3230 0 1 {name=l lab=s6}
+T {as m110} 1400 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 3200 0 0 {name=M117 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 3200 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 2260 3170 0 1 {name=l lab=d7}
+C {lab_pin.sym} 2260 3200 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 2260 3230 0 1 {name=l lab=s7}
+T {as m110} 2200 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 3200 0 0 {name=M118 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 3200 0 0 {name=l lab=cph4}
+C {lab_pin.sym} 3060 3170 0 1 {name=l lab=d8}
+C {lab_pin.sym} 3060 3200 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 3060 3230 0 1 {name=l lab=s8}
+T {as m110} 3000 3140 0 0 0.15 0.15 {}
 T {even cells invert once more, so the sharpener threshold errors of neighbouring cells cancel in the duty cycle} 800 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 925 3010 0 0 {name=M102 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 925 3130 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -102,8 +102,8 @@ C {lab_pin.sym} 1680 180 0 0 {name=l lab=ma}
 C {lab_pin.sym} 1720 180 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1720 210 0 1 {name=l lab=vss}
 T {clk_s driver} 0 340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=M15 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M16 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=M15 l=0.13u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=M16 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 460 0 0 {name=l lab=y}
 C {lab_pin.sym} -20 580 0 0 {name=l lab=y}
 C {lab_pin.sym} 20 430 0 1 {name=l lab=vdd}
@@ -151,7 +151,7 @@ C {sg13g2_pr/rppd.sym} 250 920 0 0 {name=R1 w=0.5e-6 l=11.4e-6 model=rppd body=v
 C {lab_pin.sym} 250 890 0 0 {name=l lab=xr}
 C {lab_pin.sym} 250 950 0 0 {name=l lab=x}
 T {6 kohm, sets the step with the unit cap} 270 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 820 0 0 {name=C1 model=cap_cmim w=1.65e-6 l=1.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 820 0 0 {name=C1 model=cap_cmim w=1.52e-6 l=1.52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 400 850 0 0 {name=l lab=s0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 980 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -159,9 +159,9 @@ C {lab_pin.sym} 420 950 0 1 {name=l lab=s0}
 C {lab_pin.sym} 380 980 0 0 {name=l lab=late0}
 C {lab_pin.sym} 420 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1010 0 1 {name=l lab=vss}
-T {unit, about 4.3 ff for 28 ps} 420 840 0 0 0.15 0.15 {}
+T {unit, about 3.7 ff for 27 ps, code 15 stays inside the half period at the slow corner} 420 840 0 0 0.15 0.15 {}
 T {0.3 um per unit keeps the off junction small} 420 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 820 0 0 {name=C2 model=cap_cmim w=1.65e-6 l=1.65e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 820 0 0 {name=C2 model=cap_cmim w=1.52e-6 l=1.52e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 600 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 600 850 0 0 {name=l lab=s1x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 980 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 620 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 620 1010 0 1 {name=l lab=vss}
 T {2 units} 620 840 0 0 0.15 0.15 {}
 T {2 switches} 620 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 820 0 0 {name=C3 model=cap_cmim w=1.65e-6 l=1.65e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 820 0 0 {name=C3 model=cap_cmim w=1.52e-6 l=1.52e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 800 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 800 850 0 0 {name=l lab=s2x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 980 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 820 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 1010 0 1 {name=l lab=vss}
 T {4 units} 820 840 0 0 0.15 0.15 {}
 T {4 switches} 820 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 820 0 0 {name=C4 model=cap_cmim w=1.65e-6 l=1.65e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 820 0 0 {name=C4 model=cap_cmim w=1.52e-6 l=1.52e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1000 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 1000 850 0 0 {name=l lab=s3x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 980 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -191,6 +191,30 @@ C {lab_pin.sym} 1020 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1020 1010 0 1 {name=l lab=vss}
 T {8 units} 1020 840 0 0 0.15 0.15 {}
 T {8 switches} 1020 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 490 820 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 820 0 0 {name=l lab=late0}
+C {lab_pin.sym} 510 790 0 1 {name=l lab=x}
+C {lab_pin.sym} 510 820 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 510 850 0 1 {name=l lab=s0}
+T {ties the open plate to x, so an unselected unit carries no charge history} 400 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 690 820 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 820 0 0 {name=l lab=late1}
+C {lab_pin.sym} 710 790 0 1 {name=l lab=x}
+C {lab_pin.sym} 710 820 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 710 850 0 1 {name=l lab=s1x}
+T {as m33} 650 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 890 820 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 820 0 0 {name=l lab=late2}
+C {lab_pin.sym} 910 790 0 1 {name=l lab=x}
+C {lab_pin.sym} 910 820 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 910 850 0 1 {name=l lab=s2x}
+T {as m33} 850 770 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1090 820 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1070 820 0 0 {name=l lab=late3}
+C {lab_pin.sym} 1110 790 0 1 {name=l lab=x}
+C {lab_pin.sym} 1110 820 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 1110 850 0 1 {name=l lab=s3x}
+T {as m33} 1050 770 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 860 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 980 0 0 {name=M26 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 860 0 0 {name=l lab=x}

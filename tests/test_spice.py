@@ -1,0 +1,33 @@
+import pytest
+
+from enatrim import spice
+
+
+def test_figure_names_with_error_are_not_failures():
+    assert not spice.failed("term_cm_error_mv = 0.056\npad_cm_error_mv = 0.02\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a b nosuch",
+    "ERROR: (internal)  no such vector",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22",
+    "Fatal error: circuit not parsed.",
+    "simulation interrupted",
+])
+def test_reported_errors_are_failures(line):
+    assert spice.failed("Circuit: lane\n" + line + "\n")
+
+
+def test_header_names_the_corner_models():
+    text = spice.header("slow")
+    assert "mos_ss" in text and "res_wcs" in text and ".temp 105" in text and "vdd=1.14" in text
+
+
+def test_mismatch_header_uses_the_mismatch_section():
+    assert "mos_tt_mismatch" in spice.header("typical", seed=3)
+    assert ".option seed=3" in spice.header("typical", seed=3)
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(KeyError):
+        spice.header("nokit")
