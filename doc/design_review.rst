@@ -85,3 +85,61 @@ The last column names the testbench or run that covers the finding, or says that
      - minor
      - The slicers and DACs are designed over that range, and the trim range is set at the weakest corner.
      - Slicer threshold bench at three corners.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. None was simulated by the reviewers.
+Each was checked here with the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - After the long channel the 1100 preamble is nearly a sine, and its crossing is not at the fixed 90 degree
+       clock. The residue s at clk_cal can exceed the trim range, so every slicer is flagged with no offset.
+       The preamble residue bench shows it: s is small at 90 degrees only when clk_i sits exactly at the pulse
+       centre, and the crossing moves 1.4 mV/ps (long) to 6 mV/ps (short), so 20 ps of data-clock error
+       on the long channel already exceeds 30 mV.
+     - serious
+     - clkbuf delays clk_cal after the qsel choice by a 5-bit code (cph), so that with qsel every phase of the
+       period can be reached. The logic must step cph until both saturation codes lie inside the trim range.
+     - Preamble residue bench (``benches/preamble_residue.py``) at three corners. The stepping logic is not
+       built yet.
+   * - 12
+     - The h1 search tried only 0 to 150 mV, so a clipped error-free range ranked boost codes wrongly and its
+       middle was a wrong threshold. The lane at typical confirms that the CTLE over-equalises and needs a
+       negative h1.
+     - serious
+     - The threshold DAC is signed (sign and 5 bits). The search must rank boost codes by the full error-free
+       width and never take the middle of a range clipped by the DAC.
+     - Lane sampling sweep (negative h1 code chosen at typical). The search logic is not built yet.
+   * - 13
+     - One fixed clk_late delay suits one overdrive only, so tracking would see no late decision on one
+       channel and only late decisions on the other. The slicer's decision time at 100 mV of overdrive spans
+       154 to 296 ps over the corners.
+     - serious
+     - clkmux sets the clk_late delay by a 4-bit code (late), and the logic must hold it where only some
+       selected decisions are late.
+     - Late-clock coverage table (slicer resolve and clkmux delay benches at three corners). The logic and the
+       model's step-tracking check that the trim removes the step are not built yet.
+   * - 14
+     - A transmitter that holds the preamble longer than the offset step makes the lock step time out and the
+       search score preamble data as errors, so the receiver tracks with undefined codes.
+     - serious
+     - A lock time-out raises its flag but must not start the search. The sequencer keeps retrying, stepping
+       boost and h1, until PRBS7 is seen, and defines its codes when no code is error-free.
+     - Logic bench case with a long preamble. Not built yet.
+   * - 15
+     - Repeating traffic whose selected ones and zeros follow different bits two places earlier walks the trim
+       by the second postcursor, although every read holds a selected one and a selected zero.
+     - serious
+     - Votes are qualified by the received words, and a trim holds unless its selected ones and zeros each
+       followed both values of the bit two earlier, in equal shares.
+     - Logic bench case with repeating traffic and h2 in the model. Not built yet.
