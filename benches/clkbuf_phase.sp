@@ -3,15 +3,15 @@ clkbuf phase, duty, skew and cph delay code
 vdd vdd 0 {vdd}
 
 * clock pair, 50 ohm per side, 50 ps edges
-* Both sides start at vdd/2 and the first edge is a half edge, so the ac coupling
-* inside the receiver starts at its steady-state charge.
+* both sides start at vdd/2 and the first edge is a half edge, so the ac coupling
+* inside the receiver starts at its steady-state charge
 vckp ckp_src 0 pwl(0 {vdd/2} 0.1n {vdd/2} 0.125n {vdd} 0.875n {vdd} 0.925n 0 1.675n 0 1.725n {vdd}) r=0.125n
 vckn ckn_src 0 pwl(0 {vdd/2} 0.1n {vdd/2} 0.125n 0 0.875n 0 0.925n {vdd} 1.675n {vdd} 1.725n 0) r=0.125n
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
 * delay code, one code every four clock periods from 16 ns
-* The window must exceed the longest delay of the line plus one period (3.4 ns at the slow corner).
+* the window must exceed the longest delay of the line plus one period (3.4 ns at the slow corner).
 .param start=16n window=6.4n
 vcph0 cph0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
 vcph1 cph1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
@@ -24,8 +24,8 @@ x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf
 
 * loads on their own supply: one clkmux per data clock and two clkmux cal inputs, the rest as
 * cap_cmim to about 150 ff per data clock and 100 ff on clk_cal
-* The deserialiser and divider clock pins (about 5 and 10 ff) are folded into the wire capacitors,
-* because their flip-flops make this bench five times slower.
+* the deserialiser and divider clock pins (about 5 and 10 ff) are folded into the wire capacitors,
+* because their flip-flops make this bench five times slower
 vload vload 0 {vdd}
 xmux_even clk_i clk_cal 0 0 0 0 0 s_even l_even vload 0 clkmux
 xmux_odd clk_ib clk_cal 0 0 0 0 0 s_odd l_odd vload 0 clkmux
@@ -102,14 +102,15 @@ let tw2 = tw + 3.2n
 meas tran i_code31 avg i(vdd) from=$&tw to=$&tw2
 let power_code0_uw = -i_code0*v(vdd)[0]*1e6
 let power_code31_uw = -i_code31*v(vdd)[0]*1e6
-echo "supply_code0_ua = $&i_code0"
+let supply_code0_ua = -i_code0*1e6
+echo "supply_code0_ua = $&supply_code0_ua"
 echo "power_code0_uw = $&power_code0_uw"
 echo "power_code31_uw = $&power_code31_uw"
 
 * cph sweep
-* Each delay is taken from the clk_cal edge in the last period of its code window back to the
+* each delay is taken from the clk_cal edge in the last period of its code window back to the
 * clk_q edge less than a period before it, then unwrapped, so that the edge was launched under
-* the same code.
+* the same code
 let delays = vector(32)
 let k = 0
 let turns = 0

@@ -2,7 +2,7 @@ clkmux delays, edges and late code
 
 vdd vdd 0 {vdd}
 
-* clocks from a clkbuf-like driver, 100 ohm and 50 ps edges; clk_cal a quarter period later
+* clocks from a clkbuf-like driver, 100 ohm and 50 ps edges, clk_cal a quarter period later
 vdata data_src 0 pulse(0 {vdd} 0.2n 50p 50p 750p 1.6n)
 vcal cal_src 0 pulse(0 {vdd} 0.6n 50p 50p 750p 1.6n)
 rdata data_src clk_data 100

@@ -120,17 +120,6 @@ def lane_ports(values):
     return ports
 
 
-def continued(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
-
-
 def clock_sources(delay):
     start = (TX_DELAY + delay - CLOCK_EDGE / 2) % CLOCK_PERIOD
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
@@ -284,7 +273,7 @@ def search_deck(setup, values, drive, data, delays):
             f"rn{k} sn{k} datan{k} {data['resistance']:.6g}",
             f"cwp{k} datap{k} 0 30f",
             f"cwn{k} datan{k} 0 30f",
-            continued([f"xphase{k}", f"datap{k}", f"datan{k}", clock, "clk_cal", "cal",
+            spice.continued([f"xphase{k}", f"datap{k}", f"datan{k}", clock, "clk_cal", "cal",
                        "late0", "late1", "late2", "late3", select, selectb,
                        *phase_codes(phase), "track", "clr", *flags,
                        f"q{k}", f"qb{k}", "ndac", "vdd", "0", "dfe_phase"]),
@@ -303,7 +292,7 @@ def search_deck(setup, values, drive, data, delays):
         "set wr_vecnames",
         f"tran 2p {stop:.6g} 0 10p",
         *[f"let {vector} = {expression}" for vector, expression in vectors.items()],
-        continued(["wrdata", "search.txt", *vectors]),
+        spice.continued(["wrdata", "search.txt", *vectors]),
         ".endc",
         ".end",
     ]
@@ -390,7 +379,7 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
         f"vrst rst_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + CLOCK_EDGE:.6g} 0)",
         f"rc_rst rst_source rst {CONTROL_RESISTANCE:g}",
         "",
-        continued(["xlane", *lane_ports(values), "rx_lane"]),
+        spice.continued(["xlane", *lane_ports(values), "rx_lane"]),
         *[f"cword{bit} word{bit} 0 10f" for bit in range(8)],
         "cwclk wclk 0 10f",
         *[f"c{flag} {flag} 0 5f" for flag in flags],
@@ -421,7 +410,7 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
     for bit in range(8):
         vectors[f"word{bit}"] = f"v(word{bit})"
     lines += [f"let {vector} = {expression}" for vector, expression in vectors.items()]
-    lines += [continued(["wrdata", "lane.txt", *vectors]), ".endc", ".end"]
+    lines += [spice.continued(["wrdata", "lane.txt", *vectors]), ".endc", ".end"]
     return "\n".join(lines) + "\n", list(vectors)
 
 

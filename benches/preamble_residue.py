@@ -53,22 +53,11 @@ def numbers(log, names):
     return found
 
 
-def continued(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
-
-
 def pwl(points, repeat=None):
     words = ["pwl("] + [f"{time:.6e} {level}" for time, level in points] + [")"]
     if repeat is not None:
         words.append(f"r={repeat:.6e}")
-    return continued(words)
+    return spice.continued(words)
 
 
 def deck(title, corner, body, channel_file=None):

@@ -86,6 +86,18 @@ def failed(log):
     return False
 
 
+def continued(words, width=100):
+    """One SPICE line of the words, folded with + continuation lines."""
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    lines.append(line)
+    return "\n".join(lines)
+
+
 def assemble(body, header_text, netlist_paths):
     title, _, rest = body.partition("\n")
     parts = [title, header_text]

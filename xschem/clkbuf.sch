@@ -137,17 +137,6 @@ C {lab_pin.sym} 420 730 0 1 {name=l lab=i2p}
 C {lab_pin.sym} 420 760 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 790 0 1 {name=l lab=vss}
 T {second gain stage, n 1.3u balances the chain duty cycle} 450 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 640 0 0 {name=l lab=i2p}
-C {lab_pin.sym} 780 760 0 0 {name=l lab=i2p}
-C {lab_pin.sym} 820 610 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 640 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 670 0 1 {name=l lab=i2n}
-C {lab_pin.sym} 820 730 0 1 {name=l lab=i2n}
-C {lab_pin.sym} 820 760 0 1 {name=l lab=vss}
-C {lab_pin.sym} 820 790 0 1 {name=l lab=vss}
-T {weak cross-coupling pulls i and ib crossings together} 850 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M9 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 640 0 0 {name=l lab=i2p}
@@ -169,7 +158,7 @@ C {lab_pin.sym} 1620 670 0 1 {name=l lab=clk_i}
 C {lab_pin.sym} 1620 730 0 1 {name=l lab=clk_i}
 C {lab_pin.sym} 1620 760 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 790 0 1 {name=l lab=vss}
-T {150 ff in under 60 ps at the slow corner} 1650 680 0 0 0.15 0.15 {}
+T {150 ff in about 55 ps at typical} 1650 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1040 0 0 {name=l lab=in}
@@ -192,17 +181,6 @@ C {lab_pin.sym} 420 1130 0 1 {name=l lab=i2n}
 C {lab_pin.sym} 420 1160 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1190 0 1 {name=l lab=vss}
 T {as m5 m6} 450 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1040 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1160 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1040 0 0 {name=l lab=i2n}
-C {lab_pin.sym} 780 1160 0 0 {name=l lab=i2n}
-C {lab_pin.sym} 820 1010 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 1040 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 820 1070 0 1 {name=l lab=i2p}
-C {lab_pin.sym} 820 1130 0 1 {name=l lab=i2p}
-C {lab_pin.sym} 820 1160 0 1 {name=l lab=vss}
-C {lab_pin.sym} 820 1190 0 1 {name=l lab=vss}
-T {as m7 m8} 850 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=M19 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1160 0 0 {name=M20 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1040 0 0 {name=l lab=i2n}
@@ -225,7 +203,7 @@ C {lab_pin.sym} 1620 1130 0 1 {name=l lab=clk_ib}
 C {lab_pin.sym} 1620 1160 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 1190 0 1 {name=l lab=vss}
 T {as m11 m12} 1650 1080 0 0 0.15 0.15 {}
-T {90 deg limiters, first two stages as the 0 deg chain, no cross-coupling} 0 1320 0 0 0.25 0.25 {}
+T {90 deg limiters, first two stages as the 0 deg chain} 0 1320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1440 0 0 {name=l lab=qp}
@@ -390,7 +368,7 @@ C {lab_pin.sym} 1420 2480 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1420 2510 0 1 {name=l lab=vss}
 T {as m45 to m48} 1570 2300 0 0 0.15 0.15 {}
 T {cph delay line, eight cells of sharpener, driver, rc node with switched cap_cmim units of about 3.4 ff} 0 2620 0 0 0.25 0.25 {}
-T {Each cell restores full swing before its own rc node, so the cell delays add and the line stays monotonic at the slow corner.} 0 2660 0 0 0.2 0.2 {}
+T {each cell restores full swing before its own rc node, so the cell delays add and the line stays monotonic at the slow corner} 0 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2740 0 0 {name=M57 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2740 0 0 {name=l lab=d0}

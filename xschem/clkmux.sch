@@ -89,7 +89,7 @@ C {lab_pin.sym} 1420 150 0 1 {name=l lab=nsy}
 C {lab_pin.sym} 1380 180 0 0 {name=l lab=mb}
 C {lab_pin.sym} 1420 180 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1420 210 0 1 {name=l lab=vss}
-T {2 um pull-up, fanout 3.5 into m15 m16} 1570 0 0 0 0.15 0.15 {}
+T {2 um pull-ups, about fanout 4 into m15 m16} 1570 0 0 0 0.15 0.15 {}
 T {two 1 um stacks with the inputs in opposite order, so ma and mb see the same delay} 1570 220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 60 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 180 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -17,7 +17,25 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
  dfe_phase = clkmux (late[3:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
 ```
 
-RESULTS_TABLE
+## Results
+
+Every lane figure below comes from the whole receiver lane in transistors, with every leaf simulated from its
+schematic and the levels above carrying estimated wire loads (no layout is drawn yet). The lane rows come from
+the sign-off run in CI (`make test`, which runs `signoff run signoff/lane.toml`), benches lane_long and
+lane_short, on 2026-12-20. A PRBS7 run of 127 compared bits proves no low error rate, and ngspice's devices are
+silent in transient, so no error rate is claimed.
+
+RESULT_ROWS
+
+The boost code, the h1 code, the trims and the sampling delay of the lane are not yet chosen by the training
+logic and the link model, which do not exist yet. They are fixed values in `benches/lane.py`, picked by a
+recorded sweep at the typical corner (boost 3 and h1 code -3 on the long channel, boost 1 and h1 code -3 on the
+short channel, trims 0, clock delays 650 and 600 ps), and the same values are used at every corner. The sweep is
+recorded in `doc/notes/lane-sampling-sweep.rst`.
+
+One lane command costs about 12 CPU seconds per simulated UI (2077 s of user time for 168 UI on the long channel
+at typical, lane transient and threshold search together; `signoff sim signoff/lane.toml lane_long --corner
+typical`). CI's wall time is given in the last line of `.ci/run`'s output; the run of 2026-12-20 took CI_WALL.
 
 ## Building and testing
 
