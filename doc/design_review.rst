@@ -110,8 +110,9 @@ Each was checked here with the shortest run that shows it, where the part exists
      - serious
      - clkbuf delays clk_cal after the qsel choice by a 5-bit code (cph), so that with qsel every phase of the
        period can be reached. The logic must step cph until both saturation codes lie inside the trim range.
-     - Preamble residue bench (``benches/preamble_residue.py``) at three corners. The stepping logic is not
-       built yet.
+     - Preamble residue bench (``benches/preamble_residue.py``): with the final delay line the best code gives
+       3.6 mV (short, typical) and 23.4 mV (long, slow). The step can still exceed the span within 30 mV at the
+       slow corner, which is listed. The stepping logic is not built yet.
    * - 12
      - The h1 search tried only 0 to 150 mV, so a clipped error-free range ranked boost codes wrongly and its
        middle was a wrong threshold. The lane at typical confirms that the CTLE over-equalises and needs a

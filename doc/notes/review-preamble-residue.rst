@@ -88,3 +88,43 @@ fast       long     clock sweep, pulse, steady, pad        537        /work/runs
 =========  =======  =====================================  =========  ====================================
 
 The clock sweep alone costs about 4 to 5 CPU minutes, because it carries clkbuf and its loads through 64 windows of three clock periods, so a complete run of one corner and channel takes about 9 CPU minutes. The pulse and steady decks take about 2.5 to 3.5 minutes together. Each run folder also holds ``results.json`` with the residue for every code and for every phase in 5 ps steps, and the plots of both are in the run's PNG file beside the folder.
+
+Rerun with the final delay line
+-------------------------------
+
+The tables above were taken with an earlier cph line, which stopped toggling at codes 29 to 31 at the slow
+corner. After the line was rebuilt (see the clkbuf cph delay line note) two cases were run again with the same
+command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel
+     - s at cph 0, qsel 0 / 1 (mV)
+     - Best s (mV)
+     - Best (qsel, cph)
+     - Span with s at most 30 mV (ps)
+     - Largest cph step in the sweep (ps)
+     - Dead codes
+   * - typical
+     - short
+     - 307.4 / 429.5
+     - 3.6
+     - 1, 27
+     - 10
+     - 40.6
+     - none
+   * - slow
+     - long
+     - 341.9 / 399.4
+     - 23.4
+     - 1, 11
+     - 35
+     - 84.5
+     - none
+
+Both cases now reach a code within 30 mV. At the slow corner the largest step seen by this bench (84.5 ps) is
+still wider than the 35 ps span, so a code within 30 mV is found here but is not assured at every corner and
+channel. Runs: ``python3 benches/preamble_residue.py --channel short --corner typical`` and ``--channel long
+--corner slow``, about 490 and 545 CPU seconds.
