@@ -25,7 +25,24 @@ the sign-off run in CI (`make test`, which runs `signoff run signoff/lane.toml`)
 lane_short, on 2026-12-20. A PRBS7 run of 127 compared bits proves no low error rate, and ngspice's devices are
 silent in transient, so no error rate is claimed.
 
-RESULT_ROWS
+| Row | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel (lane_long.errors) | 0 | 0 | 0 | 0 | schematic, 127 bits compared after 16 settling bits |
+| PRBS7 errors, short channel (lane_short.errors) | 0 | 0 | 0 | 0 | schematic, 127 bits compared after 16 settling bits |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 520.7 mV | 323.5 mV | 221.4 mV | schematic (the extracted DFE phase is not drawn yet) |
+| vertical eye at the slicer inputs, short channel (reported) | none | 657.7 mV | 705.9 mV | 586.7 mV | schematic |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.27 UI | 10.68 UI | 9.99 UI | schematic, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 3.55 pJ/bit | (3.18) | (3.99) | schematic, long channel, judged at typical only |
+| peak-distortion eye, short channel | at least 150 mV | not built | | | model |
+| offset loop settling from +40 and -40 mV | at most 4000 word clocks | not built | | | model |
+| offset after trim, worst slicer | at most 10 mV | not built | | | extracted DFE phase |
+| 20 mV resolve time, clock to mux output | at most 700 ps | not built | | | extracted DFE phase |
+| model against transistors, long-channel eye | at most 20 % | not built | | | model and schematic |
+| logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | | RTL |
+
+Every row that is not built or not met is listed with its reason in `signoff/pending`, which CI prints. The
+slicer alone resolves 20 mV in 382 ps at the slow corner (`benches/slicer_resolve.sp`, schematic), which is not
+the resolve row: that row is taken on the extracted DFE phase from the clock edge to the mux output.
 
 The boost code, the h1 code, the trims and the sampling delay of the lane are not yet chosen by the training
 logic and the link model, which do not exist yet. They are fixed values in `benches/lane.py`, picked by a
@@ -35,7 +52,7 @@ recorded in `doc/notes/lane-sampling-sweep.rst`.
 
 One lane command costs about 12 CPU seconds per simulated UI (2077 s of user time for 168 UI on the long channel
 at typical, lane transient and threshold search together; `signoff sim signoff/lane.toml lane_long --corner
-typical`). CI's wall time is given in the last line of `.ci/run`'s output; the run of 2026-12-20 took CI_WALL.
+typical`). CI's wall time is given in the last line of `.ci/run`'s output; the run of 2026-12-20 took 1793 s on 8 cores.
 
 ## Building and testing
 
