@@ -96,14 +96,6 @@ def phase_codes(phase):
     return names
 
 
-def control_sources(values):
-    lines = ["vhigh control_high 0 {vdd}", "vlow control_low 0 0"]
-    for name, level in values.items():
-        rail = "control_high" if level else "control_low"
-        lines.append(f"rc_{name} {rail} {name} {CONTROL_RESISTANCE:g}")
-    return lines
-
-
 def lane_ports(values):
     codes = []
     for slicer in SLICERS:
@@ -138,14 +130,15 @@ def includes(setup, extra=()):
     return [f".include {path}" for path in paths]
 
 
-def numbers(log, names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not match:
-            raise BenchError(f"ngspice printed no {name}")
-        found[name] = float(match.group(1))
-    return found
+# clock pair into clkbuf through 50 ohm, with the wire on its outputs
+CLOCK_FRONT = (
+    "rckp cksp ckp 50",
+    "rckn cksn ckn 50",
+    "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+    "cwclki clk_i 0 50f",
+    "cwclkib clk_ib 0 50f",
+    "cwclkcal clk_cal 0 30f",
+)
 
 
 # input, ctle output and slicer clocks
@@ -156,7 +149,7 @@ def input_deck(setup, values):
         "Enatrim lane, input capacitance, common modes, ctle output resistance, slicer clock delay",
         *includes(setup),
         "vdd vdd 0 {vdd}",
-        *control_sources(values),
+        *spice.control_sources(values, CONTROL_RESISTANCE),
         "xterm padp padn vcm pre vdd 0 rx_term",
         f"ib 0 ibias {BIAS_CURRENT:g}",
         f"rb ibias 0 {BIAS_SHUNT:g}",
@@ -166,12 +159,7 @@ def input_deck(setup, values):
         "vesd pad 0 dc 0.8 ac 1",
         "xesd pad vdd 0 rx_esd",
         *clocks,
-        "rckp cksp ckp 50",
-        "rckn cksn ckn 50",
-        "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
-        "cwclki clk_i 0 50f",
-        "cwclkib clk_ib 0 50f",
-        "cwclkcal clk_cal 0 30f",
+        *CLOCK_FRONT,
         "xmuxeven clk_i clk_cal cal late0 late1 late2 late3 clk_even late_even vdd 0 clkmux",
         "xmuxodd clk_ib clk_cal cal late0 late1 late2 late3 clk_odd late_odd vdd 0 clkmux",
         f"cclkeven clk_even 0 {SLICER_CLOCK_LOAD:g}",
@@ -243,14 +231,9 @@ def search_deck(setup, values, drive, data, delays):
         "Enatrim lane, slicer thresholds",
         *includes(setup),
         "vdd vdd 0 {vdd}",
-        *control_sources(values),
+        *spice.control_sources(values, CONTROL_RESISTANCE),
         *clocks,
-        "rckp cksp ckp 50",
-        "rckn cksn ckn 50",
-        "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
-        "cwclki clk_i 0 50f",
-        "cwclkib clk_ib 0 50f",
-        "cwclkcal clk_cal 0 30f",
+        *CLOCK_FRONT,
     ]
     lines += [
         f"ib 0 ibias {BIAS_CURRENT:g}",
@@ -375,7 +358,7 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
         f"ibias 0 ibias {BIAS_CURRENT:g}",
         f"rbias ibias 0 {BIAS_SHUNT:g}",
         "",
-        *control_sources(values),
+        *spice.control_sources(values, CONTROL_RESISTANCE),
         f"vrst rst_source 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + CLOCK_EDGE:.6g} 0)",
         f"rc_rst rst_source rst {CONTROL_RESISTANCE:g}",
         "",
@@ -713,7 +696,7 @@ def run(setup, arguments):
 
     # pad capacitance, ctle output and slicer clock delays
     log = spice.run(input_deck(setup, values), rundir / "input")
-    found = numbers(log, ["common", "data_common", "esd", "output_resistance"])
+    found = spice.numbers(log, ["common", "data_common", "esd", "output_resistance"])
     data = {"common": found["data_common"], "resistance": found["output_resistance"]}
     delays = clock_delays(measure.read_wrdata(rundir / "input" / "clocks.txt",
                                               ["clock_even", "clock_odd", "vdd_level"]))

@@ -5,7 +5,6 @@ import argparse
 import hashlib
 import json
 import pathlib
-import re
 import resource
 import sys
 
@@ -41,16 +40,6 @@ SLICERS = ("evenp", "evenm", "oddp", "oddm")
 
 class BenchError(Exception):
     pass
-
-
-def numbers(log, names):
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not match:
-            raise BenchError(f"ngspice printed no {name}")
-        found[name] = float(match.group(1))
-    return found
 
 
 def pwl(points, repeat=None):
@@ -110,14 +99,6 @@ def pulse_sources():
         f"vtxp txsp 0 {prbs.pwl_text(times, high)}",
         f"vtxn txsn 0 {prbs.pwl_text(times, low)}",
     ]
-
-
-def control_sources(values):
-    lines = ["vhigh control_high 0 {vdd}", "vlow control_low 0 0"]
-    for name, level in values.items():
-        rail = "control_high" if level else "control_low"
-        lines.append(f"rc_{name} {rail} {name} {CONTROL_RESISTANCE:g}")
-    return lines
 
 
 def schedule_sources(start, schedule, periods=WINDOW_PERIODS):
@@ -234,7 +215,7 @@ def pad_capacitor(corner, folder):
         ".end",
     ]
     log = spice.run(deck("Enatrim pad capacitance", corner, body), folder)
-    esd = numbers(log, ["esd"])["esd"]
+    esd = spice.numbers(log, ["esd"])["esd"]
     if not 0 < esd < PAD_CAPACITANCE:
         raise BenchError(f"rx_esd capacitance {esd:.3g} F leaves no bench capacitor")
     return esd
@@ -266,7 +247,7 @@ def probe(corner, name, boost, pad_bench, slicers, folder):
         *pulse_sources(),
         *receiver(name, pad_bench, slicers, clocked=False),
         *clocks(0.0, slicers_clocked=False),
-        *control_sources(codes(boost, **static)),
+        *spice.control_sources(codes(boost, **static), CONTROL_RESISTANCE),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -338,7 +319,7 @@ def clock_sweep(corner, delay, folder):
     body = [
         "vdd vdd 0 {vdd}",
         *clocks(delay, slicers_clocked=False),
-        *control_sources(codes()),
+        *spice.control_sources(codes(), CONTROL_RESISTANCE),
         *schedule_sources(start, schedule),
         ".control",
         "set wr_singlescale",
@@ -390,7 +371,7 @@ def steady_run(corner, name, boost, pad_bench, slicers, delay, folder):
         *preamble_sources(stop),
         *receiver(name, pad_bench, slicers, clocked=True),
         *clocks(delay, slicers_clocked=slicers),
-        *control_sources(codes(boost)),
+        *spice.control_sources(codes(boost), CONTROL_RESISTANCE),
         *schedule_sources(start, CHECKS, CHECK_PERIODS),
         ".control",
         "set wr_singlescale",

@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -84,6 +85,26 @@ def failed(log):
         if "simulation interrupted" in text or "aborted" in text:
             return True
     return False
+
+
+def numbers(log, names):
+    """The figures that a deck printed as "name = value"; raise if one is missing."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"ngspice printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def control_sources(values, resistance=1e3):
+    """Static control levels from the rails through a resistance, as a logic output drives them."""
+    lines = ["vhigh control_high 0 {vdd}", "vlow control_low 0 0"]
+    for name, level in values.items():
+        rail = "control_high" if level else "control_low"
+        lines.append(f"rc_{name} {rail} {name} {resistance:g}")
+    return lines
 
 
 def continued(words, width=100):

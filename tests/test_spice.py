@@ -31,3 +31,13 @@ def test_mismatch_header_uses_the_mismatch_section():
 def test_unknown_corner_raises():
     with pytest.raises(KeyError):
         spice.header("nokit")
+
+
+def test_numbers_reads_printed_figures():
+    log = "errors = 0\nbits = 127\n  eye_mv = 520.7\n"
+    assert spice.numbers(log, ["errors", "bits"]) == {"errors": 0.0, "bits": 127.0}
+
+
+def test_numbers_missing_figure_raises():
+    with pytest.raises(RuntimeError):
+        spice.numbers("errors = 0\n", ["errors", "eye_mv"])
