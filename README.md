@@ -52,7 +52,7 @@ recorded in `doc/notes/lane-sampling-sweep.rst`.
 
 One lane command costs about 12 CPU seconds per simulated UI (2077 s of user time for 168 UI on the long channel
 at typical, lane transient and threshold search together; `signoff sim signoff/lane.toml lane_long --corner
-typical`). CI's wall time is given in the last line of `.ci/run`'s output; the run of 2026-12-20 took 1793 s on 8 cores.
+typical`). CI's wall time is given in the last line of `.ci/run`'s output; the run of 2026-12-20 took 1842 s on 8 cores.
 
 ## Building and testing
 
