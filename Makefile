@@ -47,5 +47,15 @@ term-powerup: all
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
 	done
 
+# link model: block simulations at one corner, then the model's figures; link-parameters
+# writes the typical set that the tests and the logic bench read
+.PHONY: model link-parameters
+model: deps all
+	$(PYTHON) benches/model.py --corner $(CORNER) --rundir build/runs/model/$(CORNER)
+
+link-parameters: deps all
+	$(PYTHON) benches/model.py --corner typical --rundir build/runs/model/typical \
+	  --parameters tests/cases/link_typical.json --plot doc/plots/link_pulses_typical.png
+
 clean:
 	rm -rf build

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Enatrim model bench: block simulations at one corner, then the link model's figures."""
+
+import argparse
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from enatrim import link, spice  # noqa: E402
+
+
+class BenchError(Exception):
+    pass
+
+
+def setup_from(arguments):
+    signoff = {name: os.environ.get(name) for name in
+               ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")}
+    if any(signoff.values()):
+        missing = [name for name, value in signoff.items() if not value]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set")
+        return (pathlib.Path(signoff["SIGNOFF_HEADER"]), [pathlib.Path(signoff["SIGNOFF_NETLIST"])],
+                signoff["SIGNOFF_CORNER"], pathlib.Path(signoff["SIGNOFF_DIR"]))
+    if not arguments.rundir:
+        raise BenchError("--rundir is needed outside the sign-off command")
+    netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if not netlists:
+        raise BenchError("no leaf netlists in build/netlist, run make netlists")
+    return spice.header(arguments.corner), netlists, arguments.corner, pathlib.Path(arguments.rundir).absolute()
+
+
+def figures(parameters):
+    dac = link.tables(parameters)
+    results = {"corner": parameters["corner"], "channels": {}}
+    for name in link.CHANNELS:
+        best, rows = link.channel_summary(parameters, name, dac)
+        residue, qsel = link.residue_mv(parameters, name, best["boost"], best["phase_ps"])
+        results["channels"][name] = {
+            "best": best,
+            "boost_codes": rows,
+            "residue_mv": residue.tolist(),
+            "residue_qsel": qsel,
+            "residue_best_mv": float(np.min(residue)),
+            "residue_best_cph": int(np.argmin(residue)),
+            "voltage_budget_mv": link.voltage_budget(parameters, best, dac),
+            "timing_budget_ps": link.timing_budget(parameters, name, best, dac),
+            "rate_estimate": link.rate_estimate(parameters, name, best, dac),
+            "lane_clock_delay_ps": (best["phase_ps"] - parameters["clocks"]["clk_s_after_ckp_ps"])
+            % (2 * link.UI_PS),
+        }
+    results["assumptions"] = {"noise_mv_rms": link.NOISE_MV, "jitter_ps_rms": link.JITTER_PS,
+                              "target_rate": link.TARGET_RATE}
+    return results
+
+
+def report(parameters, results):
+    cost = parameters["cost"]
+    print(f"block simulations: {cost['cpu_s']:.0f} CPU s, {cost['wall_s']:.0f} s wall on {cost['workers']} workers")
+    print(f"slicer offset {parameters['slicer']['offset_mv']:.2f} mV, "
+          f"sensitivity {parameters['slicer']['sensitivity_mv']:.3g} mV")
+    for name, entry in results["channels"].items():
+        best = entry["best"]
+        print(f"{name}: boost {best['boost']}, sampling phase {best['phase_ps']:.0f} ps, h1 code {best['code']}, "
+              f"h0 {best['h0_mv']:.1f} mV, h1 {best['h1_mv']:.1f} mV, residual ISI {best['rest_mv']:.1f} mV, "
+              f"eye {best['eye_mv']:.1f} mV")
+        rate = entry["rate_estimate"]
+        print(f"{name}: residue at clk_cal, best {entry['residue_best_mv']:.1f} mV at cph "
+              f"{entry['residue_best_cph']}, rate estimate {'below 1e-30' if rate < 1e-30 else f'{rate:.2g}'}, "
+              f"lane clock delay {entry['lane_clock_delay_ps']:.0f} ps")
+
+    # the logic under cocotb on this model adds settle_positive_words, settle_negative_words
+    # and step_errors here
+    print(f"peak_eye_short_mv = {results['channels']['short']['best']['eye_mv']:.1f}")
+    print(f"peak_eye_long_mv = {results['channels']['long']['best']['eye_mv']:.1f}")
+
+
+def plot(path, parameters, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(9.0, 3.4), dpi=90)
+    for panel, name in zip(axes, link.CHANNELS):
+        best = results["channels"][name]["best"]
+        for boost in range(link.BOOSTS):
+            pulse = link.Pulse(parameters, name, boost)
+            shown = (pulse.time > best["phase_ps"] - 3 * link.UI_PS) & (pulse.time < best["phase_ps"] + 8 * link.UI_PS)
+            panel.plot((pulse.time[shown] - best["phase_ps"]) / link.UI_PS, pulse.values[shown],
+                       linewidth=1.6 if boost == best["boost"] else 0.8, label=f"boost {boost}")
+        pulse = link.Pulse(parameters, name, best["boost"])
+        h, main = pulse.cursors(best["phase_ps"])
+        offsets = np.arange(h.size) - main
+        keep = offsets <= 8
+        panel.plot(offsets[keep], h[keep], "k.", markersize=5)
+        panel.axhline(0, color="gray", linewidth=0.5)
+        panel.set_xlabel("UI from the sampling instant")
+        panel.set_title(f"{name} channel, eye {best['eye_mv']:.0f} mV at boost {best['boost']}", fontsize=9)
+        panel.legend(fontsize=7)
+    axes[0].set_ylabel("pulse at the slicer inputs (mV)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block simulations, then the link model")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--rundir")
+    parser.add_argument("--parameters", help="also save the parameter set here (JSON)")
+    parser.add_argument("--workers", type=int, help="decks run side by side")
+    parser.add_argument("--load", help="model a saved parameter set instead of simulating (by hand only)")
+    parser.add_argument("--plot", help="pulse responses and cursors (png)")
+    arguments = parser.parse_args()
+    try:
+        header, netlists, corner, rundir = setup_from(arguments)
+        rundir.mkdir(parents=True, exist_ok=True)
+        if arguments.load:
+            if os.environ.get("SIGNOFF_DIR"):
+                raise BenchError("the sign-off command always simulates the blocks")
+            parameters = link.load_parameters(arguments.load)
+        else:
+            parameters = link.measure_parameters(header, netlists, rundir, arguments.workers, corner)
+        link.save_parameters(parameters, rundir / "link_parameters.json")
+        if arguments.parameters:
+            link.save_parameters(parameters, arguments.parameters)
+        results = figures(parameters)
+        (rundir / "model.json").write_text(json.dumps(results, indent=1) + "\n")
+        if arguments.plot:
+            plot(arguments.plot, parameters, results)
+        report(parameters, results)
+    except (BenchError, RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

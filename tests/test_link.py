@@ -1,0 +1,427 @@
+import copy
+import json
+import math
+import time
+
+import numpy as np
+import pytest
+
+from enatrim import link, prbs
+
+UI = link.UI_PS
+PEAK = 2000.0
+STEP = 20.0
+
+
+def triangles(heights, peak=PEAK, length=12000.0):
+    """Pulse (mV) on the model's grid: one triangle, a UI to either side, per cursor height.
+
+    heights maps a cursor index (0 main, 1 first postcursor, -1 precursor) to mV.
+    """
+    grid = np.arange(0.0, length, STEP)
+    pulse = np.zeros_like(grid)
+    for index, height in heights.items():
+        pulse += height * np.clip(1 - np.abs(grid - peak - index * UI) / UI, 0, None)
+    return pulse.tolist()
+
+
+def rectangle(amplitude, centre=PEAK, length=12000.0):
+    grid = np.arange(0.0, length, STEP)
+    return np.where(np.abs(grid - centre) <= 0.4 * UI, amplitude, 0.0).tolist()
+
+
+def parameters(short=None, long=None, threshold_lsb=5.0, trim_lsb=-2.0, offset=0.0):
+    short = short or triangles({0: 200.0, 1: 50.0, -1: -5.0, 2: -10.0, 3: 5.0})
+    long = long or triangles({0: 150.0, 1: -30.0, 2: 8.0})
+    threshold_codes = [0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 31, -31]
+    trim_codes = [0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 32, -32, 63, -63]
+    overdrive = [0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0]
+    return {
+        "format": link.FORMAT,
+        "corner": "test",
+        "unit_interval_ps": UI,
+        "pulse": {
+            name: {"start_ps": 0.0, "step_ps": STEP, "mv": [pulse] * link.BOOSTS,
+                   "constant_mv": [0.0] * link.BOOSTS, "residual_mv": [0.0] * link.BOOSTS}
+            for name, pulse in (("short", short), ("long", long))
+        },
+        "slicer": {"offset_mv": offset, "overdrive_mv": overdrive,
+                   "decision_ps": [500 - 50 * math.log(value) for value in overdrive],
+                   "sensitivity_mv": math.exp(-6)},
+        "threshold_dac": {"codes": threshold_codes, "shift_mv": [threshold_lsb * code for code in threshold_codes]},
+        "trim_dac": {"codes": trim_codes, "shift_mv": [trim_lsb * code for code in trim_codes]},
+        "clocks": {"cal_after_clk_i_ps": [[400.0 + 10 * code for code in range(32)],
+                                          [1200.0 + 10 * code for code in range(32)]],
+                   "late_after_clk_s_ps": [100.0 + 20 * code for code in range(16)],
+                   "clk_s_after_ckp_ps": 300.0},
+    }
+
+
+@pytest.fixture
+def quiet(monkeypatch):
+    monkeypatch.setattr(link, "NOISE_MV", 0.0)
+    monkeypatch.setattr(link, "JITTER_PS", 0.0)
+
+
+# pulse fit
+
+def test_fit_recovers_a_known_pulse():
+    heights = {0: 0.3, 1: 0.08, 2: -0.02, 3: 0.01}
+    cursors = np.array([heights.get(index, 0.0) for index in range(-2, 10)])
+    bits = prbs.prbs7(100)
+    symbol = 2 * np.array(bits) - 1.0
+    start = 2 * link.UI
+    time = np.arange(0, link.TX_DELAY + start + 103 * link.UI, 5e-12)
+    data = np.full(time.size, 0.004)
+    for bit, value in enumerate(symbol):
+        for offset, height in enumerate(cursors):
+            at = link.TX_DELAY + bit * link.UI + start + offset * link.UI
+            data += value * height * np.clip(1 - np.abs(time - at) / link.UI, 0, None)
+    pulse, constant, residual = link.fit_pulse(time, data, bits, start, 40)
+    phases = round(link.UI / link.PULSE_STEP)
+    assert np.allclose(pulse[::phases][:12], cursors, atol=1e-6)
+    assert constant == pytest.approx(0.004, abs=1e-6)
+    assert residual < 1e-6
+
+
+def test_fit_refuses_short_or_garbled_records():
+    bits = prbs.prbs7(100)
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(ValueError):
+        link.fit_pulse(time, np.zeros(time.size), bits[:40], 0.0, 40)
+    data = np.zeros(time.size)
+    data[10] = np.nan
+    with pytest.raises(ValueError):
+        link.fit_pulse(time, data, bits, 0.0, 40)
+    with pytest.raises(ValueError):
+        link.fit_pulse(time, np.zeros(time.size), [0, 1, 2] * 40, 0.0, 40)
+
+
+# peak-distortion eye
+
+def test_known_eye_and_code():
+    known = parameters()
+    pulse = link.Pulse(known, "short", 0)
+    h, main = pulse.cursors(PEAK)
+    assert list(h[main - 1:main + 4]) == pytest.approx([-5.0, 200.0, 50.0, -10.0, 5.0])
+    assert link.best_code(known, h, main, 0.0) == (10, pytest.approx(2 * (200 - 20)))
+
+    # the triangles' interpolation opens the eye slightly just after the peak
+    best, rows = link.channel_summary(known, "short")
+    assert abs(best["phase_ps"] - PEAK) <= 2 * STEP
+    assert 2 * (200 - 20) <= best["eye_mv"] < 2 * (200 - 20) + 10
+    assert len(rows) == link.BOOSTS
+
+
+def test_negative_first_postcursor_takes_a_negative_code():
+    assert link.model_h1_code(parameters(), "long") == -6
+    best, _ = link.channel_summary(parameters(), "long")
+    assert best["eye_mv"] == pytest.approx(2 * (150 - 8), abs=0.01)
+
+
+def test_swapped_threshold_sign_closes_the_eye():
+    h = np.array([0.0, -5.0, 200.0, 50.0, -10.0, 5.0])
+    right = link.unrolled_eye_mv(h, 2, 50.0, -50.0)
+    swapped = link.unrolled_eye_mv(h, 2, -50.0, 50.0)
+    assert right == pytest.approx(360.0)
+    assert swapped == pytest.approx(160.0)
+
+
+def test_worst_slicer_in_both_orders():
+    h = np.array([0.0, 200.0, 50.0])
+    assert link.unrolled_eye_mv(h, 1, 70.0, -50.0) == pytest.approx(2 * (200 - 20))
+    assert link.unrolled_eye_mv(h, 1, 50.0, -70.0) == pytest.approx(2 * (200 - 20))
+
+
+def test_lossless_channel_opens_fully():
+    flat = parameters(short=rectangle(250.0))
+    best, _ = link.channel_summary(flat, "short")
+    assert best["code"] == 0
+    assert best["eye_mv"] == pytest.approx(500.0)
+    assert abs(best["phase_ps"] - PEAK) <= 0.4 * UI
+
+
+def test_quantised_threshold_costs_its_error():
+    odd = parameters(short=triangles({0: 200.0, 1: 52.0}))
+    best, _ = link.channel_summary(odd, "short")
+    assert best["code"] == 10
+    assert best["eye_mv"] == pytest.approx(2 * (200 - 2))
+
+
+# dacs and thresholds
+
+def test_dac_table_from_bit_weights():
+    entry = {"codes": [0, 1, 2, 4, 8, 16, 31, -1, -2, -4, -8, -16, -31],
+             "shift_mv": [0, 3, 6, 12, 24, 48, 93, -3, -6, -12, -24, -48, -93]}
+    table = link.dac_table(entry, 5)
+    assert table[31 + 5] == pytest.approx(15.0)
+    assert table[31 + 31] == pytest.approx(93.0)
+    assert table[31 - 7] == pytest.approx(-21.0)
+    entry["codes"] = entry["codes"][:-2]
+    entry["shift_mv"] = entry["shift_mv"][:-2]
+    with pytest.raises(link.ParameterError):
+        link.dac_table(entry, 5)
+
+
+def test_threshold_polarities():
+    values = link.thresholds_mv(parameters(offset=1.0), [4, 4, 4, 4], [3, 0, 0, -3])
+    assert values == pytest.approx([1 + 20 - 6, 1 - 20, 1 + 20, 1 - 20 + 6])
+    with pytest.raises(ValueError):
+        link.thresholds_mv(parameters(), [32, 0, 0, 0], [0, 0, 0, 0])
+
+
+# residue at the calibration clock
+
+def test_residue_at_the_crossing_and_at_the_centre():
+    ramp = parameters(short=triangles({0: 200.0}))
+    cal = ramp["clocks"]["cal_after_clk_i_ps"]
+    cal[0] = [400.0 + 10 * code for code in range(32)]
+    cal[1] = [1200.0 + 10 * code for code in range(32)]
+    residue, qsel = link.residue_mv(ramp, "short", 0, PEAK)
+    assert residue[0] == pytest.approx(0.0, abs=1e-9)
+    assert residue[20] == pytest.approx(200 * 2 * 200 / UI, rel=1e-6)
+    assert sorted(qsel) == [0, 1]
+    cal[0] = [0.0] * 32
+    cal[1] = [0.0] * 32
+    centre, _ = link.residue_mv(ramp, "short", 0, PEAK)
+    assert centre[0] == pytest.approx(200.0)
+
+
+# slicer
+
+def test_decision_time_and_sensitivity():
+    slicer = link.Slicer(parameters())
+    assert slicer.delay_ps(10.0) == pytest.approx(500 - 50 * math.log(10.0))
+    assert slicer.delay_ps(-10.0) == pytest.approx(500 - 50 * math.log(10.0))
+    assert slicer.delay_ps(0.01) == pytest.approx(500 - 50 * math.log(0.01))
+    up, down, _ = slicer(np.array([5.0, -5.0, 1e-4]), 0.0)
+    assert list(up) == [True, False, False]
+    assert list(down) == [False, True, False]
+    overdrive = [0.1, 1.0, 3.0, 10.0]
+    assert link.sensitivity_mv(overdrive, [500 - 50 * math.log(v) for v in overdrive]) == pytest.approx(math.exp(-6))
+    assert link.sensitivity_mv(overdrive, [900.0, 700.0, 600.0, 500.0]) == pytest.approx(
+        math.exp(math.log(0.1) + 0.5 * math.log(10)))
+    with pytest.raises(ValueError):
+        link.sensitivity_mv(overdrive, [500.0, 600.0, 700.0, 800.0])
+
+
+# lane for the logic bench
+
+def controls(**changes):
+    values = {"cal": 0, "qsel": 0, "cph": 0, "late": 15, "track": 0, "boost": 0,
+              "th": [10, 10, 10, 10], "tr": [0, 0, 0, 0]}
+    values.update(changes)
+    return values
+
+
+def test_lane_passes_prbs(quiet):
+    lane = link.LaneModel(parameters(), "short")
+    sent = prbs.prbs7(8 * 40)
+    words = [lane.step(sent[8 * index:8 * index + 8], controls())["word"] for index in range(40)]
+    received = [(word >> bit) & 1 for word in words[1:] for bit in range(8)]
+    assert received[16:] == sent[16:8 * 39]
+
+
+def test_lane_with_the_wrong_code_sign_errs(quiet):
+    lane = link.LaneModel(parameters(short=triangles({0: 100.0, 1: 80.0})), "short")
+    sent = prbs.prbs7(8 * 40)
+    words = [lane.step(sent[8 * index:8 * index + 8], controls(th=[-16] * 4))["word"] for index in range(40)]
+    received = [(word >> bit) & 1 for word in words[1:] for bit in range(8)]
+    assert received[16:] != sent[16:8 * 39]
+
+
+def test_calibration_votes_follow_the_offset(quiet):
+    ramp = parameters(short=triangles({0: 200.0}))
+    lane = link.LaneModel(ramp, "short", sampling_phase_ps=PEAK)
+    preamble = prbs.preamble(8 * 10)
+    # an even bit equals the odd one after it, so the logic takes clk_qb; cph 4 leaves s = 20 mV
+    calibrate = controls(cal=1, th=[0] * 4, qsel=1, cph=4)
+    lane.offsets_mv = [40.0, -40.0, 40.0, -40.0]
+    for index in range(10):
+        flags = lane.step(preamble[8 * index:8 * index + 8], calibrate)
+    assert flags["up"] == 0b1010 and flags["dn"] == 0b0101
+
+    # a positive trim lowers the threshold, so +20 codes of -2 mV take the +40 mV slicers to zero
+    lane.offsets_mv = [40.0, 40.0, 40.0, 40.0]
+    flags = lane.step(preamble[:8], dict(calibrate, tr=[20, 0, 0, 0]))
+    assert flags["up"] == 0b0001 and flags["dn"] == 0b1111
+
+
+def test_tracking_counts_only_selected_decisions_and_late_ones(quiet):
+    lane = link.LaneModel(parameters(), "short")
+    ones = [1] * 8
+    lane.step(ones, controls(track=1))
+    lane.step(ones, controls(track=1))
+    flags = lane.step(ones, controls(track=1))
+    assert flags["up"] == 0b0101 and flags["dn"] == 0
+    assert flags["lateup"] == 0
+    flags = lane.step(ones, controls(track=1, late=0))
+    assert flags["lateup"] == 0b0101
+    flags = lane.step(ones, controls(track=0))
+    assert flags == {"word": 0xFF, "up": 0, "dn": 0, "lateup": 0, "latedn": 0}
+
+
+def test_extra_taps_move_the_input(quiet):
+    lane = link.LaneModel(parameters(), "short")
+    base = lane.taps(0)[0].copy()
+    lane.extra_taps_mv = {2: 7.0, 3: -3.0}
+    moved = lane.taps(0)[0]
+    assert moved[lane.before + 2] - base[lane.before + 2] == pytest.approx(7.0)
+    assert moved[lane.before + 3] - base[lane.before + 3] == pytest.approx(-3.0)
+
+
+def test_lane_step_is_fast():
+    lane = link.LaneModel(parameters(), "long")
+    sent = prbs.prbs7(8 * 200)
+    began = time.perf_counter()
+    for index in range(200):
+        lane.step(sent[8 * index:8 * index + 8], controls(track=1))
+    assert (time.perf_counter() - began) / 200 < 1e-3
+
+
+def test_lane_refuses_bad_bits_and_codes():
+    lane = link.LaneModel(parameters(), "short")
+    with pytest.raises(ValueError):
+        lane.step([0, 1] * 3, controls())
+    with pytest.raises(ValueError):
+        lane.step([0, 1, 2, 0, 0, 0, 0, 0], controls())
+    with pytest.raises(ValueError):
+        lane.step([0] * 8, controls(cal=1, cph=32))
+    with pytest.raises(ValueError):
+        link.LaneModel(parameters(), "medium")
+
+
+# saved parameters
+
+def test_round_trip(tmp_path):
+    path = link.save_parameters(parameters(), tmp_path / "set.json")
+    assert link.load_parameters(path) == json.loads(json.dumps(parameters()))
+
+
+@pytest.mark.parametrize("garble", ["text", "format", "pulse", "nan", "boosts", "dac", "clocks", "decision"])
+def test_garbled_parameters_fail(tmp_path, garble):
+    path = tmp_path / "set.json"
+    broken = copy.deepcopy(parameters())
+    if garble == "text":
+        path.write_text("{ not json")
+    else:
+        if garble == "format":
+            broken["format"] = "something else"
+        elif garble == "pulse":
+            del broken["pulse"]["long"]
+        elif garble == "nan":
+            broken["pulse"]["short"]["mv"][0][5] = float("nan")
+        elif garble == "boosts":
+            broken["pulse"]["short"]["mv"] = broken["pulse"]["short"]["mv"][:3]
+        elif garble == "dac":
+            broken["trim_dac"]["codes"][3] = 64
+        elif garble == "clocks":
+            broken["clocks"]["late_after_clk_s_ps"] = broken["clocks"]["late_after_clk_s_ps"][:15]
+        elif garble == "decision":
+            broken["slicer"]["decision_ps"] = broken["slicer"]["decision_ps"][:-1]
+        path.write_text(json.dumps(broken, allow_nan=True))
+    with pytest.raises(link.ParameterError):
+        link.load_parameters(path)
+    with pytest.raises(link.ParameterError):
+        link.load_parameters(tmp_path / "missing.json")
+
+
+# block simulation readers
+
+def test_additive_table_and_its_error():
+    codes = [0, 1, 2, 4, 8, 16, 31]
+    delays = [100.0, 110.0, 120.0, 140.0, 180.0, 260.0, 410.0]
+    table, error = link.additive_table(codes, delays, 5)
+    assert table[3] == pytest.approx(130.0)
+    assert table[31] == pytest.approx(410.0)
+    assert error == pytest.approx(0.0)
+    delays[-1] = 440.0
+    table, error = link.additive_table(codes, delays, 5)
+    assert 5.0 < error < 30.0
+    assert table[31] == pytest.approx(440.0)
+    assert table[3] > 130.0
+
+    # modulo a period, a line longer than the period still adds
+    wrapped = [(value * 5) % 1600 for value in [100.0, 110.0, 120.0, 140.0, 180.0, 260.0, 410.0]]
+    table, error = link.additive_table(codes, wrapped, 5, 1600.0)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert table[3] == pytest.approx(650.0)
+    assert table[31] == pytest.approx(2050.0)
+
+    # the other source keeps codes 0 and 31 and spreads the difference over the codes
+    moved, error = link.shifted_table(table, [0, 31], [800.0, (800.0 + 1550.0 + 31.0) % 1600], 1600.0)
+    assert moved[31] == pytest.approx(800.0 + 1550.0 + 31.0)
+    assert moved[16] == pytest.approx(800.0 + 800.0 + 16.0)
+    assert error == pytest.approx(31.0)
+    with pytest.raises(ValueError):
+        link.additive_table([0, 1, 2, 8, 16], [0.0] * 5, 5)
+
+
+def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
+    """Clock waveforms with linear 40 ps edges for every window of the clock schedule."""
+    windows = link.clock_schedule()
+    stop = link.CLOCK_SETTLE + len(windows) * link.WINDOW_PERIODS * link.PERIOD + 0.2e-9
+    time = np.arange(0.0, stop, step)
+
+    def square(edges):
+        level = np.zeros(time.size)
+        for edge in edges:
+            level += np.clip((time - edge) / 40e-12 + 0.5, 0, 1) - np.clip((time - edge - link.UI) / 40e-12 + 0.5, 0, 1)
+        return 1.2 * level
+
+    first = 0.2e-9
+    clock_i = first + 100e-12 + np.arange(0, int(stop / link.PERIOD) + 1) * link.PERIOD
+    cal, slicer, late = [], [], []
+    for window, (qsel, code, late_code) in enumerate(windows):
+        begin = link.CLOCK_SETTLE + window * link.WINDOW_PERIODS * link.PERIOD
+        for edge in clock_i[(clock_i >= begin) & (clock_i < begin + link.WINDOW_PERIODS * link.PERIOD)]:
+            cal.append(edge + cal_delay(qsel, code))
+            slicer.append(edge + path - 100e-12)
+            late.append(edge + path - 100e-12 + late_delay(late_code))
+    return {"time": time, "clock_p": square(first + np.arange(0, int(stop / link.PERIOD) + 1) * link.PERIOD),
+            "clock_i": square(clock_i), "clock_cal": square(cal), "clock_s": square(slicer),
+            "clock_late": square(late), "vdd_level": np.full(time.size, 1.2)}
+
+
+def test_clock_figures_from_known_edges():
+    record = clock_record(lambda qsel, code: 400e-12 + qsel * 800e-12 + 10e-12 * code,
+                          lambda code: 100e-12 + 20e-12 * code)
+    cal, late, path = link.clock_figures(record)
+    assert cal["codes"][0] == [0, 1, 2, 4, 8, 16, 31]
+    assert cal["delay_ps"][0] == pytest.approx([400 + 10 * code for code in cal["codes"][0]], abs=0.5)
+    assert cal["delay_ps"][1] == pytest.approx([1200 + 10 * code for code in cal["codes"][1]], abs=0.5)
+    assert late["delay_ps"] == pytest.approx([100 + 20 * code for code in late["codes"]], abs=0.5)
+    assert path == pytest.approx(300.0, abs=0.5)
+
+
+def test_clock_figures_refuse_a_dead_clock():
+    record = clock_record(lambda qsel, code: 400e-12, lambda code: 100e-12)
+    record["clock_cal"] = np.zeros(record["time"].size)
+    with pytest.raises(RuntimeError):
+        link.clock_figures(record)
+
+
+def test_transfer_log_is_read_against_the_zero_code():
+    copies = [(0, 0), (4, 0), (0, -8)]
+    log = "threshold0 = 1.5\nthreshold1 = 31.5\nthreshold2 = 17.5\nboth = 0\n"
+    assert link.transfer_figures(log, copies) == [(4, 0, pytest.approx(30.0)), (0, -8, pytest.approx(16.0))]
+    with pytest.raises(RuntimeError):
+        link.transfer_figures(log.replace("threshold2 = 17.5\n", ""), copies)
+    with pytest.raises(RuntimeError):
+        link.transfer_figures(log.replace("both = 0", "both = 2"), copies)
+    with pytest.raises(RuntimeError):
+        link.transfer_figures(log.replace("17.5", "399.9"), copies)
+
+
+def test_decision_log_takes_the_slower_polarity():
+    lines = ["threshold0 = 0.4", "half = 0.6", "both = 0", "cm = 0.9", "rout = 300"]
+    for case in range(len(link.OVERDRIVES_MV)):
+        lines += [f"positive{case} = {400 - 20 * case}", f"wrong_positive{case} = 0.01",
+                  f"negative{case} = {410 - 20 * case}", f"wrong_negative{case} = 0.01"]
+    found = link.decision_figures("\n".join(lines))
+    assert found["decision_ps"][0] == pytest.approx(410.0)
+    assert found["offset_mv"] == pytest.approx(0.4)
+    swapped = "\n".join(lines).replace("positive0 = 400", "positive0 = 420")
+    assert link.decision_figures(swapped)["decision_ps"][0] == pytest.approx(420.0)
+    wrong = "\n".join(lines).replace("wrong_negative2 = 0.01", "wrong_negative2 = 0.9")
+    assert link.decision_figures(wrong)["decision_ps"][2] == math.inf
