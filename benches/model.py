@@ -52,8 +52,9 @@ def figures(parameters):
             "voltage_budget_mv": link.voltage_budget(parameters, best, dac),
             "timing_budget_ps": link.timing_budget(parameters, name, best, dac),
             "rate_estimate": link.rate_estimate(parameters, name, best, dac),
-            "lane_clock_delay_ps": (best["phase_ps"] - parameters["clocks"]["clk_s_after_ckp_ps"])
-            % (2 * link.UI_PS),
+            "residue_best_by_boost_mv": [
+                float(np.min(link.residue_mv(parameters, name, row["boost"], row["phase_ps"])[0])) for row in rows],
+            "lane_clock_delay_ps": (best["phase_ps"] - parameters["clocks"]["clk_s_after_ckp_ps"]) % link.UI_PS,
         }
     results["assumptions"] = {"noise_mv_rms": link.NOISE_MV, "jitter_ps_rms": link.JITTER_PS,
                               "target_rate": link.TARGET_RATE}
@@ -116,15 +117,19 @@ def main():
     parser.add_argument("--parameters", help="also save the parameter set here (JSON)")
     parser.add_argument("--workers", type=int, help="decks run side by side")
     parser.add_argument("--load", help="model a saved parameter set instead of simulating (by hand only)")
+    parser.add_argument("--reread", action="store_true",
+                        help="read the finished decks in --rundir again instead of simulating (by hand only)")
     parser.add_argument("--plot", help="pulse responses and cursors (png)")
     arguments = parser.parse_args()
     try:
         header, netlists, corner, rundir = setup_from(arguments)
         rundir.mkdir(parents=True, exist_ok=True)
+        if (arguments.load or arguments.reread) and os.environ.get("SIGNOFF_DIR"):
+            raise BenchError("the sign-off command always simulates the blocks")
         if arguments.load:
-            if os.environ.get("SIGNOFF_DIR"):
-                raise BenchError("the sign-off command always simulates the blocks")
             parameters = link.load_parameters(arguments.load)
+        elif arguments.reread:
+            parameters = link.read_parameters(rundir, corner)
         else:
             parameters = link.measure_parameters(header, netlists, rundir, arguments.workers, corner)
         link.save_parameters(parameters, rundir / "link_parameters.json")

@@ -683,14 +683,37 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None):
     if not 0 < pad_bench < PAD_CAPACITANCE:
         raise RuntimeError(f"rx_esd capacitance {pad['esd']:.3g} F leaves no bench capacitor")
 
-    jobs = [(f"front_{name}_{boost}", front_deck(setup, name, boost, pad_bench), rundir / f"front_{name}_{boost}")
-            for name in ("long", "short") for boost in range(BOOSTS)]
-    copies = transfer_copies()
+    # longest decks first
+    jobs = [("clocks", clock_deck(setup), rundir / "clocks")]
     jobs += [(f"transfer{index}", transfer_deck(setup, group), rundir / f"transfer{index}")
-             for index, group in enumerate(copies)]
-    jobs.insert(0, ("clocks", clock_deck(setup), rundir / "clocks"))
+             for index, group in enumerate(transfer_copies())]
+    jobs += [(f"front_{name}_{boost}", front_deck(setup, name, boost, pad_bench), rundir / f"front_{name}_{boost}")
+             for name in ("long", "short") for boost in range(BOOSTS)]
     jobs.append(("decision", decision_deck(setup), rundir / "decision"))
     logs, walls = run_decks(jobs, workers)
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cost = {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls}
+    (rundir / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
+    header_text = setup["header"].read_text()
+    named = re.match(r"\*\s*(\S+)", header_text)
+    return read_parameters(rundir, corner or (named.group(1) if named else "unknown"))
+
+
+def read_parameters(rundir, corner):
+    """The parameter set from the records and logs of a finished run folder."""
+    rundir = pathlib.Path(rundir)
+    logs = {}
+    for folder in sorted(path for path in rundir.iterdir() if (path / "ngspice.log").is_file()):
+        logs[folder.name] = (folder / "ngspice.log").read_text()
+    pad = spice.numbers(logs.get("pad", ""), ["esd", "common"])
+    pad_bench = PAD_CAPACITANCE - pad["esd"]
+    copies = transfer_copies()
+    try:
+        cost = json.loads((rundir / "cost.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise RuntimeError(f"no cost record in {rundir}") from error
 
     # pulses
     pulses = {}
@@ -708,13 +731,13 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None):
         pulses[name] = entry
 
     # slicer and dacs
-    slicer = decision_figures(logs["decision"])
+    slicer = decision_figures(logs.get("decision", ""))
     slicer["overdrive_mv"] = list(OVERDRIVES_MV)
     slicer["sensitivity_mv"] = sensitivity_mv(OVERDRIVES_MV, slicer["decision_ps"])
     slicer["decision_ps"] = [value if math.isfinite(value) else None for value in slicer["decision_ps"]]
     transfer = []
     for index, group in enumerate(copies):
-        transfer += transfer_figures(logs[f"transfer{index}"], group)
+        transfer += transfer_figures(logs.get(f"transfer{index}", ""), group)
     threshold_dac = {"codes": [0], "shift_mv": [0.0]}
     trim_dac = {"codes": [0], "shift_mv": [0.0]}
     for threshold_code, trim_code, shift in transfer:
@@ -730,14 +753,11 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None):
     cal_tables.append(shifted_table(cal_tables[0][0], cal["codes"][1], cal["delay_ps"][1], PERIOD * 1e12))
     late_table = additive_table(late["codes"], late["delay_ps"], 4)
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    header_text = setup["header"].read_text()
-    named = re.match(r"\*\s*(\S+)", header_text)
+    cost["deck_analysis_s"] = {name: analysis_seconds(log) for name, log in logs.items()}
     return {
         "format": FORMAT,
         "generated_by": GENERATOR,
-        "corner": corner or (named.group(1) if named else "unknown"),
+        "corner": corner,
         "unit_interval_ps": UI_PS,
         "pad": {"esd_ff": pad["esd"] * 1e15, "bench_ff": pad_bench * 1e15, "common_mode_v": pad["common"]},
         "pulse": pulses,
@@ -750,9 +770,7 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None):
                    "late_after_clk_s_ps": late_table[0].tolist(),
                    "late_additivity_error_ps": late_table[1],
                    "clk_s_after_ckp_ps": clock_path},
-        "cost": {"cpu_s": cpu, "wall_s": clock.monotonic() - began, "workers": workers,
-                 "deck_wall_s": walls,
-                 "deck_analysis_s": {name: analysis_seconds(log) for name, log in logs.items()}},
+        "cost": cost,
     }
 
 
@@ -1255,3 +1273,31 @@ class LaneModel:
                     if late_flag[sample][slicer]:
                         late_down |= bit
         return {"word": word, "up": up, "dn": down, "lateup": late_up, "latedn": late_down}
+
+
+def pattern_eye_mv(parameters, name, boost, phase_ps, code, bits, settle=16):
+    """Eye (mV) over a transmitted pattern relative to the unrolled thresholds, as the lane measures it.
+
+    Each bit after the settling bits goes to the slicer that its transmitted previous bit
+    selects; the eye is the worst of the two slicers' (measure.eye_mv).
+    """
+    bits = measure._bits(bits, "pattern")
+    if bits.size <= settle + 2:
+        raise ValueError("pattern too short for its settling bits")
+    threshold_table, _ = tables(parameters)
+    pulse = Pulse(parameters, name, boost)
+    h, main = pulse.cursors(phase_ps)
+    symbol = symbols(bits)
+    taps = np.arange(h.size) - main
+    index = np.arange(settle, bits.size - main)
+    history = np.where((index[:, None] - taps[None, :] >= 0), symbol[np.clip(index[:, None] - taps[None, :], 0, None)], 0.0)
+    voltage = (history @ h + pulse.constant) * 1e-3
+    offset = parameters["slicer"]["offset_mv"]
+    shift = threshold_table[code + THRESHOLD_RANGE]
+    previous = bits[index - 1]
+    samples = [voltage, voltage]
+    sent = [bits[index], bits[index]]
+    thresholds = [(offset + shift) * 1e-3, (offset - shift) * 1e-3]
+    selected = [previous, 1 - previous]
+    eye, _ = measure.eye_mv(samples, sent, thresholds, selected)
+    return eye

@@ -425,3 +425,27 @@ def test_decision_log_takes_the_slower_polarity():
     assert link.decision_figures(swapped)["decision_ps"][0] == pytest.approx(420.0)
     wrong = "\n".join(lines).replace("wrong_negative2 = 0.01", "wrong_negative2 = 0.9")
     assert link.decision_figures(wrong)["decision_ps"][2] == math.inf
+
+
+def test_pattern_eye_matches_the_peak_eye_on_a_full_pattern():
+    known = parameters()
+    bits = prbs.prbs7(3 * 127)
+    eye = link.pattern_eye_mv(known, "short", 0, PEAK, 10, bits)
+    assert eye == pytest.approx(2 * (200 - 20), abs=0.01)
+    assert link.pattern_eye_mv(known, "short", 0, PEAK, -10, bits) == pytest.approx(2 * (200 - 20 - 100), abs=0.01)
+    with pytest.raises(ValueError):
+        link.pattern_eye_mv(known, "short", 0, PEAK, 10, [1, 0] * 5)
+
+
+def test_committed_typical_set_loads_and_runs(quiet):
+    path = link.spice.ROOT / "tests" / "cases" / "link_typical.json"
+    typical = link.load_parameters(path)
+    assert typical["corner"] == "typical"
+    lane = link.LaneModel(typical, "long")
+    sent = prbs.prbs7(8 * 20)
+    code = link.model_h1_code(typical, "long")
+    boost = link.channel_summary(typical, "long")[0]["boost"]
+    words = [lane.step(sent[8 * index:8 * index + 8], controls(boost=boost, th=[code] * 4))["word"]
+             for index in range(20)]
+    received = [(word >> bit) & 1 for word in words[1:] for bit in range(8)]
+    assert received[16:] == sent[16:8 * 19]

@@ -1,0 +1,329 @@
+Link model
+==========
+
+The link model (``enatrim/link.py``) describes the receiver lane from the pads to the slicer
+decisions with figures taken from block simulations at one corner. It gives the
+peak-distortion eye of each channel with the loop-unrolled first tap, the sampling phase and
+the h1 code, the residue at the calibration clock, the voltage and timing budgets and an
+error-rate estimate. Its lane class (``LaneModel``) takes the slicer decisions and the
+phase-detector flags once a word clock, so that the logic's offset and search loops can be
+closed around it under cocotb. Every figure in this document comes from the model.
+
+Parameters from block simulations
+---------------------------------
+
+``measure_parameters(header, netlists, rundir)`` runs the decks below through the given
+header and netlists and returns the parameter set as a dict. ``save_parameters`` and
+``load_parameters`` write and read it as JSON. The decks run side by side, one ngspice
+thread each (two workers unless ``ENATRIM_LINK_WORKERS`` or ``--workers`` says otherwise).
+The bias current is 100 µA from a source with 1 MΩ in parallel in every deck that holds the
+bias block, and every code and control is a static logic level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Deck
+     - Taken as
+   * - pad capacitor
+     - rx_term and one rx_esd at the termination's common mode, AC at 625 MHz
+     - 200 fF less the ESD diode's capacitance
+   * - pulse response, each channel and boost code
+     - transmitter (1.0 Vppd into 100 Ω, 50 Ω a side, 40 ps edges), channel, pads, rx_esd,
+       rx_term, bias and CTLE, loaded by the input pairs of four slicers in precharge and
+       46 fF of wire a side; 100 bits of PRBS7 from rest
+     - least-squares fit of the slicer input, see below
+   * - slicer offset
+     - one slicer with its threshold and trim DACs at code 0, driven from the CTLE's output
+       common mode through the CTLE's output resistance (both from an operating point and an
+       AC point of a CTLE in the same deck), outputs loaded by the mux and pd inputs
+     - bisection on the differential input, 12 steps over ±100 mV
+   * - decision time against overdrive
+     - the same slicer at 0.1, 1, 3, 10, 30, 100 and 300 mV from its threshold
+     - clock at half supply to the firing output at half supply, slower polarity
+   * - sensitivity
+     - from the decision times
+     - overdrive decided in 800 ps on the log-linear curve through the measured points
+   * - threshold and trim DAC transfers
+     - 28 slicer copies in two decks, each with its own source pair and clock resistor; the
+       threshold DAC wired as on the p slicer; codes 0, ±1, ±2, ±4, ±8, ±16, ±31 (threshold)
+       and 0, ±1, ±2, ±4, ±8, ±16, ±32, ±63 (trim)
+     - bisection inside one session, 11 steps over ±400 mV, relative to the code-0 copy of
+       the same deck
+   * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
+     - clkbuf and both clkmux with their loads, clock pair rail to rail from 50 Ω with 50 ps
+       edges; nine code windows of three clock periods after 24 ns of settling
+     - last edge of each window
+
+Every slicer decision in these decks is the first evaluation from the precharged operating
+point, which more than halves the cost of a bisection step. From 1 mV of overdrive up, its
+decision times lie within 6 ps of those of the second evaluation in a two-cycle deck at
+typical.
+
+The DAC transfers and the cph line are measured at their single-bit codes and a few others.
+The model takes every other code from a least-squares fit of a base step and bit weights to
+the measured codes of the same sign, and keeps the measured codes as measured. The cph line
+follows the qsel mux, so qsel 1 is measured at codes 0 and 31 only and takes the qsel 0
+table moved to its code 0, with the difference at code 31 spread in proportion to the code.
+The parameter set records the largest error of each fit (``cal_additivity_error_ps``,
+``late_additivity_error_ps``).
+
+The m slicers take the threshold DAC's transfer with the opposite sign, because their DAC
+outputs are wired the other way round on the slicer, and the measured p wiring is mirrored
+without another deck. A positive threshold code raises the p slicers' thresholds, and a
+positive trim code lowers every slicer's threshold.
+
+Pulse response
+--------------
+
+Bit :math:`m` starts at the transmitter at :math:`t_m = m T` with symbol
+:math:`a_m = \pm 1` (:math:`a_m = 0` before the first bit), and :math:`T` is 800 ps. At
+each phase :math:`\phi` of a 20 ps grid the slicer input samples
+:math:`v(t_0 + \phi + jT)` are fitted by least squares as
+
+.. math::
+
+   v(t_0 + \phi + jT) = \sum_{k=0}^{K-1} p(t_0 + \phi + kT)\, a_{j-k} + c
+
+where :math:`t_0` lies two UI before the channel's delay and :math:`K` is 24 cursors on the
+short channel and 64 on the long one. The fitted :math:`p` is the pulse response at the
+lane's own amplitude, so the CTLE's compression at 0.4 to 0.5 V is in it as the best linear
+fit. The rms residual of the fit is kept beside each pulse.
+
+Peak-distortion eye and sampling phase
+--------------------------------------
+
+At a sampling instant :math:`t_s` after the start of a bit, the cursors are
+:math:`h_k = p(t_s + kT)`. The residual ISI after the unrolled tap is
+
+.. math::
+
+   R = \sum_{k \ne 0, 1} |h_k|
+
+The p slicer decides after a 1 and sees :math:`c + h_1 \pm h_0` plus at most :math:`R` of
+ISI, the m slicer decides after a 0 and sees :math:`c - h_1 \pm h_0`. With the unrolled
+thresholds :math:`V_p = V_{os} + D(n)` and :math:`V_m = V_{os} - D(n)`, where :math:`D` is
+the threshold DAC's transfer at signed code :math:`n` and :math:`V_{os}` the slicer offset,
+the eye is
+
+.. math::
+
+   E = 2 \min_{s = \pm 1} \min\left(c + s h_1 + h_0 - R - V_s,\; V_s - (c + s h_1 - h_0 + R)\right)
+
+which equals :math:`2(h_0 - R)` when the thresholds sit exactly at :math:`c \pm h_1`. For
+every boost code the model scans :math:`t_s` over ±400 ps around the pulse peak in 20 ps
+steps, takes at each instant the code :math:`n` with the widest eye, and picks the instant
+with the widest eye (``sampling_phase_ps``). The boost code with the widest eye is the
+channel's best, and ``model_h1_code`` returns its code. The bench prints the best boost
+code's eye as ``peak_eye_short_mv`` and ``peak_eye_long_mv``.
+
+Residue at the calibration clock
+--------------------------------
+
+During calibration every slicer samples the steady 1100 preamble on clk_cal, which follows
+each clk_i edge by the measured delay :math:`\Delta(q, n_{cph})`. The slicer input is
+
+.. math::
+
+   v(t) = \sum_m a_m\, p(t - mT) + c, \qquad a = \ldots, 1, 1, -1, -1, \ldots
+
+and the residue is :math:`s = \tfrac{1}{2}(|v(t_s + \Delta)| + |v(t_s + \Delta + 2T)|)`.
+qsel is taken as the logic takes it: clk_qb when the even decision equals the odd one after
+it. Both alignments of the preamble to the even phase are worked out, and the worse is kept.
+The architecture asks for :math:`s` of at most 30 mV at some cph code on both channels at
+every corner.
+
+Budgets and rate estimate
+-------------------------
+
+The model assumes 1.0 mV rms of Gaussian noise at the slicer input and 2.0 ps rms of
+Gaussian jitter on the sampling clock. At a target rate of :math:`10^{-12}` (Q = 7.03) the
+noise takes 7.0 mV from each side of the eye and the jitter 28 ps from its width. The offset
+after trim is counted at the specification's 10 mV.
+
+The rate estimate runs one PRBS7 period through the unrolled slicers at the best boost
+code, phase and h1 code. Each bit's margin :math:`m_j` to the threshold of the slicer that
+its transmitted previous bit selects gives
+
+.. math::
+
+   \mathrm{BER} \approx \frac{1}{127} \sum_j \tfrac{1}{2} \operatorname{erfc}\!\left(
+   \frac{m_j}{\sqrt{2}\,\sigma_j}\right), \qquad
+   \sigma_j^2 = \sigma_v^2 + \left(\dot v_j\, \sigma_t\right)^2
+
+where :math:`\dot v_j` is the slope of the input at the sampling instant. It is an estimate
+only: the noise and jitter are assumed, ngspice's devices are silent in transient, and a
+wrong decision's effect on the next bit's slicer choice is not counted.
+
+Per-bit slicer and lane
+-----------------------
+
+The slicer function (``Slicer``) decides each input against its threshold. The decision
+time follows the measured decision times against the logarithm of the overdrive, and
+continues their first segment below 0.1 mV. A decision that would take longer than the half
+period (800 ps) never comes, so neither output fires.
+
+``LaneModel(parameters, channel, sampling_phase_ps=None, seed=1)`` keeps the bit history and
+is stepped once a word clock. Without a sampling phase it takes the model's own at the
+channel's best boost code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Meaning
+   * - ``step(bits, controls)``
+     - bits: the 8 bits sent in this word clock, oldest first; controls: cal, qsel, cph,
+       late, track, boost, th (4 signed codes), tr (4 signed codes)
+   * - returned ``word``
+     - decisions of the 8 bits sent in the previous step (word bit 0 oldest, even positions
+       from the even phase), one word clock late because the last bits need the next word's
+       precursors
+   * - returned ``up``, ``dn``, ``lateup``, ``latedn``
+     - flags held at the end of the step, bit i for slicer i (0 evenp, 1 evenm, 2 oddp,
+       3 oddm)
+   * - ``offsets_mv``
+     - input-referred offsets of the four slicers added to the measured one, may be set at
+       any time
+   * - ``extra_taps_mv``
+     - {2: h2, 3: h3} added to the postcursors, may be set at any time
+
+Each phase's mux passes the p slicer when the other phase's last decision was 1, and the
+phase's latch holds its last value when the selected slicer does not decide. A pd counts a
+decision when cal is high, or when track is high and its slicer is the selected one. up and
+dn are set when op or on fires, lateup and latedn when the decision comes after clk_late
+(the measured delay of clk_late after clk_s at the late code). With cal high all four
+slicers take the same clk_cal instants, one every 2 UI. Every sample carries the assumed
+noise and jitter from a generator seeded by ``seed``. A step takes about 0.3 ms.
+
+Figures at typical
+------------------
+
+The parameter set at typical is ``tests/cases/link_typical.json``, written by
+``make link-parameters`` (``benches/model.py --corner typical``), which also draws
+``doc/plots/link_pulses_typical.png``. ``make model CORNER=name`` runs the same bench at any
+corner. The figures below come from the model with that set.
+
+Both channels take their widest eye at a boost code where the first postcursor is negative,
+so the unrolled thresholds sit at a negative code. The sampling phase is the time from the
+start of a bit at the transmitter source to its sampling instant. The lane clock delay is
+that phase less the measured delay from ckp to clk_s, modulo one UI, which is the delay of
+the clock source against the transmitter in ``benches/lane.py``.
+
+============================================  ===========  ===========
+Figure                                        Short        Long
+============================================  ===========  ===========
+best boost code                               2            3
+sampling phase                                1380 ps      5420 ps
+lane clock delay                              618 ps       658 ps
+h1 code                                       -27          -2
+main cursor h0                                519.0 mV     295.5 mV
+first postcursor h1                           -154.6 mV    -19.6 mV
+residual ISI R                                56.0 mV      47.2 mV
+peak-distortion eye (``peak_eye_*_mv``)       921.8 mV     496.2 mV
+residue s, best cph code                      143.6 mV     19.5 mV
+rms residual of the pulse fit                 11.5 mV      0.3 mV
+============================================  ===========  ===========
+
+Eye (mV) with the best code at each boost code's own sampling phase:
+
+==========  =============  =============
+Boost       Short          Long
+==========  =============  =============
+0           679.5 (-10)    62.1 (+11)
+1           912.8 (-27)    235.3 (+1)
+2           921.8 (-27)    402.4 (-3)
+3           901.2 (-20)    496.2 (-2)
+==========  =============  =============
+
+The short channel's pulse at boost codes 2 and 3 fits the CTLE's output only to 11.5 and
+20.4 mV rms, because the CTLE compresses the short channel's 0.5 V input, and its eye is
+the less certain figure.
+
+The residue meets the 30 mV of the architecture on the long channel (19.5 mV at cph 5) but
+not on the short one, where the best code leaves 143.6 mV at boost 2 and 68.8 mV at boost
+0. The crossing moves 6.1 mV/ps on the short channel and 1.5 mV/ps on the long one, while
+the cph step is 29 to 47 ps at typical, so the short channel needs a finer cph step. The
+worse of the two preamble alignments is given, because the two qsel tables are not exactly
+800 ps apart (809 ps at code 0, 844 ps at code 31).
+
+Slicer and DACs at typical (schematic, no mismatch):
+
+=================================================  ==========================================
+Figure                                             Value
+=================================================  ==========================================
+input-referred offset                              0.02 mV
+input common mode, source resistance               0.894 V, 303 Ω
+decision time at 0.1, 1, 10, 100, 300 mV           518, 402, 300, 212, 182 ps
+sensitivity (decided within 800 ps)                0.4 µV
+threshold DAC at codes 1, 2, 4, 8, 16, 31          14.1, 19.1, 37.5, 69.9, 117.6, 157.0 mV
+threshold DAC at codes -1, -31                     -14.5, -166.4 mV
+trim DAC at codes 1, 2, 4, 8, 16, 32, 63           -13.3, -14.5, -19.5, -37.9, -69.9, -117.2, -159.8 mV
+trim DAC at codes -1, -63                          12.9, 168.0 mV
+clk_cal after clk_i, qsel 0, cph 0 and 31          224.9, 1295.9 ps
+clk_cal after clk_i, qsel 1, cph 0 and 31          1033.8, 539.9 ps (modulo 1600 ps)
+clk_late after clk_s, late 0 and 15                73.2, 486.9 ps
+clk_s after ckp                                    762.5 ps
+fit error of the cph and late tables               35.1 ps, 49.0 ps
+=================================================  ==========================================
+
+Both DACs step by 13 to 14 mV at their first code and compress at high codes, and the fit
+of bit weights through such a transfer is uncertain between the measured codes. This is the
+DAC design that stood when the set was taken, and the set must be taken again when the DACs
+change.
+
+Voltage budget (mV, one side of the eye) at the best boost code, phase and h1 code:
+
+===================================================  ==========  ==========
+Item                                                 Short       Long
+===================================================  ==========  ==========
+main cursor h0                                       519.0       295.5
+residual ISI after the unrolled tap                  -56.0       -47.2
+threshold quantisation, abs(h1) against the DAC      -1.7        0.0
+offset after trim (the specification's limit)        -10.0       -10.0
+noise, 1.0 mV rms at Q = 7.03                        -7.0        -7.0
+slicer sensitivity                                   0.0         0.0
+margin to the unrolled threshold                     444.2       231.2
+===================================================  ==========  ==========
+
+Timing budget (ps):
+
+===================================================  ==========  ==========
+Item                                                 Short       Long
+===================================================  ==========  ==========
+peak-distortion eye width at the best code           800         840
+clock jitter, 2.0 ps rms at Q = 7.03, both edges     -28         -28
+remaining width                                      772         812
+===================================================  ==========  ==========
+
+The eye width is the run of 20 ps phases within one UI of the pulse peak at which the eye
+with its best code stays open, so a width of a whole UI means the eye is open at every phase
+of that scan. The rate estimate is below :math:`10^{-30}` on both channels with the assumed
+noise and jitter.
+
+.. image:: plots/link_pulses_typical.png
+   :alt: pulse responses at the slicer inputs for the four boost codes of each channel
+
+Cost
+----
+
+At typical the block simulations took 624 CPU seconds (625 s of wall time on two workers,
+on a shared machine): the clock deck about 290 s of ngspice analysis, the two DAC transfer
+decks 280 and 264 s, the eight front-end decks 11 to 66 s each and the slicer deck 40 s.
+This is over the aim of 3 CPU minutes a corner, and the note link-model-cost records what
+was done to bring it down.
+
+Tests
+-----
+
+``tests/test_link.py`` checks the model with known answers: a pulse recovered by the fit
+from a synthetic record, the eye of a pulse with known cursors, a negative first postcursor
+taking a negative code, a swapped threshold sign closing the eye by :math:`4h_1`, the worse
+of the two slicers in both orders, a lossless channel with its full eye, the residue at the
+crossing and at the bit centre, the slicer's decision time and sensitivity, the clock
+readers on synthetic edges, the DAC and delay tables, the lane passing PRBS7 and erring
+with the wrong code sign, calibration votes that follow the offset and the trim, tracking
+that counts only selected and late decisions, and garbled or missing parameter sets, logs
+and bit lists, which must fail. It also runs the lane on the committed typical set.

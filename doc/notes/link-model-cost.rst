@@ -1,0 +1,40 @@
+Link model cost
+===============
+
+The block simulations of the link model were aimed at 3 CPU minutes a corner, because CI
+runs them in the model bench and in both lane benches at every corner. The first complete
+run at typical (``make link-parameters``) took 624 CPU seconds, so the aim is missed by a
+factor of about 3.5.
+
+=============================================  ==============================
+Deck                                           ngspice analysis (s, shared machine)
+=============================================  ==============================
+clock delays, nine code windows after 24 ns    288
+DAC transfers, two decks of 15 slicer copies   280 and 264
+front end, long channel, four boost codes      38 to 66 each
+front end, short channel, four boost codes     11 to 15 each
+slicer offset and decision time                40
+=============================================  ==============================
+
+Steps taken, each checked against the deck before it at typical:
+
+* The front end first ran 200 PRBS7 bits with four real slicers in precharge as the CTLE
+  load and a 10 ps maximum step (112 s on the long channel). The slicers were replaced by
+  their input pairs, the maximum step raised to 20 ps and the fit cut to 100 bits, which
+  moved the long channel's cursors by at most 1 mV (44 s).
+* Four CTLEs on one channel were tried and dropped: one CTLE input is about 300 fF at
+  625 MHz, more than the whole pad budget, so the other three would have loaded the pads.
+* The slicer decks first set their inputs with alterparam and reset, and judged the second
+  evaluation. They now alter the sources in place and judge the first evaluation from the
+  precharged operating point (about 0.6 s instead of 1.5 s a copy and step).
+* The clock sweep first held all 32 cph codes at both qsel values (the preamble residue
+  bench's sweep, 4 to 5 CPU minutes). It now holds the single-bit codes and code 31 at
+  qsel 0 and codes 0 and 31 at qsel 1, and the model fits bit weights. The fit misses the
+  measured codes by up to 35 ps (cph) and 49 ps (late), which at 6 mV/ps on the short
+  channel is large against the 30 mV residue. The first windows after 16 ns of settling
+  were still drifting by some 60 ps, so the settling time was raised to 24 ns and code 0
+  moved to the end.
+
+What is left is the cost of the clock receiver and of bisection with 15 slicers in a
+circuit. Sharing one parameter set between the model bench and the lane benches of a corner
+would cut CI's share by three, but benches share no results.
