@@ -50,11 +50,14 @@ TRANSFER_STEPS = 11
 TRANSFER_BRACKET = 0.4
 THRESHOLD_CODES = (1, 2, 4, 8, 16, 31)
 TRIM_CODES = (1, 2, 4, 8, 16, 32, 63)
+BISECTION_STEP = "10p"
 
 # clocks
 CLOCK_EDGE = 50e-12 / 0.6
 CLOCK_SETTLE = 24e-9
 WINDOW_PERIODS = 3
+CLOCK_STEP = "2p"
+CLOCK_MAXIMUM_STEP = "10p"
 
 # assumptions of the budgets and the lane
 NOISE_MV = 1.0
@@ -290,7 +293,7 @@ def bisection(count, steps, bracket):
     ]
     for index in range(count):
         lines += [f"  let m{index} = (low[{index}] + high[{index}]) / 2", *drive(index, f"m{index}")]
-    lines += [f"  tran 10p {stop:.4g}n"]
+    lines += [f"  tran {BISECTION_STEP} {stop:.4g}n"]
     for index in range(count):
         lines += [
             f"  meas tran p{index} max v(op_{index}) from={edge:.4g}n to={stop:.4g}n",
@@ -431,7 +434,7 @@ def clock_deck(setup):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.6g} {start - 2 * PERIOD:.6g} 10p",
+        f"tran {CLOCK_STEP} {stop:.6g} {start - 2 * PERIOD:.6g} {CLOCK_MAXIMUM_STEP}",
         "let clock_p = v(ckp)",
         "let clock_i = v(clk_i)",
         "let clock_cal = v(clk_cal)",
