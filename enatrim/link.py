@@ -721,7 +721,7 @@ def read_parameters(rundir, corner):
     # pulses
     pulses = {}
     for name in CHANNELS:
-        start, span = front_window(name)
+        start, _ = front_window(name)
         entry = {"start_ps": start * 1e12, "step_ps": PULSE_STEP * 1e12, "mv": [],
                  "constant_mv": [], "residual_mv": []}
         for boost in range(BOOSTS):
@@ -923,10 +923,10 @@ def thresholds_mv(parameters, threshold_codes, trim_codes, offsets_mv=(0, 0, 0, 
 
 # peak-distortion eye with the unrolled first tap
 
-def eye_parts(h, main, constant=0.0):
+def eye_parts(h, main):
     h0, h1 = h[main], h[main + 1]
     rest = np.sum(np.abs(h)) - abs(h0) - abs(h1)
-    return h0, h1, rest, constant
+    return h0, h1, rest
 
 
 def unrolled_eye_mv(h, main, threshold_p, threshold_m, constant=0.0):
@@ -935,7 +935,7 @@ def unrolled_eye_mv(h, main, threshold_p, threshold_m, constant=0.0):
     The p slicer decides after a 1 (its input carries +h1), the m slicer after a 0 (-h1); each
     eye is twice the smaller distance from its threshold to the worst one or the worst zero.
     """
-    h0, h1, rest, _ = eye_parts(h, main)
+    h0, h1, rest = eye_parts(h, main)
     eyes = []
     for sign, threshold in ((1, threshold_p), (-1, threshold_m)):
         centre = constant + sign * h1
@@ -967,7 +967,7 @@ def phase_scan(parameters, name, boost, dac=None, reach=0.5):
     for phase in phases:
         h, main = pulse.cursors(phase)
         code, eye = best_code(parameters, h, main, pulse.constant, dac)
-        h0, h1, rest, _ = eye_parts(h, main)
+        h0, h1, rest = eye_parts(h, main)
         scan.append({"phase_ps": float(phase), "code": code, "eye_mv": eye, "ideal_eye_mv": 2 * (h0 - rest)})
     return scan
 
@@ -987,7 +987,7 @@ def channel_summary(parameters, name, dac=None):
         phase = sampling_phase_ps(parameters, name, boost, dac)
         h, main = pulse.cursors(phase)
         code, eye = best_code(parameters, h, main, pulse.constant, dac)
-        h0, h1, rest, _ = eye_parts(h, main)
+        h0, h1, rest = eye_parts(h, main)
         rows.append({"boost": boost, "phase_ps": phase, "code": code, "eye_mv": eye,
                      "ideal_eye_mv": 2 * (h0 - rest), "h0_mv": h0, "h1_mv": h1, "rest_mv": rest,
                      "precursor_mv": float(h[main - 1]), "h2_mv": float(h[main + 2]),
@@ -1105,10 +1105,10 @@ def rate_estimate(parameters, name, summary, dac=None):
     phase = summary["phase_ps"]
     shift = threshold_table[summary["code"] + THRESHOLD_RANGE]
     offset = parameters["slicer"]["offset_mv"]
-    bits = np.array(prbs.prbs7(3 * prbs.PERIOD))
+    bits = np.array(prbs.prbs7(4 * prbs.PERIOD))
     symbol = symbols(bits)
     h, main = pulse.cursors(phase)
-    slope, _ = (pulse.slope_at(phase + (np.arange(h.size) - main) * UI_PS), main)
+    slope = pulse.slope_at(phase + (np.arange(h.size) - main) * UI_PS)
     rates = []
     for index in range(2 * prbs.PERIOD, 3 * prbs.PERIOD):
         taps = np.arange(h.size) - main

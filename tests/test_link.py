@@ -449,3 +449,15 @@ def test_committed_typical_set_loads_and_runs(quiet):
              for index in range(20)]
     received = [(word >> bit) & 1 for word in words[1:] for bit in range(8)]
     assert received[16:] == sent[16:8 * 19]
+
+
+def test_rate_estimate_and_voltage_budget(monkeypatch):
+    monkeypatch.setattr(link, "NOISE_MV", 1.0)
+    monkeypatch.setattr(link, "JITTER_PS", 0.0)
+    small = parameters(short=triangles({0: 5.0}))
+    best, _ = link.channel_summary(small, "short")
+    assert best["code"] == 0 and best["phase_ps"] == pytest.approx(PEAK)
+    assert link.rate_estimate(small, "short", best) == pytest.approx(0.5 * math.erfc(5 / math.sqrt(2)), rel=1e-6)
+    wide = parameters()
+    budget = dict(link.voltage_budget(wide, dict(best, h0_mv=200.0, h1_mv=50.0, rest_mv=20.0, code=10)))
+    assert budget["margin to the unrolled threshold"] == pytest.approx(200 - 20 - 10 - 7.034 - math.exp(-6), abs=0.01)
