@@ -247,7 +247,29 @@ not on the short one, where the best code leaves 143.6 mV at boost 2 and 68.8 mV
 0. The crossing moves 6.1 mV/ps on the short channel and 1.5 mV/ps on the long one, while
 the cph step is 29 to 47 ps at typical, so the short channel needs a finer cph step. The
 worse of the two preamble alignments is given, because the two qsel tables are not exactly
-800 ps apart (809 ps at code 0, 844 ps at code 31).
+800 ps apart (809 ps at code 0, 844 ps at code 31). The residue (mV) at every cph code,
+each channel at its best boost code and sampling phase:
+
+=====  ========  ========     =====  ========  ========
+cph    short     long         cph    short     long
+=====  ========  ========     =====  ========  ========
+0         369.0     222.9     16        704.7     321.5
+1         365.4     194.0     17        701.2     324.2
+2         359.4     156.9     18        685.3     325.9
+3         352.9     121.7     19        669.2     326.3
+4         337.2      62.9     20        657.3     326.3
+5         312.3      19.5     21        649.5     325.9
+6         245.1      59.2     22        631.4     324.0
+7         143.6     104.0     23        615.2     322.1
+8         256.1     164.1     24        599.8     318.8
+9         465.6     196.0     25        588.5     316.6
+10        634.7     229.1     26        569.0     313.9
+11        695.9     252.2     27        556.2     311.7
+12        720.7     277.6     28        548.4     308.5
+13        720.9     292.5     29        540.2     306.3
+14        713.3     306.0     30        530.4     303.9
+15        706.5     314.0     31        526.1     302.2
+=====  ========  ========     =====  ========  ========
 
 Slicer and DACs at typical (schematic, no mismatch):
 
@@ -309,11 +331,11 @@ noise and jitter.
 Cost
 ----
 
-At typical the block simulations took 624 CPU seconds (625 s of wall time on two workers,
-on a shared machine): the clock deck about 290 s of ngspice analysis, the two DAC transfer
-decks 280 and 264 s, the eight front-end decks 11 to 66 s each and the slicer deck 40 s.
-This is over the aim of 3 CPU minutes a corner, and the note link-model-cost records what
-was done to bring it down.
+At typical the block simulations took 600 CPU seconds (536 s of wall time on two workers,
+on a shared machine). ngspice reported 307 s of analysis for the clock deck, 285 and 184 s
+for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 5 to 9 s for
+each short-channel one and 35 s for the slicer deck. This is over the aim of 3 CPU minutes
+a corner, and the note link-model-cost records what was done to bring it down.
 
 Tests
 -----

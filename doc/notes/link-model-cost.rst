@@ -2,18 +2,18 @@ Link model cost
 ===============
 
 The block simulations of the link model were aimed at 3 CPU minutes a corner, because CI
-runs them in the model bench and in both lane benches at every corner. The first complete
-run at typical (``make link-parameters``) took 624 CPU seconds, so the aim is missed by a
-factor of about 3.5.
+runs them in the model bench and in both lane benches at every corner. A complete run at
+typical (``make link-parameters``) takes 600 CPU seconds, so the aim is missed by a factor
+of about 3.3.
 
 =============================================  ==============================
 Deck                                           ngspice analysis (s, shared machine)
 =============================================  ==============================
-clock delays, nine code windows after 24 ns    288
-DAC transfers, two decks of 15 slicer copies   280 and 264
-front end, long channel, four boost codes      38 to 66 each
-front end, short channel, four boost codes     11 to 15 each
-slicer offset and decision time                40
+clock delays, nine code windows after 24 ns    307
+DAC transfers, two decks of 14 slicer copies   285 and 184
+front end, long channel, four boost codes      29 to 41 each
+front end, short channel, four boost codes     5 to 9 each
+slicer offset and decision time                35
 =============================================  ==============================
 
 Steps taken, each checked against the deck before it at typical:
@@ -27,6 +27,10 @@ Steps taken, each checked against the deck before it at typical:
 * The slicer decks first set their inputs with alterparam and reset, and judged the second
   evaluation. They now alter the sources in place and judge the first evaluation from the
   precharged operating point (about 0.6 s instead of 1.5 s a copy and step).
+* A coarser time step was tried on both. The slicer copies at a 25 ps step moved the DAC
+  transfer by up to 11 mV (a 5 ps step moved it by at most 2 mV against the 10 ps in use)
+  for 12 % less time, and the clock deck at 5 ps and 20 ps moved clk_cal by 6 to 7 ps,
+  about 40 mV of residue on the short channel. Both keep their steps.
 * The clock sweep first held all 32 cph codes at both qsel values (the preamble residue
   bench's sweep, 4 to 5 CPU minutes). It now holds the single-bit codes and code 31 at
   qsel 0 and codes 0 and 31 at qsel 1, and the model fits bit weights. The fit misses the
