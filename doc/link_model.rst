@@ -196,7 +196,11 @@ decision when cal is high, or when track is high and its slicer is the selected 
 dn are set when op or on fires, lateup and latedn when the decision comes after clk_late
 (the measured delay of clk_late after clk_s at the late code). With cal high all four
 slicers take the same clk_cal instants, one every 2 UI. Every sample carries the assumed
-noise and jitter from a generator seeded by ``seed``. A step takes about 0.3 ms.
+noise and jitter from a generator seeded by ``seed``. A step takes 0.3 to 0.5 ms.
+
+``pattern_eye_mv(parameters, channel, boost, phase_ps, code, bits)`` gives the eye over a
+transmitted pattern relative to the unrolled thresholds, taken as the lane bench takes its
+own (``measure.eye_mv``), for the comparison of the model with the transistors.
 
 Figures at typical
 ------------------

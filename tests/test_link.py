@@ -461,3 +461,16 @@ def test_rate_estimate_and_voltage_budget(monkeypatch):
     wide = parameters()
     budget = dict(link.voltage_budget(wide, dict(best, h0_mv=200.0, h1_mv=50.0, rest_mv=20.0, code=10)))
     assert budget["margin to the unrolled threshold"] == pytest.approx(200 - 20 - 10 - 7.034 - math.exp(-6), abs=0.01)
+
+
+def test_lane_noise_follows_its_seed():
+    ramp = parameters(short=triangles({0: 200.0}))
+    sent = prbs.preamble(8 * 30)
+    runs = []
+    for seed in (1, 1, 2):
+        lane = link.LaneModel(ramp, "short", sampling_phase_ps=PEAK, seed=seed)
+        lane.offsets_mv = [0.5, -0.5, 0.2, -0.2]
+        runs.append([lane.step(sent[8 * index:8 * index + 8], controls(cal=1, qsel=1, cph=0, th=[0] * 4))
+                     for index in range(30)])
+    assert runs[0] == runs[1]
+    assert runs[0] != runs[2]
