@@ -470,8 +470,8 @@ def clock_figures(record):
         if slicer.size != 1:
             raise RuntimeError(f"clk_s has {slicer.size} edges in the last period of a window")
         after = edges["clock_late"][edges["clock_late"] > slicer[0]]
-        if after.size == 0 or after[0] - slicer[0] > UI:
-            raise RuntimeError(f"clk_late has no edge within a UI of clk_s at late code {late_code}")
+        if after.size == 0 or after[0] - slicer[0] > PERIOD:
+            raise RuntimeError(f"clk_late has no edge within a period of clk_s at late code {late_code}")
         late.setdefault(late_code, []).append((after[0] - slicer[0]) * 1e12)
     path = []
     for edge in edges["clock_s"][edges["clock_s"] > CLOCK_SETTLE]:
