@@ -32,7 +32,7 @@ bias block, and every code and control is a static logic level.
    * - pulse response, each channel and boost code
      - transmitter (1.0 Vppd into 100 Ω, 50 Ω a side, 40 ps edges), channel, pads, rx_esd,
        rx_term, bias and CTLE, loaded by the input pairs of four slicers in precharge and
-       46 fF of wire a side; 100 bits of PRBS7 from rest
+       46 fF of wire a side, driven with 100 bits of PRBS7 from rest
      - least-squares fit of the slicer input, see below
    * - slicer offset
      - one slicer with its threshold and trim DACs at code 0, driven from the CTLE's output
@@ -46,14 +46,14 @@ bias block, and every code and control is a static logic level.
      - from the decision times
      - overdrive decided in 800 ps on the log-linear curve through the measured points
    * - threshold and trim DAC transfers
-     - 28 slicer copies in two decks, each with its own source pair and clock resistor; the
-       threshold DAC wired as on the p slicer; codes 0, ±1, ±2, ±4, ±8, ±16, ±31 (threshold)
-       and 0, ±1, ±2, ±4, ±8, ±16, ±32, ±63 (trim)
+     - 28 slicer copies in two decks, each with its own source pair and clock resistor and
+       the threshold DAC wired as on the p slicer, at codes 0, ±1, ±2, ±4, ±8, ±16, ±31
+       (threshold) and 0, ±1, ±2, ±4, ±8, ±16, ±32, ±63 (trim)
      - bisection inside one session, 11 steps over ±400 mV, relative to the code-0 copy of
        the same deck
    * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
-     - clkbuf and both clkmux with their loads, clock pair rail to rail from 50 Ω with 50 ps
-       edges; nine code windows of three clock periods after 24 ns of settling
+     - clkbuf and both clkmux with their loads, the clock pair rail to rail from 50 Ω with
+       50 ps edges, nine code windows of three clock periods after 24 ns of settling
      - last edge of each window
 
 Every slicer decision in these decks is the first evaluation from the precharged operating
@@ -175,15 +175,15 @@ channel's best boost code.
    * - Item
      - Meaning
    * - ``step(bits, controls)``
-     - bits: the 8 bits sent in this word clock, oldest first; controls: cal, qsel, cph,
-       late, track, boost, th (4 signed codes), tr (4 signed codes)
+     - takes the 8 bits sent in this word clock (oldest first) and the controls cal, qsel,
+       cph, late, track, boost, th and tr (th and tr four signed codes each)
    * - returned ``word``
      - decisions of the 8 bits sent in the previous step (word bit 0 oldest, even positions
        from the even phase), one word clock late because the last bits need the next word's
        precursors
    * - returned ``up``, ``dn``, ``lateup``, ``latedn``
-     - flags held at the end of the step, bit i for slicer i (0 evenp, 1 evenm, 2 oddp,
-       3 oddm)
+     - flags held at the end of the step from the same decisions as the word, bit i for
+       slicer i (0 evenp, 1 evenm, 2 oddp, 3 oddm)
    * - ``offsets_mv``
      - input-referred offsets of the four slicers added to the measured one, may be set at
        any time
