@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup clean
+.PHONY: all deps netlists channels lane test signoff term-powerup rtl-lint logic clean
 
 all: netlists channels
 
@@ -46,6 +46,17 @@ term-powerup: all
 	  $(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
 	done
+
+# rx_logic: synthesis that fails on any latch, and the cocotb bench around the lane model
+LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
+
+rtl-lint:
+	mkdir -p build
+	yosys -q -l build/rtl-lint.log -p 'read_slang rtl/*.sv; hierarchy -check -top rx_logic; synth -top rx_logic; select -assert-none $(LATCHES); tee -o build/rtl-lint.stat stat'
+	grep -E '^ +[0-9]+ cells$$' build/rtl-lint.stat
+
+logic: deps
+	$(PYTHON) benches/logic.py --rundir build/runs/logic $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
 clean:
 	rm -rf build

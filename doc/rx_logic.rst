@@ -1,53 +1,455 @@
 rx_logic
 ========
 
-The logic is not built yet. This page holds the rules that it must keep, so that the bench and the model can be
-written against them. It runs on wclk and contains the gearbox from 8 to 16 bits, the PRBS7 checker, one offset
-state machine per slicer, the h1 and boost search, the training sequencer with its time-outs and the register
-block.
+rx_logic is the receiver's synthesisable SystemVerilog (``rtl/``, one module a file). It runs on the word clock
+wclk (156.25 MHz) with the active-low reset rst_n, takes the 8-bit word from the deserialiser and the sixteen pd
+flags, and drives every code of the lane. It contains the gearbox from 8 to 16 bits, a PRBS7 checker, the pd
+synchronisers and clear, one offset loop per slicer, the calibration-phase scan, the h1 and boost search, the
+late-code control, the training sequencer and the register block.
+
+Slicers are numbered 0 evenp, 1 evenm, 2 oddp, 3 oddm in every bus. word[0] is the oldest bit, and even word
+positions come from the even phase.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - rx_logic
+     - top level, register overrides, sign and magnitude conversion of the signed codes
+   * - gearbox
+     - two words into data[15:0] on oclk = wclk/2, data[0] the oldest bit
+   * - prbs_check
+     - self-synchronising PRBS7 checker (x^7 + x^6 + 1), error count per word
+   * - pd_sync
+     - two-flop synchronisers on the sixteen flags, and pd_clr
+   * - vote_filter
+     - majority vote over 8 reads of one slicer
+   * - offset_loop
+     - per slicer: calibration probes, coarse and fine search, tracking steps, flag
+   * - history_balance
+     - per slicer: running counts of the bits two and three before its selected ones and zeros
+   * - late_hold
+     - late code during tracking
+   * - h1_search
+     - boost and h1 scan scored on PRBS7 errors, and the ranking
+   * - sequencer
+     - training steps, qsel read, cph scan, lock and its time-out
+   * - reg_block
+     - registers
 
 Training sequence
 -----------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 10 14 56 20
 
    * - Step
-     - Data from the transmitter
+     - Transmitter
      - Action
      - Ends
    * - reset
      - any
-     - pre high, wclk running, codes at their reset values
-     - a register-set count, 16384 word clocks by default
+     - pre high, cal and track low, every code at its reset value
+     - reset_words word clocks (16384 by default)
    * - offset
      - 1100 preamble
-     - qsel from the preamble read on the data clocks, cph stepped until both saturation codes of every slicer
-       lie inside the trim range, cal high, thresholds zero, all four offset state machines, each frozen once
-       done
-     - exactly 4000 word clocks
+     - qsel read, cph scan at trims of +63 and -63, then one coarse and fine search per slicer at the chosen
+       cph, cal high, thresholds zero
+     - exactly offset_words word clocks (4000 by default)
    * - lock
      - PRBS7
-     - cal low, data clocks, wait for 16 error-free PRBS7 words
-     - lock; a time-out after 4096 word clocks raises its flag and the step retries
+     - cal low, data clocks, wait for lock_words error-free words that contain a 1
+     - lock, never a time-out
    * - search
      - PRBS7
-     - every boost code and every signed h1 code scored on PRBS7 errors
-     - all codes scored
+     - every boost code and every h1 code from -31 to 31 scored on PRBS7 errors
+     - all 252 codes scored
    * - track
      - PRBS7 or traffic
-     - late-flag votes, fine steps only, late code held where only some selected decisions are late
+     - track high, late-flag votes with 1-LSB trim steps, late code control
      - reset
 
-Rules
+The transmitter must hold the preamble until the offset step ends. The receiver cannot tell when it does, so
+the length of the reset and offset steps is the preamble length that the datasheet must state.
+
+Offset step
+-----------
+
+The step opens with 4 words with cal low, then 16 words in which every even decision is compared with the odd
+decision after it. When more pairs are equal than unequal, the preamble crossings lie 1.5 UI after the even
+clock and qsel = 1 (clk_qb), otherwise qsel = 0 (clk_q). The read is taken with the thresholds at zero and the
+reset boost, so the first bit after a run of the preamble must be decided correctly without the DFE.
+
+cal is then raised and cph is scanned from 0 to 31. At each code every trim is forced to +63 and one vote is
+taken, then to -63 and another vote is taken. A slicer passes at a code when it votes up at +63 and dn at -63.
+The score of a code is the number of slicers that pass. The logic takes the longest run of consecutive codes
+with the highest score and sets cph to its middle (the lower of the two middle codes for an even run). A slicer
+that passes nowhere does not hold back the others. With the default vote settle time each vote costs 12 word
+clocks and the scan 768.
+
+Every offset loop then starts from trim 0. The coarse search steps 8 LSB against a one-sided vote and hands
+over to the fine search when the vote changes sign or is two-sided. The fine search steps 1 LSB to the lowest
+code that votes up and to the highest code that votes dn, and sets the trim to their midpoint (rounded down).
+The loop then freezes. A slicer is flagged (offset_flag) when a search needs a code beyond -63 or +63, or when
+its loop has not finished when the offset step ends. A flagged loop keeps the code it had.
+
+Trim polarity follows the trim DAC. A positive code lowers the slicer's threshold, so a one-sided up vote (only
+op fired) decreases the trim code and a one-sided dn vote increases it.
+
+Votes
 -----
 
-* The calibration clock is moved by cph (clkbuf) after the qsel choice. The offset step must not hand a slicer to
-  the fine search while one of its saturation codes lies at an end of the trim range because of the residue.
-* The h1 search covers both signs of the threshold DAC. Boost codes are ranked by the full width of their
-  error-free h1 range, and the middle of a range that the DAC clips is never taken.
-* A lock time-out raises its flag but does not start the search. The sequencer keeps retrying, stepping boost and
-  h1, until PRBS7 is seen. When no code is error-free, it keeps the reset codes and raises a flag.
-* During tracking the late code (clkmux) is held where only some selected decisions are late.
-* A tracking vote counts only when the slicer's selected ones and zeros in the voting window each followed both
-  values of the bit two earlier, in equal shares, as read from the received words. Otherwise the trim holds.
+The pds are read once a word clock through two-flop synchronisers. pd_clr is high from every rising wclk to the
+next falling one, right after the first synchroniser stage has taken the flags, so the flags that are read hold
+the decisions of the second half of each word clock. A vote waits vote_settle word clocks after its code
+changes and then reads 8 times. It is up when at least 5 reads had up set and dn clear, and dn when at least 5
+had dn set and up clear. Otherwise it is two-sided.
+
+Tracking
+--------
+
+In tracking cal is low and track high, so each pd counts only the decisions of its selected slicer. A read is
+qualified when it holds both a selected one and a selected zero (up and dn set). Each loop counts its qualified
+reads and, among them, the reads with only lateup set and the reads with only latedn set. A vote is taken when
+at least 8 qualified reads have been counted and the history counts are balanced. The trim steps when the
+difference between the two one-sided counts is at least 2 and the larger count holds more than three quarters
+of the one-sided reads. Then every count is cleared, whether a step was taken or not. After 64 qualified reads
+without balance the counts are cleared with no vote.
+
+Late ones outnumber late zeros when the slicer's threshold lies too high (the ones then have the smaller
+overdrive), so a majority of late ones increases the trim code, which lowers the threshold, and a majority of
+late zeros decreases it. A step beyond -63 or +63 flags the slicer and leaves the trim at the end.
+
+The history counts are kept per slicer from the received words. For every selected one of the slicer, the
+count for the bit two earlier is raised when that bit was 1 and lowered when it was 0, and likewise for the bit
+three earlier. Selected zeros have their own two counts. The counts run across windows and are balanced when
+all four lie within balance_tolerance (2 by default). They are counted over every word in tracking, not only
+over the qualified reads, because PRBS7 is balanced over whole words but its qualified reads are not, and
+counting only those would block almost every PRBS7 vote. Repeating traffic such as 1100, 1010 and the bytes
+01011000 and 01011111 is never qualified or never balanced, so it cannot walk a trim.
+
+The late code is shared by all slicers. Every 64 qualified reads of the four slicers it is raised by one (clk_late
+later) when every one of those reads had both late flags set, lowered by one when none had a late flag, and held
+otherwise. It starts from 8.
+
+Lock
+----
+
+The lock detector counts consecutive error-free words and needs at least one nonzero word among them, because
+the self-synchronising checker passes a stream of zeros. After lock_timeout_words word clocks without lock,
+lock_timeout is set and stays set, the attempt count rises, boost steps by one and, on every fourth attempt, h1
+steps through 0, 8, -8, 16, -16, 24, -24 and back to 0. The search is never started without lock.
+
+Search
+------
+
+For each boost code from 0 to 3 and each h1 code from -31 to 31 the logic waits search_settle word clocks and
+counts PRBS7 errors over search_words word clocks. A code is error-free when no word had an error and at least
+one word had a 1. The longest run of error-free codes at a boost code is its range. A range that reaches -31 or
++31 is clipped by the DAC. Ranges are ranked unclipped first, then by width, and the lower boost code wins a tie.
+The h1 code is the middle of an unclipped range (the lower middle code for an even width). The middle of a
+clipped range is never taken, because the unseen middle lies beyond it. A range clipped at one end takes the
+code a quarter of its width in from the clipped end, and a range clipped at both ends takes 0. When no code is
+error-free, no_code is raised and the reset codes are kept. The search takes 36288 word clocks with the default
+registers.
+
+Reset values
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Code
+     - Value
+   * - boost
+     - 2
+   * - h1
+     - 0 (and zero while cal is high)
+   * - trims
+     - 0
+   * - cph
+     - 16
+   * - qsel
+     - 0
+   * - late
+     - 8
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Description
+   * - wclk
+     - in
+     - word clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - word[7:0]
+     - in
+     - deserialiser word, word[0] the oldest bit
+   * - up[3:0], dn[3:0], lateup[3:0], latedn[3:0]
+     - in
+     - pd flags, bit i from slicer i, asynchronous
+   * - pd_clr
+     - out
+     - clears every pd flag while high (first half of each word clock)
+   * - pre
+     - out
+     - centre-tap precharge, high during the reset step
+   * - cal
+     - out
+     - slicers on clk_cal, pds enabled
+   * - qsel
+     - out
+     - 1 selects clk_qb, 0 clk_q
+   * - track
+     - out
+     - pds enabled by the select
+   * - cph[4:0]
+     - out
+     - clk_cal delay code
+   * - late[3:0]
+     - out
+     - clk_late delay code, higher is later
+   * - boost[1:0]
+     - out
+     - CTLE boost code
+   * - th_code[19:0], th_sign[3:0]
+     - out
+     - threshold magnitude (5 bits per slicer, slicer 0 in [4:0]) and sign (1 negative), one h1 code on all four
+   * - tr_code[23:0], tr_sign[3:0]
+     - out
+     - trim magnitude (6 bits per slicer, slicer 0 in [5:0]) and sign (1 negative)
+   * - data[15:0]
+     - out
+     - received data, data[0] the oldest bit, changes on the falling oclk
+   * - oclk
+     - out
+     - wclk/2
+   * - reg_addr[5:0], reg_wdata[15:0], reg_we
+     - in
+     - register port, written on the rising wclk while reg_we is high
+   * - reg_rdata[15:0]
+     - out
+     - register read data, one wclk after reg_addr
+   * - offset_flag[3:0]
+     - out
+     - slicer whose search hit a range end, did not converge, or whose tracking ran out of range
+   * - lock_timeout
+     - out
+     - a lock attempt timed out (sticky until reset)
+   * - no_code
+     - out
+     - no error-free code in the search
+   * - trained
+     - out
+     - training reached track
+
+Negative codes leave the logic with a nonzero magnitude only, so a sign bit never comes with a zero magnitude.
+
+Registers
+---------
+
+Overrides take effect on the ports at once and leave the state machines running on their own codes. Signed
+values are sign and magnitude, as on the ports (the sign bit above the magnitude). The found codes read back the
+state machines' codes, not the overrides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 10 12 50
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - reset_words
+     - RW
+     - 16384
+     - [15:0] length of the reset step in word clocks. A write right after rst_n rises shortens it.
+   * - 0x01
+     - offset_words
+     - RW
+     - 4000
+     - [15:0] length of the offset step
+   * - 0x02
+     - lock_timeout_words
+     - RW
+     - 4096
+     - [15:0] lock time-out
+   * - 0x03
+     - lock_words
+     - RW
+     - 16
+     - [7:0] error-free words for lock
+   * - 0x04
+     - search_settle
+     - RW
+     - 16
+     - [7:0] settle time of each search code
+   * - 0x05
+     - search_words
+     - RW
+     - 128
+     - [9:0] scored words of each search code
+   * - 0x06
+     - vote_settle
+     - RW
+     - 4
+     - [3:0] wait before the reads of a calibration vote
+   * - 0x07
+     - balance_tolerance
+     - RW
+     - 2
+     - [3:0] largest history count for a balanced tracking vote
+   * - 0x08
+     - boost_override
+     - RW
+     - 0
+     - [15] enable, [1:0] boost
+   * - 0x09
+     - h1_override
+     - RW
+     - 0
+     - [15] enable, [5] sign, [4:0] magnitude
+   * - 0x0A to 0x0D
+     - trim_override 0 to 3
+     - RW
+     - 0
+     - [15] enable, [6] sign, [5:0] magnitude
+   * - 0x0E
+     - cph_override
+     - RW
+     - 0
+     - [15] enable, [4:0] cph
+   * - 0x0F
+     - qsel_override
+     - RW
+     - 0
+     - [15] enable, [0] qsel
+   * - 0x10
+     - late_override
+     - RW
+     - 0
+     - [15] enable, [3:0] late
+   * - 0x20
+     - status
+     - RO
+     - 0
+     - [2:0] step (0 reset, 1 offset, 2 lock, 3 search, 4 track), [3] locked, [4] trained, [8:5] offset_flag,
+       [9] lock_timeout, [10] no_code
+   * - 0x21
+     - boost
+     - RO
+     - 
+     - [1:0] boost found
+   * - 0x22
+     - h1
+     - RO
+     - 
+     - [5] sign, [4:0] magnitude
+   * - 0x23 to 0x26
+     - trim 0 to 3
+     - RO
+     - 
+     - [6] sign, [5:0] magnitude
+   * - 0x27
+     - cph
+     - RO
+     - 
+     - [4:0]
+   * - 0x28
+     - qsel
+     - RO
+     - 
+     - [0]
+   * - 0x29
+     - late
+     - RO
+     - 
+     - [3:0]
+   * - 0x2A
+     - errors
+     - RW
+     - 0
+     - [15:0] PRBS7 checker errors counted in track, saturating. A write clears it.
+   * - 0x2B
+     - lock_attempts
+     - RO
+     - 0
+     - [7:0] lock time-outs since reset
+
+Every other address reads 0. locked is live: it is set while the checker has seen lock_words error-free words
+with a 1 among them. The checker counts every bit that disagrees with the two bits 6 and 7 before it, so one
+wrong bit gives up to three errors.
+
+Checks
+------
+
+``make rtl-lint`` reads ``rtl/*.sv`` with Yosys (read_slang), synthesises rx_logic and fails on any error or
+latch. It prints the cell count (generic Yosys cells, 8255 cells in 932 flip-flops).
+
+``benches/logic_reset.py`` runs ``benches/logic_reset.sv`` in Icarus. The testbench drives every input, holds
+rst_n low for 4 clocks, releases it and samples every output bit 8 times over the next 4 clocks. It prints
+``reset_unknowns``, the number of output bits that were x or z at any sample, and exits non-zero when it cannot
+run.
+
+``benches/logic.py`` (``make logic``) runs the cases of ``benches/logic_cases.py`` under cocotb on Icarus with
+the real RTL. Each word clock the bench reads the codes from the ports, steps the lane model
+(enatrim.link.LaneModel) with the next 8 transmitted bits and drives the word and the flags it returns. Every
+case resets the logic and shortens the reset step to 64 word clocks by a register write. The bench prints each
+case, ``failures`` (a case that did not run counts) and ``reset_unknowns``. It also runs one full training on
+the model and writes its codes and trace to ``training/training.json`` in the run folder, and
+``train(parameters, channel, offsets_mv, rundir)`` gives the same to other benches.
+
+The offset that remains after a case is measured on a copy of the model, outside the logic
+(``enatrim/offset_probe.py``). At the trims and cph that the logic reached, each slicer's offset is moved until
+it just saturates up and just saturates down on the preamble, and the residual is minus the middle of the two
+moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Case
+     - Expectation
+   * - settle_positive, settle_negative
+     - +40 mV or -40 mV on every slicer: no flag, every residual within 10 mV at the end of the offset step
+   * - offset_beyond_range
+     - 250 mV on slicer 2: slicer 2 flagged, the others unflagged and within 10 mV
+   * - preamble_even, preamble_odd
+     - 11 starting on an even bit gives qsel 1, on an odd bit qsel 0, and every slicer within 10 mV
+   * - crossing_low_end, crossing_high_end
+     - sampling phases (found on the model alone) that put the passing cph codes at code 0 or 31: cph inside
+       the passing codes and every slicer within 10 mV
+   * - long_preamble
+     - preamble held 23438 word clocks (150 µs) past the offset step: still in lock with lock_timeout set, no
+       search while the preamble lasts, then training reaches track with no_code low
+   * - lock_retry
+     - lock_timeout rises after one time-out, the attempt count and boost step, and PRBS7 then locks
+   * - traffic_1100_1010
+     - after training, 3000 word clocks of 1100 and then of 1010: the trims do not move
+   * - traffic_repeating_bytes
+     - the same with the bytes 01011000 and 01011111 and 20 mV each of h2 and h3 in the model
+   * - offset_step_tracked
+     - 20 mV added to every slicer during PRBS7 tracking: every trim rises and every residual is within 10 mV
+       after 6000 word clocks. The checker errors are printed.
+   * - search_long, search_short
+     - no_code low, h1 inside the DAC range, and no checker error over 1000 words at the codes found
+   * - search_no_code
+     - every slicer forced to decide against its own sign during the search: no_code high and the reset
+       codes kept
