@@ -112,10 +112,12 @@ def main():
         parameters = load_model_parameters(arguments, rundir)
         runner = build(rundir)
         settings = write_config(parameters, arguments.channel, DEFAULT_OFFSETS_MV, rundir)
-        outcome = run_cases(runner, rundir, settings, cases)
     except Exception as error:
         print(f"logic bench cannot run: {error!r}", file=sys.stderr)
-        outcome = {case: False for case in cases}
+        print(f"failures = {len(cases) + 1}")
+        return 1
+
+    outcome = run_cases(runner, rundir, settings, cases)
     for case in cases:
         print(f"{case}: {'pass' if outcome[case] else 'FAIL'}")
     failures = sum(not passed for passed in outcome.values())
@@ -127,14 +129,13 @@ def main():
     except Exception as error:
         print(f"training run failed: {error!r}", file=sys.stderr)
         failures += 1
+    print(f"failures = {failures}")
 
     try:
         unknowns = logic_reset.reset_unknowns(rundir / "reset")
     except (OSError, RuntimeError) as error:
         print(f"reset test cannot run: {error}", file=sys.stderr)
-        print(f"failures = {failures}")
         return 1
-    print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

@@ -90,6 +90,7 @@ class Lane:
         self.model = LaneModel(settings["parameters"], self.channel, sampling_phase_ps=sampling_phase_ps,
                                seed=seed)
         self.model.offsets_mv = list(offsets_mv if offsets_mv is not None else settings["offsets_mv"])
+        self.alignment = alignment
         self.transmitter = Transmitter(alignment)
         self.words = 0
         self.trace = []
@@ -191,7 +192,7 @@ class Lane:
         """Offset left at the current trims, measured on a copy of the model at the cal clock."""
         controls = self.read_controls()
         cal = offset_probe.cal_controls(controls["qsel"], controls["cph"], controls["tr"], controls["boost"])
-        return offset_probe.residual_offsets(self.probe_model(), cal, offset_probe.preamble(0))
+        return offset_probe.residual_offsets(self.probe_model(), cal, offset_probe.preamble(self.alignment))
 
     def settle_words(self):
         """Word clocks from the start of the offset step to the last trim change in it."""

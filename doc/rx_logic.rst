@@ -90,8 +90,13 @@ cal is then raised and cph is scanned from 0 to 31. At each code every trim is f
 taken, then to -63 and another vote is taken. A slicer passes at a code when it votes up at +63 and dn at -63.
 The score of a code is the number of slicers that pass. The logic takes the longest run of consecutive codes
 with the highest score and sets cph to its middle (the lower of the two middle codes for an even run). A slicer
-that passes nowhere does not hold back the others. With the default vote settle time each vote costs 12 word
-clocks and the scan 768.
+that passes nowhere does not hold back the others. With the default vote settle time each vote costs 16 word
+clocks and the scan 1024.
+
+A slicer whose offset lies far beyond the trim range decides wrongly on the data clocks too, and through the
+DFE muxes it can spoil the qsel read. When no code passes for all four slicers, the scan is therefore repeated
+with the other qsel, and the better of the two runs sets both qsel and cph. The two scans take 2048 word clocks
+and leave about 1900 for the search.
 
 Every offset loop then starts from trim 0. The coarse search steps 8 LSB against a one-sided vote and hands
 over to the fine search when the vote changes sign or is two-sided. The fine search steps 1 LSB to the lowest
@@ -401,7 +406,7 @@ Checks
 ------
 
 ``make rtl-lint`` reads ``rtl/*.sv`` with Yosys (read_slang), synthesises rx_logic and fails on any error or
-latch. It prints the cell count (generic Yosys cells, 8255 cells in 932 flip-flops).
+latch. It prints the count of generic Yosys cells (8460, of which 939 are flip-flops).
 
 ``benches/logic_reset.py`` runs ``benches/logic_reset.sv`` in Icarus. The testbench drives every input, holds
 rst_n low for 4 clocks, releases it and samples every output bit 8 times over the next 4 clocks. It prints

@@ -1,8 +1,4 @@
-"""Calibration-clock probes of a lane model, outside the logic.
-
-The logic bench uses them to judge what the logic reached: which cph codes let every slicer
-saturate at both trim ends, and the offset that remains at the trims it found.
-"""
+"""Calibration-clock probes of a lane model, taken outside the logic."""
 
 SLICERS = 4
 TRIM_END = 63
