@@ -96,8 +96,9 @@ class Lane:
         self.trace = []
         self.state_words = {}
         self.controls = None
-        self.register_write = None
         self.watchers = []
+        self.sent_bits = None
+        self.received_bits = None
 
     def read_controls(self):
         dut = self.dut
@@ -155,7 +156,11 @@ class Lane:
                 self.controls = controls
             for watcher in self.watchers:
                 watcher(self, state, controls)
-            result = self.model.step(next(self.transmitter), controls)
+            bits = next(self.transmitter)
+            result = self.model.step(bits, controls)
+            if self.sent_bits is not None:
+                self.sent_bits += bits
+                self.received_bits += [result["word"] >> j & 1 for j in range(8)]
             dut.word.value = result["word"]
             dut.up.value = result["up"]
             dut.dn.value = result["dn"]
@@ -174,6 +179,19 @@ class Lane:
             if self.words >= target:
                 raise AssertionError(f"{state} not reached in {limit} word clocks (still {self.state()})")
             await FallingEdge(self.dut.wclk)
+
+    def record(self):
+        self.sent_bits = []
+        self.received_bits = []
+
+    def bit_errors(self, shifts=32):
+        """Received bits that differ from those sent, at the alignment with the fewest."""
+        sent, received = self.sent_bits, self.received_bits
+        if not sent or len(sent) <= 2 * shifts:
+            raise RuntimeError("too few bits recorded")
+        compared = len(sent) - shifts
+        errors = min(sum(received[shift + k] != sent[k] for k in range(compared)) for shift in range(shifts))
+        return errors, compared
 
     def trims(self):
         return list(self.read_controls()["tr"])
@@ -406,13 +424,15 @@ async def offset_step_tracked(dut):
     lane = await trained_lane(dut)
     before = lane.trims()
     await lane.write(REG_ERRORS, 0)
+    lane.record()
     lane.model.offsets_mv = [value + 20.0 for value in lane.model.offsets_mv]
     await lane.wait_words(6000)
     errors = await lane.read(REG_ERRORS)
+    bit_errors, compared = lane.bit_errors()
     after = lane.trims()
     residuals = lane.residuals()
-    dut._log.info("trims %s to %s, residuals %s mV, prbs checker errors %d", before, after,
-                  [round(value, 1) for value in residuals], errors)
+    dut._log.info("trims %s to %s, residuals %s mV, %d bit errors in %d bits, prbs checker errors %d",
+                  before, after, [round(value, 1) for value in residuals], bit_errors, compared, errors)
     for slicer in range(SLICERS):
         assert after[slicer] > before[slicer], f"slicer {slicer} trim did not rise with the offset"
         assert abs(residuals[slicer]) <= OFFSET_LIMIT_MV, f"slicer {slicer} left at {residuals[slicer]:.1f} mV"
@@ -473,7 +493,14 @@ async def search_no_code(dut):
 async def training_run(dut):
     """one full training run, its codes and trace written as JSON"""
     settings = config()
-    lane = await trained_lane(dut, settings)
+    lane = Lane(dut, settings)
+    await lane.start()
+    await lane.wait_state("lock", SHORT_RESET + 4100)
+    await lane.wait_words(2)
+    residuals = lane.residuals()
+    lane.transmitter.send("prbs")
+    await lane.wait_state("track", 80000)
+    await lane.wait_words(TRACK_START)
     controls = lane.read_controls()
     result = dict(
         channel=lane.channel,
@@ -481,7 +508,7 @@ async def training_run(dut):
         boost=controls["boost"], h1=controls["th"][0], trims=controls["tr"], cph=controls["cph"],
         qsel=controls["qsel"], late=controls["late"],
         offset_flag=lane.flags(), no_code=int(dut.no_code.value), lock_timeout=int(dut.lock_timeout.value),
-        settle_words=lane.settle_words(),
+        settle_words=lane.settle_words(), offset_residuals_mv=residuals,
         state_words={state: word - lane.state_words["offset"] for state, word in lane.state_words.items()},
         trace=lane.trace)
     with open(settings["output"], "w") as handle:

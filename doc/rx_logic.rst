@@ -417,9 +417,14 @@ run.
 the real RTL. Each word clock the bench reads the codes from the ports, steps the lane model
 (enatrim.link.LaneModel) with the next 8 transmitted bits and drives the word and the flags it returns. Every
 case resets the logic and shortens the reset step to 64 word clocks by a register write. The bench prints each
-case, ``failures`` (a case that did not run counts) and ``reset_unknowns``. It also runs one full training on
-the model and writes its codes and trace to ``training/training.json`` in the run folder, and
-``train(parameters, channel, offsets_mv, rundir)`` gives the same to other benches.
+case, ``failures`` (a case that did not run counts, and so does a failed training run) and ``reset_unknowns``.
+It also runs one full training on the model and writes ``training/training.json`` in the run folder. The file
+holds the codes (boost, h1, the four trims, cph, qsel, late), the flags, the residual offsets at the end of the
+offset step, the settle time (the last trim change of the offset step outside the cph scan, counted from the
+start of the step), the start of every step and the trace of every control change.
+``train(parameters, channel, offsets_mv, rundir)`` in ``benches/logic.py`` runs the same training for other
+benches and returns that content. The model parameters come from ``--parameters`` (``make logic
+PARAMETERS=file``) or, under signoff, from block simulations with the corner's header and netlist.
 
 The offset that remains after a case is measured on a copy of the model, outside the logic
 (``enatrim/offset_probe.py``). At the trims and cph that the logic reached, each slicer's offset is moved until
@@ -452,7 +457,8 @@ moves.
      - the same with the bytes 01011000 and 01011111 and 20 mV each of h2 and h3 in the model
    * - offset_step_tracked
      - 20 mV added to every slicer during PRBS7 tracking: every trim rises and every residual is within 10 mV
-       after 6000 word clocks. The checker errors are printed.
+       after 6000 word clocks. The bit errors (received bits against those sent, at the best alignment) and the
+       checker errors are printed, not judged.
    * - search_long, search_short
      - no_code low, h1 inside the DAC range, and no checker error over 1000 words at the codes found
    * - search_no_code
