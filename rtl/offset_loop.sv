@@ -147,7 +147,7 @@ module offset_loop #(
           window_clear <= 1'b1;
         end else if (qualified) begin
           window_reads <= window_reads + 7'd1;
-          late_balance <= late_balance + 8'(lateup & ~latedn) - 8'(latedn & ~lateup);
+          late_balance <= late_balance + 8'({1'b0, lateup & ~latedn}) - 8'({1'b0, latedn & ~lateup});
           one_sided    <= one_sided + 7'(lateup ^ latedn);
         end
       end else if (stop) begin

@@ -58,7 +58,7 @@ module rx_logic (
   logic [3:0]        late_fsm;
   logic              force_enable, force_high, probe, search, stop, search_start;
   logic [7:0]        lock_attempts;
-  logic [3:0]        probe_done, probe_up, probe_dn, done;
+  logic [3:0]        probe_done, probe_up, probe_dn;
   logic              search_busy;
   logic [1:0]        search_boost, best_boost;
   logic signed [5:0] search_h1, best_h1;
@@ -157,7 +157,6 @@ module rx_logic (
     .offset_words       (offset_words),
     .lock_timeout_words (lock_timeout_words),
     .lock_words         (lock_words),
-    .vote_settle        (vote_settle),
     .reset_boost        (RESET_BOOST),
     .reset_h1           (RESET_H1),
     .reset_cph          (RESET_CPH),
@@ -227,7 +226,7 @@ module rx_logic (
       .track        (track_fsm),
       .trim         (trim_fsm[i]),
       .flag         (offset_flag[i]),
-      .done         (done[i]),
+      .done         (),
       .probe_done   (probe_done[i]),
       .probe_up     (probe_up[i]),
       .probe_dn     (probe_dn[i])
@@ -236,7 +235,7 @@ module rx_logic (
     assign trim_found[i] = magnitude_sign7(trim_fsm[i]);
   end
 
-  late_hold late_hold (
+  late_hold late_control (
     .wclk       (wclk),
     .rst_n      (rst_n),
     .track      (track_fsm),

@@ -8,7 +8,6 @@ module sequencer (
   input  logic [15:0]       offset_words,
   input  logic [15:0]       lock_timeout_words,
   input  logic [7:0]        lock_words,
-  input  logic [3:0]        vote_settle,
   input  logic [1:0]        reset_boost,
   input  logic signed [5:0] reset_h1,
   input  logic [4:0]        reset_cph,
