@@ -7,7 +7,7 @@ import sys
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge
 
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -26,7 +26,6 @@ OFFSET_LIMIT_MV = 10.0
 TRACK_START = 32
 
 REG_RESET_WORDS = 0x00
-REG_STATUS = 0x20
 REG_ERRORS = 0x2A
 REG_LOCK_ATTEMPTS = 0x2B
 
@@ -46,13 +45,14 @@ def signed(magnitude, sign):
 
 
 class Transmitter:
-    """Bits of the bench transmitter, 8 a word, switched between patterns by word count."""
+    """Bits of the bench transmitter, 8 a word: the preamble, PRBS7 or a repeating pattern."""
 
     def __init__(self, alignment=0):
         self.preamble = offset_probe.preamble(alignment)
         self.prbs = prbs.prbs7(127 * 8)
         self.prbs_position = 0
         self.repeat = None
+        self.repeat_position = 0
         self.mode = "preamble"
 
     def send(self, mode, pattern=None):

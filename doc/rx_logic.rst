@@ -406,7 +406,7 @@ Checks
 ------
 
 ``make rtl-lint`` reads ``rtl/*.sv`` with Yosys (read_slang), synthesises rx_logic and fails on any error or
-latch. It prints the count of generic Yosys cells (8405, of which 939 are flip-flops).
+latch. It prints the count of generic Yosys cells (8429, of which 939 are flip-flops).
 
 ``benches/logic_reset.py`` runs ``benches/logic_reset.sv`` in Icarus. The testbench drives every input, holds
 rst_n low for 4 clocks, releases it and samples every output bit 8 times over the next 4 clocks. It prints

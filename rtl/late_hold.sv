@@ -1,8 +1,9 @@
-module late_hold (
+module late_hold #(
+  parameter logic [3:0] RESET_CODE = 4'd8
+) (
   input  logic       wclk,
   input  logic       rst_n,
   input  logic       track,
-  input  logic [3:0] reset_code,
   input  logic [3:0] up,
   input  logic [3:0] dn,
   input  logic [3:0] lateup,
@@ -40,12 +41,12 @@ module late_hold (
   // clk_late moves only when every qualified read was late on both sides, or none was
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      late        <= 4'd0;
+      late        <= RESET_CODE;
       reads       <= '0;
       every_reads <= '0;
       none_reads  <= '0;
     end else if (!track) begin
-      late        <= reset_code;
+      late        <= RESET_CODE;
       reads       <= '0;
       every_reads <= '0;
       none_reads  <= '0;

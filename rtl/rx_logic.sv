@@ -147,7 +147,11 @@ module rx_logic (
     .lock_attempts      (lock_attempts)
   );
 
-  sequencer sequencer (
+  sequencer #(
+    .RESET_BOOST (RESET_BOOST),
+    .RESET_H1    (RESET_H1),
+    .RESET_CPH   (RESET_CPH)
+  ) sequencer (
     .wclk               (wclk),
     .rst_n              (rst_n),
     .word               (word_in),
@@ -157,9 +161,6 @@ module rx_logic (
     .offset_words       (offset_words),
     .lock_timeout_words (lock_timeout_words),
     .lock_words         (lock_words),
-    .reset_boost        (RESET_BOOST),
-    .reset_h1           (RESET_H1),
-    .reset_cph          (RESET_CPH),
     .probe_done         (probe_done),
     .probe_up           (probe_up),
     .probe_dn           (probe_dn),
@@ -235,11 +236,10 @@ module rx_logic (
     assign trim_found[i] = magnitude_sign7(trim_fsm[i]);
   end
 
-  late_hold late_control (
+  late_hold #(.RESET_CODE(RESET_LATE)) late_control (
     .wclk       (wclk),
     .rst_n      (rst_n),
     .track      (track_fsm),
-    .reset_code (RESET_LATE),
     .up         (up_sync),
     .dn         (dn_sync),
     .lateup     (lateup_sync),

@@ -1,4 +1,8 @@
-module sequencer (
+module sequencer #(
+  parameter logic [1:0]        RESET_BOOST = 2'd2,
+  parameter logic signed [5:0] RESET_H1    = 6'sd0,
+  parameter logic [4:0]        RESET_CPH   = 5'd16
+) (
   input  logic              wclk,
   input  logic              rst_n,
   input  logic [7:0]        word,
@@ -8,9 +12,6 @@ module sequencer (
   input  logic [15:0]       offset_words,
   input  logic [15:0]       lock_timeout_words,
   input  logic [7:0]        lock_words,
-  input  logic [1:0]        reset_boost,
-  input  logic signed [5:0] reset_h1,
-  input  logic [4:0]        reset_cph,
   input  logic [3:0]        probe_done,
   input  logic [3:0]        probe_up,
   input  logic [3:0]        probe_dn,
@@ -113,9 +114,9 @@ module sequencer (
       cal            <= 1'b0;
       track          <= 1'b0;
       qsel           <= 1'b0;
-      cph            <= 5'd0;
-      boost          <= 2'd0;
-      h1             <= '0;
+      cph            <= RESET_CPH;
+      boost          <= RESET_BOOST;
+      h1             <= RESET_H1;
       force_enable   <= 1'b0;
       force_high     <= 1'b0;
       probe          <= 1'b0;
@@ -163,9 +164,9 @@ module sequencer (
       case (state)
         RESET: begin
           pre   <= 1'b1;
-          boost <= reset_boost;
-          h1    <= reset_h1;
-          cph   <= reset_cph;
+          boost <= RESET_BOOST;
+          h1    <= RESET_H1;
+          cph   <= RESET_CPH;
           if (step_words + 16'd1 >= reset_words) begin
             state       <= OFFSET;
             pre         <= 1'b0;
@@ -188,7 +189,7 @@ module sequencer (
             phase         <= FROZEN;
             step_words    <= '0;
             attempt_words <= '0;
-            h1            <= reset_h1;
+            h1            <= RESET_H1;
           end else begin
             step_words <= step_words + 16'd1;
 
