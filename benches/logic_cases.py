@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from enatrim import offset_probe, prbs  # noqa: E402
+from enatrim import logic_trace, offset_probe, prbs  # noqa: E402
 from enatrim.link import LaneModel, load_parameters  # noqa: E402
 
 WORD_PERIOD_PS = 6400
@@ -184,14 +184,8 @@ class Lane:
         self.sent_bits = []
         self.received_bits = []
 
-    def bit_errors(self, shifts=32):
-        """Received bits that differ from those sent, at the alignment with the fewest."""
-        sent, received = self.sent_bits, self.received_bits
-        if not sent or len(sent) <= 2 * shifts:
-            raise RuntimeError("too few bits recorded")
-        compared = len(sent) - shifts
-        errors = min(sum(received[shift + k] != sent[k] for k in range(compared)) for shift in range(shifts))
-        return errors, compared
+    def bit_errors(self):
+        return logic_trace.bit_errors(self.sent_bits, self.received_bits)
 
     def trims(self):
         return list(self.read_controls()["tr"])
@@ -218,15 +212,7 @@ class Lane:
         end = self.state_words.get("lock")
         if start is None or end is None:
             return None
-        last = start
-        previous = None
-        for entry in self.trace:
-            if start <= entry["word"] < end and entry["cal"] and entry["tr"] != previous:
-                # trims forced to the ends belong to the cph scan, not to the settling
-                if all(abs(code) != offset_probe.TRIM_END for code in entry["tr"]):
-                    last = entry["word"]
-                previous = entry["tr"]
-        return last - start
+        return logic_trace.settle_words(self.trace, start, end)
 
 
 async def offset_case(dut, offsets_mv, alignment=0, flagged=(), sampling_phase_ps=None):

@@ -426,8 +426,9 @@ start of the step), the start of every step and the trace of every control chang
 benches and returns that content. The model parameters come from ``--parameters`` (``make logic
 PARAMETERS=file``) or, under signoff, from block simulations with the corner's header and netlist.
 
-The offset that remains after a case is measured on a copy of the model, outside the logic
-(``enatrim/offset_probe.py``). At the trims and cph that the logic reached, each slicer's offset is moved until
+The bit errors and the settle time are taken from the recorded bits and the trace by
+``enatrim/logic_trace.py``. The offset that remains after a case is measured on a copy of the model, outside the
+logic (``enatrim/offset_probe.py``). At the trims and cph that the logic reached, each slicer's offset is moved until
 it just saturates up and just saturates down on the preamble, and the residual is minus the middle of the two
 moves.
 
