@@ -17,7 +17,8 @@ import logic_reset  # noqa: E402
 CASES = (
     "settle_positive", "settle_negative", "offset_beyond_range", "preamble_even", "preamble_odd",
     "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "traffic_1100_1010",
-    "traffic_repeating_bytes", "offset_step_tracked", "search_long", "search_short", "search_no_code",
+    "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late", "search_long",
+    "search_short", "search_no_code",
 )
 DEFAULT_OFFSETS_MV = [12.0, -8.0, 5.0, -15.0]
 DEFAULT_CHANNEL = "long"

@@ -26,6 +26,7 @@ OFFSET_LIMIT_MV = 10.0
 TRACK_START = 32
 
 REG_RESET_WORDS = 0x00
+REG_LATE_START = 0x11
 REG_ERRORS = 0x2A
 REG_LOCK_ATTEMPTS = 0x2B
 
@@ -99,6 +100,8 @@ class Lane:
         self.watchers = []
         self.sent_bits = None
         self.received_bits = None
+        self.late_reads = None
+        self.late_start = None
 
     def read_controls(self):
         dut = self.dut
@@ -122,6 +125,8 @@ class Lane:
             await FallingEdge(dut.wclk)
         dut.rst_n.value = 1
         await self.write(REG_RESET_WORDS, SHORT_RESET)
+        if self.late_start is not None:
+            await self.write(REG_LATE_START, self.late_start)
         cocotb.start_soon(self.run())
 
     async def write(self, address, value):
@@ -158,6 +163,14 @@ class Lane:
                 watcher(self, state, controls)
             bits = next(self.transmitter)
             result = self.model.step(bits, controls)
+            if self.late_reads is not None:
+                for slicer in range(SLICERS):
+                    up, dn, lateup, latedn = (result[name] >> slicer & 1
+                                              for name in ("up", "dn", "lateup", "latedn"))
+                    if up and dn:
+                        self.late_reads["qualified"] += 1
+                        self.late_reads["both"] += lateup and latedn
+                        self.late_reads["none"] += not lateup and not latedn
             if self.sent_bits is not None:
                 self.sent_bits += bits
                 self.received_bits += [result["word"] >> j & 1 for j in range(8)]
@@ -420,8 +433,41 @@ async def offset_step_tracked(dut):
     dut._log.info("trims %s to %s, residuals %s mV, %d bit errors in %d bits, prbs checker errors %d",
                   before, after, [round(value, 1) for value in residuals], bit_errors, compared, errors)
     for slicer in range(SLICERS):
-        assert after[slicer] > before[slicer], f"slicer {slicer} trim did not rise with the offset"
+        assert abs(after[slicer] - before[slicer]) >= 3, f"slicer {slicer} trim did not follow the step"
         assert abs(residuals[slicer]) <= OFFSET_LIMIT_MV, f"slicer {slicer} left at {residuals[slicer]:.1f} mV"
+
+
+async def late_case(dut, start):
+    settings = config()
+    lane = Lane(dut, settings)
+    lane.late_start = start
+    await lane.start()
+    await lane.wait_state("lock", SHORT_RESET + 4100)
+    lane.transmitter.send("prbs")
+    await lane.wait_state("track", 80000)
+    assert lane.read_controls()["late"] == start
+    await lane.wait_words(2000)
+    lane.late_reads = dict(qualified=0, both=0, none=0)
+    await lane.wait_words(1000)
+    late = lane.read_controls()["late"]
+    reads = lane.late_reads
+    dut._log.info("late code %d from %d, qualified reads %s", late, start, reads)
+    assert late != start, "late code did not move"
+    assert reads["qualified"] > 0
+    assert reads["both"] <= 0.8 * reads["qualified"], "most reads late on both sides"
+    assert reads["none"] <= 0.8 * reads["qualified"], "most reads with no late decision"
+
+
+@cocotb.test()
+async def late_from_early(dut):
+    """late code started at 0 (every decision late) moves to where only some are late"""
+    await late_case(dut, 0)
+
+
+@cocotb.test()
+async def late_from_late(dut):
+    """late code started at 15 (no decision late) moves to where only some are late"""
+    await late_case(dut, 15)
 
 
 async def search_case(dut, channel):

@@ -139,9 +139,10 @@ over the qualified reads, because PRBS7 is balanced over whole words but its qua
 counting only those would block almost every PRBS7 vote. Repeating traffic such as 1100, 1010 and the bytes
 01011000 and 01011111 is never qualified or never balanced, so it cannot walk a trim.
 
-The late code is shared by all slicers. Every 64 qualified reads of the four slicers it is raised by one (clk_late
-later) when every one of those reads had both late flags set, lowered by one when none had a late flag, and held
-otherwise. It starts from 8.
+The late code is shared by all slicers and starts from late_start (8 by default) when tracking begins. Every 64
+qualified reads of the four slicers it is raised by one (clk_late later) when more than 48 of those reads had
+both late flags set, lowered by one when more than 48 had no late flag, and held otherwise, so it is held where
+only some selected decisions are late.
 
 Lock
 ----
@@ -351,6 +352,11 @@ state machines' codes, not the overrides.
      - RW
      - 0
      - [15] enable, [3:0] late
+   * - 0x11
+     - late_start
+     - RW
+     - 8
+     - [3:0] late code at the start of tracking
    * - 0x20
      - status
      - RO
@@ -406,7 +412,7 @@ Checks
 ------
 
 ``make rtl-lint`` reads ``rtl/*.sv`` with Yosys (read_slang), synthesises rx_logic and fails on any error or
-latch. It prints the count of generic Yosys cells (8429, of which 939 are flip-flops).
+latch. It prints the count of generic Yosys cells (8461, of which 943 are flip-flops).
 
 ``benches/logic_reset.py`` runs ``benches/logic_reset.sv`` in Icarus. The testbench drives every input, holds
 rst_n low for 4 clocks, releases it and samples every output bit 8 times over the next 4 clocks. It prints
@@ -441,7 +447,8 @@ moves.
    * - settle_positive, settle_negative
      - +40 mV or -40 mV on every slicer: no flag, every residual within 10 mV at the end of the offset step
    * - offset_beyond_range
-     - 250 mV on slicer 2: slicer 2 flagged, the others unflagged and within 10 mV
+     - slicer 2 set 30 mV beyond the offset that trim +63 removes (measured on the model alone), the others
+       at 20, -30 and 10 mV: slicer 2 flagged, the others unflagged and within 10 mV
    * - preamble_even, preamble_odd
      - 11 starting on an even bit gives qsel 1, on an odd bit qsel 0, and every slicer within 10 mV
    * - crossing_low_end, crossing_high_end
@@ -457,9 +464,13 @@ moves.
    * - traffic_repeating_bytes
      - the same with the bytes 01011000 and 01011111 and 20 mV each of h2 and h3 in the model
    * - offset_step_tracked
-     - 20 mV added to every slicer during PRBS7 tracking: every trim rises and every residual is within 10 mV
-       after 6000 word clocks. The bit errors (received bits against those sent, at the best alignment) and the
+     - 20 mV added to every slicer during PRBS7 tracking: every trim moves by at least 3 codes and every
+       residual is within 10 mV after 6000 word clocks. The bit errors (received bits against those sent, at the best alignment) and the
        checker errors are printed, not judged.
+   * - late_from_early, late_from_late
+     - late_start 0 (every decision late) or 15 (none late): after 2000 word clocks of tracking the late code
+       has moved, and over the next 1000 at most 80 % of the qualified reads are late on both sides and at most
+       80 % on neither
    * - search_long, search_short
      - no_code low, h1 inside the DAC range, and no checker error over 1000 words at the codes found
    * - search_no_code

@@ -4,6 +4,7 @@ module late_hold #(
   input  logic       wclk,
   input  logic       rst_n,
   input  logic       track,
+  input  logic [3:0] start_code,
   input  logic [3:0] up,
   input  logic [3:0] dn,
   input  logic [3:0] lateup,
@@ -12,6 +13,7 @@ module late_hold #(
 );
 
   localparam logic [7:0] WINDOW = 8'd64;
+  localparam logic [7:0] MOST   = 8'd48;
 
   logic [3:0] qualified;
   logic [3:0] every_late;
@@ -38,7 +40,7 @@ module late_hold #(
     end
   end
 
-  // clk_late moves only when every qualified read was late on both sides, or none was
+  // clk_late moves when three quarters of the qualified reads were late on both sides, or on neither
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       late        <= RESET_CODE;
@@ -46,14 +48,14 @@ module late_hold #(
       every_reads <= '0;
       none_reads  <= '0;
     end else if (!track) begin
-      late        <= RESET_CODE;
+      late        <= start_code;
       reads       <= '0;
       every_reads <= '0;
       none_reads  <= '0;
     end else if (reads >= WINDOW) begin
-      if (every_reads == reads && late != 4'd15)
+      if (every_reads > MOST && late != 4'd15)
         late <= late + 4'd1;
-      else if (none_reads == reads && late != 4'd0)
+      else if (none_reads > MOST && late != 4'd0)
         late <= late - 4'd1;
       reads       <= '0;
       every_reads <= '0;

@@ -48,6 +48,7 @@ module rx_logic (
   logic [3:0]        vote_settle, balance_tolerance;
   logic [15:0]       boost_override, h1_override, cph_override, qsel_override, late_override;
   logic [3:0][15:0]  trim_override;
+  logic [3:0]        late_start;
 
   logic [2:0]        state;
   logic              locked;
@@ -131,6 +132,7 @@ module rx_logic (
     .cph_override       (cph_override),
     .qsel_override      (qsel_override),
     .late_override      (late_override),
+    .late_start         (late_start),
     .state              (state),
     .locked             (locked),
     .trained            (trained),
@@ -240,6 +242,7 @@ module rx_logic (
     .wclk       (wclk),
     .rst_n      (rst_n),
     .track      (track_fsm),
+    .start_code (late_start),
     .up         (up_sync),
     .dn         (dn_sync),
     .lateup     (lateup_sync),
