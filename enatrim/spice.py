@@ -58,8 +58,12 @@ def spiceinit():
     return (pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
 
 
-def run(deck, rundir, minutes=30):
-    """Run one deck in its own folder on one thread; raise if ngspice fails."""
+def run(deck, rundir, minutes=30, paused=False):
+    """Run one deck in its own folder on one thread; raise if ngspice fails.
+
+    paused allows the messages that ngspice prints when a transient stops at a
+    "stop when" condition, for decks that alter sources and resume.
+    """
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\n")
@@ -71,20 +75,42 @@ def run(deck, rundir, minutes=30):
     )
     log = result.stdout + result.stderr
     (rundir / "ngspice.log").write_text(log)
-    if result.returncode != 0 or failed(log):
+    if result.returncode != 0 or failed(log, paused):
         raise RuntimeError(f"ngspice failed in {rundir}, see ngspice.log")
     return log
 
 
-def failed(log):
+PAUSE_MESSAGES = (
+    "doanalyses: pause requested",
+    "doanalyses: too many iterations without convergence",
+    "tran simulation interrupted",
+    "simulation interrupted",
+)
+
+
+def failed(log, paused=False):
     """True where ngspice reported an error, a stalled step or an aborted analysis."""
-    for line in log.splitlines():
-        text = line.strip().lower()
+    lines = [line.strip().lower() for line in log.splitlines() if line.strip()]
+    if paused:
+        lines = without_pauses(lines)
+    for text in lines:
         if text.startswith(("error", "fatal")) or "timestep too small" in text:
             return True
         if "simulation interrupted" in text or "aborted" in text:
             return True
     return False
+
+
+def without_pauses(lines):
+    """Lines with the messages of each stop condition removed; at most two follow each stop."""
+    kept, after_stop = [], 0
+    for text in lines:
+        if after_stop and text in PAUSE_MESSAGES:
+            after_stop -= 1
+            continue
+        after_stop = 2 if "condition met: stop" in text else 0
+        kept.append(text)
+    return kept
 
 
 def numbers(log, names):

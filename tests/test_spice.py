@@ -41,3 +41,28 @@ def test_numbers_reads_printed_figures():
 def test_numbers_missing_figure_raises():
     with pytest.raises(RuntimeError):
         spice.numbers("errors = 0\n", ["errors", "eye_mv"])
+
+
+PAUSED = """\
+1 : condition met: stop  when time = 1.3e-09
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+2 : condition met: stop  when time = 2.9e-09
+doAnalyses: pause requested
+simulation interrupted
+"""
+
+
+def test_pauses_pass_only_where_allowed():
+    assert not spice.failed(PAUSED, paused=True)
+    assert spice.failed(PAUSED)
+
+
+@pytest.mark.parametrize("log", [
+    PAUSED + "simulation interrupted\n",
+    PAUSED.replace("doAnalyses: pause requested", "Error: no such vector opp"),
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n" + PAUSED,
+], ids=["interrupt with no stop", "error at a stop", "stalled step"])
+def test_paused_runs_still_fail_on_errors(log):
+    assert spice.failed(log, paused=True)
