@@ -204,3 +204,31 @@ Testbenches
 ``benches/dfemux_select.sp`` drives the four slicer outputs and the select through kit inverters, loads q and qb with another dfemux, a dff and the lane's wire, and runs seven bits through both select values. It prints the delays, ``mux_latch_power_uw`` and ``select_hold_ok``, which checks q and qb over every reset half.
 
 ``benches/dfe_phase_hold.sp`` drives the input pair through 350 Ω per side at 0.9 V common mode, the clock through 50 Ω, and sel and selb through kit inverters. q is loaded as in the lane. Fourteen bits are run, six with the threshold codes at 0 and eight at code 12. The inputs of ±20 mV between the two thresholds decide differently for the two select values, and the select moves 450 ps before the sampling edge, which at the slow corner is while the previous outputs are still high. For every bit it reads the decision of the selected slicer. It prints ``hold_ok`` (q at that decision over the whole reset half of clk_s that follows), ``rest_ok`` (all four slicer outputs below 10 % of the supply from 300 ps after clk_s falls), ``pattern_ok`` (every selected decision as expected, which needs the right slicer and the threshold shift) and ``q_delay_ps`` (clk_data to q, worst of four 20 mV bits with the threshold codes at 0).
+
+Resolve and offset testbenches
+------------------------------
+
+Both benches are commands that the sign-off tool runs once per corner (resolve) or once per mismatch sample (offset). They build their decks from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and work in ``$SIGNOFF_DIR``. When the netlist already defines ``dfe_phase`` (the extracted layout), the hand-written level is not included. By hand they take ``--corner`` and ``--rundir``, and the offset bench also ``--seed``.
+
+Each bench first runs two small decks. The first finds the CTLE's output common mode (operating point) and its output resistance at 1 MHz (AC), with rx_term, bias and ctle at boost code 0. The second finds the delay of clk_s after the clock source edge, with the clock front end of the main deck and a clkmux loaded by 80 fF. The main deck contains one dfe_phase with the following surroundings:
+
+* The input pair is driven through the CTLE's output resistance at its common mode, with the lane's 30 fF of wire on each side. The source steps through a 1 kΩ and 40 fF low-pass (about 90 ps from 10 % to 90 %).
+* The resolve bench takes its clock from clkbuf, driven rail to rail from 50 Ω per side with 50 ps edges, so that clk_data and clk_cal come from the real clock path. The offset bench drives clk_data straight from 50 Ω with the same edges to save CPU time.
+* The DAC bias comes from the bias block at 100 µA with 1 MΩ in parallel. Every control, sel and selb included, is driven from a rail through the logic's 1 kΩ.
+* q and qb carry the other phase's dfemux, a dff on clk_ib and the lane's wire, and every pd flag 20 fF.
+
+The input is stepped once per clock period inside one ngspice session. The transient stops 1.2 ns after each clk_s rising edge, in the middle of the low half, where the control loop reads both slicers' outputs with ``meas``, moves the input level (and the codes or the select, where the step calls for it) with ``alter`` and resumes. Both slicers see every input level. The level is the middle of the wider open bracket, and each decision narrows every bracket it falls in. Each step is printed as a ``trail`` line, and the thresholds are taken from these lines by ``enatrim/decision.py``, which fails a trail that is not monotonic, is wider than its resolution, or has an undecided step more than 2 mV from the threshold. A bracket that saw only one decision is searched once more over ±200 mV.
+
+Resolve bench
+~~~~~~~~~~~~~
+
+``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for the long channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst as ``delay_ps``. The bench fails when the expected output has not risen within 1 ns of the edge, when the other output rises, or when a simulation fails.
+
+Offset bench
+~~~~~~~~~~~~
+
+``benches/offset.py`` runs one mismatch sample with the threshold codes at 0 and sel high, with a 20 ps maximum step (thresholds move by less than 0.5 mV against 10 ps). Its first session finds both slicers' offsets at trim code 0 to 0.5 mV from ±127 mV, and then the trim transfer of each slicer to 0.8 mV. The transfer is measured at codes 1 and -1, and at every multiple of 8 from 0 out to the first code whose threshold lies beyond ±30 mV (the largest calibration residue, Enatrim architecture, Offset reduction), in both directions where the offset is inside ±30 mV. Every code change is followed by one period that is not counted.
+
+The trim codes come from one call of the offset state machine on the model (``train_offset`` in ``benches/logic.py``) with the sample's offsets and transfers. A code that has not been measured is measured in a further session and added to the transfer, and the state machine is run again, for at most three rounds. The bench fails if the state machine still picks a new code after the third. The bench prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``.
+
+Outside the sign-off command, ``--h1-code`` and ``--trim`` stand in for the link model and the state machine. ``--trim nearest`` takes the code whose interpolated transfer is closest to cancelling the offset. Both options are refused under the sign-off command.
