@@ -232,3 +232,95 @@ Offset bench
 The trim codes come from one call of the offset state machine on the model (``train_offset`` in ``benches/logic.py``) with the sample's offsets and transfers. A code that has not been measured is measured in a further session and added to the transfer, and the state machine is run again, for at most three rounds. The bench fails if the state machine still picks a new code after the third. The bench prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``.
 
 Outside the sign-off command, ``--h1-code`` and ``--trim`` stand in for the link model and the state machine. ``--trim nearest`` takes the code whose interpolated transfer is closest to cancelling the offset. Both options are refused under the sign-off command.
+
+Resolve and offset results
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from the schematic with estimated wire loads. The link model and the offset state machine were not yet in the repository, so the h1 code was given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. The after-trim figures are therefore not the specification's row, which needs the codes of the state machine. CPU time is the user time of the ngspice processes of one command.
+
+The resolve figures come from ``python3 benches/resolve.py --corner CORNER --h1-code -3 --rundir FOLDER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Unit
+   * - ctle output resistance
+     - 303
+     - 423
+     - 209
+     - Ω
+   * - ctle output common mode
+     - 0.894
+     - 0.721
+     - 1.041
+     - V
+   * - p and m thresholds at h1 code -3
+     - ±27.1
+     - ±27.6
+     - ±29.1
+     - mV
+   * - clk_s to yp or yn, worst of four 20 mV cases (``delay_ps``)
+     - 390.6
+     - 564.5
+     - 280.8
+     - ps
+   * - best of the four cases
+     - 387.3
+     - 560.8
+     - 279.0
+     - ps
+   * - CPU time of the command
+     - 136
+     - 130
+     - 148
+     - s
+
+The offset figures come from ``python3 benches/offset.py --corner typical --seed SEED --trim nearest --rundir FOLDER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - seed 1
+     - seed 2
+     - Unit
+   * - p slicer offset at trim 0
+     - 16.62
+     - -1.24
+     - mV
+   * - m slicer offset at trim 0
+     - 1.74
+     - 7.19
+     - mV
+   * - ``before_mv``
+     - 16.62
+     - 7.19
+     - mV
+   * - trim codes p and m
+     - 2 and 0
+     - 0 and 1
+     -
+   * - p and m offsets at those codes
+     - 4.11 and 1.74
+     - -1.24 and -3.34
+     - mV
+   * - ``after_mv``
+     - 4.11
+     - 3.34
+     - mV
+   * - trim shift at codes 1, 8 and 16 (p slicer)
+     - -10.9, -29.5, -54.9
+     - -11.0, -30.4, not measured
+     - mV
+   * - CPU time of the command
+     - 193
+     - 164
+     - s
+
+The first trim step is about 11 mV in every slicer, so an offset near half of it cannot be trimmed below about 5.5 mV. The transfer is not monotonic at the carry from 3 to 4 (see the note trim DAC carry), and ``--trim nearest`` settled on code 2 for the p slicer of seed 1 (4.11 mV), while code 4 gives 0.95 mV.
