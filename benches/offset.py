@@ -118,7 +118,7 @@ def transfer_deck(setup, data, delay):
     for slicer in SLICERS:
         task_end += walk_lines(slicer, supply)
     task_end += [
-        *phase.task_reset({}),
+        *phase.task_reset(),
         f"let res = {TRANSFER_RESOLUTION:g}",
         "let count = 0",
         "let stage = 2",
@@ -224,7 +224,6 @@ def run(setup, arguments):
             raise BenchError(f"slicer {slicer} has no offset or no trim transfer")
         offsets[slicer] = found[slicer][0]
         transfers[slicer] = {code: value - offsets[slicer] for code, value in found[slicer].items()}
-    cpu = [phase.run_cpu(log)]
 
     # offsets at the codes that the state machine reaches, every new code measured and
     # added to the transfer until it picks measured codes only
@@ -249,7 +248,6 @@ def run(setup, arguments):
             if list(after[slicer]) != [codes[slicer]]:
                 raise BenchError(f"slicer {slicer} was measured at codes {list(after[slicer])}")
             transfers[slicer][codes[slicer]] = after[slicer][codes[slicer]] - offsets[slicer]
-        cpu.append(phase.run_cpu(log))
     trimmed = {slicer: offsets[slicer] + transfers[slicer][codes[slicer]] for slicer in SLICERS}
 
     before_mv = decision.worst([abs(value) for value in offsets.values()]) * 1e3
@@ -263,7 +261,6 @@ def run(setup, arguments):
         "trim_codes": codes,
         "rounds": round_index,
         "trimmed_mv": {slicer: value * 1e3 for slicer, value in trimmed.items()},
-        "analysis_s": cpu,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")

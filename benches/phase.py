@@ -276,18 +276,6 @@ def set_code(slicer, variable, supply_level):
     return lines
 
 
-def run_cpu(log):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log)
-    return float(found[-1]) if found else None
-
-
-def check_run(log, cycles_expected):
-    """A paused transient must have reached every planned stop, and only pauses may interrupt it."""
-    stops = len(re.findall(r"condition met: stop", log))
-    if stops < cycles_expected:
-        raise BenchError(f"the transient paused {stops} times, {cycles_expected} expected")
-
-
 # bisection of both slicers on the one input, one decision a clock period
 
 def search_program(setup, delay, step, cycles, settle, brackets, codes, resolution, full_range,
@@ -422,11 +410,8 @@ def search_program(setup, delay, step, cycles, settle, brackets, codes, resoluti
     return lines
 
 
-def task_reset(brackets):
+def task_reset():
     lines = ["let retried = 0"]
     for slicer in SLICERS:
         lines += [f"let one{slicer} = 0", f"let zero{slicer} = 0"]
-        if slicer in brackets:
-            low, high = brackets[slicer]
-            lines += [f"let low{slicer} = {low}", f"let high{slicer} = {high}"]
     return lines

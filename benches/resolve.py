@@ -160,7 +160,6 @@ def run(setup, arguments):
         "threshold_mv": {slicer: value * 1e3 for slicer, value in threshold.items()},
         "delays_ps": {f"sel{select} {slicer} {'+' if sign > 0 else '-'}20mV": value * 1e12
                       for (select, slicer, sign), value in zip(CASES, delays)},
-        "phase_analysis_s": phase.run_cpu(log),
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
