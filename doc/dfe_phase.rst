@@ -323,4 +323,35 @@ The offset figures come from ``python3 benches/offset.py --corner typical --seed
      - 164
      - s
 
-The first trim step is about 11 mV in every slicer, so an offset near half of it cannot be trimmed below about 5.5 mV. The transfer is not monotonic at the carry from 3 to 4 (see the note trim DAC carry), and ``--trim nearest`` settled on code 2 for the p slicer of seed 1 (4.11 mV), while code 4 gives 0.95 mV.
+The same command was run for seed 1 at the slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure
+     - slow
+     - fast
+     - Unit
+   * - offsets p and m at trim 0
+     - 12.15 and -1.24
+     - 20.59 and 5.71
+     - mV
+   * - ``before_mv``
+     - 12.15
+     - 20.59
+     - mV
+   * - trim codes p and m
+     - 2 and 0
+     - 4 and 0
+     -
+   * - ``after_mv``
+     - 1.24
+     - 5.71
+     - mV
+   * - CPU time of the command
+     - 163
+     - 182
+     - s
+
+The first trim step is 10 to 12.4 mV in every slicer, so an offset near half of it cannot be trimmed below about 6 mV. The m slicer at fast (5.71 mV) stays at code 0 for this reason. The transfer is not monotonic at the carry from 3 to 4 (see the note trim DAC carry), and ``--trim nearest`` settled on code 2 for the p slicer of seed 1 (4.11 mV), while code 4 gives 0.95 mV.
