@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup clean
+.PHONY: all deps netlists channels lane test signoff term-powerup pd-flags clean
 
 all: netlists channels
 
@@ -46,6 +46,19 @@ term-powerup: all
 	  $(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
 	done
+
+# pd flag cases and the select against the pd enable in two DFE phases, at the three corners
+PD_RUNS ?= build/runs/pd
+pd-flags: all
+	@total=0; for corner in typical slow fast; do for bench in pd_flags pd_select; do \
+	  echo "corner = $$corner"; \
+	  log=$$($(PYTHON) -m enatrim.spice benches/$$bench.sp --corner $$corner \
+	    --rundir $(PD_RUNS)/$${bench}_$$corner) || { echo "$$bench: ngspice failed"; total=$$((total + 1)); continue; }; \
+	  echo "$$log" | grep -E '^pd_'; \
+	  count=$$(echo "$$log" | sed -n "s/^$${bench}_failures = \([0-9]*\)$$/\1/p"); \
+	  if [ -z "$$count" ]; then echo "$$bench: no failure count"; count=1; fi; \
+	  total=$$((total + count)); \
+	done; done; echo "pd_failures = $$total"; [ $$total -eq 0 ]
 
 clean:
 	rm -rf build

@@ -19,20 +19,19 @@ vdd vdd 0 {vdd}
 vpd vddpd 0 {vdd}
 vss vss 0 0
 
-* cycle k starts at 2 ns + k x 1.6 ns with the clk rising edge, clk_late rises 400 ps later
-* and falls with clk, as the clock mux delivers them
-vclk sclk 0 pulse(0 {vdd} 2n 50p 50p 750p 1.6n)
+* cycle k starts at 2 ns + k x 1.6 ns with the slicer clock edge, clk_late rises 400 ps
+* later and falls with the slicer clock at 800 ps, as the clock mux delivers them
 vlate slate 0 pulse(0 {vdd} 2.4n 50p 50p 350p 1.6n)
 
-* decisions 150 ps (early) or 600 ps (late) after the clk edge, reset 250 ps after clk falls
+* decisions 150 ps (early) or 600 ps (late) after the cycle start, reset at 1050 ps
 * k1 early op, k2 late on (cal)
 * k3 late op inside clr, k4 late op (cal)
 * k6 early op, k7 late on (disabled)
 * k8 early op, k9 late on (track, sel low)
 * k10 early on, k11 late op (track, sel high)
 * k13 early op selected, sel falls, k14 late op and k15 late on not selected (case 16)
-* k17 late op with sel low at the edge, sel rises in its reset tail (enable race)
-* k19 late on with sel high at the edge, sel falls before the decision
+* k17 late op with sel low, sel rises in its reset tail at 850 ps (enable race)
+* k19 late on with sel high, sel falls 200 ps after the decision
 * k22 op 45 ps before clk_late, k24 op 35 ps after it, at the pd pins
 vop sop 0 pwl(0 0
 + 3.750n 0 3.800n {vdd} 4.650n {vdd} 4.700n 0
@@ -64,9 +63,8 @@ vclr sclr 0 pwl(0 {vdd} 3.5n {vdd} 3.55n 0
 vcal scal 0 pwl(0 {vdd} 10.3n {vdd} 10.35n 0)
 vtrack strack 0 pwl(0 0 14.65n 0 14.7n {vdd})
 vsel ssel 0 pwl(0 0 17.6n 0 17.65n {vdd} 24.0n {vdd} 24.05n 0
-+ 30.05n 0 30.1n {vdd} 32.6n {vdd} 32.65n 0 36.0n 0 36.05n {vdd})
++ 30.05n 0 30.1n {vdd} 33.2n {vdd} 33.25n 0 36.0n 0 36.05n {vdd})
 
-Xd1 sclk clk vdd vss drive
 Xd2 slate clk_late vdd vss drive
 Xd3 sop op vdd vss drive
 Xd4 son on vdd vss drive
@@ -75,7 +73,7 @@ Xd6 scal cal vdd vss drive
 Xd7 strack track vdd vss drive
 Xd8 ssel sel vdd vss drive
 
-Xdut op on clk clk_late cal track sel clr up dn lateup latedn vddpd vss pd
+Xdut op on clk_late cal track sel clr up dn lateup latedn vddpd vss pd
 
 * slicer output load: the mux input and its wire
 Xmux op on vss vss vdd vss yp yn vdd vss dfemux
@@ -83,7 +81,6 @@ Cop op vss 8f
 Con on vss 8f
 Xlatch yp yn q qb vdd vss srlatch
 Cl1 clk_late vss 8f
-Cl2 clk vss 10f
 Cl3 sel vss 8f
 
 Xl1 up vdd vss flagload
@@ -172,8 +169,8 @@ meas tran tupclr when v(up)=vhalf fall=1 td=6.6n
 let clear_ps = (tupclr - tclr) * 1e12
 echo "pd_clear_ps = $&clear_ps"
 
-* two cycles with one enabled decision each
-meas tran ipd avg i(vpd) from=3.6n to=6.8n
+* 17 decisions and 7 clears in 24 cycles
+meas tran ipd avg i(vpd) from=3.6n to=42n
 let pd_power_uw = -ipd * supply * 1e6
 echo "pd_power_uw = $&pd_power_uw"
 echo "pd_flags_failures = $&failures"
