@@ -81,15 +81,21 @@ Phase detector
 
 Ports: op on clk_late cal track sel clr up dn lateup latedn vdd vss.
 
-Each flag is a latch of two cross-coupled inverters. A flag is set when its NMOS stack pulls the set node low against a long, weak pull-up, and cleared by a pull-down on the other node while clr is high. The stacks conduct only while en is high, where en = cal or (track and sel), forced low while clr is high.
+Each flag is a latch of two cross-coupled inverters. A flag is set when its NMOS stack pulls the set node low against a long, weak pull-up, and cleared by a pull-down on the other node while clr is high. Each of the four stacks has its own en device, placed next to the flag node, and no node is shared between stacks. A stack whose en is low is therefore cut off from its flag node, and a decision of the slicer that is not selected can reach no flag (Design review, case 16).
 
-The fired flags are set while op (up) or on (dn) is high. Because op and on rest low and pulse once per decision, this is the same as setting on their rising edge, except that a pulse that started before clr fell is counted.
+The enable is en = cal or (track and sel), taken through a latch that is transparent only while op and on both rest low. The latch closes as the slicer starts its decision and opens again only when both outputs have fallen at the end of the reset tail. The select that counts is the one present when the slicer decides, it is held until the flags are set, and a select that moves while op or on is still high counts nothing. clr forces en low and is dominant.
 
-The late flags record a decision that was still open at the rising edge of clk_late. The node open is nor(op, on) while clk_late is low and is held while clk_late is high, so it tells whether the decision was still open at that edge. lateup is set when op, clk_late and open are high together, and latedn when on, clk_late and open are. A decision 45 ps before clk_late at the pd pins is recorded as early, and one 35 ps after it as late, at all three corners.
+The latch is closed by the decision and not by the slicer clock. In the two-phase testbench at the slow corner, with 20 mV bits at the other phase, that phase's q settles only 61 ps before this phase's clk_s edge, which is less than the setup of the enable latch. A latch closed by clk_s took the previous select on every bit of such a run (see the note pd sneak path and enable race). The mux closes its select latch at the first output of its slicers, so closing the pd latch at the decision also keeps the pd and the mux on the same select. The pd has no clock port.
 
-en follows sel without a latch. A select that rises while op or on is still high in its reset tail can therefore count a decision of the slicer that was not selected. This needs the select to arrive earlier than the margin described in the note dfemux select race, less the enable and set delays of about 100 ps, and has not been simulated with the lane's slicer.
+The fired flags are set while op (up) or on (dn) is high and en is high. Because op and on rest low and pulse once per decision, this is the same as setting on their rising edge.
 
-clr is asynchronous and dominant. A flag is cleared within 0.6 ns at the slow corner, so clr must stay high for at least 1 ns. The flags drive 20 fF of wire to the logic's synchronisers and settle within 0.5 ns of a set at the slow corner.
+The late flags record a decision that was still open at the rising edge of clk_late. The node open is nor(op, on) while clk_late is low and is held while clk_late is high, so it tells whether the decision was still open at that edge. lateup is set when en, op, clk_late and open are high together, and latedn when en, on, clk_late and open are. op and on each pull open down through their own stack with clk_lateb.
+
+Every internal node of a series stack is tied to a rail by a minimum device while the device between that node and the stack's output is off. No node is then left without a DC path, whatever the inputs, and a tie never fights the stack.
+
+clr is asynchronous. A flag is cleared within 0.6 ns at the slow corner, so clr must stay high for at least 1 ns. The flags drive 20 fF of wire to the logic's synchronisers and up is set within 0.3 ns of op at the slow corner.
+
+A select that arrives between the decisions of the p and the m slicer can be taken differently by their two pds. The mux then passes the faster slicer on the old select as well, so that decision is already wrong in the DFE. In the two-phase testbench the phase that sends the select decides bits of 20 mV and the other phase bits of 200 mV, which are its fastest decisions, and the select settles at least 492 ps before any pd latch closes.
 
 Decision mux
 ------------
@@ -113,7 +119,7 @@ The loads in ``spice/dfe_phase.sp`` assume 0.2 fF/µm and a 100 µm by 80 µm ph
 Results
 -------
 
-Figures from the schematic with estimated wire loads. The phase testbench used the slicer, thdac, trimdac and clkmux schematics as netlisted at the time of the run, and those blocks were still being designed, so its figures must be taken again once they are final.
+Figures from the schematic with estimated wire loads. The phase testbench used the slicer, thdac, trimdac and clkmux schematics as netlisted at the time of the run, and those blocks were still being designed, so its figures must be taken again once they are final. The pd rows are made by ``make pd-flags``, which runs pd_flags and pd_select at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -125,18 +131,78 @@ Figures from the schematic with estimated wire loads. The phase testbench used t
      - slow
      - fast
      - Unit
-   * - pd flag cases (six reads)
+   * - pd flag cases, ten reads (pd_flags_failures)
      - pd_flags
-     - pass
-     - pass
-     - pass
+     - 0
+     - 0
+     - 0
      -
-   * - pd power, a decision every cycle
+   * - xlu during an unselected late op with up set
      - pd_flags
-     - 32
-     - 29
-     - 36
+     - 1.20
+     - 1.14
+     - 1.26
+     - V
+   * - op high after sel rises in the reset tail
+     - pd_flags
+     - 316
+     - 320
+     - 311
+     - ps
+   * - op before clk_late, recorded early
+     - pd_flags
+     - 44
+     - 41
+     - 46
+     - ps
+   * - op after clk_late, recorded late
+     - pd_flags
+     - 35
+     - 38
+     - 33
+     - ps
+   * - op to up
+     - pd_flags
+     - 202
+     - 281
+     - 143
+     - ps
+   * - clr to up cleared
+     - pd_flags
+     - 399
+     - 591
+     - 291
+     - ps
+   * - pd power, 17 decisions and 7 clears in 24 cycles
+     - pd_flags
+     - 35.5
+     - 31.5
+     - 40.5
      - µW
+   * - two phases, 20 and 200 mV bits, flags of the selected slicers (pd_select_failures)
+     - pd_select
+     - 0
+     - 0
+     - 0
+     -
+   * - select settled before the pd latch closes
+     - pd_select
+     - 572
+     - 492
+     - 633
+     - ps
+   * - select settled before this phase's clk_s edge
+     - pd_select
+     - 273
+     - 61
+     - 421
+     - ps
+   * - clk_data to the other phase's select, 20 mV
+     - pd_select
+     - 761
+     - 1061
+     - 556
+     - ps
    * - mux delay, input to output
      - dfemux_select
      - 65
@@ -194,12 +260,54 @@ Figures from the schematic with estimated wire loads. The phase testbench used t
 
 At the slow corner the slicer outputs of bits 0, 1 and 3 to 5 (threshold codes at 0) were still above 10 % of the supply 300 ps after clk_s fell, so rest_ok fails there. q was held in every bit. The phase power includes the slicers, DACs and clkmux.
 
-The pd, mux and latch power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. For four pds, two muxes and two latches this is 266 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
+The mux and latch power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. The pd figure is the average over the pd_flags run, which has 17 decisions, 14 flag sets and 7 clears in 24 cycles. Four pds at that rate, two muxes and two latches come to about 280 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
 
 Testbenches
 -----------
 
-``benches/pd_flags.sp`` drives op, on, clk_late and the controls through kit inverters and loads op and on with the real mux and each flag with 20 fF and an inverter. It reads the flags six times: early and late decisions on op and on with cal, the pd disabled (cal and track low, and track with sel low), enabled by track and sel, clr during a pulse, and decisions 45 ps before and 35 ps after clk_late. It prints ``pd_flags_ok``.
+``benches/pd_flags.sp`` drives op, on, clk_late and the controls through kit inverters and loads op and on with the real mux and each flag with 20 fF and an inverter. It reads the flags ten times, with a clear between most reads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Read
+     - Decisions and controls
+     - up dn lateup latedn
+   * - 0
+     - early op, late on, cal
+     - 1 1 0 1
+   * - 1
+     - late op inside clr, then a late op, cal
+     - 1 0 1 0
+   * - 2
+     - early op, late on, cal and track low
+     - 0 0 0 0
+   * - 3
+     - early op, late on, track with sel low
+     - 0 0 0 0
+   * - 4
+     - early on, late op, track with sel high
+     - 1 1 1 0
+   * - 5
+     - selected early op, sel falls, late op and late on of the other slicer (case 16)
+     - 1 0 0 0
+   * - 6
+     - late op with sel low, sel rises while op is still high in the reset tail
+     - 0 0 0 0
+   * - 7
+     - late on with sel high, sel falls 200 ps after the decision
+     - 0 1 0 1
+   * - 8
+     - op about 45 ps before clk_late at the pd pins
+     - 1 0 0 0
+   * - 9
+     - op about 35 ps after clk_late at the pd pins
+     - 1 0 1 0
+
+A flag counts as a failure when it reads wrong or lies within 10 % of the supply of mid-rail. The testbench prints the failures as ``pd_flags_failures`` along with xlu during read 5, the time op stays high after sel rises in read 6, the skews of reads 8 and 9, the set and clear delays and the pd power.
+
+``benches/pd_select.sp`` runs two DFE phases as in the lane, the even phase on clk_i and the odd phase on clk_ib, each selected by the other's q and qb. The input is 1100 at 20 mV through 350 Ω per side with the threshold codes at 0 and track high. Every even bit then follows its complement and every odd bit follows its own value, so each pd must see a single decision value. The testbench checks the eight fired flags and the four late flags of the wrong value after the loop has settled and prints ``pd_select_failures``, the least time from the select's last crossing to the closing of a pd enable latch, the select's lead on this phase's clk_s edge, and clk_data to the select. ``make pd-flags`` runs both testbenches at the three corners and prints ``pd_failures``, the sum of their failure counts.
 
 ``benches/dfemux_select.sp`` drives the four slicer outputs and the select through kit inverters, loads q and qb with another dfemux, a dff and the lane's wire, and runs seven bits through both select values. It prints the delays, ``mux_latch_power_uw`` and ``select_hold_ok``, which checks q and qb over every reset half.
 
