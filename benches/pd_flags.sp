@@ -1,4 +1,4 @@
-pd flags: fired and late flags, latched enable, clear, case 16 and the enable race
+pd flags: fired and late flags, latched enable, clear, unselected late decision and the enable race
 * stimulus edges through kit inverters, 200 ohm source resistance
 
 .subckt drive in out vdd vss
@@ -29,7 +29,7 @@ vlate slate 0 pulse(0 {vdd} 2.4n 50p 50p 350p 1.6n)
 * k6 early op, k7 late on (disabled)
 * k8 early op, k9 late on (track, sel low)
 * k10 early on, k11 late op (track, sel high)
-* k13 early op selected, sel falls, k14 late op and k15 late on not selected (case 16)
+* k13 early op selected, sel falls, k14 late op and k15 late on not selected (Design review, case 16)
 * k17 late op with sel low, sel rises in its reset tail at 850 ps (enable race)
 * k19 late on with sel high, sel falls 200 ps after the decision
 * k22 op 45 ps before clk_late, k24 op 35 ps after it, at the pd pins
@@ -135,7 +135,7 @@ while k < 10
   let k = k + 1
 end
 
-* case 16: the unselected late op must leave xlu high
+* unselected late op with up set must leave xlu high (Design review, case 16)
 meas tran xlu_min min v(xdut.xlu) from=25.0n to=25.7n
 echo "pd_case16_xlu_min_v = $&xlu_min"
 
