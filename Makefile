@@ -47,5 +47,12 @@ term-powerup: all
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
 	done
 
+# ctle pair and tail headroom over a dc sweep to 0.5 V of differential input
+.PHONY: ctle-headroom
+ctle-headroom: all
+	for corner in typical slow slow_cold; do \
+	  $(PYTHON) benches/ctle_headroom.py --corner $$corner --rundir build/runs/ctle_headroom_$$corner || exit 1; \
+	done
+
 clean:
 	rm -rf build

@@ -11,6 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 KIT = "ihp-sg13g2"
 
+# block checks only, judged by no signoff row
+BLOCK_CORNERS = {
+    "slow_cold": {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40,
+                  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
@@ -21,7 +27,8 @@ def pdk_root():
 
 def corners():
     with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+        locked = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    return {**BLOCK_CORNERS, **locked}
 
 
 def header(name, seed=None):

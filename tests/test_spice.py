@@ -41,3 +41,14 @@ def test_numbers_reads_printed_figures():
 def test_numbers_missing_figure_raises():
     with pytest.raises(RuntimeError):
         spice.numbers("errors = 0\n", ["errors", "eye_mv"])
+
+
+def test_slow_cold_header():
+    text = spice.header("slow_cold")
+    assert "mos_ss" in text and "res_wcs" in text and ".temp -40" in text and "vdd=1.14" in text
+
+
+def test_block_corner_never_replaces_a_locked_corner(monkeypatch):
+    clash = dict(spice.BLOCK_CORNERS["slow_cold"], name="slow")
+    monkeypatch.setattr(spice, "BLOCK_CORNERS", {"slow": clash})
+    assert spice.corners()["slow"]["temp"] == 105
