@@ -1,6 +1,8 @@
 ctle first cut
 ==============
 
+The loads, the degeneration, the pair's length, the tails and the boost capacitors described here were changed for headroom at large input (ctle headroom at large input). This note records the first cut.
+
 Design
 ------
 
