@@ -33,7 +33,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {229 ohm drops 0.23 V at 0.98 mA, so the output common mode is 0.93 to 1.02 V over the corners and the 0.5 V input keeps the pair out of triode} 320 -940 0 0 0.2 0.2 {}
+T {229 ohm drops 0.23 V at 0.98 mA, so the output common mode is 0.92 to 1.02 V over the corners and the 0.5 V input keeps the pair out of triode} 320 -940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -910 0 0 {name=p10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -850 0 0 {name=p11 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rsil.sym} 600 -880 0 0 {name=R2
