@@ -74,6 +74,6 @@ fast     after   -4.02     2.07, 6.00, 8.52, 10.13     15.7, 9.3, 8.1, 7.6   117
 
 The rule cost 0.7 dB of DC gain at typical and 1.3 dB at slow. At 625 MHz and code 3 the gain fell by 1.1 dB at typical and 2.2 dB at slow, and the code-3 pulse peak by 1.1 and 2.1 dB. The loss is largest at slow because the tracking current falls to 0.67 mA a tail there. At fast the tails carry 1.53 mA each, so the CTLE draws 3.1 mA at that corner. The supply figure includes the 50 µA reference.
 
-The long-channel lane at the slow corner with the lane bench's fixed codes (``python3 benches/lane.py --channel long --corner slow``, run with its thread pool held to one worker) gave 0 errors in 127 bits, a slicer-input eye of 259.1 mV against 323.5 mV with the first cut, and 10.68 UI of latency. Its phase scan puts a larger eye about 250 ps earlier than the fixed sampling delay. The lane was not run at typical or fast, nor on the short channel.
+The long-channel lane at the slow corner with the lane bench's fixed codes (``python3 benches/lane.py --channel long --corner slow``, run with its thread pool held to one worker) gave 0 errors in 127 bits, a slicer-input eye of 259.1 mV against 323.5 mV with the first cut, and 10.68 UI of latency. Its phase scan of the same waveform puts the largest eye (402.9 mV) 150 ps earlier than the fixed sampling delay. The lane was not run at typical or fast, nor on the short channel.
 
 The check is static. A sharp full-swing step at the pads still drives the input device into triode for a moment at the peaking overshoot, at every boost code. This was seen in a scratch transient run and is not covered by a bench. Mismatch was not simulated.
