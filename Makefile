@@ -81,5 +81,12 @@ pd-flags: all
 	  total=$$((total + count)); \
 	done; done; echo "pd_failures = $$total"; [ $$total -eq 0 ]
 
+# ctle pair and tail headroom over a dc sweep to 0.5 V of differential input
+.PHONY: ctle-headroom
+ctle-headroom: all
+	for corner in typical slow slow_cold; do \
+	  $(PYTHON) benches/ctle_headroom.py --corner $$corner --rundir build/runs/ctle_headroom_$$corner || exit 1; \
+	done
+
 clean:
 	rm -rf build

@@ -66,3 +66,13 @@ def test_pauses_pass_only_where_allowed():
 ], ids=["interrupt with no stop", "error at a stop", "stalled step"])
 def test_paused_runs_still_fail_on_errors(log):
     assert spice.failed(log, paused=True)
+
+def test_slow_cold_header():
+    text = spice.header("slow_cold")
+    assert "mos_ss" in text and "res_wcs" in text and ".temp -40" in text and "vdd=1.14" in text
+
+
+def test_block_corner_never_replaces_a_locked_corner(monkeypatch):
+    clash = dict(spice.BLOCK_CORNERS["slow_cold"], name="slow")
+    monkeypatch.setattr(spice, "BLOCK_CORNERS", {"slow": clash})
+    assert spice.corners()["slow"]["temp"] == 105
