@@ -28,6 +28,10 @@ TRIM_RANGE = 63
 LATE_CODES = 16
 CPH_CODES = 32
 
+# pd_clr holds every pd clear for the first half of each word clock, so a read holds only the
+# decisions of the second half, taken here as word positions 4 to 7
+READ_POSITIONS = range(4, 8)
+
 # front end
 TX_DELAY = 1e-9
 PAD_CAPACITANCE = 200e-15
@@ -879,10 +883,12 @@ class Pulse:
 
 
 def dac_table(entry, bits):
-    """Shift (mV) at every signed code: measured codes as measured, the rest from bit weights.
+    """Shift (mV) at every signed code: measured codes as measured, the rest interpolated.
 
-    Each sign gets its own step off zero and bit weights, fitted by least squares to the
-    measured codes of that sign.
+    The bit currents are exact binary ratios in the schematic, so the shift is a smooth function
+    of the code, compressed at high codes and with a step off zero from switch charge. A fit of
+    bit weights through such a transfer is not monotonic (trim code 7 came out below code 1), so
+    each sign is interpolated linearly in the code between its own measured codes.
     """
     codes = np.asarray(entry["codes"], dtype=int)
     shifts = np.asarray(entry["shift_mv"], dtype=float)
@@ -891,15 +897,11 @@ def dac_table(entry, bits):
     for sign in (1, -1):
         chosen = codes * sign > 0
         magnitude = np.abs(codes[chosen])
-        if magnitude.size < bits + 1:
-            raise ParameterError(f"a {bits}-bit dac needs {bits + 1} measured codes of each sign")
-        design = np.array([[1.0] + [(value >> bit) & 1 for bit in range(bits)] for value in magnitude])
-        solution, *_ = np.linalg.lstsq(design, shifts[chosen], rcond=None)
-        if np.linalg.matrix_rank(design) < bits + 1:
-            raise ParameterError(f"measured codes of sign {sign} do not fix every bit weight")
-        for value in range(1, top + 1):
-            row = np.array([1.0] + [(value >> bit) & 1 for bit in range(bits)])
-            table[top + sign * value] = row @ solution
+        if np.unique(magnitude).size < bits + 1 or 1 not in magnitude or top not in magnitude:
+            raise ParameterError(f"a {bits}-bit dac needs {bits + 1} measured codes of each sign, 1 and {top} among them")
+        order = np.argsort(magnitude)
+        values = np.arange(1, top + 1)
+        table[top + sign * values] = np.interp(values, magnitude[order], shifts[chosen][order])
     table[top + codes] = shifts
     table[top] = 0.0
     return table
@@ -1162,7 +1164,8 @@ class LaneModel:
     """The analog lane, stepped once a word clock with the 8 bits sent in it (oldest first).
 
     A step returns the word of the bits sent in the step before, because their decisions need
-    the following bits' precursors, and the flags that the pds hold at the end of the step.
+    the following bits' precursors, and the flags that the pds hold when the logic samples them:
+    those of the decisions at READ_POSITIONS of the same word.
     """
 
     def __init__(self, parameters, channel, sampling_phase_ps=None, seed=1):
@@ -1263,6 +1266,8 @@ class LaneModel:
             elif fired_n[sample][chosen]:
                 latch[phase] = 0
             word |= latch[phase] << position
+            if position not in READ_POSITIONS:
+                continue
             for slicer in (2 * phase, 2 * phase + 1):
                 if not (cal or (track and (slicer & 1) != previous)):
                     continue

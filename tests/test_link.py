@@ -150,7 +150,7 @@ def test_quantised_threshold_costs_its_error():
 
 # dacs and thresholds
 
-def test_dac_table_from_bit_weights():
+def test_dac_table_between_measured_codes():
     entry = {"codes": [0, 1, 2, 4, 8, 16, 31, -1, -2, -4, -8, -16, -31],
              "shift_mv": [0, 3, 6, 12, 24, 48, 93, -3, -6, -12, -24, -48, -93]}
     table = link.dac_table(entry, 5)
@@ -161,6 +161,17 @@ def test_dac_table_from_bit_weights():
     entry["shift_mv"] = entry["shift_mv"][:-2]
     with pytest.raises(link.ParameterError):
         link.dac_table(entry, 5)
+
+
+def test_compressed_dac_with_a_first_step_stays_monotonic():
+    magnitudes = [1, 2, 4, 8, 16, 32, 63]
+    shifts = [-13.3, -14.5, -19.5, -37.9, -69.9, -117.2, -159.8]
+    entry = {"codes": [0] + magnitudes + [-code for code in magnitudes],
+             "shift_mv": [0.0] + shifts + [-value for value in shifts]}
+    table = link.dac_table(entry, 6)
+    assert np.all(np.diff(table[63:]) < 0) and np.all(np.diff(table[:64]) < 0)
+    assert table[63 + 3] == pytest.approx(-17.0)
+    assert table[63 - 48] == pytest.approx(117.2 + 16 * (159.8 - 117.2) / 31)
 
 
 def test_threshold_polarities():
@@ -259,6 +270,37 @@ def test_tracking_counts_only_selected_decisions_and_late_ones(quiet):
     assert flags["lateup"] == 0b0101
     flags = lane.step(ones, controls(track=0))
     assert flags == {"word": 0xFF, "up": 0, "dn": 0, "lateup": 0, "latedn": 0}
+
+
+def test_flags_hold_only_the_second_half_of_the_word(quiet):
+    lane = link.LaneModel(parameters(), "short")
+    half = [1, 1, 1, 1, 0, 0, 0, 0]
+    for _ in range(3):
+        flags = lane.step(half, controls(track=1, late=0))
+    assert flags["word"] == 0x0F
+    assert flags["up"] == 0 and flags["lateup"] == 0
+    assert flags["dn"] == 0b1011
+
+    for _ in range(2):
+        flags = lane.step(half[::-1], controls(track=1, late=0))
+    assert flags["word"] == 0xF0
+    assert flags["dn"] == 0 and flags["up"] == 0b0111
+
+
+@pytest.mark.parametrize("offset, more", [(10.0, "lateup"), (-10.0, "latedn")])
+def test_late_ones_outnumber_late_zeros_above_a_positive_offset(quiet, offset, more):
+    timed = parameters()
+    timed["clocks"]["late_after_clk_s_ps"] = [220.0 + 2 * code for code in range(16)]
+    lane = link.LaneModel(timed, "short")
+    lane.offsets_mv = [offset] * 4
+    sent = prbs.prbs7(8 * 254)
+    count = {"lateup": 0, "latedn": 0}
+    for index in range(254):
+        flags = lane.step(sent[8 * index:8 * index + 8], controls(track=1, late=8))
+        for name in count:
+            count[name] += bin(flags[name]).count("1")
+    fewer = "latedn" if more == "lateup" else "lateup"
+    assert count[more] > 2 * count[fewer] + 20
 
 
 def test_extra_taps_move_the_input(quiet):
