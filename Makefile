@@ -68,5 +68,10 @@ rtl-lint:
 logic: deps
 	$(PYTHON) benches/logic.py --rundir build/runs/logic $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
+# one training on the typical model, its trims against word clocks
+.PHONY: training-trace
+training-trace: deps
+	$(PYTHON) benches/logic.py --rundir build/runs/training_trace --plot doc/plots/training_trace.png
+
 clean:
 	rm -rf build

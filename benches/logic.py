@@ -2,6 +2,7 @@
 """Logic bench: rx_logic in Icarus under cocotb, closed around the lane model."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -20,9 +21,17 @@ CASES = (
     "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late", "search_long",
     "search_short", "search_no_code",
 )
+GROUPS = (
+    ("settle_positive", "settle_negative", "offset_beyond_range", "preamble_even", "preamble_odd",
+     "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "search_no_code"),
+    ("traffic_1100_1010", "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late",
+     "search_long", "search_short"),
+)
 DEFAULT_OFFSETS_MV = [12.0, -8.0, 5.0, -15.0]
 DEFAULT_CHANNEL = "long"
+TYPICAL_PARAMETERS = ROOT / "tests" / "cases" / "link_typical.json"
 RESET_BOOST = 2
+STEP_WORDS = 4000
 
 
 def build(rundir):
@@ -35,14 +44,14 @@ def build(rundir):
     return runner
 
 
-def write_config(parameters, channel, offsets_mv, rundir, output=None):
+def write_config(parameters, channel, offsets_mv, rundir, output=None, **extra):
     from enatrim import link
 
     parameters_path = rundir / "parameters.json"
     link.save_parameters(parameters, parameters_path)
     settings = dict(parameters_path=str(parameters_path), channel=channel, offsets_mv=list(offsets_mv),
                     sampling_phase_ps=link.sampling_phase_ps(parameters, channel, RESET_BOOST),
-                    output=str(output) if output else None)
+                    output=str(output) if output else None, **extra)
     path = rundir / "settings.json"
     path.write_text(json.dumps(settings, indent=1))
     return path
@@ -71,64 +80,145 @@ def run_cases(runner, rundir, settings, cases, extra_env=None):
     return outcome
 
 
-def train(parameters, channel, offsets_mv, rundir):
-    """One full training run on the model: the codes reached, the trace and the settle times."""
+def train(parameters, channel, offsets_mv, rundir, until="track", step_mv=None, step_words=STEP_WORDS,
+          trim_transfers=None):
+    """One training run on the model: the codes reached, the settle figures and the trace.
+
+    until "lock" ends the run with the offset step. step_mv adds an offset step in tracking and
+    records the bit errors over the next step_words word clocks.
+    """
     rundir = pathlib.Path(rundir).absolute()
     rundir.mkdir(parents=True, exist_ok=True)
     output = rundir / "training.json"
     if output.exists():
         output.unlink()
     runner = build(rundir)
-    settings = write_config(parameters, channel, offsets_mv, rundir, output=output)
+    settings = write_config(parameters, channel, offsets_mv, rundir, output=output, until=until,
+                            step_mv=step_mv, step_words=step_words, trim_transfers=trim_transfers)
     outcome = run_cases(runner, rundir, settings, ["training_run"], {"ENATRIM_LOGIC_TRAIN": "1"})
     if not outcome["training_run"] or not output.exists():
         raise RuntimeError(f"training run failed, see {rundir / 'cases.log'}")
     return json.loads(output.read_text())
 
 
-def load_model_parameters(arguments, rundir):
-    from enatrim import link
+def train_offset(parameters, offsets_mv, trim_transfers, rundir, channel=DEFAULT_CHANNEL):
+    """Signed trim codes and flags that the offset step reaches, slicers with their own trim transfers.
 
-    if arguments.parameters:
-        return link.load_parameters(arguments.parameters)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise RuntimeError("no model parameters: give --parameters or run under signoff")
-    return link.measure_parameters(header, netlist, rundir / "parameters")
+    offsets_mv and trim_transfers hold four entries in slicer order; a transfer is a dict of
+    codes and shift_mv as measured, or None for the model's own.
+    """
+    if len(offsets_mv) != 4 or len(trim_transfers) != 4:
+        raise ValueError("need four offsets and four trim transfers")
+    result = train(parameters, channel, offsets_mv, rundir, until="lock", trim_transfers=list(trim_transfers))
+    return dict(trims=result["offset_trims"], flags=result["offset_flag"], cph=result["cph"], qsel=result["qsel"],
+                residuals_mv=result["offset_residuals_mv"], settle_words=result["settle_words"])
+
+
+def plot_trace(training, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    origin = training["offset_start"]
+    shown = training["state_words"].get("lock", 4000) + 500
+    trace = [entry for entry in training["trace"] if entry["word"] - origin <= shown]
+    words = [entry["word"] - origin for entry in trace] + [shown]
+    figure, axis = plt.subplots(figsize=(7.0, 3.2), dpi=90)
+    for slicer, name in enumerate(("evenp", "evenm", "oddp", "oddm")):
+        codes = [entry["tr"][slicer] for entry in trace]
+        axis.step(words, codes + codes[-1:], where="post", linewidth=1.0, label=name)
+    steps = sorted(training["state_words"].items(), key=lambda item: item[1])
+    for index, (state, begin) in enumerate(steps):
+        finish = steps[index + 1][1] if index + 1 < len(steps) else shown
+        if finish > words[0] and begin < shown:
+            axis.axvline(max(begin, words[0]), color="gray", linewidth=0.6)
+            axis.text(max(begin, words[0]) + 30, 66, state, fontsize=7)
+    axis.set_xlim(words[0], shown)
+    axis.set_ylim(-70, 72)
+    axis.set_xlabel("word clocks from the start of the offset step")
+    axis.set_ylabel("signed trim code")
+    axis.set_title(f"rx_logic on the link model, {training['channel']} channel, offsets "
+                   f"{', '.join(f'{value:g}' for value in training['offsets_mv'])} mV", fontsize=9)
+    axis.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def run_all(parameters, channel, rundir, cases):
+    """The cases in two groups and the training run, two cocotb processes at a time, each with its own build.
+
+    Returns {case: passed} and the training result (an exception when it failed).
+    """
+    groups = [[case for case in group if case in cases] for group in GROUPS]
+
+    def one(index):
+        folder = rundir / f"cases{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        runner = build(folder)
+        settings = write_config(parameters, channel, DEFAULT_OFFSETS_MV, folder)
+        return run_cases(runner, folder, settings, groups[index])
+
+    def training():
+        try:
+            return train(parameters, channel, DEFAULT_OFFSETS_MV, rundir / "training")
+        except Exception as error:
+            return error
+
+    outcome = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(one, index) for index, group in enumerate(groups) if group]
+        trained = pool.submit(training)
+        for job in jobs:
+            outcome.update(job.result())
+        return outcome, trained.result()
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rundir", default=os.environ.get("SIGNOFF_DIR", "build/runs/logic"))
-    parser.add_argument("--parameters", help="model parameters (JSON) instead of block simulations")
+    parser.add_argument("--parameters", default=str(TYPICAL_PARAMETERS),
+                        help="model parameters (JSON), by default the committed typical set")
     parser.add_argument("--channel", default=DEFAULT_CHANNEL)
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
+    parser.add_argument("--plot", help="run only the training and plot its trims (png)")
     arguments = parser.parse_args()
     rundir = pathlib.Path(arguments.rundir).absolute()
     rundir.mkdir(parents=True, exist_ok=True)
     cases = arguments.case or list(CASES)
 
     try:
-        parameters = load_model_parameters(arguments, rundir)
-        runner = build(rundir)
-        settings = write_config(parameters, arguments.channel, DEFAULT_OFFSETS_MV, rundir)
+        from enatrim import link
+
+        parameters = link.load_parameters(arguments.parameters)
+        print(f"model parameters: {arguments.parameters} ({parameters['corner']}, "
+              f"written by {parameters['generated_by']})")
     except Exception as error:
         print(f"logic bench cannot run: {error!r}", file=sys.stderr)
         print(f"failures = {len(cases) + 1}")
         return 1
 
-    outcome = run_cases(runner, rundir, settings, cases)
-    for case in cases:
-        print(f"{case}: {'pass' if outcome[case] else 'FAIL'}")
-    failures = sum(not passed for passed in outcome.values())
+    if arguments.plot:
+        try:
+            training = train(parameters, arguments.channel, DEFAULT_OFFSETS_MV, rundir / "training")
+            plot_trace(training, arguments.plot)
+        except Exception as error:
+            print(f"training run failed: {error!r}", file=sys.stderr)
+            return 1
+        print(f"wrote {arguments.plot}")
+        return 0
 
+    outcome, training = run_all(parameters, arguments.channel, rundir, cases)
+    for case in cases:
+        print(f"{case}: {'pass' if outcome.get(case) else 'FAIL'}")
+    failures = sum(not outcome.get(case) for case in cases)
     try:
-        training = train(parameters, arguments.channel, DEFAULT_OFFSETS_MV, rundir / "training")
+        if isinstance(training, Exception):
+            raise training
         codes = {key: training[key] for key in ("boost", "h1", "trims", "cph", "qsel", "late")}
-        print(f"training codes: {json.dumps(codes)}")
+        print(f"training_run: pass, codes {json.dumps(codes)}")
     except Exception as error:
-        print(f"training run failed: {error!r}", file=sys.stderr)
+        print(f"training_run: FAIL ({error!r})")
         failures += 1
     print(f"failures = {failures}")
 

@@ -290,11 +290,22 @@ async def settle_negative(dut):
 
 
 def trim_range_mv(settings):
-    """Offset that trim +63 removes, measured on the model alone."""
+    """Offset that trim +63 removes, measured on the model alone at the middle passing cph code."""
     model = LaneModel(settings["parameters"], settings["channel"], seed=5)
     model.offsets_mv = [0.0] * SLICERS
-    controls = offset_probe.cal_controls(qsel_of(model), 16, [offset_probe.TRIM_END] * SLICERS, RESET_BOOST)
-    return min(-value for value in offset_probe.residual_offsets(model, controls, offset_probe.preamble(0)))
+    source = offset_probe.preamble(0)
+    qsel = qsel_of(model)
+
+    # away from the crossing the residue alone exceeds the trim range
+    codes = offset_probe.passing_codes(model, qsel, RESET_BOOST, source)
+    if not codes:
+        qsel = 1 - qsel
+        codes = offset_probe.passing_codes(model, qsel, RESET_BOOST, source)
+    if not codes:
+        raise RuntimeError("no cph code passes with every offset at zero")
+    controls = offset_probe.cal_controls(qsel, codes[len(codes) // 2], [offset_probe.TRIM_END] * SLICERS,
+                                         RESET_BOOST)
+    return min(-value for value in offset_probe.residual_offsets(model, controls, source))
 
 
 @cocotb.test()
@@ -523,25 +534,50 @@ async def search_no_code(dut):
 
 @cocotb.test(skip=os.environ.get("ENATRIM_LOGIC_TRAIN") != "1")
 async def training_run(dut):
-    """one full training run, its codes and trace written as JSON"""
+    """one training run, its codes and trace written as JSON"""
     settings = config()
     lane = Lane(dut, settings)
+    transfers = settings.get("trim_transfers")
+    if transfers:
+        lane.model.set_trim_transfers(transfers)
     await lane.start()
     await lane.wait_state("lock", SHORT_RESET + 4100)
     await lane.wait_words(2)
-    residuals = lane.residuals()
-    lane.transmitter.send("prbs")
-    await lane.wait_state("track", 80000)
-    await lane.wait_words(TRACK_START)
     controls = lane.read_controls()
+    offset_trims = controls["tr"]
+    residuals = lane.model.residuals_mv(offset_trims)
+    start, end = lane.state_words["offset"], lane.state_words["lock"]
+    settled = logic_trace.settle_within(lane.trace, start, end, lane.model.residuals_mv, OFFSET_LIMIT_MV)
     result = dict(
-        channel=lane.channel,
-        offsets_mv=list(lane.model.offsets_mv),
-        boost=controls["boost"], h1=controls["th"][0], trims=controls["tr"], cph=controls["cph"],
-        qsel=controls["qsel"], late=controls["late"],
-        offset_flag=lane.flags(), no_code=int(dut.no_code.value), lock_timeout=int(dut.lock_timeout.value),
-        settle_words=lane.settle_words(), offset_residuals_mv=residuals,
-        state_words={state: word - lane.state_words["offset"] for state, word in lane.state_words.items()},
-        trace=lane.trace)
+        channel=lane.channel, offsets_mv=list(lane.model.offsets_mv), offset_trims=offset_trims,
+        offset_flag=lane.flags(), offset_residuals_mv=residuals, cph=controls["cph"], qsel=controls["qsel"],
+        settle_words=settled, offset_start=start, offset_words=end - start, last_trim_change_words=lane.settle_words())
+
+    if settings.get("until", "track") == "track":
+        lane.transmitter.send("prbs")
+        await lane.wait_state("track", 80000)
+        await lane.wait_words(TRACK_START)
+        controls = lane.read_controls()
+        result.update(boost=controls["boost"], h1=controls["th"][0], trims=controls["tr"], cph=controls["cph"],
+                      qsel=controls["qsel"], late=controls["late"], no_code=int(dut.no_code.value),
+                      lock_timeout=int(dut.lock_timeout.value))
+
+        step_mv = settings.get("step_mv")
+        if step_mv:
+            before = controls["tr"]
+            lane.record()
+            stepped = lane.words
+            lane.model.offsets_mv = [value + step_mv for value in lane.model.offsets_mv]
+            await lane.wait_words(settings["step_words"])
+            errors, compared = lane.bit_errors()
+            after = lane.trims()
+            result.update(step_mv=step_mv, step_start=stepped, step_trims_before=before, step_trims_after=after,
+                          step_errors=errors, step_bits=compared,
+                          step_residuals_mv=lane.model.residuals_mv(after),
+                          step_settle_words=logic_trace.settle_within(
+                              lane.trace, stepped, lane.words, lane.model.residuals_mv, OFFSET_LIMIT_MV))
+
+    result.update(state_words={state: word - start for state, word in lane.state_words.items()},
+                  trace=lane.trace)
     with open(settings["output"], "w") as handle:
         json.dump(result, handle, indent=1)

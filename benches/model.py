@@ -15,6 +15,11 @@ sys.path.insert(0, str(ROOT))
 from enatrim import link, spice  # noqa: E402
 
 
+SETTLE_START_MV = 40.0
+STEP_MV = 20.0
+STEP_WORDS = 4000
+
+
 class BenchError(Exception):
     pass
 
@@ -76,10 +81,61 @@ def report(parameters, results):
               f"{entry['residue_best_cph']}, rate estimate {'below 1e-30' if rate < 1e-30 else f'{rate:.2g}'}, "
               f"lane clock delay {entry['lane_clock_delay_ps']:.0f} ps")
 
-    # the logic under cocotb on this model adds settle_positive_words, settle_negative_words
-    # and step_errors here
+    logic_figures = results.get("logic")
+    if logic_figures:
+        for name in ("positive", "negative"):
+            entry = logic_figures[name]
+            note = "" if entry["settled"] else " (never within 10 mV in the offset step)"
+            print(f"{name} start: trims {entry['trims']}, flags {entry['flags']}, residuals "
+                  f"{', '.join(f'{value:.1f}' for value in entry['residuals_mv'])} mV{note}")
+        step = logic_figures["step"]
+        print(f"offset step of {step['step_mv']:g} mV in tracking: trims {step['before']} to {step['after']}, "
+              f"residuals {', '.join(f'{value:.1f}' for value in step['residuals_mv'])} mV, "
+              f"{step['errors']} bit errors in {step['bits']} bits")
+        print(f"settle_positive_words = {logic_figures['positive']['words']}")
+        print(f"settle_negative_words = {logic_figures['negative']['words']}")
+        print(f"step_errors = {step['errors']}")
     print(f"peak_eye_short_mv = {results['channels']['short']['best']['eye_mv']:.1f}")
     print(f"peak_eye_long_mv = {results['channels']['long']['best']['eye_mv']:.1f}")
+
+
+def logic_runs(parameters, rundir):
+    """The real logic under cocotb on this corner's lane model, long channel.
+
+    The +40 and -40 mV starts run the offset step only; a third run trains fully and tracks a
+    20 mV offset step during PRBS7.
+    """
+    import concurrent.futures
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic
+
+    runs = {
+        "positive": dict(offsets_mv=[SETTLE_START_MV] * 4, until="lock"),
+        "negative": dict(offsets_mv=[-SETTLE_START_MV] * 4, until="lock"),
+        "step": dict(offsets_mv=logic.DEFAULT_OFFSETS_MV, step_mv=STEP_MV, step_words=STEP_WORDS),
+    }
+
+    def one(name):
+        options = dict(runs[name])
+        return name, logic.train(parameters, "long", options.pop("offsets_mv"), rundir / f"logic_{name}", **options)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        done = dict(pool.map(one, ["step", "positive", "negative"]))
+    figures = {}
+    for name in ("positive", "negative"):
+        result = done[name]
+        settled = result["settle_words"]
+        figures[name] = {"words": result["offset_words"] + 1 if settled is None else settled,
+                         "settled": settled is not None, "trims": result["offset_trims"],
+                         "flags": result["offset_flag"], "residuals_mv": result["offset_residuals_mv"]}
+    step = done["step"]
+    if "step_errors" not in step:
+        raise RuntimeError("the offset step run ended before tracking")
+    figures["step"] = {"step_mv": step["step_mv"], "errors": step["step_errors"], "bits": step["step_bits"],
+                       "before": step["step_trims_before"], "after": step["step_trims_after"],
+                       "residuals_mv": step["step_residuals_mv"], "settle_words": step["step_settle_words"]}
+    return figures
 
 
 def plot(path, parameters, results):
@@ -120,11 +176,13 @@ def main():
     parser.add_argument("--reread", action="store_true",
                         help="read the finished decks in --rundir again instead of simulating (by hand only)")
     parser.add_argument("--plot", help="pulse responses and cursors (png)")
+    parser.add_argument("--no-logic", action="store_true",
+                        help="leave out the logic runs (by hand only, the rows then have no figures)")
     arguments = parser.parse_args()
     try:
         header, netlists, corner, rundir = setup_from(arguments)
         rundir.mkdir(parents=True, exist_ok=True)
-        if (arguments.load or arguments.reread) and os.environ.get("SIGNOFF_DIR"):
+        if (arguments.load or arguments.reread or arguments.no_logic) and os.environ.get("SIGNOFF_DIR"):
             raise BenchError("the sign-off command always simulates the blocks")
         if arguments.load:
             parameters = link.load_parameters(arguments.load)
@@ -136,6 +194,8 @@ def main():
         if arguments.parameters:
             link.save_parameters(parameters, arguments.parameters)
         results = figures(parameters)
+        if not arguments.no_logic:
+            results["logic"] = logic_runs(parameters, rundir)
         (rundir / "model.json").write_text(json.dumps(results, indent=1) + "\n")
         if arguments.plot:
             plot(arguments.plot, parameters, results)

@@ -62,8 +62,13 @@ decision times lie within 6 ps of those of the second evaluation in a two-cycle 
 typical.
 
 The DAC transfers and the cph line are measured at their single-bit codes and a few others.
-The model takes every other code from a least-squares fit of a base step and bit weights to
-the measured codes of the same sign, and keeps the measured codes as measured. The cph line
+The bit currents of both DACs are exact binary ratios in the schematic, so their transfer is
+a smooth function of the code, with a step off zero and compression at high codes. The model
+interpolates each sign linearly in the code between its measured codes. A fit of bit weights
+is not used for the DACs, because through such a transfer it is not monotonic (it put trim
+code 7 below code 1). The delay lines are series stages, so the cph and late lines take
+every other code from a least-squares fit of a base delay and bit weights, and keep the
+measured codes as measured. The cph line
 follows the qsel mux, so qsel 1 is measured at codes 0 and 31 only and takes the qsel 0
 table moved to its code 0, with the difference at code 31 spread in proportion to the code.
 The parameter set records the largest error of each fit (``cal_additivity_error_ps``,
@@ -182,13 +187,33 @@ channel's best boost code.
        from the even phase), one word clock late because the last bits need the next word's
        precursors
    * - returned ``up``, ``dn``, ``lateup``, ``latedn``
-     - flags held at the end of the step from the same decisions as the word, bit i for
-       slicer i (0 evenp, 1 evenm, 2 oddp, 3 oddm)
+     - flags that the pds hold when the logic samples them, from the decisions at word
+       positions 4 to 7 of the same word, bit i for slicer i (0 evenp, 1 evenm, 2 oddp,
+       3 oddm)
    * - ``offsets_mv``
      - input-referred offsets of the four slicers added to the measured one, may be set at
        any time
    * - ``extra_taps_mv``
      - {2: h2, 3: h3} added to the postcursors, may be set at any time
+   * - ``set_trim_transfers(transfers)``
+     - four trim DAC transfers in the parameter set's form (codes and shift_mv), each
+       replacing the model's own for one slicer, or None to keep it
+   * - ``residuals_mv(trims)``
+     - input-referred offset of each slicer at the given trims with the thresholds at zero
+
+The one word clock of delay matches the lane. The sampling instant of a bit lies 1.7 UI
+(short channel) to 6.8 UI (long channel) after it leaves the transmitter, and the lane
+presents the first bit of a word 10.3 UI after the pad, so a word reaches the logic at least
+one word clock after its bits were sent. The logic delays the word and the flags by the same
+two flops, which is right as long as the flags it samples come from the decisions of the
+word it samples.
+
+pd_clr holds every pd clear from the rising to the falling wclk, so the flags that the logic
+samples at a rising edge hold only the decisions of the second half of the word clock before
+it. Which four decisions those are depends on the deserialiser's delay against wclk. The
+model takes word positions 4 to 7, and the logic's votes do not depend on the choice,
+because every slicer sees both preamble values in any four bits and the history counts run
+over whole words.
 
 Each phase's mux passes the p slicer when the other phase's last decision was 1, and the
 phase's latch holds its last value when the selected slicer does not decide. A pd counts a
@@ -226,7 +251,7 @@ h1 code                                       -27          -2
 main cursor h0                                519.0 mV     295.5 mV
 first postcursor h1                           -154.6 mV    -19.6 mV
 residual ISI R                                56.0 mV      47.2 mV
-peak-distortion eye (``peak_eye_*_mv``)       921.8 mV     496.2 mV
+peak-distortion eye (``peak_eye_*_mv``)       925.0 mV     496.2 mV
 residue s, best cph code                      143.6 mV     19.5 mV
 rms residual of the pulse fit                 11.5 mV      0.3 mV
 ============================================  ===========  ===========
@@ -236,10 +261,10 @@ Eye (mV) with the best code at each boost code's own sampling phase:
 ==========  =============  =============
 Boost       Short          Long
 ==========  =============  =============
-0           679.5 (-10)    62.1 (+11)
+0           673.2 (-7)     75.6 (+5)
 1           912.8 (-27)    235.3 (+1)
-2           921.8 (-27)    402.4 (-3)
-3           901.2 (-20)    496.2 (-2)
+2           925.0 (-27)    394.0 (-1)
+3           914.7 (-23)    496.2 (-2)
 ==========  =============  =============
 
 The short channel's pulse at boost codes 2 and 3 fits the CTLE's output only to 11.5 and
@@ -295,9 +320,9 @@ clk_s after ckp                                    762.5 ps
 fit error of the cph and late tables               35.1 ps, 49.0 ps
 =================================================  ==========================================
 
-Both DACs step by 13 to 14 mV at their first code and compress at high codes, and the fit
-of bit weights through such a transfer is uncertain between the measured codes. This is the
-DAC design that stood when the set was taken, and the set must be taken again when the DACs
+Both DACs step by 13 to 14 mV at their first code and compress at high codes, so the model's
+trim steps are 1 to 5 mV between the measured codes and 13 mV off zero. This is the DAC
+design that stood when the set was taken, and the set must be taken again when the DACs
 change.
 
 Voltage budget (mV, one side of the eye) at the best boost code, phase and h1 code:
@@ -307,11 +332,11 @@ Item                                                 Short       Long
 ===================================================  ==========  ==========
 main cursor h0                                       519.0       295.5
 residual ISI after the unrolled tap                  -56.0       -47.2
-threshold quantisation, abs(h1) against the DAC      -1.7        0.0
+threshold quantisation, abs(h1) against the DAC      -0.1        0.0
 offset after trim (the specification's limit)        -10.0       -10.0
 noise, 1.0 mV rms at Q = 7.03                        -7.0        -7.0
 slicer sensitivity                                   0.0         0.0
-margin to the unrolled threshold                     444.2       231.2
+margin to the unrolled threshold                     445.8       231.2
 ===================================================  ==========  ==========
 
 Timing budget (ps):
@@ -319,9 +344,9 @@ Timing budget (ps):
 ===================================================  ==========  ==========
 Item                                                 Short       Long
 ===================================================  ==========  ==========
-peak-distortion eye width at the best code           800         840
+peak-distortion eye width at the best code           780         840
 clock jitter, 2.0 ps rms at Q = 7.03, both edges     -28         -28
-remaining width                                      772         812
+remaining width                                      752         812
 ===================================================  ==========  ==========
 
 The eye width is the run of 20 ps phases within one UI of the pulse peak at which the eye
@@ -351,5 +376,7 @@ of the two slicers in both orders, a lossless channel with its full eye, the res
 crossing and at the bit centre, the slicer's decision time and sensitivity, the clock
 readers on synthetic edges, the DAC and delay tables, the lane passing PRBS7 and erring
 with the wrong code sign, calibration votes that follow the offset and the trim, tracking
-that counts only selected and late decisions, and garbled or missing parameter sets, logs
+that counts only selected and late decisions, flags from the second half of the word only,
+late ones outnumbering late zeros above a positive offset (and the reverse), a slicer with
+its own trim transfer, DAC tables that stay monotonic through a compressed transfer, and garbled or missing parameter sets, logs
 and bit lists, which must fail. It also runs the lane on the committed typical set.

@@ -112,7 +112,10 @@ Votes
 
 The pds are read once a word clock through two-flop synchronisers. pd_clr is high from every rising wclk to the
 next falling one, right after the first synchroniser stage has taken the flags, so the flags that are read hold
-the decisions of the second half of each word clock. A vote waits vote_settle word clocks after its code
+the decisions of the second half of each word clock. The other half is given up on purpose. The pd clear is
+level-sensitive and needs 1 ns, so a shorter pulse would still lose decisions, and four decisions a read are
+enough: every slicer on clk_cal sees both preamble values in any four bits, and the offset step settles in
+about 1270 word clocks on the model. A vote waits vote_settle word clocks after its code
 changes and then reads 8 times. It is up when at least 5 reads had up set and dn clear, and dn when at least 5
 had dn set and up clear. Otherwise it is two-sided.
 
@@ -158,7 +161,8 @@ Search
 For each boost code from 0 to 3 and each h1 code from -31 to 31 the logic waits search_settle word clocks and
 counts PRBS7 errors over search_words word clocks. A code is error-free when no word had an error and at least
 one word had a 1. The longest run of error-free codes at a boost code is its range. A range that reaches -31 or
-+31 is clipped by the DAC. Ranges are ranked unclipped first, then by width, and the lower boost code wins a tie.
++31 is clipped by the DAC. Ranges are ranked by their seen width, because a clipped range is at least as wide
+as seen. An unclipped range wins a tie, and then the lower boost code.
 The h1 code is the middle of an unclipped range (the lower middle code for an even width). The middle of a
 clipped range is never taken, because the unseen middle lies beyond it. A range clipped at one end takes the
 code a quarter of its width in from the clipped end, and a range clipped at both ends takes 0. When no code is
@@ -412,7 +416,7 @@ Checks
 ------
 
 ``make rtl-lint`` reads ``rtl/*.sv`` with Yosys (read_slang), synthesises rx_logic and fails on any error or
-latch. It prints the count of generic Yosys cells (8461, of which 943 are flip-flops).
+latch. It prints the count of generic Yosys cells (8426, of which 943 are flip-flops).
 
 ``benches/logic_reset.py`` runs ``benches/logic_reset.sv`` in Icarus. The testbench drives every input, holds
 rst_n low for 4 clocks, releases it and samples every output bit 8 times over the next 4 clocks. It prints
@@ -420,17 +424,40 @@ rst_n low for 4 clocks, releases it and samples every output bit 8 times over th
 run.
 
 ``benches/logic.py`` (``make logic``) runs the cases of ``benches/logic_cases.py`` under cocotb on Icarus with
-the real RTL. Each word clock the bench reads the codes from the ports, steps the lane model
-(enatrim.link.LaneModel) with the next 8 transmitted bits and drives the word and the flags it returns. Every
-case resets the logic and shortens the reset step to 64 word clocks by a register write. The bench prints each
-case, ``failures`` (a case that did not run counts, and so does a failed training run) and ``reset_unknowns``.
-It also runs one full training on the model and writes ``training/training.json`` in the run folder. The file
-holds the codes (boost, h1, the four trims, cph, qsel, late), the flags, the residual offsets at the end of the
-offset step, the settle time (the last trim change of the offset step outside the cph scan, counted from the
-start of the step), the start of every step and the trace of every control change.
-``train(parameters, channel, offsets_mv, rundir)`` in ``benches/logic.py`` runs the same training for other
-benches and returns that content. The model parameters come from ``--parameters`` (``make logic
-PARAMETERS=file``) or, under signoff, from block simulations with the corner's header and netlist.
+the real RTL. It is a command with no corner, and it reads the committed typical parameter set
+``tests/cases/link_typical.json`` (written by ``make link-parameters``), which it names in its first line
+(``make logic PARAMETERS=file`` takes another set). Each word clock the bench reads the codes from the ports,
+steps the lane model (enatrim.link.LaneModel) with the next 8 transmitted bits and drives the word and the flags
+it returns. Every case resets the logic and shortens the reset step to 64 word clocks by a register write. The
+cases run in two cocotb processes, each with its own build, and a full training run follows in one of them. The
+bench prints each case and the training run as ``pass`` or ``FAIL``, then ``failures`` (a case that did not run
+counts) and ``reset_unknowns``, and exits non-zero when it cannot run.
+
+The training run writes ``training/training.json`` in the run folder. It holds the codes (boost, h1, the four
+trims, cph, qsel, late), the flags, the trims and residual offsets at the end of the offset step, the settle
+time, the start of every step and the trace of every control change. The settle time counts word clocks from the
+start of the offset step until every slicer's offset on the model (``LaneModel.residuals_mv``) is within 10 mV
+and stays there to the end of the step. It is None when a slicer is outside at the end.
+
+Other benches call two functions of ``benches/logic.py``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Function
+     - Result
+   * - ``train(parameters, channel, offsets_mv, rundir)``
+     - the content of ``training.json`` for one full training. ``until="lock"`` ends it with the offset step,
+       and ``step_mv`` adds an offset step in tracking whose bit errors over ``step_words`` word clocks
+       (4000 by default) are recorded.
+   * - ``train_offset(parameters, offsets_mv, trim_transfers, rundir)``
+     - trims, flags, cph, qsel, residuals and settle time that the offset step reaches on the long channel,
+       with four offsets and four trim transfers (codes and shift_mv as measured, or None for the model's own)
+
+``make training-trace`` runs one training with the bench's default offsets (12, -8, 5 and -15 mV, long channel)
+and draws ``doc/plots/training_trace.png``, the four trims against word clocks with the training steps marked,
+from the model.
 
 The bit errors and the settle time are taken from the recorded bits and the trace by
 ``enatrim/logic_trace.py``. The offset that remains after a case is measured on a copy of the model, outside the

@@ -1180,6 +1180,7 @@ class LaneModel:
         self.sampling_phase_ps = float(sampling_phase_ps)
         self.offsets_mv = [0.0, 0.0, 0.0, 0.0]
         self.extra_taps_mv = {}
+        self.trim_transfers = [None, None, None, None]
         self.random = np.random.default_rng(seed)
         self.slicer = Slicer(parameters)
         self.pulses = [Pulse(parameters, channel, boost) for boost in range(BOOSTS)]
@@ -1222,13 +1223,28 @@ class LaneModel:
         noise, self.noise = self.noise[0], self.noise[1:]
         return window @ cursors + constant + NOISE_MV * noise[0] + JITTER_PS * noise[1] * (window @ slopes)
 
+    def set_trim_transfers(self, transfers):
+        """Own trim DAC transfers ({codes, shift_mv} or None for the model's) of the four slicers."""
+        if len(transfers) != len(SLICERS):
+            raise ValueError(f"need {len(SLICERS)} trim transfers, not {len(transfers)}")
+        self.trim_transfers = [None if entry is None else dac_table(entry, 6) for entry in transfers]
+        self.threshold_key = None
+
     def thresholds(self, controls):
         key = (tuple(controls["th"]), tuple(controls["tr"]), tuple(self.offsets_mv))
         if key != self.threshold_key:
             self.threshold_key = key
             self.threshold = thresholds_mv(self.parameters, controls["th"], controls["tr"], self.offsets_mv,
                                            self.dac)
+            for slicer, table in enumerate(self.trim_transfers):
+                if table is not None:
+                    code = int(controls["tr"][slicer]) + TRIM_RANGE
+                    self.threshold[slicer] += table[code] - self.dac[1][code]
         return self.threshold
+
+    def residuals_mv(self, trims):
+        """Input-referred offset of each slicer at these trims, thresholds at zero."""
+        return self.thresholds(dict(th=[0] * len(SLICERS), tr=list(trims))).tolist()
 
     def step(self, bits, controls):
         bits = [int(bit) for bit in bits]

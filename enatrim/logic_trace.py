@@ -43,3 +43,29 @@ def settle_words(trace, start, end):
             last = word
         previous = trims
     return last - start
+
+
+def settle_within(trace, start, end, residuals, limit_mv=10.0):
+    """Word clocks from start until every slicer's offset is within limit_mv and stays there up to end.
+
+    residuals maps the four trims of a trace entry to the input-referred offsets (mV) they leave.
+    Returns None when some slicer is outside the limit at end.
+    """
+    if end <= start:
+        raise ValueError(f"window ends at {end}, before its start at {start}")
+    settled = None
+    for entry in trace:
+        try:
+            word, trims = entry["word"], list(entry["tr"])
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"garbled trace entry {entry!r}") from error
+        if word >= end:
+            break
+        offsets = list(residuals(trims))
+        if len(offsets) != len(trims):
+            raise ValueError(f"{len(offsets)} offsets for {len(trims)} trims")
+        if not all(abs(value) <= limit_mv for value in offsets):
+            settled = None
+        elif settled is None:
+            settled = max(word, start)
+    return None if settled is None else settled - start

@@ -117,11 +117,12 @@ module h1_search (
         if (h1 != HIGHEST) begin
           h1 <= h1 + 6'sd1;
         end else begin
-          // rank unclipped ranges above clipped ones, then by width
+          // rank by width, since a clipped range is at least as wide as seen; a tie goes to an
+          // unclipped range, whose middle is known, and then to the lower boost code
           if (boost_width_next != 7'd0
               && (best_width == 7'd0
-                  || (!clipped && best_clipped)
-                  || (clipped == best_clipped && boost_width_next > best_width))) begin
+                  || boost_width_next > best_width
+                  || (boost_width_next == best_width && !clipped && best_clipped))) begin
             best_width   <= boost_width_next;
             best_clipped <= clipped;
             best_boost   <= boost;

@@ -303,6 +303,16 @@ def test_late_ones_outnumber_late_zeros_above_a_positive_offset(quiet, offset, m
     assert count[more] > 2 * count[fewer] + 20
 
 
+def test_own_trim_transfer_of_one_slicer(quiet):
+    lane = link.LaneModel(parameters(offset=1.0), "short")
+    lane.offsets_mv = [10.0, 10.0, -4.0, 0.0]
+    codes = [0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16, 32, -32, 63, -63]
+    lane.set_trim_transfers([None, {"codes": codes, "shift_mv": [-3.0 * code for code in codes]}, None, None])
+    assert lane.residuals_mv([5, 5, -2, 0]) == pytest.approx([1 + 10 - 10, 1 + 10 - 15, 1 - 4 + 4, 1])
+    with pytest.raises(ValueError):
+        lane.set_trim_transfers([None, None])
+
+
 def test_extra_taps_move_the_input(quiet):
     lane = link.LaneModel(parameters(), "short")
     base = lane.taps(0)[0].copy()

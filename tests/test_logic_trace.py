@@ -60,3 +60,32 @@ def test_settle_words_garbled_trace_fails():
         logic_trace.settle_words([dict(word=10, cal=1)], 0, 4000)
     with pytest.raises(ValueError):
         logic_trace.settle_words([], 4000, 0)
+
+
+def offsets_at(trims):
+    return [40.0 - 5.0 * code for code in trims]
+
+
+def test_settle_within_takes_the_last_entry_into_the_limit():
+    trace = [entry(0, [0] * 4), entry(100, [63] * 4), entry(116, [-63] * 4), entry(1100, [7, 7, 7, 7]),
+             entry(1300, [7, 11, 7, 7]), entry(1500, [7, 9, 6, 7]), entry(4100, [0, 9, 6, 7], cal=0)]
+    assert logic_trace.settle_within(trace, 60, 4060, offsets_at) == 1500 - 60
+    assert logic_trace.settle_within(trace, 60, 1200, offsets_at) == 1100 - 60
+    assert logic_trace.settle_within(trace, 60, 1400, offsets_at) is None
+
+
+def test_settle_within_in_either_order_of_the_slicers():
+    first = [entry(0, [0] * 4), entry(800, [8, 8, 8, 0]), entry(900, [8, 8, 8, 8])]
+    last = [entry(0, [0] * 4), entry(800, [0, 8, 8, 8]), entry(900, [8, 8, 8, 8])]
+    assert logic_trace.settle_within(first, 0, 4000, offsets_at) == 900
+    assert logic_trace.settle_within(last, 0, 4000, offsets_at) == 900
+
+
+def test_settle_within_never_settled_or_garbled():
+    trace = [entry(0, [0] * 4), entry(900, [8, 0, 0, 3])]
+    assert logic_trace.settle_within(trace, 0, 4000, offsets_at) is None
+    assert logic_trace.settle_within([], 0, 4000, offsets_at) is None
+    with pytest.raises(ValueError):
+        logic_trace.settle_within([dict(word=10)], 0, 4000, offsets_at)
+    with pytest.raises(ValueError):
+        logic_trace.settle_within(trace, 4000, 0, offsets_at)
