@@ -120,7 +120,7 @@ def plot_trace(training, path):
     import matplotlib.pyplot as plt
 
     origin = training["offset_start"]
-    shown = training["state_words"].get("lock", 4000) + 500
+    shown = training["state_words"].get("search", 4000) + 600
     trace = [entry for entry in training["trace"] if entry["word"] - origin <= shown]
     words = [entry["word"] - origin for entry in trace] + [shown]
     figure, axis = plt.subplots(figsize=(7.0, 3.2), dpi=90)
@@ -129,10 +129,13 @@ def plot_trace(training, path):
         axis.step(words, codes + codes[-1:], where="post", linewidth=1.0, label=name)
     steps = sorted(training["state_words"].items(), key=lambda item: item[1])
     for index, (state, begin) in enumerate(steps):
-        finish = steps[index + 1][1] if index + 1 < len(steps) else shown
-        if finish > words[0] and begin < shown:
-            axis.axvline(max(begin, words[0]), color="gray", linewidth=0.6)
-            axis.text(max(begin, words[0]) + 30, 66, state, fontsize=7)
+        finish = min(steps[index + 1][1] if index + 1 < len(steps) else shown, shown)
+        begin = max(begin, words[0])
+        if finish <= begin:
+            continue
+        axis.axvline(begin, color="gray", linewidth=0.6)
+        if finish - begin > 0.05 * (shown - words[0]):
+            axis.text(0.5 * (begin + finish), 66, state, fontsize=7, ha="center")
     axis.set_xlim(words[0], shown)
     axis.set_ylim(-70, 72)
     axis.set_xlabel("word clocks from the start of the offset step")

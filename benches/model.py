@@ -85,12 +85,14 @@ def report(parameters, results):
     if logic_figures:
         for name in ("positive", "negative"):
             entry = logic_figures[name]
-            note = "" if entry["settled"] else " (never within 10 mV in the offset step)"
+            note = "" if entry["settled"] else (f" (never within 10 mV in the offset step, so the row takes "
+                                                f"{entry['words']} word clocks)")
             print(f"{name} start: trims {entry['trims']}, flags {entry['flags']}, residuals "
                   f"{', '.join(f'{value:.1f}' for value in entry['residuals_mv'])} mV{note}")
         step = logic_figures["step"]
+        tracked = "" if step["settle_words"] is not None else ", not tracked to within 10 mV"
         print(f"offset step of {step['step_mv']:g} mV in tracking: trims {step['before']} to {step['after']}, "
-              f"residuals {', '.join(f'{value:.1f}' for value in step['residuals_mv'])} mV, "
+              f"residuals {', '.join(f'{value:.1f}' for value in step['residuals_mv'])} mV{tracked}, "
               f"{step['errors']} bit errors in {step['bits']} bits")
         print(f"settle_positive_words = {logic_figures['positive']['words']}")
         print(f"settle_negative_words = {logic_figures['negative']['words']}")

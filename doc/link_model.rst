@@ -357,6 +357,44 @@ noise and jitter.
 .. image:: plots/link_pulses_typical.png
    :alt: pulse responses at the slicer inputs for the four boost codes of each channel
 
+Logic on the model
+------------------
+
+After the model's figures, the model bench runs the real logic (rx_logic under cocotb on Icarus) on the
+corner's ``LaneModel``, long channel, through ``train`` in ``benches/logic.py``. Two runs end with the offset
+step, one with every slicer at +40 mV and one at -40 mV. A third trains fully with the logic bench's default
+offsets, adds 20 mV to every slicer 32 word clocks into tracking and records the received bits against those
+sent for the next 4000 word clocks of PRBS7. Two runs go side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - ``settle_positive_words``, ``settle_negative_words``
+     - word clocks from the start of the offset step until every slicer's offset on the model is within 10 mV
+       and stays there to the end of the step, 4001 when some slicer is outside at the end
+   * - ``step_errors``
+     - received bits that differ from those sent (at the best alignment) while the offset step is tracked
+
+The bench also prints the trims, flags and offsets left, says when a start never settles, and says when the
+step is not tracked to within 10 mV. It exits non-zero when a run cannot run.
+
+With the typical set (``benches/model.py --load tests/cases/link_typical.json``, model with the real logic):
+
+========================================  ================================================
+Figure                                    Typical
+========================================  ================================================
+settle_positive_words                     1256 (trims 8, offsets left 2.1 mV)
+settle_negative_words                     1270 (trims -8, offsets left -2.1 mV)
+step_errors                               0 in 31968 bits
+offsets left after the 20 mV step         17.6, 26.1, 11.7, 28.9 mV (not tracked)
+========================================  ================================================
+
+The trims do not follow the step, for the reason given in the note on late-flag tracking. The eye is wide
+enough that the untracked step costs no bit in the run.
+
 Cost
 ----
 

@@ -474,7 +474,8 @@ moves.
    * - settle_positive, settle_negative
      - +40 mV or -40 mV on every slicer: no flag, every residual within 10 mV at the end of the offset step
    * - offset_beyond_range
-     - slicer 2 set 30 mV beyond the offset that trim +63 removes (measured on the model alone), the others
+     - slicer 2 set 30 mV beyond the offset that trim +63 removes (measured on the model alone at the middle of
+       the cph codes that pass with zero offsets), the others
        at 20, -30 and 10 mV: slicer 2 flagged, the others unflagged and within 10 mV
    * - preamble_even, preamble_odd
      - 11 starting on an even bit gives qsel 1, on an odd bit qsel 0, and every slicer within 10 mV
