@@ -504,3 +504,40 @@ moves.
    * - search_no_code
      - every slicer forced to decide against its own sign during the search: no_code high and the reset
        codes kept
+
+Results on the model
+--------------------
+
+``make logic`` on the committed typical set gives the figures below (RTL on the link model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Value
+   * - failures
+     - 2 (crossing_high_end and offset_step_tracked)
+   * - reset_unknowns
+     - 0
+   * - training codes, long channel
+     - boost 2, h1 0, trims 2, -2, 1 and -5, cph 4, qsel 1, late 8
+   * - settle time of the training run
+     - 1228 word clocks
+   * - cost
+     - 6.6 CPU minutes (4.1 minutes of wall time in two processes)
+
+crossing_high_end cannot be set up, because the measured cph line never needs code 31 at the qsel that the
+preamble read picks. offset_step_tracked fails because no trim moves. At the trained codes every selected
+decision falls between two late codes, so no read is late on one side only and tracking never votes. Both are
+recorded in the notes on the cph high end and on late-flag tracking.
+
+.. image:: plots/training_trace.png
+   :alt: the four trims against word clocks during one training on the model
+
+The plot is drawn by ``make training-trace`` from one training on the model. The cph scan forces every trim to
++63 and -63 at each code, and the searches then settle at about 1230 word clocks into the offset step.
+
+The logic fault ``tests/faults/logic_vote.patch`` makes the vote filter count a read in which both outputs
+fired as an up read. Applied with ``patch -p1`` to a copy of the tree, it gives ``failures = 8`` in the same
+bench, with every offset case failing.
