@@ -158,8 +158,12 @@ def run_all(parameters, channel, rundir, cases):
     def one(index):
         folder = rundir / f"cases{index}"
         folder.mkdir(parents=True, exist_ok=True)
-        runner = build(folder)
-        settings = write_config(parameters, channel, DEFAULT_OFFSETS_MV, folder)
+        try:
+            runner = build(folder)
+            settings = write_config(parameters, channel, DEFAULT_OFFSETS_MV, folder)
+        except Exception as error:
+            print(f"cases in {folder} cannot run: {error!r}", file=sys.stderr)
+            return {case: False for case in groups[index]}
         return run_cases(runner, folder, settings, groups[index])
 
     def training():

@@ -551,7 +551,8 @@ async def training_run(dut):
     result = dict(
         channel=lane.channel, offsets_mv=list(lane.model.offsets_mv), offset_trims=offset_trims,
         offset_flag=lane.flags(), offset_residuals_mv=residuals, cph=controls["cph"], qsel=controls["qsel"],
-        settle_words=settled, offset_start=start, offset_words=end - start, last_trim_change_words=lane.settle_words())
+        settle_words=settled, offset_start=start, offset_words=end - start,
+        last_trim_change_words=lane.settle_words())
 
     if settings.get("until", "track") == "track":
         lane.transmitter.send("prbs")

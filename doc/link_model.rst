@@ -416,5 +416,6 @@ readers on synthetic edges, the DAC and delay tables, the lane passing PRBS7 and
 with the wrong code sign, calibration votes that follow the offset and the trim, tracking
 that counts only selected and late decisions, flags from the second half of the word only,
 late ones outnumbering late zeros above a positive offset (and the reverse), a slicer with
-its own trim transfer, DAC tables that stay monotonic through a compressed transfer, and garbled or missing parameter sets, logs
-and bit lists, which must fail. It also runs the lane on the committed typical set.
+its own trim transfer, DAC tables that stay monotonic through a compressed transfer, and
+garbled or missing parameter sets, logs and bit lists, which must fail. It also runs the
+lane on the committed typical set.

@@ -898,7 +898,8 @@ def dac_table(entry, bits):
         chosen = codes * sign > 0
         magnitude = np.abs(codes[chosen])
         if np.unique(magnitude).size < bits + 1 or 1 not in magnitude or top not in magnitude:
-            raise ParameterError(f"a {bits}-bit dac needs {bits + 1} measured codes of each sign, 1 and {top} among them")
+            raise ParameterError(f"a {bits}-bit dac needs {bits + 1} measured codes of each sign, "
+                                 f"1 and {top} among them")
         order = np.argsort(magnitude)
         values = np.arange(1, top + 1)
         table[top + sign * values] = np.interp(values, magnitude[order], shifts[chosen][order])

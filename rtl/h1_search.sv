@@ -117,8 +117,8 @@ module h1_search (
         if (h1 != HIGHEST) begin
           h1 <= h1 + 6'sd1;
         end else begin
-          // rank by width, since a clipped range is at least as wide as seen; a tie goes to an
-          // unclipped range, whose middle is known, and then to the lower boost code
+          // rank by the width seen, which a clipped range can only exceed. An unclipped range
+          // wins a tie, because its middle is known, and then the lower boost code.
           if (boost_width_next != 7'd0
               && (best_width == 7'd0
                   || boost_width_next > best_width
