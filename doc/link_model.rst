@@ -381,7 +381,8 @@ sent for the next 4000 word clocks of PRBS7. Two runs go side by side.
 The bench also prints the trims, flags and offsets left, says when a start never settles, and says when the
 step is not tracked to within 10 mV. It exits non-zero when a run cannot run.
 
-With the typical set (``benches/model.py --load tests/cases/link_typical.json``, model with the real logic):
+At typical (``make model``, model with the real logic, the same figures with
+``benches/model.py --load tests/cases/link_typical.json``):
 
 ========================================  ================================================
 Figure                                    Typical
@@ -403,6 +404,8 @@ on a shared machine). ngspice reported 307 s of analysis for the clock deck, 285
 for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 5 to 9 s for
 each short-channel one and 35 s for the slicer deck. This is over the aim of 3 CPU minutes
 a corner, and the note link-model-cost records what was done to bring it down.
+The three logic runs add about 70 CPU seconds, and ``make model`` at typical took 10.8 CPU
+minutes and 6.2 minutes of wall time in all.
 
 Tests
 -----

@@ -3,8 +3,8 @@ rx_logic first cut
 
 The first cut of the logic was run under cocotb against a minimal development stand-in of the lane model,
 because the project's model did not exist yet. The stand-in is not part of the repository, so the failures below
-are recorded by cause and fix, with no figures. The cases of ``benches/logic.py`` have not yet been run on the
-project's model.
+are recorded by cause and fix, with no figures. The runs on the project's model are recorded in the note on
+the logic bench on the link model.
 
 Tracking votes blocked on PRBS7
 -------------------------------
