@@ -525,7 +525,7 @@ Results on the model
    * - settle time of the training run
      - 1228 word clocks
    * - cost
-     - 6.6 CPU minutes (4.1 minutes of wall time in two processes)
+     - 6.6 to 7.5 CPU minutes (4 to 6 minutes of wall time in two processes on a shared machine)
 
 crossing_high_end cannot be set up, because the measured cph line never needs code 31 at the qsel that the
 preamble read picks. offset_step_tracked fails because no trim moves. At the trained codes every selected

@@ -33,21 +33,24 @@ at typical and Slicer and DACs at typical):
   none at code 4.
 - A 20 mV offset moves the ones' and zeros' decision times apart by about 4 ps.
 
-This is the concern that the late clock review left open, now run: one late step (45 ps here) is ten times the
-shift that the offset causes and four times the whole spread of the decisions. The logic does the safe thing
-and holds the trims, because a read that carries no one-sided late flag never votes.
+The note Late clock against slicer decision time left this open, and the model now shows it. One late step
+(45 ps here) is ten times the shift that the offset causes and four times the whole spread of the decisions.
+The logic does the safe thing and holds the trims, because a read that carries no one-sided late flag never
+votes.
 
 Earlier runs
 ------------
 
-Before the changes in the logic bench note, the bench ran with the search ranking that chose boost 1 and h1 code
-4 on the long channel, where the selected overdrives are smaller and spread wider. There the late flags did
-resolve, and the trims moved, but not to zero offset: with all eight decisions counted and the bit-weight trim
-table, the trims went from 7, 0, 0, -8 to 16, -1, 16, -8 and left -38.2, 24.6, -45.1 and 42.6 mV, and with the
-model changes alone from 2, -2, 1, -5 to 7, -2, 9, -5, leaving -0.9, 26.4, -16.5 and 28.6 mV. A late-flag vote
-balances the overdrives of the selected ones and zeros, so it sets each slicer's threshold to the middle of its
-own eye. Where the h1 code misplaces the unrolled thresholds, that middle is not zero offset, and the vote
-moves the trim away from the code that calibration found. Neither run is reproducible from the current tree.
+Before the changes recorded in the note Logic bench on the link model, the bench ran with the search ranking that
+chose boost 1 and h1 code 4 on the long channel, where the selected overdrives are smaller and spread wider. There
+the late flags did resolve and the trims moved, but not to zero offset. With all eight decisions counted and the
+bit-weight trim table, the trims went from 7, 0, 0, -8 to 16, -1, 16, -8 and left -38.2, 24.6, -45.1 and 42.6 mV,
+and with the model changes alone from 2, -2, 1, -5 to 7, -2, 9, -5, leaving -0.9, 26.4, -16.5 and 28.6 mV. A
+late-flag vote balances the overdrives of the selected ones and zeros, so it sets each slicer's threshold to the
+middle of its own eye. Where the h1 code misplaces the unrolled thresholds, that middle is not zero offset, and the
+vote moves the trim away from the code that calibration found. Both runs were ``make logic``, the first on the tree
+as the logic was merged and the second with the model changes but before the search fix, so neither comes from the
+current tree.
 
 Open
 ----

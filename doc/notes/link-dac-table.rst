@@ -14,7 +14,7 @@ Cause
 
 The model filled the codes between the measured ones (±1, 2, 4, 8, 16, 32, 63) with a least-squares fit of a
 base step and six bit weights. The trim DAC steps 13.3 mV at code 1 and only 1.2 mV from code 1 to code 2,
-because of the switch charge recorded in the trim DAC first step note, and it compresses at high codes. Through
+because of the switch charge recorded in the note Trim DAC first step, and it compresses at high codes. Through
 such a transfer the fit gives positive weights to the low bits, and the table came out far from monotonic:
 
 ======  ===========  ==================

@@ -3,8 +3,9 @@ Logic bench on the link model
 
 The logic and the link model were written side by side, the logic against a stand-in of the lane. This note
 records what did not fit when the bench first ran the logic on ``LaneModel`` with the committed typical set, and
-what was changed. The design failures that came out of the same runs have notes of their own (link model trim
-table, boost ranking of the h1 search, late-flag tracking, cph high end).
+what was changed. The design failures that came out of the same runs have notes of their own (Trim table of the
+link model, Boost ranking of the h1 search, Late-flag tracking on the link model, cph high end in the logic
+bench).
 
 Word delay
 ----------
