@@ -887,8 +887,8 @@ def dac_table(entry, bits):
 
     The bit currents are exact binary ratios in the schematic, so the shift is a smooth function
     of the code, compressed at high codes and with a step off zero from switch charge. A fit of
-    bit weights through such a transfer is not monotonic (trim code 7 came out below code 1), so
-    each sign is interpolated linearly in the code between its own measured codes.
+    bit weights through such a transfer is not monotonic, so each sign is interpolated linearly
+    in the code between its own measured codes.
     """
     codes = np.asarray(entry["codes"], dtype=int)
     shifts = np.asarray(entry["shift_mv"], dtype=float)
