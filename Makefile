@@ -88,5 +88,10 @@ ctle-headroom: all
 	  $(PYTHON) benches/ctle_headroom.py --corner $$corner --rundir build/runs/ctle_headroom_$$corner || exit 1; \
 	done
 
+# one training on the typical model, its trims against word clocks
+.PHONY: training-trace
+training-trace: deps
+	$(PYTHON) benches/logic.py --rundir build/runs/training_trace --plot doc/plots/training_trace.png
+
 clean:
 	rm -rf build
