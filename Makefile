@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup clean
+.PHONY: all deps netlists channels lane test signoff term-powerup dac-transfer dac-transfer-short trim-carry clean
 
 all: netlists channels
 
@@ -46,6 +46,18 @@ term-powerup: all
 	  $(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
 	done
+
+# threshold at every trim and threshold code, and the trim carry at swept clock phases
+dac-transfer: all
+	$(PYTHON) benches/dac_transfer.py --corner typical --corner slow --corner fast \
+	  --rundir build/runs/dac_transfer --table doc/dac_transfer.csv
+
+dac-transfer-short: all
+	$(PYTHON) benches/dac_transfer.py --corner $(CORNER) --short --rundir build/runs/dac_transfer_short
+
+trim-carry: all
+	$(PYTHON) benches/trim_carry.py --corner typical --corner slow --corner fast \
+	  --rundir build/runs/trim_carry
 
 clean:
 	rm -rf build
