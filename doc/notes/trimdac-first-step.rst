@@ -46,3 +46,5 @@ Status
 The first cut stays in the lane. The 2.5 mV LSB is not met and is listed in ``signoff/pending``. Two ways remain:
 a DAC of whole unit cells with about 5 uA trim LSB and a slicer pair with less transconductance per microampere,
 or a DAC whose step is set on purpose by binary-weighted switched capacitance.
+
+The steered cell of the note trim DAC steering has replaced this cell.

@@ -55,3 +55,18 @@ steps away from zero were 1.0 to 1.6 mV an LSB at fast and 3.0 to 4.2 mV at slow
 The first attempt was run with ``benches/slicer_threshold.sp`` at typical and fast (``python3 -m enatrim.spice
 benches/slicer_threshold.sp --corner typical``), with a 2.5 µA trim LSB and a 5 µA threshold LSB. At fast its
 trim +63 moved the threshold by -39.2 mV and at typical by -56.8 mV, about 0.6 and 0.9 mV an LSB.
+
+Status
+------
+
+The steered cell with keepers is monotonic over the short code set at fast and slow, with no step at zero
+larger than 4.3 mV at slow and 2.3 mV at fast, and the trim range is ±82.9 mV at fast, the weakest corner. The
+steps of at most 2.5 mV are not met at slow, the strongest corner, where they are 2.9 to 4.8 mV. The ratio of the
+slow to the fast step is about 2.4, while the range and step limits together allow at most 2.5 mV over 80/63 mV,
+about 2.0, even for a perfectly linear DAC. A fixed reference current cannot meet both, because the slicer's
+transconductance at 0.70 V input common mode (slow) is much lower than at 1.05 V (fast). Two ways remain: a DAC
+reference that follows the slicer pair's transconductance (for example a replica pair biased at the slicer input
+common mode), or a slicer pair whose transconductance spreads less over the corners.
+
+The steps at the major carries exceed their neighbours by about 1.5 mV at both corners. Each bit is built from
+the same unit, so the static currents are in exact ratio, and the cause has not been analysed.
