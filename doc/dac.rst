@@ -110,9 +110,29 @@ would miss the 3 mV threshold-quantisation line of the vertical budget, but this
 At slow, decisions within a few tens of microvolts of the threshold are still open 700 ps after the clock. The
 bisection then takes the larger output, so these decisions only set the last step of the search.
 
-Every bit current flows at every code, so the supply current of the DACs does not depend on the code. From the
-unit counts it is 335 µA for trimdac and 350 µA for thdac at 5 µA a unit, 3.3 mW for the four slicers' DACs at
-1.2 V, over the 2.6 mW line of Enatrim architecture, Budgets, for the slicers with their DACs.
+Every bit current flows at every code. From the unit counts it is 335 µA for trimdac and 350 µA for thdac at 5
+µA a unit. ``benches/slicer_resolve.sp`` at typical (``python3 -m enatrim.spice benches/slicer_resolve.sp
+--corner typical``, schematic) gives the figures below for one slicer with both DACs. Four slicers with their
+DACs draw 3.8 mW at codes zero, over the 2.6 mW line of Enatrim architecture, Budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Figure, typical
+     - Value
+   * - decision at 20 mV (ps)
+     - 270
+   * - decision at 1 mV (ps)
+     - 394
+   * - kickback, peak (mV)
+     - 3.3
+   * - supply power, codes zero (µW)
+     - 949
+   * - supply power, threshold 16 and trim 32 (µW)
+     - 737
+   * - clock input (fF)
+     - 57.5
 
 Testbenches
 -----------
