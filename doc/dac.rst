@@ -134,6 +134,12 @@ DACs draw 3.8 mW at codes zero, over the 2.6 mW line of Enatrim architecture, Bu
    * - clock input (fF)
      - 57.5
 
+``benches/slicer_threshold.sp`` at typical (same command form, schematic, second decision after start, ideal 5
+µA reference) gives threshold codes ±16 at +50.4 and -51.0 mV and ±31 at +101.1 and -101.7 mV (mean step 3.27
+mV, code 16 within 0.6 LSB of the straight line), trim codes +1 and -1 at -1.46 and +2.44 mV, and ±63 at -91.8
+and +92.5 mV (mean step 1.46 mV). The sign alone at code zero moves the threshold by -0.73 mV (thdac) and +0.85 mV
+(trimdac).
+
 Testbenches
 -----------
 
