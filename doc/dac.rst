@@ -161,3 +161,12 @@ bit through two kit inverters from 200 Ω with bit 5 moving 40 ps ahead of bits 
 phases from 0 to 1620 ps after a rising clock edge, in steps of 200 ps and of 10 to 20 ps just before the next
 edge. A decision of the wrong sign means that the code change moved the threshold by more than one LSB. ``make
 trim-carry`` runs it at the three corners.
+
+Carry
+-----
+
+At slow the carry bench found one decision disturbed by more than 46 mV when the code changed 200 ps before a
+rising clock edge, and a threshold taken 440 ps after a change from 31 to 32 lay about 15 LSB beyond the one of
+31. A new code therefore needs more settling than the latch gives it. The run is described in the note trim DAC
+carry settling.
+
