@@ -41,7 +41,7 @@ def deck(corner):
         f"vclk sclk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})")
     lines = [
         text,
-        ".param first = 2n second = 5n mode = 0",
+        ".param first = 2n second = 5n",
         "",
         "* code bus from logic output inverters, 31 before the first change, 32 until the second",
         ".subckt drive in out vdd vss",
