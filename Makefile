@@ -7,6 +7,8 @@ CORNER ?= typical
 
 .PHONY: all deps netlists channels lane test signoff term-powerup rtl-lint logic pd-flags clean
 
+.PHONY: all deps netlists channels lane test signoff term-powerup dac-transfer dac-transfer-short trim-carry clean
+
 all: netlists channels
 
 deps:
@@ -92,6 +94,18 @@ ctle-headroom: all
 .PHONY: training-trace
 training-trace: deps
 	$(PYTHON) benches/logic.py --rundir build/runs/training_trace --plot doc/plots/training_trace.png
+
+# threshold at every trim and threshold code, and the trim carry at swept clock phases
+dac-transfer: all
+	$(PYTHON) benches/dac_transfer.py --corner typical --corner slow --corner fast \
+	  --rundir build/runs/dac_transfer --table doc/dac_transfer.csv
+
+dac-transfer-short: all
+	$(PYTHON) benches/dac_transfer.py --corner $(CORNER) --short --rundir build/runs/dac_transfer_short
+
+trim-carry: all
+	$(PYTHON) benches/trim_carry.py --corner typical --corner slow --corner fast \
+	  --rundir build/runs/trim_carry
 
 clean:
 	rm -rf build
