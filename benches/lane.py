@@ -521,12 +521,12 @@ def analyse(record, bits, early, threshold, compare):
     chosen = []
     for _, phase, index in order:
         _, decided, select, _ = phases[phase]
-        value = decided["p" if select[index] else "m"][index]
-        chosen.append(max(value, 0))
+        chosen.append(int(decided["p" if select[index] else "m"][index]))
     slicer_offset, slicer_errors, slicer_bits = measure.align(sent, chosen, SETTLE, len(chosen) - SETTLE)
     if slicer_offset + SETTLE < lead:
         raise BenchError("compared decisions start before the first transmitted bit")
-    results.update(slicer_errors=slicer_errors, slicer_bits=slicer_bits)
+    undecided = chosen[SETTLE:SETTLE + slicer_bits].count(-1)
+    results.update(slicer_errors=slicer_errors, slicer_bits=slicer_bits, slicer_undecided=undecided)
 
     # eye of every slicer over its selected decisions
     samples, expected, selected, limits = [], [], [], []

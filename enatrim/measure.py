@@ -19,12 +19,15 @@ def _record(time, signal):
     return time, signal
 
 
-def _bits(values, what):
+def _bits(values, what, undecided=False):
     values = np.asarray(values)
     if values.ndim != 1 or values.size == 0:
         raise ValueError(f"{what} must be a non-empty list of bits")
-    if not np.all((values == 0) | (values == 1)):
-        raise ValueError(f"{what} holds a value other than 0 or 1")
+    allowed = (values == 0) | (values == 1)
+    if undecided:
+        allowed |= values == -1
+    if not np.all(allowed):
+        raise ValueError(f"{what} holds a value other than {'-1, ' if undecided else ''}0 or 1")
     return values.astype(int)
 
 
@@ -131,10 +134,11 @@ def align(sent, received, settle, compare):
     """Offset of received in sent, with its errors and the count of bits compared.
 
     received[k] lines up with sent[offset + k]. The first settle received bits
-    are not compared.
+    are not compared. A received -1 is an undecided bit and an error against
+    either sent bit.
     """
     sent = _bits(sent, "sent")
-    received = _bits(received, "received")
+    received = _bits(received, "received", undecided=True)
     if settle < 0 or compare < 1:
         raise ValueError("settle must be 0 or more and compare 1 or more")
     bits = min(compare, received.size - settle)

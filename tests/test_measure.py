@@ -1,3 +1,4 @@
+import itertools
 import math
 import subprocess
 
@@ -216,13 +217,26 @@ def test_align_short_record_compares_fewer_bits():
     assert align(sent, received, 16, 127) == (5, 1, 84)
 
 
+def test_align_counts_undecided_as_error():
+    sent = prbs7(400)
+    received = sent[37:37 + 200]
+    one = next(position for position in range(20, 140) if received[position] == 1)
+    zero = next(position for position in range(20, 140) if received[position] == 0)
+    for position in (4, one, zero):
+        received[position] = -1
+    assert align(sent, received, 16, 127) == (37, 2, 127)
+
+
 @pytest.mark.parametrize("sent, received, settle", [
     (prbs7(400), [], 16),
     ([], prbs7(100), 16),
     (prbs7(400), prbs7(16), 16),
     (prbs7(400), prbs7(99) + [2], 16),
     (prbs7(100), prbs7(150), 16),
-], ids=["empty received", "empty sent", "only settling bits", "not a bit", "sent too short"])
+    (prbs7(400), prbs7(99) + [-2], 16),
+    ([-1] + prbs7(399), prbs7(100), 16),
+], ids=["empty received", "empty sent", "only settling bits", "not a bit", "sent too short",
+        "not undecided", "undecided sent"])
 def test_align_garbled(sent, received, settle):
     with pytest.raises(ValueError):
         align(sent, received, settle, 127)
@@ -245,6 +259,23 @@ def test_eye_one_margin_worst():
     samples, sent, threshold = SECOND
     eye, _ = eye_mv([samples], [sent], [threshold], [[True] * 4])
     assert eye == pytest.approx(40.0)
+
+
+# every order of one slicer's samples, limited by a zero and by a one
+ZERO_LIMITED = ([(-0.02, 0), (-0.20, 0), (0.40, 1), (0.18, 1)], 0.05, 140.0)
+ONE_LIMITED = ([(-0.10, 0), (-0.30, 0), (0.50, 1), (0.08, 1)], 0.0, 160.0)
+
+
+@pytest.mark.parametrize("case", [ZERO_LIMITED, ONE_LIMITED], ids=["zero limits", "one limits"])
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))),
+                         ids=lambda order: "".join(map(str, order)))
+def test_eye_every_sample_order(case, order):
+    points, threshold, expected = case
+    samples = [points[index][0] for index in order]
+    sent = [points[index][1] for index in order]
+    eye, per_slicer = eye_mv([samples], [sent], [threshold], [[True] * 4])
+    assert eye == pytest.approx(expected)
+    assert per_slicer == pytest.approx([expected])
 
 
 def test_eye_negative_threshold():
