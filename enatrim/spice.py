@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -85,6 +86,75 @@ def failed(log):
         if "simulation interrupted" in text or "aborted" in text:
             return True
     return False
+
+
+class Session:
+    """One ngspice process fed command by command, so that a transient can pause and resume.
+
+    Every batch of commands ends with an echo into a marker file, and the batch counts as
+    carried out once the marker exists. ngspice buffers its log, so the log is checked for
+    errors when the session closes.
+    """
+
+    PAUSE_LINES = ("doanalyses: pause requested", "simulation interrupted", "tran simulation interrupted")
+
+    def __init__(self, deck, rundir, minutes=30):
+        self.rundir = pathlib.Path(rundir)
+        self.rundir.mkdir(parents=True, exist_ok=True)
+        (self.rundir / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\n")
+        (self.rundir / "deck.sp").write_text(deck)
+        self.record = open(self.rundir / "commands.txt", "w")
+        self.log = open(self.rundir / "ngspice.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "deck.sp"], cwd=self.rundir, env=dict(os.environ, PDK=KIT),
+            stdin=subprocess.PIPE, stdout=self.log, stderr=subprocess.STDOUT, text=True,
+        )
+        self.deadline = time.monotonic() + 60 * minutes
+        self.batches = 0
+
+    def send(self, *commands):
+        """Carry out the commands and wait for them; raise if ngspice stops or runs out of time."""
+        self.batches += 1
+        marker = self.rundir / f"done{self.batches}"
+        text = "\n".join(commands) + f"\necho done > {marker.name}\n"
+        self.record.write(text)
+        self.record.flush()
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise RuntimeError(f"ngspice stopped in {self.rundir}, see ngspice.log") from error
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise RuntimeError(f"ngspice stopped in {self.rundir}, see ngspice.log")
+            if time.monotonic() > self.deadline:
+                self.process.kill()
+                raise RuntimeError(f"ngspice ran out of time in {self.rundir}")
+            time.sleep(0.1)
+        marker.unlink()
+
+    def abort(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.record.close()
+        self.log.close()
+
+    def close(self):
+        """Quit ngspice and return its log; raise on any error that it reported."""
+        if self.process.poll() is None:
+            try:
+                self.process.communicate("quit\n", timeout=120)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.record.close()
+        self.log.close()
+        log = (self.rundir / "ngspice.log").read_text()
+        kept = [line for line in log.splitlines() if line.strip().lower() not in self.PAUSE_LINES]
+        if self.process.returncode != 0 or failed("\n".join(kept)):
+            raise RuntimeError(f"ngspice failed in {self.rundir}, see ngspice.log")
+        return log
 
 
 def numbers(log, names):

@@ -1,6 +1,6 @@
 import pytest
 
-from enatrim import spice
+from enatrim import measure, spice
 
 
 def test_figure_names_with_error_are_not_failures():
@@ -41,3 +41,41 @@ def test_numbers_reads_printed_figures():
 def test_numbers_missing_figure_raises():
     with pytest.raises(RuntimeError):
         spice.numbers("errors = 0\n", ["errors", "eye_mv"])
+
+
+# pausing session
+
+HALVES = """rc halves
+r1 in mid 1k
+r2 mid 0 1k
+c1 mid 0 0.1p
+vin in 0 0
+iinj 0 mid pwl(0 0 2n 0 2.01n 1m 10n 1m)
+.end
+"""
+
+
+def session_record(tmp_path, commands):
+    session = spice.Session(HALVES, tmp_path)
+    for batch in commands:
+        session.send(*batch)
+    return session, session.close()
+
+
+def test_session_changes_a_source_while_paused(tmp_path):
+    _, log = session_record(tmp_path, [
+        ["set wr_singlescale", "set wr_vecnames", "stop when time > 3n", "tran 10p 10n 0 10p",
+         "wrdata first.txt mid"],
+        ["alter @iinj[pwl] = [ 0 0 2n 0 2.01n 1m 5n 1m 5.01n -2m 10n -2m ]", "delete all", "resume",
+         "wrdata second.txt mid"],
+    ])
+    first = measure.read_wrdata(tmp_path / "first.txt", ["mid"])
+    second = measure.read_wrdata(tmp_path / "second.txt", ["mid"])
+    assert 3e-9 <= first["time"][-1] < 3.1e-9
+    assert second["time"][-1] == pytest.approx(10e-9)
+    assert measure.sample(second["time"], second["mid"], [4e-9, 9e-9]) == pytest.approx([0.5, -1.0], rel=1e-3)
+
+
+def test_session_error_raises(tmp_path):
+    with pytest.raises(RuntimeError):
+        session_record(tmp_path, [["tran 10p 10n", "wrdata out.txt nosuchnode"]])
