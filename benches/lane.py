@@ -2,7 +2,6 @@
 """Enatrim lane bench: PRBS7 through a channel into the whole receiver lane."""
 
 import argparse
-import concurrent.futures
 import json
 import os
 import pathlib
@@ -54,10 +53,10 @@ SLICER_CLOCK_LOAD = 80e-15
 PHASE_CLOCK = "clk_s"
 PHASE_OUTPUTS = {"p": ("opp", "onp"), "m": ("opm", "onm")}
 
-# threshold search, differential drive at the slicer inputs
+# threshold search ahead of the data, differential drive at the slicer inputs
 SEARCH_LIMIT = 0.3
-SEARCH_LEVELS = 3
-SEARCH_ROUNDS = 5
+SEARCH_STEPS = 10
+SEARCH_TURNS = 2 + SEARCH_STEPS
 SEARCH_SETTLE = 2
 
 
@@ -202,141 +201,160 @@ def clock_delays(record):
     return delays
 
 
-# thresholds, one chain per slicer so that all four are searched at once
-
-def level_changes(first_edge, count):
-    """Times at which the drive moves to each following level, half a clock period before its edge."""
-    return [first_edge + (SEARCH_SETTLE + index) * CLOCK_PERIOD - UI for index in range(1, count)]
-
-
-def staircase(levels, first_edge, common, sign):
-    """PWL of one pad side, every level held for one sampling edge after a settling hold."""
-    times, volts = [0.0], [levels[0]]
-    for change, level in zip(level_changes(first_edge, len(levels)), levels[1:]):
-        times += [change, change + CLOCK_EDGE]
-        volts += [volts[-1], level]
-    return prbs.pwl_text(times, [common + sign * level / 2 for level in volts])
-
+# thresholds, taken in the lane session ahead of the data with quiet pads
 
 def sampling_edge(first_clock, phase):
     return first_clock + (0 if phase == "even" else UI)
 
 
-def search_deck(setup, values, drive, data, delays):
-    clocks, first_clock = clock_sources(0.0)
-    count = len(next(iter(drive.values())))
-    last = max(sampling_edge(first_clock, phase) + delays[phase] for phase in ("even", "odd"))
-    stop = last + (SEARCH_SETTLE + count - 1) * CLOCK_PERIOD + 1.75 * UI
-    lines = [
-        "Enatrim lane, slicer thresholds",
-        *includes(setup),
-        "vdd vdd 0 {vdd}",
-        *spice.control_sources(values, CONTROL_RESISTANCE),
-        *clocks,
-        *CLOCK_FRONT,
-    ]
-    lines += [
-        f"ib 0 ibias {BIAS_CURRENT:g}",
-        f"rb ibias 0 {BIAS_SHUNT:g}",
-        "xbias ibias nctle ndac vdd 0 bias",
-    ]
-    for index, slicer in enumerate(SLICERS):
-        phase, polarity = slicer_phase(slicer)
-        clock = "clk_i" if phase == "even" else "clk_ib"
-        edge = sampling_edge(first_clock, phase) + delays[phase]
-        select = "control_high" if polarity == "p" else "control_low"
-        selectb = "control_low" if polarity == "p" else "control_high"
-        k = f"_{index}"
-        flags = [f"{flag}_{polarity}{k}" for polarity in "pm" for flag in ("up", "dn", "lateup", "latedn")]
-        lines += [
-            f"* {slicer}",
-            f"vp{k} sp{k} 0 {staircase(drive[slicer], edge, data['common'], 1)}",
-            f"vn{k} sn{k} 0 {staircase(drive[slicer], edge, data['common'], -1)}",
-            f"rp{k} sp{k} datap{k} {data['resistance']:.6g}",
-            f"rn{k} sn{k} datan{k} {data['resistance']:.6g}",
-            f"cwp{k} datap{k} 0 30f",
-            f"cwn{k} datan{k} 0 30f",
-            spice.continued([f"xphase{k}", f"datap{k}", f"datan{k}", clock, "clk_cal", "cal",
-                       "late0", "late1", "late2", "late3", select, selectb,
-                       *phase_codes(phase), "track", "clr", *flags,
-                       f"q{k}", f"qb{k}", "ndac", "vdd", "0", "dfe_phase"]),
-        ]
-    vectors = {"vdd_level": "v(vdd)"}
-    for index, slicer in enumerate(SLICERS):
-        _, polarity = slicer_phase(slicer)
-        positive, negative = PHASE_OUTPUTS[polarity]
-        vectors[f"input_{slicer}"] = f"v(datap_{index}) - v(datan_{index})"
-        vectors[f"clock_{slicer}"] = f"v(xphase_{index}.{PHASE_CLOCK})"
-        vectors[f"op_{slicer}"] = f"v(xphase_{index}.{positive})"
-        vectors[f"on_{slicer}"] = f"v(xphase_{index}.{negative})"
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {stop:.6g} 0 10p",
-        *[f"let {vector} = {expression}" for vector, expression in vectors.items()],
-        spice.continued(["wrdata", "search.txt", *vectors]),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", list(vectors)
+def search_plan(clock_delay, delays):
+    """Nominal slicer clock edges of the search in time order, as (time, phase, slicer, turn).
+
+    The p and m slicers of a phase take its edges in turn. A slicer's first two turns are the
+    ends of the search range and every later turn halves its bracket.
+    """
+    _, first_clock = clock_sources(clock_delay)
+    plan = []
+    for phase in ("even", "odd"):
+        for index in range(2 * SEARCH_TURNS):
+            edge = sampling_edge(first_clock, phase) + delays[phase] + (SEARCH_SETTLE + index) * CLOCK_PERIOD
+            plan.append((edge, phase, phase + "pm"[index % 2], index // 2))
+    plan.sort()
+    if np.any(np.diff([edge for edge, *_ in plan]) < UI / 2):
+        raise BenchError("even and odd slicer clocks lie too close for the threshold search")
+    return plan
 
 
-def staircase_decisions(record, slicer, levels, first_edge):
-    """(drive, sampled input, decision) for every level, decision None when neither output fired."""
+def search_lead(plan):
+    """Time held back from the data for the search, whole words so that the word phase is kept."""
+    return WORD_PERIOD * np.ceil((plan[-1][0] + 2 * UI) / WORD_PERIOD)
+
+
+def change_time(plan, position):
+    """Middle of the drive's change from the level of one search edge to the level of the next."""
+    if position == 0:
+        return plan[0][0] - UI / 2
+    return 0.5 * (plan[position - 1][0] + plan[position][0])
+
+
+def search_drive(plan, levels, resistance):
+    """PWL corners of the search current, held after the last level set and zero after the search."""
+    times, values = [0.0], [levels[plan[0][2], 0]]
+    for position, (_, _, slicer, turn) in enumerate(plan):
+        if (slicer, turn) not in levels:
+            break
+        if position:
+            middle = change_time(plan, position)
+            times += [middle - CLOCK_EDGE / 2, middle + CLOCK_EDGE / 2]
+            values += [values[-1], levels[slicer, turn]]
+    else:
+        middle = plan[-1][0] + UI / 2
+        times += [middle - CLOCK_EDGE / 2, middle + CLOCK_EDGE / 2]
+        values += [values[-1], 0.0]
+    return times, [value / (2 * resistance) for value in values]
+
+
+def alter_drive(times, currents):
+    corners = " ".join(f"{time:.6e} {current:.6e}" for time, current in zip(times, currents))
+    return f"alter @isearch[pwl] = [ {corners} ]"
+
+
+SEARCH_NODES = {
+    "data_p": "xlane.datap", "data_n": "xlane.datan", "vdd_level": "vdd",
+    "clock_even": f"xlane.xeven.{PHASE_CLOCK}", "clock_odd": f"xlane.xodd.{PHASE_CLOCK}",
+}
+for _slicer in SLICERS:
+    SEARCH_NODES[f"op_{_slicer}"] = f"xlane.x{_slicer[:-1]}.{PHASE_OUTPUTS[_slicer[-1]][0]}"
+    SEARCH_NODES[f"on_{_slicer}"] = f"xlane.x{_slicer[:-1]}.{PHASE_OUTPUTS[_slicer[-1]][1]}"
+del _slicer
+
+
+def search_record(path):
+    columns = measure.read_wrdata(path, list(SEARCH_NODES.values()))
+    record = {"time": columns["time"]}
+    record.update({name: columns[node] for name, node in SEARCH_NODES.items()})
+    record["data"] = record["data_p"] - record["data_n"]
+    return record
+
+
+def edge_decision(record, nominal, phase, slicer):
+    """Sampled input and decision at the clock edge near nominal, None when neither output fired."""
     time = record["time"]
     half = 0.5 * float(np.mean(record["vdd_level"]))
-    edges = measure.crossings(time, record[f"clock_{slicer}"], half, "rise")
-    changes = level_changes(first_edge, len(levels))
-    starts = [changes[0] - CLOCK_PERIOD] + changes
-    found = []
-    for level, start in zip(levels, starts):
-        inside = edges[(edges > start + CLOCK_EDGE) & (edges <= start + CLOCK_PERIOD)]
-        if inside.size != 1 or inside[0] + 1.5 * UI > time[-1]:
-            raise BenchError(f"{slicer} has {inside.size} clock edges for one level of the threshold search")
-        edge = inside[0]
-        window = (time >= edge) & (time <= edge + 1.5 * UI)
-        fired_p = np.max(record[f"op_{slicer}"][window]) > half
-        fired_n = np.max(record[f"on_{slicer}"][window]) > half
-        if fired_p and fired_n:
-            raise BenchError(f"{slicer} fired both outputs in the threshold search")
-        sampled = float(measure.sample(time, record[f"input_{slicer}"], [edge])[0])
-        found.append((level, sampled, 1 if fired_p else 0 if fired_n else None))
-    return found
+    edges = measure.crossings(time, record[f"clock_{phase}"], half, "rise")
+    inside = edges[np.abs(edges - nominal) < UI / 2]
+    if inside.size != 1 or inside[0] + 1.5 * UI > time[-1]:
+        raise BenchError(f"{inside.size} {phase} clock edges at {nominal * 1e9:.3f} ns of the threshold search")
+    edge = inside[0]
+    window = (time >= edge) & (time <= edge + 1.5 * UI)
+    fired_p = np.max(record[f"op_{slicer}"][window]) > half
+    fired_n = np.max(record[f"on_{slicer}"][window]) > half
+    if fired_p and fired_n:
+        raise BenchError(f"{slicer} fired both outputs in the threshold search")
+    sampled = float(measure.sample(time, record["data"], [edge])[0])
+    return sampled, 1 if fired_p else 0 if fired_n else None
 
 
-def thresholds(setup, values, data, delays, folder):
-    """Narrow each slicer's bracket round by round; the threshold is the middle of the sampled inputs."""
-    drive = {slicer: list(np.linspace(-SEARCH_LIMIT, SEARCH_LIMIT, SEARCH_LEVELS + 2)) for slicer in SLICERS}
-    _, first_clock = clock_sources(0.0)
+def bracket(low, high, slicer, turn, level, sampled, decision):
+    """Narrow a slicer's bracket by one decision; the range ends must decide 0 and 1."""
+    if turn < 2 and decision != turn:
+        raise BenchError(f"{slicer} threshold lies outside the search range")
+    if decision in (0, None) and (slicer not in low or level > low[slicer][0]):
+        low[slicer] = (level, sampled)
+    if decision in (1, None) and (slicer not in high or level < high[slicer][0]):
+        high[slicer] = (level, sampled)
+    if slicer in low and slicer in high and low[slicer][0] > high[slicer][0]:
+        raise BenchError(f"{slicer} decided 0 above a level at which it decided 1")
+
+
+def search_thresholds(session, plan, resistance, stop, folder):
+    """Bisect every slicer's threshold, pausing the transient to set each next level from the last decision.
+
+    The threshold is the middle of the sampled inputs at the bracket ends.
+    """
+    levels = {}
+    for slicer in SLICERS:
+        levels[slicer, 0], levels[slicer, 1], levels[slicer, 2] = -SEARCH_LIMIT, SEARCH_LIMIT, 0.0
     low, high = {}, {}
-    for round_index in range(SEARCH_ROUNDS):
-        deck, vectors = search_deck(setup, values, drive, data, delays)
-        trial = pathlib.Path(folder) / f"round{round_index}"
-        spice.run(deck, trial)
-        record = measure.read_wrdata(trial / "search.txt", vectors)
-        for slicer in SLICERS:
-            phase, _ = slicer_phase(slicer)
-            edge = sampling_edge(first_clock, phase) + delays[phase]
-            found = staircase_decisions(record, slicer, drive[slicer], edge)
-            if round_index == 0 and (found[0][2] != 0 or found[-1][2] != 1):
-                raise BenchError(f"{slicer} threshold lies outside the search range")
-            for level, sampled, decision in found:
-                if decision in (0, None) and (slicer not in low or level > low[slicer][0]):
-                    low[slicer] = (level, sampled)
-                if decision in (1, None) and (slicer not in high or level < high[slicer][0]):
-                    high[slicer] = (level, sampled)
-            bottom, top = low[slicer][0], high[slicer][0]
-            steps = np.arange(1, SEARCH_LEVELS + 1) / (SEARCH_LEVELS + 1)
-            drive[slicer] = list(bottom + (top - bottom) * steps)
-    return {slicer: 0.5 * (low[slicer][1] + high[slicer][1]) for slicer in SLICERS}
+    done = 0
+    pauses = 0
+    while done < len(plan):
+        pending = [position for position, (_, _, slicer, turn) in enumerate(plan) if (slicer, turn) not in levels]
+        if pending:
+            pause = change_time(plan, pending[0]) - CLOCK_EDGE / 2 - UI / 4
+        else:
+            pause = plan[-1][0] + 2 * UI
+        command = f"tran 2p {stop:.6g} 0 10p" if pauses == 0 else "resume"
+        pauses += 1
+        path = pathlib.Path(folder) / "search.txt"
+        session.send(alter_drive(*search_drive(plan, levels, resistance)), "delete all",
+                     f"stop when time > {pause:.6e}", command,
+                     " ".join(["wrdata", str(path), *SEARCH_NODES.values()]))
+        record = search_record(path)
+        if record["time"][-1] < pause:
+            raise BenchError(f"the threshold search stopped at {record['time'][-1] * 1e9:.3f} ns")
+        while done < len(plan) and plan[done][0] + 2 * UI <= record["time"][-1]:
+            nominal, phase, slicer, turn = plan[done]
+            sampled, decision = edge_decision(record, nominal, phase, slicer)
+            bracket(low, high, slicer, turn, levels[slicer, turn], sampled, decision)
+            if turn + 1 < SEARCH_TURNS and (slicer, turn + 1) not in levels:
+                levels[slicer, turn + 1] = 0.5 * (low[slicer][0] + high[slicer][0])
+            done += 1
+        if pending and (plan[pending[0]][2], plan[pending[0]][3]) not in levels:
+            raise BenchError("a threshold search level was due before the decision it rests on")
+    session.send("delete all")
+    return {slicer: 0.5 * (low[slicer][1] + high[slicer][1]) for slicer in SLICERS}, pauses
 
 
 # lane transient
 
-def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
+def lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, drive):
+    """The lane with the search current at the slicer inputs, then PRBS7 at the pads after lead.
+
+    The deck has no control section, the session runs it.
+    """
     clocks, first_clock = clock_sources(clock_delay)
-    release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD
+    release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD + lead
     channel_file = ROOT / "build" / "channel" / f"channel_{name}.sp"
     flags = [f"{flag}_{slicer}" for slicer in SLICERS for flag in ("up", "dn", "lateup", "latedn")]
     lines = [
@@ -344,7 +362,7 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
         *includes(setup, [ROOT / "spice" / "rx_lane.sp", channel_file]),
         "vdd vdd 0 {vdd}",
         "",
-        prbs.transmitter(bits, delay=TX_DELAY),
+        prbs.transmitter(bits, delay=TX_DELAY + lead),
         "rtxp txsp txp 50",
         "rtxn txsn txn 50",
         f"xchannel txp txn padp padn 0 channel_{name}",
@@ -367,11 +385,9 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
         "cwclk wclk 0 10f",
         *[f"c{flag} {flag} 0 5f" for flag in flags],
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {stop:.6g} 0 10p",
-        "rusage time",
+        "* threshold search current, zero once the search is over",
+        f"isearch xlane.datan xlane.datap {prbs.pwl_text(*drive)}",
+        ".end",
     ]
     vectors = {
         "pad": "v(padp) - v(padn)",
@@ -392,36 +408,34 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop):
         vectors[f"on_{slicer}"] = f"v(xlane.x{phase}.{negative})"
     for bit in range(8):
         vectors[f"word{bit}"] = f"v(word{bit})"
-    lines += [f"let {vector} = {expression}" for vector, expression in vectors.items()]
-    lines += [spice.continued(["wrdata", "lane.txt", *vectors]), ".endc", ".end"]
-    return "\n".join(lines) + "\n", list(vectors)
+    return "\n".join(lines) + "\n", vectors
 
 
-def lane_stop(name, clock_delay, compare):
+def lane_stop(name, clock_delay, compare, lead):
     _, first_clock = clock_sources(clock_delay)
-    release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD
-    arrival = TX_DELAY + channel.LINES[name].delay
+    release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD + lead
+    arrival = TX_DELAY + lead + channel.LINES[name].delay
     words = -(-(SETTLE + compare) // 8)
     return max(arrival, release + 3 * CLOCK_PERIOD) + (words + 1) * WORD_PERIOD + WORD_READ_DELAY
 
 
 # measurements
 
-def channel_delay(record, bits):
-    """Pad crossings against the transmitter's bit boundaries."""
+def channel_delay(record, bits, start):
+    """Pad crossings against the transmitter's bit boundaries, the first bit starting at start."""
     time = record["time"]
-    boundaries = np.array([TX_DELAY + index * UI for index in range(1, len(bits))
+    boundaries = np.array([start + index * UI for index in range(1, len(bits))
                            if bits[index] != bits[index - 1]])
     pad = np.concatenate([measure.crossings(time, record["pad"], 0.0, way) for way in ("rise", "fall")])
-    pad = np.sort(pad)
+    pad = np.sort(pad[pad > start])
     if pad.size < 10:
         raise BenchError("too few pad crossings to measure the channel delay")
 
     # coarse delay by correlation of the signs, then the median of matched crossings
     grid = np.arange(0.0, time[-1], 5e-12)
-    index = np.clip(((grid - TX_DELAY) // UI).astype(int), 0, len(bits) - 1)
+    index = np.clip(((grid - start) // UI).astype(int), 0, len(bits) - 1)
     sent = np.where(np.array(bits)[index] == 1, 1.0, -1.0)
-    sent[grid < TX_DELAY] = 0.0
+    sent[grid < start] = 0.0
     received = np.sign(np.interp(grid, time, record["pad"]))
     size = 2 * grid.size
     score = np.fft.irfft(np.conj(np.fft.rfft(sent, size)) * np.fft.rfft(received, size), size)
@@ -469,15 +483,15 @@ def cursors(samples, sent, offset, count):
     return dict(zip(("pre_mv", "main_mv", "h1_mv", "h2_mv", "offset_mv"), (1e3 * fit).tolist()))
 
 
-def analyse(record, bits, early, threshold, compare):
+def analyse(record, bits, early, threshold, compare, start):
     time = record["time"]
     vdd = float(np.mean(record["vdd_level"]))
     level = vdd / 2
     sent = early + list(bits)
     lead = len(early)
 
-    delay = channel_delay(record, bits)
-    arrival = TX_DELAY + delay
+    delay = channel_delay(record, bits, start)
+    arrival = start + delay
     results = {"channel_delay_ps": delay * 1e12, "vdd": vdd}
 
     # words
@@ -503,7 +517,7 @@ def analyse(record, bits, early, threshold, compare):
     last_word = (SETTLE + compared - 1) // 8
     indices = np.arange(first_word, last_word + 1)
     first_bits = offset - lead + 8 * indices
-    pad_times = TX_DELAY + first_bits * UI + delay
+    pad_times = start + first_bits * UI + delay
     results["latency_ui"] = measure.latency_ui(pad_times, edges[indices], UI)
     bias_current = BIAS_CURRENT - record["bias_voltage"] / BIAS_SHUNT
     results["energy_pj"] = measure.energy_pj(
@@ -704,21 +718,30 @@ def run(setup, arguments):
     if not 0 < pad_bench < PAD_CAPACITANCE:
         raise BenchError(f"rx_esd capacitance {found['esd']:.3g} F leaves no bench capacitor")
 
-    stop = lane_stop(name, clock_delay, compare)
-    count = int(np.ceil((stop - TX_DELAY) / UI)) + 2
+    plan = search_plan(clock_delay, delays)
+    lead = search_lead(plan)
+    start = TX_DELAY + lead
+    stop = lane_stop(name, clock_delay, compare, lead)
+    count = int(np.ceil((stop - start) / UI)) + 2
     bits = prbs.prbs7(count, SEED)
     early = prbs.prbs7(prbs.PERIOD, SEED)[-EARLY_BITS:]
-    deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, stop)
+    deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, ([0.0, stop], [0.0, 0.0]))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lane_job = pool.submit(spice.run, deck, rundir / "lane", 60)
-        search_job = pool.submit(thresholds, setup, values, data, delays, rundir / "search")
-        log = lane_job.result()
-        threshold = search_job.result()
+    # thresholds first, then the data in the same transient
+    session = spice.Session(deck, rundir / "lane", 60)
+    try:
+        session.send("set wr_singlescale", "set wr_vecnames")
+        threshold, pauses = search_thresholds(session, plan, data["resistance"], stop, rundir / "lane")
+        session.send("resume", "rusage time",
+                     *[f"let {vector} = {expression}" for vector, expression in vectors.items()],
+                     " ".join(["wrdata", "lane.txt", *vectors]))
+    except BaseException:
+        session.abort()
+        raise
+    log = session.close()
 
-    record = measure.read_wrdata(rundir / "lane" / "lane.txt", vectors)
-    results = analyse(record, bits, early, threshold, compare)
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    record = measure.read_wrdata(rundir / "lane" / "lane.txt", list(vectors))
+    results = analyse(record, bits, early, threshold, compare, start)
     results.update(
         corner=setup["corner"], channel=name, boost=boost, h1_code=h1_code,
         clock_delay_ps=clock_delay * 1e12, pad_bench_ff=pad_bench * 1e15,
@@ -726,8 +749,8 @@ def run(setup, arguments):
         data_common_v=found["data_common"], ctle_output_ohm=found["output_resistance"],
         slicer_clock_delay_ps={phase: delay * 1e12 for phase, delay in delays.items()},
         thresholds_mv={slicer: value * 1e3 for slicer, value in threshold.items()},
-        simulated_ui=stop / UI, lane_analysis_s=float(cpu.group(1)) if cpu else None,
-        standins=arguments.standins,
+        simulated_ui=stop / UI, search_ui=lead / UI, search_pauses=pauses,
+        lane_analysis_s=analysis_seconds(log), standins=arguments.standins,
     )
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
 
@@ -737,8 +760,8 @@ def run(setup, arguments):
     print(f"latency_ui = {results['latency_ui']:.2f}")
     print(f"energy_pj = {results['energy_pj']:.2f}")
     if arguments.plot:
-        start = TX_DELAY + results["channel_delay_ps"] * 1e-12 + (SETTLE + 8) * UI
-        plot_eye(arguments.plot, record, results, threshold, start)
+        plot_start = start + results["channel_delay_ps"] * 1e-12 + (SETTLE + 8) * UI
+        plot_eye(arguments.plot, record, results, threshold, plot_start)
     if results["bits"] < compare:
         raise BenchError(f"only {results['bits']} bits compared")
 

@@ -104,27 +104,44 @@ clock                 rail to rail pair from 50 ohm a side, 50 ps 20-80 % edges,
 bias                  100 uA with 1 Mohm in parallel
 static controls       DC levels through 1 kohm, ``pre``, ``cal``, ``qsel``, ``track`` and
                       ``clr`` low
-reset                 ``rst`` released 3.5 clock periods after the first clock edge
+reset                 ``rst`` released 3.5 clock periods after the first clock edge and
+                      the search time
+threshold search      current source from ``datan`` to ``datap``, zero after the search
 supply                one source, its current recorded
 outputs               10 fF on every word bit and ``wclk``, 5 fF on every flag
 ====================  ==================================================================
 
-The run length is 16 settling and 127 compared bits in whole words, plus the channel
+The data part is 16 settling and 127 compared bits in whole words, plus the channel
 delay, the divider start and one word for the latency, about 168 UI on the long channel.
+With the threshold search ahead of it the transient is 224 UI long.
 
 Slicer thresholds
 ~~~~~~~~~~~~~~~~~
 
-The eye is taken against each slicer's input-referred threshold at its codes, which the
-same command measures at the same corner. One dfe_phase a slicer is driven at its inputs
-from bench sources at the CTLE output common mode behind the CTLE output resistance (both
-from an operating point of the CTLE in the same command), with the clock buffer and the
-lane's control levels. Each source steps through a staircase, one level a sampling edge
-after two settling edges, and every round narrows each slicer's bracket by four. The
-threshold is the middle of the sampled inputs at the last decisions below and above it.
-The slicer inputs are driven directly because a staircase through the CTLE does not settle
-within a clock period (its DC gain lies well below its gain at the step), so a bracket
-taken in drive levels there does not hold from one round to the next.
+The eye is taken against each slicer's input-referred threshold at its codes. The
+thresholds are measured in the same ngspice session and the same transient as the data,
+on the same ``rx_lane`` instance, before the first bit leaves the transmitter. While the
+pads rest at zero differential, a bench current source from ``datan`` to ``datap`` sets
+the slicer input. Its current is the wanted level divided by twice the CTLE output
+resistance from the input deck, and the threshold is read from the sampled input, so that
+resistance only scales the levels.
+
+The p and m slicers of a phase take its edges in turn, so every slicer has one turn in
+two clock periods, and the level changes halfway between consecutive edges of the two
+phases. After two settling periods each slicer's first two turns lie at -300 and +300 mV
+and must decide 0 and 1. Each of its next ten turns is placed in the middle of its
+bracket, which ends 0.59 mV wide. The threshold is the middle of the sampled inputs at
+the last levels below and above it. An undecided slicer (neither output fired within
+1.5 UI) closes the bracket at that level.
+
+The bench pauses the transient before every level that rests on a decision, reads the
+slicer outputs written so far, sets the following levels with ``alter`` and resumes. The
+current falls to zero half a UI after the last search edge, which leaves the source an
+open circuit for the data. The transmitter and the ``rst`` release are delayed by the
+search time rounded up to whole words (44.8 ns at the lane's clock delays), so the data
+meets the same clock and word phases as it would without the search. The levels are not
+stepped through the CTLE because a level there does not settle within a clock period
+(its DC gain lies well below its gain at the step).
 
 Measurements
 ~~~~~~~~~~~~
@@ -155,10 +172,13 @@ Printed figure     Meaning
 =================  =======================================================================
 
 The command exits non-zero on an ngspice error, a missing or garbled record, a threshold
-outside the search range or fewer compared bits than asked for. Further figures (the
-per-slicer eyes and thresholds, least-squares cursors of the slicer input, the channel
-delay, the slicer clock delay and a scan of the eye with every sampling edge moved by
--400 to +350 ps) are written to ``results.json`` in the run folder. The scan resamples the
+outside the search range or fewer compared bits than asked for. Further figures are
+written to ``results.json`` in the run folder: the per-slicer eyes and thresholds,
+least-squares cursors of the slicer input, the channel delay, the slicer clock delay, the
+transient's analysis time, and a scan of the eye with every sampling edge moved by -400 to
++350 ps. ``slicer_errors`` counts the selected slicer decisions that differ from the
+transmitted bits over the compared window, and an undecided selected decision counts as an
+error there (``slicer_undecided`` gives how many). The scan resamples the
 same slicer-input record with the slicer chosen by the previous transmitted bit, so it
 ranks sampling phases but does not replace a run at the chosen phase.
 

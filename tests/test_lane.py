@@ -1,0 +1,158 @@
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).absolute().parent.parent / "benches"))
+
+import lane  # noqa: E402
+
+DELAYS = {"even": 785e-12, "odd": 750e-12}
+CLOCK_DELAY = 650e-12
+RESISTANCE = 300.0
+VDD = 1.2
+STEP = 5e-12
+
+
+def plan():
+    return lane.search_plan(CLOCK_DELAY, DELAYS)
+
+
+def pulses(time, starts, width):
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = VDD
+    return wave
+
+
+class FakeSession:
+    """Stands in for ngspice: slicers with fixed thresholds on the drive that the search sets."""
+
+    def __init__(self, thresholds, folder, swap=False):
+        self.thresholds = thresholds
+        self.folder = pathlib.Path(folder)
+        self.swap = swap
+        self.corners = ([0.0, 1.0], [0.0, 0.0])
+        self.stop = None
+        self.edges = {phase: np.array(sorted(edge for edge, owner, *_ in plan() if owner == phase))
+                      for phase in ("even", "odd")}
+
+    def send(self, *commands):
+        for command in commands:
+            if command.startswith("alter @isearch[pwl]"):
+                numbers = [float(word) for word in command.split("[ ")[1].split(" ]")[0].split()]
+                self.corners = (numbers[0::2], numbers[1::2])
+            elif command.startswith("stop when time >"):
+                self.stop = float(command.split(">")[1])
+            elif command.startswith("wrdata"):
+                self.write(re.split(r"\s+", command.replace("\n+", " "))[1])
+
+    def write(self, path):
+        time = np.arange(0.0, self.stop + 3 * STEP, STEP)
+        data = 2 * RESISTANCE * np.interp(time, *self.corners)
+        columns = {"xlane.datap": 0.9 + data / 2, "xlane.datan": 0.9 - data / 2, "vdd": np.full_like(time, VDD)}
+        for phase in ("even", "odd"):
+            edges = self.edges[phase][self.edges[phase] < time[-1]]
+            columns[f"xlane.x{phase}.clk_s"] = pulses(time, edges - 20e-12, lane.UI)
+            at_edge = np.interp(edges, time, data)
+            for polarity in "pm":
+                slicer = phase + polarity
+                ones = at_edge > self.thresholds[slicer]
+                if self.swap:
+                    ones = ~ones
+                positive, negative = lane.PHASE_OUTPUTS[polarity]
+                columns[f"xlane.x{phase}.{positive}"] = pulses(time, edges[ones] + 100e-12, 300e-12)
+                columns[f"xlane.x{phase}.{negative}"] = pulses(time, edges[~ones] + 100e-12, 300e-12)
+        names = list(columns)
+        table = np.column_stack([time] + [columns[name] for name in names])
+        np.savetxt(path, table, header=" ".join(["time"] + names), comments="")
+
+
+THRESHOLDS = {"evenp": -0.0273, "evenm": 0.0261, "oddp": -0.0288, "oddm": 0.1432}
+
+
+def test_search_plan_alternates_phases_and_slicers():
+    edges = plan()
+    assert len(edges) == 4 * lane.SEARCH_TURNS
+    assert [phase for _, phase, _, _ in edges[:4]] == ["even", "odd", "even", "odd"]
+    assert [slicer for _, _, slicer, _ in edges[:4]] == ["evenp", "oddp", "evenm", "oddm"]
+    assert np.all(np.diff([edge for edge, *_ in edges]) > lane.UI / 2)
+    assert lane.search_lead(edges) % lane.WORD_PERIOD == pytest.approx(0.0, abs=1e-15)
+    assert lane.search_lead(edges) > edges[-1][0] + 2 * lane.UI
+
+
+def test_search_plan_refuses_coincident_clocks():
+    with pytest.raises(lane.BenchError):
+        lane.search_plan(CLOCK_DELAY, {"even": 785e-12, "odd": 785e-12 - lane.UI})
+
+
+def test_search_drive_holds_levels_then_returns_to_zero():
+    edges = plan()
+    levels = {(slicer, turn): 0.01 * (index + 1) for index, (_, _, slicer, turn) in enumerate(edges)}
+    times, currents = lane.search_drive(edges, levels, RESISTANCE)
+    at_edges = np.interp([edge for edge, *_ in edges], times, currents)
+    assert at_edges == pytest.approx([levels[slicer, turn] / (2 * RESISTANCE) for _, _, slicer, turn in edges])
+    assert np.interp(edges[-1][0] + lane.UI, times, currents) == 0.0
+
+
+def test_search_drive_holds_last_level_set():
+    edges = plan()
+    levels = {(slicer, 0): -0.3 for slicer in lane.SLICERS}
+    times, currents = lane.search_drive(edges, levels, RESISTANCE)
+    assert currents[-1] == pytest.approx(-0.3 / (2 * RESISTANCE))
+
+
+@pytest.mark.parametrize("turn, decision", [(0, 1), (1, 0), (0, None)])
+def test_bracket_range_ends_must_decide(turn, decision):
+    with pytest.raises(lane.BenchError):
+        lane.bracket({}, {}, "evenp", turn, (-0.3, 0.3)[turn], 0.0, decision)
+
+
+def test_bracket_refuses_zero_above_one():
+    low, high = {}, {}
+    lane.bracket(low, high, "evenp", 2, 0.0, 0.0, 1)
+    with pytest.raises(lane.BenchError):
+        lane.bracket(low, high, "evenp", 3, 0.1, 0.1, 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_bracket_keeps_closest_levels(order):
+    decisions = [(-0.02, 0), (0.01, 1), (-0.05, 0), (0.04, 1)]
+    low, high = {}, {}
+    for index in order + (2, 3):
+        level, decision = decisions[index]
+        lane.bracket(low, high, "oddm", 5, level, level + 1e-3, decision)
+    assert low["oddm"] == pytest.approx((-0.02, -0.019))
+    assert high["oddm"] == pytest.approx((0.01, 0.011))
+
+
+def test_search_finds_every_threshold(tmp_path):
+    session = FakeSession(THRESHOLDS, tmp_path)
+    found, pauses = lane.search_thresholds(session, plan(), RESISTANCE, 1e-6, tmp_path)
+    assert pauses > 1
+    for slicer, threshold in THRESHOLDS.items():
+        assert found[slicer] == pytest.approx(threshold, abs=2 * lane.SEARCH_LIMIT / 2 ** lane.SEARCH_STEPS)
+
+
+def test_search_refuses_swapped_outputs(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.search_thresholds(FakeSession(THRESHOLDS, tmp_path, swap=True), plan(), RESISTANCE, 1e-6, tmp_path)
+
+
+def test_search_refuses_threshold_outside_range(tmp_path):
+    thresholds = dict(THRESHOLDS, oddp=0.35)
+    with pytest.raises(lane.BenchError):
+        lane.search_thresholds(FakeSession(thresholds, tmp_path), plan(), RESISTANCE, 1e-6, tmp_path)
+
+
+class ShortSession(FakeSession):
+    def write(self, path):
+        self.stop -= 2e-9
+        super().write(path)
+
+
+def test_search_refuses_record_short_of_pause(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.search_thresholds(ShortSession(THRESHOLDS, tmp_path), plan(), RESISTANCE, 1e-6, tmp_path)
