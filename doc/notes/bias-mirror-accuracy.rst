@@ -5,4 +5,4 @@ The first cut mirrored ibias from a diode of four reference units into a PMOS co
 
 The reference is now the input diode itself (four units at 25 µA each) with a second stack of four units above it as a level shift, so nbias_ctle needs no copy. The single unit that feeds the DAC copier is cascoded by one unit whose gate is the ibias node, which holds its drain at nbias_ctle. The nbias_ctle reference now carries 24.8 µA and the DAC reference 4.95 to 5.05 µA at all three corners. The remaining 0.2 µA is the 1 MΩ of the bench source.
 
-Runs: ``benches/bias_dc.sp`` in ``/work/runs/frontend/bias_typical``, ``bias_slow`` and ``bias_fast``. The PMOS width sweep of the first cut is in ``/work/runs/frontend/scratch/biasw``. The corner runs of the first cut were made in the same folders and overwritten.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/bias_dc.sp --corner typical --rundir build/runs/bias_dc_typical``, and the same with ``slow`` and ``fast``. The corner runs of the first cut and its PMOS width sweep were not kept.

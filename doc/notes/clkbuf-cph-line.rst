@@ -11,4 +11,4 @@ Each cell now has a small sharpening inverter ahead of its driver, so the cell d
 
 The testbench first took each delay from a clk_q edge near the end of a code window, and the matching clk_cal edge then left the window under the next code. It now takes the clk_cal edge in the last period of the window and the clk_q edge less than a period before it. At the slow corner the whole line delay reaches 3.4 ns, so each code now holds for four periods.
 
-Runs: ``/work/runs/clock/r1`` and ``r2`` (first line), ``r3`` (sharpeners), ``r4`` and ``r5`` (alternating cells), ``r6`` to ``r9`` (plate ties and longer code windows), static checks in ``/work/runs/clock/t``.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/clkbuf_phase.sp --corner <corner> --rundir build/runs/clkbuf_phase_<corner>``, run on each version of the line in turn (first line, sharpeners, alternating cells, plate ties with longer code windows). Only the present version can be rerun. The static checks of single codes were exploratory decks that are not in the repository.

@@ -105,4 +105,4 @@ The clk_i edges meet 60 ps at typical and fast, but not at the slow corner (81 p
 
 With two clkmux at late code 0 (266 µW each, see clkmux first cut) the clock path takes 1.41 mW at typical and cph = 0, slightly above its 1.4 mW line in the Enatrim architecture (Budgets), and by interpolation about 1.49 mW at mid codes (cph = 16, late code 8). Most of the clkbuf power goes into the data clock and clk_cal drivers and their loads.
 
-Run folders are ``/work/runs/clock/r9/clkbuf_phase_<corner>``. One run takes 280 to 340 s of CPU. Mismatch, supply noise and jitter were not simulated, and the deserialiser and divider were represented by their pin capacitance only.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/clkbuf_phase.sp --corner <corner> --rundir build/runs/clkbuf_phase_<corner>``. One run takes 280 to 340 s of CPU. Mismatch, supply noise and jitter were not simulated, and the deserialiser and divider were represented by their pin capacitance only.

@@ -77,4 +77,4 @@ The late delay grows monotonically with the code at all three corners. Both clkm
 
 At the slow corner code 15 puts the rising edge of clk_late 691 ps after clk_s, about 110 ps before x is reset, so the range must not grow. The late delay at code 0 (88 ps at typical) lies a little above the 80 ps aimed at, because the plate ties add about 5 fF to x.
 
-Run folders are ``/work/runs/clock/r9/clkmux_delay_<corner>``. One run takes about 100 s of CPU. The late delay was not compared with the slicer's decision time in this bench.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/clkmux_delay.sp --corner <corner> --rundir build/runs/clkmux_delay_<corner>``. One run takes about 100 s of CPU. The late delay was not compared with the slicer's decision time in this bench.

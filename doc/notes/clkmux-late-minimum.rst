@@ -5,4 +5,4 @@ The first clkmux took its late cell from the clk_s predriver output. At late cod
 
 The slow node is now a second copy of the mux output NAND, driven from ma and mb in parallel with the clk_s path, with 6 kΩ in its pull-up. Its switches are 0.3 µm per unit. clk_late then started 64 ps after clk_s at code 0 (typical). The plate ties added later (see clkbuf cph delay line) raise this to 88 ps, and the code reaches 509 ps at code 15.
 
-Runs: ``/work/runs/clock/clkmux_typ`` (first versions), ``/work/runs/clock/r5/clkmux_delay_typical`` and ``/work/runs/clock/r9/clkmux_delay_typical``.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/clkmux_delay.sp --corner typical --rundir build/runs/clkmux_delay_typical``. The runs of the first versions were made with the same testbench and not kept.

@@ -5,4 +5,4 @@ The first cut used input devices of 100 µm / 0.13 µm and a 700 Ω degeneration
 
 The input devices are now 300 µm / 0.2 µm (gm 17.7 mS, output conductance 1.1 mS), the degeneration resistor is 841 Ω and the boost switches are 40 µm wide, which keeps their on-resistance well below the capacitor impedance. The longer and wider gate also lowers the gate-source voltage (this process has a lower threshold at 0.2 µm than at 0.13 µm), so the sources sit at 0.39 V and each m = 40 tail carries 0.98 mA instead of 0.93 mA. Peaking at typical is now 3.1, 8.1, 10.6 and 12.0 dB at a DC gain of -3.5 dB.
 
-Runs: first cut ``/work/runs/frontend/scratch/proto/t1``, wider device ``/work/runs/frontend/scratch/proto/r_e``, present sizes ``/work/runs/frontend/ctle_ac_typical``.
+The figures of the present sizes come from the schematic with ``python3 -m enatrim.spice benches/ctle_ac.sp --corner typical --rundir build/runs/ctle_ac_typical``. The first cut and the wider device were simulated in prototype decks that are not in the repository.

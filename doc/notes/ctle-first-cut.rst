@@ -67,8 +67,8 @@ source voltage (V)         0.390     0.347     0.437
 CTLE supply current (mA)   1.97      1.91      2.05
 =========================  ========  ========  ========
 
-Run folders are ``/work/runs/frontend/ctle_ac_<corner>`` and ``/work/runs/frontend/ctle_pulse_<corner>``. One ctle_ac run takes about 1 s of CPU and one ctle_pulse run 9 to 12 s.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/ctle_ac.sp --corner <corner> --rundir build/runs/ctle_ac_<corner>`` and the same with ``benches/ctle_pulse.sp``. One ctle_ac run takes about 1 s of CPU and one ctle_pulse run 9 to 12 s.
 
 The steps between codes shrink towards code 3 (5, 2.5 and 1.4 dB at typical) because the boost approaches its ceiling, the ratio of the high-frequency gain to the DC gain. That ceiling is set by the output conductance of the input devices (about 1.1 mS at 1 mA) in parallel with the loads. Code 3 peaks 10.1 to 12.8 dB over the corners, short of the 14 dB channel loss, and the DFE tap must take the rest. The tails run at 0.95 to 0.98 mA rather than 1 mA because their drains sit 0.35 to 0.44 V above vss against 0.40 V on the reference.
 
-At typical and 625 MHz the CTLE input presents about 0.34 pF per side at code 0 and 0.63 pF at code 3 because the boost capacitors hold the sources still, so less of the gate-source capacitance is bootstrapped, and the gate-drain capacitance is multiplied by a larger gain. This comes on top of the 200 fF of pad and ESD (run ``/work/runs/frontend/scratch/cin``). Mismatch and offset of the pair were not simulated.
+At typical and 625 MHz the CTLE input presents about 0.34 pF per side at code 0 and 0.63 pF at code 3 because the boost capacitors hold the sources still, so less of the gate-source capacitance is bootstrapped, and the gate-drain capacitance is multiplied by a larger gain. This comes on top of the 200 fF of pad and ESD (from an exploratory AC deck that is not in the repository). Mismatch and offset of the pair were not simulated.

@@ -173,9 +173,9 @@ Results
      - 111
      - 102
 
-The run folders are ``/work/runs/deser/typ3``, ``/work/runs/deser/slow1`` and ``/work/runs/deser/fast1``. Supply and clock pin power together are 0.12 mW at typical, against 0.4 mW for the deserialiser and divider in Enatrim architecture, Budgets. The clk_ib pin carries twice the load of clk_i (eight flip-flops against four), which the clock buffer must allow for in its phase matching.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/deser_word.sp --corner typical --rundir build/runs/deser_word_typical``, and the same with ``slow`` and ``fast``. Supply and clock pin power together are 0.12 mW at typical, against 0.4 mW for the deserialiser and divider in Enatrim architecture, Budgets. The clk_ib pin carries twice the load of clk_i (eight flip-flops against four), which the clock buffer must allow for in its phase matching.
 
-The flip-flop alone was characterised in a separate run (``/work/runs/deser/char``, one dff driving another, 3 fF, d and clk through 200 Ω with 50 ps edges). The setup time lies between 60 and 100 ps at the slow corner and between 40 and 60 ps at typical and fast. Data that leaves 20 ps after the clock edge is still captured at every corner, and data that leaves 20 ps before it is not, so the hold time is at most 0 ps. The clock to q delay is 123 ps at the slow corner, 88 ps at typical and 67 ps at fast.
+The flip-flop alone was characterised in a separate deck that is not in the repository (one dff driving another, 3 fF, d and clk through 200 Ω with 50 ps edges). The setup time lies between 60 and 100 ps at the slow corner and between 40 and 60 ps at typical and fast. Data that leaves 20 ps after the clock edge is still captured at every corner, and data that leaves 20 ps before it is not, so the hold time is at most 0 ps. The clock to q delay is 123 ps at the slow corner, 88 ps at typical and 67 ps at fast.
 
 Not yet done
 ------------

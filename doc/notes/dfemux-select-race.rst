@@ -5,4 +5,4 @@ The other phase's decision, which is the select of this phase's mux, moves at th
 
 The mux now holds its select in a small latch (MN18, MP18, MN19, MP19 with the keeper MP20, MN20, MP21, MN21) that is open only while all four inputs rest low (rest = nor of the inputs). The select therefore changes only between the last output falling and the next output rising. ``benches/dfe_phase_hold.sp`` moves the select 450 ps before the sampling edge. At the slow corner the lane's slicer holds its outputs high for about 230 ps after clk_s falls, so the select moves while they are still high, and seli keeps its value until rest rises about 300 ps later. q is held.
 
-Runs: ``/work/runs/dfe/hold_slow``. The folder of the early run has since been overwritten.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/dfe_phase_hold.sp --corner slow --rundir build/runs/dfe_phase_hold_slow``. The early run on the mux without the select latch was not kept.

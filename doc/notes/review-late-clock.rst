@@ -54,16 +54,16 @@ Its resolution is another matter. One step (21 to 59 ps) is as large as the whol
 Runs
 ----
 
-All runs used ``python3 -m enatrim.spice`` from the repository root with the netlists in place at the time.
+All runs used ``python3 -m enatrim.spice benches/<testbench> --corner <corner> --rundir build/runs/review/<folder>`` from the repository root with the schematic netlists in place at the time.
 
-==========================  =======  =========  ====================================
-Testbench                   Corner   CPU (s)    Run folder
-==========================  =======  =========  ====================================
-slicer_resolve.sp           typical  78.6       /work/runs/review/resolve_typical
-slicer_resolve.sp           slow     75.9       /work/runs/review/resolve_slow
-slicer_resolve.sp           fast     65.9       /work/runs/review/resolve_fast
-clkmux_delay.sp             typical  112.1      /work/runs/review/clkmux_typical
-clkmux_delay.sp             slow     110.4      /work/runs/review/clkmux_slow
-clkmux_delay.sp             fast     103.6      /work/runs/review/clkmux_fast
-==========================  =======  =========  ====================================
+==========================  =======  =========  ================
+Testbench                   Corner   CPU (s)    Folder
+==========================  =======  =========  ================
+slicer_resolve.sp           typical  78.6       resolve_typical
+slicer_resolve.sp           slow     75.9       resolve_slow
+slicer_resolve.sp           fast     65.9       resolve_fast
+clkmux_delay.sp             typical  112.1      clkmux_typical
+clkmux_delay.sp             slow     110.4      clkmux_slow
+clkmux_delay.sp             fast     103.6      clkmux_fast
+==========================  =======  =========  ================
 

@@ -71,21 +71,21 @@ The residue against phase carries a small kink about 100 ps before the crossing 
 Runs
 ----
 
-The tables come from the runs below. The clock sweep depends only on the corner, so the short channel at typical took its clk_cal offsets from the long channel's sweep (``--reuse-clocks``), and the slow run was repeated the same way after the dead codes had stopped the first one. The long channel at typical was first run with a preamble that held the first bit's level from time zero, which left the board coupling capacitors charged. Its clock sweep was kept and its steady run repeated with the preamble at rest before the first bit (``long_typical2``). That run stopped on a check which has since become a reported figure (the last column of the second table), and its figures were taken from its records with the testbench's own analysis.
+The tables come from the schematic with ``python3 benches/preamble_residue.py --channel <channel> --corner <corner> --rundir build/runs/review/<folder>``, one run a line below. The clock sweep depends only on the corner, so the short channel at typical took its clk_cal offsets from the long channel's sweep (``--reuse-clocks``), and the slow run was repeated the same way after the dead codes had stopped the first one. The long channel at typical was first run with a preamble that held the first bit's level from time zero, which left the board coupling capacitors charged. Its clock sweep was kept and its steady run repeated with the preamble at rest before the first bit (``long_typical2``). That run stopped on a check which has since become a reported figure (the last column of the second table), and its figures were taken from its records with the testbench's own analysis.
 
 The clkbuf schematic was being revised while these runs were made, and each run records the checksums of the netlists it found in ``results.json``. The sweep and the steady run of the long channel at typical used the same clkbuf netlist, so the history effect above rests on that pair. At slow and fast the sweep and the steady run may have used different revisions, so their last column is not a clean measure of history. A repeat of the long channel at typical with the clkbuf netlist of the end of this work (``long_typical3``) gave 7.1 mV at 90° with clk_i at the pulse centre, 52 mV with clk_i at the pulse peak, 270 and 325 mV at cph 0 and a 45 ps window.
 
-=========  =======  =====================================  =========  ====================================
-Corner     Channel  Decks in the run                       CPU (s)    Run folder
-=========  =======  =====================================  =========  ====================================
-typical    long     clock sweep, pulse, pad                not timed  /work/runs/review/long_typical
-typical    long     pulse, steady, pad                     not timed  /work/runs/review/long_typical2
-typical    long     pulse, steady, pad (later clkbuf)      218        /work/runs/review/long_typical3
-typical    short    pulse, steady, pad                     157        /work/runs/review/short_typical
-slow       long     clock sweep, pulse, pad                337        /work/runs/review/long_slow
-slow       long     pulse, steady, pad                     203        /work/runs/review/long_slow2
-fast       long     clock sweep, pulse, steady, pad        537        /work/runs/review/long_fast
-=========  =======  =====================================  =========  ====================================
+=======  =======  =================================  =========  =============
+Corner   Channel  Decks in the run                   CPU (s)    --rundir
+=======  =======  =================================  =========  =============
+typical  long     clock sweep, pulse, pad            not timed  long_typical
+typical  long     pulse, steady, pad                 not timed  long_typical2
+typical  long     pulse, steady, pad (later clkbuf)  218        long_typical3
+typical  short    pulse, steady, pad                 157        short_typical
+slow     long     clock sweep, pulse, pad            337        long_slow
+slow     long     pulse, steady, pad                 203        long_slow2
+fast     long     clock sweep, pulse, steady, pad    537        long_fast
+=======  =======  =================================  =========  =============
 
 The clock sweep alone costs about 4 to 5 CPU minutes, because it carries clkbuf and its loads through 64 windows of three clock periods, so a complete run of one corner and channel takes about 9 CPU minutes. The pulse and steady decks take about 2.5 to 3.5 minutes together. Each run folder also holds ``results.json`` with the residue for every code and for every phase in 5 ps steps, and the plots of both are in the run's PNG file beside the folder.
 

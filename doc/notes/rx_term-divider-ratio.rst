@@ -5,4 +5,4 @@ The first cut of the tap divider had PMOS of 4 µm and 2 µm in its legs. Their 
 
 The PMOS were widened to 16 µm (two fingers) and 8 µm (one finger), which puts the tap at 0.669 vdd (0.803 V) and the divider at 80 µA at typical. The precharge copy was widened in the same way, so it still matches the divider exactly.
 
-Run: ``benches/term_powerup.sp`` at typical, ``/work/runs/frontend/term_typical`` (the first-cut run was made in the same folder and overwritten).
+The figures come from the schematic with ``python3 -m enatrim.spice benches/term_powerup.sp --corner typical --rundir build/runs/term_powerup_typical``, one of the runs of ``make term-powerup``. The first-cut figures were taken with the same testbench on the earlier divider, and that run was not kept.

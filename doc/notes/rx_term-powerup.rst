@@ -16,16 +16,18 @@ Testbench
 Results
 -------
 
-========  =========  ======  ================  ===============  ============  ==========  =========  ==========================
-Corner    Tap (V)    Ratio   term_cm_error_mv  Step after       Precharge     Divider     zdiff_ohm  Run folder
+========  =========  ======  ================  ===============  ============  ==========  =========
+Corner    Tap (V)    Ratio   term_cm_error_mv  Step after       Precharge     Divider     zdiff_ohm
                                                release (mV)     (mA)          (µA)
-========  =========  ======  ================  ===============  ============  ==========  =========  ==========================
-typical   0.8029     0.6690  0.056             0.011            4.06          79.9        99.9       /work/runs/frontend/term_typical
-slow      0.7656     0.6716  0.236             0.017            3.38          66.4        108.3      /work/runs/frontend/term_slow
-fast      0.8415     0.6678  0.020             0.011            4.86          94.0        92.1       /work/runs/frontend/term_fast
-========  =========  ======  ================  ===============  ============  ==========  =========  ==========================
+========  =========  ======  ================  ===============  ============  ==========  =========
+typical   0.8029     0.6690  0.056             0.011            4.06          79.9        99.9
+slow      0.7656     0.6716  0.236             0.017            3.38          66.4        108.3
+fast      0.8415     0.6678  0.020             0.011            4.86          94.0        92.1
+========  =========  ======  ================  ===============  ============  ==========  =========
 
-The differential impedance is flat within 0.01 Ω from 100 MHz to 1 GHz at every corner, so only the 625 MHz value is listed. Its ±8 % spread is the rppd sheet spread of the untrimmed termination. A further run at the slow corner with the transmitter common mode at 0 V, which leaves 0.77 V to be moved through the coupling capacitors, gave 0.31 mV (``/work/runs/frontend/scratch/term_txcm0_slow``). Each run takes 1.4 to 1.8 s of CPU.
+The table comes from the schematic with ``make term-powerup``, which runs ``python3 -m enatrim.spice benches/term_powerup.sp --corner <corner> --rundir build/runs/term_powerup_<corner>`` at the three corners.
+
+The differential impedance is flat within 0.01 Ω from 100 MHz to 1 GHz at every corner, so only the 625 MHz value is listed. Its ±8 % spread is the rppd sheet spread of the untrimmed termination. A further run at the slow corner with the transmitter common mode at 0 V, which leaves 0.77 V to be moved through the coupling capacitors, gave 0.31 mV. That run used a copy of the testbench with the common mode changed, which is not in the repository. Each run takes 1.4 to 1.8 s of CPU.
 
 When pre is released the switch gates couple into the tap, which rises by 93 mV for about 3 ns and is back within 0.1 mV of its target 10 ns later (typical). The disturbance is common mode only.
 

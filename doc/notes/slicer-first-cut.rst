@@ -103,4 +103,4 @@ Not run
 
 No mismatch run has been made on these sizes. An 8-seed typical run of an earlier sizing (input pair 4 µm / 0.15 µm, 800 Ω degeneration) gave a standard deviation of about 17 mV, with the pair and the regenerative pair contributing about equally. The thresholds were taken on the second decision after start and do not include any slow drift of nbias over many cycles.
 
-Runs: ``/work/runs/slicer/threshold_typical``, ``threshold_slow``, ``threshold_fast``, ``res_slow``, ``resolve_typical``, ``resolve_fast``, ``timing_typical``, ``timing_typical_10p``.
+The figures come from the schematic with ``python3 -m enatrim.spice BENCH --corner <corner> --rundir build/runs/<folder>``, where BENCH is ``benches/slicer_threshold.sp`` and ``benches/slicer_resolve.sp`` at the three corners and ``benches/ctle_slicer_timing.sp`` at typical. The two timing runs differ only in the maximum step of the ``tran`` line, so one of them used a copy of the testbench with that line changed.

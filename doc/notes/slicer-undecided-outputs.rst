@@ -5,4 +5,4 @@ The first output buffers were plain inverters (2 µm PMOS, 1 µm NMOS) that swit
 
 The buffers are now skewed (0.6 µm PMOS, 2 µm NMOS) and switch near 0.4 V, below the metastable level, so an undecided latch leaves both outputs low. After the change no decision in the threshold testbench at any corner had both outputs above 0.6 V. The 20 mV decision time at the slow corner is 382 ps with the skewed buffers.
 
-Runs: ``/work/runs/slicer/explore/rone`` (typical, plain buffers, at the threshold), ``/work/runs/slicer/thr_typ`` (the count of 60), ``/work/runs/slicer/threshold_typical`` (after the change).
+The count of 60 (plain buffers) and the results after the change come from the schematic with ``python3 -m enatrim.spice benches/slicer_threshold.sp --corner typical --rundir build/runs/slicer_threshold_typical``, and the same at the other corners. The metastable levels were read in an exploratory deck at the threshold, which is not in the repository.

@@ -5,4 +5,4 @@ The first srlatch was a plain NOR latch with q and qb taken from the cross-coupl
 
 The latch is still a NOR latch, but its series pull-ups only hold the state. The set and reset edges are driven by a strong pull-down on the output that falls (MN1, MN3) and a strong pull-up on the output that rises (MP5, MP6, gated by the inverted input). The latch now switches in 118 ps (first output) and 151 ps (second output) at the slow corner.
 
-Runs: ``/work/runs/dfe/mux_slow`` with testbench ``benches/dfemux_select.sp``. The runs of the earlier latches were made in the same folder and have been overwritten.
+The figures come from the schematic with ``python3 -m enatrim.spice benches/dfemux_select.sp --corner slow --rundir build/runs/dfemux_select_slow`` (and ``--corner typical`` for the buffered latch). The runs of the earlier latches were not kept.
