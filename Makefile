@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup clean
+.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup clean
 
 all: netlists channels
 
@@ -31,6 +31,10 @@ $(CHANNELS) &: enatrim/channel.py
 lane: deps all
 	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) \
 	  --rundir build/runs/lane_long_$(CORNER) --plot doc/plots/eye_long_typical.png
+
+# the lane sampling sweep at typical and its table doc/tables/lane-sampling-sweep.rst
+lane-sweep: deps all
+	$(PYTHON) benches/lane_sweep.py --rundir build/runs/sweep
 
 test: deps all
 	$(PYTHON) -m pytest -q tests

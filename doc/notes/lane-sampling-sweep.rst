@@ -31,29 +31,60 @@ in the lane figure. Kickback at the moved edges is not simulated, so the scan ra
 sampling delays and h1 codes, and a run at the chosen values gives the figure.
 
 The scan eyes below are taken against the thresholds measured at code 0 (boost 3, long
-channel, /work/runs/lane/long_typical_search), moved by the code times a step. The step
+channel, the threshold search of the long_typical run), moved by the code times a step. The step
 was first taken as the slicer's mean threshold step of 4.37 mV (slicer, thdac and trimdac
 first cut, Results), which ranked the long-channel codes. The lane run at code -3 then
 measured ±27.3 mV, a step of 9.1 mV at small codes, which was used for the short channel.
 
-Runs, all ``python3 benches/lane.py`` at typical from the project root:
+Runs
+----
 
-============================  =======  =====  =======  =====  ====  ======  ======
-Run folder (/work/runs/lane)  Channel  Boost  h1 code  Delay  Bits  Errors  Eye
-============================  =======  =====  =======  =====  ====  ======  ======
-tr1                           long     3      10       400    127   0       scan
-sweep_boost2                  long     2      10       400    48    0       scan
-long_typical                  long     3      0        600    127   0       503 mV
-long_final                    long     3      -3       650    127   0       525 mV
-sweep_short_boost1            short    1      0        400    48    0       scan
-sweep_short_boost0            short    0      0        400    48    0       scan
-short_final                   short    1      -3       600    127   0       658 mV
-============================  =======  =====  =======  =====  ====  ======  ======
+The sweep is ``make lane-sweep``. It runs ``benches/lane_sweep.py``, which calls
+``python3 benches/lane.py --channel <channel> --corner typical --boost <boost> --h1-code
+<code> --clock-delay-ps <delay> --compare <bits> --rundir build/runs/sweep/<run>`` for every
+row below and writes ``doc/tables/lane-sampling-sweep.rst`` from the runs' ``results.json``
+files: one line a run with its figures and thresholds, and the scan of each run (eye, main
+cursor and h1 against the sampling delay). ``--only`` runs some rows, and ``--table-only``
+writes the table from the run folders as they are, marking a row without results as not run.
+All figures are from the schematic.
 
-The first two runs and the short-channel sweep runs were made before the threshold search
-drove the slicer inputs directly. Their own searches are not used, and their records are
-scanned against the code-0 thresholds above. The two short-channel sweep runs simulated
-the lane transient alone, with the same deck that the command writes.
+============  =======  =====  =======  ==========  ====  ==============================
+Run           Channel  Boost  h1 code  Delay (ps)  Bits  First made as
+============  =======  =====  =======  ==========  ====  ==============================
+long_boost2   long     2      0        400         48    sweep_boost2 (h1 code 10)
+long_boost3   long     3      0        400         48    tr1 (h1 code 10, 127 bits)
+long_code0    long     3      0        600         127   long_typical
+long_final    long     3      -3       650         127   long_final
+short_boost0  short    0      0        400         48    sweep_short_boost0
+short_boost1  short    1      0        400         48    sweep_short_boost1
+short_final   short    1      -3       600         127   short_final
+============  =======  =====  =======  ==========  ====  ==============================
+
+The tables of this note come from the first runs, made with the same command on earlier
+versions of the lane testbench. Their records are not in the repository, so the tables here
+stand as their record. The two long-channel runs at h1 code 10 were
+scanned against the code-0 thresholds and now run at code 0. The first two runs and the
+short-channel sweep runs were made before the threshold search drove the slicer inputs
+directly, and the two short-channel sweep runs simulated the lane transient alone.
+First runs and their results:
+
+==================  =======  =====  =======  =====  ====  ======  ======
+Run                 Channel  Boost  h1 code  Delay  Bits  Errors  Eye
+==================  =======  =====  =======  =====  ====  ======  ======
+tr1                 long     3      10       400    127   0       scan
+sweep_boost2        long     2      10       400    48    0       scan
+long_typical        long     3      0        600    127   0       503 mV
+long_final          long     3      -3       650    127   0       525 mV
+sweep_short_boost1  short    1      0        400    48    0       scan
+sweep_short_boost0  short    0      0        400    48    0       scan
+short_final         short    1      -3       600    127   0       658 mV
+==================  =======  =====  =======  =====  ====  ======  ======
+
+Of the sweep, only long_final has been run again with the present testbench, whose
+threshold search now runs in the lane's own transient. The other six rows, about 2 CPU
+hours, have not been rerun, and ``doc/tables/lane-sampling-sweep.rst`` marks them as not
+run. The h1-code tables below rest on the estimated threshold step and are not part of the
+generated table, which holds only measured thresholds.
 
 Long channel
 ------------
