@@ -259,20 +259,25 @@ def alter_drive(times, currents):
     return f"alter @isearch[pwl] = [ {corners} ]"
 
 
-SEARCH_NODES = {
-    "data_p": "xlane.datap", "data_n": "xlane.datan", "vdd_level": "vdd",
-    "clock_even": f"xlane.xeven.{PHASE_CLOCK}", "clock_odd": f"xlane.xodd.{PHASE_CLOCK}",
-}
-for _slicer in SLICERS:
-    SEARCH_NODES[f"op_{_slicer}"] = f"xlane.x{_slicer[:-1]}.{PHASE_OUTPUTS[_slicer[-1]][0]}"
-    SEARCH_NODES[f"on_{_slicer}"] = f"xlane.x{_slicer[:-1]}.{PHASE_OUTPUTS[_slicer[-1]][1]}"
-del _slicer
+def search_nodes():
+    """Nodes written at every pause of the search, by the names the search reads them."""
+    nodes = {
+        "data_p": "xlane.datap", "data_n": "xlane.datan", "vdd_level": "vdd",
+        "clock_even": f"xlane.xeven.{PHASE_CLOCK}", "clock_odd": f"xlane.xodd.{PHASE_CLOCK}",
+    }
+    for slicer in SLICERS:
+        phase, polarity = slicer_phase(slicer)
+        positive, negative = PHASE_OUTPUTS[polarity]
+        nodes[f"op_{slicer}"] = f"xlane.x{phase}.{positive}"
+        nodes[f"on_{slicer}"] = f"xlane.x{phase}.{negative}"
+    return nodes
 
 
 def search_record(path):
-    columns = measure.read_wrdata(path, list(SEARCH_NODES.values()))
+    nodes = search_nodes()
+    columns = measure.read_wrdata(path, list(nodes.values()))
     record = {"time": columns["time"]}
-    record.update({name: columns[node] for name, node in SEARCH_NODES.items()})
+    record.update({name: columns[node] for name, node in nodes.items()})
     record["data"] = record["data_p"] - record["data_n"]
     return record
 
@@ -329,7 +334,7 @@ def search_thresholds(session, plan, resistance, stop, folder):
         path = pathlib.Path(folder) / "search.txt"
         session.send(alter_drive(*search_drive(plan, levels, resistance)), "delete all",
                      f"stop when time > {pause:.6e}", command,
-                     " ".join(["wrdata", str(path), *SEARCH_NODES.values()]))
+                     " ".join(["wrdata", str(path), *search_nodes().values()]))
         record = search_record(path)
         if record["time"][-1] < pause:
             raise BenchError(f"the threshold search stopped at {record['time'][-1] * 1e9:.3f} ns")
