@@ -312,6 +312,11 @@ def bracket(low, high, slicer, turn, level, sampled, decision):
         raise BenchError(f"{slicer} decided 0 above a level at which it decided 1")
 
 
+def analysis_seconds(log):
+    """ngspice's analysis times, one a rusage report, in the order printed."""
+    return [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", log)]
+
+
 def search_thresholds(session, plan, resistance, stop, folder):
     """Bisect every slicer's threshold, pausing the transient to set each next level from the last decision.
 
@@ -347,7 +352,7 @@ def search_thresholds(session, plan, resistance, stop, folder):
             done += 1
         if pending and (plan[pending[0]][2], plan[pending[0]][3]) not in levels:
             raise BenchError("a threshold search level was due before the decision it rests on")
-    session.send("delete all")
+    session.send("delete all", "rusage time")
     return {slicer: 0.5 * (low[slicer][1] + high[slicer][1]) for slicer in SLICERS}, pauses
 
 
@@ -744,6 +749,9 @@ def run(setup, arguments):
         session.abort()
         raise
     log = session.close()
+    seconds = analysis_seconds(log)
+    if len(seconds) != 2:
+        raise BenchError(f"ngspice reported {len(seconds)} analysis times, not 2")
 
     record = measure.read_wrdata(rundir / "lane" / "lane.txt", list(vectors))
     results = analyse(record, bits, early, threshold, compare, start)
@@ -755,7 +763,8 @@ def run(setup, arguments):
         slicer_clock_delay_ps={phase: delay * 1e12 for phase, delay in delays.items()},
         thresholds_mv={slicer: value * 1e3 for slicer, value in threshold.items()},
         simulated_ui=stop / UI, search_ui=lead / UI, search_pauses=pauses,
-        lane_analysis_s=analysis_seconds(log), standins=arguments.standins,
+        search_analysis_s=seconds[0], lane_analysis_s=seconds[1],
+        standins=arguments.standins,
     )
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
 
