@@ -86,15 +86,6 @@ def control_values(boost, h1_code):
     return values
 
 
-def phase_codes(phase):
-    names = []
-    for polarity in "pm":
-        slicer = phase + polarity
-        names += [f"th_{slicer}{bit}" for bit in range(5)] + [f"th_{slicer}_sign"]
-        names += [f"tr_{slicer}{bit}" for bit in range(6)] + [f"tr_{slicer}_sign"]
-    return names
-
-
 def lane_ports(values):
     codes = []
     for slicer in SLICERS:
@@ -721,7 +712,6 @@ def run(setup, arguments):
     # pad capacitance, ctle output and slicer clock delays
     log = spice.run(input_deck(setup, values), rundir / "input")
     found = spice.numbers(log, ["common", "data_common", "esd", "output_resistance"])
-    data = {"common": found["data_common"], "resistance": found["output_resistance"]}
     delays = clock_delays(measure.read_wrdata(rundir / "input" / "clocks.txt",
                                               ["clock_even", "clock_odd", "vdd_level"]))
     pad_bench = PAD_CAPACITANCE - found["esd"]
@@ -741,7 +731,7 @@ def run(setup, arguments):
     session = spice.Session(deck, rundir / "lane", 60)
     try:
         session.send("set wr_singlescale", "set wr_vecnames")
-        threshold, pauses = search_thresholds(session, plan, data["resistance"], stop, rundir / "lane")
+        threshold, pauses = search_thresholds(session, plan, found["output_resistance"], stop, rundir / "lane")
         session.send("resume", "rusage time",
                      *[f"let {vector} = {expression}" for vector, expression in vectors.items()],
                      " ".join(["wrdata", "lane.txt", *vectors]))
