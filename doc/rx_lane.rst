@@ -172,7 +172,8 @@ Printed figure     Meaning
 =================  =======================================================================
 
 The command exits non-zero on an ngspice error, a missing or garbled record, a threshold
-outside the search range or fewer compared bits than asked for. Further figures are
+outside the search range, a slicer that decides 0 above a level at which it decided 1, a
+search level due before the decision it rests on, or fewer compared bits than asked for. Further figures are
 written to ``results.json`` in the run folder: the per-slicer eyes and thresholds,
 least-squares cursors of the slicer input, the channel delay, the slicer clock delay, the
 transient's analysis time, and a scan of the eye with every sampling edge moved by -400 to
