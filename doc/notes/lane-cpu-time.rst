@@ -27,27 +27,31 @@ Figure                                     Before             After
 data part of the lane transient            168 UI             168 UI
 threshold search                           5 decks, 64 UI     56 UI of the lane
 ngspice processes at once                  2                  1
-user time of the command                   1797 s             AFTER_USER
-CPU per UI of data                         10.7 s             AFTER_PER_UI
-search alone                               about 540 s        about 415 s
-wall time (shared machine)                 32.0 min           AFTER_WALL
+user time of the command                   1797 s             1660 s
+CPU per UI of data                         10.7 s             9.9 s
+search alone                               about 550 s        414 s
+wall time (shared machine)                 32.0 min           29.3 min
 =========================================  =================  =================
 
-The search alone before is the command's user time less the lane transient and the input
-deck, which were not timed apart, so it is an estimate. After, it is the ngspice process's
-CPU time when the transient resumed for the data (read from ``/proc`` during the run).
+After, the search alone is the ngspice process's CPU time when the transient resumed for
+the data (414 s, read from ``/proc`` during the run), and the data part took about 1234 s,
+7.3 s a UI. Before, the lane transient and the search chains were not timed apart, so the
+search figure is the command's user time less the input deck and the same 1234 s of data.
+Every figure of the lane (errors, latency, energy, cursors) is the same in both runs
+except the eye, which moved from 520.7 to 524.3 mV with the thresholds taken on the lane.
 
 Why the aim is not met
 ----------------------
 
-The search costs about as much as before because the lane's two slicers of a phase share
-their input, so one lane serves two slicers an edge where the four chains served four. What
-it saves is the second ngspice process and the four spare slicers of the chains.
+The search now costs about a quarter less. Bisection needs 12 decisions a slicer against
+17 in the earlier rounds of levels, and the settling periods are paid once instead of in
+every round. The lane's two slicers of a phase share their input, though, so each phase
+serves one slicer an edge, where each chain served its own slicer at every edge.
 
-The data part alone costs about 7.4 CPU seconds a UI, so no change to the search can reach
-4 s a UI. The transient is bound by its 10 ps maximum step: 134 ns of data needs 13 400 steps
-at that limit, and ngspice takes about 16 000, so most steps are set by the limit rather
-than by the edges. A larger maximum step between edges would be the next saving, but it
+The data part alone costs about 7.3 CPU seconds a UI, so no change to the search can reach
+4 s a UI. The transient is bound by its 10 ps maximum step. Its 134 ns of data need at
+least 13 400 steps at that limit, and ngspice took 15 854 (16 090 before), so most steps are
+set by the limit rather than by the edges. A larger maximum step between edges would be the next saving, but it
 also coarsens the slicer's regeneration, which the step control does not see as an edge,
 and it was not tried here. The device load is the other share, with about 1 300 PSP devices
 and the kit's r3_cmc resistors. KLU instead of Sparse 1.3 saved about 20 % on a threshold

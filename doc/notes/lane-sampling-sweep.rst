@@ -81,9 +81,12 @@ short_final         short    1      -3       600    127   0       658 mV
 ==================  =======  =====  =======  =====  ====  ======  ======
 
 Of the sweep, only long_final has been run again with the present testbench, whose
-threshold search now runs in the lane's own transient. The other six rows, about 2 CPU
-hours, have not been rerun, and ``doc/tables/lane-sampling-sweep.rst`` marks them as not
-run. The h1-code tables below rest on the estimated threshold step and are not part of the
+threshold search now runs in the lane's own transient. It carried 127 bits without error
+with a 524.3 mV eye against 525 mV in the first run, and its thresholds at code -3 lie
+between ±24.5 and ±25.5 mV against ±27.3 mV from the earlier search in separate chains.
+The other six rows, about 2 CPU hours, have not been rerun, and
+``doc/tables/lane-sampling-sweep.rst`` marks them as not run. That table was written with
+``python3 benches/lane_sweep.py --table-only`` from the long_final run. The h1-code tables below rest on the estimated threshold step and are not part of the
 generated table, which holds only measured thresholds.
 
 Long channel
