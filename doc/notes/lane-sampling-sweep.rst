@@ -62,10 +62,11 @@ short_final   short    1      -3       600         127   short_final
 
 The tables of this note come from the first runs, made with the same command on earlier
 versions of the lane testbench. Their records are not in the repository, so the tables here
-stand as their record. The two long-channel runs at h1 code 10 were
-scanned against the code-0 thresholds and now run at code 0. The first two runs and the
-short-channel sweep runs were made before the threshold search drove the slicer inputs
-directly, and the two short-channel sweep runs simulated the lane transient alone.
+stand as their record. The two long-channel runs at h1 code 10 were scanned against the
+code-0 thresholds and now run at code 0. The first two runs and the short-channel sweep
+runs were made before the threshold search drove the slicer inputs directly, and the two
+short-channel sweep runs simulated the lane transient alone.
+
 First runs and their results:
 
 ==================  =======  =====  =======  =====  ====  ======  ======
@@ -81,13 +82,15 @@ short_final         short    1      -3       600    127   0       658 mV
 ==================  =======  =====  =======  =====  ====  ======  ======
 
 Of the sweep, only long_final has been run again with the present testbench, whose
-threshold search now runs in the lane's own transient. It carried 127 bits without error
-with a 524.3 mV eye against 525 mV in the first run, and its thresholds at code -3 lie
-between ±24.5 and ±25.5 mV against ±27.3 mV from the earlier search in separate chains.
-The other six rows, about 2 CPU hours, have not been rerun, and
-``doc/tables/lane-sampling-sweep.rst`` marks them as not run. That table was written with
-``python3 benches/lane_sweep.py --table-only`` from the long_final run. The h1-code tables below rest on the estimated threshold step and are not part of the
-generated table, which holds only measured thresholds.
+threshold search now runs in the lane's own transient. That run was ``python3
+benches/lane.py --channel long --corner typical``, whose fixed codes are those of
+long_final. It carried 127 bits without error with a 524.3 mV eye against 525 mV in the
+first run, and its thresholds at code -3 lie between ±24.5 and ±25.5 mV against ±27.3 mV
+from the earlier search in separate chains. ``doc/tables/lane-sampling-sweep.rst`` was
+written from it with ``python3 benches/lane_sweep.py --table-only``. The other six rows,
+about 2 CPU hours, have not been rerun, and the table marks them as not run. The h1-code
+tables below rest on the estimated threshold step and are not part of the generated table,
+which holds only measured thresholds.
 
 Long channel
 ------------
