@@ -27,15 +27,19 @@ Figure                                     Before             After
 data part of the lane transient            168 UI             168 UI
 threshold search                           5 decks, 64 UI     56 UI of the lane
 ngspice processes at once                  2                  1
-user time of the command                   1797 s             1660 s
-CPU per UI of data                         10.7 s             9.9 s
+user time of the command                   1797 s             1660 s, 1800 s
+CPU per UI of data                         10.7 s             9.9 s, 10.7 s
 search alone                               about 550 s        414 s
-wall time (shared machine)                 32.0 min           29.3 min
+wall time (shared machine)                 32.0 min           29.3, 32.3 min
 =========================================  =================  =================
 
+The two runs after the change gave the same figures to the last digit, but their user
+times differ by 8 %, as much as the change itself, because of the load on the machine. The
+saving is therefore no larger than the spread of the measurement.
+
 After, the search alone is the ngspice process's CPU time when the transient resumed for
-the data (414 s, read from ``/proc`` during the run), and the data part took about 1234 s,
-7.3 s a UI. Before, the lane transient and the search chains were not timed apart, so the
+the data (414 s in the first run, read from ``/proc`` during the run), and the data part
+took about 1234 s, 7.3 s a UI. Before, the lane transient and the search chains were not timed apart, so the
 search figure is the command's user time less the input deck and the same 1234 s of data.
 Every figure of the lane (errors, latency, energy, cursors) is the same in both runs
 except the eye, which moved from 520.7 to 524.3 mV with the thresholds taken on the lane.
@@ -43,7 +47,8 @@ except the eye, which moved from 520.7 to 524.3 mV with the thresholds taken on 
 Why the aim is not met
 ----------------------
 
-The search now costs about a quarter less. Bisection needs 12 decisions a slicer against
+By the estimate above the search costs about a quarter less, which the spread of the
+measurement can hide. Bisection needs 12 decisions a slicer against
 17 in the earlier rounds of levels, and the settling periods are paid once instead of in
 every round. The lane's two slicers of a phase share their input, though, so each phase
 serves one slicer an edge, where each chain served its own slicer at every edge.
