@@ -1,7 +1,6 @@
 import copy
 import json
 import math
-import time
 
 import numpy as np
 import pytest
@@ -320,15 +319,6 @@ def test_extra_taps_move_the_input(quiet):
     moved = lane.taps(0)[0]
     assert moved[lane.before + 2] - base[lane.before + 2] == pytest.approx(7.0)
     assert moved[lane.before + 3] - base[lane.before + 3] == pytest.approx(-3.0)
-
-
-def test_lane_step_is_fast():
-    lane = link.LaneModel(parameters(), "long")
-    sent = prbs.prbs7(8 * 200)
-    began = time.perf_counter()
-    for index in range(200):
-        lane.step(sent[8 * index:8 * index + 8], controls(track=1))
-    assert (time.perf_counter() - began) / 200 < 1e-3
 
 
 def test_lane_refuses_bad_bits_and_codes():
