@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup clean
+.PHONY: all deps netlists channels lane test signoff term-powerup crossed-corners clean
 
 all: netlists channels
 
@@ -46,6 +46,11 @@ term-powerup: all
 	  $(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
 	done
+
+# block benches at the crossed corners, narrowed with CROSSED_BENCHES=a,b and CROSSINGS=c,d
+crossed-corners: all
+	$(PYTHON) -m enatrim.crossed $(if $(CROSSED_BENCHES),--benches $(CROSSED_BENCHES)) \
+	  $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out doc/crossed_corners.csv --rundir build/runs/crossed
 
 clean:
 	rm -rf build

@@ -27,12 +27,16 @@ let bias_supply_ua = -i(vdd) * 1e6
 let bias_power_uw = bias_supply_ua * v(vdd)
 let nbias_ctle_v = v(nbias_ctle)
 let nbias_dac_v = v(nbias_dac)
+let ibias_v = v(ibias)
+let ibias_headroom_v = v(vdd) - v(ibias)
 echo "ctle_ref_ua = $&ctle_ref_ua"
 echo "dac_ref_ua = $&dac_ref_ua"
 echo "tail_ma = $&tail_ma"
 echo "dac_unit_ua = $&dac_unit_ua"
 echo "nbias_ctle_v = $&nbias_ctle_v"
 echo "nbias_dac_v = $&nbias_dac_v"
+echo "ibias_v = $&ibias_v"
+echo "ibias_headroom_v = $&ibias_headroom_v"
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "bias_power_uw = $&bias_power_uw"
 .endc

@@ -11,6 +11,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 KIT = "ihp-sg13g2"
 
+# crossings of the specification's ranges that no locked corner reaches, run outside sign-off
+CROSSED = {
+    "slow_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast_hot": {"process": "ff", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "slow_bcs": {"process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "fast_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "skew_sf": {"process": "sf", "vdd": 1.2, "temp": 27},
+    "skew_fs": {"process": "fs", "vdd": 1.2, "temp": 27},
+}
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
@@ -25,7 +35,7 @@ def corners():
 
 
 def header(name, seed=None):
-    corner = corners()[name]
+    corner = corners()[name] if name not in CROSSED else CROSSED[name]
     models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
     mos = corner["process"] + ("_mismatch" if seed is not None else "")
     res = corner.get("res", "typ")

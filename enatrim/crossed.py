@@ -1,0 +1,250 @@
+"""Block benches at the crossed corners, outside sign-off, with a results table."""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import pathlib
+import re
+import subprocess
+
+from enatrim import spice
+
+ROOT = spice.ROOT
+CROSSINGS = list(spice.CROSSED)
+SKEWED = ["skew_sf", "skew_fs"]
+
+# benches in run order, with the crossings each one is run at
+BENCHES = {
+    "bias_dc": [c for c in CROSSINGS if c not in SKEWED],
+    "rx_esd_cap": [c for c in CROSSINGS if c not in SKEWED],
+    "ctle_ac": [c for c in CROSSINGS if c not in SKEWED],
+    "ctle_pulse": [c for c in CROSSINGS if c not in SKEWED],
+    "term_powerup": ["slow_cold"],
+    "clkbuf_phase": CROSSINGS,
+    "clkmux_delay": CROSSINGS,
+    "slicer_resolve": CROSSINGS,
+    "slicer_threshold": CROSSINGS,
+    "ctle_slicer_timing": CROSSINGS,
+    "pd_flags": CROSSINGS,
+    "dfemux_select": CROSSINGS,
+    "dfe_phase_hold": CROSSINGS,
+    "deser_word": CROSSINGS,
+}
+
+MINUTES = {"term_powerup": 60, "clkbuf_phase": 30, "deser_word": 20}
+
+# figures each bench must print, shown in the table
+FIGURES = {
+    "bias_dc": ["ctle_ref_ua", "dac_ref_ua", "tail_ma", "dac_unit_ua", "ibias_v", "ibias_headroom_v"],
+    "rx_esd_cap": ["esd_cap_ff", "esd_cap_100meg_ff"],
+    "ctle_ac": ["ctle_ocm_v", "ctle_supply_ma", "dc_gain_db_code0", "peak_db_code0", "peak_db_code1",
+                "peak_db_code2", "peak_db_code3", "bandwidth_ghz_code0"],
+    "ctle_pulse": ["pulse_peak_mv_code0", "pulse_peak_mv_code1", "pulse_peak_mv_code2",
+                   "pulse_peak_mv_code3"],
+    "term_powerup": ["zdiff_ohm", "tap_target_v", "term_cm_error_mv", "release_step_mv"],
+    "clkbuf_phase": ["meas_failed", "phase_q_deg", "duty_pct", "skew_ps", "clk_i_rise_ps",
+                     "cph_step_min_ps", "cph_step_max_ps", "cph_range_ps", "cal_duty31_pct",
+                     "qsel_shift_deg", "power_code0_uw"],
+    "clkmux_delay": ["meas_failed", "clk_s_from_data_rise_ps", "clk_s_duty_pct", "clk_s_rise_ps",
+                     "late_min_ps", "late_max_ps", "late_step_min_ps", "late_step_max_ps",
+                     "power_code0_uw"],
+    "slicer_resolve": ["input_cm_mv", "offset_mv", "resolve_20mv_ps", "resolve_100mv_ps",
+                       "resolve_250mv_ps", "unresolved", "kickback_mv", "power_zero_uw"],
+    "slicer_threshold": ["input_cm_mv", "offset", "th_lsb_mv", "th_range_mv", "trim_step1_mv",
+                         "trim_lsb_mv", "trim_range_mv", "both", "undecided"],
+    "ctle_slicer_timing": ["rises_opep", "rises_onep", "rises_opem", "rises_onem", "rises_opop",
+                           "rises_onop", "rises_opom", "rises_onom"],
+    "pd_flags": ["pd_flags_ok", "pd_power_uw"],
+    "dfemux_select": ["select_hold_ok", "mux_delay_ps", "latch_delay_ps", "mux_latch_power_uw"],
+    "dfe_phase_hold": ["hold_ok", "pattern_ok", "rest_ok", "q_delay_ps"],
+    "deser_word": ["word_errors", "clk_to_wclk", "wclk_to_word", "wclk_to_word_min"],
+}
+
+# rules, as (figure, lowest, highest, source)
+ARCHITECTURE = "Enatrim architecture, Blocks and ports"
+CHECKS = {
+    "bias_dc": [("ibias_headroom_v", 0.45, None, ARCHITECTURE)],
+    "rx_esd_cap": [("esd_cap_ff", None, 200, "specification, 200 fF of pad and ESD")],
+    "ctle_ac": [("ctle_ocm_v", 0.70, 1.05, "DFE phase, Ports")],
+    "term_powerup": [("term_cm_error_mv", None, 1.0, "Enatrim architecture, Training sequence")],
+    "clkbuf_phase": [("meas_failed", 0, 0, "bench"), ("duty_pct", 48, 52, ARCHITECTURE),
+                     ("skew_ps", -20, 20, "Enatrim architecture, Budgets"),
+                     ("cph_step_min_ps", 0, None, "monotonic cph line")],
+    "clkmux_delay": [("meas_failed", 0, 0, "bench"), ("late_step_min_ps", 0, None, "monotonic late code")],
+    "slicer_resolve": [("unresolved", 0, 0, "bench"),
+                       ("resolve_20mv_ps", None, 560, "Enatrim architecture, Budgets")],
+    "slicer_threshold": [("both", 0, 0, "bench"), ("trim_range_mv", 80, None, ARCHITECTURE),
+                         ("trim_step1_mv", None, 2.5, ARCHITECTURE)],
+    "pd_flags": [("pd_flags_ok", 1, 1, "bench")],
+    "dfemux_select": [("select_hold_ok", 1, 1, "bench")],
+    "dfe_phase_hold": [("hold_ok", 1, 1, "bench"), ("pattern_ok", 1, 1, "bench"),
+                       ("rest_ok", 1, 1, "bench")],
+    "deser_word": [("word_errors", 0, 0, "bench")],
+}
+
+# notes that cover a failure, by bench and crossing ("*" for every crossing)
+NOTES = {}
+
+LINE = re.compile(r"^\s*([A-Za-z_][\w\[\]]*)\s*=\s*(\S+)\s*$")
+COLUMNS = ["bench", "crossing", "ran", "result", "misses", "figures", "note"]
+
+
+def printed(log):
+    """Every "name = value" line of a log; a value that is no finite number is kept as text."""
+    found = {}
+    for line in log.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = match.group(2)
+        found[match.group(1)] = value
+    return found
+
+
+def within(value, lowest, highest):
+    if lowest is not None and value < lowest:
+        return False
+    return highest is None or value <= highest
+
+
+def judge(bench, log, completed):
+    """Result, misses and figures of one run from its log."""
+    found = printed(log)
+    misses = [] if completed else ["no clean finish"]
+    figures = {}
+    for name in FIGURES[bench]:
+        value = found.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            misses.append(f"{name} not printed" if value is None else f"{name} garbled")
+            continue
+        figures[name] = value
+    for name, lowest, highest, _ in CHECKS.get(bench, []):
+        if name in figures and not within(figures[name], lowest, highest):
+            misses.append(f"{name} {figures[name]:.4g} outside {bound(lowest, highest)}")
+    if bench == "ctle_slicer_timing":
+        misses += decisions(figures)
+    return ("pass" if not misses else "fail"), misses, figures
+
+
+def bound(lowest, highest):
+    if lowest is None:
+        return f"at most {highest:g}"
+    if highest is None:
+        return f"at least {lowest:g}"
+    return f"{lowest:g} to {highest:g}" if lowest != highest else f"{lowest:g}"
+
+
+def decisions(figures):
+    """Each slicer of the timing deck decides at every one of its 32 clock edges."""
+    misses = []
+    for slicer in ("ep", "em", "op", "om"):
+        names = [f"rises_op{slicer}", f"rises_on{slicer}"]
+        if all(name in figures for name in names):
+            count = sum(figures[name] for name in names)
+            if round(count) not in (32, 33):
+                misses.append(f"slicer {slicer} decided {count:g} times")
+    return misses
+
+
+def note_for(bench, crossing):
+    return NOTES.get((bench, crossing)) or NOTES.get((bench, "*"), "")
+
+
+def run_one(bench, crossing, rundir):
+    folder = pathlib.Path(rundir) / f"{bench}_{crossing}"
+    body = (ROOT / "benches" / f"{bench}.sp").read_text()
+    ran, completed, log = "yes", True, ""
+    try:
+        deck = spice.assemble(body, spice.header(crossing), spice.netlists())
+        log = spice.run(deck, folder, minutes=MINUTES.get(bench, 15))
+    except subprocess.TimeoutExpired:
+        ran, completed = "timed out", False
+    except (RuntimeError, OSError) as error:
+        completed = False
+        logfile = folder / "ngspice.log"
+        if logfile.exists():
+            log = logfile.read_text()
+        else:
+            ran = f"no ({error})"
+    result, misses, figures = judge(bench, log, completed)
+    return {
+        "bench": bench,
+        "crossing": crossing,
+        "ran": ran,
+        "result": result,
+        "misses": "; ".join(misses),
+        "figures": " ".join(f"{name}={value:.4g}" for name, value in figures.items()),
+        "note": "",
+    }
+
+
+def jobs(benches, crossings):
+    chosen = [(bench, crossing) for bench, listed in BENCHES.items() if bench in benches
+              for crossing in listed if crossing in crossings]
+    return sorted(chosen, key=lambda job: -MINUTES.get(job[0], 0))
+
+
+def read_table(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        return []
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def write_table(path, rows):
+    order = {(bench, crossing): index for index, (bench, crossing) in
+             enumerate((b, c) for b, listed in BENCHES.items() for c in listed)}
+    rows = sorted(rows, key=lambda row: order.get((row["bench"], row["crossing"]), len(order)))
+    for row in rows:
+        row["note"] = note_for(row["bench"], row["crossing"]) if row["result"] != "pass" else ""
+    with open(path, "w", newline="") as handle:
+        handle.write("# generated by python3 -m enatrim.crossed (make crossed-corners), from the schematics\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the block benches at the crossed corners")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "crossed_corners.csv"))
+    parser.add_argument("--rundir", default=str(ROOT / "build" / "runs" / "crossed"))
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--crossings", default=",".join(CROSSINGS))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--notes", action="store_true", help="only refresh the note column")
+    arguments = parser.parse_args()
+    benches = arguments.benches.split(",")
+    crossings = arguments.crossings.split(",")
+    unknown = [name for name in benches if name not in BENCHES] + \
+        [name for name in crossings if name not in spice.CROSSED]
+    if unknown:
+        parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
+
+    if arguments.notes:
+        write_table(arguments.out, read_table(arguments.out))
+        return 0
+
+    # rows of a partial run replace their own rows and keep the rest
+    kept = [row for row in read_table(arguments.out)
+            if not (row["bench"] in benches and row["crossing"] in crossings)]
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = [pool.submit(run_one, bench, crossing, arguments.rundir)
+                   for bench, crossing in jobs(benches, crossings)]
+        for future in concurrent.futures.as_completed(futures):
+            row = future.result()
+            rows.append(row)
+            print(f"{row['bench']:20s} {row['crossing']:10s} {row['result']:5s} {row['misses']}", flush=True)
+    write_table(arguments.out, kept + rows)
+    failed = sum(row["result"] != "pass" for row in rows)
+    print(f"{len(rows)} runs, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
