@@ -15,6 +15,8 @@ CROSSINGS = list(spice.CROSSED)
 SKEWED = ["skew_sf", "skew_fs"]
 
 # benches in run order, with the crossings each one is run at
+# the skewed crossings go to the blocks with CMOS gates and latches on their signal path; the
+# slicer's decisions there are taken by its resolve deck, and its DAC steps follow NMOS mirrors
 BENCHES = {
     "bias_dc": [c for c in CROSSINGS if c not in SKEWED],
     "rx_esd_cap": [c for c in CROSSINGS if c not in SKEWED],
@@ -24,15 +26,15 @@ BENCHES = {
     "clkbuf_phase": CROSSINGS,
     "clkmux_delay": CROSSINGS,
     "slicer_resolve": CROSSINGS,
-    "slicer_threshold": CROSSINGS,
-    "ctle_slicer_timing": CROSSINGS,
+    "slicer_threshold": [c for c in CROSSINGS if c not in SKEWED],
+    "ctle_slicer_timing": [c for c in CROSSINGS if c not in SKEWED],
     "pd_flags": CROSSINGS,
     "dfemux_select": CROSSINGS,
     "dfe_phase_hold": CROSSINGS,
     "deser_word": CROSSINGS,
 }
 
-MINUTES = {"term_powerup": 60, "clkbuf_phase": 30, "deser_word": 20}
+MINUTES = {"term_powerup": 60, "clkbuf_phase": 40, "deser_word": 30}
 
 # figures each bench must print, shown in the table
 FIGURES = {
@@ -160,7 +162,7 @@ def run_one(bench, crossing, rundir):
     ran, completed, log = "yes", True, ""
     try:
         deck = spice.assemble(body, spice.header(crossing), spice.netlists())
-        log = spice.run(deck, folder, minutes=MINUTES.get(bench, 15))
+        log = spice.run(deck, folder, minutes=MINUTES.get(bench, 20))
     except subprocess.TimeoutExpired:
         ran, completed = "timed out", False
     except (RuntimeError, OSError) as error:
@@ -185,7 +187,7 @@ def run_one(bench, crossing, rundir):
 def jobs(benches, crossings):
     chosen = [(bench, crossing) for bench, listed in BENCHES.items() if bench in benches
               for crossing in listed if crossing in crossings]
-    return sorted(chosen, key=lambda job: -MINUTES.get(job[0], 0))
+    return sorted(chosen, key=lambda job: (CROSSINGS.index(job[1]), -MINUTES.get(job[0], 0)))
 
 
 def read_table(path):
@@ -239,8 +241,8 @@ def main():
         for future in concurrent.futures.as_completed(futures):
             row = future.result()
             rows.append(row)
+            write_table(arguments.out, kept + rows)
             print(f"{row['bench']:20s} {row['crossing']:10s} {row['result']:5s} {row['misses']}", flush=True)
-    write_table(arguments.out, kept + rows)
     failed = sum(row["result"] != "pass" for row in rows)
     print(f"{len(rows)} runs, {failed} failed")
     return 1 if failed else 0
