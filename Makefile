@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup crossed-corners clean
+.PHONY: all deps netlists channels lane test signoff term-powerup crossed-corners crossed-clkbuf-slow-cold clean
 
 all: netlists channels
 
@@ -51,6 +51,10 @@ term-powerup: all
 crossed-corners: all
 	$(PYTHON) -m enatrim.crossed $(if $(CROSSED_BENCHES),--benches $(CROSSED_BENCHES)) \
 	  $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out doc/crossed_corners.csv --rundir build/runs/crossed
+
+# the clock buffer's duty-cycle case at slow and cold
+crossed-clkbuf-slow-cold:
+	$(MAKE) crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold
 
 clean:
 	rm -rf build

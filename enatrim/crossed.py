@@ -86,7 +86,10 @@ CHECKS = {
 }
 
 # notes that cover a failure, by bench and crossing ("*" for every crossing)
-NOTES = {}
+NOTES = {
+    ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
+    ("slicer_threshold", "*"): "note trim DAC first step, pending row trimdac_lsb",
+}
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w\[\]]*)\s*=\s*(\S+)\s*$")
 COLUMNS = ["bench", "crossing", "ran", "result", "misses", "figures", "note"]
