@@ -73,7 +73,8 @@ CHECKS = {
     "clkbuf_phase": [("meas_failed", 0, 0, "bench"), ("duty_pct", 48, 52, ARCHITECTURE),
                      ("skew_ps", -20, 20, "Enatrim architecture, Budgets"),
                      ("cph_step_min_ps", 0, None, "monotonic cph line")],
-    "clkmux_delay": [("meas_failed", 0, 0, "bench"), ("late_step_min_ps", 0, None, "monotonic late code")],
+    "clkmux_delay": [("meas_failed", 0, 0, "bench"), ("late_step_min_ps", 0, None, "monotonic late code"),
+                     ("late_max_ps", None, 800, "clk_late rises inside the evaluation half")],
     "slicer_resolve": [("unresolved", 0, 0, "bench"),
                        ("resolve_20mv_ps", None, 560, "Enatrim architecture, Budgets")],
     "slicer_threshold": [("both", 0, 0, "bench"), ("trim_range_mv", 80, None, ARCHITECTURE),
@@ -187,6 +188,17 @@ def run_one(bench, crossing, rundir):
     }
 
 
+def rejudge(row, rundir):
+    """A table row judged again from its kept log; a row without one keeps its verdict."""
+    logfile = pathlib.Path(rundir) / f"{row['bench']}_{row['crossing']}" / "ngspice.log"
+    if row["ran"] != "yes" or not logfile.exists():
+        return row
+    completed = "no clean finish" not in row["misses"]
+    result, misses, figures = judge(row["bench"], logfile.read_text(), completed)
+    figures = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
+    return dict(row, result=result, misses="; ".join(misses), figures=figures)
+
+
 def jobs(benches, crossings):
     chosen = [(bench, crossing) for bench, listed in BENCHES.items() if bench in benches
               for crossing in listed if crossing in crossings]
@@ -222,6 +234,8 @@ def main():
     parser.add_argument("--crossings", default=",".join(CROSSINGS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--notes", action="store_true", help="only refresh the note column")
+    parser.add_argument("--rejudge", action="store_true",
+                        help="judge the table's runs again from the logs in their run folders")
     arguments = parser.parse_args()
     benches = arguments.benches.split(",")
     crossings = arguments.crossings.split(",")
@@ -232,6 +246,9 @@ def main():
 
     if arguments.notes:
         write_table(arguments.out, read_table(arguments.out))
+        return 0
+    if arguments.rejudge:
+        write_table(arguments.out, [rejudge(row, arguments.rundir) for row in read_table(arguments.out)])
         return 0
 
     # rows of a partial run replace their own rows and keep the rest

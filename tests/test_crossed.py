@@ -107,3 +107,12 @@ def test_table_names_its_generator_and_notes_only_failures(tmp_path):
     table = {row["crossing"]: row for row in crossed.read_table(path)}
     assert "crossed_bias_headroom" in table["slow_cold"]["note"]
     assert table["fast_wcs"]["note"] == ""
+
+
+def test_late_clock_past_the_evaluation_half_fails():
+    values = dict.fromkeys(crossed.FIGURES["clkmux_delay"], 40.0)
+    values.update(meas_failed=0, late_max_ps=620)
+    log = "".join(f"{name} = {value}\n" for name, value in values.items())
+    assert crossed.judge("clkmux_delay", log, True)[0] == "pass"
+    result, misses, _ = crossed.judge("clkmux_delay", log.replace("late_max_ps = 620", "late_max_ps = 1734"), True)
+    assert result == "fail" and misses == ["late_max_ps 1734 outside at most 800"]

@@ -151,7 +151,7 @@ C {sg13g2_pr/rppd.sym} 250 920 0 0 {name=R1 w=0.5e-6 l=11.4e-6 model=rppd body=v
 C {lab_pin.sym} 250 890 0 0 {name=l lab=xr}
 C {lab_pin.sym} 250 950 0 0 {name=l lab=x}
 T {6 kohm, sets the step with the unit cap} 270 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 820 0 0 {name=C1 model=cap_cmim w=1.52e-6 l=1.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 820 0 0 {name=C1 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 400 850 0 0 {name=l lab=s0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 980 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -159,9 +159,9 @@ C {lab_pin.sym} 420 950 0 1 {name=l lab=s0}
 C {lab_pin.sym} 380 980 0 0 {name=l lab=late0}
 C {lab_pin.sym} 420 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 1010 0 1 {name=l lab=vss}
-T {unit, about 3.7 ff for 27 ps, code 15 stays inside the half period at the slow corner} 420 840 0 0 0.15 0.15 {}
+T {unit, about 2.7 ff, small enough that code 15 rises inside the half period at ss -40 c 1.14 v} 420 840 0 0 0.15 0.15 {}
 T {0.3 um per unit keeps the off junction small} 420 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 820 0 0 {name=C2 model=cap_cmim w=1.52e-6 l=1.52e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 820 0 0 {name=C2 model=cap_cmim w=1.3e-6 l=1.3e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 600 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 600 850 0 0 {name=l lab=s1x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 980 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 620 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 620 1010 0 1 {name=l lab=vss}
 T {2 units} 620 840 0 0 0.15 0.15 {}
 T {2 switches} 620 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 820 0 0 {name=C3 model=cap_cmim w=1.52e-6 l=1.52e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 820 0 0 {name=C3 model=cap_cmim w=1.3e-6 l=1.3e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 800 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 800 850 0 0 {name=l lab=s2x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 980 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 820 980 0 1 {name=l lab=vss}
 C {lab_pin.sym} 820 1010 0 1 {name=l lab=vss}
 T {4 units} 820 840 0 0 0.15 0.15 {}
 T {4 switches} 820 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 820 0 0 {name=C4 model=cap_cmim w=1.52e-6 l=1.52e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 820 0 0 {name=C4 model=cap_cmim w=1.3e-6 l=1.3e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1000 790 0 0 {name=l lab=x}
 C {lab_pin.sym} 1000 850 0 0 {name=l lab=s3x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 980 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
