@@ -47,7 +47,7 @@ The diode models follow the MOS corner (tt for sf and fs).
 Running
 -------
 
-``make crossed-corners`` runs every block deck in ``benches/`` at its crossings, one run folder a run under ``build/runs/crossed/<bench>_<crossing>``, two ngspice processes at a time, and writes ``doc/crossed_corners.csv``. ``CROSSED_BENCHES=a,b`` and ``CROSSINGS=c,d`` narrow a run, and the rows of a narrowed run replace their own rows in the table and keep the others. The command exits non-zero when any run of it failed. After a rule changes, ``python3 -m enatrim.crossed --rejudge`` judges the table again from the logs kept in the run folders.
+``make crossed-corners`` runs every block deck in ``benches/`` at its crossings, one run folder a run under ``build/runs/crossed/<bench>_<crossing>``, two ngspice processes at a time, and writes ``doc/crossed_corners.csv``. ``CROSSED_BENCHES=a,b`` and ``CROSSINGS=c,d`` narrow a run, and the rows of a narrowed run replace their own rows in the table and keep the others. The command exits non-zero when any run of it failed. After a rule changes, ``python3 -m enatrim.crossed --rejudge`` judges the table again from the logs kept in the run folders, and ``--merge TABLE ...`` joins the tables of runs made apart.
 
 Every deck runs at slow_cold, fast_hot, slow_bcs and fast_wcs, except ``term_powerup``, which runs at slow_cold only. The skewed crossings are run on the decks of blocks with CMOS gates and latches on their signal path: ``clkbuf_phase``, ``clkmux_delay``, ``slicer_resolve``, ``pd_flags``, ``dfemux_select``, ``dfe_phase_hold`` and ``deser_word``.
 
@@ -111,9 +111,118 @@ A run passes only when ngspice finished cleanly, every listed figure was printed
 Results
 -------
 
-All figures come from the schematics through ``make crossed-corners`` (partly as narrowed runs of the same command), and every figure of a run is in ``doc/crossed_corners.csv``. The pass and fail of each run:
+All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``. It was run in narrowed parts, each writing its own table, and the parts were joined with its ``--merge`` option, which judges every row again from its log. Every figure of a run is in ``doc/crossed_corners.csv``. All 67 runs finished. The pass and fail of each run:
 
-MATRIX
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - slow_cold
+     - fast_hot
+     - slow_bcs
+     - fast_wcs
+     - skew_sf
+     - skew_fs
+   * - bias_dc
+     - fail
+     - fail
+     - fail
+     - pass
+     -
+     -
+   * - rx_esd_cap
+     - pass
+     - pass
+     - pass
+     - pass
+     -
+     -
+   * - ctle_ac
+     - pass
+     - pass
+     - pass
+     - pass
+     -
+     -
+   * - ctle_pulse
+     - pass
+     - pass
+     - pass
+     - pass
+     -
+     -
+   * - term_powerup
+     - pass
+     -
+     -
+     -
+     -
+     -
+   * - clkbuf_phase
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - clkmux_delay
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - slicer_resolve
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - slicer_threshold
+     - fail
+     - fail
+     - fail
+     - fail
+     -
+     -
+   * - ctle_slicer_timing
+     - pass
+     - pass
+     - pass
+     - pass
+     -
+     -
+   * - pd_flags
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - dfemux_select
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - dfe_phase_hold
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - deser_word
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+
+An empty cell is a crossing that the deck is not run at.
 
 Two blocks stopped working at slow_cold and were mended. Each deck of a mended block was rerun at every crossing and at the three locked corners, and the cases stay in the table (``make crossed-clkbuf-slow-cold`` reruns the first).
 
@@ -147,13 +256,13 @@ The failures that remain are in blocks not changed here.
      - ibias headroom 0.140, 0.246 and 0.447 V against at least 0.45 V
      - note bias input headroom at the crossed corners
    * - slicer_threshold
-     - every crossing run
-     - first trim step 8.9 (slow_cold), 13.7 (fast_hot) and 11.4 mV (slow_bcs) against at most 2.5 mV
+     - slow_cold, fast_hot, slow_bcs, fast_wcs
+     - first trim step 8.9, 13.7, 11.4 and 13.2 mV against at most 2.5 mV
      - note trim DAC first step, the same miss as at the locked corners
 
 The DC operating point of every deck that holds a DFE phase (``dfe_phase_hold``) converged at slow_cold, and its hold, pattern and rest checks passed there. The failing operating point seen on the lane at slow_cold was not reproduced by the block decks, and the lane was not run at any crossing.
 
-Some figures that no rule holds moved at the crossings. The clk_cal duty cycle at cph 31 fell to 32.8 % at fast_hot, where the slicers evaluate for about 520 ps during calibration. clk_q lies 89 to 132 degrees after clk_i over the crossings, which the cph search absorbs. The CTLE output common mode lies between 0.79 V (fast_hot) and 0.97 V (fast_wcs), and the CTLE draws 1.76 mA at slow_cold against its 2 mA. The ``dfe_phase_hold`` runs at slow_cold, fast_hot and slow_bcs were made before the clkmux change, which moves only clk_late in that deck.
+Some figures that no rule holds moved at the crossings. The clk_cal duty cycle at cph 31 fell to 32.8 % at fast_hot, where the slicers evaluate for about 520 ps during calibration. clk_q lies 89 to 132 degrees after clk_i over the crossings, which the cph search absorbs. The CTLE output common mode lies between 0.79 V (fast_hot) and 0.97 V (fast_wcs), and the CTLE draws 1.76 mA at slow_cold against its 2 mA. The ``dfe_phase_hold`` runs at slow_cold, fast_hot and slow_bcs and the ``clkbuf_phase`` runs at slow_cold, fast_hot, slow_bcs and the locked corners were made before the clkmux change, which moves only clk_late in those decks.
 
 Caveats
 -------

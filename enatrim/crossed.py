@@ -236,6 +236,8 @@ def main():
     parser.add_argument("--notes", action="store_true", help="only refresh the note column")
     parser.add_argument("--rejudge", action="store_true",
                         help="judge the table's runs again from the logs in their run folders")
+    parser.add_argument("--merge", nargs="+", default=[], metavar="TABLE",
+                        help="tables of other runs whose rows replace the same rows of the table")
     arguments = parser.parse_args()
     benches = arguments.benches.split(",")
     crossings = arguments.crossings.split(",")
@@ -247,8 +249,11 @@ def main():
     if arguments.notes:
         write_table(arguments.out, read_table(arguments.out))
         return 0
-    if arguments.rejudge:
-        write_table(arguments.out, [rejudge(row, arguments.rundir) for row in read_table(arguments.out)])
+    if arguments.rejudge or arguments.merge:
+        rows = {}
+        for path in [arguments.out] + arguments.merge:
+            rows.update({(row["bench"], row["crossing"]): row for row in read_table(path)})
+        write_table(arguments.out, [rejudge(row, arguments.rundir) for row in rows.values()])
         return 0
 
     # rows of a partial run replace their own rows and keep the rest

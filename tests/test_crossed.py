@@ -116,3 +116,23 @@ def test_late_clock_past_the_evaluation_half_fails():
     assert crossed.judge("clkmux_delay", log, True)[0] == "pass"
     result, misses, _ = crossed.judge("clkmux_delay", log.replace("late_max_ps = 620", "late_max_ps = 1734"), True)
     assert result == "fail" and misses == ["late_max_ps 1734 outside at most 800"]
+
+
+def test_merged_rows_replace_their_own_and_keep_the_rest(tmp_path):
+    first = {"bench": "pd_flags", "crossing": "slow_cold", "ran": "timed out", "result": "fail",
+             "misses": "no clean finish", "figures": "", "note": ""}
+    other = dict(first, crossing="fast_hot")
+    later = dict(first, ran="no (missing deck)")
+    main, part = tmp_path / "main.csv", tmp_path / "part.csv"
+    crossed.write_table(main, [first, other])
+    crossed.write_table(part, [later])
+    import sys
+    argv = sys.argv
+    sys.argv = ["crossed", "--out", str(main), "--rundir", str(tmp_path), "--merge", str(part)]
+    try:
+        assert crossed.main() == 0
+    finally:
+        sys.argv = argv
+    table = {row["crossing"]: row for row in crossed.read_table(main)}
+    assert table["slow_cold"]["ran"] == "no (missing deck)" and table["fast_hot"]["ran"] == "timed out"
+    assert all(row["result"] == "fail" for row in table.values())
