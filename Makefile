@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup crossed-corners crossed-clkbuf-slow-cold clean
+.PHONY: all deps netlists channels lane test signoff term-powerup crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clean
 
 all: netlists channels
 
@@ -52,9 +52,12 @@ crossed-corners: all
 	$(PYTHON) -m enatrim.crossed $(if $(CROSSED_BENCHES),--benches $(CROSSED_BENCHES)) \
 	  $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out doc/crossed_corners.csv --rundir build/runs/crossed
 
-# the clock buffer's duty-cycle case at slow and cold
+# the clock buffer's duty-cycle case and the clock mux's late-code case at slow and cold
 crossed-clkbuf-slow-cold:
 	$(MAKE) crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold
+
+crossed-clkmux-slow-cold:
+	$(MAKE) crossed-corners CROSSED_BENCHES=clkmux_delay CROSSINGS=slow_cold
 
 clean:
 	rm -rf build

@@ -224,7 +224,7 @@ All figures come from the schematics through ``python3 -m enatrim.crossed``, the
 
 An empty cell is a crossing that the deck is not run at.
 
-Two blocks stopped working at slow_cold and were mended. Each deck of a mended block was rerun at every crossing and at the three locked corners, and the cases stay in the table (``make crossed-clkbuf-slow-cold`` reruns the first).
+Two blocks stopped working at slow_cold and were mended. Each deck of a mended block was rerun at every crossing and at the three locked corners, and the cases stay in the table. ``make crossed-clkbuf-slow-cold`` and ``make crossed-clkmux-slow-cold`` rerun them.
 
 .. list-table::
    :header-rows: 1
