@@ -5,11 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup rtl-lint logic pd-flags clean
-
-.PHONY: all deps netlists channels lane test signoff term-powerup dac-transfer dac-transfer-short trim-carry clean
-
-.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup clean
+.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clean
 
 all: netlists channels
 
@@ -112,6 +108,18 @@ dac-transfer-short: all
 trim-carry: all
 	$(PYTHON) benches/trim_carry.py --corner typical --corner slow --corner fast \
 	  --rundir build/runs/trim_carry
+
+# block benches at the crossed corners, narrowed with CROSSED_BENCHES=a,b and CROSSINGS=c,d
+crossed-corners: all
+	$(PYTHON) -m enatrim.crossed $(if $(CROSSED_BENCHES),--benches $(CROSSED_BENCHES)) \
+	  $(if $(CROSSINGS),--crossings $(CROSSINGS)) --out doc/crossed_corners.csv --rundir build/runs/crossed
+
+# the clock buffer's duty-cycle case and the clock mux's late-code case at slow and cold
+crossed-clkbuf-slow-cold:
+	$(MAKE) crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold
+
+crossed-clkmux-slow-cold:
+	$(MAKE) crossed-corners CROSSED_BENCHES=clkmux_delay CROSSINGS=slow_cold
 
 clean:
 	rm -rf build

@@ -12,10 +12,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 KIT = "ihp-sg13g2"
 
-# block checks only, judged by no signoff row
-BLOCK_CORNERS = {
-    "slow_cold": {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40,
-                  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+# crossings of the specification's ranges that no locked corner reaches, run outside sign-off
+CROSSED = {
+    "slow_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast_hot": {"process": "ff", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "slow_bcs": {"process": "ss", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "fast_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "skew_sf": {"process": "sf", "vdd": 1.2, "temp": 27},
+    "skew_fs": {"process": "fs", "vdd": 1.2, "temp": 27},
 }
 
 
@@ -29,11 +33,12 @@ def pdk_root():
 def corners():
     with open(LIMITS, "rb") as handle:
         locked = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    return {**BLOCK_CORNERS, **locked}
+    return locked
 
 
 def header(name, seed=None):
-    corner = corners()[name]
+    locked = corners()
+    corner = locked[name] if name in locked else CROSSED[name]
     models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
     mos = corner["process"] + ("_mismatch" if seed is not None else "")
     res = corner.get("res", "typ")
