@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan.
 Each finding below is a case worked through the plan that failed. The plan was fixed and no requirement was eased.
-The last column names the testbench or run that covers the finding, or says that it is not built yet.
+The last column names the testbench or run that covers the finding, or says that it is not built yet or missed.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,8 @@ The last column names the testbench or run that covers the finding, or says that
      - serious
      - All four slicers take one calibration clock clk_cal. The logic sets qsel (clk_q or clk_qb) from the
        preamble read on the data clocks.
-     - Logic bench with both preamble alignments, and the offset bench. Not built yet.
+     - Logic bench cases preamble_even and preamble_odd on the link model, and the offset
+       bench (``benches/offset.py``).
    * - 2
      - The residue s at the calibration clock was unbounded. One RC-CR branch is only 45 degrees from its input,
        and the RC spread moves it further, so a saturation code could fall outside the trim range and a coarse
@@ -32,7 +33,8 @@ The last column names the testbench or run that covers the finding, or says that
        the weakest corner, LSB at most 2.5 mV at the strongest. Coarse hands over to fine when the vote changes
        sign.
      - clkbuf phase bench at three corners and the trim DAC range bench at three corners (first cut). The
-       model's residue per corner and the logic case at s = 30 mV are not built yet.
+       model's residue per cph code is in the model bench's block simulations, and the short channel's best residue
+       is listed while it exceeds 30 mV.
    * - 3
      - The slicer outputs rest low and pulse high, but the SR latch was a NAND latch, which holds only while
        both inputs are high. Every bit read as 1.
@@ -45,21 +47,22 @@ The last column names the testbench or run that covers the finding, or says that
      - serious
      - The offset step lasts exactly 4000 word clocks with every state machine frozen once done. A lock step
        waits for 16 error-free PRBS7 words, with a time-out and a flag.
-     - Logic bench cases. Not built yet.
+     - Logic bench cases long_preamble, lock_retry, settle_positive and settle_negative (``make logic``).
    * - 5
      - Tracking saw only which output fired, so an offset step in an open eye changed nothing, and 1100 or 1010
        traffic walked every trim to its end.
      - serious
      - Late flags on clk_late carry the timing of decisions, and the filter votes only on reads that hold both
        a selected one and a selected zero.
-     - Phase detector in the DFE phase (built). Logic cases with 1100 and 1010 during tracking and the model's
-       step-tracking row are not built yet.
+     - Logic bench cases with 1100 and 1010 during tracking (trims hold). The case with a 20 mV offset step
+       fails, because one late-code step is as large as the decision-time change the step makes; it is a listed
+       miss.
    * - 6
      - The phase-detector enable was the mux select alone, so during calibration each detector counted one
        crossing type and the search settled at +s.
      - minor
      - en = cal or (track and sel).
-     - Phase-detector gating in the DFE phase (built). The offset bench is not built yet.
+     - ``make pd-flags`` and the offset bench (``benches/offset.py``).
    * - 7
      - The centre tap's 3.2 kOhm Thevenin resistance and the 100 nF board coupling gave a 0.64 ms common-mode
        time constant, so training ended with the input common mode at 0.16 V.
@@ -112,7 +115,8 @@ Each was checked here with the shortest run that shows it, where the part exists
        period can be reached. The logic must step cph until both saturation codes lie inside the trim range.
      - Preamble residue bench (``benches/preamble_residue.py``): with the final delay line the best code gives
        3.6 mV (short, typical) and 23.4 mV (long, slow). The step can still exceed the span within 30 mV at the
-       slow corner, which is listed. The stepping logic is not built yet.
+       slow corner, which is listed. The stepping logic is in rx_logic (logic bench cases crossing_low_end and
+       crossing_high_end).
    * - 12
      - The h1 search tried only 0 to 150 mV, so a clipped error-free range ranked boost codes wrongly and its
        middle was a wrong threshold. The lane at typical confirms that the CTLE over-equalises and needs a
@@ -120,7 +124,7 @@ Each was checked here with the shortest run that shows it, where the part exists
      - serious
      - The threshold DAC is signed (sign and 5 bits). The search must rank boost codes by the full error-free
        width and never take the middle of a range clipped by the DAC.
-     - Lane sampling sweep (negative h1 code chosen at typical). The search logic is not built yet.
+     - Logic bench cases search_long, search_short and search_no_code (``make logic``).
    * - 13
      - One fixed clk_late delay suits one overdrive only, so tracking would see no late decision on one
        channel and only late decisions on the other. The slicer's decision time at 100 mV of overdrive spans
@@ -128,19 +132,138 @@ Each was checked here with the shortest run that shows it, where the part exists
      - serious
      - clkmux sets the clk_late delay by a 4-bit code (late), and the logic must hold it where only some
        selected decisions are late.
-     - Late-clock coverage table (slicer resolve and clkmux delay benches at three corners). The logic and the
-       model's step-tracking check that the trim removes the step are not built yet.
+     - Late-clock coverage table (slicer resolve and clkmux delay benches at three corners), and the logic
+       bench cases late_from_early and late_from_late. The late code alternates between two codes at the
+       trained codes, which is listed.
    * - 14
      - A transmitter that holds the preamble longer than the offset step makes the lock step time out and the
        search score preamble data as errors, so the receiver tracks with undefined codes.
      - serious
      - A lock time-out raises its flag but must not start the search. The sequencer keeps retrying, stepping
        boost and h1, until PRBS7 is seen, and defines its codes when no code is error-free.
-     - Logic bench case with a long preamble. Not built yet.
+     - Logic bench cases long_preamble and lock_retry (``make logic``).
    * - 15
      - Repeating traffic whose selected ones and zeros follow different bits two places earlier walks the trim
        by the second postcursor, although every read holds a selected one and a selected zero.
      - serious
      - Votes are qualified by the received words, and a trim holds unless its selected ones and zeros each
        followed both values of the bit two earlier, in equal shares.
-     - Logic bench case with repeating traffic and h2 in the model. Not built yet.
+     - Logic bench case traffic_repeating_bytes with h2 and h3 in the model (``make logic``).
+
+Review of the first lane
+------------------------
+
+The first lane (whole data path in transistors, PRBS7 error-free at three corners with fixed codes) was read
+block by block against its netlists by reviewers who had no part in it. The plan was amended where a fault lay in
+it, and no requirement was eased. Rows 26 to 30 came from one more reading of the amended plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - pd: the late stacks shared a node with the fired stacks, so with en low and up already set, a late op of
+       the slicer not selected pulled xlu down through the up stack and set lateup. Tracking votes only on reads
+       that hold up and dn, exactly when the sneak path was open.
+     - serious
+     - Every flag stack has its own en device, no stack node floats, and en is held by a latch that is open only
+       while op and on rest low, so the select present at the slicer's own decision counts (see DFE phase,
+       Phase detector).
+     - ``make pd-flags``: read 5 (case 16) and read 6 (enable race) at typical, slow and fast, and the two-phase
+       select deck at a 20 mV input. The logic bench's tracking cases on the link model.
+   * - 17
+     - trimdac: the summing nodes were reset to vss, so every enabled bit's drain charge was dumped into the
+       integrating node at each clock edge. The transfer reversed at every major carry (code 3 -24.24 mV, code 4
+       -17.43 mV at typical).
+     - serious
+     - Bit currents flow in both clock halves and are steered to a dump from vdd while the slicer precharges,
+       so the summing nodes keep one level. Same cell for thdac.
+     - ``make dac-transfer-short`` at fast and slow (monotonic, no step at zero). The 2.5 mV step at the
+       strongest corner and the full transfer at every code are open and listed.
+   * - 18
+     - bias: at slow and cold the ibias input sits 140 mV below the supply and a cascode is in triode, which a
+       real PMOS source feeding the pin cannot serve.
+     - serious at integration
+     - ibias input at most vdd - 0.45 V at every corner, crossed ones included.
+     - ``benches/bias_dc.sp`` prints the input's headroom; ``make crossed-corners`` shows the miss (listed).
+   * - 19
+     - ctle: at slow, 0.4 V of differential input drove the input device to vds - vdsat = -63 mV, so the first
+       bit after a run was compressed, which a model built from small pulses cannot see.
+     - serious for model agreement
+     - Tail current from a local rsil reference, so the load drop tracks, and a longer pair. The model takes
+       the CTLE's pulse at the lane's own amplitude.
+     - ``make ctle-headroom`` (typical, slow, slow and cold): at least 47 mV at 0.5 V input. The link model's
+       block simulations fit the pulse from a 1.0 Vppd PRBS7 run.
+   * - 20
+     - clkbuf: clk_i and clk_ib came from one input each through single-ended chains, so mismatch gave about
+       46 ps of even-to-odd spacing error and 5.7 % of duty-cycle error at 3 sigma.
+     - serious
+     - Data clocks built from both inputs.
+     - Not built yet (listed).
+   * - 21
+     - The termination power-up bench released pre after 209.7 us, twice the real reset step of 104.9 us.
+     - moderate
+     - The bench uses the real reset length; the reset count default rises if the 1 mV check then fails.
+     - Not built yet (listed).
+   * - 22
+     - Design notes gave scratch folders outside the repository as their runs, and the lane's codes were
+       picked by hand with no pending row saying so.
+     - serious for traceability
+     - Every figure names the command or make target that made it, with a committed table where it is a sweep.
+     - The notes under ``doc/notes``; ``make lane-sweep`` writes its table. The pending list holds the
+       hand-picked codes until the lane takes the codes the logic finds.
+   * - 23
+     - The eye tests placed the limiting one first and the limiting zero last in every case, so an eye that
+       took the first one and the last zero passed.
+     - serious for the eye row
+     - Cases in every order, and an undecided slicer counted as an error.
+     - pytest on the measurement code (``tests/test_measure.py``, ``tests/test_lane.py``).
+   * - 24
+     - The threshold search ran four DFE-phase chains on one bias output, without the lane's bias wire and with
+       sel tied to the rails.
+     - minor
+     - The thresholds are taken inside the lane's own transient, on the same rx_lane instance.
+     - Lane benches (``benches/lane.py``).
+   * - 25
+     - The word bits change 113 ps after the rising wclk at the fast corner, while rx_logic takes them on that
+       edge behind its clock tree, and nothing constrained the hold.
+     - serious for the flow
+     - The flow's input delays come from the deserialiser bench, or the word is taken on the falling edge.
+     - Not built yet (the flow is listed).
+   * - 26
+     - The logic learned that a cph code was wrong only when a search reached a range end, about 504 word
+       clocks a code, so a crossing eight codes away left every slicer untrimmed.
+     - serious
+     - For each cph code every trim is set to +63 and then -63 with one vote at each; the middle of the passing
+       run is taken before one coarse and fine search.
+     - Logic bench cases crossing_low_end and crossing_high_end (the high end cannot be set up on the measured
+       cph line and is a listed miss); the model bench's settle rows.
+   * - 27
+     - A trim code update could reach the DAC inside an evaluation, so a carry from 31 to 32 could put 63 LSB on
+       one decision.
+     - serious
+     - A new code reaches the bit switches only while the slicer precharges (latches in the DAC).
+     - ``make trim-carry``: one disturbed decision remains at slow (listed).
+   * - 28
+     - With votes qualified by the bit two earlier only, the byte 01011111 settled the loop at os = h3, and exact
+       equal shares within one window passed only about 2 % of PRBS7 windows.
+     - moderate
+     - Balance over the bits two and three earlier with running counts across windows.
+     - Logic bench cases with 01011000 and 01011111 traffic and 20 mV of h2 and h3 in the model.
+   * - 29
+     - At 11 CPU seconds a UI the six lane runs alone took the whole CI budget.
+     - moderate against the 30-minute aim
+     - The threshold search runs inside the lane's own transient.
+     - The README records the lane's CPU seconds per UI and CI's wall time; the 4 s aim is open and listed.
+   * - 30
+     - With DAC current in both clock halves the DACs alone draw about 2.2 mW, against a slicer line that assumed
+       half the cycle.
+     - minor
+     - Slicer line 2.6 mW, total 7.4 mW (5.9 pJ/bit).
+     - Energy row of the lane benches. The slicers with their DACs draw 3.8 mW at typical, above the line
+       (listed).
