@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane test signoff term-powerup rtl-lint logic clean
+.PHONY: all deps netlists channels lane test signoff term-powerup clkbuf-phase rtl-lint logic clean
 
 all: netlists channels
 
@@ -45,6 +45,13 @@ term-powerup: all
 	for corner in typical slow fast; do \
 	  $(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
 	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
+	done
+
+# clkbuf phase, duty, skew and the cph table at the three corners
+clkbuf-phase: all
+	for corner in typical slow fast; do \
+	  $(PYTHON) -m enatrim.spice benches/clkbuf_phase.sp --corner $$corner \
+	    --rundir build/runs/clkbuf_phase_$$corner | grep -E '^[a-z_0-9]+(\[[0-9]+\])? = ' || exit 1; \
 	done
 
 # link model: block simulations at one corner, then the model's figures; link-parameters

@@ -10,15 +10,15 @@ vckn ckn_src 0 pwl(0 {vdd/2} 0.1n {vdd/2} 0.125n 0 0.875n 0 0.925n {vdd} 1.675n 
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
-* delay code, one code every four clock periods from 16 ns
-* the window must exceed the longest delay of the line plus one period (3.4 ns at the slow corner).
-.param start=16n window=6.4n
+* delay code, one code every three clock periods from 16 ns, codes 0 to 31 at qsel = 0 and then
+* again at qsel = 1
+.param start=16n window=4.8n
 vcph0 cph0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
 vcph1 cph1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
 vcph2 cph2 0 pulse(0 {vdd} {start+4*window} 20p 20p {4*window-20p} {8*window})
 vcph3 cph3 0 pulse(0 {vdd} {start+8*window} 20p 20p {8*window-20p} {16*window})
 vcph4 cph4 0 pulse(0 {vdd} {start+16*window} 20p 20p {16*window-20p} {32*window})
-vqsel qsel 0 pulse(0 {vdd} {start+32*window} 20p 20p {2*window} {4*window})
+vqsel qsel 0 pulse(0 {vdd} {start+32*window} 20p 20p {64*window} {128*window})
 
 x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf
 
@@ -35,9 +35,10 @@ xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
 
 .control
 set num_threads=1
-tran 5p 229n 0
+tran 5p 324n 0
 
 let period = 1.6n
+let window = 4.8n
 let half = v(vdd)[0]/2
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
@@ -54,8 +55,6 @@ let t_if = -1
 meas tran t_if when v(clk_i)=$&half fall=1 td=$&t_i
 let t_ibf = -1
 meas tran t_ibf when v(clk_ib)=$&half fall=1 td=$&tw
-let t_q = -1
-meas tran t_q when v(x1.clk_q)=$&half rise=1 td=$&t_i
 let t_r1 = -1
 let t_r2 = -1
 let t_f1 = -1
@@ -64,123 +63,136 @@ meas tran t_r1 when v(clk_i)=$&low rise=1 td=$&tw
 meas tran t_r2 when v(clk_i)=$&high rise=1 td=$&tw
 meas tran t_f1 when v(clk_i)=$&high fall=1 td=$&tw
 meas tran t_f2 when v(clk_i)=$&low fall=1 td=$&tw
-let t_c = -1
-meas tran t_c when v(clk_cal)=$&half rise=1 td=$&t_i
-if t_if < 0 | t_ibf < 0 | t_q < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_c < 0
+let t_ckp = -1
+let tb = t_i - period
+meas tran t_ckp when v(ckp)=$&half rise=1 td=$&tb
+if t_if < 0 | t_ibf < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0
   let failed = failed + 1
 end
 let skew = t_ibf - t_i
 if skew > period/2
   let skew = skew - period
 end
-let delay_q_ps = (t_q - t_i)*1e12
-let phase_q_deg = (t_q - t_i)/period*360
+let clk_i_after_ckp_ps = (t_i - t_ckp)*1e12
 let duty_pct = (t_if - t_i)/period*100
 let skew_ps = skew*1e12
 let rise_ps = (t_r2 - t_r1)*1e12
 let fall_ps = (t_f2 - t_f1)*1e12
-let cal_phase0_deg = (t_c - t_i)/period*360
-echo "phase_q_deg = $&phase_q_deg"
-echo "delay_q_ps = $&delay_q_ps"
+echo "clk_i_after_ckp_ps = $&clk_i_after_ckp_ps"
 echo "duty_pct = $&duty_pct"
 echo "skew_ps = $&skew_ps"
 echo "clk_i_rise_ps = $&rise_ps"
 echo "clk_i_fall_ps = $&fall_ps"
-echo "cal_phase0_deg = $&cal_phase0_deg"
-let t_cf = -1
-meas tran t_cf when v(clk_cal)=$&half fall=1 td=$&t_c
-if t_cf < 0
-  let failed = failed + 1
-end
-let cal_duty0_pct = (t_cf - t_c)/period*100
-echo "cal_duty0_pct = $&cal_duty0_pct"
 
-* supply at code 0 and at code 31
-meas tran i_code0 avg i(vdd) from=12.8n to=16n
-let tw = 16n + 31*6.4n + 3.2n
-let tw2 = tw + 3.2n
-meas tran i_code31 avg i(vdd) from=$&tw to=$&tw2
-let power_code0_uw = -i_code0*v(vdd)[0]*1e6
-let power_code31_uw = -i_code31*v(vdd)[0]*1e6
-let supply_code0_ua = -i_code0*1e6
-echo "supply_code0_ua = $&supply_code0_ua"
-echo "power_code0_uw = $&power_code0_uw"
-echo "power_code31_uw = $&power_code31_uw"
-
-* cph sweep
-* each delay is taken from the clk_cal edge in the last period of its code window back to the
-* clk_q edge less than a period before it, then unwrapped, so that the edge was launched under
-* the same code
-let delays = vector(32)
+* cph sweep at both qsel settings
+* each delay runs from the clk_i edge before the clk_cal edge in the last period of the window,
+* so the edge was launched under the same code, and is unwrapped over the codes
+let delays = vector(64)
+let clk_i_edges = vector(64)
 let k = 0
 let turns = 0
 let last = 0
-while k < 32
-  let tw = 16n + k*6.4n + 4.8n
+while k < 64
+  let tw = 16n + k*window + 2*period
   let tc_k = -1
   meas tran tc_k when v(clk_cal)=$&half rise=1 td=$&tw
   let tb = tc_k - period
-  let tq_k = -1
-  meas tran tq_k when v(x1.clk_q)=$&half rise=1 td=$&tb
-  if tq_k < 0 | tc_k < 0
+  let ti_k = -1
+  meas tran ti_k when v(clk_i)=$&half rise=1 td=$&tb
+  if ti_k < 0 | tc_k < 0 | tc_k > tw + period
     let failed = failed + 1
   end
-  let d = tc_k - tq_k + turns*period
-  if k > 0
+  if k = 32
+    let turns = 0
+  end
+  let d = tc_k - ti_k + turns*period
+  if k > 0 & k <> 32
     if d < last - period/2
       let turns = turns + 1
       let d = d + period
     end
   end
   let delays[k] = d
+  let clk_i_edges[k] = ti_k
   let last = d
   let k = k + 1
 end
+
+* steps and range at qsel = 0, the shift of qsel = 1 against half a period at every code
 let steps = vector(31)
 let k = 0
 while k < 31
   let steps[k] = delays[k+1] - delays[k]
   let k = k + 1
 end
-let tw = 16n + 31*6.4n + 4.8n
-let t_c31 = -1
-let t_cf31 = -1
-meas tran t_c31 when v(clk_cal)=$&half rise=1 td=$&tw
-meas tran t_cf31 when v(clk_cal)=$&half fall=1 td=$&t_c31
-if t_c31 < 0 | t_cf31 < 0
-  let failed = failed + 1
+let shift_error = vector(32)
+let k = 0
+while k < 32
+  let s = delays[k+32] - delays[k]
+  let s = s - floor(s/period)*period
+  let shift_error[k] = s - period/2
+  let k = k + 1
 end
-let cal_duty31_pct = (t_cf31 - t_c31)/period*100
-echo "cal_duty31_pct = $&cal_duty31_pct"
 let step_min_ps = vecmin(steps)*1e12
 let step_max_ps = vecmax(steps)*1e12
 let range_ps = (delays[31] - delays[0])*1e12
+let cal_after_clk_i0_ps = delays[0]*1e12
+let cal_after_clk_i31_ps = delays[31]*1e12
+let qsel_shift0_ps = (shift_error[0] + period/2)*1e12
+let qsel_shift31_ps = (shift_error[31] + period/2)*1e12
+let qsel_error_max_ps = vecmax(abs(shift_error))*1e12
+echo "cal_after_clk_i_cph0_ps = $&cal_after_clk_i0_ps"
+echo "cal_after_clk_i_cph31_ps = $&cal_after_clk_i31_ps"
 echo "cph_step_min_ps = $&step_min_ps"
 echo "cph_step_max_ps = $&step_max_ps"
 echo "cph_range_ps = $&range_ps"
+echo "qsel_shift_cph0_ps = $&qsel_shift0_ps"
+echo "qsel_shift_cph31_ps = $&qsel_shift31_ps"
+echo "qsel_shift_error_max_ps = $&qsel_error_max_ps"
 let k = 0
 while k < 32
   let d_ps = delays[k]*1e12
-  echo "cph_delay_ps[$&k] = $&d_ps"
+  let d1_ps = delays[k+32]*1e12
+  echo "cph_delay_ps[$&k] = $&d_ps $&d1_ps"
   let k = k + 1
 end
 
-* qsel=1 moves clk_cal by half a period
-let tw = 16n + 32*6.4n + 4.8n
-let tc_s = -1
-meas tran tc_s when v(clk_cal)=$&half rise=1 td=$&tw
-let tb = tc_s - period
-let tq_s = -1
-meas tran tq_s when v(x1.clk_q)=$&half rise=1 td=$&tb
-if tq_s < 0 | tc_s < 0
+* clk_i against the cph code, from the code 0 and code 31 windows at qsel = 0
+let moved = clk_i_edges[31] - clk_i_edges[0]
+let moved = moved - floor(moved/period + 0.5)*period
+let clk_i_shift_ps = moved*1e12
+echo "clk_i_shift_cph31_ps = $&clk_i_shift_ps"
+
+* clk_cal duty cycle from the edge in the middle period of a window, whose fall is under the same code
+let t_c0 = -1
+let t_cf0 = -1
+let tw = 16n + period
+meas tran t_c0 when v(clk_cal)=$&half rise=1 td=$&tw
+meas tran t_cf0 when v(clk_cal)=$&half fall=1 td=$&t_c0
+let t_c31 = -1
+let t_cf31 = -1
+let tw = 16n + 31*window + period
+meas tran t_c31 when v(clk_cal)=$&half rise=1 td=$&tw
+meas tran t_cf31 when v(clk_cal)=$&half fall=1 td=$&t_c31
+if t_c0 < 0 | t_cf0 < 0 | t_c31 < 0 | t_cf31 < 0
   let failed = failed + 1
 end
-let qsel_shift = tc_s - tq_s - (delays[0] - floor(delays[0]/period)*period)
-if qsel_shift < 0
-  let qsel_shift = qsel_shift + period
-end
-let qsel_shift_deg = qsel_shift/period*360
-echo "qsel_shift_deg = $&qsel_shift_deg"
+let cal_duty0_pct = (t_cf0 - t_c0)/period*100
+let cal_duty31_pct = (t_cf31 - t_c31)/period*100
+echo "cal_duty0_pct = $&cal_duty0_pct"
+echo "cal_duty31_pct = $&cal_duty31_pct"
+
+* supply at code 0 and at code 31, two periods inside each window
+let tw = 16n + period/2
+let tw2 = tw + 2*period
+meas tran i_code0 avg i(vdd) from=$&tw to=$&tw2
+let tw = 16n + 31*window + period/2
+let tw2 = tw + 2*period
+meas tran i_code31 avg i(vdd) from=$&tw to=$&tw2
+let power_code0_uw = -i_code0*v(vdd)[0]*1e6
+let power_code31_uw = -i_code31*v(vdd)[0]*1e6
+echo "power_code0_uw = $&power_code0_uw"
+echo "power_code31_uw = $&power_code31_uw"
 
 echo "meas_failed = $&failed"
 .endc
