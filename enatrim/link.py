@@ -376,12 +376,27 @@ def clock_schedule():
             (1, 0, 10), (1, 31, 15)]
 
 
+def clock_pair(first=0.2e-9):
+    """ckp and ckn from half supply, first edge a half edge, so the receiver's coupling starts settled.
+
+    After the first edge the pair is the square clock of CLOCK_EDGE edges with rising ckp
+    crossings at first + CLOCK_EDGE / 2 + k PERIOD.
+    """
+    times = [0.0, first + CLOCK_EDGE / 2, first + CLOCK_EDGE, first + UI, first + UI + CLOCK_EDGE,
+             first + PERIOD, first + PERIOD + CLOCK_EDGE]
+    sources = []
+    for name, high in (("vckp cksp", True), ("vckn cksn", False)):
+        levels = ["{vdd/2}", "{vdd/2}"] + ["{vdd}" if level else "0" for level in
+                                           (high, high, not high, not high, high)]
+        points = " ".join(f"{at:.6g} {level}" for at, level in zip(times, levels))
+        sources.append(f"{name} 0 pwl({points}) r={first + CLOCK_EDGE:.6g}")
+    return sources
+
+
 def clock_deck(setup):
     schedule = clock_schedule()
     start = CLOCK_SETTLE
     stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + 0.2e-9
-    width = UI - CLOCK_EDGE
-    timing = f"0.2n {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {width:.6g} {PERIOD:.6g}"
     changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(4)]}
     for window, (qsel, code, late) in enumerate(schedule):
         at = start + window * WINDOW_PERIODS * PERIOD
@@ -394,8 +409,7 @@ def clock_deck(setup):
         "Enatrim link, clock delays",
         *includes(setup),
         "vdd vdd 0 {vdd}",
-        f"vckp cksp 0 pulse(0 {{vdd}} {timing})",
-        f"vckn cksn 0 pulse({{vdd}} 0 {timing})",
+        *clock_pair(),
         "rckp cksp ckp 50",
         "rckn cksn ckn 50",
         "cwckp ckp 0 16f",

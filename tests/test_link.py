@@ -6,7 +6,7 @@ import time
 import numpy as np
 import pytest
 
-from enatrim import link, prbs
+from enatrim import link, measure, prbs
 
 UI = link.UI_PS
 PEAK = 2000.0
@@ -392,6 +392,32 @@ def test_clock_figures_from_known_edges():
     assert cal["delay_ps"][1] == pytest.approx([1200 + 10 * code for code in cal["codes"][1]], abs=0.5)
     assert late["delay_ps"] == pytest.approx([100 + 20 * code for code in late["codes"]], abs=0.5)
     assert path == pytest.approx(300.0, abs=0.5)
+
+
+def pwl_wave(line, vdd, time):
+    """Samples of an ngspice pwl source with r= repeat, levels given as {vdd}, {vdd/2} or 0."""
+    body, repeat = line.split("pwl(")[1].split(") r=")
+    words = body.split()
+    times = np.array([float(word) for word in words[0::2]])
+    levels = np.array([{"{vdd}": vdd, "{vdd/2}": vdd / 2, "0": 0.0}[word] for word in words[1::2]])
+    start = float(repeat)
+    span = times[-1] - start
+    folded = np.where(time > times[-1], start + (time - start) % span, time)
+    return np.interp(folded, times, levels)
+
+
+def test_clock_pair_starts_at_half_supply_and_keeps_its_edges():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    positive, negative = (pwl_wave(line, 1.2, time) for line in link.clock_pair())
+    assert positive[0] == pytest.approx(0.6) and negative[0] == pytest.approx(0.6)
+    assert positive + negative == pytest.approx(np.full(time.size, 1.2), abs=1e-9)
+    # the first rising edge leaves half supply, so the crossings counted start one period later
+    first = 0.2e-9 + link.CLOCK_EDGE / 2
+    rising = measure.crossings(time, positive, 0.6, "rise")
+    falling = measure.crossings(time, positive, 0.6, "fall")
+    assert rising.size == 4
+    assert rising == pytest.approx(first + (1 + np.arange(4)) * link.PERIOD, abs=2e-12)
+    assert falling == pytest.approx(first + link.UI + np.arange(falling.size) * link.PERIOD, abs=2e-12)
 
 
 def test_clock_figures_refuse_a_dead_clock():
