@@ -85,21 +85,20 @@ echo "clk_i_rise_ps = $&rise_ps"
 echo "clk_i_fall_ps = $&fall_ps"
 
 * cph sweep at both qsel settings
-* each delay runs from the clk_i edge before the clk_cal edge in the last period of the window,
-* so the edge was launched under the same code, and is unwrapped over the codes
+* each delay runs from a clk_i edge in the middle period of the window to the next clk_cal edge,
+* so the edge was launched a whole period after the code change and lands inside the window
 let delays = vector(64)
 let clk_i_edges = vector(64)
 let k = 0
 let turns = 0
 let last = 0
 while k < 64
-  let tw = 16n + k*window + 2*period
-  let tc_k = -1
-  meas tran tc_k when v(clk_cal)=$&half rise=1 td=$&tw
-  let tb = tc_k - period
+  let tw = 16n + k*window + period
   let ti_k = -1
-  meas tran ti_k when v(clk_i)=$&half rise=1 td=$&tb
-  if ti_k < 0 | tc_k < 0 | tc_k > tw + period
+  meas tran ti_k when v(clk_i)=$&half rise=1 td=$&tw
+  let tc_k = -1
+  meas tran tc_k when v(clk_cal)=$&half rise=1 td=$&ti_k
+  if ti_k < 0 | tc_k < 0 | tc_k > ti_k + period
     let failed = failed + 1
   end
   if k = 32
