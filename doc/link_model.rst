@@ -53,7 +53,8 @@ bias block, and every code and control is a static logic level.
        the same deck
    * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
      - clkbuf and both clkmux with their loads, the clock pair rail to rail from 50 Ω with
-       50 ps edges, nine code windows of three clock periods after 24 ns of settling
+       50 ps edges, starting at half supply, nine code windows of three clock periods after
+       24 ns of settling
      - last edge of each window
 
 Every slicer decision in these decks is the first evaluation from the precharged operating
@@ -221,13 +222,13 @@ Figure                                        Short        Long
 ============================================  ===========  ===========
 best boost code                               2            3
 sampling phase                                1380 ps      5420 ps
-lane clock delay                              618 ps       658 ps
+lane clock delay                              611 ps       651 ps
 h1 code                                       -27          -2
 main cursor h0                                519.0 mV     295.5 mV
 first postcursor h1                           -154.6 mV    -19.6 mV
 residual ISI R                                56.0 mV      47.2 mV
 peak-distortion eye (``peak_eye_*_mv``)       921.8 mV     496.2 mV
-residue s, best cph code                      143.6 mV     19.5 mV
+residue s, best cph code                      18.4 mV      9.2 mV
 rms residual of the pulse fit                 11.5 mV      0.3 mV
 ============================================  ===========  ===========
 
@@ -246,33 +247,35 @@ The short channel's pulse at boost codes 2 and 3 fits the CTLE's output only to 
 20.4 mV rms, because the CTLE compresses the short channel's 0.5 V input, and its eye is
 the less certain figure.
 
-The residue meets the 30 mV of the architecture on the long channel (19.5 mV at cph 5) but
-not on the short one, where the best code leaves 143.6 mV at boost 2 and 68.8 mV at boost
-0. The crossing moves 6.1 mV/ps on the short channel and 1.5 mV/ps on the long one, while
-the cph step is 29 to 47 ps at typical, so the short channel needs a finer cph step. The
-worse of the two preamble alignments is given, because the two qsel tables are not exactly
-800 ps apart (809 ps at code 0, 844 ps at code 31). The residue (mV) at every cph code,
-each channel at its best boost code and sampling phase:
+The residue meets the 30 mV of the architecture on both channels, 18.4 mV at cph 28 on the
+short channel and 9.2 mV at cph 16 on the long one. The crossing moves 6.1 mV/ps on the
+short channel and 1.5 mV/ps on the long one, and the cph step is 5.5 to 7.7 ps at typical.
+The worse of the two preamble alignments is given at every code, and the two qsel tables lie
+801 ps apart at code 0 and 800 ps at code 31. At the other boost codes the best residue is
+285.6, 290.4 and 86.4 mV on the short channel (boost 0, 1 and 3), because their own sampling
+phases put the crossing 522 to 662 ps after clk_i, beyond the cph range, and 0.9 to 2.3 mV on
+the long channel. The residue (mV) at every cph code, each channel at its best boost code and
+sampling phase:
 
 =====  ========  ========     =====  ========  ========
 cph    short     long         cph    short     long
 =====  ========  ========     =====  ========  ========
-0         369.0     222.9     16        704.7     321.5
-1         365.4     194.0     17        701.2     324.2
-2         359.4     156.9     18        685.3     325.9
-3         352.9     121.7     19        669.2     326.3
-4         337.2      62.9     20        657.3     326.3
-5         312.3      19.5     21        649.5     325.9
-6         245.1      59.2     22        631.4     324.0
-7         143.6     104.0     23        615.2     322.1
-8         256.1     164.1     24        599.8     318.8
-9         465.6     196.0     25        588.5     316.6
-10        634.7     229.1     26        569.0     313.9
-11        695.9     252.2     27        556.2     311.7
-12        720.7     277.6     28        548.4     308.5
-13        720.9     292.5     29        540.2     306.3
-14        713.3     306.0     30        530.4     303.9
-15        706.5     314.0     31        526.1     302.2
+0         357.2     144.7     16        284.7       9.2
+1         355.6     136.4     17        277.4      16.1
+2         354.2     128.4     18        262.0      26.0
+3         353.1     122.5     19        250.1      33.4
+4         350.6     109.5     20        226.9      47.8
+5         349.5     103.6     21        209.7      54.9
+6         347.2      94.4     22        186.5      64.6
+7         345.4      87.5     23        169.4      71.8
+8         341.1      72.2     24        124.0      86.6
+9         338.3      65.6     25        100.6      93.5
+10        334.2      55.9     26         68.9     102.7
+11        331.2      48.7     27         41.8     109.2
+12        322.4      34.4     28         18.4     121.8
+13        317.4      27.0     29         47.8     128.2
+14        310.5      16.9     30         91.5     136.5
+15        303.6       9.5     31        122.6     141.9
 =====  ========  ========     =====  ========  ========
 
 Slicer and DACs at typical (schematic, no mismatch):
@@ -288,11 +291,11 @@ threshold DAC at codes 1, 2, 4, 8, 16, 31          14.1, 19.1, 37.5, 69.9, 117.6
 threshold DAC at codes -1, -31                     -14.5, -166.4 mV
 trim DAC at codes 1, 2, 4, 8, 16, 32, 63           -13.3, -14.5, -19.5, -37.9, -69.9, -117.2, -159.8 mV
 trim DAC at codes -1, -63                          12.9, 168.0 mV
-clk_cal after clk_i, qsel 0, cph 0 and 31          224.9, 1295.9 ps
-clk_cal after clk_i, qsel 1, cph 0 and 31          1033.8, 539.9 ps (modulo 1600 ps)
+clk_cal after clk_i, qsel 0, cph 0 and 31          307.2, 508.3 ps
+clk_cal after clk_i, qsel 1, cph 0 and 31          1108.1, 1308.6 ps
 clk_late after clk_s, late 0 and 15                73.2, 486.9 ps
-clk_s after ckp                                    762.5 ps
-fit error of the cph and late tables               35.1 ps, 49.0 ps
+clk_s after ckp                                    768.7 ps
+fit error of the cph and late tables               1.6 ps, 11.2 ps
 =================================================  ==========================================
 
 Both DACs step by 13 to 14 mV at their first code and compress at high codes, and the fit
@@ -335,10 +338,10 @@ noise and jitter.
 Cost
 ----
 
-At typical the block simulations took 600 CPU seconds (536 s of wall time on two workers,
-on a shared machine). ngspice reported 307 s of analysis for the clock deck, 285 and 184 s
-for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 5 to 9 s for
-each short-channel one and 35 s for the slicer deck. This is over the aim of 3 CPU minutes
+At typical the block simulations took 644 CPU seconds (793 s of wall time on one worker,
+on a shared machine). ngspice reported 165 s of analysis for the clock deck, 177 and 157 s
+for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 8 to 15 s for
+each short-channel one and 52 s for the slicer deck. This is over the aim of 3 CPU minutes
 a corner, and the note link-model-cost records what was done to bring it down.
 
 Tests
