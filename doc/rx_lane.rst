@@ -38,7 +38,7 @@ Port                                           Dir     Function
 ``ibias``                                      in      100 uA bias current
 ``pre``                                        in      precharge of the termination centre tap
 ``cal``                                        in      all slicers on ``clk_cal`` (offset calibration)
-``qsel``                                       in      ``clk_cal`` from ``clk_q`` (low) or ``clk_qb`` (high)
+``qsel``                                       in      ``clk_cal`` half a period later when high
 ``cph0`` .. ``cph4``                           in      delay code of ``clk_cal``
 ``late0`` .. ``late3``                         in      delay code of ``clk_late`` in both phases
 ``boost0``, ``boost1``                         in      CTLE boost code

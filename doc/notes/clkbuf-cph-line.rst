@@ -12,3 +12,5 @@ Each cell now has a small sharpening inverter ahead of its driver, so the cell d
 The testbench first took each delay from a clk_q edge near the end of a code window, and the matching clk_cal edge then left the window under the next code. It now takes the clk_cal edge in the last period of the window and the clk_q edge less than a period before it. At the slow corner the whole line delay reaches 3.4 ns, so each code now holds for four periods.
 
 Runs: ``/work/runs/clock/r1`` and ``r2`` (first line), ``r3`` (sharpeners), ``r4`` and ``r5`` (alternating cells), ``r6`` to ``r9`` (plate ties and longer code windows), static checks in ``/work/runs/clock/t``.
+
+This line was replaced by a two-cell line with a finer step, see the clkbuf cph step note.

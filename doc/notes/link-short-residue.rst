@@ -15,3 +15,8 @@ qsel 1 see different residues, and the worse is reported.
 No fix has been made in the model, because the cause is the clock buffer's cph step (the
 open item on the calibration phase step in the pending list). The figure also carries the
 error of the cph table, which the model builds from the single-bit codes (up to 35 ps).
+
+The cph line has since been rebuilt with steps of 5.5 to 7.7 ps at typical (see the clkbuf
+cph step note), and ``make link-parameters`` now gives 18.4 mV at cph 28 on the short channel
+and 9.2 mV at cph 16 on the long one. The two qsel tables of the model lie 800 to 801 ps
+apart.
