@@ -102,6 +102,13 @@ taken from the records of that run with the model's own functions and the clk_la
 out. At the fast corner the short channel's best residue (287.5 mV) is set by the range,
 because its crossing lies about 200 ps beyond code 31.
 
+The logic bench was run on the new typical set (``make logic
+PARAMETERS=tests/cases/link_typical.json``) and, for comparison, on the set of the first-cut
+line. Five of its 17 cases fail with the new set and six with the old one. crossing_high_end
+now passes (cph inside the passing codes 20 to 31). settle_positive, offset_beyond_range,
+preamble_even, preamble_odd and offset_step_tracked fail with both sets on residual offsets
+above 10 mV (12.7 to 44.7 mV with the new set), so they do not come from the cph line.
+
 The step grows about 1.9 times from the fast to the slow corner, because it follows the RC
 spread of the kit (rppd and cap_cmim ±10 % each) and the MOS corners of the drivers. With at
 most 10 ps at the slow corner the range at the fast corner stays near 150 ps. Reaching
