@@ -79,6 +79,10 @@ covers the best-boost crossings (358 and 485 ps) but not boost 2 on the long cha
 (337 ps). At the fast corner it covers the long channel and none of the short channel's
 crossings (627 to 662 ps), so a code within 30 mV is not assured there.
 
+The limiter gate that moved from qp to ap delays clk_i by about 6 ps against ckp at typical
+(clk_s after ckp 768.7 ps in the model against 762.5 ps before), so the model's lane clock
+delays are now 611 ps (short) and 651 ps (long) instead of 618 and 658 ps.
+
 The best residue at clk_cal, from the model at each channel's best boost code and from the
 preamble residue testbench (clk_i at the pulse centre):
 
