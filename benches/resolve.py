@@ -130,8 +130,14 @@ def analyse(log, record, threshold):
         if abs(overdrive - sign * OVERDRIVE) > 1e-6:
             raise BenchError(f"case {index} drove {overdrive * 1e3:.3f} mV past the threshold")
         expected = 1 if overdrive > 0 else 0
-        delays.append(decision.resolve_delay(record["time"], record["clock"], record["positive"],
-                                              record["negative"], half, start, expected, WINDOW))
+        try:
+            delay = decision.resolve_delay(record["time"], record["clock"], record["positive"],
+                                           record["negative"], half, start, expected, WINDOW)
+        except decision.Unresolved as error:
+            # a decision that never arrived counts as the whole window, a failing figure
+            print(f"case {index}: {error}", file=sys.stderr)
+            delay = WINDOW
+        delays.append(delay)
     return delays
 
 

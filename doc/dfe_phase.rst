@@ -330,7 +330,7 @@ The input is stepped once per clock period inside one ngspice session. The trans
 Resolve bench
 ~~~~~~~~~~~~~
 
-``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for the long channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst as ``delay_ps``. The bench fails when the expected output has not risen within 1 ns of the edge, when the other output rises, or when a simulation fails.
+``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for the long channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst as ``delay_ps``. A case whose expected output has not risen within 1 ns of the edge, also because the other output rose instead, is not resolved and counts as 1000 ps, which fails the row. The bench exits with an error when both outputs rise or when a simulation fails.
 
 Offset bench
 ~~~~~~~~~~~~

@@ -10,6 +10,10 @@ from enatrim import measure
 Step = collections.namedtuple("Step", "slicer code level op on")
 
 
+class Unresolved(ValueError):
+    """The expected output did not rise within the decision window."""
+
+
 def read_trail(log):
     """Bisection steps that a deck printed as "trail SLICER CODE LEVEL OPMAX ONMAX"."""
     steps = []
@@ -80,8 +84,9 @@ def thresholds(steps, half, resolution, open_span):
 def resolve_delay(time, clock, positive, negative, half, start, expected, window):
     """Delay from the clock's first rising edge after start to the expected output's rise.
 
-    expected is 1 for positive (yp) and 0 for negative (yn). The output must rise within
-    window of the clock edge and the other output must not, or the case fails.
+    expected is 1 for positive (yp) and 0 for negative (yn). Unresolved is raised when the
+    expected output does not rise within window of the clock edge, also when the other output
+    rose instead. Both outputs rising, or a record without the edge and window, is an error.
     """
     if expected not in (0, 1):
         raise ValueError("expected must be 0 or 1")
@@ -96,10 +101,12 @@ def resolve_delay(time, clock, positive, negative, half, start, expected, window
     rises = measure.crossings(time, right, half, "rise")
     rises = rises[(rises > edge) & (rises <= edge + window)]
     inside = (time > edge) & (time <= edge + window)
-    if np.max(np.asarray(wrong)[inside]) > half:
-        raise ValueError(f"the wrong output rose after the edge at {edge:.4g} s")
+    wrong_rose = np.max(np.asarray(wrong)[inside]) > half
     if rises.size == 0:
-        raise ValueError(f"unresolved: no output rose within {window * 1e12:.0f} ps of {edge:.4g} s")
+        cause = "the wrong output rose" if wrong_rose else "no output rose"
+        raise Unresolved(f"unresolved: {cause} within {window * 1e12:.0f} ps of {edge:.4g} s")
+    if wrong_rose:
+        raise ValueError(f"both outputs rose after the edge at {edge:.4g} s")
     return float(rises[0] - edge)
 
 

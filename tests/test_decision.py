@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enatrim.decision import Step, read_trail, resolve_delay, threshold, thresholds, worst
+from enatrim.decision import Step, Unresolved, read_trail, resolve_delay, threshold, thresholds, worst
 
 HALF = 0.6
 HIGH = 1.2
@@ -129,6 +129,29 @@ def test_resolve_delay_takes_the_first_edge_after_start():
 def test_resolve_delay_fails(positive, negative, start, expected, window):
     with pytest.raises(ValueError):
         resolve_delay(TIME, CLOCK, positive, negative, HALF, start, expected, window)
+
+
+@pytest.mark.parametrize("positive, negative, expected, window", [
+    (QUIET, ramp(1.3e-9, fall=1.9e-9), 1, 1e-9),
+    (ramp(1.3e-9, fall=1.9e-9), QUIET, 0, 1e-9),
+    (QUIET, QUIET, 0, 1e-9),
+    (ramp(1.3e-9, fall=1.9e-9), QUIET, 1, 0.2e-9),
+], ids=["wrong output, expected 1", "wrong output, expected 0", "no output", "late"])
+def test_resolve_delay_unresolved(positive, negative, expected, window):
+    with pytest.raises(Unresolved):
+        resolve_delay(TIME, CLOCK, positive, negative, HALF, 0.5e-9, expected, window)
+
+
+@pytest.mark.parametrize("positive, negative, start, expected, window", [
+    (ramp(1.3e-9, fall=1.9e-9), ramp(1.35e-9, fall=1.9e-9), 0.5e-9, 1, 1e-9),
+    (ramp(1.3e-9, fall=1.9e-9), QUIET, 3.0e-9, 1, 1e-9),
+    (ramp(2.9e-9), QUIET, 2.0e-9, 1, 2e-9),
+    (ramp(1.3e-9, fall=1.9e-9), QUIET, 0.5e-9, 2, 1e-9),
+], ids=["both outputs", "no edge", "record ends", "bad expected"])
+def test_resolve_delay_errors_are_not_unresolved(positive, negative, start, expected, window):
+    with pytest.raises(ValueError) as caught:
+        resolve_delay(TIME, CLOCK, positive, negative, HALF, start, expected, window)
+    assert not isinstance(caught.value, Unresolved)
 
 
 def test_resolve_delay_garbled_record():
