@@ -170,3 +170,28 @@ rising clock edge, and a threshold taken 440 ps after a change from 31 to 32 lay
 31. A new code therefore needs more settling than the latch gives it. The run is described in the note trim DAC
 carry settling.
 
+
+Sign fault
+----------
+
+The fault ``tests/faults/trimdac_sign.patch`` exchanges the names of the two outputs of the trim DAC's sign latch,
+so a positive code is steered to sumn and raises the threshold. Applied with ``patch -p1`` to a copy of the tree
+and rebuilt with ``make netlists``, ``python3 benches/model.py --corner typical`` measures a trim transfer of
++95.3 mV at code 63 and -95.7 mV at -63. The offset logic then drives every trim to 63 from both starts and raises
+the offset flags, and both settle figures come out as 4001 word clocks (the slicers never came within 10 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - settle_positive_words
+     - settle_negative_words
+     - Trims after the offset step
+   * - clean
+     - 1396
+     - 1410
+     - 29 and -28
+   * - fault applied
+     - 4001
+     - 4001
+     - 63 and 63
