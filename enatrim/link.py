@@ -63,6 +63,10 @@ WINDOW_PERIODS = 3
 CLOCK_STEP = "2p"
 CLOCK_MAXIMUM_STEP = "10p"
 
+# decks a parameter set can hold, longest first
+PARTS = ("clocks", "threshold_dac", "trim_dac",
+         *[f"front_{name}_{boost}" for name in ("long", "short") for boost in range(BOOSTS)], "decision")
+
 # assumptions of the budgets and the lane
 NOISE_MV = 1.0
 JITTER_PS = 2.0
@@ -585,11 +589,22 @@ def header_path(header, rundir):
 
 
 def transfer_copies():
+    """Slicer copies of the threshold DAC deck and of the trim DAC deck, code 0 first in each."""
     threshold = [(sign * code, 0) for code in THRESHOLD_CODES for sign in (1, -1)]
     trim = [(0, sign * code) for code in TRIM_CODES for sign in (1, -1)]
-    half = len(threshold + trim) // 2
-    everything = threshold + trim
-    return [[(0, 0)] + everything[:half], [(0, 0)] + everything[half:]]
+    return {"threshold_dac": [(0, 0)] + threshold, "trim_dac": [(0, 0)] + trim}
+
+
+def front_part(name, boost):
+    return f"front_{name}_{boost}"
+
+
+def decks_of(parts):
+    """The parts in the order their decks start, longest first; raise on an unknown part."""
+    unknown = sorted(set(parts) - set(PARTS))
+    if unknown or not parts:
+        raise ValueError(f"unknown parts {unknown}" if unknown else "no parts given")
+    return [part for part in PARTS if part in parts]
 
 
 def transfer_figures(log, copies):
@@ -668,8 +683,13 @@ def analysis_seconds(log):
     return float(match.group(1)) if match else None
 
 
-def measure_parameters(header, netlists, rundir, workers=None, corner=None):
-    """Block simulations at one corner, as a dict that save_parameters writes as JSON."""
+def measure_parameters(header, netlists, rundir, workers=None, corner=None, parts=PARTS):
+    """Block simulations at one corner, as a dict that save_parameters writes as JSON.
+
+    parts names the decks to run (PARTS, all by default). A set with fewer parts leaves the
+    figures of the others out, and the model raises where it would need them.
+    """
+    parts = decks_of(parts)
     rundir = pathlib.Path(rundir).absolute()
     rundir.mkdir(parents=True, exist_ok=True)
     workers = workers or int(os.environ.get("ENATRIM_LINK_WORKERS", "2"))
@@ -684,24 +704,32 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = clock.monotonic()
 
-    log = spice.run(pad_deck(setup), rundir / "pad")
-    pad = spice.numbers(log, ["esd", "common"])
-    pad_bench = PAD_CAPACITANCE - pad["esd"]
-    if not 0 < pad_bench < PAD_CAPACITANCE:
-        raise RuntimeError(f"rx_esd capacitance {pad['esd']:.3g} F leaves no bench capacitor")
+    pad_bench = None
+    if any(part.startswith("front_") for part in parts):
+        log = spice.run(pad_deck(setup), rundir / "pad")
+        pad = spice.numbers(log, ["esd", "common"])
+        pad_bench = PAD_CAPACITANCE - pad["esd"]
+        if not 0 < pad_bench < PAD_CAPACITANCE:
+            raise RuntimeError(f"rx_esd capacitance {pad['esd']:.3g} F leaves no bench capacitor")
 
-    # longest decks first
-    jobs = [("clocks", clock_deck(setup), rundir / "clocks")]
-    jobs += [(f"transfer{index}", transfer_deck(setup, group), rundir / f"transfer{index}")
-             for index, group in enumerate(transfer_copies())]
-    jobs += [(f"front_{name}_{boost}", front_deck(setup, name, boost, pad_bench), rundir / f"front_{name}_{boost}")
-             for name in ("long", "short") for boost in range(BOOSTS)]
-    jobs.append(("decision", decision_deck(setup), rundir / "decision"))
+    copies = transfer_copies()
+    jobs = []
+    for part in parts:
+        if part == "clocks":
+            deck = clock_deck(setup)
+        elif part in copies:
+            deck = transfer_deck(setup, copies[part])
+        elif part == "decision":
+            deck = decision_deck(setup)
+        else:
+            _, name, boost = part.split("_")
+            deck = front_deck(setup, name, int(boost), pad_bench)
+        jobs.append((part, deck, rundir / part))
     logs, walls = run_decks(jobs, workers)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cost = {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls}
+            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "parts": parts}
     (rundir / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
     header_text = setup["header"].read_text()
     named = re.match(r"\*\s*(\S+)", header_text)
@@ -711,74 +739,73 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None):
 def read_parameters(rundir, corner):
     """The parameter set from the records and logs of a finished run folder."""
     rundir = pathlib.Path(rundir)
-    logs = {}
-    for folder in sorted(path for path in rundir.iterdir() if (path / "ngspice.log").is_file()):
-        logs[folder.name] = (folder / "ngspice.log").read_text()
-    pad = spice.numbers(logs.get("pad", ""), ["esd", "common"])
-    pad_bench = PAD_CAPACITANCE - pad["esd"]
-    copies = transfer_copies()
     try:
         cost = json.loads((rundir / "cost.json").read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise RuntimeError(f"no cost record in {rundir}") from error
+    parts = decks_of(cost.get("parts", PARTS))
+    logs = {}
+    for folder in sorted(path for path in rundir.iterdir() if (path / "ngspice.log").is_file()):
+        logs[folder.name] = (folder / "ngspice.log").read_text()
+    parameters = {"format": FORMAT, "generated_by": GENERATOR, "corner": corner, "unit_interval_ps": UI_PS,
+                  "parts": parts, "pad": None, "pulse": {}, "slicer": None, "threshold_dac": None,
+                  "trim_dac": None, "clocks": None}
 
     # pulses
-    pulses = {}
+    if any(part.startswith("front_") for part in parts):
+        pad = spice.numbers(logs.get("pad", ""), ["esd", "common"])
+        pad_bench = PAD_CAPACITANCE - pad["esd"]
+        parameters["pad"] = {"esd_ff": pad["esd"] * 1e15, "bench_ff": pad_bench * 1e15,
+                             "common_mode_v": pad["common"]}
     for name in CHANNELS:
         start, _ = front_window(name)
-        entry = {"start_ps": start * 1e12, "step_ps": PULSE_STEP * 1e12, "mv": [],
-                 "constant_mv": [], "residual_mv": []}
+        entry = {"start_ps": start * 1e12, "step_ps": PULSE_STEP * 1e12, "mv": [None] * BOOSTS,
+                 "constant_mv": [None] * BOOSTS, "residual_mv": [None] * BOOSTS}
         for boost in range(BOOSTS):
-            record = measure.read_wrdata(rundir / f"front_{name}_{boost}" / "front.txt", ["data"])
+            if front_part(name, boost) not in parts:
+                continue
+            record = measure.read_wrdata(rundir / front_part(name, boost) / "front.txt", ["data"])
             pulse, constant, residual = fit_pulse(record["time"], record["data"], fit_bits(), start,
                                                   PULSE_SPAN[name])
-            entry["mv"].append([round(value * 1e3, 4) for value in pulse])
-            entry["constant_mv"].append(constant * 1e3)
-            entry["residual_mv"].append(residual * 1e3)
-        pulses[name] = entry
+            entry["mv"][boost] = [round(value * 1e3, 4) for value in pulse]
+            entry["constant_mv"][boost] = constant * 1e3
+            entry["residual_mv"][boost] = residual * 1e3
+        parameters["pulse"][name] = entry
 
     # slicer and dacs
-    slicer = decision_figures(logs.get("decision", ""))
-    slicer["overdrive_mv"] = list(OVERDRIVES_MV)
-    slicer["sensitivity_mv"] = sensitivity_mv(OVERDRIVES_MV, slicer["decision_ps"])
-    slicer["decision_ps"] = [value if math.isfinite(value) else None for value in slicer["decision_ps"]]
-    transfer = []
-    for index, group in enumerate(copies):
-        transfer += transfer_figures(logs.get(f"transfer{index}", ""), group)
-    threshold_dac = {"codes": [0], "shift_mv": [0.0]}
-    trim_dac = {"codes": [0], "shift_mv": [0.0]}
-    for threshold_code, trim_code, shift in transfer:
-        target, code = (threshold_dac, threshold_code) if threshold_code else (trim_dac, trim_code)
-        target["codes"].append(code)
-        target["shift_mv"].append(shift)
+    if "decision" in parts:
+        slicer = decision_figures(logs.get("decision", ""))
+        slicer["overdrive_mv"] = list(OVERDRIVES_MV)
+        slicer["sensitivity_mv"] = sensitivity_mv(OVERDRIVES_MV, slicer["decision_ps"])
+        slicer["decision_ps"] = [value if math.isfinite(value) else None for value in slicer["decision_ps"]]
+        parameters["slicer"] = slicer
+    for part, copies in transfer_copies().items():
+        if part not in parts:
+            continue
+        table = {"codes": [0], "shift_mv": [0.0]}
+        for threshold_code, trim_code, shift in transfer_figures(logs.get(part, ""), copies):
+            table["codes"].append(threshold_code or trim_code)
+            table["shift_mv"].append(shift)
+        parameters[part] = table
 
     # clocks
-    record = measure.read_wrdata(rundir / "clocks" / "clocks.txt",
-                                 ["clock_p", "clock_i", "clock_cal", "clock_s", "clock_late", "vdd_level"])
-    cal, late, clock_path = clock_figures(record)
-    cal_tables = [additive_table(cal["codes"][0], cal["delay_ps"][0], 5, PERIOD * 1e12)]
-    cal_tables.append(shifted_table(cal_tables[0][0], cal["codes"][1], cal["delay_ps"][1], PERIOD * 1e12))
-    late_table = additive_table(late["codes"], late["delay_ps"], 4)
+    if "clocks" in parts:
+        record = measure.read_wrdata(rundir / "clocks" / "clocks.txt",
+                                     ["clock_p", "clock_i", "clock_cal", "clock_s", "clock_late", "vdd_level"])
+        cal, late, clock_path = clock_figures(record)
+        cal_tables = [additive_table(cal["codes"][0], cal["delay_ps"][0], 5, PERIOD * 1e12)]
+        cal_tables.append(shifted_table(cal_tables[0][0], cal["codes"][1], cal["delay_ps"][1], PERIOD * 1e12))
+        late_table = additive_table(late["codes"], late["delay_ps"], 4)
+        parameters["clocks"] = {"cal_measured": cal, "late_measured": late,
+                                "cal_after_clk_i_ps": [(table % (PERIOD * 1e12)).tolist() for table, _ in cal_tables],
+                                "cal_additivity_error_ps": max(error for _, error in cal_tables),
+                                "late_after_clk_s_ps": late_table[0].tolist(),
+                                "late_additivity_error_ps": late_table[1],
+                                "clk_s_after_ckp_ps": clock_path}
 
     cost["deck_analysis_s"] = {name: analysis_seconds(log) for name, log in logs.items()}
-    return {
-        "format": FORMAT,
-        "generated_by": GENERATOR,
-        "corner": corner,
-        "unit_interval_ps": UI_PS,
-        "pad": {"esd_ff": pad["esd"] * 1e15, "bench_ff": pad_bench * 1e15, "common_mode_v": pad["common"]},
-        "pulse": pulses,
-        "slicer": slicer,
-        "threshold_dac": threshold_dac,
-        "trim_dac": trim_dac,
-        "clocks": {"cal_measured": cal, "late_measured": late,
-                   "cal_after_clk_i_ps": [(table % (PERIOD * 1e12)).tolist() for table, _ in cal_tables],
-                   "cal_additivity_error_ps": max(error for _, error in cal_tables),
-                   "late_after_clk_s_ps": late_table[0].tolist(),
-                   "late_additivity_error_ps": late_table[1],
-                   "clk_s_after_ckp_ps": clock_path},
-        "cost": cost,
-    }
+    parameters["cost"] = cost
+    return parameters
 
 
 # saved parameters
@@ -812,44 +839,74 @@ def finite(values, what, count=None):
     return array
 
 
+def parts_of(parameters):
+    """The decks a parameter set holds, all of them for a set written before parts existed."""
+    return tuple(parameters.get("parts", PARTS))
+
+
+def has(parameters, *parts):
+    return all(part in parts_of(parameters) for part in parts)
+
+
 def check(parameters):
-    """Raise ParameterError unless the dict holds every figure the model reads."""
+    """Raise ParameterError unless the dict holds every figure of the parts it names."""
     if not isinstance(parameters, dict) or parameters.get("format") != FORMAT:
         raise ParameterError(f"not a parameter set of format {FORMAT!r}")
     try:
+        parts = parts_of(parameters)
+        try:
+            decks_of(parts)
+        except ValueError as error:
+            raise ParameterError(str(error)) from error
         if parameters["unit_interval_ps"] != UI_PS:
             raise ParameterError("unit interval differs from the model's")
         for name in CHANNELS:
             entry = parameters["pulse"][name]
-            if len(entry["mv"]) != BOOSTS:
-                raise ParameterError(f"{name} channel needs {BOOSTS} boost codes")
-            lengths = {len(finite(pulse, f"{name} pulse")) for pulse in entry["mv"]}
-            if len(lengths) != 1:
+            if len(entry["mv"]) != BOOSTS or len(entry["constant_mv"]) != BOOSTS:
+                raise ParameterError(f"{name} channel needs a place for each of {BOOSTS} boost codes")
+            measured = [boost for boost in range(BOOSTS) if front_part(name, boost) in parts]
+            if any(entry["mv"][boost] is not None for boost in range(BOOSTS) if boost not in measured):
+                raise ParameterError(f"{name} channel holds a pulse of a part it does not name")
+            lengths = {len(finite(entry["mv"][boost], f"{name} pulse")) for boost in measured}
+            if len(lengths) > 1:
                 raise ParameterError(f"{name} pulses differ in length")
             finite([entry["start_ps"], entry["step_ps"]], f"{name} pulse grid")
-            finite(entry["constant_mv"], f"{name} constant", BOOSTS)
+            if measured:
+                finite([entry["constant_mv"][boost] for boost in measured], f"{name} constant")
             if entry["step_ps"] <= 0 or round(UI_PS / entry["step_ps"]) * entry["step_ps"] != UI_PS:
                 raise ParameterError(f"{name} pulse step does not divide the UI")
-        slicer = parameters["slicer"]
-        finite([slicer["offset_mv"], slicer["sensitivity_mv"]], "slicer offset and sensitivity")
-        overdrive = finite(slicer["overdrive_mv"], "slicer overdrives")
-        decision = np.array([np.inf if value is None else value for value in slicer["decision_ps"]], dtype=float)
-        if decision.size != overdrive.size or np.any(np.diff(overdrive) <= 0) or np.any(overdrive <= 0):
-            raise ParameterError("slicer overdrives must rise and match the decision times")
-        if not np.all(np.isfinite(decision[1:])) or np.any(decision[1:] <= 0):
-            raise ParameterError("slicer decision times must be positive")
+        if "decision" in parts:
+            slicer = parameters["slicer"]
+            finite([slicer["offset_mv"], slicer["sensitivity_mv"]], "slicer offset and sensitivity")
+            overdrive = finite(slicer["overdrive_mv"], "slicer overdrives")
+            decision = np.array([np.inf if value is None else value for value in slicer["decision_ps"]],
+                                dtype=float)
+            if decision.size != overdrive.size or np.any(np.diff(overdrive) <= 0) or np.any(overdrive <= 0):
+                raise ParameterError("slicer overdrives must rise and match the decision times")
+            if not np.all(np.isfinite(decision[1:])) or np.any(decision[1:] <= 0):
+                raise ParameterError("slicer decision times must be positive")
         for name, size in (("threshold_dac", THRESHOLD_RANGE), ("trim_dac", TRIM_RANGE)):
+            if name not in parts:
+                continue
             codes = finite(parameters[name]["codes"], f"{name} codes")
             finite(parameters[name]["shift_mv"], f"{name} shifts", codes.size)
             if np.any(np.abs(codes) > size) or np.any(codes != np.round(codes)) or 0 not in codes:
                 raise ParameterError(f"{name} codes must be integers within +-{size}, zero included")
-        clocks = parameters["clocks"]
-        for qsel in (0, 1):
-            finite(clocks["cal_after_clk_i_ps"][qsel], f"clk_cal at qsel {qsel}", CPH_CODES)
-        finite(clocks["late_after_clk_s_ps"], "clk_late delays", LATE_CODES)
+        if "clocks" in parts:
+            clocks = parameters["clocks"]
+            for qsel in (0, 1):
+                finite(clocks["cal_after_clk_i_ps"][qsel], f"clk_cal at qsel {qsel}", CPH_CODES)
+            finite(clocks["late_after_clk_s_ps"], "clk_late delays", LATE_CODES)
     except (KeyError, TypeError, IndexError) as error:
         raise ParameterError(f"parameter set lacks {error}") from error
     return parameters
+
+
+def need(parameters, *parts):
+    """Raise ParameterError unless the set holds these parts."""
+    missing = [part for part in parts if not has(parameters, part)]
+    if missing:
+        raise ParameterError(f"the parameter set holds no {', '.join(missing)}")
 
 
 # pulses and cursors
@@ -858,6 +915,7 @@ class Pulse:
     """Pulse response (mV) on a grid of ps after the start of a bit at the transmitter."""
 
     def __init__(self, parameters, name, boost):
+        need(parameters, front_part(name, boost))
         entry = parameters["pulse"][name]
         self.values = np.asarray(entry["mv"][boost], dtype=float)
         self.start = float(entry["start_ps"])
@@ -908,20 +966,73 @@ def dac_table(entry, bits):
     return table
 
 
+def transfer_table(entry, bits):
+    """Shift (mV) at every signed code of a transfer measured at a few codes only.
+
+    Between measured codes the shift is interpolated linearly, and beyond the outermost
+    measured code of a sign it continues with the slope of that sign's last segment. A sign
+    with one measured code continues with the other sign's last slope, and a sign with none
+    takes the other sign's transfer mirrored.
+    """
+    codes = np.asarray(entry["codes"], dtype=int)
+    shifts = finite(entry["shift_mv"], "transfer shifts")
+    top = 2 ** bits - 1
+    if codes.size != shifts.size or np.any(np.abs(codes) > top) or np.unique(codes).size != codes.size:
+        raise ParameterError(f"a {bits}-bit transfer needs distinct codes within +-{top}, one shift each")
+    if not np.any(codes != 0):
+        raise ParameterError("a transfer needs at least one code besides 0")
+    table = np.zeros(2 * top + 1)
+    values = np.arange(1, top + 1)
+    points = {}
+    for sign in (1, -1):
+        chosen = codes * sign > 0
+        magnitude = np.concatenate([[0], np.abs(codes[chosen])])
+        shift = np.concatenate([[0.0], sign * shifts[chosen]])
+        order = np.argsort(magnitude)
+        points[sign] = magnitude[order], shift[order]
+
+    # the step off zero is far larger than the rest, so a sign with one code takes its
+    # slope beyond that code from the other sign's last segment
+    slopes = {sign: (shift[-1] - shift[-2]) / (magnitude[-1] - magnitude[-2]) if magnitude.size > 2 else None
+              for sign, (magnitude, shift) in points.items()}
+    for sign in (1, -1):
+        magnitude, shift = points[sign]
+        if magnitude.size == 1:
+            magnitude, shift = points[-sign]
+        slope = slopes[sign] if slopes[sign] is not None else slopes[-sign]
+        if slope is None:
+            slope = shift[-1] / magnitude[-1]
+        shift = sign * shift
+        slope = sign * slope
+        inside = np.interp(values, magnitude, shift)
+        table[top + sign * values] = np.where(values > magnitude[-1],
+                                              shift[-1] + slope * (values - magnitude[-1]), inside)
+    return table
+
+
 def tables(parameters):
-    return dac_table(parameters["threshold_dac"], 5), dac_table(parameters["trim_dac"], 6)
+    """Threshold and trim DAC tables, None for a DAC the set does not hold."""
+    return tuple(dac_table(parameters[name], bits) if has(parameters, name) else None
+                 for name, bits in (("threshold_dac", 5), ("trim_dac", 6)))
 
 
 def thresholds_mv(parameters, threshold_codes, trim_codes, offsets_mv=(0, 0, 0, 0), dac=None):
     """Input-referred thresholds of the four slicers (order evenp, evenm, oddp, oddm)."""
+    need(parameters, "decision")
     threshold_table, trim_table = dac or tables(parameters)
     threshold_codes = np.asarray(threshold_codes, dtype=int)
     trim_codes = np.asarray(trim_codes, dtype=int)
     if np.any(np.abs(threshold_codes) > THRESHOLD_RANGE) or np.any(np.abs(trim_codes) > TRIM_RANGE):
         raise ValueError("code out of range")
-    return (parameters["slicer"]["offset_mv"] + np.asarray(offsets_mv, dtype=float)
-            + POLARITY * threshold_table[threshold_codes + THRESHOLD_RANGE]
-            + trim_table[trim_codes + TRIM_RANGE])
+    result = parameters["slicer"]["offset_mv"] + np.asarray(offsets_mv, dtype=float)
+    for table, codes, middle, name, polarity in ((threshold_table, threshold_codes, THRESHOLD_RANGE,
+                                                   "threshold_dac", POLARITY),
+                                                  (trim_table, trim_codes, TRIM_RANGE, "trim_dac", 1)):
+        if table is not None:
+            result = result + polarity * table[codes + middle]
+        elif np.any(codes != 0):
+            raise ParameterError(f"the parameter set holds no {name}, so its codes must stay at 0")
+    return result
 
 
 # peak-distortion eye with the unrolled first tap
@@ -949,8 +1060,16 @@ def unrolled_eye_mv(h, main, threshold_p, threshold_m, constant=0.0):
 
 
 def best_code(parameters, h, main, constant, dac=None):
-    """The signed threshold code whose unrolled thresholds give the widest eye, and that eye."""
+    """The signed threshold code whose unrolled thresholds give the widest eye, and that eye.
+
+    Without a threshold DAC in the set the code is None and the eye is the one of thresholds
+    exactly at the constant plus and minus h1.
+    """
     threshold_table, trim_table = dac or tables(parameters)
+    if threshold_table is None:
+        h0, _, rest = eye_parts(h, main)
+        return None, float(2 * (h0 - rest))
+    need(parameters, "decision")
     offset = parameters["slicer"]["offset_mv"]
     codes = np.arange(-THRESHOLD_RANGE, THRESHOLD_RANGE + 1)
     eyes = [unrolled_eye_mv(h, main, offset + threshold_table[code + THRESHOLD_RANGE],
@@ -985,7 +1104,7 @@ def channel_summary(parameters, name, dac=None):
     """Best boost code, its sampling phase, h1 code, eye and cursors."""
     dac = dac or tables(parameters)
     rows = []
-    for boost in range(BOOSTS):
+    for boost in measured_boosts(parameters, name):
         pulse = Pulse(parameters, name, boost)
         phase = sampling_phase_ps(parameters, name, boost, dac)
         h, main = pulse.cursors(phase)
@@ -999,7 +1118,20 @@ def channel_summary(parameters, name, dac=None):
     return best, rows
 
 
+def measured_boosts(parameters, name):
+    boosts = [boost for boost in range(BOOSTS) if has(parameters, front_part(name, boost))]
+    if not boosts:
+        raise ParameterError(f"the parameter set holds no {name} channel pulse")
+    return boosts
+
+
+def h1_parts(channel):
+    """The parts that model_h1_code reads for one channel."""
+    return (*[front_part(channel, boost) for boost in range(BOOSTS)], "threshold_dac", "decision")
+
+
 def model_h1_code(parameters, channel):
+    need(parameters, *h1_parts(channel))
     return channel_summary(parameters, channel)[0]["code"]
 
 
@@ -1173,6 +1305,7 @@ class LaneModel:
         check(parameters)
         if channel not in CHANNELS:
             raise ValueError(f"channel must be one of {CHANNELS}, not {channel!r}")
+        need(parameters, "decision", "clocks")
         self.parameters = parameters
         self.channel = channel
         self.dac = tables(parameters)
@@ -1184,14 +1317,15 @@ class LaneModel:
         self.trim_transfers = [None, None, None, None]
         self.random = np.random.default_rng(seed)
         self.slicer = Slicer(parameters)
-        self.pulses = [Pulse(parameters, channel, boost) for boost in range(BOOSTS)]
+        self.pulses = [Pulse(parameters, channel, boost) if boost in measured_boosts(parameters, channel) else None
+                       for boost in range(BOOSTS)]
         self.cal_after = np.asarray(parameters["clocks"]["cal_after_clk_i_ps"], dtype=float)
         self.late_after = np.asarray(parameters["clocks"]["late_after_clk_s_ps"], dtype=float)
         self.cache = {}
 
         # precursors reach 2 bits ahead, clk_cal up to 2 more
         self.before = 4
-        self.reach = max(pulse.cursors(self.sampling_phase_ps)[0].size for pulse in self.pulses) + 8
+        self.reach = max(pulse.cursors(self.sampling_phase_ps)[0].size for pulse in self.pulses if pulse) + 8
         self.history = np.full(self.reach + 16, -1.0)
         end = self.history.size - 8
         self.index = np.arange(end - 8, end)[:, None] - (np.arange(self.reach)[None, :] - self.before)
@@ -1204,6 +1338,8 @@ class LaneModel:
         key = (boost, qsel, cph)
         if key not in self.cache:
             pulse = self.pulses[boost]
+            if pulse is None:
+                raise ParameterError(f"the parameter set holds no {self.channel} pulse at boost {boost}")
             phase = self.sampling_phase_ps
             if qsel is not None:
                 phase += self.cal_after[qsel, cph]
@@ -1225,22 +1361,32 @@ class LaneModel:
         return window @ cursors + constant + NOISE_MV * noise[0] + JITTER_PS * noise[1] * (window @ slopes)
 
     def set_trim_transfers(self, transfers):
-        """Own trim DAC transfers ({codes, shift_mv} or None for the model's) of the four slicers."""
+        """Own trim DAC transfers ({codes, shift_mv} or None for the model's) of the four slicers.
+
+        An own transfer may hold a few codes only (transfer_table).
+        """
         if len(transfers) != len(SLICERS):
             raise ValueError(f"need {len(SLICERS)} trim transfers, not {len(transfers)}")
-        self.trim_transfers = [None if entry is None else dac_table(entry, 6) for entry in transfers]
+        self.trim_transfers = [None if entry is None else transfer_table(entry, 6) for entry in transfers]
         self.threshold_key = None
 
     def thresholds(self, controls):
         key = (tuple(controls["th"]), tuple(controls["tr"]), tuple(self.offsets_mv))
         if key != self.threshold_key:
-            self.threshold_key = key
-            self.threshold = thresholds_mv(self.parameters, controls["th"], controls["tr"], self.offsets_mv,
-                                           self.dac)
+            trims = np.asarray(controls["tr"], dtype=int)
+            if np.any(np.abs(trims) > TRIM_RANGE):
+                raise ValueError("code out of range")
+            threshold = thresholds_mv(self.parameters, controls["th"], [0] * len(SLICERS), self.offsets_mv,
+                                      self.dac)
             for slicer, table in enumerate(self.trim_transfers):
-                if table is not None:
-                    code = int(controls["tr"][slicer]) + TRIM_RANGE
-                    self.threshold[slicer] += table[code] - self.dac[1][code]
+                table = self.dac[1] if table is None else table
+                if table is None:
+                    if trims[slicer]:
+                        raise ParameterError("the parameter set holds no trim_dac and the slicer has no own transfer")
+                    continue
+                threshold[slicer] += table[trims[slicer] + TRIM_RANGE]
+            self.threshold_key = key
+            self.threshold = threshold
         return self.threshold
 
     def residuals_mv(self, trims):

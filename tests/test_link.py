@@ -526,3 +526,121 @@ def test_lane_noise_follows_its_seed():
                      for index in range(30)])
     assert runs[0] == runs[1]
     assert runs[0] != runs[2]
+
+
+# parameter sets of some parts only
+
+def partial(parts):
+    chosen = copy.deepcopy(parameters())
+    chosen["parts"] = list(parts)
+    for name in link.CHANNELS:
+        for boost in range(link.BOOSTS):
+            if link.front_part(name, boost) not in parts:
+                chosen["pulse"][name]["mv"][boost] = None
+                chosen["pulse"][name]["constant_mv"][boost] = None
+    for name in ("threshold_dac", "trim_dac", "clocks", "slicer"):
+        if (name if name != "slicer" else "decision") not in parts:
+            chosen[name] = None
+    return chosen
+
+
+OFFSET_PARTS = (link.front_part("long", 2), "clocks", "decision")
+
+
+def test_offset_parts_run_the_calibration_and_refuse_the_rest(quiet):
+    lane = link.LaneModel(partial(OFFSET_PARTS), "long")
+    codes = [0, 1, -1, 8, -8]
+    lane.set_trim_transfers([{"codes": codes, "shift_mv": [-3.0 * code for code in codes]}] * 4)
+    lane.offsets_mv = [9.0, -6.0, 0.0, 0.0]
+    assert lane.residuals_mv([3, -2, 0, 0]) == pytest.approx([0.0, 0.0, 0.0, 0.0])
+    lane.step([1, 1, 0, 0] * 2, controls(cal=1, boost=2, th=[0] * 4, tr=[3, -2, 0, 0]))
+    with pytest.raises(link.ParameterError):
+        lane.step([1, 1, 0, 0] * 2, controls(boost=1, th=[0] * 4))
+    with pytest.raises(link.ParameterError):
+        lane.step([1, 1, 0, 0] * 2, controls(boost=2, th=[1, 1, 1, 1]))
+    with pytest.raises(link.ParameterError):
+        link.model_h1_code(partial(OFFSET_PARTS), "long")
+    with pytest.raises(link.ParameterError):
+        link.LaneModel(partial(OFFSET_PARTS), "short")
+    with pytest.raises(link.ParameterError):
+        link.LaneModel(partial(OFFSET_PARTS[:1] + ("decision",)), "long")
+
+
+def test_model_trim_dac_needs_its_part(quiet):
+    lane = link.LaneModel(partial(OFFSET_PARTS), "long")
+    assert lane.residuals_mv([0, 0, 0, 0]) == pytest.approx([0.0] * 4)
+    with pytest.raises(link.ParameterError):
+        lane.residuals_mv([0, 0, 5, 0])
+
+
+def test_h1_parts_give_the_code_of_the_whole_set():
+    assert link.model_h1_code(partial(link.h1_parts("long")), "long") == link.model_h1_code(parameters(), "long")
+    assert link.model_h1_code(partial(link.h1_parts("long")), "long") < 0
+    with pytest.raises(link.ParameterError):
+        link.model_h1_code(partial(link.h1_parts("short")), "long")
+
+
+def test_partial_set_round_trip_and_garbles(tmp_path):
+    chosen = partial(OFFSET_PARTS)
+    path = link.save_parameters(chosen, tmp_path / "set.json")
+    assert link.load_parameters(path)["parts"] == list(OFFSET_PARTS)
+    stray = copy.deepcopy(chosen)
+    stray["pulse"]["long"]["mv"][1] = stray["pulse"]["long"]["mv"][2]
+    unknown = copy.deepcopy(chosen)
+    unknown["parts"].append("front_medium_0")
+    hollow = copy.deepcopy(chosen)
+    hollow["clocks"] = None
+    for broken in (stray, unknown, hollow):
+        with pytest.raises(link.ParameterError):
+            link.check(broken)
+
+
+def test_decks_of_orders_and_refuses():
+    assert link.decks_of(["decision", "clocks"]) == ["clocks", "decision"]
+    assert link.decks_of(link.PARTS) == list(link.PARTS)
+    for wrong in ([], ["clock"], ["front_long_4"]):
+        with pytest.raises(ValueError):
+            link.decks_of(wrong)
+
+
+def test_sampling_phase_without_the_threshold_dac_takes_the_ideal_eye():
+    chosen = partial(OFFSET_PARTS)
+    scan = link.phase_scan(chosen, "long", 2)
+    assert all(row["code"] is None and row["eye_mv"] == pytest.approx(row["ideal_eye_mv"]) for row in scan)
+    assert link.sampling_phase_ps(chosen, "long", 2) == pytest.approx(PEAK)
+
+
+# own transfers measured at a few codes
+
+def test_transfer_table_between_and_beyond_the_measured_codes():
+    entry = {"codes": [0, 1, 8, 16, -1, -8], "shift_mv": [0.0, -11.0, -30.0, -54.0, 12.0, 31.0]}
+    table = link.transfer_table(entry, 6)
+    at = lambda code: table[code + 63]  # noqa: E731
+    assert at(0) == 0.0 and at(1) == -11.0 and at(-8) == 31.0
+    assert at(4) == pytest.approx(-11.0 - 19.0 * 3 / 7)
+    assert at(12) == pytest.approx(-42.0)
+    assert at(63) == pytest.approx(-54.0 - 3.0 * 47)
+    assert at(-63) == pytest.approx(31.0 + 19.0 / 7 * 55)
+    assert np.all(np.diff(table) < 0)
+
+
+def test_transfer_table_past_a_single_code_takes_the_other_slope():
+    table = link.transfer_table({"codes": [0, 1, 8, -1], "shift_mv": [0.0, -11.0, -30.0, 12.0]}, 6)
+    assert table[63 - 4] == pytest.approx(12.0 + 19.0 / 7 * 3)
+    assert table[63 + 4] == pytest.approx(-11.0 - 19.0 / 7 * 3)
+
+
+def test_transfer_table_mirrors_a_sign_without_codes_and_from_one_code():
+    table = link.transfer_table({"codes": [0, 2], "shift_mv": [0.0, -10.0]}, 6)
+    assert table[63 + 4] == pytest.approx(-20.0)
+    assert table[63 - 4] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("entry", [{"codes": [0], "shift_mv": [0.0]},
+                                   {"codes": [0, 1], "shift_mv": [0.0]},
+                                   {"codes": [0, 64], "shift_mv": [0.0, -1.0]},
+                                   {"codes": [0, 1, 1], "shift_mv": [0.0, -1.0, -2.0]},
+                                   {"codes": [0, 1], "shift_mv": [0.0, float("nan")]}])
+def test_transfer_table_refuses_garbled_transfers(entry):
+    with pytest.raises(link.ParameterError):
+        link.transfer_table(entry, 6)
