@@ -2,7 +2,9 @@
 """Enatrim offset bench: one mismatch sample of one DFE phase, offsets before and after trim."""
 
 import argparse
+import concurrent.futures
 import json
+import os
 import resource
 import sys
 
@@ -11,7 +13,7 @@ import numpy as np
 import phase
 from phase import BenchError, SLICERS
 
-from enatrim import decision, spice
+from enatrim import decision, link, spice
 
 SEARCH_RANGE = 0.127
 FULL_RANGE = 0.2
@@ -32,7 +34,15 @@ TRANSFER_HALF = 12e-3
 TRANSFER_RESOLUTION = 0.8e-3
 FIRST_STEP = 12e-3
 TRIM_ROUNDS = 3
+TRIM_END = 63
 NOMINAL_STEP = 2.5e-3
+
+# the logic leaves reset at boost 2, and the offset step uses no threshold or trim DAC of the model
+RESET_BOOST = 2
+MODEL_PARTS = (link.front_part("long", RESET_BOOST), "clocks", "decision")
+
+# the other phase of the model carries a copy of this one
+MODEL_SLICERS = ("p", "m", "p", "m")
 
 
 def controls():
@@ -182,31 +192,84 @@ def nearest_codes(offsets, transfers):
     return codes
 
 
-def trim_codes(setup, arguments, offsets, transfers):
-    """Trim codes of the two slicers from the offset state machine on the model."""
-    if arguments.trim:
-        if setup["signoff"]:
-            raise BenchError("--trim is for development runs only")
-        if arguments.trim == "nearest":
-            return nearest_codes(offsets, transfers)
-        try:
-            values = [int(value) for value in arguments.trim.split(",")]
-        except ValueError as error:
-            raise BenchError(f"--trim takes P,M or nearest, not {arguments.trim}") from error
-        if len(values) != 2:
-            raise BenchError(f"--trim takes two codes, not {arguments.trim}")
-        return dict(zip(SLICERS, values))
+def model_parameters(setup):
+    """The block simulations of this corner that the offset step reads, one deck at a time."""
+    folder = setup["rundir"] / "model"
+    return link.measure_parameters(setup["header"], setup["netlists"], folder, workers=1,
+                                   corner=setup["corner"], parts=MODEL_PARTS)
+
+
+def state_machine(setup, parameters, offsets, transfers, round_index):
+    """Trim codes of the two slicers from the offset step of the logic on the model."""
     try:
         import logic
     except ImportError as error:
         raise BenchError(f"no offset state machine for the trim codes ({error}); give --trim "
                          "outside the sign-off command") from error
-    offsets_mv = {slicer: value * 1e3 for slicer, value in offsets.items()}
-    transfer_mv = {slicer: {code: shift * 1e3 for code, shift in transfers[slicer].items()}
-                   for slicer in SLICERS}
-    codes = logic.train_offset(offsets_mv, transfer_mv, header=setup["header"],
-                               netlists=setup["netlists"], rundir=setup["rundir"] / "logic")
-    return {slicer: int(codes[slicer]) for slicer in SLICERS}
+    systematic = parameters["slicer"]["offset_mv"]
+    offsets_mv = [offsets[slicer] * 1e3 - systematic for slicer in MODEL_SLICERS]
+    trim_transfers = []
+    for slicer in MODEL_SLICERS:
+        codes = sorted(transfers[slicer])
+        trim_transfers.append({"codes": codes, "shift_mv": [transfers[slicer][code] * 1e3 for code in codes]})
+    folder = setup["rundir"] / f"logic{round_index}"
+    reached = logic.train_offset(parameters, offsets_mv, trim_transfers, folder)
+    trims = [phase.signed(int(code), 6) for code in reached["trims"]]
+    return {"p": trims[0], "m": trims[1]}, reached, search_ends(folder / "training.json")
+
+
+def search_ends(path):
+    """Lowest and highest trim of each slicer in the search after the cph scan.
+
+    The fine search sets the trim between these two codes, so they decide where it ends as
+    much as the final code does.
+    """
+    try:
+        training = json.loads(path.read_text())
+        trace = training["trace"]
+        start = training["offset_start"]
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"no trim trace in {path}: {error}") from error
+    scan = [entry["word"] for entry in trace
+            if entry["state"] == "offset" and all(abs(code) == TRIM_END for code in entry["tr"])]
+    if not scan:
+        raise BenchError("the trace shows no cph scan")
+    codes = {slicer: [entry["tr"][index] for entry in trace
+                      if entry["word"] > max(scan) and entry["word"] >= start and entry["state"] == "offset"]
+             for index, slicer in enumerate(SLICERS)}
+    if not all(codes.values()):
+        raise BenchError("the trace shows no search after the cph scan")
+    return {slicer: (min(values), max(values)) for slicer, values in codes.items()}
+
+
+def trim_codes(setup, arguments, offsets, transfers):
+    """Trim codes given by hand: P,M or the nearest code on the measured transfer."""
+    if setup["signoff"]:
+        raise BenchError("--trim is for development runs only")
+    if arguments.trim == "nearest":
+        return nearest_codes(offsets, transfers)
+    try:
+        values = [int(value) for value in arguments.trim.split(",")]
+    except ValueError as error:
+        raise BenchError(f"--trim takes P,M or nearest, not {arguments.trim}") from error
+    if len(values) != 2:
+        raise BenchError(f"--trim takes two codes, not {arguments.trim}")
+    return dict(zip(SLICERS, values))
+
+
+def measure_codes(setup, data, delay, codes, missing, offsets, transfers, folder):
+    """Thresholds of the missing slicers at these codes, added to their transfers."""
+    brackets = {}
+    for slicer in SLICERS:
+        guess = predicted(transfers[slicer], offsets[slicer], codes[slicer])
+        brackets[slicer] = ((-FULL_RANGE, FULL_RANGE) if guess is None
+                            else (guess - TRANSFER_HALF, guess + TRANSFER_HALF))
+    log = spice.run(trimmed_deck(setup, data, delay, codes, brackets, missing), folder, paused=True)
+    after = measured(log, 0.5 * setup["vdd"], RESOLUTION)
+    for slicer in missing:
+        if list(after[slicer]) != [codes[slicer]]:
+            raise BenchError(f"slicer {slicer} was measured at codes {list(after[slicer])}")
+        transfers[slicer][codes[slicer]] = after[slicer][codes[slicer]] - offsets[slicer]
 
 
 def run(setup, arguments):
@@ -215,8 +278,13 @@ def run(setup, arguments):
     data = phase.ctle_output(setup)
     delay = phase.slicer_clock_delay(setup, False, controls())
 
-    # offsets and transfer
-    log = spice.run(transfer_deck(setup, data, delay), rundir / "transfer", paused=True)
+    # offsets and transfer, beside the model's decks when two workers are allowed
+    workers = 2 if int(os.environ.get("ENATRIM_LINK_WORKERS", "2")) > 1 else 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        session = pool.submit(spice.run, transfer_deck(setup, data, delay), rundir / "transfer", paused=True)
+        model = None if arguments.trim else pool.submit(model_parameters, setup)
+        log = session.result()
+        parameters = model and model.result()
     found = measured(log, half, TRANSFER_RESOLUTION)
     offsets, transfers = {}, {}
     for slicer in SLICERS:
@@ -227,27 +295,26 @@ def run(setup, arguments):
 
     # offsets at the codes that the state machine reaches, every new code measured and
     # added to the transfer until it picks measured codes only
+    reached = None
     for round_index in range(TRIM_ROUNDS + 1):
-        codes = trim_codes(setup, arguments, offsets, transfers)
+        if arguments.trim:
+            codes = trim_codes(setup, arguments, offsets, transfers)
+            wanted = [codes]
+        else:
+            codes, reached, ends = state_machine(setup, parameters, offsets, transfers, round_index)
+            wanted = [codes, {slicer: ends[slicer][0] for slicer in SLICERS},
+                      {slicer: ends[slicer][1] for slicer in SLICERS}]
         for slicer in SLICERS:
             phase.signed(codes[slicer], 6)
-        missing = tuple(slicer for slicer in SLICERS if codes[slicer] not in transfers[slicer])
-        if not missing:
+        if all(chosen[slicer] in transfers[slicer] for chosen in wanted for slicer in SLICERS):
             break
         if round_index == TRIM_ROUNDS:
             raise BenchError(f"the state machine still moved to new codes after {TRIM_ROUNDS} rounds")
-        brackets = {}
-        for slicer in SLICERS:
-            guess = predicted(transfers[slicer], offsets[slicer], codes[slicer])
-            brackets[slicer] = ((-FULL_RANGE, FULL_RANGE) if guess is None
-                                else (guess - TRANSFER_HALF, guess + TRANSFER_HALF))
-        folder = rundir / f"trimmed{round_index}"
-        log = spice.run(trimmed_deck(setup, data, delay, codes, brackets, missing), folder, paused=True)
-        after = measured(log, half, RESOLUTION)
-        for slicer in missing:
-            if list(after[slicer]) != [codes[slicer]]:
-                raise BenchError(f"slicer {slicer} was measured at codes {list(after[slicer])}")
-            transfers[slicer][codes[slicer]] = after[slicer][codes[slicer]] - offsets[slicer]
+        for layer, chosen in enumerate(wanted):
+            missing = tuple(slicer for slicer in SLICERS if chosen[slicer] not in transfers[slicer])
+            if missing:
+                measure_codes(setup, data, delay, chosen, missing, offsets, transfers,
+                              rundir / f"trimmed{round_index}_{layer}")
     trimmed = {slicer: offsets[slicer] + transfers[slicer][codes[slicer]] for slicer in SLICERS}
 
     before_mv = decision.worst([abs(value) for value in offsets.values()]) * 1e3
@@ -263,6 +330,13 @@ def run(setup, arguments):
         "trimmed_mv": {slicer: value * 1e3 for slicer, value in trimmed.items()},
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
+    if reached:
+        results["state_machine"] = {"model_slicers": list(MODEL_SLICERS), "trims": reached["trims"],
+                                    "flags": reached["flags"], "cph": reached["cph"], "qsel": reached["qsel"],
+                                    "model_residuals_mv": reached["residuals_mv"],
+                                    "settle_words": reached["settle_words"],
+                                    "search_ends": ends,
+                                    "model_deck_analysis_s": parameters["cost"]["deck_analysis_s"]}
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
     print(f"before_mv = {before_mv:.2f}")
     print(f"after_mv = {after_mv:.2f}")
@@ -274,7 +348,7 @@ def main():
     parser.add_argument("--seed", type=int, help="mismatch sample outside the sign-off command")
     parser.add_argument("--rundir")
     parser.add_argument("--trim", metavar="P,M|nearest",
-                        help="trim codes while the offset state machine is missing")
+                        help="trim codes by hand instead of the offset state machine")
     arguments = parser.parse_args()
     try:
         setup = phase.setup_from(arguments, seed=True)

@@ -35,7 +35,8 @@ def h1_code(setup, arguments):
     except ImportError as error:
         raise BenchError(f"no link model for the h1 code ({error}); give --h1-code outside the "
                          "sign-off command") from error
-    parameters = link.measure_parameters(setup["header"], setup["netlists"], setup["rundir"] / "model")
+    parameters = link.measure_parameters(setup["header"], setup["netlists"], setup["rundir"] / "model",
+                                         corner=setup["corner"], parts=link.h1_parts("long"))
     code = link.model_h1_code(parameters, "long")
     if int(code) != code or not -31 <= code <= 31:
         raise BenchError(f"the link model gave h1 code {code}")

@@ -19,6 +19,34 @@ thread each (two workers unless ``ENATRIM_LINK_WORKERS`` or ``--workers`` says o
 The bias current is 100 µA from a source with 1 MΩ in parallel in every deck that holds the
 bias block, and every code and control is a static logic level.
 
+Each deck is a part of the set, and ``parts=`` runs only the named ones (all of them by
+default). The pad deck runs whenever a front end does. A set with fewer parts names them in
+``parts`` and holds None in place of the figures it lacks, and the model raises
+``ParameterError`` where it would need one of them. A set without ``parts`` (written before
+parts existed) holds all of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Deck
+   * - ``clocks``
+     - clock delays
+   * - ``threshold_dac``, ``trim_dac``
+     - one DAC transfer deck each, 13 and 15 slicer copies
+   * - ``front_long_0`` to ``front_long_3``, ``front_short_0`` to ``front_short_3``
+     - front end of one channel at one boost code
+   * - ``decision``
+     - slicer offset and decision time
+
+The offset bench needs ``front_long_2``, ``clocks`` and ``decision``, and the resolve bench
+the parts of ``h1_parts("long")`` (the four long-channel front ends, ``threshold_dac`` and
+``decision``). Without a threshold DAC in the set, the sampling phase is chosen by the eye
+of thresholds exactly at :math:`c \pm h_1`. On the typical set the long channel then samples
+at 5420 ps at boost code 2, where the whole set gives 5440 ps, and the lane's default phase
+(the best boost code's, 5420 ps) is the same either way.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 40 38
@@ -196,8 +224,8 @@ channel's best boost code.
    * - ``extra_taps_mv``
      - {2: h2, 3: h3} added to the postcursors, may be set at any time
    * - ``set_trim_transfers(transfers)``
-     - four trim DAC transfers in the parameter set's form (codes and shift_mv), each
-       replacing the model's own for one slicer, or None to keep it
+     - four trim DAC transfers (codes and shift_mv), each replacing the model's own for one
+       slicer, or None to keep it
    * - ``residuals_mv(trims)``
      - input-referred offset of each slicer at the given trims with the thresholds at zero
 
@@ -222,6 +250,14 @@ dn are set when op or on fires, lateup and latedn when the decision comes after 
 (the measured delay of clk_late after clk_s at the late code). With cal high all four
 slicers take the same clk_cal instants, one every 2 UI. Every sample carries the assumed
 noise and jitter from a generator seeded by ``seed``. A step takes 0.3 to 0.5 ms.
+
+An own trim transfer may hold a few codes only, as the offset bench measures them. Between
+measured codes it is interpolated linearly. Past the outermost code of a sign it continues
+with the mean slope from the sign's smallest code to its outermost one, or with the other
+sign's mean slope when the sign has a single code. The step off zero is far larger than the
+steps after it, and a carry can reverse a short segment (a last segment from code 15 to 16
+once sent trim code 63 to +136 mV), so neither is used for the slope. A sign with no code
+takes the other sign's transfer mirrored.
 
 ``pattern_eye_mv(parameters, channel, boost, phase_ps, code, bits)`` gives the eye over a
 transmitted pattern relative to the unrolled thresholds, taken as the lane bench takes its

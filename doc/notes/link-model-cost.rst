@@ -39,6 +39,32 @@ Steps taken, each checked against the deck before it at typical:
   were still drifting by some 60 ps, so the settling time was raised to 24 ns and code 0
   moved to the end.
 
+* The clock deck was tried with both clock sources resting at mid supply until the first
+  edge and 8 ns of settling instead of 24 ns (a pwl source with the same 50 ps edges). It
+  took 268 s of analysis against 322 s for the deck in use, run side by side at typical.
+  The last windows (cph 0 and both qsel 1 windows) and every late code agreed within 0.2 ps,
+  but clk_cal at cph 31, 16 and 8 moved by 56, 17 and 7 ps. The settling that is left lies
+  in the cph line and not in the AC-coupled receiver, so the mid-supply start does not
+  shorten it, and the deck was kept.
+
+Decks by part
+-------------
+
+The offset and resolve benches need only some decks, so ``measure_parameters`` takes the
+parts to run (Enatrim link model, Parameters from block simulations). The two DAC transfer
+decks now hold one DAC each (13 threshold and 15 trim copies, each with its own code-0
+copy), where they held 14 copies of mixed DACs, so that the resolve bench runs the
+threshold DAC alone. The whole set runs the same decks as before.
+
+=========================  ==============================  ======================
+Bench                      Parts                           Decks (s, from above)
+=========================  ==============================  ======================
+model (whole set)          all                             about 600
+offset, per sample         front_long_2, clocks, decision  about 370
+resolve, per corner        h1_parts("long"), 6 decks       about 450
+=========================  ==============================  ======================
+
 What is left is the cost of the clock receiver and of bisection with 15 slicers in a
-circuit. Sharing one parameter set between the model bench and the lane benches of a corner
-would cut CI's share by three, but benches share no results.
+circuit. The clock deck alone is about 260 to 310 s, and every offset sample needs it for
+the cph scan. Sharing one parameter set between the model bench and the lane benches of a
+corner would cut CI's share by three, but benches share no results.
