@@ -346,7 +346,72 @@ Outside the sign-off command, ``--h1-code`` and ``--trim`` stand in for the link
 Resolve and offset results
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures from the schematic with estimated wire loads. The link model and the offset state machine were not yet in the repository, so the h1 code was given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. The after-trim figures are therefore not the specification's row, which needs the codes of the state machine. CPU time is the user time of the ngspice processes of one command.
+Figures from the schematic with estimated wire loads. CPU time is the user time of the child processes of one command (ngspice, and Icarus under cocotb for the offset bench).
+
+At the slow corner, ``python3 benches/resolve.py --corner slow --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1`` took the h1 code 0 from the model and printed ``delay_ps = 570.9`` (568.5 to 570.9 ps over the four cases, p and m thresholds at -0.24 mV). It used 431 CPU seconds, of which 312 s went to the model's decks (threshold DAC 167 s, the four front ends 36 to 46 s each and the slicer deck 64 s of analysis) and 132 s to the phase deck. The whole model set takes about 600 CPU seconds (Enatrim link model, Cost).
+
+The offset figures with the state machine's codes come from ``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1``. Rounds counts the state-machine runs after the first that measured new codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - typical, seed 1
+     - typical, seed 2
+     - slow, seed 1
+     - fast, seed 1
+   * - p and m offsets at trim 0 (mV)
+     - 20.09, 0.25
+     - TYP2_OFFSETS
+     - SLOW_OFFSETS
+     - FAST_OFFSETS
+   * - ``before_mv``
+     - 20.09
+     - TYP2_BEFORE
+     - SLOW_BEFORE
+     - FAST_BEFORE
+   * - trim codes p and m
+     - 3, 0
+     - TYP2_CODES
+     - SLOW_CODES
+     - FAST_CODES
+   * - p and m offsets at those codes (mV)
+     - -3.32, 0.25
+     - TYP2_TRIMMED
+     - SLOW_TRIMMED
+     - FAST_TRIMMED
+   * - ``after_mv``
+     - 3.32
+     - TYP2_AFTER
+     - SLOW_AFTER
+     - FAST_AFTER
+   * - cph, qsel and offset flags on the model
+     - 3, 1, none
+     - TYP2_CPH
+     - SLOW_CPH
+     - FAST_CPH
+   * - rounds
+     - 2
+     - TYP2_ROUNDS
+     - SLOW_ROUNDS
+     - FAST_ROUNDS
+   * - CPU time of the command (s)
+     - 733
+     - TYP2_CPU
+     - SLOW_CPU
+     - FAST_CPU
+   * - of which the model's decks (s)
+     - 327
+     - TYP2_MODEL
+     - SLOW_MODEL
+     - FAST_MODEL
+
+A sample costs about 12 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
+
+The note offset bench on the model records the runs of seed 1 that came before these figures.
+
+The tables below were taken earlier, before the link model and the offset state machine were in the repository, with the h1 code given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. Their after-trim figures are not the specification's row, which needs the codes of the state machine.
 
 The resolve figures come from ``python3 benches/resolve.py --corner CORNER --h1-code -3 --rundir FOLDER``.
 

@@ -439,7 +439,12 @@ At typical the block simulations took 600 CPU seconds (536 s of wall time on two
 on a shared machine). ngspice reported 307 s of analysis for the clock deck, 285 and 184 s
 for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 5 to 9 s for
 each short-channel one and 35 s for the slicer deck. This is over the aim of 3 CPU minutes
-a corner, and the note link-model-cost records what was done to bring it down.
+a corner, and the note link-model-cost records what was done to bring it down. The two
+transfer decks have since been regrouped into one deck a DAC, with the same copies.
+
+The benches that run some parts only pay for those. The offset bench's parts took 327 CPU
+seconds at typical (clock deck 298 s of analysis, front end 50 s, slicer deck 48 s, one
+deck at a time), and the resolve bench's took 312 CPU seconds at slow.
 The three logic runs add about 70 CPU seconds, and ``make model`` at typical took 10.8 CPU
 minutes and 6.2 minutes of wall time in all.
 
@@ -457,4 +462,9 @@ that counts only selected and late decisions, flags from the second half of the 
 late ones outnumbering late zeros above a positive offset (and the reverse), a slicer with
 its own trim transfer, DAC tables that stay monotonic through a compressed transfer, and
 garbled or missing parameter sets, logs and bit lists, which must fail. It also runs the
-lane on the committed typical set.
+lane on the committed typical set. For sets of some parts only it checks that the offset
+parts run the calibration and refuse other boost codes, threshold codes and trims without a
+transfer, that the h1 parts give the code of the whole set, the order of the decks and the
+refusal of unknown parts, and the sampling phase on the ideal eye. Own transfers measured at
+a few codes are checked between and past those codes, past a reversed carry, with one code
+or none on a sign, and garbled.

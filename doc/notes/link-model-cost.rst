@@ -57,11 +57,11 @@ copy), where they held 14 copies of mixed DACs, so that the resolve bench runs t
 threshold DAC alone. The whole set runs the same decks as before.
 
 =========================  ==============================  ======================
-Bench                      Parts                           Decks (s, from above)
+Bench                      Parts                           Decks (CPU s)
 =========================  ==============================  ======================
-model (whole set)          all                             about 600
-offset, per sample         front_long_2, clocks, decision  about 370
-resolve, per corner        h1_parts("long"), 6 decks       about 450
+model (whole set)          all                             600 (typical)
+offset, per sample         front_long_2, clocks, decision  327 (typical, seed 1)
+resolve, per corner        h1_parts("long"), 6 decks       312 (slow)
 =========================  ==============================  ======================
 
 What is left is the cost of the clock receiver and of bisection with 15 slicers in a

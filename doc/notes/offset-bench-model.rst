@@ -1,0 +1,23 @@
+Offset bench on the model
+=========================
+
+The offset bench takes its trim codes from the logic's offset step on the link model, which knows the sample's trim transfer only at the codes the bench has measured. Three runs of ``python3 benches/offset.py --corner typical --seed 1`` (schematic, offsets 20.09 and 0.25 mV) were needed before the bench gave a figure it could stand behind.
+
+Final code only
+---------------
+
+The first version measured only the code where each slicer ended. The state machine put the p slicer on code 7, which the measured transfer then placed at -17.2 mV after trim, and it kept code 7 on the second round. The fine search had run from code -4 to code 19 at the chosen cph, where the preamble residue is near 50 mV, and set the trim to the midpoint in code. Between codes 1, 8 and 16 the model's transfer was interpolated, and the real transfer steps by 11 mV at code 1 and by about 3 mV a code above it, so the midpoint in code lies well away from the midpoint in threshold. The two ends of the fine search decide the result as much as the final code does.
+
+Fix: every round measures the lowest and the highest code of each slicer's fine search as well as its final code, read from the training trace.
+
+Slope past the last code
+------------------------
+
+The second version continued the transfer past its outermost measured code with the slope of the last segment. The m slicer's transfer reverses at the carry from 15 to 16 (-60.5 and -56.4 mV), so code 63 came out at +136 mV. The cph scan at ±63 then failed for that slicer, and the state machine moved to cph 21 and qsel 0 with the m trim at 63. The run was stopped.
+
+Fix: the transfer is continued with the mean slope from code 1 to the outermost code.
+
+Result
+------
+
+The third version reached codes 3 and 0 after two further rounds, and ``after_mv`` is 3.32 mV (Enatrim DFE phase, Resolve and offset results). The search ends are measured now, but the codes inside the search are still interpolated, so a carry between them can still move a vote on the model that the circuit would not move. The midpoint in code remains a property of the logic, and its error grows with the residue at the chosen cph and with the trim DAC's departure from a straight line.
