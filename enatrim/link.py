@@ -387,7 +387,9 @@ def clock_schedule():
 def clock_deck(setup):
     schedule = clock_schedule()
     start = CLOCK_SETTLE
-    stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + 0.2e-9
+
+    # clk_late at late code 15 follows the last window's clk_s by up to 0.7 ns at slow
+    stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + PERIOD
     width = UI - CLOCK_EDGE
     timing = f"0.2n {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {width:.6g} {PERIOD:.6g}"
     changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(4)]}
@@ -969,10 +971,10 @@ def dac_table(entry, bits):
 def transfer_table(entry, bits):
     """Shift (mV) at every signed code of a transfer measured at a few codes only.
 
-    Between measured codes the shift is interpolated linearly, and beyond the outermost
-    measured code of a sign it continues with the slope of that sign's last segment. A sign
-    with one measured code continues with the other sign's last slope, and a sign with none
-    takes the other sign's transfer mirrored.
+    Between measured codes the shift is interpolated linearly. Beyond the outermost measured
+    code of a sign it continues with the mean slope from that sign's smallest code to its
+    outermost one. A sign with one measured code continues with the other sign's mean slope,
+    and a sign with none takes the other sign's transfer mirrored.
     """
     codes = np.asarray(entry["codes"], dtype=int)
     shifts = finite(entry["shift_mv"], "transfer shifts")
@@ -991,9 +993,9 @@ def transfer_table(entry, bits):
         order = np.argsort(magnitude)
         points[sign] = magnitude[order], shift[order]
 
-    # the step off zero is far larger than the rest, so a sign with one code takes its
-    # slope beyond that code from the other sign's last segment
-    slopes = {sign: (shift[-1] - shift[-2]) / (magnitude[-1] - magnitude[-2]) if magnitude.size > 2 else None
+    # the slope past the last code is taken from code 1 or the nearest code above it, because
+    # the step off zero is far larger than the rest and a carry can reverse a short segment
+    slopes = {sign: (shift[-1] - shift[1]) / (magnitude[-1] - magnitude[1]) if magnitude.size > 2 else None
               for sign, (magnitude, shift) in points.items()}
     for sign in (1, -1):
         magnitude, shift = points[sign]
