@@ -81,7 +81,8 @@ at 5420 ps at boost code 2, where the whole set gives 5440 ps, and the lane's de
        the same deck
    * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
      - clkbuf and both clkmux with their loads, the clock pair rail to rail from 50 Ω with
-       50 ps edges, nine code windows of three clock periods after 24 ns of settling
+       50 ps edges, nine code windows of three clock periods after 24 ns of settling and
+       one period after them
      - last edge of each window
 
 Every slicer decision in these decks is the first evaluation from the precharged operating
