@@ -619,9 +619,16 @@ def test_transfer_table_between_and_beyond_the_measured_codes():
     assert at(0) == 0.0 and at(1) == -11.0 and at(-8) == 31.0
     assert at(4) == pytest.approx(-11.0 - 19.0 * 3 / 7)
     assert at(12) == pytest.approx(-42.0)
-    assert at(63) == pytest.approx(-54.0 - 3.0 * 47)
+    assert at(63) == pytest.approx(-54.0 - 43.0 / 15 * 47)
     assert at(-63) == pytest.approx(31.0 + 19.0 / 7 * 55)
     assert np.all(np.diff(table) < 0)
+
+
+def test_transfer_table_continues_past_a_reversed_carry():
+    entry = {"codes": [0, 1, 8, 15, 16], "shift_mv": [0.0, -11.0, -31.0, -60.0, -56.0]}
+    table = link.transfer_table(entry, 6)
+    assert table[63 + 63] == pytest.approx(-56.0 - 45.0 / 15 * 47)
+    assert table[63 + 63] < -150.0
 
 
 def test_transfer_table_past_a_single_code_takes_the_other_slope():

@@ -20,7 +20,7 @@ Fix: the transfer is continued with the mean slope from code 1 to the outermost 
 Clock deck at slow
 ------------------
 
-The first run at the slow corner (seed 1) failed in the link model's clock deck with "clk_late has no edge within a period of clk_s at late code 15". At slow the last window's clk_s rose at 66.90 ns and its clk_late edge was due about 0.64 ns later, after the transient had stopped at 67.4 ns. The deck now runs one clock period past the last window. The same deck runs in the model bench, so ``make model CORNER=slow`` would have failed the same way.
+The first run at the slow corner (seed 1) failed in the link model's clock deck with "clk_late has no edge within a period of clk_s at late code 15". At slow the last window's clk_s rose at 66.90 ns and its clk_late edge was due about 0.64 ns later, after the transient had stopped at 67.4 ns. The deck now runs one clock period past the last window. The model bench runs the same deck and gains the same period. It was not run at slow here.
 
 Result
 ------
