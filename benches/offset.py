@@ -5,6 +5,8 @@ import argparse
 import concurrent.futures
 import json
 import os
+import pathlib
+import re
 import resource
 import sys
 
@@ -193,9 +195,16 @@ def nearest_codes(offsets, transfers):
 
 
 def model_parameters(setup):
-    """The block simulations of this corner that the offset step reads, one deck at a time."""
+    """The block simulations of this corner that the offset step reads, one deck at a time.
+
+    The decks run without mismatch, because the sample enters the model through the offsets
+    and transfers measured here, and the slicer deck's offset search misjudges a slicer
+    whose own mismatch offset is large.
+    """
+    text = pathlib.Path(setup["header"]).read_text()
+    nominal = re.sub(r"^(\.lib\s+\S+\s+mos_\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
     folder = setup["rundir"] / "model"
-    return link.measure_parameters(setup["header"], setup["netlists"], folder, workers=1,
+    return link.measure_parameters(nominal, setup["netlists"], folder, workers=1,
                                    corner=setup["corner"], parts=MODEL_PARTS)
 
 

@@ -22,6 +22,11 @@ Clock deck at slow
 
 The first run at the slow corner (seed 1) failed in the link model's clock deck with "clk_late has no edge within a period of clk_s at late code 15". At slow the last window's clk_s rose at 66.90 ns and its clk_late edge was due about 0.64 ns later, after the transient had stopped at 67.4 ns. The deck now runs one clock period past the last window. The model bench runs the same deck and gains the same period. It was not run at slow here.
 
+Mismatch in the model's decks
+-----------------------------
+
+The model's decks first ran with the sample's header, mismatch included. At the fast corner (seed 1) the slicer deck's own copy then had an offset of -13.7 mV by its bisection, and at 0.1 and 1 mV below that threshold the wrong output fired, so the deck found no decision time at 1 mV and the bench failed ("the slicer did not decide above the smallest overdrive"). The bisection was not traced further. The sample enters the model through the offsets and transfers that the bench measures, so the model's decks now run without mismatch. The figures of typical seeds 1 and 2 and of slow seed 1 were taken before this change, with the mismatch header in the model's decks, and the model's offset was subtracted there as it is now.
+
 Result
 ------
 
