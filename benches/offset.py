@@ -201,11 +201,13 @@ def model_parameters(setup):
     and transfers measured here, and the slicer deck's offset search misjudges a slicer
     whose own mismatch offset is large.
     """
-    text = pathlib.Path(setup["header"]).read_text()
-    nominal = re.sub(r"^(\.lib\s+\S+\s+mos_\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
     folder = setup["rundir"] / "model"
-    return link.measure_parameters(nominal, setup["netlists"], folder, workers=1,
-                                   corner=setup["corner"], parts=MODEL_PARTS)
+    return link.measure_parameters(nominal_header(pathlib.Path(setup["header"]).read_text()), setup["netlists"],
+                                   folder, workers=1, corner=setup["corner"], parts=MODEL_PARTS)
+
+
+def nominal_header(text):
+    return re.sub(r"^(\.lib\s+\S+\s+mos_\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
 
 
 def state_machine(setup, parameters, offsets, transfers, round_index):

@@ -47,3 +47,11 @@ def test_search_ends_refuse_missing_or_garbled_traces(tmp_path):
     unscanned.write_text(json.dumps({"trace": [entry(10, "offset", [0, 0, 0, 0])], "offset_start": 10}))
     with pytest.raises(BenchError):
         offset.search_ends(unscanned)
+
+
+def test_nominal_header_drops_only_the_mismatch_library():
+    header = ("* fast\n.lib /kit/cornerMOSlv.lib mos_ff_mismatch\n.lib /kit/cornerMOShv.lib mos_ff\n"
+              ".option seed=3\n.param vdd=1.26\n")
+    nominal = offset.nominal_header(header)
+    assert nominal == header.replace("mos_ff_mismatch", "mos_ff")
+    assert offset.nominal_header(nominal) == nominal
