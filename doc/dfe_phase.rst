@@ -363,47 +363,47 @@ The offset figures with the state machine's codes come from ``python3 benches/of
      - fast, seed 1
    * - p and m offsets at trim 0 (mV)
      - 20.09, 0.25
-     - TYP2_OFFSETS
+     - -2.23, -13.64
      - SLOW_OFFSETS
      - FAST_OFFSETS
    * - ``before_mv``
      - 20.09
-     - TYP2_BEFORE
+     - 13.64
      - SLOW_BEFORE
      - FAST_BEFORE
    * - trim codes p and m
      - 3, 0
-     - TYP2_CODES
+     - -1, -4
      - SLOW_CODES
      - FAST_CODES
    * - p and m offsets at those codes (mV)
      - -3.32, 0.25
-     - TYP2_TRIMMED
+     - 7.94, 0.69
      - SLOW_TRIMMED
      - FAST_TRIMMED
    * - ``after_mv``
      - 3.32
-     - TYP2_AFTER
+     - 7.94
      - SLOW_AFTER
      - FAST_AFTER
    * - cph, qsel and offset flags on the model
      - 3, 1, none
-     - TYP2_CPH
+     - 4, 1, none
      - SLOW_CPH
      - FAST_CPH
    * - rounds
      - 2
-     - TYP2_ROUNDS
+     - 2
      - SLOW_ROUNDS
      - FAST_ROUNDS
    * - CPU time of the command (s)
      - 733
-     - TYP2_CPU
+     - 637
      - SLOW_CPU
      - FAST_CPU
    * - of which the model's decks (s)
      - 327
-     - TYP2_MODEL
+     - 235
      - SLOW_MODEL
      - FAST_MODEL
 
