@@ -284,6 +284,8 @@ def measure_codes(setup, data, delay, codes, missing, offsets, transfers, folder
 
 
 def run(setup, arguments):
+    if arguments.trim and setup["signoff"]:
+        raise BenchError("--trim is for development runs only")
     rundir = setup["rundir"]
     half = 0.5 * setup["vdd"]
     data = phase.ctle_output(setup)
