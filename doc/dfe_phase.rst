@@ -364,50 +364,50 @@ The offset figures with the state machine's codes come from ``python3 benches/of
    * - p and m offsets at trim 0 (mV)
      - 20.09, 0.25
      - -2.23, -13.64
-     - SLOW_OFFSETS
-     - FAST_OFFSETS
+     - 19.60, 0.25
+     - 20.09, 0.74
    * - ``before_mv``
      - 20.09
      - 13.64
-     - SLOW_BEFORE
-     - FAST_BEFORE
+     - 19.60
+     - 20.09
    * - trim codes p and m
      - 3, 0
      - -1, -4
-     - SLOW_CODES
-     - FAST_CODES
+     - 6, -1
+     - 2, 0
    * - p and m offsets at those codes (mV)
      - -3.32, 0.25
      - 7.94, 0.69
-     - SLOW_TRIMMED
-     - FAST_TRIMMED
+     - -6.97, 11.87
+     - 6.25, 0.74
    * - ``after_mv``
      - 3.32
      - 7.94
-     - SLOW_AFTER
-     - FAST_AFTER
+     - 11.87
+     - 6.25
    * - cph, qsel and offset flags on the model
      - 3, 1, none
      - 4, 1, none
-     - SLOW_CPH
-     - FAST_CPH
+     - 23, 1, none
+     - 19, 1, none
    * - rounds
      - 2
      - 2
-     - SLOW_ROUNDS
-     - FAST_ROUNDS
+     - 3
+     - 3
    * - CPU time of the command (s)
      - 733
      - 637
-     - SLOW_CPU
-     - FAST_CPU
+     - 673
+     - 719
    * - of which the model's decks (s)
      - 327
      - 235
-     - SLOW_MODEL
-     - FAST_MODEL
+     - 287
+     - 313
 
-A sample costs about 12 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
+The row is met at typical (seeds 1 and 2) and at fast (seed 1) and missed at slow (seed 1), where the m slicer, 0.25 mV at code 0, was sent to code -1 and 11.87 mV (see the note offset bench on the model). Only these four samples were run, not the ten a corner of the row. The fast sample ran with the model's decks without mismatch, the other three with the sample's mismatch in them. A sample costs 10.5 to 12.2 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
 
 The note offset bench on the model records the runs of seed 1 that came before these figures.
 
