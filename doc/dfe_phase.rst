@@ -407,7 +407,7 @@ The offset figures with the state machine's codes come from ``python3 benches/of
      - 287
      - 313
 
-The row is met at typical (seeds 1 and 2) and at fast (seed 1) and missed at slow (seed 1), where the m slicer, 0.25 mV at code 0, was sent to code -1 and 11.87 mV (see the note offset bench on the model). Only these four samples were run, not the ten a corner of the row. The fast sample ran with the model's decks without mismatch, the other three with the sample's mismatch in them. A sample costs 10.5 to 12.2 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
+The row is met at typical (seeds 1 and 2) and at fast (seed 1) and missed at slow (seed 1), where the m slicer, 0.25 mV at code 0, was sent to code -1 and 11.87 mV (see the note offset bench on the model). Only these four samples were run, not the ten a corner of the row. The fast sample ran with the model's decks without mismatch, the other three with the sample's mismatch in them. A sample costs 10.6 to 12.2 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
 
 The note offset bench on the model records the runs of seed 1 that came before these figures.
 

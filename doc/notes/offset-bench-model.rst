@@ -30,4 +30,4 @@ The model's decks first ran with the sample's header, mismatch included. At the 
 Result
 ------
 
-The third version reached codes 3 and 0 after two further rounds, and ``after_mv`` is 3.32 mV (Enatrim DFE phase, Resolve and offset results). The search ends are measured now, but the codes inside the search are still interpolated, so a carry between them can still move a vote on the model that the circuit would not move. The midpoint in code remains a property of the logic, and its error grows with the residue at the chosen cph and with the trim DAC's departure from a straight line. At typical, seed 2, the p slicer's offset was -2.23 mV at code 0. Its fine search ran from -9 to 8, and the midpoint rounded down sent it to code -1, which is 7.94 mV after trim because the first step is 10.2 mV. The row is met there, but the stretch limit of 5 mV is not. At slow, seed 1, the same happened to the m slicer (0.25 mV at code 0, search from -14 to 13, code -1 at 11.87 mV), and the row is missed with ``after_mv = 11.87``. The cause lies in the logic's rounding and the trim DAC's first step (the trim DAC's first step note), and neither was changed here. A midpoint rounded toward code 0, or a first step near the mean step, would have left that slicer at 0.25 mV.
+The third version reached codes 3 and 0 after two further rounds, and ``after_mv`` is 3.32 mV (Enatrim DFE phase, Resolve and offset results). The search ends are measured now, but the codes inside the search are still interpolated, so a carry between them can still move a vote on the model that the circuit would not move. The midpoint in code remains a property of the logic, and its error grows with the residue at the chosen cph and with the trim DAC's departure from a straight line. At typical, seed 2, the p slicer's offset was -2.23 mV at code 0. Its fine search ran from -9 to 8, and the midpoint rounded down sent it to code -1, which is 7.94 mV after trim because the first step is 10.2 mV. The row is met there, but the stretch limit of 5 mV is not. At slow, seed 1, the same happened to the m slicer (0.25 mV at code 0, search from -14 to 13, code -1 at 11.87 mV), and the row is missed with ``after_mv = 11.87``. The cause lies in the logic's rounding and the trim DAC's first step (the trim DAC's first step note), and neither was changed here. A midpoint rounded toward code 0 would have left that slicer at 0.25 mV, and a first step near the mean step would have cost it only that step.
