@@ -330,21 +330,88 @@ The input is stepped once per clock period inside one ngspice session. The trans
 Resolve bench
 ~~~~~~~~~~~~~
 
-``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for the long channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst as ``delay_ps``. A case whose expected output has not risen within 1 ns of the edge, also because the other output rose instead, is not resolved and counts as 1000 ps, which fails the row. The bench exits with an error when both outputs rise or when a simulation fails.
+``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for the long channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0. It runs only the model's decks that the code needs (``enatrim.link.h1_parts("long")``: the four long-channel front ends, the threshold DAC transfer and the slicer deck), two at a time, before its own. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst as ``delay_ps``. A case whose expected output has not risen within 1 ns of the edge, also because the other output rose instead, is not resolved and counts as 1000 ps, which fails the row. The bench exits with an error when both outputs rise or when a simulation fails.
 
 Offset bench
 ~~~~~~~~~~~~
 
 ``benches/offset.py`` runs one mismatch sample with the threshold codes at 0 and sel high, with a 20 ps maximum step (thresholds move by less than 0.5 mV against 10 ps). Its first session finds both slicers' offsets at trim code 0 to 0.5 mV from ±127 mV, and then the trim transfer of each slicer to 0.8 mV. The transfer is measured at codes 1 and -1, and at every multiple of 8 from 0 out to the first code whose threshold lies beyond ±30 mV (the largest calibration residue, Enatrim architecture, Offset reduction), in both directions where the offset is inside ±30 mV. Every code change is followed by one period that is not counted.
 
-The trim codes come from one call of the offset state machine on the model (``train_offset`` in ``benches/logic.py``) with the sample's offsets and transfers. A code that has not been measured is measured in a further session and added to the transfer, and the state machine is run again, for at most three rounds. The bench fails if the state machine still picks a new code after the third. The bench prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``.
+Beside this session the bench runs the link model's decks that the offset step reads, one at a time and with the corner's models without mismatch (the sample's header with ``_mismatch`` taken off the MOS library): the long channel's front end at boost code 2 (the logic's reset code), the clock delays for the cph scan and the slicer's decision time (parts ``front_long_2``, ``clocks`` and ``decision``). With ``ENATRIM_LINK_WORKERS=1`` they run after the session instead, so that the bench never holds more than one ngspice process. The trim codes then come from the offset step of the logic (``train_offset`` in ``benches/logic.py``) on a ``LaneModel`` of this set. Its evenp and oddp slicers both take the p slicer's offset and trim transfer, and its evenm and oddm slicers the m slicer's, so the model's other phase is a copy of this one and the cph scan is held back by the measured pair only. The model's own slicer offset is subtracted, so that every model slicer's threshold at trim 0 is the measured one. The codes in the transfer are interpolated between, and continued past the outermost measured code (Enatrim link model, Per-bit slicer and lane).
 
-Outside the sign-off command, ``--h1-code`` and ``--trim`` stand in for the link model and the state machine. ``--trim nearest`` takes the code whose interpolated transfer is closest to cancelling the offset. Both options are refused under the sign-off command.
+The fine search sets the trim between the lowest and the highest code it visits, so those two codes decide the result as much as the final one. The bench reads them from the training trace, measures every one of the three codes that is not yet in the transfer, one session per code, and runs the state machine again, for at most three rounds. The bench fails if the state machine still reaches an unmeasured code after the third. It prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``.
+
+Outside the sign-off command, ``--h1-code`` and ``--trim`` stand in for the link model and the state machine, and the model's decks are then not run. ``--trim nearest`` takes the code whose interpolated transfer is closest to cancelling the offset. Both options are refused under the sign-off command.
 
 Resolve and offset results
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Figures from the schematic with estimated wire loads. The link model and the offset state machine were not yet in the repository, so the h1 code was given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. The after-trim figures are therefore not the specification's row, which needs the codes of the state machine. CPU time is the user time of the ngspice processes of one command.
+Figures from the schematic with estimated wire loads. CPU time is the user time of the child processes of one command (ngspice, and Icarus under cocotb for the offset bench).
+
+At the slow corner, ``python3 benches/resolve.py --corner slow --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1`` took the h1 code 0 from the model and printed ``delay_ps = 570.9`` (568.5 to 570.9 ps over the four cases, p and m thresholds at -0.24 mV). It used 431 CPU seconds, of which 312 s went to the model's decks (threshold DAC 167 s, the four front ends 36 to 46 s each and the slicer deck 64 s of analysis) and 132 s to the phase deck. The whole model set takes about 600 CPU seconds (Enatrim link model, Cost).
+
+The offset figures with the state machine's codes come from ``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1``. Rounds counts the state-machine runs after the first that measured new codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - typical, seed 1
+     - typical, seed 2
+     - slow, seed 1
+     - fast, seed 1
+   * - p and m offsets at trim 0 (mV)
+     - 20.09, 0.25
+     - -2.23, -13.64
+     - 19.60, 0.25
+     - 20.09, 0.74
+   * - ``before_mv``
+     - 20.09
+     - 13.64
+     - 19.60
+     - 20.09
+   * - trim codes p and m
+     - 3, 0
+     - -1, -4
+     - 6, -1
+     - 2, 0
+   * - p and m offsets at those codes (mV)
+     - -3.32, 0.25
+     - 7.94, 0.69
+     - -6.97, 11.87
+     - 6.25, 0.74
+   * - ``after_mv``
+     - 3.32
+     - 7.94
+     - 11.87
+     - 6.25
+   * - cph, qsel and offset flags on the model
+     - 3, 1, none
+     - 4, 1, none
+     - 23, 1, none
+     - 19, 1, none
+   * - rounds
+     - 2
+     - 2
+     - 3
+     - 3
+   * - CPU time of the command (s)
+     - 733
+     - 637
+     - 673
+     - 719
+   * - of which the model's decks (s)
+     - 327
+     - 235
+     - 287
+     - 313
+
+The row is met at typical (seeds 1 and 2) and at fast (seed 1) and missed at slow (seed 1), where the m slicer, 0.25 mV at code 0, was sent to code -1 and 11.87 mV (see the note offset bench on the model). Only these four samples were run, not the ten a corner of the row. The fast sample ran with the model's decks without mismatch, the other three with the sample's mismatch in them. A sample costs 10.6 to 12.2 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
+
+The note offset bench on the model records the runs of seed 1 that came before these figures.
+
+The tables below were taken earlier, before the link model and the offset state machine were in the repository, with the h1 code given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. Their after-trim figures are not the specification's row, which needs the codes of the state machine.
 
 The resolve figures come from ``python3 benches/resolve.py --corner CORNER --h1-code -3 --rundir FOLDER``.
 

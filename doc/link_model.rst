@@ -19,6 +19,34 @@ thread each (two workers unless ``ENATRIM_LINK_WORKERS`` or ``--workers`` says o
 The bias current is 100 µA from a source with 1 MΩ in parallel in every deck that holds the
 bias block, and every code and control is a static logic level.
 
+Each deck is a part of the set, and ``parts=`` runs only the named ones (all of them by
+default). The pad deck runs whenever a front end does. A set with fewer parts names them in
+``parts`` and holds None in place of the figures it lacks, and the model raises
+``ParameterError`` where it would need one of them. A set without ``parts`` (written before
+parts existed) holds all of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Deck
+   * - ``clocks``
+     - clock delays
+   * - ``threshold_dac``, ``trim_dac``
+     - one DAC transfer deck each, 13 and 15 slicer copies
+   * - ``front_long_0`` to ``front_long_3``, ``front_short_0`` to ``front_short_3``
+     - front end of one channel at one boost code
+   * - ``decision``
+     - slicer offset and decision time
+
+The offset bench needs ``front_long_2``, ``clocks`` and ``decision``, and the resolve bench
+the parts of ``h1_parts("long")`` (the four long-channel front ends, ``threshold_dac`` and
+``decision``). Without a threshold DAC in the set, the sampling phase is chosen by the eye
+of thresholds exactly at :math:`c \pm h_1`. On the typical set the long channel then samples
+at 5420 ps at boost code 2, where the whole set gives 5440 ps, and the lane's default phase
+(the best boost code's, 5420 ps) is the same either way.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 40 38
@@ -54,7 +82,7 @@ bias block, and every code and control is a static logic level.
    * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
      - clkbuf and both clkmux with their loads, the clock pair rail to rail from 50 Ω with
        50 ps edges, starting at half supply, nine code windows of three clock periods after
-       24 ns of settling
+       24 ns of settling and one period after them
      - last edge of each window
 
 Every slicer decision in these decks is the first evaluation from the precharged operating
@@ -197,8 +225,8 @@ channel's best boost code.
    * - ``extra_taps_mv``
      - {2: h2, 3: h3} added to the postcursors, may be set at any time
    * - ``set_trim_transfers(transfers)``
-     - four trim DAC transfers in the parameter set's form (codes and shift_mv), each
-       replacing the model's own for one slicer, or None to keep it
+     - four trim DAC transfers (codes and shift_mv), each replacing the model's own for one
+       slicer, or None to keep it
    * - ``residuals_mv(trims)``
      - input-referred offset of each slicer at the given trims with the thresholds at zero
 
@@ -223,6 +251,14 @@ dn are set when op or on fires, lateup and latedn when the decision comes after 
 (the measured delay of clk_late after clk_s at the late code). With cal high all four
 slicers take the same clk_cal instants, one every 2 UI. Every sample carries the assumed
 noise and jitter from a generator seeded by ``seed``. A step takes 0.3 to 0.5 ms.
+
+An own trim transfer may hold a few codes only, as the offset bench measures them. Between
+measured codes it is interpolated linearly. Past the outermost code of a sign it continues
+with the mean slope from the sign's smallest code to its outermost one, or with the other
+sign's mean slope when the sign has a single code. The step off zero is far larger than the
+steps after it, and a carry can reverse a short segment (a last segment from code 15 to 16
+once sent trim code 63 to +136 mV), so neither is used for the slope. A sign with no code
+takes the other sign's transfer mirrored.
 
 ``pattern_eye_mv(parameters, channel, boost, phase_ps, code, bits)`` gives the eye over a
 transmitted pattern relative to the unrolled thresholds, taken as the lane bench takes its
@@ -407,6 +443,11 @@ on a shared machine). ngspice reported 165 s of analysis for the clock deck, 177
 for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 8 to 15 s for
 each short-channel one and 52 s for the slicer deck. This is over the aim of 3 CPU minutes
 a corner, and the note link-model-cost records what was done to bring it down.
+The two transfer decks have since been regrouped into one deck a DAC, with the same copies.
+
+The benches that run some parts only pay for those. The offset bench's parts took 327 CPU
+seconds at typical (clock deck 298 s of analysis, front end 50 s, slicer deck 48 s, one
+deck at a time), and the resolve bench's took 312 CPU seconds at slow.
 The three logic runs add about 70 CPU seconds, and ``make model`` at typical took 10.8 CPU
 minutes and 6.2 minutes of wall time in all.
 
@@ -424,4 +465,9 @@ that counts only selected and late decisions, flags from the second half of the 
 late ones outnumbering late zeros above a positive offset (and the reverse), a slicer with
 its own trim transfer, DAC tables that stay monotonic through a compressed transfer, and
 garbled or missing parameter sets, logs and bit lists, which must fail. It also runs the
-lane on the committed typical set.
+lane on the committed typical set. For sets of some parts only it checks that the offset
+parts run the calibration and refuse other boost codes, threshold codes and trims without a
+transfer, that the h1 parts give the code of the whole set, the order of the decks and the
+refusal of unknown parts, and the sampling phase on the ideal eye. Own transfers measured at
+a few codes are checked between and past those codes, past a reversed carry, with one code
+or none on a sign, and garbled.

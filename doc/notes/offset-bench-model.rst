@@ -1,0 +1,33 @@
+Offset bench on the model
+=========================
+
+The offset bench takes its trim codes from the logic's offset step on the link model, which knows the sample's trim transfer only at the codes the bench has measured. Three runs of ``python3 benches/offset.py --corner typical --seed 1`` (schematic, offsets 20.09 and 0.25 mV) were needed before the bench gave a figure it could stand behind.
+
+Final code only
+---------------
+
+The first version measured only the code where each slicer ended. The state machine put the p slicer on code 7, which the measured transfer then placed at -17.2 mV after trim, and it kept code 7 on the second round. The fine search had run from code -4 to code 19 at the chosen cph, where the preamble residue is near 50 mV, and set the trim to the midpoint in code. Between codes 1, 8 and 16 the model's transfer was interpolated, and the real transfer steps by 11 mV at code 1 and by about 3 mV a code above it, so the midpoint in code lies well away from the midpoint in threshold. The two ends of the fine search decide the result as much as the final code does.
+
+Fix: every round measures the lowest and the highest code of each slicer's fine search as well as its final code, read from the training trace.
+
+Slope past the last code
+------------------------
+
+The second version continued the transfer past its outermost measured code with the slope of the last segment. The m slicer's transfer reverses at the carry from 15 to 16 (-60.5 and -56.4 mV), so code 63 came out at +136 mV. The cph scan at ±63 then failed for that slicer, and the state machine moved to cph 21 and qsel 0 with the m trim at 63. The run was stopped.
+
+Fix: the transfer is continued with the mean slope from code 1 to the outermost code.
+
+Clock deck at slow
+------------------
+
+The first run at the slow corner (seed 1) failed in the link model's clock deck with "clk_late has no edge within a period of clk_s at late code 15". At slow the last window's clk_s rose at 66.90 ns and its clk_late edge was due about 0.64 ns later, after the transient had stopped at 67.4 ns. The deck now runs one clock period past the last window. The model bench runs the same deck and gains the same period. It was not run at slow here.
+
+Mismatch in the model's decks
+-----------------------------
+
+The model's decks first ran with the sample's header, mismatch included. At the fast corner (seed 1) the slicer deck's own copy then had an offset of -13.7 mV by its bisection, and at 0.1 and 1 mV below that threshold the wrong output fired, so the deck found no decision time at 1 mV and the bench failed ("the slicer did not decide above the smallest overdrive"). The bisection was not traced further. The sample enters the model through the offsets and transfers that the bench measures, so the model's decks now run without mismatch. The figures of typical seeds 1 and 2 and of slow seed 1 were taken before this change, with the mismatch header in the model's decks, and the model's offset was subtracted there as it is now.
+
+Result
+------
+
+The third version reached codes 3 and 0 after two further rounds, and ``after_mv`` is 3.32 mV (Enatrim DFE phase, Resolve and offset results). The search ends are measured now, but the codes inside the search are still interpolated, so a carry between them can still move a vote on the model that the circuit would not move. The midpoint in code remains a property of the logic, and its error grows with the residue at the chosen cph and with the trim DAC's departure from a straight line. At typical, seed 2, the p slicer's offset was -2.23 mV at code 0. Its fine search ran from -9 to 8, and the midpoint rounded down sent it to code -1, which is 7.94 mV after trim because the first step is 10.2 mV. The row is met there, but the stretch limit of 5 mV is not. At slow, seed 1, the same happened to the m slicer (0.25 mV at code 0, search from -14 to 13, code -1 at 11.87 mV), and the row is missed with ``after_mv = 11.87``. The cause lies in the logic's rounding and the trim DAC's first step (the trim DAC's first step note), and neither was changed here. A midpoint rounded toward code 0 would have left that slicer at 0.25 mV, and a first step near the mean step would have cost it only that step.
