@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase clean
+.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase offset resolve clean
 
 all: netlists channels
 
@@ -130,3 +130,12 @@ crossed-clkmux-slow-cold:
 
 clean:
 	rm -rf build
+
+# offset bench by hand, one mismatch sample (about 11 CPU minutes)
+SEED ?= 1
+offset: deps all
+	$(PYTHON) benches/offset.py --corner $(CORNER) --seed $(SEED) --rundir build/runs/offset/$(CORNER)_$(SEED)
+
+# resolve bench by hand
+resolve: deps all
+	$(PYTHON) benches/resolve.py --corner $(CORNER) --rundir build/runs/resolve/$(CORNER)
