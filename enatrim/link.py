@@ -1300,6 +1300,20 @@ class LaneModel:
         return {"word": word, "up": up, "dn": down, "lateup": late_up, "latedn": late_down}
 
 
+def pattern_inputs_mv(parameters, name, boost, bits, times_ps):
+    """Slicer input (mV) at times_ps after bit 0 of the pattern starts at the transmitter.
+
+    The transmitter rests at zero differential before bit 0, as the lane bench's does.
+    """
+    bits = measure._bits(bits, "pattern")
+    times = np.asarray(times_ps, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("sampling times must be a non-empty list of finite numbers")
+    pulse = Pulse(parameters, name, boost)
+    lag = times[:, None] - UI_PS * np.arange(bits.size)[None, :]
+    return pulse.at(lag) @ symbols(bits) + pulse.constant
+
+
 def pattern_eye_mv(parameters, name, boost, phase_ps, code, bits, settle=16):
     """Eye (mV) over a transmitted pattern relative to the unrolled thresholds, as the lane measures it.
 
