@@ -6,14 +6,16 @@ import json
 import os
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from enatrim import channel, measure, prbs, spice  # noqa: E402
+from enatrim import agreement, channel, link, measure, prbs, spice  # noqa: E402
 
 UI = prbs.UNIT_INTERVAL
 CLOCK_PERIOD = 2 * UI
@@ -37,11 +39,8 @@ SLICERS = ("evenp", "evenm", "oddp", "oddm")
 EARLY_BITS = 40
 SCAN_SHIFTS = np.arange(-400e-12, 400e-12, 50e-12)
 
-# from the lane sampling sweep at typical, until training sets them
-BOOST = {"long": 3, "short": 1}
-H1_CODE = {"long": -3, "short": -3}
-CLOCK_DELAY = {"long": 650e-12, "short": 600e-12}
-TRIM = {slicer: (0, 0) for slicer in SLICERS}
+# the transistor lane carries no mismatch
+MODEL_OFFSETS_MV = [0.0, 0.0, 0.0, 0.0]
 
 # mid code, the pds count nothing while track is low
 LATE_CODE = 8
@@ -72,17 +71,16 @@ def bus(name, code, width):
     return {f"{name}{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def control_values(boost, h1_code):
+def control_values(boost, h1_code, trims):
     values = {"pre": 0, "cal": 0, "qsel": 0, "track": 0, "clr": 0}
     values.update(bus("cph", 0, 5))
     values.update(bus("late", LATE_CODE, 4))
     values.update(bus("boost", boost, 2))
-    for slicer in SLICERS:
-        trim_code, trim_sign = TRIM[slicer]
+    for slicer, trim in zip(SLICERS, trims, strict=True):
         values.update(bus(f"th_{slicer}", abs(h1_code), 5))
         values[f"th_{slicer}_sign"] = int(h1_code < 0)
-        values.update(bus(f"tr_{slicer}", trim_code, 6))
-        values[f"tr_{slicer}_sign"] = trim_sign
+        values.update(bus(f"tr_{slicer}", abs(trim), 6))
+        values[f"tr_{slicer}_sign"] = int(trim < 0)
     return values
 
 
@@ -544,30 +542,33 @@ def analyse(record, bits, early, threshold, compare, start):
     results.update(slicer_errors=slicer_errors, slicer_bits=slicer_bits, slicer_undecided=undecided)
 
     # eye of every slicer over its selected decisions
-    samples, expected, selected, limits = [], [], [], []
+    samples, expected, selected, limits, instants = [], [], [], [], []
     for slicer in SLICERS:
         phase, polarity = slicer_phase(slicer)
         _, _, select, values = phases[phase]
-        voltage, bit, mask = [], [], []
-        for position, (_, owner, index) in enumerate(order):
+        voltage, bit, mask, instant = [], [], [], []
+        for position, (edge, owner, index) in enumerate(order):
             if owner != phase or position < SETTLE:
                 continue
             voltage.append(values[index])
             bit.append(sent[slicer_offset + position])
             mask.append(int(select[index] == (polarity == "p")))
+            instant.append((edge - start) * 1e12)
         samples.append(voltage)
         expected.append(bit)
         selected.append(mask)
         limits.append(threshold[slicer])
+        instants.append(instant)
     eye, per_slicer = measure.eye_mv(samples, expected, limits, selected)
     results["eye_mv"] = eye
     results["eye_per_slicer_mv"] = dict(zip(SLICERS, per_slicer))
+    eye_inputs = dict(instants_ps=instants, expected=expected, thresholds=limits, selected=selected)
 
     all_samples = np.array([phases[phase][3][index] for _, phase, index in order])
     results["cursors"] = cursors(all_samples[SETTLE:], sent, slicer_offset + SETTLE, len(order) - SETTLE)
     results["fold_reference"] = float(next(edge for edge, phase, _ in order if phase == "even"))
     results["phase_scan"] = phase_scan(record, phases, order, sent, slicer_offset, threshold)
-    return results
+    return results, eye_inputs
 
 
 def phase_scan(record, phases, order, sent, offset, threshold):
@@ -642,6 +643,11 @@ def setup_from(arguments):
             raise BenchError(f"{', '.join(missing)} not set")
         if arguments.standins is not None:
             raise BenchError("stand-ins are never used under the sign-off command")
+        hand = [option for option, value in (("--boost", arguments.boost), ("--h1-code", arguments.h1_code),
+                                              ("--clock-delay-ps", arguments.clock_delay_ps),
+                                              ("--parameters", arguments.parameters)) if value is not None]
+        if hand:
+            raise BenchError(f"{', '.join(hand)} are for hand sweeps, the sign-off command trains the codes")
         rundir = pathlib.Path(signoff["SIGNOFF_DIR"])
         return {"header": pathlib.Path(signoff["SIGNOFF_HEADER"]),
                 "netlists": [pathlib.Path(signoff["SIGNOFF_NETLIST"])],
@@ -685,10 +691,11 @@ def main():
     parser.add_argument("--standins", nargs="?", const="", metavar="BLOCKS",
                         help="behavioural leaves (all, or a comma list), bench bring-up only")
     parser.add_argument("--plot", help="slicer-input eye plot (png)")
-    parser.add_argument("--clock-delay-ps", type=float, help="sampling phase for sweeps")
-    parser.add_argument("--boost", type=int, choices=range(4), help="boost code for sweeps")
+    parser.add_argument("--clock-delay-ps", type=float, help="sampling delay instead of the trained one (sweeps)")
+    parser.add_argument("--boost", type=int, choices=range(4), help="boost code instead of the trained one (sweeps)")
     parser.add_argument("--h1-code", type=int, choices=range(-31, 32), metavar="CODE",
-                        help="signed threshold code for sweeps")
+                        help="signed threshold code instead of the trained one (sweeps)")
+    parser.add_argument("--parameters", help="model parameters (JSON) instead of the block simulations (by hand)")
     parser.add_argument("--compare", type=int, default=COMPARE, help="compared bits, short sweep runs")
     arguments = parser.parse_args()
 
@@ -700,14 +707,64 @@ def main():
         sys.exit(1)
 
 
+def user_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+
+
+def trained_codes(setup, name, arguments):
+    """Block simulations at the lane's corner, one training run of rx_logic on that model, and its codes."""
+    import logic
+
+    rundir = setup["rundir"]
+    began = user_seconds()
+    if arguments.parameters:
+        parameters = link.load_parameters(arguments.parameters)
+    else:
+        parameters = link.measure_parameters(setup["header"], setup["netlists"], rundir / "blocks",
+                                             corner=setup["corner"])
+    link.save_parameters(parameters, rundir / "link_parameters.json")
+    measured = user_seconds()
+
+    # any failure of the training fails the bench, so the lane never runs on codes it did not find
+    try:
+        training = logic.train(parameters, name, MODEL_OFFSETS_MV, rundir / "training")
+    except Exception as error:
+        raise BenchError(f"the training run on the model failed: {error!r}") from error
+    trained = user_seconds()
+    missing = [key for key in ("boost", "h1", "trims", "no_code", "lock_timeout", "trace") if key not in training]
+    if missing:
+        raise BenchError(f"the training run ended before tracking, it has no {', '.join(missing)}")
+    if training["no_code"] or training["lock_timeout"]:
+        raise BenchError(f"the training run found no codes (no_code {training['no_code']}, "
+                         f"lock_timeout {training['lock_timeout']})")
+
+    # the clock source leads clk_s by the measured clock path, so the delay is taken modulo one UI
+    phase = link.sampling_phase_ps(parameters, name, training["boost"])
+    delay = (phase - parameters["clocks"]["clk_s_after_ckp_ps"]) % link.UI_PS
+    codes = dict(boost=int(training["boost"]), h1_code=int(training["h1"]),
+                 trims=[int(code) for code in training["trims"]], sampling_phase_ps=phase, clock_delay_ps=delay)
+    cpu = dict(blocks_s=measured - began, training_s=trained - measured)
+    return parameters, codes, training, cpu
+
+
 def run(setup, arguments):
     name = arguments.channel
     compare = arguments.compare
-    boost = BOOST[name] if arguments.boost is None else arguments.boost
-    h1_code = H1_CODE[name] if arguments.h1_code is None else arguments.h1_code
-    clock_delay = CLOCK_DELAY[name] if arguments.clock_delay_ps is None else arguments.clock_delay_ps * 1e-12
-    values = control_values(boost, h1_code)
     rundir = setup["rundir"]
+    parameters, codes, training, cpu = trained_codes(setup, name, arguments)
+    print(f"trained codes: boost {codes['boost']}, h1 {codes['h1_code']}, trims "
+          f"{' '.join(str(code) for code in codes['trims'])}, sampling phase {codes['sampling_phase_ps']:.0f} ps, "
+          f"clock delay {codes['clock_delay_ps']:.0f} ps")
+    used = dict(codes)
+    for key, value in (("boost", arguments.boost), ("h1_code", arguments.h1_code),
+                       ("clock_delay_ps", arguments.clock_delay_ps)):
+        if value is not None:
+            used[key] = value
+    if used != codes:
+        print(f"hand codes: boost {used['boost']}, h1 {used['h1_code']}, clock delay {used['clock_delay_ps']:.0f} ps")
+    boost, h1_code, clock_delay = used["boost"], used["h1_code"], used["clock_delay_ps"] * 1e-12
+    values = control_values(boost, h1_code, used["trims"])
+    lane_began = user_seconds()
 
     # pad capacitance, ctle output and slicer clock delays
     log = spice.run(input_deck(setup, values), rundir / "input")
@@ -744,9 +801,12 @@ def run(setup, arguments):
         raise BenchError(f"ngspice reported {len(seconds)} analysis times, not 2")
 
     record = measure.read_wrdata(rundir / "lane" / "lane.txt", list(vectors))
-    results = analyse(record, bits, early, threshold, compare, start)
+    results, eye_inputs = analyse(record, bits, early, threshold, compare, start)
+    cpu["lane_s"] = user_seconds() - lane_began
     results.update(
-        corner=setup["corner"], channel=name, boost=boost, h1_code=h1_code,
+        corner=setup["corner"], channel=name, boost=boost, h1_code=h1_code, trims=used["trims"],
+        trained_codes=codes, training_trace=training["trace"], training_states=training.get("state_words"),
+        model_parameters=arguments.parameters or "block simulations at this corner",
         clock_delay_ps=clock_delay * 1e12, pad_bench_ff=pad_bench * 1e15,
         esd_ff=found["esd"] * 1e15, common_v=found["common"],
         data_common_v=found["data_common"], ctle_output_ohm=found["output_resistance"],
@@ -754,8 +814,16 @@ def run(setup, arguments):
         thresholds_mv={slicer: value * 1e3 for slicer, value in threshold.items()},
         simulated_ui=stop / UI, search_ui=lead / UI, search_pauses=pauses,
         search_analysis_s=seconds[0], lane_analysis_s=seconds[1],
-        standins=arguments.standins,
+        standins=arguments.standins, cpu_user_s=cpu,
     )
+
+    # model eye at the lane's own sampling instants, codes and thresholds
+    try:
+        model_eye, model_per_slicer = agreement.model_eye_mv(parameters, name, boost, bits, **eye_inputs)
+        results.update(model_eye_mv=model_eye, model_eye_per_slicer_mv=dict(zip(SLICERS, model_per_slicer)),
+                       model_error_pct=agreement.error_pct(model_eye, results["eye_mv"]))
+    except ValueError as error:
+        results["model_error"] = str(error)
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
 
     print(f"errors = {results['errors']}")
@@ -763,6 +831,11 @@ def run(setup, arguments):
     print(f"eye_mv = {results['eye_mv']:.1f}")
     print(f"latency_ui = {results['latency_ui']:.2f}")
     print(f"energy_pj = {results['energy_pj']:.2f}")
+    print(f"cpu user s: blocks {cpu['blocks_s']:.0f}, training {cpu['training_s']:.0f}, lane {cpu['lane_s']:.0f}")
+    if "model_error" in results:
+        raise BenchError(f"no model comparison: {results['model_error']}")
+    print(f"model_eye_mv = {results['model_eye_mv']:.1f}")
+    print(f"model_error_pct = {results['model_error_pct']:.1f}")
     if arguments.plot:
         plot_start = start + results["channel_delay_ps"] * 1e-12 + (SETTLE + 8) * UI
         plot_eye(arguments.plot, record, results, threshold, plot_start)

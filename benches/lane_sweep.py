@@ -12,6 +12,9 @@ TABLE = ROOT / "doc" / "tables" / "lane-sampling-sweep.rst"
 CORNER = "typical"
 SLICERS = ("evenp", "evenm", "oddp", "oddm")
 
+# the trims of a hand run come from training on the committed typical set
+PARAMETERS = ROOT / "tests" / "cases" / "link_typical.json"
+
 # name, channel, boost, h1 code, clock delay (ps), compared bits
 RUNS = (
     ("long_boost2", "long", 2, 0, 400, 48),
@@ -28,7 +31,7 @@ def command(run, rundir):
     name, channel, boost, h1_code, delay, compare = run
     return [sys.executable, str(ROOT / "benches" / "lane.py"), "--channel", channel, "--corner", CORNER,
             "--rundir", str(rundir / name), "--boost", str(boost), "--h1-code", str(h1_code),
-            "--clock-delay-ps", str(delay), "--compare", str(compare)]
+            "--clock-delay-ps", str(delay), "--compare", str(compare), "--parameters", str(PARAMETERS)]
 
 
 def simple_table(header, rows):

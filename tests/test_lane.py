@@ -156,3 +156,68 @@ class ShortSession(FakeSession):
 def test_search_refuses_record_short_of_pause(tmp_path):
     with pytest.raises(lane.BenchError):
         lane.search_thresholds(ShortSession(THRESHOLDS, tmp_path), plan(), RESISTANCE, 1e-6, tmp_path)
+
+
+# codes from training
+
+class Arguments:
+    channel = "long"
+    compare = 48
+    parameters = str(pathlib.Path(__file__).parent / "cases" / "link_typical.json")
+    boost = h1_code = clock_delay_ps = None
+
+
+def test_lane_fails_when_training_cannot_run(tmp_path, monkeypatch, capsys):
+    import logic
+
+    def broken(*arguments, **options):
+        raise RuntimeError("training run failed")
+
+    monkeypatch.setattr(logic, "train", broken)
+    with pytest.raises(lane.BenchError, match="training"):
+        lane.run({"rundir": tmp_path, "corner": "typical"}, Arguments())
+    assert "errors" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("missing", ["boost", "trims"])
+def test_lane_fails_on_a_training_without_codes(tmp_path, monkeypatch, missing):
+    import logic
+
+    finished = dict(boost=3, h1=-2, trims=[1, -1, 0, 2], no_code=0, lock_timeout=0, trace=[])
+    del finished[missing]
+    monkeypatch.setattr(logic, "train", lambda *arguments, **options: finished)
+    with pytest.raises(lane.BenchError, match=missing):
+        lane.run({"rundir": tmp_path, "corner": "typical"}, Arguments())
+
+
+def test_lane_refuses_a_training_without_a_code(tmp_path, monkeypatch):
+    import logic
+
+    finished = dict(boost=2, h1=0, trims=[0, 0, 0, 0], no_code=1, lock_timeout=0, trace=[])
+    monkeypatch.setattr(logic, "train", lambda *arguments, **options: finished)
+    with pytest.raises(lane.BenchError, match="no codes"):
+        lane.run({"rundir": tmp_path, "corner": "typical"}, Arguments())
+
+
+def test_trim_codes_set_magnitude_and_sign():
+    values = lane.control_values(3, -2, [5, -7, 0, 63])
+    assert [values[f"tr_evenp{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert values["tr_evenp_sign"] == 0
+    assert [values[f"tr_evenm{bit}"] for bit in range(6)] == [1, 1, 1, 0, 0, 0]
+    assert values["tr_evenm_sign"] == 1
+    assert values["tr_oddp_sign"] == 0 and values["tr_oddm5"] == 1
+    assert [values[f"th_oddm{bit}"] for bit in range(5)] == [0, 1, 0, 0, 0] and values["th_oddm_sign"] == 1
+    with pytest.raises(ValueError):
+        lane.control_values(3, -2, [0, 0, 0])
+
+
+@pytest.mark.parametrize("option, value", [("boost", 3), ("h1_code", -2), ("clock_delay_ps", 650.0),
+                                           ("parameters", "link_typical.json")])
+def test_signoff_refuses_hand_codes(monkeypatch, tmp_path, option, value):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, str(tmp_path))
+    arguments = Arguments()
+    arguments.standins = None
+    setattr(arguments, option, value)
+    with pytest.raises(lane.BenchError, match="hand sweeps"):
+        lane.setup_from(arguments)
