@@ -225,7 +225,10 @@ noise and jitter from a generator seeded by ``seed``. A step takes 0.3 to 0.5 ms
 
 ``pattern_eye_mv(parameters, channel, boost, phase_ps, code, bits)`` gives the eye over a
 transmitted pattern relative to the unrolled thresholds, taken as the lane bench takes its
-own (``measure.eye_mv``), for the comparison of the model with the transistors.
+own (``measure.eye_mv``). ``pattern_inputs_mv(parameters, channel, boost, bits, times_ps)``
+gives the slicer input of a pattern at any instants after its first bit leaves the
+transmitter, with the line at rest before it. The lane bench compares the model with the
+transistors through it, at the lane's own sampling instants (rx_lane, Measurements).
 
 Figures at typical
 ------------------

@@ -115,6 +115,38 @@ The data part is 16 settling and 127 compared bits in whole words, plus the chan
 delay, the divider start and one word for the latency, about 168 UI on the long channel.
 With the threshold search ahead of it the transient is 224 UI long.
 
+Codes
+~~~~~
+
+The lane runs on the codes that the real logic finds on the link model of the same corner.
+Before the lane transient the command makes the link model's block simulations with the
+same header and netlists (``enatrim.link.measure_parameters``), then trains ``rx_logic``
+once in Icarus under cocotb on that corner's ``LaneModel`` for the channel, with no slicer
+mismatch (``train`` of ``benches/logic.py``). The training runs from reset through the
+offset step and the boost and threshold search into tracking, and the codes it holds then
+are applied to the lane as static levels.
+
+=====================  =================================================================
+Code                   Source
+=====================  =================================================================
+CTLE boost             the boost code of the trained logic
+threshold code         the trained signed h1 code, on all four threshold DACs
+trim codes             the trained signed trim code of each slicer
+sampling delay         the model's sampling phase at the trained boost
+                       (``enatrim.link.sampling_phase_ps``) less the measured delay from
+                       ``ckp`` to ``clk_s``, modulo one UI
+=====================  =================================================================
+
+The codes are printed before the lane transient, and ``results.json`` holds them with the
+model's sampling phase, the training trace and the word clocks at which each training
+state began. The bench exits non-zero without a figure when the block simulations or the
+training cannot run, when the training ends before tracking, or when it reports
+``no_code`` or ``lock_timeout``. It has no codes of its own to fall back on.
+
+``--boost``, ``--h1-code`` and ``--clock-delay-ps`` replace the trained codes for hand
+sweeps, and ``--parameters FILE`` trains on a saved parameter set instead of simulating the
+blocks. All four are refused under the sign-off command.
+
 Slicer thresholds
 ~~~~~~~~~~~~~~~~~
 
@@ -161,22 +193,35 @@ passed it. The eye uses the CTLE output differential at each ``clk_s`` edge, the
 transmitted bit for that edge from the alignment of the selected decisions, and each
 slicer's selected decisions only. The figure is the worst slicer's eye.
 
-=================  =======================================================================
-Printed figure     Meaning
-=================  =======================================================================
-``errors``         bit errors of the transistor word over the compared bits
-``bits``           compared bits (127 unless the record ends early)
-``eye_mv``         worst slicer's vertical eye at its input, relative to its threshold
-``latency_ui``     worst pad-to-``wclk`` latency of the compared words
-``energy_pj``      supply and bias energy per bit
-=================  =======================================================================
+=====================  ===================================================================
+Printed figure         Meaning
+=====================  ===================================================================
+``errors``             bit errors of the transistor word over the compared bits
+``bits``               compared bits (127 unless the record ends early)
+``eye_mv``             worst slicer's vertical eye at its input, relative to its threshold
+``latency_ui``         worst pad-to-``wclk`` latency of the compared words
+``energy_pj``          supply and bias energy per bit
+``model_eye_mv``       the link model's eye, taken as the lane's (see below)
+``model_error_pct``    ``100 * |model_eye_mv - eye_mv| / eye_mv``
+=====================  ===================================================================
+
+The model's eye is computed after the transient for the same PRBS7 bits, at the lane's own
+``clk_s`` edges, with the lane's boost code. Each slicer's model input is the pulse sum of
+the transmitted bits at those instants (``enatrim.link.pattern_inputs_mv``), and the eye is
+taken with ``measure.eye_mv`` over the same selected decisions, the same expected bits and
+the thresholds that the lane measured (``enatrim.agreement``). The comparison therefore
+covers the slicer input alone, and the model's slicer and DAC figures do not enter it. A
+closed lane eye leaves no reference, so the bench then exits non-zero after printing the
+other figures.
 
 The command exits non-zero on an ngspice error, a missing or garbled record, a threshold
 outside the search range, a slicer that decides 0 above a level at which it decided 1, a
-search level due before the decision it rests on, or fewer compared bits than asked for. Further figures are
+search level due before the decision it rests on, fewer compared bits than asked for, or
+a failed training. Further figures are
 written to ``results.json`` in the run folder: the per-slicer eyes and thresholds,
 least-squares cursors of the slicer input, the channel delay, the slicer clock delay, the
-transient's analysis time, and a scan of the eye with every sampling edge moved by -400 to
+transient's analysis time, the user CPU seconds of the block simulations, the training and
+the lane (``cpu_user_s``), and a scan of the eye with every sampling edge moved by -400 to
 +350 ps. ``slicer_errors`` counts the selected slicer decisions that differ from the
 transmitted bits over the compared window, and an undecided selected decision counts as an
 error there (``slicer_undecided`` gives how many). The scan resamples the

@@ -1,11 +1,11 @@
 Lane sampling sweep
 ===================
 
-Until the training logic and the link model choose them, the lane testbench runs with
-fixed values of the CTLE boost code, the threshold (h1) code, the trim codes and the
-sampling delay. They were picked at the typical corner from the runs below and are
-written into ``benches/lane.py`` as ``BOOST``, ``H1_CODE``, ``TRIM`` and
-``CLOCK_DELAY``.
+The lane testbench now takes its CTLE boost code, threshold (h1) code, trim codes and
+sampling delay from a training run of ``rx_logic`` on the link model of its corner
+(rx_lane, Codes). Before that, fixed values were picked at the typical corner from the
+runs below, and the sweep remains a make target for hand study of the sampling delay and
+the codes.
 
 ==========  =====  =======  ==========  ====
 Channel     Boost  h1 code  Delay (ps)  Trim
@@ -41,11 +41,14 @@ Runs
 
 The sweep is ``make lane-sweep``. It runs ``benches/lane_sweep.py``, which calls
 ``python3 benches/lane.py --channel <channel> --corner typical --boost <boost> --h1-code
-<code> --clock-delay-ps <delay> --compare <bits> --rundir build/runs/sweep/<run>`` for every
-row below and writes ``doc/tables/lane-sampling-sweep.rst`` from the runs' ``results.json``
-files: one line a run with its figures and thresholds, and the scan of each run (eye, main
-cursor and h1 against the sampling delay). ``--only`` runs some rows, and ``--table-only``
-writes the table from the run folders as they are, marking a row without results as not run.
+<code> --clock-delay-ps <delay> --compare <bits> --parameters tests/cases/link_typical.json
+--rundir build/runs/sweep/<run>`` for every row below. Each run still trains the logic, on
+the committed typical parameter set instead of fresh block simulations, and takes only its
+trim codes from that training. The sweep writes ``doc/tables/lane-sampling-sweep.rst``
+from the runs' ``results.json`` files: one line a run with its figures and thresholds, and
+the scan of each run (eye, main cursor and h1 against the sampling delay). ``--only`` runs
+some rows, and ``--table-only`` writes the table from the run folders as they are, marking
+a row without results as not run.
 All figures are from the schematic.
 
 ============  =======  =====  =======  ==========  ====  ==============================
@@ -83,8 +86,8 @@ short_final         short    1      -3       600    127   0       658 mV
 
 Of the sweep, only long_final has been run again with the present testbench, whose
 threshold search now runs in the lane's own transient. That run was ``python3
-benches/lane.py --channel long --corner typical``, whose fixed codes are those of
-long_final. It carried 127 bits without error with a 524.3 mV eye against 525 mV in the
+benches/lane.py --channel long --corner typical``, whose fixed codes were then
+those of long_final. It carried 127 bits without error with a 524.3 mV eye against 525 mV in the
 first run, and its thresholds at code -3 lie between ±24.5 and ±25.5 mV against ±27.3 mV
 from the earlier search in separate chains. ``doc/tables/lane-sampling-sweep.rst`` was
 written from it with ``python3 benches/lane_sweep.py --table-only``. The other six rows,
