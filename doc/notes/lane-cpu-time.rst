@@ -61,3 +61,18 @@ also coarsens the slicer's regeneration, which the step control does not see as 
 and it was not tried here. The device load is the other share, with about 1 300 PSP devices
 and the kit's r3_cmc resistors. KLU instead of Sparse 1.3 saved about 20 % on a threshold
 search deck and is not used.
+
+Codes from training
+-------------------
+
+The lane now takes its codes from a training run on the link model of its corner, so the
+command first makes the model's block simulations and trains the logic. In the run
+``python3 benches/lane.py --channel long --corner typical --rundir
+build/runs/lanecodes/long_typical`` (load average 7 to 10 on 8 cores), the block
+simulations took 1667 CPU seconds (user and system time of the ngspice processes, two decks
+at a time, 18.5 min wall). The two DAC transfer decks (756 and 714 s wall) and the clock
+deck (322 s) were the longest. The committed typical parameter set took 600 CPU seconds
+for the same decks on a quieter machine. The training run itself took 38 s wall in
+Icarus. The command writes the user time of the block simulations, the training and the
+lane into ``results.json`` (``cpu_user_s``).
+
