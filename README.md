@@ -13,46 +13,53 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
  padp/padn - rx_esd - rx_term - ctle -+- dfe_phase even -+ d_even +- deser - word[7:0] -- rx_logic - data[15:0], oclk
                          (boost[1:0]) +- dfe_phase odd  -+ d_odd  +- (wclk)
  ckp/ckn - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[4:0]), clkdiv - wclk
- ibias - bias - ctle tails, DAC references
+ ibias - bias - DAC references (the CTLE tails mirror their own rsil reference)
  dfe_phase = clkmux (late[3:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
 ```
 
 ## Results
 
-Every lane figure below comes from the whole receiver lane in transistors, with every leaf simulated from its
-schematic and the levels above carrying estimated wire loads (no layout is drawn yet). The lane rows come from
-the sign-off run in CI (`make test`, which runs `signoff run signoff/lane.toml`), benches lane_long and
-lane_short, on 2026-12-20. A PRBS7 run of 127 compared bits proves no low error rate, and ngspice's devices are
-silent in transient, so no error rate is claimed.
+The lane and model figures below come from the sign-off run in CI (`make test`, which runs `signoff run
+signoff/lane.toml`) on the commit that last changed them, where a row names no other command. Every lane figure
+comes from the whole receiver lane in transistors, with every leaf simulated from its schematic and the levels
+above carrying estimated wire loads (no layout is drawn yet). A PRBS7 run of 127 compared bits proves no low
+error rate, and ngspice's devices are silent in transient, so no error rate is claimed. Model figures are
+estimates from the link model with its parameters taken from block simulations at the same corner.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel (lane_long.errors) | 0 | 0 | 0 | 0 | schematic, 127 bits compared after 16 settling bits |
-| PRBS7 errors, short channel (lane_short.errors) | 0 | 0 | 0 | 0 | schematic, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | 520.7 mV | 323.5 mV | 221.4 mV | schematic (the extracted DFE phase is not drawn yet) |
-| vertical eye at the slicer inputs, short channel (reported) | none | 657.7 mV | 705.9 mV | 586.7 mV | schematic |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.27 UI | 10.68 UI | 9.99 UI | schematic, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | 3.55 pJ/bit | (3.18) | (3.99) | schematic, long channel, judged at typical only |
-| peak-distortion eye, short channel | at least 150 mV | not built | | | model |
-| offset loop settling from +40 and -40 mV | at most 4000 word clocks | not built | | | model |
-| offset after trim, worst slicer | at most 10 mV | not built | | | extracted DFE phase |
-| 20 mV resolve time, clock to mux output | at most 700 ps | not built | | | extracted DFE phase |
-| model against transistors, long-channel eye | at most 20 % | not built | | | model and schematic |
-| logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no violation, slack at least 0 | not built | | | RTL |
+LANE_ROWS
+| peak-distortion eye, short channel, trained boost | at least 150 mV | 767.9 mV | 762.0 mV | 663.6 mV | model (`make model CORNER=...`) |
+| peak-distortion eye, long channel (reported) | none | 441.6 mV | 428.5 mV | 325.7 mV | model (`make model CORNER=...`) |
+| offset loop settling from +40 mV | at most 4000 word clocks | 1088 | 1214 | 1354 | model with the real logic under cocotb (`make model CORNER=...`) |
+| offset loop settling from -40 mV | at most 4000 word clocks | 1088 | 1228 | 1130 | model with the real logic under cocotb (`make model CORNER=...`) |
+| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits; the step is not removed by the trims (see below) |
+| offset after trim, worst slicer (before trim) | at most 10 mV | 3.32 (20.09), 7.94 (13.64) mV | 11.87 (19.60) mV | 6.25 (20.09) mV | schematic DFE phase at the codes the logic reaches on the model, seeds 1 and 2 at typical, seed 1 at slow and fast (`make offset CORNER=... SEED=...`); not in CI |
+RESOLVE_ROW
+| logic bench failures | 0 | 1 (offset_step_tracked) | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
+| outputs unknown after reset | 0 | 0 | | | RTL, Icarus (`make logic`) |
+| flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
 
 Every row that is not built or not met is listed with its reason in `signoff/pending`, which CI prints. The
-slicer alone resolves 20 mV in 382 ps at the slow corner (`benches/slicer_resolve.sp`, schematic), which is not
-the resolve row: that row is taken on the extracted DFE phase from the clock edge to the mux output.
+offset bench is built but left out of `signoff/lane.toml`, because a sample costs about 11 CPU minutes and the
+row needs ten samples at each corner. The three planted faults under `tests/faults/` are built but none is in
+`signoff/lane.toml` yet: the trim DAC sign fault is caught by hand (settle_positive_words 4001 against 1396 at
+typical) but costs three model runs, the mux select fault is not caught at the model's h1 code, and the logic
+fault raises the logic bench's failures from 1 to 6, which cannot count while the clean bench misses one case. The tracking case with a 20 mV offset step is the logic bench's one failure: one late-code step is as large
+as the change in decision time that such a step makes, so the trims hold.
 
-The boost code, the h1 code, the trims and the sampling delay of the lane are not yet chosen by the training
-logic and the link model, which do not exist yet. They are fixed values in `benches/lane.py`, picked by a
-recorded sweep at the typical corner (boost 3 and h1 code -3 on the long channel, boost 1 and h1 code -3 on the
-short channel, trims 0, clock delays 650 and 600 ps), and the same values are used at every corner. The sweep is
-recorded in `doc/notes/lane-sampling-sweep.rst`.
+The lane's codes come from training. Each lane bench first runs the block simulations of the link model at its
+corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
+track), and drives the transistor lane with the boost, h1, trim and sampling-phase codes it found. The codes found
+in the CI run:
 
-One lane command costs about 12 CPU seconds per simulated UI (2077 s of user time for 168 UI on the long channel
-at typical, lane transient and threshold search together; `signoff sim signoff/lane.toml lane_long --corner
-typical`). CI's wall time is given in the last line of `.ci/run`'s output; the run of 2026-12-20 took 1842 s on 8 cores.
+CODES_TABLE
+
+The link model's figures, its assumptions and its residue at the calibration clock are in `doc/link_model.rst`,
+the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
+`doc/plots/training_trace.png` (`make training-trace`).
+
+COST_PARAGRAPH
 
 ## Building and testing
 
@@ -67,8 +74,21 @@ Two commands do all the set-up on a fresh machine:
 | `make lane` | installs the Python packages, netlists the schematics, writes the channels and runs the typical long-channel lane in transistors, printing its errors, bits, eye, latency and energy and writing `doc/plots/eye_long_typical.png` |
 | `make test` | the same set-up, then `pytest` on the measurement code and `signoff run signoff/lane.toml`, and prints `signoff/pending` |
 
-`.ci/run` installs its Debian packages and calls `make test`. Other make targets run the longer block benches
-outside CI (for example `make term-powerup`, the termination power-up at three corners).
+`.ci/run` installs its Debian packages and calls `make test`. Other make targets run single benches and the
+longer sweeps outside CI:
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=slow` | block simulations at one corner, the link model's figures and the real logic on that model |
+| `make link-parameters` | the typical parameter set `tests/cases/link_typical.json` that the logic bench reads, and `doc/plots/link_pulses_typical.png` |
+| `make logic` | the logic bench (cocotb on Icarus) and the reset test |
+| `make rtl-lint` | Yosys reads `rtl/` and synthesises it, failing on any latch |
+| `make offset CORNER=typical SEED=1` | one mismatch sample of the offset bench |
+| `make resolve CORNER=slow` | the 20 mV resolve bench on one DFE phase |
+| `make pd-flags`, `make ctle-headroom`, `make clkbuf-phase`, `make dac-transfer-short`, `make trim-carry` | block benches at the three corners (slow and cold too for the CTLE) |
+| `make crossed-corners` | every block bench at the crossed corners, writing `doc/crossed_corners.csv` |
+| `make lane-sweep` | the hand sweep of lane codes and sampling phase, writing `doc/tables/lane-sampling-sweep.rst` |
+| `make term-powerup` | the termination power-up at three corners |
 
 ## Layout of the repository
 
@@ -76,8 +96,9 @@ outside CI (for example `make term-powerup`, the termination power-up at three c
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic a block |
 | `spice/` | the hand-written levels above the leaves (`dfe_phase`, `rx_lane`) with estimated wire loads |
-| `benches/` | ngspice block testbenches and the lane bench `lane.py` |
-| `enatrim/` | channel models, PRBS7 stimulus, measurement code and the ngspice runner |
+| `rtl/` | rx_logic in SystemVerilog |
+| `benches/` | ngspice block testbenches, the command benches of the sign-off run (`lane.py`, `model.py`, `logic.py`, `resolve.py`) and `offset.py` |
+| `enatrim/` | channel models, PRBS7 stimulus, the link model (`link.py`), measurement code and the ngspice runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review, block documents, design notes and plots |
-| `tests/` | pytest on the measurement code, channels and stimulus |
+| `tests/` | pytest on the measurement code, channels, stimulus and model; `tests/cases/` holds the link model's typical parameter set, `tests/faults/` the planted faults |
