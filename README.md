@@ -28,20 +28,20 @@ estimates from the link model with its parameters taken from block simulations a
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | not yet printed | not yet printed | not yet printed | schematic, trained codes, 127 bits compared after 16 settling bits |
-| PRBS7 errors, short channel | 0 | not yet printed | not yet printed | not yet printed | schematic, trained codes, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | not yet printed | not yet printed | not yet printed | schematic (the extracted DFE phase is not drawn yet) |
-| vertical eye at the slicer inputs, short channel (reported) | none | not yet printed | not yet printed | not yet printed | schematic |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | not yet printed | not yet printed | not yet printed | schematic, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | not yet printed | (not yet printed) | (not yet printed) | schematic, long channel, judged at typical only |
-| model against transistors, long-channel eye | at most 20 % | not yet printed | not yet printed | not yet printed | model and schematic, same bits, instants and thresholds |
+| PRBS7 errors, long channel | 0 | 0 | 0 | 0 | schematic, trained codes, 127 bits compared after 16 settling bits |
+| PRBS7 errors, short channel | 0 | 0 | 0 | 0 | schematic, trained codes, 127 bits compared after 16 settling bits |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 273.5 mV | 390.9 mV | 137.2 mV | schematic (the extracted DFE phase is not drawn yet) |
+| vertical eye at the slicer inputs, short channel (reported) | none | 363.7 mV | 535.8 mV | 387.4 mV | schematic |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.31 UI | 10.32 UI | 10.28 UI | schematic, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 6.48 pJ/bit | (5.32 pJ/bit) | (8.25 pJ/bit) | schematic, long channel, judged at typical only |
+| model against transistors, long-channel eye | at most 20 % | 0.6 % | 1.5 % | 3.7 % | model and schematic, same bits, instants and thresholds |
 | peak-distortion eye, short channel, trained boost | at least 150 mV | 767.9 mV | 762.0 mV | 663.6 mV | model (`make model CORNER=...`) |
 | peak-distortion eye, long channel (reported) | none | 441.6 mV | 428.5 mV | 325.7 mV | model (`make model CORNER=...`) |
 | offset loop settling from +40 mV | at most 4000 word clocks | 1088 | 1214 | 1354 | model with the real logic under cocotb (`make model CORNER=...`) |
 | offset loop settling from -40 mV | at most 4000 word clocks | 1088 | 1228 | 1130 | model with the real logic under cocotb (`make model CORNER=...`) |
 | bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits; the step is not removed by the trims (see below) |
 | offset after trim, worst slicer (before trim) | at most 10 mV | 3.32 (20.09), 7.94 (13.64) mV | 11.87 (19.60) mV | 6.25 (20.09) mV | schematic DFE phase at the codes the logic reaches on the model, seeds 1 and 2 at typical, seed 1 at slow and fast (`make offset CORNER=... SEED=...`); not in CI |
-| 20 mV resolve time, clock to mux output | at most 700 ps | 409.0 ps | 576.3 ps | not yet printed | schematic DFE phase at the model's h1 code (the extracted phase is not drawn yet) |
+| 20 mV resolve time, clock to mux output | at most 700 ps | 409.0 ps | 576.3 ps | 296.1 ps | schematic DFE phase at the model's h1 code (the extracted phase is not drawn yet) |
 | logic bench failures | 0 | 1 (offset_step_tracked) | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
 | outputs unknown after reset | 0 | 0 | | | RTL, Icarus (`make logic`) |
 | flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
@@ -68,11 +68,12 @@ The link model's figures, its assumptions and its residue at the calibration clo
 the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
 `doc/plots/training_trace.png` (`make training-trace`).
 
-A lane command now runs the block simulations of the link model (about 1300 to 1700 CPU seconds a corner on
-two workers), one training run under cocotb (under a minute) and the lane transient with its threshold search in
-the same session (about 1800 CPU seconds at typical, 9.9 to 10.7 CPU seconds per UI of data; see
-`doc/notes/lane-cpu-time.rst`). The CI run of this commit started at 02:31 on 8 cores and had not finished its
-lane benches 55 minutes later, so CI's wall time is above the 45 minutes aimed at and is listed.
+A lane command runs the block simulations of the link model, one training run under cocotb and the lane
+transient with its threshold search in the same session. In the CI run the long-channel lane at typical took
+1315 CPU seconds of block simulations, 40 s of training and 2867 s for the lane session (168 UI of data and 56 UI
+of search), about 17 CPU seconds per UI of data on a machine loaded with eight benches at once, against about 10 on
+a quieter machine (`doc/notes/lane-cpu-time.rst`). That CI run started at 02:31 on 8 cores and its lane benches
+ended after about 76 minutes, so CI's wall time is above the 45 minutes aimed at and is listed.
 
 ## Building and testing
 
