@@ -207,7 +207,13 @@ def model_parameters(setup):
 
 
 def nominal_header(text):
-    return re.sub(r"^(\.lib\s+\S+\s+mos_\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
+    """The sample's header without mismatch.
+
+    The seed drives mismatch alone, so it is set to 1, and every sample of a corner shares the
+    model's decks with the model bench.
+    """
+    text = re.sub(r"^(\.lib\s+\S+\s+mos_\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
+    return re.sub(r"^(\.option\s+seed\s*=\s*)\d+", r"\g<1>1", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
 def state_machine(setup, parameters, offsets, transfers, round_index):

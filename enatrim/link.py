@@ -7,12 +7,13 @@ import os
 import pathlib
 import re
 import resource
+import threading
 import time as clock
 
 import numpy as np
 from scipy.special import erfc
 
-from enatrim import channel, measure, prbs, spice
+from enatrim import channel, deckcache, measure, prbs, spice
 
 UI = prbs.UNIT_INTERVAL
 UI_PS = UI * 1e12
@@ -679,18 +680,49 @@ def sensitivity_mv(overdrive_mv, decision_ps, window_ps=UI_PS):
 
 
 def run_decks(jobs, workers):
-    """Run (name, deck, folder) jobs side by side; returns logs by name and wall seconds."""
-    logs, walls = {}, {}
+    """Run (name, deck, folder) jobs side by side; returns logs by name and wall seconds.
 
-    def one(job):
+    A deck that another process is running is put back and taken up again once no other deck
+    is free, so that the benches of one corner share their decks instead of queueing on one.
+    """
+    logs, walls = {}, {}
+    pending = list(jobs)
+    guard = threading.Lock()
+
+    def take(job, wait):
         name, deck, folder = job
         began = clock.monotonic()
-        log = spice.run(deck, folder, minutes=20)
-        return name, log, clock.monotonic() - began
+        log = deckcache.run(deck, folder, minutes=20, wait=wait)
+        with guard:
+            logs[name], walls[name] = log, clock.monotonic() - began
+
+    def worker():
+        while True:
+            with guard:
+                waiting = list(pending)
+            if not waiting:
+                return
+            for job in waiting:
+                with guard:
+                    if job not in pending:
+                        continue
+                    pending.remove(job)
+                try:
+                    take(job, wait=False)
+                    break
+                except deckcache.Busy:
+                    with guard:
+                        pending.append(job)
+            else:
+                with guard:
+                    if not pending:
+                        return
+                    job = pending.pop(0)
+                take(job, wait=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for name, log, wall in pool.map(one, jobs):
-            logs[name], walls[name] = log, wall
+        for future in [pool.submit(worker) for _ in range(workers)]:
+            future.result()
     return logs, walls
 
 
@@ -722,7 +754,7 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
 
     pad_bench = None
     if any(part.startswith("front_") for part in parts):
-        log = spice.run(pad_deck(setup), rundir / "pad")
+        log = deckcache.run(pad_deck(setup), rundir / "pad")
         pad = spice.numbers(log, ["esd", "common"])
         pad_bench = PAD_CAPACITANCE - pad["esd"]
         if not 0 < pad_bench < PAD_CAPACITANCE:

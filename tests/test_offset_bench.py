@@ -49,9 +49,9 @@ def test_search_ends_refuse_missing_or_garbled_traces(tmp_path):
         offset.search_ends(unscanned)
 
 
-def test_nominal_header_drops_only_the_mismatch_library():
+def test_nominal_header_drops_the_mismatch_library_and_seed():
     header = ("* fast\n.lib /kit/cornerMOSlv.lib mos_ff_mismatch\n.lib /kit/cornerMOShv.lib mos_ff\n"
               ".option seed=3\n.param vdd=1.26\n")
     nominal = offset.nominal_header(header)
-    assert nominal == header.replace("mos_ff_mismatch", "mos_ff")
+    assert nominal == header.replace("mos_ff_mismatch", "mos_ff").replace("seed=3", "seed=1")
     assert offset.nominal_header(nominal) == nominal

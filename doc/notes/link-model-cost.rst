@@ -66,5 +66,6 @@ resolve, per corner        h1_parts("long"), 6 decks       312 (slow)
 
 What is left is the cost of the clock receiver and of bisection with 15 slicers in a
 circuit. The clock deck alone is about 260 to 310 s, and every offset sample needs it for
-the cph scan. Sharing one parameter set between the model bench and the lane benches of a
-corner would cut CI's share by three, but benches share no results.
+the cph scan. The benches now share the decks' results through the deck cache (Enatrim link model,
+Parameters from block simulations), so each corner's decks run once in CI and not in each of
+the model, lane, offset and resolve benches.
