@@ -68,7 +68,8 @@ def figures(parameters):
 
 def report(parameters, results):
     cost = parameters["cost"]
-    print(f"block simulations: {cost['cpu_s']:.0f} CPU s, {cost['wall_s']:.0f} s wall on {cost['workers']} workers")
+    print(f"block simulations: {cost['cpu_s']:.0f} CPU s, {cost['wall_s']:.0f} s wall on {cost['workers']} workers, "
+          f"{len(cost.get('cached', []))} of {len(cost['parts'])} decks from the deck cache")
     print(f"slicer offset {parameters['slicer']['offset_mv']:.2f} mV, "
           f"sensitivity {parameters['slicer']['sensitivity_mv']:.3g} mV")
     for name, entry in results["channels"].items():

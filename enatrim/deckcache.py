@@ -135,6 +135,7 @@ def run(deck, rundir, minutes=30, paused=False, wait=True):
         except BlockingIOError as error:
             raise Busy(entry.name) from error
         if not entry.is_dir():
+            (rundir / "cached_from").unlink(missing_ok=True)
             log = spice.run(deck, rundir, minutes, paused)
             store(rundir, entry)
             return log

@@ -777,7 +777,8 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cost = {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "parts": parts}
+            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "parts": parts,
+            "cached": sorted(part for part in parts if (rundir / part / "cached_from").is_file())}
     (rundir / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
     header_text = setup["header"].read_text()
     named = re.match(r"\*\s*(\S+)", header_text)
