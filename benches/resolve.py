@@ -21,26 +21,33 @@ CYCLES = 60
 WINDOW = 1.0e-9
 STEP = 10e-12
 
+CHANNELS = ("long", "short")
+
 # select, slicer it passes, sign of the overdrive
 CASES = ((1, "p", 1), (1, "p", -1), (0, "m", 1), (0, "m", -1))
 
 
-def h1_code(setup, arguments):
+def h1_codes(setup, arguments):
+    """The model's h1 code of each channel, or the code given by hand."""
     if arguments.h1_code is not None:
         if setup["signoff"]:
             raise BenchError("--h1-code is for development runs only")
-        return arguments.h1_code
+        return {"given": arguments.h1_code}
     try:
         from enatrim import link
     except ImportError as error:
         raise BenchError(f"no link model for the h1 code ({error}); give --h1-code outside the "
                          "sign-off command") from error
+    parts = {part for channel in CHANNELS for part in link.h1_parts(channel)}
     parameters = link.measure_parameters(setup["header"], setup["netlists"], setup["rundir"] / "model",
-                                         corner=setup["corner"], parts=link.h1_parts("long"))
-    code = link.model_h1_code(parameters, "long")
-    if int(code) != code or not -31 <= code <= 31:
-        raise BenchError(f"the link model gave h1 code {code}")
-    return int(code)
+                                         corner=setup["corner"], parts=parts)
+    codes = {}
+    for channel in CHANNELS:
+        code = link.model_h1_code(parameters, channel)
+        if int(code) != code or not -31 <= code <= 31:
+            raise BenchError(f"the link model gave h1 code {code} on the {channel} channel")
+        codes[channel] = int(code)
+    return codes
 
 
 def controls(code):
@@ -142,31 +149,40 @@ def analyse(log, record, threshold):
     return delays
 
 
-def run(setup, arguments):
-    rundir = setup["rundir"]
-    code = h1_code(setup, arguments)
-    data = phase.ctle_output(setup)
+def resolve(setup, data, code, folder):
+    """Thresholds, clk_s delay and the delay of every case at one h1 code."""
     delay = phase.slicer_clock_delay(setup, True, controls(code))
-
-    log = spice.run(deck(setup, data, delay, code), rundir / "phase", paused=True)
+    log = spice.run(deck(setup, data, delay, code), folder, paused=True)
     spice.numbers(log, ["search_done"])
     half = 0.5 * setup["vdd"]
     found = decision.thresholds(decision.read_trail(log), half, RESOLUTION, OPEN_SPAN)
     if sorted(found) != [(0, 0), (1, 0)]:
         raise BenchError(f"the search measured {sorted(found)}")
     threshold = {"p": found[(0, 0)], "m": found[(1, 0)]}
-    record = measure.read_wrdata(rundir / "phase" / "resolve.txt",
-                                 ["clock", "positive", "negative", "vdd_level"])
-    delays = analyse(log, record, threshold)
-    worst = decision.worst(delays)
+    record = measure.read_wrdata(folder / "resolve.txt", ["clock", "positive", "negative", "vdd_level"])
+    return threshold, delay, analyse(log, record, threshold)
+
+
+def run(setup, arguments):
+    rundir = setup["rundir"]
+    codes = h1_codes(setup, arguments)
+    data = phase.ctle_output(setup)
+
+    # each channel's h1 code, the same code once
+    measured = {}
+    for code in sorted(set(codes.values())):
+        measured[code] = resolve(setup, data, code, rundir / f"phase_h1_{code}")
+    worst = decision.worst([value for _, _, delays in measured.values() for value in delays])
 
     results = {
-        "corner": setup["corner"], "h1_code": code,
+        "corner": setup["corner"], "h1_codes": codes,
         "ctle_common_v": data["data_common"], "ctle_output_ohm": data["output_resistance"],
-        "slicer_clock_delay_ps": delay * 1e12,
-        "threshold_mv": {slicer: value * 1e3 for slicer, value in threshold.items()},
-        "delays_ps": {f"sel{select} {slicer} {'+' if sign > 0 else '-'}20mV": value * 1e12
-                      for (select, slicer, sign), value in zip(CASES, delays)},
+        "codes": {str(code): {
+            "slicer_clock_delay_ps": delay * 1e12,
+            "threshold_mv": {slicer: value * 1e3 for slicer, value in threshold.items()},
+            "delays_ps": {f"sel{select} {slicer} {'+' if sign > 0 else '-'}20mV": value * 1e12
+                          for (select, slicer, sign), value in zip(CASES, delays)},
+        } for code, (threshold, delay, delays) in measured.items()},
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
     }
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
@@ -178,7 +194,7 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--rundir")
     parser.add_argument("--h1-code", type=int, choices=range(-31, 32), metavar="CODE",
-                        help="signed threshold code while the link model is missing")
+                        help="signed threshold code instead of the link model's of each channel")
     arguments = parser.parse_args()
     try:
         run(phase.setup_from(arguments), arguments)

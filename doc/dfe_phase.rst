@@ -330,7 +330,7 @@ The input is stepped once per clock period inside one ngspice session. The trans
 Resolve bench
 ~~~~~~~~~~~~~
 
-``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for the long channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0. It runs only the model's decks that the code needs (``enatrim.link.h1_parts("long")``: the four long-channel front ends, the threshold DAC transfer and the slicer deck), two at a time, before its own. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst as ``delay_ps``. A case whose expected output has not risen within 1 ns of the edge, also because the other output rose instead, is not resolved and counts as 1000 ps, which fails the row. The bench exits with an error when both outputs rise or when a simulation fails.
+``benches/resolve.py`` sets both threshold DACs to the signed h1 code that the link model gives for each channel at the corner (``enatrim.link.model_h1_code``), with the trims at 0, and runs the phase at each of the two codes (once where they are equal). The long channel's first postcursor after the CTLE is small (code -3 or 0), so its p and m thresholds lie less than 20 mV apart and a mux that passed the wrong slicer would still give the expected decision. The short channel's code is at or near the end of the DAC (code -31, thresholds about ±90 to ±140 mV), where the two slicers decide differently and the mux must pass the right one. It runs only the model's decks that the codes need (``enatrim.link.h1_parts`` of both channels: the eight front ends, the threshold DAC transfer and the slicer deck), two at a time, before its own. It finds the thresholds of the p and m slicers to 0.5 mV, starting from ±250 mV, with a 10 ps maximum step. It then runs four periods: sel high with the input 20 mV above and 20 mV below the p slicer's threshold, and sel low with the same about the m slicer's threshold. For each it measures the delay from the rising edge of clk_s to the rising edge of yp (decision 1) or yn (decision 0), both at half the supply, and prints the worst over both codes as ``delay_ps``. A case whose expected output has not risen within 1 ns of the edge, also because the other output rose instead, is not resolved and counts as 1000 ps, which fails the row. The bench exits with an error when both outputs rise or when a simulation fails.
 
 Offset bench
 ~~~~~~~~~~~~

@@ -19,3 +19,19 @@ h1 code     Tree           delay_ps
 ==========  =============  ===========
 
 The slow and fast corners were not run with the fault.
+
+Both channels' h1 codes
+-----------------------
+
+The DFE phase must pass the right slicer wherever its thresholds lie apart, and the short channel's first postcursor after the CTLE is large (h1 -134 mV at typical on the model). The resolve bench now runs the phase at the model's h1 code of each channel and prints the worst of both. At the slow corner the model gives code 0 for the long channel and -19 for the short one (p and m thresholds at -84.7 and +84.2 mV). Run as ``python3 benches/resolve.py --corner slow --rundir FOLDER`` on the schematic, on the clean tree and on a copy with the fault applied:
+
+==========  ==============  =============================  ===========
+Tree        h1 code         cases (ps)                     delay_ps
+==========  ==============  =============================  ===========
+clean       0 (long)        572.7 to 576.3                 580.4
+clean       -19 (short)     575.7 to 580.4
+fault       0 (long)        572.0 to 579.1                 1000.0
+fault       -19 (short)     468.5, 471.8, two unresolved
+==========  ==============  =============================  ===========
+
+With the fault, the two cases whose input lies 20 mV inside the selected slicer's threshold read the other slicer, 84 mV away on the far side, and the wrong output rises, so the row fails. The fault is therefore entered in the sign-off configuration against the resolve row. Typical and fast were not run by hand with the fault.
