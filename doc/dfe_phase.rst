@@ -455,7 +455,7 @@ The resolve figures come from ``python3 benches/resolve.py --corner CORNER --h1-
      - 148
      - s
 
-The mux fault ``tests/faults/dfemux_select.patch`` exchanges sel and selb on the mux instance, so the mux passes the slicer that is not selected. Applied with ``patch -p1`` to a copy of the tree, the resolve bench at typical with h1 code -3 gives ``delay_ps = 525.5`` against 410.2 ps on the clean tree, which still meets the row. The reason is given in the note dfemux select fault.
+The mux fault ``tests/faults/dfemux_select.patch`` exchanges sel and selb on the mux instance, so the mux passes the slicer that is not selected. Applied with ``patch -p1`` to a copy of the tree, the resolve bench at typical with h1 code -3 gives ``delay_ps = 525.5`` against 410.2 ps on the clean tree, which still meets the row, because the long channel's thresholds lie less than 20 mV apart. At the short channel's h1 code the wrong slicer decides the other way, and at the slow corner the bench with both codes gives ``delay_ps = 1000.0`` with the fault against 580.4 ps without it (the note dfemux select fault).
 
 The offset figures come from ``python3 benches/offset.py --corner typical --seed SEED --trim nearest --rundir FOLDER``.
 
