@@ -8,15 +8,18 @@ vcal cal_src 0 pulse(0 {vdd} 0.6n 50p 50p 750p 1.6n)
 rdata data_src clk_data 100
 rcal cal_src clk_cal 100
 
-* cal high from 6.4 ns to 12.8 ns, then one late code every three periods
-.param start=12.8n window=4.8n
+* cal high from 6.4 ns to 12.8 ns, then one late code every three periods: the coarse
+* codes 0 to 15 with fine code 0, then the fine codes 0 to 7 at coarse code 4
 vsel cal 0 pwl(0 0 6.4n 0 6.42n {vdd} 12.8n {vdd} 12.82n 0)
-vlate0 late0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
-vlate1 late1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
-vlate2 late2 0 pulse(0 {vdd} {start+4*window} 20p 20p {4*window-20p} {8*window})
-vlate3 late3 0 pulse(0 {vdd} {start+8*window} 20p 20p {8*window-20p} {16*window})
+vlate0 late0 0 pwl(0 0 94.4n 0 94.42n {vdd} 99.2n {vdd} 99.22n 0 104.0n 0 104.02n {vdd} 108.8n {vdd} 108.82n 0 113.6n 0 113.62n {vdd} 118.4n {vdd} 118.42n 0 123.2n 0 123.22n {vdd})
+vlate1 late1 0 pwl(0 0 99.2n 0 99.22n {vdd} 108.8n {vdd} 108.82n 0 118.4n 0 118.42n {vdd})
+vlate2 late2 0 pwl(0 0 108.8n 0 108.82n {vdd})
+vlate3 late3 0 pwl(0 0 17.6n 0 17.62n {vdd} 22.4n {vdd} 22.42n 0 27.2n 0 27.22n {vdd} 32.0n {vdd} 32.02n 0 36.8n 0 36.82n {vdd} 41.6n {vdd} 41.62n 0 46.4n 0 46.42n {vdd} 51.2n {vdd} 51.22n 0 56.0n 0 56.02n {vdd} 60.8n {vdd} 60.82n 0 65.6n 0 65.62n {vdd} 70.4n {vdd} 70.42n 0 75.2n 0 75.22n {vdd} 80.0n {vdd} 80.02n 0 84.8n 0 84.82n {vdd} 89.6n {vdd} 89.62n 0)
+vlate4 late4 0 pwl(0 0 22.4n 0 22.42n {vdd} 32.0n {vdd} 32.02n 0 41.6n 0 41.62n {vdd} 51.2n {vdd} 51.22n 0 60.8n 0 60.82n {vdd} 70.4n {vdd} 70.42n 0 80.0n 0 80.02n {vdd} 89.6n {vdd} 89.62n 0)
+vlate5 late5 0 pwl(0 0 32.0n 0 32.02n {vdd} 51.2n {vdd} 51.22n 0 70.4n 0 70.42n {vdd})
+vlate6 late6 0 pwl(0 0 51.2n 0 51.22n {vdd} 89.6n {vdd} 89.62n 0)
 
-x1 clk_data clk_cal cal late0 late1 late2 late3 clk_s clk_late vdd 0 clkmux
+x1 clk_data clk_cal cal late0 late1 late2 late3 late4 late5 late6 clk_s clk_late vdd 0 clkmux
 
 * clk_s load, two slicers (tail 4u, two precharge 1u) and four dac clock gates, wire as cap_cmim
 xtail1 0 clk_s 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
@@ -34,7 +37,7 @@ xwire_l clk_late 0 cap_cmim w=4u l=4u m=1
 
 .control
 set num_threads=1
-tran 5p 91.2n 0
+tran 5p 129.6n 0
 
 let period = 1.6n
 let half = v(vdd)[0]/2
@@ -155,6 +158,38 @@ echo "late_min_ps = $&late_min_ps"
 echo "late_max_ps = $&late_max_ps"
 echo "late_step_min_ps = $&step_min_ps"
 echo "late_step_max_ps = $&step_max_ps"
+
+* fine code sweep at coarse code 4
+let fine = vector(8)
+let k = 0
+while k < 8
+  let tw = 12.8n + (16 + k)*4.8n + 3.2n
+  let ts_k = -1
+  let tl_k = -1
+  meas tran ts_k when v(clk_s)=$&half rise=1 td=$&tw
+  meas tran tl_k when v(clk_late)=$&half rise=1 td=$&ts_k
+  if ts_k < 0 | tl_k < 0
+    let failed = failed + 1
+  end
+  let fine[k] = tl_k - ts_k
+  let d_ps = fine[k]*1e12
+  echo "fine_delay_ps[$&k] = $&d_ps"
+  let k = k + 1
+end
+let fine_steps = vector(7)
+let k = 0
+while k < 7
+  let fine_steps[k] = fine[k+1] - fine[k]
+  let k = k + 1
+end
+let fine_step_min_ps = vecmin(fine_steps)*1e12
+let fine_step_max_ps = vecmax(fine_steps)*1e12
+let fine_range_ps = (fine[7] - fine[0])*1e12
+let coarse_step_ps = (delays[5] - delays[4])*1e12
+echo "fine_step_min_ps = $&fine_step_min_ps"
+echo "fine_step_max_ps = $&fine_step_max_ps"
+echo "fine_range_ps = $&fine_range_ps"
+echo "coarse_step_at_4_ps = $&coarse_step_ps"
 
 echo "meas_failed = $&failed"
 .endc
