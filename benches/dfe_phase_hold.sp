@@ -58,7 +58,7 @@ Rclr sclr clr 200
 ibias vdd nbias 5u
 XMbias nbias nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 
-Xdut inp inn clk_data clk_cal zero zero zero zero one sel selb
+Xdut inp inn clk_data clk_cal zero zero zero zero zero zero zero one sel selb
 + zero zero code code zero zero  zero zero zero zero zero zero zero
 + zero zero code code zero zero  zero zero zero zero zero zero zero
 + one clr upp dnp lateupp latednp upm dnm lateupm latednm

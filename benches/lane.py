@@ -43,7 +43,8 @@ SCAN_SHIFTS = np.arange(-400e-12, 400e-12, 50e-12)
 MODEL_OFFSETS_MV = [0.0, 0.0, 0.0, 0.0]
 
 # mid code, the pds count nothing while track is low
-LATE_CODE = 8
+LATE_CODE = 64
+LATE_BITS = 7
 
 # slicers and dacs on one clk_s, as estimated in dfe_phase
 SLICER_CLOCK_LOAD = 80e-15
@@ -74,7 +75,7 @@ def bus(name, code, width):
 def control_values(boost, h1_code, trims):
     values = {"pre": 0, "cal": 0, "qsel": 0, "track": 0, "clr": 0}
     values.update(bus("cph", 0, 5))
-    values.update(bus("late", LATE_CODE, 4))
+    values.update(bus("late", LATE_CODE, LATE_BITS))
     values.update(bus("boost", boost, 2))
     for slicer, trim in zip(SLICERS, trims, strict=True):
         values.update(bus(f"th_{slicer}", abs(h1_code), 5))
@@ -91,7 +92,7 @@ def lane_ports(values):
         codes += [f"tr_{slicer}{bit}" for bit in range(6)] + [f"tr_{slicer}_sign"]
     flags = [f"{flag}_{slicer}" for slicer in SLICERS for flag in ("up", "dn", "lateup", "latedn")]
     ports = ["padp", "padn", "ckp", "ckn", "ibias", "pre", "cal", "qsel"]
-    ports += [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(4)]
+    ports += [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(LATE_BITS)]
     ports += ["boost0", "boost1"] + codes + ["track", "clr", "rst"]
     ports += [f"word{bit}" for bit in range(8)] + ["wclk"] + flags + ["vdd", "0"]
     missing = [name for name in codes if name not in values]
@@ -148,8 +149,8 @@ def input_deck(setup, values):
         "xesd pad vdd 0 rx_esd",
         *clocks,
         *CLOCK_FRONT,
-        "xmuxeven clk_i clk_cal cal late0 late1 late2 late3 clk_even late_even vdd 0 clkmux",
-        "xmuxodd clk_ib clk_cal cal late0 late1 late2 late3 clk_odd late_odd vdd 0 clkmux",
+        "xmuxeven clk_i clk_cal cal late0 late1 late2 late3 late4 late5 late6 clk_even late_even vdd 0 clkmux",
+        "xmuxodd clk_ib clk_cal cal late0 late1 late2 late3 late4 late5 late6 clk_odd late_odd vdd 0 clkmux",
         f"cclkeven clk_even 0 {SLICER_CLOCK_LOAD:g}",
         f"cclkodd clk_odd 0 {SLICER_CLOCK_LOAD:g}",
         ".control",

@@ -49,7 +49,7 @@ MODEL_SLICERS = ("p", "m", "p", "m")
 
 def controls():
     static = {"cal": 0, "track": 0, "clr": 0, "sel": 1, "selb": 0}
-    static.update(phase.bus("late", phase.LATE_CODE, 4))
+    static.update(phase.bus("late", phase.LATE_CODE, phase.LATE_BITS))
     for slicer in SLICERS:
         static.update(phase.code_values(slicer, "th", 0))
     return static

@@ -54,12 +54,12 @@ XMbiase nbiase nbiase vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 ibiaso vdd nbiaso 5u
 XMbiaso nbiaso nbiaso vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 
-Xeven inp inn clk_i clk_cal zero zero zero zero zero qo qob
+Xeven inp inn clk_i clk_cal zero zero zero zero zero zero zero zero qo qob
 + zero zero zero zero zero zero  zero zero zero zero zero zero zero
 + zero zero zero zero zero zero  zero zero zero zero zero zero zero
 + one clr upep dnep lateupep latednep upem dnem lateupem latednem
 + qe qeb nbiase vdd vss dfe_phase
-Xodd inp inn clk_ib clk_cal zero zero zero zero zero qe qeb
+Xodd inp inn clk_ib clk_cal zero zero zero zero zero zero zero zero qe qeb
 + zero zero zero zero zero zero  zero zero zero zero zero zero zero
 + zero zero zero zero zero zero  zero zero zero zero zero zero zero
 + one clr upop dnop lateupop latednop upom dnom lateupom latednom

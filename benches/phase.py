@@ -18,7 +18,8 @@ CLOCK_EDGE = 50e-12 / 0.6
 BIAS_CURRENT = 100e-6
 BIAS_SHUNT = 1e6
 CONTROL_RESISTANCE = 1e3
-LATE_CODE = 8
+LATE_CODE = 64
+LATE_BITS = 7
 
 # the slicer resets when clk_s falls, so the input moves in the middle of the low half
 STOP_AFTER = 1.2e-9
@@ -176,7 +177,7 @@ def clock_deck(setup, real_buffer, values):
         "vdd vdd 0 {vdd}",
         *spice.control_sources(values, CONTROL_RESISTANCE),
         *clock_front(real_buffer),
-        "xmux clk_i clk_cal cal late0 late1 late2 late3 clk_s clk_late vdd 0 clkmux",
+        "xmux clk_i clk_cal cal late0 late1 late2 late3 late4 late5 late6 clk_s clk_late vdd 0 clkmux",
         "cload clk_s 0 80f",
         ".control",
         "set wr_singlescale",
@@ -232,7 +233,7 @@ def phase_lines(setup, real_buffer, static, driven, data, level):
     for name, value in driven.items():
         lines += [f"vc_{name} c_{name} 0 dc {vdd * value:g}",
                   f"rc_{name} c_{name} {name} {CONTROL_RESISTANCE:g}"]
-    ports = ["inp", "inn", "clk_i", "clk_cal", "cal", *[f"late{bit}" for bit in range(4)], "sel", "selb"]
+    ports = ["inp", "inn", "clk_i", "clk_cal", "cal", *[f"late{bit}" for bit in range(LATE_BITS)], "sel", "selb"]
     for slicer in SLICERS:
         ports += [f"th{slicer}{bit}" for bit in range(5)] + [f"ths{slicer}"]
         ports += [f"tr{slicer}{bit}" for bit in range(6)] + [f"trs{slicer}"]

@@ -165,8 +165,8 @@ def clocks(delay, slicers_clocked):
         "cwclki clk_i 0 50f",
         "cwclkib clk_ib 0 50f",
         "cwclkcal clk_cal 0 30f",
-        "xmux_even clk_i clk_cal cal late0 late1 late2 late3 s_even late_even vdd 0 clkmux",
-        "xmux_odd clk_ib clk_cal cal late0 late1 late2 late3 s_odd late_odd vdd 0 clkmux",
+        "xmux_even clk_i clk_cal cal late0 late1 late2 late3 late4 late5 late6 s_even late_even vdd 0 clkmux",
+        "xmux_odd clk_ib clk_cal cal late0 late1 late2 late3 late4 late5 late6 s_odd late_odd vdd 0 clkmux",
     ]
 
     # flip-flop clock inputs of the deserialiser and divider (4 on clk_i, 8 on clk_ib) as
@@ -225,7 +225,7 @@ def codes(boost=None, **extra):
     values = {"pre": 0, "cal": 1}
     if boost is not None:
         values.update(boost0=boost & 1, boost1=boost >> 1)
-    values.update({f"late{bit}": 0 for bit in range(4)})
+    values.update({f"late{bit}": 0 for bit in range(7)})
     values.update(extra)
     return values
 

@@ -61,7 +61,7 @@ c5 clk_cal vss 100f
 .ends
 
 * late clock fixed at 300 ps, late code not modelled
-.subckt clkmux clk_data clk_cal cal late0 late1 late2 late3 clk_s clk_late vdd vss
+.subckt clkmux clk_data clk_cal cal late0 late1 late2 late3 late4 late5 late6 clk_s clk_late vdd vss
 bs s vss v = v(vdd) * high(v(clk_data) + (v(clk_cal) - v(clk_data)) * high(v(cal) - 0.5 * v(vdd)) - 0.5 * v(vdd))
 r1 s clk_s 100
 c1 clk_s vss 100f

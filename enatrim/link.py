@@ -25,7 +25,8 @@ SLICERS = ("evenp", "evenm", "oddp", "oddm")
 POLARITY = np.array([1, -1, 1, -1])
 THRESHOLD_RANGE = 31
 TRIM_RANGE = 63
-LATE_CODES = 16
+LATE_BITS = 7
+LATE_CODES = 1 << LATE_BITS
 CPH_CODES = 32
 
 # pd_clr holds every pd clear for the first half of each word clock, so a read holds only the
@@ -379,9 +380,11 @@ def clock_schedule():
 
     The cph line follows the qsel mux, so qsel 1 needs only its base and one check. Code 0
     comes last at qsel 0 because the clock receiver is still settling in the first windows.
+    Late codes hold the fine bits below the coarse ones, and the fine bits are taken alone at
+    coarse code 0 and together at coarse code 4, where the late code sits on the long channel.
     """
-    return [(0, 31, 15), (0, 16, 8), (0, 8, 4), (0, 4, 2), (0, 2, 1), (0, 1, 0), (0, 0, 5),
-            (1, 0, 10), (1, 31, 15)]
+    return [(0, 31, 120), (0, 16, 64), (0, 8, 32), (0, 4, 16), (0, 2, 8), (0, 1, 0), (0, 1, 1), (0, 1, 2),
+            (0, 1, 4), (0, 1, 39), (0, 0, 40), (1, 0, 80), (1, 31, 120)]
 
 
 def clock_pair(first=0.2e-9):
@@ -405,15 +408,15 @@ def clock_deck(setup):
     schedule = clock_schedule()
     start = CLOCK_SETTLE
 
-    # clk_late at late code 15 follows the last window's clk_s by up to 0.7 ns at slow
+    # clk_late at the top late code follows the last window's clk_s by up to 0.7 ns at slow
     stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + PERIOD
-    changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(4)]}
+    changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(LATE_BITS)]}
     for window, (qsel, code, late) in enumerate(schedule):
         at = start + window * WINDOW_PERIODS * PERIOD
         changes["qsel"].append((at, qsel))
         for bit in range(5):
             changes[f"cph{bit}"].append((at, (code >> bit) & 1))
-        for bit in range(4):
+        for bit in range(LATE_BITS):
             changes[f"late{bit}"].append((at, (late >> bit) & 1))
     lines = [
         "Enatrim link, clock delays",
@@ -429,8 +432,8 @@ def clock_deck(setup):
         "cwclki clk_i 0 50f",
         "cwclkib clk_ib 0 50f",
         "cwclkcal clk_cal 0 30f",
-        "xmux_even clk_i clk_cal cal late0 late1 late2 late3 s_even late_even vdd 0 clkmux",
-        "xmux_odd clk_ib clk_cal cal late0 late1 late2 late3 s_odd late_odd vdd 0 clkmux",
+        "xmux_even clk_i clk_cal cal late0 late1 late2 late3 late4 late5 late6 s_even late_even vdd 0 clkmux",
+        "xmux_odd clk_ib clk_cal cal late0 late1 late2 late3 late4 late5 late6 s_odd late_odd vdd 0 clkmux",
     ]
     for name, steps in changes.items():
         lines += pwl_control(name, steps)
@@ -811,7 +814,7 @@ def read_parameters(rundir, corner):
         cal, late, clock_path = clock_figures(record)
         cal_tables = [additive_table(cal["codes"][0], cal["delay_ps"][0], 5, PERIOD * 1e12)]
         cal_tables.append(shifted_table(cal_tables[0][0], cal["codes"][1], cal["delay_ps"][1], PERIOD * 1e12))
-        late_table = additive_table(late["codes"], late["delay_ps"], 4)
+        late_table = additive_table(late["codes"], late["delay_ps"], LATE_BITS)
         parameters["clocks"] = {"cal_measured": cal, "late_measured": late,
                                 "cal_after_clk_i_ps": [(table % (PERIOD * 1e12)).tolist() for table, _ in cal_tables],
                                 "cal_additivity_error_ps": max(error for _, error in cal_tables),

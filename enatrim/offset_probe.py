@@ -22,7 +22,7 @@ def preamble(alignment):
         yield bits
 
 
-def cal_controls(qsel, cph, trims, boost, late=8):
+def cal_controls(qsel, cph, trims, boost, late=64):
     if len(trims) != SLICERS:
         raise ValueError(f"need {SLICERS} trim codes, not {len(trims)}")
     return dict(cal=1, qsel=int(qsel), cph=int(cph), late=int(late), track=0, boost=int(boost),

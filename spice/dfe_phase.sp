@@ -1,13 +1,13 @@
 * enatrim dfe phase
 
-.subckt dfe_phase inp inn clk_data clk_cal cal late0 late1 late2 late3 sel selb
+.subckt dfe_phase inp inn clk_data clk_cal cal late0 late1 late2 late3 late4 late5 late6 sel selb
 + thp0 thp1 thp2 thp3 thp4 thsp trp0 trp1 trp2 trp3 trp4 trp5 trsp
 + thm0 thm1 thm2 thm3 thm4 thsm trm0 trm1 trm2 trm3 trm4 trm5 trsm
 + track clr upp dnp lateupp latednp upm dnm lateupm latednm
 + q qb nbias vdd vss
 
 * clocks
-xclkmux clk_data clk_cal cal late0 late1 late2 late3 clk_s clk_late vdd vss clkmux
+xclkmux clk_data clk_cal cal late0 late1 late2 late3 late4 late5 late6 clk_s clk_late vdd vss clkmux
 
 * +h1 slicer, threshold current on thn
 xslicerp inp inn clk_s opp onp thnodep thnoden trnodep trnoden vdd vss slicer

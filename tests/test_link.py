@@ -51,7 +51,7 @@ def parameters(short=None, long=None, threshold_lsb=5.0, trim_lsb=-2.0, offset=0
         "trim_dac": {"codes": trim_codes, "shift_mv": [trim_lsb * code for code in trim_codes]},
         "clocks": {"cal_after_clk_i_ps": [[400.0 + 10 * code for code in range(32)],
                                           [1200.0 + 10 * code for code in range(32)]],
-                   "late_after_clk_s_ps": [100.0 + 20 * code for code in range(16)],
+                   "late_after_clk_s_ps": [100.0 + 3 * code for code in range(link.LATE_CODES)],
                    "clk_s_after_ckp_ps": 300.0},
     }
 
@@ -218,7 +218,7 @@ def test_decision_time_and_sensitivity():
 # lane for the logic bench
 
 def controls(**changes):
-    values = {"cal": 0, "qsel": 0, "cph": 0, "late": 15, "track": 0, "boost": 0,
+    values = {"cal": 0, "qsel": 0, "cph": 0, "late": link.LATE_CODES - 1, "track": 0, "boost": 0,
               "th": [10, 10, 10, 10], "tr": [0, 0, 0, 0]}
     values.update(changes)
     return values
@@ -289,7 +289,7 @@ def test_flags_hold_only_the_second_half_of_the_word(quiet):
 @pytest.mark.parametrize("offset, more", [(10.0, "lateup"), (-10.0, "latedn")])
 def test_late_ones_outnumber_late_zeros_above_a_positive_offset(quiet, offset, more):
     timed = parameters()
-    timed["clocks"]["late_after_clk_s_ps"] = [220.0 + 2 * code for code in range(16)]
+    timed["clocks"]["late_after_clk_s_ps"] = [220.0 + 2 * code for code in range(link.LATE_CODES)]
     lane = link.LaneModel(timed, "short")
     lane.offsets_mv = [offset] * 4
     sent = prbs.prbs7(8 * 254)
@@ -358,7 +358,7 @@ def test_garbled_parameters_fail(tmp_path, garble):
         elif garble == "dac":
             broken["trim_dac"]["codes"][3] = 64
         elif garble == "clocks":
-            broken["clocks"]["late_after_clk_s_ps"] = broken["clocks"]["late_after_clk_s_ps"][:15]
+            broken["clocks"]["late_after_clk_s_ps"] = broken["clocks"]["late_after_clk_s_ps"][:-1]
         elif garble == "decision":
             broken["slicer"]["decision_ps"] = broken["slicer"]["decision_ps"][:-1]
         path.write_text(json.dumps(broken, allow_nan=True))
@@ -427,12 +427,12 @@ def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
 
 def test_clock_figures_from_known_edges():
     record = clock_record(lambda qsel, code: 400e-12 + qsel * 800e-12 + 10e-12 * code,
-                          lambda code: 100e-12 + 20e-12 * code)
+                          lambda code: 100e-12 + 3e-12 * code)
     cal, late, path = link.clock_figures(record)
     assert cal["codes"][0] == [0, 1, 2, 4, 8, 16, 31]
     assert cal["delay_ps"][0] == pytest.approx([400 + 10 * code for code in cal["codes"][0]], abs=0.5)
     assert cal["delay_ps"][1] == pytest.approx([1200 + 10 * code for code in cal["codes"][1]], abs=0.5)
-    assert late["delay_ps"] == pytest.approx([100 + 20 * code for code in late["codes"]], abs=0.5)
+    assert late["delay_ps"] == pytest.approx([100 + 3 * code for code in late["codes"]], abs=0.5)
     assert path == pytest.approx(300.0, abs=0.5)
 
 
