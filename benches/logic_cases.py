@@ -350,7 +350,7 @@ def crossing_phase(settings, end):
 def qsel_of(model):
     """qsel from the preamble read on the data clocks, as the logic takes it."""
     source = offset_probe.preamble(0)
-    controls = dict(cal=0, qsel=0, cph=16, late=8, track=0, boost=RESET_BOOST, th=[0] * 4, tr=[0] * 4)
+    controls = dict(cal=0, qsel=0, cph=16, late=64, track=0, boost=RESET_BOOST, th=[0] * 4, tr=[0] * 4)
     equal = 0
     for _ in range(16):
         word = model.step(next(source), controls)["word"]
@@ -477,8 +477,8 @@ async def late_from_early(dut):
 
 @cocotb.test()
 async def late_from_late(dut):
-    """late code started at 15 (no decision late) moves to where only some are late"""
-    await late_case(dut, 15)
+    """late code started at the top, 127 (no decision late), moves to where only some are late"""
+    await late_case(dut, 127)
 
 
 async def search_case(dut, channel):

@@ -20,7 +20,7 @@ module reg_block (
   output logic [15:0] cph_override,
   output logic [15:0] qsel_override,
   output logic [15:0] late_override,
-  output logic [3:0]  late_start,
+  output logic [6:0]  late_start,
 
   input  logic [2:0]  state,
   input  logic        locked,
@@ -33,7 +33,7 @@ module reg_block (
   input  logic [3:0][6:0] trim,
   input  logic [4:0]  cph,
   input  logic        qsel,
-  input  logic [3:0]  late,
+  input  logic [6:0]  late,
   input  logic [3:0]  errors,
   input  logic [7:0]  lock_attempts
 );
@@ -63,7 +63,7 @@ module reg_block (
       cph_override       <= '0;
       qsel_override      <= '0;
       late_override      <= '0;
-      late_start         <= 4'd8;
+      late_start         <= 7'd64;
     end else if (reg_we) begin
       case (reg_addr)
         6'h00: reset_words        <= reg_wdata;
@@ -82,8 +82,8 @@ module reg_block (
         6'h0d: trim_override[3]   <= reg_wdata & 16'h807f;
         6'h0e: cph_override       <= reg_wdata & 16'h801f;
         6'h0f: qsel_override      <= reg_wdata & 16'h8001;
-        6'h10: late_override      <= reg_wdata & 16'h800f;
-        6'h11: late_start         <= reg_wdata[3:0];
+        6'h10: late_override      <= reg_wdata & 16'h807f;
+        6'h11: late_start         <= reg_wdata[6:0];
         default: ;
       endcase
     end
@@ -121,7 +121,7 @@ module reg_block (
         6'h0e: reg_rdata <= cph_override;
         6'h0f: reg_rdata <= qsel_override;
         6'h10: reg_rdata <= late_override;
-        6'h11: reg_rdata <= {12'd0, late_start};
+        6'h11: reg_rdata <= {9'd0, late_start};
         6'h20: reg_rdata <= {5'd0, no_code, lock_timeout, offset_flag, trained, locked, state};
         6'h21: reg_rdata <= {14'd0, boost};
         6'h22: reg_rdata <= {10'd0, h1};
@@ -131,7 +131,7 @@ module reg_block (
         6'h26: reg_rdata <= {9'd0, trim[3]};
         6'h27: reg_rdata <= {11'd0, cph};
         6'h28: reg_rdata <= {15'd0, qsel};
-        6'h29: reg_rdata <= {12'd0, late};
+        6'h29: reg_rdata <= {9'd0, late};
         6'h2a: reg_rdata <= error_count;
         6'h2b: reg_rdata <= {8'd0, lock_attempts};
         default: reg_rdata <= '0;

@@ -12,7 +12,7 @@ module rx_logic (
   output logic        qsel,
   output logic        track,
   output logic [4:0]  cph,
-  output logic [3:0]  late,
+  output logic [6:0]  late,
   output logic [1:0]  boost,
   output logic [19:0] th_code,
   output logic [3:0]  th_sign,
@@ -33,7 +33,7 @@ module rx_logic (
   localparam logic [1:0]        RESET_BOOST = 2'd2;
   localparam logic signed [5:0] RESET_H1    = 6'sd0;
   localparam logic [4:0]        RESET_CPH   = 5'd16;
-  localparam logic [3:0]        RESET_LATE  = 4'd8;
+  localparam logic [6:0]        RESET_LATE  = 7'd64;
 
   logic [7:0]        word_in;
   logic [7:0]        word_aligned;
@@ -48,7 +48,7 @@ module rx_logic (
   logic [3:0]        vote_settle, balance_tolerance;
   logic [15:0]       boost_override, h1_override, cph_override, qsel_override, late_override;
   logic [3:0][15:0]  trim_override;
-  logic [3:0]        late_start;
+  logic [6:0]        late_start;
 
   logic [2:0]        state;
   logic              locked;
@@ -56,7 +56,7 @@ module rx_logic (
   logic [4:0]        cph_fsm;
   logic [1:0]        boost_fsm;
   logic signed [5:0] h1_fsm;
-  logic [3:0]        late_fsm;
+  logic [6:0]        late_fsm;
   logic              force_enable, force_high, probe, search, stop, search_start;
   logic [7:0]        lock_attempts;
   logic [3:0]        probe_done, probe_up, probe_dn;
@@ -266,7 +266,7 @@ module rx_logic (
   assign boost   = boost_override[15] ? boost_override[1:0] : boost_fsm;
   assign cph     = cph_override[15] ? cph_override[4:0] : cph_fsm;
   assign qsel    = qsel_override[15] ? qsel_override[0] : qsel_fsm;
-  assign late    = late_override[15] ? late_override[3:0] : late_fsm;
+  assign late    = late_override[15] ? late_override[6:0] : late_fsm;
   assign cal     = cal_fsm;
   assign track   = track_fsm;
   assign trained = state == 3'd4;
