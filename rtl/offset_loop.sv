@@ -8,6 +8,8 @@ module offset_loop #(
   input  logic              dn,
   input  logic              lateup,
   input  logic              latedn,
+  input  logic              pair_lateup,
+  input  logic              pair_latedn,
   input  logic [7:0]        word,
   input  logic [2:0]        previous,
   input  logic [3:0]        settle,
@@ -50,7 +52,8 @@ module offset_loop #(
   logic               window_clear;
   logic [6:0]         window_reads;
   logic signed [7:0]  late_balance;
-  logic [6:0]         one_sided;
+  logic [7:0]         pair_reads;
+  logic [3:0]         window_tolerance;
   logic [7:0]         late_magnitude;
 
   vote_filter filter (
@@ -72,6 +75,10 @@ module offset_loop #(
   // reads. PRBS7 is balanced over whole words, but the reads that hold both a selected one and a
   // selected zero are not, and counting only those would block almost every PRBS7 vote.
 
+  // The shares may differ by a quarter of the window's reads, as PRBS7 wanders that far over a long
+  // window, while repeating traffic adds to a count at every word and stays out of balance.
+  assign window_tolerance = window_reads[6:2] > {1'b0, tolerance} ? window_reads[5:2] : tolerance;
+
   history_balance #(.ODD(ODD), .MINUS(MINUS)) history (
     .wclk      (wclk),
     .rst_n     (rst_n),
@@ -79,7 +86,7 @@ module offset_loop #(
     .previous  (previous),
     .count     (track),
     .clear     (window_clear),
-    .tolerance (tolerance),
+    .tolerance (window_tolerance),
     .balanced  (balanced)
   );
 
@@ -115,7 +122,7 @@ module offset_loop #(
       window_clear  <= 1'b0;
       window_reads  <= '0;
       late_balance  <= '0;
-      one_sided     <= '0;
+      pair_reads    <= '0;
     end else begin
       vote_start   <= 1'b0;
       window_clear <= 1'b0;
@@ -126,11 +133,13 @@ module offset_loop #(
         if (window_clear) begin
           window_reads <= '0;
           late_balance <= '0;
-          one_sided    <= '0;
+          pair_reads   <= '0;
         end else if (window_reads >= 7'd8 && balanced) begin
           window_clear <= 1'b1;
-          // step when at least 2 more, and over three quarters, of the one-sided late reads agree
-          if (late_magnitude >= 8'd2 && {late_magnitude, 1'b0} > {1'b0, one_sided}) begin
+          // The vote counts the one-sided reads of both slicers of the phase. At zero offset the h1
+          // error leans the two slicers' late flags by equal amounts in opposite directions, so the
+          // pair holds the calibrated offset where each slicer alone would move to its own eye.
+          if (late_magnitude >= 8'd4 && {late_magnitude, 3'd0} > {3'd0, pair_reads}) begin
             if (late_balance > 0) begin
               if (code == TOP)
                 flag <= 1'b1;
@@ -145,10 +154,11 @@ module offset_loop #(
           end
         end else if (window_reads >= 7'd64) begin
           window_clear <= 1'b1;
-        end else if (qualified) begin
-          window_reads <= window_reads + 7'd1;
-          late_balance <= late_balance + 8'({1'b0, lateup & ~latedn}) - 8'({1'b0, latedn & ~lateup});
-          one_sided    <= one_sided + 7'(lateup ^ latedn);
+        end else begin
+          window_reads <= window_reads + 7'(qualified);
+          late_balance <= late_balance + 8'({1'b0, qualified & lateup & ~latedn}) - 8'({1'b0, qualified & latedn & ~lateup})
+                        + 8'({1'b0, pair_lateup}) - 8'({1'b0, pair_latedn});
+          pair_reads   <= pair_reads + 8'(qualified) + 8'(pair_lateup | pair_latedn);
         end
       end else if (stop) begin
         if (!done) begin

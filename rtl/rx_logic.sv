@@ -57,6 +57,7 @@ module rx_logic (
   logic [1:0]        boost_fsm;
   logic signed [5:0] h1_fsm;
   logic [6:0]        late_fsm;
+  logic [3:0]        pair_lateup, pair_latedn;
   logic              force_enable, force_high, probe, search, stop, search_start;
   logic [7:0]        lock_attempts;
   logic [3:0]        probe_done, probe_up, probe_dn;
@@ -210,6 +211,10 @@ module rx_logic (
 
   // one offset loop a slicer: 0 evenp, 1 evenm, 2 oddp, 3 oddm
   for (genvar i = 0; i < 4; i++) begin : slicer
+    // one-sided late reads of the other slicer of the same phase
+    assign pair_lateup[i] = track_fsm && up_sync[i ^ 1] && dn_sync[i ^ 1] && lateup_sync[i ^ 1] && !latedn_sync[i ^ 1];
+    assign pair_latedn[i] = track_fsm && up_sync[i ^ 1] && dn_sync[i ^ 1] && latedn_sync[i ^ 1] && !lateup_sync[i ^ 1];
+
     offset_loop #(.ODD(i >= 2), .MINUS(i % 2 == 1)) loop (
       .wclk         (wclk),
       .rst_n        (rst_n),
@@ -217,6 +222,8 @@ module rx_logic (
       .dn           (dn_sync[i]),
       .lateup       (lateup_sync[i]),
       .latedn       (latedn_sync[i]),
+      .pair_lateup  (pair_lateup[i]),
+      .pair_latedn  (pair_latedn[i]),
       .word         (word_aligned),
       .previous     (word_before),
       .settle       (vote_settle),
