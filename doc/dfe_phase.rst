@@ -36,9 +36,9 @@ Subcircuit ``dfe_phase``, in netlist order.
    * - cal
      - in
      - selects clk_cal for both slicers and enables both pds
-   * - late0 to late3
+   * - late0 to late6
      - in
-     - delay code of clk_late after clk_s, late3 is the MSB
+     - delay code of clk_late after clk_s, late6 is the MSB, late0 to late2 the fine bits
    * - sel, selb
      - in
      - other phase's decision q and qb

@@ -40,7 +40,7 @@ Port                                           Dir     Function
 ``cal``                                        in      all slicers on ``clk_cal`` (offset calibration)
 ``qsel``                                       in      ``clk_cal`` half a period later when high
 ``cph0`` .. ``cph4``                           in      delay code of ``clk_cal``
-``late0`` .. ``late3``                         in      delay code of ``clk_late`` in both phases
+``late0`` .. ``late6``                         in      delay code of ``clk_late`` in both phases
 ``boost0``, ``boost1``                         in      CTLE boost code
 ``th_<slicer>0`` .. ``th_<slicer>4``           in      threshold DAC code of one slicer
 ``th_<slicer>_sign``                           in      threshold DAC sign (low gives +h1 on ``*p``, -h1 on ``*m``)
