@@ -81,8 +81,8 @@ at 5420 ps at boost code 2, where the whole set gives 5440 ps, and the lane's de
        the same deck
    * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
      - clkbuf and both clkmux with their loads, the clock pair rail to rail from 50 Ω with
-       50 ps edges, starting at half supply, nine code windows of three clock periods after
-       24 ns of settling and one period after them
+       50 ps edges, starting at half supply, thirteen code windows of three clock periods
+       after 24 ns of settling and one period after them
      - last edge of each window
 
 Every slicer decision in these decks is the first evaluation from the precharged operating
@@ -100,8 +100,10 @@ every other code from a least-squares fit of a base delay and bit weights, and k
 measured codes as measured. The cph line
 follows the qsel mux, so qsel 1 is measured at codes 0 and 31 only and takes the qsel 0
 table moved to its code 0, with the difference at code 31 spread in proportion to the code.
-The parameter set records the largest error of each fit (``cal_additivity_error_ps``,
-``late_additivity_error_ps``).
+The late code has seven bits, the three fine bits below the four coarse ones. The fine bits
+are measured alone at coarse code 0 and together at coarse code 4, where the late code sits
+on the long channel, and the table holds all 128 codes. The parameter set records the largest
+error of each fit (``cal_additivity_error_ps``, ``late_additivity_error_ps``).
 
 The m slicers take the threshold DAC's transfer with the opposite sign, because their DAC
 outputs are wired the other way round on the slicer, and the measured p wiring is mirrored
@@ -357,9 +359,9 @@ trim DAC at codes 1, 2, 4, 8, 16, 32, 63           -13.3, -14.5, -19.5, -37.9, -
 trim DAC at codes -1, -63                          12.9, 168.0 mV
 clk_cal after clk_i, qsel 0, cph 0 and 31          307.2, 508.3 ps
 clk_cal after clk_i, qsel 1, cph 0 and 31          1108.1, 1308.6 ps
-clk_late after clk_s, late 0 and 15                73.2, 486.9 ps
+clk_late after clk_s, late 0, 32, 39 and 120        83.0, 175.6, 193.9, 391.4 ps
 clk_s after ckp                                    768.7 ps
-fit error of the cph and late tables               1.6 ps, 11.2 ps
+fit error of the cph and late tables               1.6 ps, 7.2 ps
 =================================================  ==========================================
 
 Both DACs step by 13 to 14 mV at their first code and compress at high codes, so the model's
@@ -429,14 +431,14 @@ At typical (``make model``, model with the real logic, the same figures with
 ========================================  ================================================
 Figure                                    Typical
 ========================================  ================================================
-settle_positive_words                     1256 (trims 8, offsets left 2.1 mV)
-settle_negative_words                     1270 (trims -8, offsets left -2.1 mV)
+settle_positive_words                     1088 (trims 30, offsets left -0.2 mV)
+settle_negative_words                     1088 (trims -29, offsets left -0.1 mV)
 step_errors                               0 in 31968 bits
-offsets left after the 20 mV step         17.6, 26.1, 11.7, 28.9 mV (not tracked)
+offsets left after the 20 mV step         7.4, 5.3, 5.9, 7.7 mV (trims 9, -5, 4, -10 to 19, 5, 15, -1)
 ========================================  ================================================
 
-The trims do not follow the step, for the reason given in the note on late-flag tracking. The eye is wide
-enough that the untracked step costs no bit in the run.
+These figures come from ``make link-parameters``, which runs the same bench and took the committed set. Every
+trim follows the step, by 9 to 11 codes. The note on late-flag tracking records how tracking came to follow it.
 
 Cost
 ----

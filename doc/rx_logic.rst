@@ -124,28 +124,42 @@ Tracking
 
 In tracking cal is low and track high, so each pd counts only the decisions of its selected slicer. A read is
 qualified when it holds both a selected one and a selected zero (up and dn set). Each loop counts its qualified
-reads and, among them, the reads with only lateup set and the reads with only latedn set. A vote is taken when
-at least 8 qualified reads have been counted and the history counts are balanced. The trim steps when the
-difference between the two one-sided counts is at least 2 and the larger count holds more than three quarters
-of the one-sided reads. Then every count is cleared, whether a step was taken or not. After 64 qualified reads
-without balance the counts are cleared with no vote.
+reads. Its late balance counts the reads with only lateup set against those with only latedn set, over its own
+qualified reads and over those of the other slicer of the same DFE phase. A vote is taken when at least 8 of
+its own qualified reads have been counted and the history counts are balanced. The trim steps when the late
+balance is at least 4 and more than one eighth of the reads counted for it. Then every count is cleared,
+whether a step was taken or not. After 64 qualified reads without balance the counts are cleared with no vote.
 
 Late ones outnumber late zeros when the slicer's threshold lies too high (the ones then have the smaller
 overdrive), so a majority of late ones increases the trim code, which lowers the threshold, and a majority of
 late zeros decreases it. A step beyond -63 or +63 flags the slicer and leaves the trim at the end.
 
+Tracking holds the offsets found in calibration and follows an offset that both slicers of a phase gain
+together. A vote on one slicer's flags alone would move its threshold to the middle of its own eye, which lies
+off the calibrated offset by the error of the h1 code. That error leans the late flags of the p and m slicers
+by equal amounts in opposite directions, so their sum is balanced at the calibrated offsets. On the long
+channel at h1 code 0 the p slicers alone lean about as far as a 20 mV offset would. A change of the difference
+between the two slicers' offsets after calibration is not corrected.
+
 The history counts are kept per slicer from the received words. For every selected one of the slicer, the
 count for the bit two earlier is raised when that bit was 1 and lowered when it was 0, and likewise for the bit
 three earlier. Selected zeros have their own two counts. The counts run across windows and are balanced when
-all four lie within balance_tolerance (2 by default). They are counted over every word in tracking, not only
+all four lie within balance_tolerance (2 by default), or within a quarter of the window's qualified reads when
+that is larger. PRBS7 wanders a few counts either way over a long window, while repeating traffic adds to a
+count at every word and never comes back. They are counted over every word in tracking, not only
 over the qualified reads, because PRBS7 is balanced over whole words but its qualified reads are not, and
 counting only those would block almost every PRBS7 vote. Repeating traffic such as 1100, 1010 and the bytes
 01011000 and 01011111 is never qualified or never balanced, so it cannot walk a trim.
 
-The late code is shared by all slicers and starts from late_start (8 by default) when tracking begins. Every 64
-qualified reads of the four slicers it is raised by one (clk_late later) when more than 48 of those reads had
-both late flags set, lowered by one when more than 48 had no late flag, and held otherwise, so it is held where
-only some selected decisions are late.
+The late code is shared by all slicers. Its seven bits hold the coarse code of clkmux in late[6:3] and the
+fine code in late[2:0], so one step of the code is one fine step of clk_late (about 2.6 ps at typical). A step
+that small is needed because a 20 mV offset moves the decision times of the selected ones and zeros apart by
+only a few ps, and the selected decisions spread over less than 10 ps. The code starts from late_start (64 by
+default, coarse code 8) when tracking begins. Every 32 qualified reads of the four slicers it is raised (clk_late
+later) when more than 24 of those reads had both late flags set, lowered when more than 24 had no late flag,
+and held otherwise. The first move is 16 codes and the step halves at every turn down to one code, so the code
+reaches the decisions' spread within a few hundred word clocks and is then held where only some selected
+decisions are late.
 
 Lock
 ----
@@ -189,7 +203,7 @@ Reset values
    * - qsel
      - 0
    * - late
-     - 8
+     - 64
 
 Ports
 -----
@@ -231,9 +245,9 @@ Ports
    * - cph[4:0]
      - out
      - clk_cal delay code
-   * - late[3:0]
+   * - late[6:0]
      - out
-     - clk_late delay code, higher is later
+     - clk_late delay code, higher is later: coarse code in [6:3], fine code in [2:0]
    * - boost[1:0]
      - out
      - CTLE boost code
@@ -355,12 +369,12 @@ state machines' codes, not the overrides.
      - late_override
      - RW
      - 0
-     - [15] enable, [3:0] late
+     - [15] enable, [6:0] late
    * - 0x11
      - late_start
      - RW
-     - 8
-     - [3:0] late code at the start of tracking
+     - 64
+     - [6:0] late code at the start of tracking
    * - 0x20
      - status
      - RO
@@ -396,7 +410,7 @@ state machines' codes, not the overrides.
      - late
      - RO
      - 
-     - [3:0]
+     - [6:0]
    * - 0x2A
      - errors
      - RW
@@ -496,7 +510,7 @@ moves.
        residual is within 10 mV after 6000 word clocks. The bit errors (received bits against those sent, at the best alignment) and the
        checker errors are printed, not judged.
    * - late_from_early, late_from_late
-     - late_start 0 (every decision late) or 15 (none late): after 2000 word clocks of tracking the late code
+     - late_start 0 (every decision late) or 127 (none late): after 2000 word clocks of tracking the late code
        has moved, and over the next 1000 at most 80 % of the qualified reads are late on both sides and at most
        80 % on neither
    * - search_long, search_short
@@ -517,20 +531,22 @@ Results on the model
    * - Figure
      - Value
    * - failures
-     - 2 (crossing_high_end and offset_step_tracked)
+     - 0
    * - reset_unknowns
      - 0
    * - training codes, long channel
-     - boost 2, h1 0, trims 2, -2, 1 and -5, cph 4, qsel 1, late 8
+     - boost 1, h1 0, trims 9, -5, 4 and -10, cph 16, qsel 1, late 64
    * - settle time of the training run
-     - 1228 word clocks
+     - 1060 word clocks
+   * - 20 mV step in tracking
+     - trims 9, -5, 4 and -10 to 20, 5, 15 and -1, offsets left 6.2, 5.4, 6.2 and 8.4 mV, 0 bit errors in
+       47992 bits
+   * - late code reached in tracking
+     - 46 from 0 and 47 from 127
    * - cost
-     - 6.6 to 7.5 CPU minutes (4 to 6 minutes of wall time in two processes on a shared machine)
+     - 5.5 CPU minutes (3.2 minutes of wall time in two processes on a shared machine)
 
-crossing_high_end cannot be set up, because the measured cph line never needs code 31 at the qsel that the
-preamble read picks. offset_step_tracked fails because no trim moves. At the trained codes every selected
-decision falls between two late codes, so no read is late on one side only and tracking never votes. Both are
-recorded in the notes on the cph high end and on late-flag tracking.
+The note on late-flag tracking records how the step came to be tracked.
 
 .. image:: plots/training_trace.png
    :alt: the four trims against word clocks during one training on the model

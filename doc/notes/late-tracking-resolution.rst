@@ -5,7 +5,7 @@ Failure
 -------
 
 The logic bench case offset_step_tracked adds 20 mV to every slicer's offset after training and expects every
-trim to follow. On the committed typical set no trim moves in 6000 word clocks (``make logic``):
+trim to follow. On the typical set of the time no trim moved in 6000 word clocks (``make logic``):
 
 ==========================  ==================================
 Figure                      Value
@@ -16,8 +16,8 @@ offsets left after          18.7, 26.6, 12.4, 28.5 mV
 bit errors                  0 in 47992 bits (model)
 ==========================  ==================================
 
-The case stays in and fails. The eye is wide enough that the untracked step costs no bit, so the model bench's
-step_errors row is not moved by this failure.
+The eye was wide enough that the untracked step cost no bit, so the model bench's step_errors row was not
+moved by this failure.
 
 Cause
 -----
@@ -52,9 +52,56 @@ vote moves the trim away from the code that calibration found. Both runs were ``
 as the logic was merged and the second with the model changes but before the search fix, so neither comes from the
 current tree.
 
+Second attempt
+--------------
+
+The late code now has three fine bits below the coarse ones (note clkmux fine late steps), so one step of
+clk_late is about 2.6 ps at typical. The logic finds the decisions' spread with a step that starts at 16 codes
+and halves at every turn. With that, most selected reads carry a one-sided late flag, and the run showed two
+further causes that kept the trims still.
+
+- The h1 code leaves each slicer's eye centre off zero. At the trained codes (boost 1, h1 code 0, trims 9, -5,
+  4 and -10) a run of the model at fixed clk_late found the p slicers' one-sided reads about 4 late ones to 53
+  late zeros at zero offset and the m slicers' about 50 to 10. After the 20 mV step the p slicers came near 25
+  to 14, under the three-quarter rule, while the m slicers were fully one-sided. On one slicer's flags the vote
+  moves it to the middle of its own eye, and slicer 1 went from -5 to 20 and left -13.5 mV.
+- The history counts of slicer 3 were within the tolerance of 2 in only 2 % of the word clocks, so its windows
+  closed at 64 reads with no vote.
+
+The fixes are in the tracking path of the logic. Each vote counts the one-sided reads of both slicers of the
+phase, whose leans from the h1 code cancel at the calibrated offsets, and steps on a balance of at least 4
+that is more than one eighth of the reads counted. The history shares may differ by a quarter of the window's
+qualified reads when that exceeds balance_tolerance. The traffic cases still leave every trim where it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trims before and after
+     - Offsets left after (mV)
+   * - fine late code only, interim parameter set
+     - 9, -5, 4, -10 and 9, 20, 4, -10
+     - 20.3, -13.5, 19.1, 19.1
+   * - and the pair vote, interim set
+     - 9, -5, 4, -10 and 19, 8, 19, -10
+     - 8.3, 2.1, 0.4, 19.1
+   * - and the history tolerance, interim set
+     - 9, -5, 4, -10 and 19, 4, 16, -1
+     - 8.3, 6.6, 4.8, 8.4
+   * - committed typical set, ``make logic``
+     - 9, -5, 4, -10 and 20, 5, 15, -1
+     - 6.2, 5.4, 6.2, 8.4
+
+The interim set was the committed typical set of the first attempt with its late table widened by hand to
+seven bits (11 ps added at every code and 2.6 ps a fine step), kept in the run folder only. Its runs were the
+single case under cocotb with the bench's own setup, from a script in the run folder. The committed set was
+then taken again with ``make link-parameters`` (its command, with the run folder build/runs/track/model_typical
+and one deck at a time). On it ``make logic`` (run as ``python3 benches/logic.py --rundir
+build/runs/track/logic``) passes every case, 0 bit errors in 47992 bits during the step, and the model bench's
+step run left 7.4, 5.3, 5.9 and 7.7 mV. The late code settled at 46 and 47 in the late cases (about 205 ps).
+
 Open
 ----
 
-Tracking needs a late step of a few ps held inside the decisions' spread, or another sensor, and a rule for
-whether the tracking loop should centre each slicer in its eye or hold the calibrated offset. Both are changes to
-the architecture's Offset reduction and to clkmux, and neither was attempted here.
+Tracking follows an offset that both slicers of a phase gain together. A change of the difference between
+their offsets after calibration is left as it is, and the late code is shared by the four slicers.
