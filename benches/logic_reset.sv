@@ -2,7 +2,7 @@
 
 module logic_reset;
 
-  localparam int OUTPUT_BITS = 5 + 5 + 4 + 2 + 20 + 4 + 24 + 4 + 16 + 1 + 16 + 4 + 3;
+  localparam int OUTPUT_BITS = 5 + 5 + 7 + 2 + 20 + 4 + 24 + 4 + 16 + 1 + 16 + 4 + 3;
 
   logic        wclk = 1'b0;
   logic        rst_n = 1'b0;
@@ -17,7 +17,8 @@ module logic_reset;
 
   logic        pd_clr, pre, cal, qsel, track, oclk, lock_timeout, no_code, trained;
   logic [4:0]  cph;
-  logic [3:0]  late, th_sign, tr_sign, offset_flag;
+  logic [6:0]  late;
+  logic [3:0]  th_sign, tr_sign, offset_flag;
   logic [1:0]  boost;
   logic [19:0] th_code;
   logic [23:0] tr_code;
