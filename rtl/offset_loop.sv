@@ -77,7 +77,9 @@ module offset_loop #(
 
   // The shares may differ by a quarter of the window's reads, as PRBS7 wanders that far over a long
   // window, while repeating traffic adds to a count at every word and stays out of balance.
-  assign window_tolerance = window_reads[6:2] > {1'b0, tolerance} ? window_reads[5:2] : tolerance;
+  assign window_tolerance = window_reads[6]                  ? 4'd15
+                          : window_reads[5:2] > tolerance ? window_reads[5:2]
+                          : tolerance;
 
   history_balance #(.ODD(ODD), .MINUS(MINUS)) history (
     .wclk      (wclk),
@@ -156,7 +158,8 @@ module offset_loop #(
           window_clear <= 1'b1;
         end else begin
           window_reads <= window_reads + 7'(qualified);
-          late_balance <= late_balance + 8'({1'b0, qualified & lateup & ~latedn}) - 8'({1'b0, qualified & latedn & ~lateup})
+          late_balance <= late_balance
+                        + 8'({1'b0, qualified & lateup & ~latedn}) - 8'({1'b0, qualified & latedn & ~lateup})
                         + 8'({1'b0, pair_lateup}) - 8'({1'b0, pair_latedn});
           pair_reads   <= pair_reads + 8'(qualified) + 8'(pair_lateup | pair_latedn);
         end
