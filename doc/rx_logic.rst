@@ -555,5 +555,6 @@ The plot is drawn by ``make training-trace`` from one training on the model. The
 +63 and -63 at each code, and the searches then settle at about 1230 word clocks into the offset step.
 
 The logic fault ``tests/faults/logic_vote.patch`` makes the vote filter count a read in which both outputs
-fired as an up read. Applied with ``patch -p1`` to a copy of the tree, it gives ``failures = 8`` in the same
-bench, with every offset case failing.
+fired as an up read. Applied with ``patch -p1`` to a copy of the tree (a detached ``git worktree`` of this
+design), it gives ``failures = 3`` in the same bench (settle_positive, offset_beyond_range and
+crossing_low_end), against 0 on the clean tree.
