@@ -128,6 +128,12 @@ change are those of the note clkmux late code at slow and cold.
      - 330
 
 The fine range at coarse code 4 stays within one coarse step at every corner, so the seven-bit code rises at
-every step there, and the largest gap to the next coarse code is 3.7 ps (slow). The fine bits were swept at
-coarse code 4 only, and the crossed corners were not run again. The added cells raise the delay at code 0 by about 11 ps and the supply power by about 4 µW for each
+every step there, and the largest gap to the next coarse code at the locked corners is 3.7 ps (slow). The fine
+bits were swept at coarse code 4 only.
+
+At the slow and cold crossing (``python3 -m enatrim.crossed --benches clkmux_delay --crossings slow_cold
+--rundir build/runs/track/crossed --out build/runs/track/crossed.csv --jobs 1``) the bench passes, with clk_late
+at coarse code 15 at 591.0 ps (579.0 ps before), coarse steps of 24.4 to 37.4 ps and fine steps of 1.8 to
+3.3 ps. There the fine range is 19.3 ps against a coarse step of 29.3 ps from code 4 to 5, which leaves a gap of
+about 10 ps that the late code cannot reach. The other crossings were not run again. The added cells raise the delay at code 0 by about 11 ps and the supply power by about 4 µW for each
 clkmux at typical.
