@@ -58,6 +58,10 @@ SEARCH_STEPS = 10
 SEARCH_TURNS = 2 + SEARCH_STEPS
 SEARCH_SETTLE = 2
 
+# lane transient step and maximum step
+STEP = 2e-12
+MAX_STEP = 10e-12
+
 
 class BenchError(Exception):
     pass
@@ -197,26 +201,40 @@ def sampling_edge(first_clock, phase):
 
 
 def search_plan(clock_delay, delays):
-    """Nominal slicer clock edges of the search in time order, as (time, phase, slicer, turn).
+    """Nominal slicer clock edges of the search in time order, as (time, phase, slicers, turn).
 
-    The p and m slicers of a phase take its edges in turn. A slicer's first two turns are the
-    ends of the search range and every later turn halves its bracket.
+    Both slicers of a phase take its first two edges, at the ends of the search range, because
+    they share their input. After that the p and m slicers take its edges in turn, and every
+    later turn halves the slicer's bracket.
     """
     _, first_clock = clock_sources(clock_delay)
     plan = []
     for phase in ("even", "odd"):
-        for index in range(2 * SEARCH_TURNS):
+        both = (phase + "p", phase + "m")
+        turns = [(both, 0), (both, 1)]
+        turns += [((phase + "pm"[index % 2],), 2 + index // 2) for index in range(2 * SEARCH_STEPS)]
+        for index, (slicers, turn) in enumerate(turns):
             edge = sampling_edge(first_clock, phase) + delays[phase] + (SEARCH_SETTLE + index) * CLOCK_PERIOD
-            plan.append((edge, phase, phase + "pm"[index % 2], index // 2))
+            plan.append((edge, phase, slicers, turn))
     plan.sort()
     if np.any(np.diff([edge for edge, *_ in plan]) < UI / 2):
         raise BenchError("even and odd slicer clocks lie too close for the threshold search")
     return plan
 
 
-def search_lead(plan):
-    """Time held back from the data for the search, whole words so that the word phase is kept."""
-    return WORD_PERIOD * np.ceil((plan[-1][0] + 2 * UI) / WORD_PERIOD)
+def search_lead(plan, channel_delay):
+    """Time by which the transmitter and the rst release are held back, in whole words.
+
+    Whole words keep the word phase of the data. The transmitter may start before the search
+    ends, as long as the channel delay keeps its first edge off the pads until 2 UI after the
+    last search edge.
+    """
+    first_edge = TX_DELAY - prbs.EDGE / 2 + channel_delay
+    return WORD_PERIOD * max(0.0, np.ceil((plan[-1][0] + 2 * UI - first_edge) / WORD_PERIOD))
+
+
+def level_set(levels, slicers, turn):
+    return all((slicer, turn) in levels for slicer in slicers)
 
 
 def change_time(plan, position):
@@ -228,14 +246,14 @@ def change_time(plan, position):
 
 def search_drive(plan, levels, resistance):
     """PWL corners of the search current, held after the last level set and zero after the search."""
-    times, values = [0.0], [levels[plan[0][2], 0]]
-    for position, (_, _, slicer, turn) in enumerate(plan):
-        if (slicer, turn) not in levels:
+    times, values = [0.0], [levels[plan[0][2][0], plan[0][3]]]
+    for position, (_, _, slicers, turn) in enumerate(plan):
+        if not level_set(levels, slicers, turn):
             break
         if position:
             middle = change_time(plan, position)
             times += [middle - CLOCK_EDGE / 2, middle + CLOCK_EDGE / 2]
-            values += [values[-1], levels[slicer, turn]]
+            values += [values[-1], levels[slicers[0], turn]]
     else:
         middle = plan[-1][0] + UI / 2
         times += [middle - CLOCK_EDGE / 2, middle + CLOCK_EDGE / 2]
@@ -318,12 +336,13 @@ def search_thresholds(session, plan, resistance, stop, folder):
     done = 0
     pauses = 0
     while done < len(plan):
-        pending = [position for position, (_, _, slicer, turn) in enumerate(plan) if (slicer, turn) not in levels]
+        pending = [position for position, (_, _, slicers, turn) in enumerate(plan)
+                   if not level_set(levels, slicers, turn)]
         if pending:
             pause = change_time(plan, pending[0]) - CLOCK_EDGE / 2 - UI / 4
         else:
             pause = plan[-1][0] + 2 * UI
-        command = f"tran 2p {stop:.6g} 0 10p" if pauses == 0 else "resume"
+        command = f"tran {STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}" if pauses == 0 else "resume"
         pauses += 1
         path = pathlib.Path(folder) / "search.txt"
         session.send(alter_drive(*search_drive(plan, levels, resistance)), "delete all",
@@ -333,13 +352,14 @@ def search_thresholds(session, plan, resistance, stop, folder):
         if record["time"][-1] < pause:
             raise BenchError(f"the threshold search stopped at {record['time'][-1] * 1e9:.3f} ns")
         while done < len(plan) and plan[done][0] + 2 * UI <= record["time"][-1]:
-            nominal, phase, slicer, turn = plan[done]
-            sampled, decision = edge_decision(record, nominal, phase, slicer)
-            bracket(low, high, slicer, turn, levels[slicer, turn], sampled, decision)
-            if turn + 1 < SEARCH_TURNS and (slicer, turn + 1) not in levels:
-                levels[slicer, turn + 1] = 0.5 * (low[slicer][0] + high[slicer][0])
+            nominal, phase, slicers, turn = plan[done]
+            for slicer in slicers:
+                sampled, decision = edge_decision(record, nominal, phase, slicer)
+                bracket(low, high, slicer, turn, levels[slicer, turn], sampled, decision)
+                if turn + 1 < SEARCH_TURNS and (slicer, turn + 1) not in levels:
+                    levels[slicer, turn + 1] = 0.5 * (low[slicer][0] + high[slicer][0])
             done += 1
-        if pending and (plan[pending[0]][2], plan[pending[0]][3]) not in levels:
+        if pending and not level_set(levels, *plan[pending[0]][2:]):
             raise BenchError("a threshold search level was due before the decision it rests on")
     session.send("delete all", "rusage time")
     return {slicer: 0.5 * (low[slicer][1] + high[slicer][1]) for slicer in SLICERS}, pauses
@@ -415,7 +435,7 @@ def lane_stop(name, clock_delay, compare, lead):
     release = first_clock + (RESET_CYCLES + 0.5) * CLOCK_PERIOD + lead
     arrival = TX_DELAY + lead + channel.LINES[name].delay
     words = -(-(SETTLE + compare) // 8)
-    return max(arrival, release + 3 * CLOCK_PERIOD) + (words + 1) * WORD_PERIOD + WORD_READ_DELAY
+    return max(arrival, release + 3 * CLOCK_PERIOD) + words * WORD_PERIOD + WORD_READ_DELAY
 
 
 # measurements
@@ -776,7 +796,7 @@ def run(setup, arguments):
         raise BenchError(f"rx_esd capacitance {found['esd']:.3g} F leaves no bench capacitor")
 
     plan = search_plan(clock_delay, delays)
-    lead = search_lead(plan)
+    lead = search_lead(plan, channel.LINES[name].delay)
     start = TX_DELAY + lead
     stop = lane_stop(name, clock_delay, compare, lead)
     count = int(np.ceil((stop - start) / UI)) + 2

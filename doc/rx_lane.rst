@@ -112,8 +112,10 @@ outputs               10 fF on every word bit and ``wclk``, 5 fF on every flag
 ====================  ==================================================================
 
 The data part is 16 settling and 127 compared bits in whole words, plus the channel
-delay, the divider start and one word for the latency, about 168 UI on the long channel.
-With the threshold search ahead of it the transient is 224 UI long.
+delay, the divider start and the read delay of the last word, 160 UI on the long channel.
+The first word clock edge after the data reaches the pads may come up to a word after the
+divider start, so the last compared word is presented up to a word before the end. With
+the threshold search ahead of it the transient is 208 UI long on the long channel.
 
 Codes
 ~~~~~
@@ -158,20 +160,23 @@ the slicer input. Its current is the wanted level divided by twice the CTLE outp
 resistance from the input deck, and the threshold is read from the sampled input, so that
 resistance only scales the levels.
 
-The p and m slicers of a phase take its edges in turn, so every slicer has one turn in
-two clock periods, and the level changes halfway between consecutive edges of the two
-phases. After two settling periods each slicer's first two turns lie at -300 and +300 mV
-and must decide 0 and 1. Each of its next ten turns is placed in the middle of its
-bracket, which ends 0.59 mV wide. The threshold is the middle of the sampled inputs at
-the last levels below and above it. An undecided slicer (neither output fired within
+The level changes halfway between consecutive edges of the two phases. After two settling
+periods both slicers of a phase take its first two edges together, at -300 and +300 mV,
+and each must decide 0 and 1 there. The p and m slicers then take the phase's edges in
+turn, so every slicer has one turn in two clock periods. Each of its ten following turns
+is placed in the middle of its bracket, which ends 0.59 mV wide. The threshold is the
+middle of the sampled inputs at the last levels below and above it. An undecided slicer (neither output fired within
 1.5 UI) closes the bracket at that level.
 
 The bench pauses the transient before every level that rests on a decision, reads the
 slicer outputs written so far, sets the following levels with ``alter`` and resumes. The
 current falls to zero half a UI after the last search edge, which leaves the source an
-open circuit for the data. The transmitter and the ``rst`` release are delayed by the
-search time rounded up to whole words (44.8 ns at the lane's clock delays), so the data
-meets the same clock and word phases as it would without the search. The levels are not
+open circuit for the data. The transmitter and the ``rst`` release are delayed by whole
+words, so the data meets the same clock and word phases as it would without the search.
+The delay is the shortest that keeps the transmitter's first edge off the pads until 2 UI
+after the last search edge, counting the channel's delay. The transmitter therefore starts
+before the search ends on the long channel (a delay of 38.4 ns there and 44.8 ns on the
+short channel, at the lane's clock delays at typical). The levels are not
 stepped through the CTLE because a level there does not settle within a clock period
 (its DC gain lies well below its gain at the step).
 

@@ -73,14 +73,31 @@ class FakeSession:
 THRESHOLDS = {"evenp": -0.0273, "evenm": 0.0261, "oddp": -0.0288, "oddm": 0.1432}
 
 
-def test_search_plan_alternates_phases_and_slicers():
+def test_search_plan_shares_range_ends_then_alternates_slicers():
     edges = plan()
-    assert len(edges) == 4 * lane.SEARCH_TURNS
-    assert [phase for _, phase, _, _ in edges[:4]] == ["even", "odd", "even", "odd"]
-    assert [slicer for _, _, slicer, _ in edges[:4]] == ["evenp", "oddp", "evenm", "oddm"]
+    assert len(edges) == 4 * (1 + lane.SEARCH_STEPS)
+    assert [phase for _, phase, _, _ in edges[:6]] == ["even", "odd"] * 3
+    assert [slicers for _, _, slicers, _ in edges[:4]] == [("evenp", "evenm"), ("oddp", "oddm")] * 2
+    assert [turn for *_, turn in edges[:4]] == [0, 0, 1, 1]
+    assert [slicers for _, _, slicers, _ in edges[4:8]] == [("evenp",), ("oddp",), ("evenm",), ("oddm",)]
+    assert [turn for *_, turn in edges[-4:]] == [lane.SEARCH_TURNS - 1] * 4
     assert np.all(np.diff([edge for edge, *_ in edges]) > lane.UI / 2)
-    assert lane.search_lead(edges) % lane.WORD_PERIOD == pytest.approx(0.0, abs=1e-15)
-    assert lane.search_lead(edges) > edges[-1][0] + 2 * lane.UI
+
+
+@pytest.mark.parametrize("channel_delay", [0.0, 1.07e-9, 5.0e-9, 60e-9])
+def test_search_lead_keeps_the_first_edge_off_the_pads(channel_delay):
+    edges = plan()
+    lead = lane.search_lead(edges, channel_delay)
+    first_edge = lead + lane.TX_DELAY - lane.prbs.EDGE / 2 + channel_delay
+    assert lead / lane.WORD_PERIOD == pytest.approx(round(lead / lane.WORD_PERIOD), abs=1e-9)
+    assert lead >= 0.0
+    assert first_edge >= edges[-1][0] + 2 * lane.UI
+    assert lead == 0.0 or first_edge < edges[-1][0] + 2 * lane.UI + lane.WORD_PERIOD
+
+
+def test_search_lead_shrinks_with_the_channel_delay():
+    edges = plan()
+    assert lane.search_lead(edges, 5.0e-9) == pytest.approx(lane.search_lead(edges, 0.0) - lane.WORD_PERIOD)
 
 
 def test_search_plan_refuses_coincident_clocks():
@@ -90,10 +107,11 @@ def test_search_plan_refuses_coincident_clocks():
 
 def test_search_drive_holds_levels_then_returns_to_zero():
     edges = plan()
-    levels = {(slicer, turn): 0.01 * (index + 1) for index, (_, _, slicer, turn) in enumerate(edges)}
+    levels = {(slicer, turn): 0.01 * (index + 1) for index, (_, _, slicers, turn) in enumerate(edges)
+              for slicer in slicers}
     times, currents = lane.search_drive(edges, levels, RESISTANCE)
     at_edges = np.interp([edge for edge, *_ in edges], times, currents)
-    assert at_edges == pytest.approx([levels[slicer, turn] / (2 * RESISTANCE) for _, _, slicer, turn in edges])
+    assert at_edges == pytest.approx([levels[slicers[0], turn] / (2 * RESISTANCE) for _, _, slicers, turn in edges])
     assert np.interp(edges[-1][0] + lane.UI, times, currents) == 0.0
 
 
