@@ -60,7 +60,7 @@ SEARCH_SETTLE = 2
 
 # lane transient step and maximum step
 STEP = 2e-12
-MAX_STEP = 20e-12
+MAX_STEP = 30e-12
 
 
 class BenchError(Exception):
@@ -404,8 +404,9 @@ def lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, drive):
         "cwclk wclk 0 10f",
         *[f"c{flag} {flag} 0 5f" for flag in flags],
         "",
-        "* klu instead of the default sparse solver, a fifth less cpu a time step",
+        "* klu instead of sparse, and twice the default truncation error, which moved the eye by 0.9 %",
         ".option klu",
+        ".option trtol=14",
         "",
         "* threshold search current, zero once the search is over",
         f"isearch xlane.datan xlane.datap {prbs.pwl_text(*drive)}",

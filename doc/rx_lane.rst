@@ -88,8 +88,8 @@ reads the corner header, the leaf netlist and its run folder from ``SIGNOFF_HEAD
 uses the kit header of that corner with ``build/netlist/*.spice``. The channel subcircuit
 comes from ``build/channel``, so ``make channels`` must have run.
 
-The lane transient runs with a 2 ps step and a 20 ps maximum step on ngspice's KLU
-solver.
+The lane transient runs with a 2 ps step, a 30 ps maximum step and twice ngspice's default
+truncation error tolerance (``trtol`` 14) on its KLU solver.
 
 The deck places the following around ``rx_lane``.
 
