@@ -102,7 +102,13 @@ Every offset loop then starts from trim 0. The coarse search steps 8 LSB against
 over to the fine search when the vote changes sign or is two-sided. The fine search steps 1 LSB to the lowest
 code that votes up and to the highest code that votes dn, and sets the trim to their midpoint (rounded down).
 The loop then freezes. A slicer is flagged (offset_flag) when a search needs a code beyond -63 or +63, or when
-its loop has not finished when the offset step ends. A flagged loop keeps the code it had.
+its loop has not finished when the offset step ends. A flagged loop keeps the code it had, so a slicer whose
+search runs out of range keeps the range end, which is its best code.
+
+When no slicer passes at any cph code in either scan, no search is started. Every loop is stopped at trim 0
+and flagged, so the lane leaves the offset step with defined codes. This happens when clk_cal cannot reach the
+preamble crossing (the short channel at typical and fast on the model), where a search at the scan's best code
+would only walk every trim to a range end.
 
 Trim polarity follows the trim DAC. A positive code lowers the slicer's threshold, so a one-sided up vote (only
 op fired) decreases the trim code and a one-sided dn vote increases it.

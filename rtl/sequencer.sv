@@ -263,6 +263,11 @@ module sequencer #(
                     phase          <= SCAN_HIGH;
                     probe          <= 1'b1;
                     probes_pending <= 4'hf;
+                  end else if (run_better ? run_score_next == 3'd0 : best_score == 3'd0) begin
+                    // no slicer passes at any code: stop every loop at trim 0, which flags it
+                    phase        <= FROZEN;
+                    force_enable <= 1'b0;
+                    stop         <= 1'b1;
                   end else begin
                     phase        <= CALIBRATE;
                     force_enable <= 1'b0;
