@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import itertools
 import json
 import os
 import pathlib
@@ -22,22 +23,29 @@ FULL_RANGE = 0.2
 RESOLUTION = 0.5e-3
 OPEN_SPAN = 2e-3
 SETTLE = 2
-CYCLES = 120
+
+# stop points for every task list of the one session; a sample needs about 120 periods
+CYCLES = 400
 
 # thresholds move by less than 0.5 mV from a 10 ps to a 20 ps maximum step, at a third less CPU
 STEP = 20e-12
 
-# trim transfer at codes 1 and -1, whose step is far larger than the mean, and on the coarse
-# grid out past the codes where the threshold reaches the largest calibration residue,
-# because the state machine's fine search ends there
+# trim transfer on the coarse search's grid, from code 0 toward the code that cancels the
+# offset and one grid code past it; the state machine's codes are measured in later rounds
 GRID = 8
-RESIDUE = 30e-3
-TRANSFER_HALF = 12e-3
 TRANSFER_RESOLUTION = 0.8e-3
-FIRST_STEP = 12e-3
 TRIM_ROUNDS = 3
 TRIM_END = 63
-NOMINAL_STEP = 2.5e-3
+
+# the first grid code is bracketed from a nominal step (about 0.8 mV at fast to 2.2 mV at
+# slow), the later ones from the mean step measured so far, which the DAC's compression at
+# slow leaves about 4 mV out at code 16
+NOMINAL_STEP = 1.5e-3
+FIRST_HALF = 8e-3
+TRANSFER_HALF = 6e-3
+
+# a code between two measured ones is interpolated to within about 1 mV
+INSIDE_HALF = 3e-3
 
 # the logic leaves reset at boost 2, and the offset step uses no threshold or trim DAC of the model
 RESET_BOOST = 2
@@ -63,54 +71,35 @@ def trim_sources(codes):
 
 
 def walk_lines(slicer, supply):
-    """Next code of one slicer after a task, and its bracket from the codes measured so far."""
+    """Next grid code of one slicer after a task, and its bracket from the step measured so far.
+
+    The walk leaves code 0 toward the code that cancels the offset and jumps by whole grid
+    steps to the first grid code past it, which ends the walk.
+    """
     s = slicer
     lines = [
         f"if active{s} gt 0.5",
+        f"  let next{s} = 99",
         f"  if code{s} eq 0",
         f"    let off{s} = th{s}",
-        "  end",
-        f"  let next{s} = 99",
-        f"  if walk{s} eq 1",
-        f"    if (th{s} gt {-RESIDUE:g}) & (code{s} lt 63)",
-        f"      let next{s} = code{s} + {GRID} - {GRID - 1} * (code{s} eq 0) - (code{s} eq 1)",
-        f"      if next{s} gt 63",
-        f"        let next{s} = 63",
-        "      end",
-        "    else",
-        f"      let walk{s} = -1",
-        f"      if off{s} lt {RESIDUE:g}",
-        f"        let next{s} = -1",
-        "      else",
-        f"        let walk{s} = 0",
-        "      end",
-        "    end",
+        f"    let direction{s} = (th{s} gt 0) - (th{s} le 0)",
+        f"    let next{s} = {GRID} * direction{s}",
         "  else",
-        f"    if walk{s} eq -1",
-        f"      if (th{s} lt {RESIDUE:g}) & (code{s} gt -63)",
-        f"        let next{s} = code{s} - {GRID} + (code{s} eq -1)",
-        f"        if next{s} lt -63",
-        f"          let next{s} = -63",
-        "        end",
-        "      else",
-        f"        let walk{s} = 0",
+        f"    let slope{s} = (off{s} - th{s}) / code{s}",
+        f"    let half{s} = {TRANSFER_HALF:g}",
+        f"    if (th{s} * direction{s} gt 0) & (abs(code{s}) lt {TRIM_END}) & (slope{s} gt 0)",
+        f"      let next{s} = code{s} + direction{s} * {GRID} * (floor(abs(th{s}) / ({GRID} * slope{s})) + 1)",
+        f"      if abs(next{s}) gt {TRIM_END}",
+        f"        let next{s} = {TRIM_END} * direction{s}",
         "      end",
         "    end",
         "  end",
         f"  if next{s} ne 99",
-        f"    if (code{s} eq 0) | ((next{s} lt 0) & (code{s} gt 0))",
-        f"      let pred{s} = off{s} - {FIRST_STEP:g} * ((next{s} gt 0) - (next{s} lt 0))",
-        "    else",
-        f"      if abs(code{s}) lt 1.5",
-        f"        let pred{s} = th{s} - {NOMINAL_STEP:g} * (next{s} - code{s})",
-        "      else",
-        f"        let pred{s} = off{s} + (th{s} - off{s}) * next{s} / code{s}",
-        "      end",
-        "    end",
+        f"    let pred{s} = off{s} - slope{s} * next{s}",
         f"    let code{s} = next{s}",
         *[f"    {line}" for line in phase.set_code(s, f"code{s}", supply)],
-        f"    let low{s} = pred{s} - {TRANSFER_HALF:g}",
-        f"    let high{s} = pred{s} + {TRANSFER_HALF:g}",
+        f"    let low{s} = pred{s} - half{s}",
+        f"    let high{s} = pred{s} + half{s}",
         "  else",
         f"    let active{s} = 0",
         "  end",
@@ -119,13 +108,14 @@ def walk_lines(slicer, supply):
     return lines
 
 
-def transfer_deck(setup, data, delay):
-    """Offsets at trim zero, then the trim transfer on the grid, in one paused transient."""
+def transfer_program(setup, delay):
+    """Offsets at trim zero, then the trim transfer on the grid, leaving the transient paused."""
     supply = setup["vdd"]
     variables = []
     for slicer in SLICERS:
-        variables += [f"let walk{slicer} = 1", f"let off{slicer} = 0", f"let next{slicer} = 0",
-                      f"let pred{slicer} = 0"]
+        variables += [f"let direction{slicer} = 1", f"let off{slicer} = 0", f"let next{slicer} = 0",
+                      f"let pred{slicer} = 0", f"let slope{slicer} = {NOMINAL_STEP:g}",
+                      f"let half{slicer} = {FIRST_HALF:g}"]
     task_end = []
     for slicer in SLICERS:
         task_end += walk_lines(slicer, supply)
@@ -139,36 +129,67 @@ def transfer_deck(setup, data, delay):
         "end",
     ]
     brackets = {slicer: (-SEARCH_RANGE, SEARCH_RANGE) for slicer in SLICERS}
-    program = phase.search_program(setup, delay, STEP, CYCLES, SETTLE, brackets, {"p": 0, "m": 0},
-                                   RESOLUTION, FULL_RANGE, variables, task_end)
+    return phase.search_program(setup, delay, STEP, CYCLES, SETTLE, brackets, {"p": 0, "m": 0},
+                                RESOLUTION, FULL_RANGE, variables, task_end, trail=trail_name(0))
+
+
+def phase_deck(setup, data):
+    """The phase with its surroundings and no control section; the session drives it."""
     lines = [
         "Enatrim dfe phase, slicer offsets and trim transfer",
         *phase.phase_lines(setup, False, controls(), trim_sources({"p": 0, "m": 0}), data, 0.0),
-        ".control",
-        *program,
-        ".endc",
+        "",
+        "* klu takes a quarter less cpu here and gave the same decisions at slow",
+        ".option klu",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def trimmed_deck(setup, data, delay, codes, brackets, active):
-    program = phase.search_program(setup, delay, STEP, CYCLES, SETTLE, brackets, codes, RESOLUTION,
-                                   FULL_RANGE, task_end=["let stage = 3"], active=active)
-    lines = [
-        "Enatrim dfe phase, slicer offsets at the trim codes",
-        *phase.phase_lines(setup, False, controls(), trim_sources(codes), data, 0.0),
-        ".control",
-        *program,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def trail_name(batch):
+    return f"trail{batch}.txt"
 
 
-def measured(log, half, resolution):
-    spice.numbers(log, ["search_done"])
-    found = decision.thresholds(decision.read_trail(log), half, resolution, OPEN_SPAN)
+def task_program(setup, delay, tasks, batch):
+    """Thresholds at the codes of each task in turn, the two slicers of a task together.
+
+    A task is a dict of slicer to (code, bracket, resolution); a slicer left out is idle.
+    """
+    supply = setup["vdd"]
+
+    def start(task):
+        codes = {slicer: task[slicer][0] if slicer in task else 0 for slicer in SLICERS}
+        brackets = {slicer: task[slicer][1] if slicer in task else (0.0, 0.0) for slicer in SLICERS}
+        resolution = min(task[slicer][2] for slicer in task)
+        return codes, brackets, resolution, tuple(slicer for slicer in SLICERS if slicer in task)
+
+    def settings(task):
+        codes, brackets, resolution, active = start(task)
+        lines = [f"let res = {resolution:g}", *phase.task_reset()]
+        for slicer in SLICERS:
+            lines += [f"let low{slicer} = {brackets[slicer][0]:g}", f"let high{slicer} = {brackets[slicer][1]:g}",
+                      f"let active{slicer} = {int(slicer in active)}"]
+            if slicer in active:
+                lines += [f"let code{slicer} = {codes[slicer]}", *phase.set_code(slicer, f"code{slicer}", supply)]
+        return lines
+
+    task_end = ["let task = task + 1", "let count = 0", "let stage = 2"]
+    for index, task in enumerate(tasks[1:], start=1):
+        task_end += [f"if task eq {index}", *[f"  {line}" for line in settings(task)], "end"]
+    task_end += [f"if task ge {len(tasks)}", "  let stage = 3", "end"]
+    codes, brackets, resolution, active = start(tasks[0])
+    lines = ["let task = 0"]
+    lines += phase.search_resume(brackets, {slicer: codes[slicer] for slicer in SLICERS}, resolution, supply,
+                                 active)
+    lines += phase.search_loop(delay, CYCLES, SETTLE, FULL_RANGE, task_end, trail=trail_name(batch))
+    return lines
+
+
+def measured(text, half, resolution):
+    """Thresholds of every slicer and code in the trail of one finished task list."""
+    if not re.search(r"^search_done = 1$", text, re.MULTILINE):
+        raise BenchError("the task list did not finish")
+    found = decision.thresholds(decision.read_trail(text), half, resolution, OPEN_SPAN)
     thresholds = {slicer: {} for slicer in SLICERS}
     for (index, code), value in found.items():
         if index not in (0, 1):
@@ -183,6 +204,19 @@ def predicted(transfer, offset, code):
     if not codes[0] <= code <= codes[-1]:
         return None
     return offset + float(np.interp(code, codes, [transfer[value] for value in codes]))
+
+
+def expected(transfer, offset, code):
+    """Threshold at a code, continued past the grid with the mean step of its outermost code."""
+    inside = predicted(transfer, offset, code)
+    if inside is not None:
+        return inside
+    outer = max((value for value in transfer if value * code > 0), key=abs, default=None)
+    if outer is None:
+        outer = max(transfer, key=abs)
+    if outer == 0:
+        return offset - NOMINAL_STEP * code
+    return offset + transfer[outer] * code / outer
 
 
 def nearest_codes(offsets, transfers):
@@ -268,19 +302,72 @@ def trim_codes(setup, arguments, offsets, transfers):
     return dict(zip(SLICERS, values))
 
 
-def measure_codes(setup, data, delay, codes, missing, offsets, transfers, folder):
-    """Thresholds of the missing slicers at these codes, added to their transfers."""
-    brackets = {}
+def code_tasks(wanted, offsets, transfers):
+    """Tasks for every wanted code not yet in the transfer, the two slicers paired.
+
+    wanted holds code sets in order of need, each with its resolution; a code is measured once.
+    Both slicers decide on every input level, so the codes whose brackets overlap most are
+    paired, and each pair saves a settling period.
+    """
+    queues = {slicer: [] for slicer in SLICERS}
+    for codes, resolution in wanted:
+        for slicer in SLICERS:
+            code = codes[slicer]
+            queued = [entry[0] for entry in queues[slicer]]
+            if code in transfers[slicer] or code in queued:
+                continue
+            guess = expected(transfers[slicer], offsets[slicer], code)
+            half = TRANSFER_HALF if predicted(transfers[slicer], offsets[slicer], code) is None else INSIDE_HALF
+            queues[slicer].append((code, (guess - half, guess + half), resolution))
+    longer, shorter = sorted(SLICERS, key=lambda slicer: -len(queues[slicer]))
+
+    def overlap(first, second):
+        return max(0.0, min(first[1][1], second[1][1]) - max(first[1][0], second[1][0]))
+
+    order = max(itertools.permutations(range(len(queues[longer]))),
+                key=lambda order: sum(overlap(queues[longer][index], entry)
+                                      for index, entry in zip(order, queues[shorter])))
+    tasks = []
+    for position, index in enumerate(order):
+        task = {longer: queues[longer][index]}
+        if position < len(queues[shorter]):
+            task[shorter] = queues[shorter][position]
+        tasks.append(task)
+    return tasks
+
+
+def run_tasks(session, setup, delay, tasks, batch, offsets, transfers):
+    """Measure the tasks in the paused session and add their thresholds to the transfers."""
+    session.send(*task_program(setup, delay, tasks, batch))
+    text = read_trail(session.rundir / trail_name(batch))
+    found = measured(text, 0.5 * setup["vdd"], TRANSFER_RESOLUTION)
     for slicer in SLICERS:
-        guess = predicted(transfers[slicer], offsets[slicer], codes[slicer])
-        brackets[slicer] = ((-FULL_RANGE, FULL_RANGE) if guess is None
-                            else (guess - TRANSFER_HALF, guess + TRANSFER_HALF))
-    log = spice.run(trimmed_deck(setup, data, delay, codes, brackets, missing), folder, paused=True)
-    after = measured(log, 0.5 * setup["vdd"], RESOLUTION)
-    for slicer in missing:
-        if list(after[slicer]) != [codes[slicer]]:
-            raise BenchError(f"slicer {slicer} was measured at codes {list(after[slicer])}")
-        transfers[slicer][codes[slicer]] = after[slicer][codes[slicer]] - offsets[slicer]
+        asked = sorted(task[slicer][0] for task in tasks if slicer in task)
+        if sorted(found[slicer]) != asked:
+            raise BenchError(f"slicer {slicer} was measured at codes {sorted(found[slicer])}, not {asked}")
+        for code, value in found[slicer].items():
+            transfers[slicer][code] = value - offsets[slicer]
+
+
+def read_trail(path):
+    try:
+        return pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no trail from the session: {error}") from error
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def process_seconds(pid):
+    """User and system CPU seconds of a running process, None where /proc cannot tell."""
+    try:
+        fields = pathlib.Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return None
 
 
 def run(setup, arguments):
@@ -288,47 +375,67 @@ def run(setup, arguments):
         raise BenchError("--trim is for development runs only")
     rundir = setup["rundir"]
     half = 0.5 * setup["vdd"]
+    began = child_seconds()
     data = phase.ctle_output(setup)
     delay = phase.slicer_clock_delay(setup, False, controls())
+    cpu = {"setup_s": child_seconds() - began, "logic_s": 0.0}
 
-    # offsets and transfer, beside the model's decks when two workers are allowed
+    # offsets and transfer in one session, which stays paused for the codes reached; the
+    # model's decks run beside it when two workers are allowed, before it otherwise
     workers = 2 if int(os.environ.get("ENATRIM_LINK_WORKERS", "2")) > 1 else 1
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        session = pool.submit(spice.run, transfer_deck(setup, data, delay), rundir / "transfer", paused=True)
-        model = None if arguments.trim else pool.submit(model_parameters, setup)
-        log = session.result()
-        parameters = model and model.result()
-    found = measured(log, half, TRANSFER_RESOLUTION)
-    offsets, transfers = {}, {}
-    for slicer in SLICERS:
-        if 0 not in found[slicer] or len(found[slicer]) < 2:
-            raise BenchError(f"slicer {slicer} has no offset or no trim transfer")
-        offsets[slicer] = found[slicer][0]
-        transfers[slicer] = {code: value - offsets[slicer] for code, value in found[slicer].items()}
-
-    # offsets at the codes that the state machine reaches, every new code measured and
-    # added to the transfer until it picks measured codes only
-    reached = None
-    for round_index in range(TRIM_ROUNDS + 1):
-        if arguments.trim:
-            codes = trim_codes(setup, arguments, offsets, transfers)
-            wanted = [codes]
-        else:
-            codes, reached, ends = state_machine(setup, parameters, offsets, transfers, round_index)
-            wanted = [codes, {slicer: ends[slicer][0] for slicer in SLICERS},
-                      {slicer: ends[slicer][1] for slicer in SLICERS}]
+    parameters = None
+    if not arguments.trim and workers == 1:
+        parameters = model_parameters(setup)
+    session = spice.Session(phase_deck(setup, data), rundir / "phase", minutes=90)
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            model = pool.submit(model_parameters, setup) if not (arguments.trim or parameters) else None
+            session.send(*transfer_program(setup, delay))
+            session_seconds = [process_seconds(session.process.pid)]
+            parameters = model.result() if model else parameters
+        found = measured(read_trail(session.rundir / trail_name(0)), half, TRANSFER_RESOLUTION)
+        offsets, transfers = {}, {}
         for slicer in SLICERS:
-            phase.signed(codes[slicer], 6)
-        if all(chosen[slicer] in transfers[slicer] for chosen in wanted for slicer in SLICERS):
-            break
-        if round_index == TRIM_ROUNDS:
-            raise BenchError(f"the state machine still moved to new codes after {TRIM_ROUNDS} rounds")
-        for layer, chosen in enumerate(wanted):
-            missing = tuple(slicer for slicer in SLICERS if chosen[slicer] not in transfers[slicer])
-            if missing:
-                measure_codes(setup, data, delay, chosen, missing, offsets, transfers,
-                              rundir / f"trimmed{round_index}_{layer}")
+            if 0 not in found[slicer] or len(found[slicer]) < 2:
+                raise BenchError(f"slicer {slicer} has no offset or no trim transfer")
+            offsets[slicer] = found[slicer][0]
+            transfers[slicer] = {code: value - offsets[slicer] for code, value in found[slicer].items()}
+
+        # offsets at the codes that the state machine reaches, every new code measured and
+        # added to the transfer until it picks measured codes only
+        reached = None
+        for round_index in range(TRIM_ROUNDS + 1):
+            if arguments.trim:
+                codes = trim_codes(setup, arguments, offsets, transfers)
+                wanted = [(codes, RESOLUTION)]
+            else:
+                logic_began = child_seconds()
+                codes, reached, ends = state_machine(setup, parameters, offsets, transfers, round_index)
+                cpu["logic_s"] += child_seconds() - logic_began
+                wanted = [(codes, RESOLUTION), ({slicer: ends[slicer][0] for slicer in SLICERS}, TRANSFER_RESOLUTION),
+                          ({slicer: ends[slicer][1] for slicer in SLICERS}, TRANSFER_RESOLUTION)]
+            for slicer in SLICERS:
+                phase.signed(codes[slicer], 6)
+            tasks = code_tasks(wanted, offsets, transfers)
+            if not tasks:
+                break
+            if round_index == TRIM_ROUNDS:
+                raise BenchError(f"the state machine still moved to new codes after {TRIM_ROUNDS} rounds")
+            run_tasks(session, setup, delay, tasks, round_index + 1, offsets, transfers)
+            session_seconds.append(process_seconds(session.process.pid))
+    except BaseException:
+        session.abort()
+        raise
+    session.close()
     trimmed = {slicer: offsets[slicer] + transfers[slicer][codes[slicer]] for slicer in SLICERS}
+
+    # the session's own CPU after its first and last task lists
+    cpu["model_s"] = parameters["cost"]["cpu_s"] if parameters else 0.0
+    cpu["transfer_s"] = session_seconds[0]
+    known = None not in session_seconds
+    cpu["trimmed_s"] = session_seconds[-1] - session_seconds[0] if known else None
+    cpu["task_lists"] = len(session_seconds)
+    cpu["total_s"] = child_seconds() - began
 
     before_mv = decision.worst([abs(value) for value in offsets.values()]) * 1e3
     after_mv = decision.worst([abs(value) for value in trimmed.values()]) * 1e3
@@ -341,7 +448,8 @@ def run(setup, arguments):
         "trim_codes": codes,
         "rounds": round_index,
         "trimmed_mv": {slicer: value * 1e3 for slicer, value in trimmed.items()},
-        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime,
+        "cpu_s": cpu["total_s"],
+        "cpu_split_s": cpu,
     }
     if reached:
         results["state_machine"] = {"model_slicers": list(MODEL_SLICERS), "trims": reached["trims"],
@@ -353,6 +461,8 @@ def run(setup, arguments):
     (rundir / "results.json").write_text(json.dumps(results, indent=2) + "\n")
     print(f"before_mv = {before_mv:.2f}")
     print(f"after_mv = {after_mv:.2f}")
+    print("cpu s: " + ", ".join(f"{name[:-2]} {value:.0f}" if value is not None else f"{name[:-2]} unknown"
+                                for name, value in cpu.items() if name.endswith("_s")))
 
 
 def main():

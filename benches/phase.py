@@ -279,7 +279,7 @@ def set_code(slicer, variable, supply_level):
 # bisection of both slicers on the one input, one decision a clock period
 
 def search_program(setup, delay, step, cycles, settle, brackets, codes, resolution, full_range,
-                   variables=(), task_end=(), cases=(), finish=(), active=SLICERS):
+                   variables=(), task_end=(), cases=(), finish=(), active=SLICERS, trail=None):
     """Control lines of a paused transient that steps the input once a period.
 
     Every period both slicers decide on the same input. In stage 1 the input is the middle
@@ -287,6 +287,7 @@ def search_program(setup, delay, step, cycles, settle, brackets, codes, resoluti
     ends when both brackets are within resolution; task_end then sets the next task (stage 2,
     one period to settle new codes), the cases (stage 5) or the end (stage 3). A bracket
     that never saw one of the two decisions is searched again once over full_range.
+    trail names a file for the trail lines instead of the log.
     """
     first_edge = CLOCK_START + delay
     stops = [first_edge + index * PERIOD + STOP_AFTER for index in range(cycles)]
@@ -313,6 +314,34 @@ def search_program(setup, delay, step, cycles, settle, brackets, codes, resoluti
     lines += [
         f"alter vlevel dc = $&applied",
         f"tran {step:g} {stops[-1] + 0.1e-9:.6g}",
+    ]
+    return lines + search_loop(delay, cycles, settle, full_range, task_end, cases, finish, trail)
+
+
+def search_resume(brackets, codes, resolution, supply, active=SLICERS):
+    """Control lines that start a new task list in a transient left paused by search_loop.
+
+    The codes of the active slicers are set and one period settles them, as between the
+    tasks of one list.
+    """
+    lines = ["let stage = 2", "let count = 0", f"let res = {resolution:g}", *task_reset()]
+    for slicer in SLICERS:
+        low, high = brackets[slicer]
+        lines += [f"let low{slicer} = {low:g}", f"let high{slicer} = {high:g}",
+                  f"let active{slicer} = {int(slicer in active)}"]
+        if slicer in active:
+            lines += [f"let code{slicer} = {codes[slicer]}", *set_code(slicer, f"code{slicer}", supply)]
+    first = brackets[active[0]]
+    lines += [f"let applied = {0.5 * (first[0] + first[1]):g}", "alter vlevel dc = $&applied",
+              "resume", "let k = k + 1"]
+    return lines
+
+
+def search_loop(delay, cycles, settle, full_range, task_end=(), cases=(), finish=(), trail=None):
+    """The loop of search_program, which breaks with the transient paused once a task list is done."""
+    first_edge = CLOCK_START + delay
+    target = f" >> {trail}" if trail else ""
+    lines = [
         f"while k lt {cycles}",
         f"  let edge = {first_edge:.6g} + k * {PERIOD:g}",
         f"  let finish = edge + {STOP_AFTER:g}",
@@ -324,7 +353,7 @@ def search_program(setup, delay, step, cycles, settle, brackets, codes, resoluti
     for index, slicer in enumerate(SLICERS):
         lines += [
             f"    if active{slicer} gt 0.5",
-            f"      echo trail {index} $&code{slicer} $&applied $&op{slicer} $&on{slicer}",
+            f"      echo trail {index} $&code{slicer} $&applied $&op{slicer} $&on{slicer}{target}",
             f"      if (applied gt low{slicer}) & (applied lt high{slicer})",
             f"        if op{slicer} gt on{slicer}",
             f"          let high{slicer} = applied",
@@ -402,7 +431,7 @@ def search_program(setup, delay, step, cycles, settle, brackets, codes, resoluti
         "  let k = k + 1",
         "end",
         "if stage eq 3",
-        "  echo search_done = 1",
+        f"  echo search_done = 1{target}",
         "end",
         "rusage time",
         *finish,

@@ -55,3 +55,90 @@ def test_nominal_header_drops_only_the_mismatch_library():
     nominal = offset.nominal_header(header)
     assert nominal == header.replace("mos_ff_mismatch", "mos_ff")
     assert offset.nominal_header(nominal) == nominal
+
+
+def test_expected_inside_and_past_the_grid():
+    transfer = {0: 0.0, 8: -0.028, 16: -0.054, -8: 0.030}
+    assert offset.expected(transfer, 0.005, 4) == pytest.approx(0.005 - 0.014)
+    assert offset.expected(transfer, 0.005, 24) == pytest.approx(0.005 - 0.081)
+    assert offset.expected(transfer, 0.005, -16) == pytest.approx(0.005 + 0.060)
+
+
+def test_expected_mirrors_a_sign_without_codes():
+    transfer = {0: 0.0, 16: -0.032}
+    assert offset.expected(transfer, -0.002, -8) == pytest.approx(-0.002 + 0.016)
+    assert offset.expected({0: 0.0}, 0.0, 10) == pytest.approx(-10 * offset.NOMINAL_STEP)
+
+
+def test_code_tasks_pair_the_slicers_and_skip_measured_codes():
+    transfers = {"p": {0: 0.0, 8: -0.024}, "m": {0: 0.0, -8: 0.024}}
+    offsets = {"p": 0.010, "m": -0.004}
+    wanted = [({"p": 3, "m": -1}, 0.5e-3), ({"p": 0, "m": -3}, 0.8e-3), ({"p": 12, "m": -1}, 0.8e-3)]
+    tasks = offset.code_tasks(wanted, offsets, transfers)
+    assert [{slicer: entry[0] for slicer, entry in task.items()} for task in tasks] == [
+        {"p": 3, "m": -1}, {"p": 12, "m": -3}]
+    assert tasks[0]["p"][2] == 0.5e-3 and tasks[1]["m"][2] == 0.8e-3
+
+    # inside the grid the bracket is narrow, past it wide
+    low, high = tasks[0]["p"][1]
+    assert 0.5 * (low + high) == pytest.approx(0.010 - 0.009)
+    assert high - low == pytest.approx(2 * offset.INSIDE_HALF)
+    low, high = tasks[0]["m"][1]
+    assert 0.5 * (low + high) == pytest.approx(-0.004 + 0.003)
+    low, high = tasks[1]["p"][1]
+    assert 0.5 * (low + high) == pytest.approx(0.010 - 0.036)
+    assert high - low == pytest.approx(2 * offset.TRANSFER_HALF)
+
+
+@pytest.mark.parametrize("order", [(12, 2), (2, 12)])
+def test_code_tasks_pair_the_overlapping_brackets(order):
+    transfers = {"p": {0: 0.0, 16: -0.032}, "m": {0: 0.0, -16: 0.032}}
+    offsets = {"p": 0.010, "m": -0.004}
+    wanted = [({"p": order[0], "m": -6}, 0.5e-3), ({"p": order[1], "m": -6}, 0.8e-3)]
+    tasks = offset.code_tasks(wanted, offsets, transfers)
+    codes = [{slicer: entry[0] for slicer, entry in task.items()} for task in tasks]
+    assert {"p": 2, "m": -6} in codes and {"p": 12} in codes and len(codes) == 2
+
+
+def test_code_tasks_empty_when_every_code_is_measured():
+    transfers = {"p": {0: 0.0, 8: -0.024}, "m": {0: 0.0, 8: -0.024}}
+    wanted = [({"p": 8, "m": 0}, 0.5e-3)]
+    assert offset.code_tasks(wanted, {"p": 0.0, "m": 0.0}, transfers) == []
+
+
+def trail_text(lines, done=True):
+    text = "".join(f"trail {slicer} {code} {level:g} {op:g} {on:g}\n" for slicer, code, level, op, on in lines)
+    return text + ("search_done = 1\n" if done else "")
+
+
+def test_measured_reads_each_slicer_and_code():
+    text = trail_text([(0, 0, 0.010, 1.2, 0.0), (0, 0, 0.0096, 0.0, 1.2), (1, 8, -0.020, 1.2, 0.0),
+                       (1, 8, -0.0206, 0.0, 1.2)])
+    found = offset.measured(text, 0.6, 0.8e-3)
+    assert found["p"][0] == pytest.approx(0.0098)
+    assert found["m"][8] == pytest.approx(-0.0203)
+
+
+def test_measured_refuses_an_unfinished_or_garbled_trail():
+    lines = [(0, 0, 0.010, 1.2, 0.0), (0, 0, 0.0096, 0.0, 1.2)]
+    with pytest.raises(BenchError):
+        offset.measured(trail_text(lines, done=False), 0.6, 0.8e-3)
+    with pytest.raises(ValueError):
+        offset.measured(trail_text(lines) + "trail 0 0 x 1.2 0\n", 0.6, 0.8e-3)
+    with pytest.raises(BenchError):
+        offset.measured(trail_text([(2, 0, 0.010, 1.2, 0.0), (2, 0, 0.0096, 0.0, 1.2)]), 0.6, 0.8e-3)
+
+
+def test_process_seconds_of_this_process(tmp_path):
+    import os
+    import resource
+
+    total = sum(value * value for value in range(2_000_000))
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    found = offset.process_seconds(os.getpid())
+    assert total > 0 and usage.ru_utime + usage.ru_stime > 0.1
+    assert found == pytest.approx(usage.ru_utime + usage.ru_stime, abs=0.05)
+
+
+def test_process_seconds_of_no_process():
+    assert offset.process_seconds(2 ** 31) is None
