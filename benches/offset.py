@@ -18,13 +18,14 @@ from phase import BenchError, SLICERS
 
 from enatrim import decision, link, spice
 
-SEARCH_RANGE = 0.127
+# an offset beyond the first bracket is found by the one search over the full range
+SEARCH_RANGE = 0.032
 FULL_RANGE = 0.2
 RESOLUTION = 0.5e-3
 OPEN_SPAN = 2e-3
 SETTLE = 2
 
-# stop points for every task list of the one session; a sample needs about 120 periods
+# stop points for every task list of the one session; a sample needs about 60 periods
 CYCLES = 400
 
 # thresholds move by less than 0.5 mV from a 10 ps to a 20 ps maximum step, at a third less CPU
@@ -33,7 +34,7 @@ STEP = 20e-12
 # trim transfer on the coarse search's grid, from code 0 toward the code that cancels the
 # offset and one grid code past it; the state machine's codes are measured in later rounds
 GRID = 8
-TRANSFER_RESOLUTION = 0.8e-3
+TRANSFER_RESOLUTION = 1e-3
 TRIM_ROUNDS = 3
 TRIM_END = 63
 
