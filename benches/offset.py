@@ -38,7 +38,7 @@ TRANSFER_RESOLUTION = 1e-3
 TRIM_ROUNDS = 3
 TRIM_END = 63
 
-# the first grid code is bracketed from a nominal step (about 0.8 mV at fast to 2.2 mV at
+# the first grid code is bracketed from a nominal step (about 1 mV at fast to 2.2 mV at
 # slow), the later ones from the mean step measured so far, which the DAC's compression at
 # slow leaves about 4 mV out at code 16
 NOMINAL_STEP = 1.5e-3
@@ -47,6 +47,11 @@ TRANSFER_HALF = 6e-3
 
 # a code between two measured ones is interpolated to within about 1 mV
 INSIDE_HALF = 3e-3
+
+# the search ends enter the model's votes only, so they are taken coarser, and not at all
+# where measured codes at most 4 apart bracket them (interpolated to about 0.3 mV)
+END_RESOLUTION = 1.5e-3
+END_SPAN = 4
 
 # the logic leaves reset at boost 2, and the offset step uses no threshold or trim DAC of the model
 RESET_BOOST = 2
@@ -303,19 +308,30 @@ def trim_codes(setup, arguments, offsets, transfers):
     return dict(zip(SLICERS, values))
 
 
+def close(transfer, code, span):
+    """True where measured codes no more than span apart lie on both sides of the code."""
+    if span is None:
+        return False
+    below = [value for value in transfer if value < code]
+    above = [value for value in transfer if value > code]
+    return bool(below and above) and min(above) - max(below) <= span
+
+
 def code_tasks(wanted, offsets, transfers):
     """Tasks for every wanted code not yet in the transfer, the two slicers paired.
 
-    wanted holds code sets in order of need, each with its resolution; a code is measured once.
+    wanted holds code sets in order of need, each with its resolution and the span of measured
+    codes around it within which it is interpolated instead (None to measure it always); a code
+    is measured once.
     Both slicers decide on every input level, so the codes whose brackets overlap most are
     paired, and each pair saves a settling period.
     """
     queues = {slicer: [] for slicer in SLICERS}
-    for codes, resolution in wanted:
+    for codes, resolution, span in wanted:
         for slicer in SLICERS:
             code = codes[slicer]
             queued = [entry[0] for entry in queues[slicer]]
-            if code in transfers[slicer] or code in queued:
+            if code in transfers[slicer] or code in queued or close(transfers[slicer], code, span):
                 continue
             guess = expected(transfers[slicer], offsets[slicer], code)
             half = TRANSFER_HALF if predicted(transfers[slicer], offsets[slicer], code) is None else INSIDE_HALF
@@ -408,13 +424,14 @@ def run(setup, arguments):
         for round_index in range(TRIM_ROUNDS + 1):
             if arguments.trim:
                 codes = trim_codes(setup, arguments, offsets, transfers)
-                wanted = [(codes, RESOLUTION)]
+                wanted = [(codes, RESOLUTION, None)]
             else:
                 logic_began = child_seconds()
                 codes, reached, ends = state_machine(setup, parameters, offsets, transfers, round_index)
                 cpu["logic_s"] += child_seconds() - logic_began
-                wanted = [(codes, RESOLUTION), ({slicer: ends[slicer][0] for slicer in SLICERS}, TRANSFER_RESOLUTION),
-                          ({slicer: ends[slicer][1] for slicer in SLICERS}, TRANSFER_RESOLUTION)]
+                wanted = [(codes, RESOLUTION, None),
+                          ({slicer: ends[slicer][0] for slicer in SLICERS}, END_RESOLUTION, END_SPAN),
+                          ({slicer: ends[slicer][1] for slicer in SLICERS}, END_RESOLUTION, END_SPAN)]
             for slicer in SLICERS:
                 phase.signed(codes[slicer], 6)
             tasks = code_tasks(wanted, offsets, transfers)

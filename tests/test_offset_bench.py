@@ -73,7 +73,7 @@ def test_expected_mirrors_a_sign_without_codes():
 def test_code_tasks_pair_the_slicers_and_skip_measured_codes():
     transfers = {"p": {0: 0.0, 8: -0.024}, "m": {0: 0.0, -8: 0.024}}
     offsets = {"p": 0.010, "m": -0.004}
-    wanted = [({"p": 3, "m": -1}, 0.5e-3), ({"p": 0, "m": -3}, 0.8e-3), ({"p": 12, "m": -1}, 0.8e-3)]
+    wanted = [({"p": 3, "m": -1}, 0.5e-3, None), ({"p": 0, "m": -3}, 0.8e-3, 4), ({"p": 12, "m": -1}, 0.8e-3, 4)]
     tasks = offset.code_tasks(wanted, offsets, transfers)
     assert [{slicer: entry[0] for slicer, entry in task.items()} for task in tasks] == [
         {"p": 3, "m": -1}, {"p": 12, "m": -3}]
@@ -94,7 +94,7 @@ def test_code_tasks_pair_the_slicers_and_skip_measured_codes():
 def test_code_tasks_pair_the_overlapping_brackets(order):
     transfers = {"p": {0: 0.0, 16: -0.032}, "m": {0: 0.0, -16: 0.032}}
     offsets = {"p": 0.010, "m": -0.004}
-    wanted = [({"p": order[0], "m": -6}, 0.5e-3), ({"p": order[1], "m": -6}, 0.8e-3)]
+    wanted = [({"p": order[0], "m": -6}, 0.5e-3, None), ({"p": order[1], "m": -6}, 0.8e-3, None)]
     tasks = offset.code_tasks(wanted, offsets, transfers)
     codes = [{slicer: entry[0] for slicer, entry in task.items()} for task in tasks]
     assert {"p": 2, "m": -6} in codes and {"p": 12} in codes and len(codes) == 2
@@ -102,8 +102,27 @@ def test_code_tasks_pair_the_overlapping_brackets(order):
 
 def test_code_tasks_empty_when_every_code_is_measured():
     transfers = {"p": {0: 0.0, 8: -0.024}, "m": {0: 0.0, 8: -0.024}}
-    wanted = [({"p": 8, "m": 0}, 0.5e-3)]
+    wanted = [({"p": 8, "m": 0}, 0.5e-3, None)]
     assert offset.code_tasks(wanted, {"p": 0.0, "m": 0.0}, transfers) == []
+
+
+def test_code_tasks_leave_out_ends_between_close_codes():
+    transfers = {"p": {0: 0.0, 8: -0.024, 13: -0.039, 16: -0.048}, "m": {0: 0.0, -8: 0.024}}
+    offsets = {"p": 0.020, "m": 0.0}
+    wanted = [({"p": 9, "m": -1}, 0.5e-3, None), ({"p": 15, "m": -5}, 1.5e-3, 4),
+              ({"p": 14, "m": -2}, 1.5e-3, 2)]
+    tasks = offset.code_tasks(wanted, offsets, transfers)
+    codes = sorted((slicer, entry[0]) for task in tasks for slicer, entry in task.items())
+    assert codes == [("m", -5), ("m", -2), ("m", -1), ("p", 9), ("p", 14)]
+
+
+def test_close_needs_measured_codes_on_both_sides():
+    transfer = {0: 0.0, 8: -0.024, 12: -0.036}
+    assert offset.close(transfer, 10, 4)
+    assert not offset.close(transfer, 10, 3)
+    assert not offset.close(transfer, 4, 4)
+    assert not offset.close(transfer, 14, 40)
+    assert not offset.close(transfer, 10, None)
 
 
 def trail_text(lines, done=True):
