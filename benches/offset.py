@@ -357,7 +357,8 @@ def run_tasks(session, setup, delay, tasks, batch, offsets, transfers):
     """Measure the tasks in the paused session and add their thresholds to the transfers."""
     session.send(*task_program(setup, delay, tasks, batch))
     text = read_trail(session.rundir / trail_name(batch))
-    found = measured(text, 0.5 * setup["vdd"], TRANSFER_RESOLUTION)
+    coarsest = max(entry[2] for task in tasks for entry in task.values())
+    found = measured(text, 0.5 * setup["vdd"], coarsest)
     for slicer in SLICERS:
         asked = sorted(task[slicer][0] for task in tasks if slicer in task)
         if sorted(found[slicer]) != asked:
