@@ -195,7 +195,8 @@ def measured(text, half, resolution):
     """Thresholds of every slicer and code in the trail of one finished task list."""
     if not re.search(r"^search_done = 1$", text, re.MULTILINE):
         raise BenchError("the task list did not finish")
-    found = decision.thresholds(decision.read_trail(text), half, resolution, OPEN_SPAN)
+    # the trail prints six digits, so a bracket of exactly the resolution can read a little wider
+    found = decision.thresholds(decision.read_trail(text), half, resolution * 1.01, OPEN_SPAN)
     thresholds = {slicer: {} for slicer in SLICERS}
     for (index, code), value in found.items():
         if index not in (0, 1):

@@ -138,6 +138,13 @@ def test_measured_reads_each_slicer_and_code():
     assert found["m"][8] == pytest.approx(-0.0203)
 
 
+def test_measured_takes_a_bracket_of_exactly_the_resolution():
+    text = trail_text([(1, -5, 0.0115249, 0.04, 1.12), (1, -5, 0.0130249, 1.10, 0.04)])
+    assert offset.measured(text, 0.6, 1.5e-3)["m"][-5] == pytest.approx(0.0122749)
+    with pytest.raises(ValueError):
+        offset.measured(text, 0.6, 0.75e-3)
+
+
 def test_measured_refuses_an_unfinished_or_garbled_trail():
     lines = [(0, 0, 0.010, 1.2, 0.0), (0, 0, 0.0096, 0.0, 1.2)]
     with pytest.raises(BenchError):

@@ -31,3 +31,64 @@ Result
 ------
 
 The third version reached codes 3 and 0 after two further rounds, and ``after_mv`` is 3.32 mV (Enatrim DFE phase, Resolve and offset results). The search ends are measured now, but the codes inside the search are still interpolated, so a carry between them can still move a vote on the model that the circuit would not move. The midpoint in code remains a property of the logic, and its error grows with the residue at the chosen cph and with the trim DAC's departure from a straight line. At typical, seed 2, the p slicer's offset was -2.23 mV at code 0. Its fine search ran from -9 to 8, and the midpoint rounded down sent it to code -1, which is 7.94 mV after trim because the first step is 10.2 mV. The row is met there, but the stretch limit of 5 mV is not. At slow, seed 1, the same happened to the m slicer (0.25 mV at code 0, search from -14 to 13, code -1 at 11.87 mV), and the row is missed with ``after_mv = 11.87``. The cause lies in the logic's rounding and the trim DAC's first step (the trim DAC's first step note), and neither was changed here. A midpoint rounded toward code 0 would have left that slicer at 0.25 mV, and a first step near the mean step would have cost it only that step.
+
+Steered trim DAC
+----------------
+
+After the steered trim DAC was merged, the bench as it stood (one session for the offsets and the trim transfer, one session per measured code and round) was run again with ``ENATRIM_LINK_WORKERS=1`` (``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - slow, seed 1
+     - typical, seed 2
+     - fast, seed 1
+   * - p and m offsets at trim 0 (mV)
+     - 19.60, -0.25
+     - -2.73, -13.15
+     - 18.60, 0.25
+   * - trim codes p and m
+     - 9, -1
+     - -2, -13
+     - none, the bench failed
+   * - p and m offsets at those codes (mV)
+     - -0.14, 3.88
+     - 0.31, 0.12
+     -
+   * - ``after_mv``
+     - 3.88
+     - 0.31
+     -
+   * - cph, qsel and flags on the model, rounds
+     - 12, 1, none, 2
+     - 22, 1, none, 2
+     -
+   * - CPU time of the command (s)
+     - 866
+     - 913
+     - failed after 497 s of analysis in its first session
+   * - of which the model's decks (s)
+     - 265
+     - 242
+     - 281
+
+Both samples that missed or came close before are now well inside the row. The first step of the DAC is no longer larger than the rest, so the midpoint rounded down costs at most one step of about 2.2 mV (slow) or 1.1 mV (typical), and the note's earlier cause of the slow miss is gone.
+
+At fast the first session ran out of its 120 periods. The DAC steps about 1 mV a code there, so the walk out to ±30 mV of threshold measured codes up to 48 and down to -32, and the bracket predicted from a first step of 12 mV missed at code 1. The CPU time of the phase sessions was not recorded apart. The remainder after the model's decks (601 s at slow, 671 s at typical) holds the first session (526 s and 875 s of analysis time, which ngspice counts in wall time on a loaded machine), the sessions of the codes reached (155 s and 81 s of analysis), three logic runs of about 11 s each and two small set-up decks.
+
+One session
+-----------
+
+The bench now runs every search of a sample in one ngspice session (``spice.Session``), whose transient stays paused while the logic runs on the model, and writes the trail of each task list to its own file. The following changes cut the CPU time:
+
+* The trim transfer is measured only from code 0 toward the code that cancels the offset, starting at code 8 and jumping by whole grid steps to the first grid code past the zero crossing. Codes 1 and -1 are no longer measured, because the steered DAC has no step off zero.
+* Brackets come from the step measured so far: ±8 mV at the first code about a nominal 1.5 mV a code, ±6 mV past the measured codes and ±3 mV between them.
+* The codes of one round are measured in one task list, and the p and m codes whose brackets overlap most share a task.
+* The offsets are searched from ±32 mV instead of ±127 mV, the grid codes to 1 mV instead of 0.8 mV and the search ends to 1.5 mV. A search end is not measured where measured codes at most 4 apart bracket it.
+* The deck selects the KLU solver. At slow, seed 1, with ``--trim 9,-1``, every decision of the first session was the same as with the default solver, and the session took 113 s instead of 147 s.
+
+A maximum step of 40 ps was tried and dropped. With ``--trim 9,0`` at slow, seed 1, it moved both offsets by 0.50 mV and the thresholds at codes 8 and 9 by 2.2 to 3.4 mV, for 17 % less CPU time. The step stays at 20 ps.
+
+The same code measured in different sessions differs by up to about 0.8 mV, resolution included, because a threshold depends on the codes and decisions before it (at slow the slicer outputs are not fully reset 300 ps after clk_s falls, Enatrim DFE phase, Results). The m slicer of slow seed 1 at code -1 gave 4.12 mV (the bench before these changes, to 0.8 mV), 3.58, 3.67 and 3.30 mV (three sessions of this work, to 0.5 mV), and the p slicer at code 9 gave -19.73, -20.11, -19.55 and -19.85 mV.
