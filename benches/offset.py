@@ -248,7 +248,12 @@ def model_parameters(setup):
 
 
 def nominal_header(text):
-    return re.sub(r"^(\.lib\s+\S+\s+mos_\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
+    """The header with every library's mismatch section replaced by its corner section.
+
+    The sign-off command's header takes the mismatch sections of the resistor, capacitor and
+    bipolar libraries too.
+    """
+    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
 
 
 def state_machine(setup, parameters, offsets, transfers, round_index):

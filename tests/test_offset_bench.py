@@ -57,6 +57,17 @@ def test_nominal_header_drops_only_the_mismatch_library():
     assert offset.nominal_header(nominal) == nominal
 
 
+def test_nominal_header_of_the_sign_off_command():
+    header = ("* fast sample 1\n.lib /kit/cornerMOSlv.lib mos_ff_mismatch\n.lib /kit/cornerMOShv.lib mos_ff_mismatch\n"
+              ".lib /kit/cornerRES.lib res_bcs_mismatch\n.lib /kit/cornerCAP.lib cap_bcs_mismatch \n"
+              ".lib /kit/cornerHBT.lib hbt_bcs_mismatch\n.lib /kit/cornerDIO.lib dio_ff\n"
+              ".include /kit/sg13g2_bondpad.lib\n.option seed=1\n")
+    nominal = offset.nominal_header(header)
+    assert "_mismatch" not in nominal
+    assert "res_bcs\n" in nominal and "cap_bcs\n" in nominal and "mos_ff\n.lib /kit/cornerMOShv" in nominal
+    assert nominal.count("\n") == header.count("\n") and "bondpad" in nominal and "seed=1" in nominal
+
+
 def test_expected_inside_and_past_the_grid():
     transfer = {0: 0.0, 8: -0.028, 16: -0.054, -8: 0.030}
     assert offset.expected(transfer, 0.005, 4) == pytest.approx(0.005 - 0.014)
