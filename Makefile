@@ -131,7 +131,7 @@ crossed-clkmux-slow-cold:
 clean:
 	rm -rf build
 
-# offset bench by hand, one mismatch sample (about 11 CPU minutes)
+# offset bench by hand, one mismatch sample (about 4 CPU minutes beside the model's decks)
 SEED ?= 1
 offset: deps all
 	$(PYTHON) benches/offset.py --corner $(CORNER) --seed $(SEED) --rundir build/runs/offset/$(CORNER)_$(SEED)
