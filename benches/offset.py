@@ -28,7 +28,8 @@ SETTLE = 2
 # stop points for every task list of the one session; a sample needs about 60 periods
 CYCLES = 400
 
-# thresholds move by less than 0.5 mV from a 10 ps to a 20 ps maximum step, at a third less CPU
+# Against a 10 ps maximum step, 20 ps moves the offsets by up to 0.75 mV and the trim transfer
+# by about a tenth (slow), at 55 % of the CPU time. 40 ps moved the transfer by another 2 to 3 mV.
 STEP = 20e-12
 
 # trim transfer on the coarse search's grid, from code 0 toward the code that cancels the

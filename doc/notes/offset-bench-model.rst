@@ -94,3 +94,8 @@ A maximum step of 40 ps was tried and dropped. With ``--trim 9,0`` at slow, seed
 The same code measured in different sessions differs by up to about 0.8 mV, resolution included, because a threshold depends on the codes and decisions before it (at slow the slicer outputs are not fully reset 300 ps after clk_s falls, Enatrim DFE phase, Results). The m slicer of slow seed 1 at code -1 gave 4.12 mV (the bench before these changes, to 0.8 mV), 3.58, 3.67 and 3.30 mV (three sessions of this work, to 0.5 mV), and the p slicer at code 9 gave -19.73, -20.11, -19.55 and -19.85 mV.
 
 With these changes the slow sample costs 229 s and 242 s beside the model's decks in two runs (``python3 benches/offset.py --corner slow --seed 1``, the first reading the model's decks of the run above), against about 600 s before. Its offsets at trim 0 are 19.38 and -0.25 mV (19.60 and -0.25 mV before), because the search now starts from ±32 mV. At the codes both versions measured, the offsets agree within 0.5 mV: p at code 9 gave 0.20 mV against -0.14 mV, and m at code -1 gave 3.67 mV against 3.88 mV. The state machine now picks code 0 for the m slicer instead of -1, so ``after_mv`` is 0.25 mV against 3.88 mV. The m slicer's search ends moved from -5 and 4 to -4 and 5, because code 4 measured -8.67 mV to 1.5 mV instead of -9.04 mV to 0.8 mV, and the midpoint of the fine search moves by a whole code with them. A run with the search ends to 1 mV (254 s) kept codes 9 and -1 and gave 3.42 mV. Figures of every sample are in Enatrim DFE phase, Resolve and offset results.
+
+Maximum step
+------------
+
+The 20 ps maximum step was chosen on the trim DAC before the steered one, where it moved thresholds by less than 0.5 mV against 10 ps. With the steered DAC, ``--trim 9,0`` at slow, seed 1, with a 10 ps step gave offsets of 18.63 and 0.25 mV (19.38 and -0.25 mV at 20 ps) and shifts of -15.50 mV at code 8, -17.30 mV at code 9 and -31.38 mV at code 16 (-17.50, -19.17 and -34.63 mV at 20 ps), for 1.8 times the CPU time of the first task list. The p slicer at code 9 is 1.33 mV after trim at 10 ps and 0.20 mV at 20 ps. The bench keeps 20 ps, because the difference is small against the 10 mV row and a 10 ps step would take the slow sample to about 400 CPU seconds beside the model's decks. A 5 ps step was not run, so the 10 ps figures are not known to be settled either.
