@@ -127,6 +127,19 @@ def test_code_tasks_leave_out_ends_between_close_codes():
     assert codes == [("m", -5), ("m", -2), ("m", -1), ("p", 9), ("p", 14)]
 
 
+def test_last_tasks_measure_a_final_code_between_neighbours():
+    transfers = {"p": {0: 0.0, 8: -0.008, 10: -0.010, 11: -0.011}, "m": {0: 0.0, -8: 0.008, -10: 0.010}}
+    tasks = offset.last_tasks({"p": 10, "m": -9}, {"p": 0.010, "m": -0.009}, transfers)
+    assert [{slicer: entry[0] for slicer, entry in task.items()} for task in tasks] == [{"m": -9}]
+    assert tasks[0]["m"][2] == offset.RESOLUTION
+
+
+def test_last_tasks_refuse_a_final_code_far_from_measured_ones():
+    transfers = {"p": {0: 0.0, 8: -0.008}, "m": {0: 0.0, -8: 0.008, -10: 0.010}}
+    with pytest.raises(BenchError):
+        offset.last_tasks({"p": 5, "m": -9}, {"p": 0.010, "m": -0.009}, transfers)
+
+
 def test_close_needs_measured_codes_on_both_sides():
     transfer = {0: 0.0, 8: -0.024, 12: -0.036}
     assert offset.close(transfer, 10, 4)
