@@ -99,3 +99,10 @@ Maximum step
 ------------
 
 The 20 ps maximum step was chosen on the trim DAC before the steered one, where it moved thresholds by less than 0.5 mV against 10 ps. With the steered DAC, ``--trim 9,0`` at slow, seed 1, with a 10 ps step gave offsets of 18.63 and 0.25 mV (19.38 and -0.25 mV at 20 ps) and shifts of -15.50 mV at code 8, -17.30 mV at code 9 and -31.38 mV at code 16 (-17.50, -19.17 and -34.63 mV at 20 ps), for 1.8 times the CPU time of the first task list. The p slicer at code 9 is 1.33 mV after trim at 10 ps and 0.20 mV at 20 ps. The bench keeps 20 ps, because the difference is small against the 10 mV row and a 10 ps step would take the slow sample to about 400 CPU seconds beside the model's decks. A 5 ps step was not run, so the 10 ps figures are not known to be settled either.
+
+Rounds at fast
+--------------
+
+The first run of the sign-off command at fast (``signoff sim`` with two samples on a configuration holding the offset bench) failed on sample 2 with "the state machine still moved to new codes after 3 rounds". The trim DAC steps about 1 mV a code at fast, so the model's two-sided votes span some 60 codes and the search ends lay near -36 and +41. Each round measured new codes near those ends, which moved the interpolated transfer there, and the final codes moved with them: 17 and -12, then 11 and -10, 10 and -8 and finally 10 and -9, where -10 and -8 were both measured. The search ends decide the midpoint, so the last step of one code is within what the measurements themselves repeat to.
+
+Fix: after the third round, a final code that measured codes at most 2 apart bracket is measured without a further run of the state machine, and the bench still fails where the final code lies farther from measured ones.
