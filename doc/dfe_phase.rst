@@ -352,7 +352,7 @@ Figures from the schematic with estimated wire loads. CPU time is the user time 
 
 At the slow corner, ``python3 benches/resolve.py --corner slow --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1`` took the h1 code 0 from the model and printed ``delay_ps = 570.9`` (568.5 to 570.9 ps over the four cases, p and m thresholds at -0.24 mV). It used 431 CPU seconds, of which 312 s went to the model's decks (threshold DAC 167 s, the four front ends 36 to 46 s each and the slicer deck 64 s of analysis) and 132 s to the phase deck. The whole model set takes about 600 CPU seconds (Enatrim link model, Cost).
 
-The offset figures with the state machine's codes come from ``make offset CORNER=CORNER SEED=SEED`` (``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER``) with ``ENATRIM_LINK_WORKERS=1``, and at fast from the sign-off command's way of calling the bench (``signoff sim`` on one corner with two samples, whose header takes the mismatch sections of every library). The typical sample read the model's decks of an earlier run of the same command at that corner. Rounds counts the task lists after the first. CPU time is user and system time: the whole command, the model's decks, and the rest split into the phase session's first task list, its later task lists, the logic runs and the two set-up decks.
+The offset figures with the state machine's codes come from ``make offset CORNER=CORNER SEED=SEED`` (``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER``) with ``ENATRIM_LINK_WORKERS=1``, and at fast from the sign-off command's way of calling the bench (``signoff sim`` on one corner with two samples, whose header takes the mismatch sections of every library). The typical sample read the model's decks of an earlier run of the same command at that corner. Fast sample 2 failed in the sign-off command's run (see the note offset bench on the model), and its figures come from the fixed bench run again with that sample's header, netlist and model's decks. Rounds counts the task lists after the first. CPU time is user and system time: the whole command, the model's decks, and the rest split into the phase session's first task list, its later task lists, the logic runs and the two set-up decks.
 
 .. list-table::
    :header-rows: 1
@@ -367,59 +367,59 @@ The offset figures with the state machine's codes come from ``make offset CORNER
      - 19.38, -0.25
      - -2.75, -13.38
      - -11.38, 1.75
-     - FAST2_OFFSETS
+     - 11.62, -9.75
    * - ``before_mv``
      - 19.38
      - 13.38
      - 11.38
-     - FAST2_BEFORE
+     - 11.62
    * - trim codes p and m
      - 9, 0
      - -2, -13
      - -11, 1
-     - FAST2_CODES
+     - 10, -9
    * - p and m offsets at those codes (mV)
      - 0.20, -0.25
      - 0.33, 0.05
      - -0.19, 0.23
-     - FAST2_TRIMMED
+     - 2.16, 0.10
    * - ``after_mv``
      - 0.25
      - 0.33
      - 0.23
-     - FAST2_AFTER
+     - 2.16
    * - cph, qsel and offset flags on the model
      - 12, 1, none
      - 22, 1, none
      - 26, 1, none
-     - FAST2_CPH
+     - 26, 1, none
    * - rounds
      - 2
      - 1
      - 2
-     - FAST2_ROUNDS
+     - 4
    * - CPU time of the command (s)
      - 472
      - 455
      - 503
-     - FAST2_TOTAL
+     - 775
    * - of which the model's decks (s)
      - 230
      - 286
      - 240
-     - FAST2_MODEL
+     - 348
    * - first task list, later task lists (s)
      - 110, 93
      - 116, 27
      - 112, 122
-     - FAST2_SESSION
+     - 144, 235
    * - logic runs, set-up decks (s)
      - 36, 2
      - 24, 1
      - 27, 2
-     - FAST2_LOGIC
+     - 46, 1
 
-The row is met in every sample run, and so is the stretch limit of 5 mV. Only these four samples were run, not the ten a corner of the row. Beside the model's decks a sample costs 169 s (typical) to 263 s (fast), and 229 s and 242 s in two runs of the slow sample, on a machine shared with other runs. The search ends at fast lie far apart (from -38 to 16 for the p slicer of sample 1), because the trim DAC steps about 1 mV a code there, so the later task lists cost more. The changes that brought the whole command down from 14.4 and 15.2 CPU minutes (slow and typical) are recorded in the note offset bench on the model, with the figures of the bench before them.
+The row is met in every sample run, and so is the stretch limit of 5 mV. Only these four samples were run, not the ten a corner of the row. Beside the model's decks a sample costs 169 s (typical), 229 s and 242 s in two runs of the slow sample, and 263 s and 427 s at fast, on a machine shared with other runs. The search ends at fast lie far apart (from -38 to 16 for the p slicer of sample 1), because the trim DAC steps about 1 mV a code there, so the later task lists cost more and sample 2 needed all three rounds and a last task list. The changes that brought the whole command down from 14.4 and 15.2 CPU minutes (slow and typical) are recorded in the note offset bench on the model, with the figures of the bench before them.
 
 The tables below were taken earlier, before the link model and the offset state machine were in the repository, with the h1 code given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. Their after-trim figures are not the specification's row, which needs the codes of the state machine.
 
