@@ -335,11 +335,13 @@ Resolve bench
 Offset bench
 ~~~~~~~~~~~~
 
-``benches/offset.py`` runs one mismatch sample with the threshold codes at 0 and sel high, with a 20 ps maximum step (thresholds move by less than 0.5 mV against 10 ps). Its first session finds both slicers' offsets at trim code 0 to 0.5 mV from ±127 mV, and then the trim transfer of each slicer to 0.8 mV. The transfer is measured at codes 1 and -1, and at every multiple of 8 from 0 out to the first code whose threshold lies beyond ±30 mV (the largest calibration residue, Enatrim architecture, Offset reduction), in both directions where the offset is inside ±30 mV. Every code change is followed by one period that is not counted.
+``benches/offset.py`` runs one mismatch sample with the threshold codes at 0 and sel high, with a 20 ps maximum step. Against a 10 ps step this moves the offsets at slow by up to 0.75 mV and the trim transfer by about a tenth (see the note offset bench on the model). Every search of the sample runs in one ngspice session, whose transient stays paused between task lists while the bench runs the logic. The deck selects the KLU solver. A task sets the trim codes of one or both slicers and bisects their thresholds, and every code change is followed by one period that is not counted.
 
-Beside this session the bench runs the link model's decks that the offset step reads, one at a time and with the corner's models without mismatch (the sample's header with ``_mismatch`` taken off the MOS library): the long channel's front end at boost code 2 (the logic's reset code), the clock delays for the cph scan and the slicer's decision time (parts ``front_long_2``, ``clocks`` and ``decision``). With ``ENATRIM_LINK_WORKERS=1`` they run after the session instead, so that the bench never holds more than one ngspice process. The trim codes then come from the offset step of the logic (``train_offset`` in ``benches/logic.py``) on a ``LaneModel`` of this set. Its evenp and oddp slicers both take the p slicer's offset and trim transfer, and its evenm and oddm slicers the m slicer's, so the model's other phase is a copy of this one and the cph scan is held back by the measured pair only. The model's own slicer offset is subtracted, so that every model slicer's threshold at trim 0 is the measured one. The codes in the transfer are interpolated between, and continued past the outermost measured code (Enatrim link model, Per-bit slicer and lane).
+The first task list finds both slicers' offsets at trim code 0 to 0.5 mV, from ±32 mV. An offset outside that bracket is found by the search over ±200 mV. It then measures each slicer's trim transfer to 1 mV on the grid of the coarse search (multiples of 8), starting at code 8 toward the code that cancels the offset and jumping by whole grid steps to the first grid code whose threshold has the other sign. The first grid code is bracketed by ±8 mV about a nominal 1.5 mV a code, and every later code by ±6 mV about the mean step measured so far.
 
-The fine search sets the trim between the lowest and the highest code it visits, so those two codes decide the result as much as the final one. The bench reads them from the training trace, measures every one of the three codes that is not yet in the transfer, one session per code, and runs the state machine again, for at most three rounds. The bench fails if the state machine still reaches an unmeasured code after the third. It prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``.
+Beside this session the bench runs the link model's decks that the offset step reads, one at a time and with the corner's models without mismatch (the sample's header with ``_mismatch`` taken off the MOS library): the long channel's front end at boost code 2 (the logic's reset code), the clock delays for the cph scan and the slicer's decision time (parts ``front_long_2``, ``clocks`` and ``decision``). With ``ENATRIM_LINK_WORKERS=1`` they run before the session instead, so that the bench never holds more than one ngspice process. The trim codes then come from the offset step of the logic (``train_offset`` in ``benches/logic.py``) on a ``LaneModel`` of this set. Its evenp and oddp slicers both take the p slicer's offset and trim transfer, and its evenm and oddm slicers the m slicer's, so the model's other phase is a copy of this one and the cph scan is held back by the measured pair only. The model's own slicer offset is subtracted, so that every model slicer's threshold at trim 0 is the measured one. The codes in the transfer are interpolated between, and continued past the outermost measured code (Enatrim link model, Per-bit slicer and lane).
+
+The fine search sets the trim between the lowest and the highest code it visits, so those two codes decide the result as much as the final one. The bench reads them from the training trace and measures every one of the three codes that is not yet in the transfer in one task list of the same session: the final code to 0.5 mV and the two ends to 1 mV, each bracketed by ±3 mV where it lies between measured codes and by ±6 mV past them. The codes of the two slicers whose brackets overlap most share a task. The state machine is then run again, for at most three rounds. Where it still reaches an unmeasured final code after the third, that code is measured without a further run if measured codes at most 2 apart bracket it, and the bench fails otherwise. It prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``, and the CPU time of its parts (``cpu s:``), which ``results.json`` keeps with the offsets, transfers and codes.
 
 Outside the sign-off command, ``--h1-code`` and ``--trim`` stand in for the link model and the state machine, and the model's decks are then not run. ``--trim nearest`` takes the code whose interpolated transfer is closest to cancelling the offset. Both options are refused under the sign-off command.
 
@@ -350,66 +352,74 @@ Figures from the schematic with estimated wire loads. CPU time is the user time 
 
 At the slow corner, ``python3 benches/resolve.py --corner slow --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1`` took the h1 code 0 from the model and printed ``delay_ps = 570.9`` (568.5 to 570.9 ps over the four cases, p and m thresholds at -0.24 mV). It used 431 CPU seconds, of which 312 s went to the model's decks (threshold DAC 167 s, the four front ends 36 to 46 s each and the slicer deck 64 s of analysis) and 132 s to the phase deck. The whole model set takes about 600 CPU seconds (Enatrim link model, Cost).
 
-The offset figures with the state machine's codes come from ``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1``. Rounds counts the state-machine runs after the first that measured new codes.
+The offset figures with the state machine's codes come from ``make offset CORNER=CORNER SEED=SEED`` (``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER``) with ``ENATRIM_LINK_WORKERS=1``, and at fast from the sign-off command's way of calling the bench (``signoff sim`` on one corner with two samples, whose header takes the mismatch sections of every library). The typical sample read the model's decks of an earlier run of the same command at that corner. Fast sample 2 failed in the sign-off command's run (see the note offset bench on the model), and its figures come from the fixed bench run again with that sample's header, netlist and model's decks. Rounds counts the task lists after the first. CPU time is user and system time: the whole command, the model's decks, and the rest split into the phase session's first task list, its later task lists, the logic runs and the two set-up decks.
 
 .. list-table::
    :header-rows: 1
    :widths: 32 17 17 17 17
 
    * - Figure
-     - typical, seed 1
-     - typical, seed 2
      - slow, seed 1
-     - fast, seed 1
+     - typical, seed 2
+     - fast, sample 1
+     - fast, sample 2
    * - p and m offsets at trim 0 (mV)
-     - 20.09, 0.25
-     - -2.23, -13.64
-     - 19.60, 0.25
-     - 20.09, 0.74
+     - 19.38, -0.25
+     - -2.75, -13.38
+     - -11.38, 1.75
+     - 11.62, -9.75
    * - ``before_mv``
-     - 20.09
-     - 13.64
-     - 19.60
-     - 20.09
+     - 19.38
+     - 13.38
+     - 11.38
+     - 11.62
    * - trim codes p and m
-     - 3, 0
-     - -1, -4
-     - 6, -1
-     - 2, 0
+     - 9, 0
+     - -2, -13
+     - -11, 1
+     - 10, -9
    * - p and m offsets at those codes (mV)
-     - -3.32, 0.25
-     - 7.94, 0.69
-     - -6.97, 11.87
-     - 6.25, 0.74
+     - 0.20, -0.25
+     - 0.33, 0.05
+     - -0.19, 0.23
+     - 2.16, 0.10
    * - ``after_mv``
-     - 3.32
-     - 7.94
-     - 11.87
-     - 6.25
+     - 0.25
+     - 0.33
+     - 0.23
+     - 2.16
    * - cph, qsel and offset flags on the model
-     - 3, 1, none
-     - 4, 1, none
-     - 23, 1, none
-     - 19, 1, none
+     - 12, 1, none
+     - 22, 1, none
+     - 26, 1, none
+     - 26, 1, none
    * - rounds
      - 2
+     - 1
      - 2
-     - 3
-     - 3
+     - 4
    * - CPU time of the command (s)
-     - 733
-     - 637
-     - 673
-     - 719
+     - 472
+     - 455
+     - 503
+     - 775
    * - of which the model's decks (s)
-     - 327
-     - 235
-     - 287
-     - 313
+     - 230
+     - 286
+     - 240
+     - 348
+   * - first task list, later task lists (s)
+     - 110, 93
+     - 116, 27
+     - 112, 122
+     - 144, 235
+   * - logic runs, set-up decks (s)
+     - 36, 2
+     - 24, 1
+     - 27, 2
+     - 46, 1
 
-The row is met at typical (seeds 1 and 2) and at fast (seed 1) and missed at slow (seed 1), where the m slicer, 0.25 mV at code 0, was sent to code -1 and 11.87 mV (see the note offset bench on the model). Only these four samples were run, not the ten a corner of the row. The fast sample ran with the model's decks without mismatch, the other three with the sample's mismatch in them. A sample costs 10.6 to 12.2 CPU minutes, against the aim of 3 to 4. At typical, seed 1, the clock deck took 298 s of analysis, the slicer deck 48 s and the front end 50 s. The first session of the phase took 237 s, and the four sessions that measured the codes the state machine reached or passed took 34 to 67 s each. Three logic runs under cocotb make up the rest.
-
-The note offset bench on the model records the runs of seed 1 that came before these figures.
+The row is met in every sample run, and so is the stretch limit of 5 mV. Only these four samples were run, not the ten a corner of the row. Beside the model's decks a sample costs 169 s (typical), 229 s and 242 s in two runs of the slow sample, and 263 s and 427 s at fast, on a machine shared with other runs. The search ends at fast lie far apart (from -38 to 16 for the p slicer of sample 1), because the trim DAC steps about 1 mV a code there, so the later task lists cost more and sample 2 needed all three rounds and a last task list. The changes that brought the whole command down from 14.4 and 15.2 CPU minutes (slow and typical) are recorded in the note offset bench on the model, with the figures of the bench before them.
 
 The tables below were taken earlier, before the link model and the offset state machine were in the repository, with the h1 code given as ``--h1-code -3`` (the lane's fixed long-channel code) and the trim codes as ``--trim nearest``. Their after-trim figures are not the specification's row, which needs the codes of the state machine.
 
