@@ -130,11 +130,12 @@ Each was checked here with the shortest run that shows it, where the part exists
        channel and only late decisions on the other. The slicer's decision time at 100 mV of overdrive spans
        154 to 296 ps over the corners.
      - serious
-     - clkmux sets the clk_late delay by a 4-bit code (late), and the logic must hold it where only some
-       selected decisions are late.
+     - clkmux sets the clk_late delay by a 7-bit code (four coarse bits and three fine bits of about 2.6 ps at
+       typical), and the logic holds it where only some selected decisions are late, with a search whose step
+       halves at every turn.
      - Late-clock coverage table (slicer resolve and clkmux delay benches at three corners), and the logic
-       bench cases late_from_early and late_from_late. The late code alternates between two codes at the
-       trained codes, which is listed.
+       bench cases late_from_early, late_from_late and offset_step_tracked (``make logic``). At slow and cold
+       the fine bits leave about 10 ps of a coarse step unreached, which is listed.
    * - 14
      - A transmitter that holds the preamble longer than the offset step makes the lock step time out and the
        search score preamble data as errors, so the receiver tracks with undefined codes.
