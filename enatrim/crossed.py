@@ -8,7 +8,7 @@ import pathlib
 import re
 import subprocess
 
-from enatrim import spice
+from enatrim import headroom, spice
 
 ROOT = spice.ROOT
 CROSSINGS = list(spice.CROSSED)
@@ -28,6 +28,7 @@ BENCHES = {
     "slicer_resolve": CROSSINGS,
     "slicer_threshold": [c for c in CROSSINGS if c not in SKEWED],
     "ctle_slicer_timing": [c for c in CROSSINGS if c not in SKEWED],
+    "ctle_headroom": [c for c in CROSSINGS if c not in SKEWED],
     "pd_flags": CROSSINGS,
     "dfemux_select": CROSSINGS,
     "dfe_phase_hold": CROSSINGS,
@@ -37,7 +38,6 @@ BENCHES = {
 # decks left out of the crossings, each with its block's shortest bench listed above
 NOT_CROSSED = {
     "pd_select": "pd_flags is the pd's shortest bench; the two-phase select deck runs at the locked corners (make pd-flags)",
-    "ctle_headroom": "runs through its own runner at slow_cold among its corners (make ctle-headroom)",
 }
 
 MINUTES = {"term_powerup": 60, "clkbuf_phase": 40, "deser_word": 30}
@@ -63,6 +63,8 @@ FIGURES = {
                          "trim_lsb_mv", "trim_range_mv", "both", "undecided"],
     "ctle_slicer_timing": ["rises_opep", "rises_onep", "rises_opem", "rises_onem", "rises_opop",
                            "rises_onop", "rises_opom", "rises_onom"],
+    "ctle_headroom": ["ctle_ocm_v", "ctle_source_v", "pair_p_worst_mv", "pair_n_worst_mv",
+                      "tail_p_worst_mv", "tail_n_worst_mv", "headroom_mv", "output_mv"],
     "pd_flags": ["pd_flags_ok", "pd_power_uw"],
     "dfemux_select": ["select_hold_ok", "mux_delay_ps", "latch_delay_ps", "mux_latch_power_uw"],
     "dfe_phase_hold": ["hold_ok", "pattern_ok", "rest_ok", "q_delay_ps"],
@@ -85,6 +87,7 @@ CHECKS = {
                        ("resolve_20mv_ps", None, 560, "Enatrim architecture, Budgets")],
     "slicer_threshold": [("both", 0, 0, "bench"), ("trim_range_mv", 80, None, ARCHITECTURE),
                          ("trim_step1_mv", None, 2.5, ARCHITECTURE)],
+    "ctle_headroom": [("headroom_mv", 30, None, ARCHITECTURE)],
     "pd_flags": [("pd_flags_ok", 1, 1, "bench")],
     "dfemux_select": [("select_hold_ok", 1, 1, "bench")],
     "dfe_phase_hold": [("hold_ok", 1, 1, "bench"), ("pattern_ok", 1, 1, "bench"),
@@ -97,6 +100,15 @@ NOTES = {
     ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
     ("slicer_threshold", "*"): "note trim DAC first step, pending row trimdac_lsb",
 }
+
+
+
+def ctle_sweep(folder):
+    return headroom.figures(headroom.read_sweep(pathlib.Path(folder) / "ctle_headroom.txt"), 0.5)
+
+
+# decks whose figures come from a sweep file that they write, read after the run
+SWEEPS = {"ctle_headroom": ctle_sweep}
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w\[\]]*)\s*=\s*(\S+)\s*$")
 COLUMNS = ["bench", "crossing", "ran", "result", "misses", "figures", "note"]
@@ -142,6 +154,24 @@ def judge(bench, log, completed):
     return ("pass" if not misses else "fail"), misses, figures
 
 
+def with_sweep(bench, log, folder):
+    """The log with the figures of the deck's sweep file added, and the reason where it gave none."""
+    if bench not in SWEEPS:
+        return log, []
+    try:
+        found = SWEEPS[bench](folder)
+    except (OSError, ValueError) as error:
+        return log, [f"sweep unreadable ({error})"]
+    return log + "".join(f"{name} = {value:.6g}\n" for name, value in found.items()), []
+
+
+def judged(bench, log, completed, folder):
+    log, problems = with_sweep(bench, log, folder)
+    result, misses, figures = judge(bench, log, completed)
+    misses = problems + misses
+    return ("pass" if not misses else "fail"), misses, figures
+
+
 def bound(lowest, highest):
     if lowest is None:
         return f"at most {highest:g}"
@@ -182,7 +212,7 @@ def run_one(bench, crossing, rundir):
             log = logfile.read_text()
         else:
             ran = f"no ({error})"
-    result, misses, figures = judge(bench, log, completed)
+    result, misses, figures = judged(bench, log, completed, folder)
     return {
         "bench": bench,
         "crossing": crossing,
@@ -200,7 +230,7 @@ def rejudge(row, rundir):
     if row["ran"] != "yes" or not logfile.exists():
         return row
     completed = "no clean finish" not in row["misses"]
-    result, misses, figures = judge(row["bench"], logfile.read_text(), completed)
+    result, misses, figures = judged(row["bench"], logfile.read_text(), completed, logfile.parent)
     figures = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
     return dict(row, result=result, misses="; ".join(misses), figures=figures)
 

@@ -137,3 +137,41 @@ def test_merged_rows_replace_their_own_and_keep_the_rest(tmp_path):
     table = {row["crossing"]: row for row in crossed.read_table(main)}
     assert table["slow_cold"]["ran"] == "no (missing deck)" and table["fast_hot"]["ran"] == "timed out"
     assert all(row["result"] == "fail" for row in table.values())
+
+
+def write_ctle_sweep(folder, tail_n):
+    inputs = [round(-0.6 + 0.01 * step, 6) for step in range(121)]
+    lines = ["v-sweep input output pair_p pair_n tail_p tail_n"]
+    for x in inputs:
+        values = [2 * x, x, 0.6 * x, 0.2 - 0.3 * x, 0.2 + 0.3 * x, 0.15, tail_n - 0.1 * (x - 0.5)]
+        lines.append(" ".join(f"{value:.8e}" for value in values))
+    (folder / "ctle_headroom.txt").write_text("\n".join(lines) + "\n")
+
+
+CTLE = "ctle_ocm_v = 0.975\nctle_icm_v = 0.6\nctle_source_v = 0.31\n"
+
+
+def test_ctle_headroom_is_read_from_its_sweep(tmp_path):
+    write_ctle_sweep(tmp_path, 0.07)
+    result, misses, figures = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "pass" and misses == []
+    assert figures["tail_n_worst_mv"] == pytest.approx(70.0, abs=0.01)
+    assert figures["pair_p_worst_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["headroom_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["output_mv"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_ctle_headroom_below_the_rule_fails(tmp_path):
+    write_ctle_sweep(tmp_path, 0.015)
+    result, misses, figures = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "fail" and misses == ["headroom_mv 15 outside at least 30"]
+
+
+def test_ctle_sweep_missing_or_garbled_fails(tmp_path):
+    result, misses, _ = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "fail" and misses[0].startswith("sweep unreadable")
+    write_ctle_sweep(tmp_path, 0.07)
+    path = tmp_path / "ctle_headroom.txt"
+    path.write_text(path.read_text().replace("1.50000000e-01", "nan", 1))
+    result, misses, _ = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "fail" and misses[0].startswith("sweep unreadable")
