@@ -59,9 +59,11 @@ def test_garbled_figure_fails():
 
 def test_empty_or_crashed_run_fails():
     assert crossed.judge("pd_flags", "", False)[0] == "fail"
-    log = "pd_flags_ok = 1\npd_power_uw = 32\n"
+    log = "".join(f"{name} = 0.4\n" for name in crossed.FIGURES["pd_flags"][1:]) + "pd_flags_failures = 0\n"
     assert crossed.judge("pd_flags", log, True)[0] == "pass"
     assert crossed.judge("pd_flags", log, False)[1] == ["no clean finish"]
+    result, misses, _ = crossed.judge("pd_flags", log.replace("failures = 0", "failures = 2"), True)
+    assert result == "fail" and misses == ["pd_flags_failures 2 outside 0"]
 
 
 def test_bench_flag_low_fails():
