@@ -100,7 +100,7 @@ CHECKS = {
 # notes that cover a failure, by bench and crossing ("*" for every crossing)
 NOTES = {
     ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
-    ("slicer_threshold", "*"): "note trim DAC first step, pending row trimdac_lsb",
+    ("slicer_threshold", "*"): "note trim DAC steering, pending row trimdac_lsb",
 }
 
 
