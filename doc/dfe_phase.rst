@@ -145,39 +145,39 @@ Figures from the schematic with estimated wire loads. The phase testbench used t
      - V
    * - op high after sel rises in the reset tail
      - pd_flags
-     - 316
-     - 320
-     - 311
+     - 317
+     - 322
+     - 312
      - ps
    * - op before clk_late, recorded early
      - pd_flags
-     - 44
-     - 41
-     - 46
+     - 45
+     - 43
+     - 47
      - ps
    * - op after clk_late, recorded late
      - pd_flags
-     - 35
-     - 38
-     - 33
+     - 34
+     - 36
+     - 32
      - ps
    * - op to up
      - pd_flags
      - 202
-     - 281
+     - 280
      - 143
      - ps
    * - clr to up cleared
      - pd_flags
-     - 399
-     - 591
-     - 291
+     - 400
+     - 593
+     - 292
      - ps
    * - pd power, 17 decisions and 7 clears in 24 cycles
      - pd_flags
-     - 35.5
-     - 31.5
-     - 40.5
+     - 38.0
+     - 33.5
+     - 43.3
      - µW
    * - two phases, 20 and 200 mV bits, flags of the selected slicers (pd_select_failures)
      - pd_select
@@ -187,21 +187,21 @@ Figures from the schematic with estimated wire loads. The phase testbench used t
      -
    * - select settled before the pd latch closes
      - pd_select
-     - 572
-     - 492
-     - 633
+     - 584
+     - 508
+     - 642
      - ps
    * - select settled before this phase's clk_s edge
      - pd_select
-     - 273
-     - 61
-     - 421
+     - 264
+     - 51
+     - 413
      - ps
    * - clk_data to the other phase's select, 20 mV
      - pd_select
-     - 761
-     - 1061
-     - 556
+     - 773
+     - 1074
+     - 566
      - ps
    * - mux delay, input to output
      - dfemux_select
@@ -260,7 +260,7 @@ Figures from the schematic with estimated wire loads. The phase testbench used t
 
 At the slow corner the slicer outputs of bits 0, 1 and 3 to 5 (threshold codes at 0) were still above 10 % of the supply 300 ps after clk_s fell, so rest_ok fails there. q was held in every bit. The phase power includes the slicers, DACs and clkmux.
 
-The mux and latch power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. The pd figure is the average over the pd_flags run, which has 17 decisions, 14 flag sets and 7 clears in 24 cycles. Four pds at that rate, two muxes and two latches come to about 280 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
+The mux and latch power figures count one decision per clock period and the lane's 50 fF of wire on q and qb. The pd figure is the average over the pd_flags run, which has 17 decisions, 14 flag sets and 7 clears in 24 cycles. Four pds at that rate, two muxes and two latches come to about 290 µW at typical, against the 0.3 mW line of Enatrim architecture, Budgets.
 
 Testbenches
 -----------

@@ -413,25 +413,25 @@ C {lab_pin.sym} 780 1240 0 0 {name=l258 lab=en}
 C {lab_pin.sym} 820 1270 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 820 1240 0 1 {name=l260 lab=vss}
 T {late stacks, each with its own en device} 1160 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MN36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {four in series, as MN29} 1270 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MN36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four in series, twice MN29, so a late op sets xlu before clk_late falls at slow and cold} 1270 1080 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1070 0 1 {name=l261 lab=xlu}
 C {lab_pin.sym} 1180 1100 0 0 {name=l262 lab=en}
 C {lab_pin.sym} 1220 1130 0 1 {name=l263 lab=lu1}
 C {lab_pin.sym} 1220 1100 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MN37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MN37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1470 1080 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 1070 0 1 {name=l265 lab=lu1}
 C {lab_pin.sym} 1380 1100 0 0 {name=l266 lab=op}
 C {lab_pin.sym} 1420 1130 0 1 {name=l267 lab=lu2}
 C {lab_pin.sym} 1420 1100 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MN38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MN38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1670 1080 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1070 0 1 {name=l269 lab=lu2}
 C {lab_pin.sym} 1580 1100 0 0 {name=l270 lab=clk_late}
 C {lab_pin.sym} 1620 1130 0 1 {name=l271 lab=lu3}
 C {lab_pin.sym} 1620 1100 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MN39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MN39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1870 1080 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 1070 0 1 {name=l273 lab=lu3}
 C {lab_pin.sym} 1780 1100 0 0 {name=l274 lab=open}
@@ -455,25 +455,25 @@ C {lab_pin.sym} 1620 1210 0 1 {name=l285 lab=lu3}
 C {lab_pin.sym} 1580 1240 0 0 {name=l286 lab=clk_lateb}
 C {lab_pin.sym} 1620 1270 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 1620 1240 0 1 {name=l288 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1240 0 0 {name=MN43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1240 0 0 {name=MN43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1870 1220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 1210 0 1 {name=l289 lab=xld}
 C {lab_pin.sym} 1780 1240 0 0 {name=l290 lab=en}
 C {lab_pin.sym} 1820 1270 0 1 {name=l291 lab=ld1}
 C {lab_pin.sym} 1820 1240 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1380 0 0 {name=MN44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1380 0 0 {name=MN44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1270 1360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1350 0 1 {name=l293 lab=ld1}
 C {lab_pin.sym} 1180 1380 0 0 {name=l294 lab=on}
 C {lab_pin.sym} 1220 1410 0 1 {name=l295 lab=ld2}
 C {lab_pin.sym} 1220 1380 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1380 0 0 {name=MN45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1380 0 0 {name=MN45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1470 1360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1420 1350 0 1 {name=l297 lab=ld2}
 C {lab_pin.sym} 1380 1380 0 0 {name=l298 lab=clk_late}
 C {lab_pin.sym} 1420 1410 0 1 {name=l299 lab=ld3}
 C {lab_pin.sym} 1420 1380 0 1 {name=l300 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1380 0 0 {name=MN46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1380 0 0 {name=MN46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {as MN36} 1670 1360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1350 0 1 {name=l301 lab=ld3}
 C {lab_pin.sym} 1580 1380 0 0 {name=l302 lab=open}
