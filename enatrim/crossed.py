@@ -101,6 +101,7 @@ CHECKS = {
 NOTES = {
     ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
     ("slicer_threshold", "*"): "note trim DAC steering, pending row trimdac_lsb",
+    ("ctle_headroom", "fast_hot"): "note CTLE pair headroom at fast and hot",
 }
 
 
