@@ -49,7 +49,7 @@ Running
 
 ``make crossed-corners`` runs every block deck in ``benches/`` at its crossings, one run folder a run under ``build/runs/crossed/<bench>_<crossing>``, two ngspice processes at a time, and writes ``doc/crossed_corners.csv``. ``CROSSED_BENCHES=a,b`` and ``CROSSINGS=c,d`` narrow a run, and the rows of a narrowed run replace their own rows in the table and keep the others. The command exits non-zero when any run of it failed. After a rule changes, ``python3 -m enatrim.crossed --rejudge`` judges the table again from the logs kept in the run folders, and ``--merge TABLE ...`` joins the tables of runs made apart.
 
-Every deck runs at slow_cold, fast_hot, slow_bcs and fast_wcs, except ``term_powerup``, which runs at slow_cold only. The skewed crossings are run on the decks of blocks with CMOS gates and latches on their signal path: ``clkbuf_phase``, ``clkmux_delay``, ``slicer_resolve``, ``pd_flags``, ``dfemux_select``, ``dfe_phase_hold`` and ``deser_word``. Two decks are not run at the crossings, because their block's shortest deck is: ``pd_select`` (the pd runs ``pd_flags``, and the two-phase select deck runs at the locked corners through ``make pd-flags``) and ``ctle_headroom`` (the CTLE runs ``ctle_ac`` and ``ctle_pulse``, and the headroom deck runs at slow_cold among its own corners through ``make ctle-headroom``).
+Every deck runs at slow_cold, fast_hot, slow_bcs and fast_wcs, except ``term_powerup``, which runs at slow_cold only. The skewed crossings are run on the decks of blocks with CMOS gates and latches on their signal path: ``clkbuf_phase``, ``clkmux_delay``, ``slicer_resolve``, ``pd_flags``, ``dfemux_select``, ``dfe_phase_hold`` and ``deser_word``. ``ctle_headroom`` writes its DC sweep to a file, and the runner takes its figures from that file with the functions of ``make ctle-headroom``. One deck is not run at the crossings, because its block's shortest deck is: ``pd_select`` (the pd runs ``pd_flags``, and the two-phase select deck runs at the locked corners through ``make pd-flags``).
 
 Table
 -----
@@ -72,7 +72,7 @@ Table
    * - note
      - the design note or pending row that covers a failure
 
-A run passes only when ngspice finished cleanly, every listed figure was printed as a finite number, and every rule below held. The decks that print their own verdict (``pd_flags_ok``, ``select_hold_ok``, ``hold_ok``, ``pattern_ok``, ``rest_ok``, ``word_errors``, ``unresolved``, ``both``, ``meas_failed``) are judged on it.
+A run passes only when ngspice finished cleanly, every listed figure was printed as a finite number, and every rule below held. The decks that print their own verdict (``pd_flags_failures``, ``select_hold_ok``, ``hold_ok``, ``pattern_ok``, ``rest_ok``, ``word_errors``, ``unresolved``, ``both``, ``meas_failed``) are judged on it.
 
 .. list-table::
    :header-rows: 1
@@ -104,6 +104,9 @@ A run passes only when ngspice finished cleanly, every listed figure was printed
    * - slicer_threshold
      - ``trim_range_mv`` at least 80 mV, ``trim_step1_mv`` at most 2.5 mV
      - Enatrim architecture, Blocks and ports
+   * - ctle_headroom
+     - ``headroom_mv`` (the lowest vds - vdsat of the pair and tails from -0.5 to +0.5 V of input) at least 30 mV
+     - Enatrim architecture, Blocks and ports, which states it for the slow corners
    * - ctle_slicer_timing
      - each slicer's op and on rise 32 or 33 times together (one decision a clock)
      - the deck

@@ -238,6 +238,17 @@ def rejudge(row, rundir):
     return dict(row, result=result, misses="; ".join(misses), figures=figures)
 
 
+CARRIED = "yes (earlier run, netlist unchanged)"
+NOT_RERUN = "no (not rerun on the present blocks)"
+
+
+def stale(row, carried):
+    """A row from an earlier run: kept where its bench's netlist is unchanged, else a failure without figures."""
+    if row["bench"] in carried and row["ran"] in ("yes", CARRIED):
+        return dict(row, ran=CARRIED)
+    return dict(row, ran=NOT_RERUN, result="fail", misses="not rerun", figures="")
+
+
 def jobs(benches, crossings):
     chosen = [(bench, crossing) for bench, listed in BENCHES.items() if bench in benches
               for crossing in listed if crossing in crossings]
@@ -277,11 +288,18 @@ def main():
                         help="judge the table's runs again from the logs in their run folders")
     parser.add_argument("--merge", nargs="+", default=[], metavar="TABLE",
                         help="tables of other runs whose rows replace the same rows of the table")
+    parser.add_argument("--stale", metavar="CARRIED",
+                        help="with --merge, mark the rows of the table that no merged table replaces: those of the "
+                             "benches named here (comma-separated) as carried from an earlier run, the rest as not rerun")
     arguments = parser.parse_args()
     benches = arguments.benches.split(",")
     crossings = arguments.crossings.split(",")
     unknown = [name for name in benches if name not in BENCHES] + \
         [name for name in crossings if name not in spice.CROSSED]
+    if arguments.stale is not None:
+        unknown += [name for name in arguments.stale.split(",") if name and name not in BENCHES]
+        if not arguments.merge:
+            parser.error("--stale needs --merge")
     if unknown:
         parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
 
@@ -289,8 +307,11 @@ def main():
         write_table(arguments.out, read_table(arguments.out))
         return 0
     if arguments.rejudge or arguments.merge:
-        rows = {}
-        for path in [arguments.out] + arguments.merge:
+        rows = {(row["bench"], row["crossing"]): row for row in read_table(arguments.out)}
+        if arguments.stale is not None:
+            carried = [name for name in arguments.stale.split(",") if name]
+            rows = {key: stale(row, carried) for key, row in rows.items()}
+        for path in arguments.merge:
             rows.update({(row["bench"], row["crossing"]): row for row in read_table(path)})
         write_table(arguments.out, [rejudge(row, arguments.rundir) for row in rows.values()])
         return 0

@@ -177,3 +177,43 @@ def test_ctle_sweep_missing_or_garbled_fails(tmp_path):
     path.write_text(path.read_text().replace("1.50000000e-01", "nan", 1))
     result, misses, _ = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
     assert result == "fail" and misses[0].startswith("sweep unreadable")
+
+
+def test_stale_rows_are_carried_or_fail(tmp_path):
+    def row(bench, crossing, result="pass"):
+        return {"bench": bench, "crossing": crossing, "ran": "yes", "result": result, "misses": "",
+                "figures": "x=1", "note": ""}
+
+    main, part = tmp_path / "main.csv", tmp_path / "part.csv"
+    crossed.write_table(main, [row("bias_dc", "fast_hot", "fail"), row("deser_word", "skew_sf"),
+                               row("clkbuf_phase", "slow_cold"), row("clkbuf_phase", "fast_hot")])
+    crossed.write_table(part, [row("clkbuf_phase", "slow_cold")])
+    import sys
+    argv = sys.argv
+    sys.argv = ["crossed", "--out", str(main), "--rundir", str(tmp_path), "--merge", str(part),
+                "--stale", "deser_word,bias_dc"]
+    try:
+        assert crossed.main() == 0
+    finally:
+        sys.argv = argv
+    table = {(row["bench"], row["crossing"]): row for row in crossed.read_table(main)}
+    assert table[("deser_word", "skew_sf")]["ran"] == crossed.CARRIED
+    assert table[("deser_word", "skew_sf")]["result"] == "pass"
+    assert table[("bias_dc", "fast_hot")]["result"] == "fail"
+    stale = table[("clkbuf_phase", "fast_hot")]
+    assert stale["ran"] == crossed.NOT_RERUN and stale["result"] == "fail" and stale["figures"] == ""
+    assert table[("clkbuf_phase", "slow_cold")]["ran"] == "yes"
+    assert table[("clkbuf_phase", "slow_cold")]["result"] == "pass"
+
+
+def test_stale_needs_known_benches_and_a_merge(tmp_path):
+    import sys
+    argv = sys.argv
+    for extra in (["--stale", "deser_word"], ["--merge", str(tmp_path / "x.csv"), "--stale", "nokit"]):
+        sys.argv = ["crossed", "--out", str(tmp_path / "main.csv")] + extra
+        try:
+            with pytest.raises(SystemExit) as exit_info:
+                crossed.main()
+            assert exit_info.value.code == 2
+        finally:
+            sys.argv = argv
