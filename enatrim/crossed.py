@@ -102,6 +102,7 @@ NOTES = {
     ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
     ("slicer_threshold", "*"): "note trim DAC steering, pending row trimdac_lsb",
     ("ctle_headroom", "fast_hot"): "note CTLE pair headroom at fast and hot",
+    ("slicer_threshold", "fast_wcs"): "note slicer threshold deck range at fast",
 }
 
 
