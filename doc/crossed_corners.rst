@@ -47,7 +47,7 @@ The diode models follow the MOS corner (tt for sf and fs).
 Running
 -------
 
-``make crossed-corners`` runs every block deck in ``benches/`` at its crossings, one run folder a run under ``build/runs/crossed/<bench>_<crossing>``, two ngspice processes at a time, and writes ``doc/crossed_corners.csv``. ``CROSSED_BENCHES=a,b`` and ``CROSSINGS=c,d`` narrow a run, and the rows of a narrowed run replace their own rows in the table and keep the others. The command exits non-zero when any run of it failed. After a rule changes, ``python3 -m enatrim.crossed --rejudge`` judges the table again from the logs kept in the run folders, and ``--merge TABLE ...`` joins the tables of runs made apart.
+``make crossed-corners`` runs every block deck in ``benches/`` at its crossings, one run folder a run under ``build/runs/crossed/<bench>_<crossing>``, two ngspice processes at a time, and writes ``doc/crossed_corners.csv``. ``CROSSED_BENCHES=a,b`` and ``CROSSINGS=c,d`` narrow a run, and the rows of a narrowed run replace their own rows in the table and keep the others. The command exits non-zero when any run of it failed. After a rule changes, ``python3 -m enatrim.crossed --rejudge`` judges the table again from the logs kept in the run folders, and ``--merge TABLE ...`` joins the tables of runs made apart. With ``--stale BENCHES`` a merge also marks every row of the table that no merged table replaces. The rows of the named benches are kept as carried from an earlier run, and every other such row becomes a failure marked as not rerun, without figures.
 
 Every deck runs at slow_cold, fast_hot, slow_bcs and fast_wcs, except ``term_powerup``, which runs at slow_cold only. The skewed crossings are run on the decks of blocks with CMOS gates and latches on their signal path: ``clkbuf_phase``, ``clkmux_delay``, ``slicer_resolve``, ``pd_flags``, ``dfemux_select``, ``dfe_phase_hold`` and ``deser_word``. ``ctle_headroom`` writes its DC sweep to a file, and the runner takes its figures from that file with the functions of ``make ctle-headroom``. One deck is not run at the crossings, because its block's shortest deck is: ``pd_select`` (the pd runs ``pd_flags``, and the two-phase select deck runs at the locked corners through ``make pd-flags``).
 
@@ -62,7 +62,7 @@ Table
    * - bench, crossing
      - deck name and crossing
    * - ran
-     - yes, timed out, or no with the reason
+     - yes, yes (earlier run, netlist unchanged), timed out, or no with the reason
    * - result
      - pass or fail
    * - misses
@@ -114,7 +114,9 @@ A run passes only when ngspice finished cleanly, every listed figure was printed
 Results
 -------
 
-All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``. It was run in narrowed parts, each writing its own table, and the parts were joined with its ``--merge`` option, which judges every row again from its log. Every figure of a run is in ``doc/crossed_corners.csv``. All 67 runs finished. The pass and fail of each run:
+All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables, the CTLE with its tail reference from rsil, and the clkbuf's two-cell cph line. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
+
+Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of them fail a rule), 17 are carried from the previous run, and 5 were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -128,16 +130,16 @@ All figures come from the schematics through ``python3 -m enatrim.crossed``, the
      - skew_fs
    * - bias_dc
      - fail
-     - fail
-     - fail
-     - pass
+     - fail (earlier)
+     - fail (earlier)
+     - pass (earlier)
      -
      -
    * - rx_esd_cap
      - pass
-     - pass
-     - pass
-     - pass
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
      -
      -
    * - ctle_ac
@@ -179,9 +181,9 @@ All figures come from the schematics through ``python3 -m enatrim.crossed``, the
      - pass
      - pass
      - pass
-     - pass
-     - pass
-     - pass
+     - not rerun
+     - not rerun
+     - not rerun
    * - slicer_threshold
      - fail
      - fail
@@ -192,6 +194,13 @@ All figures come from the schematics through ``python3 -m enatrim.crossed``, the
    * - ctle_slicer_timing
      - pass
      - pass
+     - not rerun
+     - not rerun
+     -
+     -
+   * - ctle_headroom
+     - pass
+     - fail
      - pass
      - pass
      -
@@ -204,12 +213,12 @@ All figures come from the schematics through ``python3 -m enatrim.crossed``, the
      - pass
      - pass
    * - dfemux_select
-     - pass
-     - pass
-     - pass
-     - pass
-     - pass
-     - pass
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
    * - dfe_phase_hold
      - pass
      - pass
@@ -219,33 +228,16 @@ All figures come from the schematics through ``python3 -m enatrim.crossed``, the
      - pass
    * - deser_word
      - pass
-     - pass
-     - pass
-     - pass
-     - pass
-     - pass
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
+     - pass (earlier)
 
-An empty cell is a crossing that the deck is not run at.
+An empty cell is a crossing that the deck is not run at. "(earlier)" marks a row carried from the previous run of the crossed corners: the decks of bias, rx_esd, rx_term, dfemux, srlatch and deser, whose schematics and decks have not changed since, were rerun only where time allowed. "not rerun" is a failure, because no run on the present blocks exists.
 
-Two blocks stopped working at slow_cold and were mended. Each deck of a mended block was rerun at every crossing and at the three locked corners, and the cases stay in the table. ``make crossed-clkbuf-slow-cold`` and ``make crossed-clkmux-slow-cold`` rerun them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Failure at slow_cold
-     - Fix
-     - Note
-   * - clkbuf
-     - clk_i duty 38.4 %, skew -192 ps
-     - cross-coupled inverters between the complementary chains, duty 49.8 % and skew -9.2 ps after
-     - clkbuf duty cycle at slow and cold
-   * - clkmux
-     - no clk_late edge at late code 15
-     - smaller late-cell unit, code 15 at 579 ps after
-     - clkmux late code at slow and cold
-
-The failures that remain are in blocks not changed here.
+Failures
+--------
 
 .. list-table::
    :header-rows: 1
@@ -253,19 +245,62 @@ The failures that remain are in blocks not changed here.
    * - Deck
      - Crossings
      - Figure
-     - Covered by
+     - Status
+   * - pd_flags
+     - slow_cold
+     - four of the ten reads failed, because a decision 200 ps after clk_late left its late flag clear
+     - mended: late stacks at 1 µm, every read passes at every crossing and at the three locked corners (note pd late flags at slow and cold)
+   * - ctle_headroom
+     - fast_hot
+     - pair vds - vdsat -69 mV at 0.5 V of input, against at least 30 mV, which the architecture states for the slow corners
+     - not mended (note CTLE pair headroom at fast and hot)
+   * - slicer_threshold
+     - slow_cold, fast_hot, slow_bcs
+     - first trim step 3.17, 3.42 and 3.78 mV, against at most 2.5 mV
+     - the trim DAC's step miss at the locked corners (note trim DAC steering)
+   * - slicer_threshold
+     - fast_wcs
+     - trim range 51.3 mV, against at least 80 mV (49.9 mV in the same deck at the locked fast corner)
+     - not mended, the deck's DAC reference is in question (note slicer threshold deck range at fast)
    * - bias_dc
      - slow_cold, slow_bcs, fast_hot
-     - ibias headroom 0.140, 0.246 and 0.447 V against at least 0.45 V
-     - note bias input headroom at the crossed corners
-   * - slicer_threshold
-     - slow_cold, fast_hot, slow_bcs, fast_wcs
-     - first trim step 8.9, 13.7, 11.4 and 13.2 mV against at most 2.5 mV
-     - note trim DAC first step, the same miss as at the locked corners
+     - ibias headroom 0.140, 0.246 and 0.447 V, against at least 0.45 V
+     - left for the later repair of the bias block, not edited (note bias input headroom at the crossed corners)
 
-The DC operating point of every deck that holds a DFE phase (``dfe_phase_hold``) converged at slow_cold, and its hold, pattern and rest checks passed there. The failing operating point seen on the lane at slow_cold was not reproduced by the block decks, and the lane was not run at any crossing.
+The pd case stays in the table. ``make crossed-corners CROSSED_BENCHES=pd_flags CROSSINGS=slow_cold`` reruns it, and ``make pd-flags`` runs the pd decks at the locked corners. After the pd change ``clkmux_delay`` and ``dfe_phase_hold``, which hold the pd, were run at every crossing that the table shows as run. ``dfe_phase_hold`` and ``clkmux_delay`` were not rerun at the locked corners.
 
-Some figures that no rule holds moved at the crossings. The clk_cal duty cycle at cph 31 fell to 32.8 % at fast_hot, where the slicers evaluate for about 520 ps during calibration. clk_q lies 89 to 132 degrees after clk_i over the crossings, which the cph search absorbs. The CTLE output common mode lies between 0.79 V (fast_hot) and 0.97 V (fast_wcs), and the CTLE draws 1.76 mA at slow_cold against its 2 mA. The ``dfe_phase_hold`` runs at slow_cold, fast_hot and slow_bcs and the ``clkbuf_phase`` runs at slow_cold, fast_hot, slow_bcs and the locked corners were made before the clkmux change, which moves only clk_late in those decks.
+The clkmux passed at every crossing that was run. Its latest clk_late edge is 585.5 ps after clk_s at slow_cold, against 800 ps.
+
+The DC operating point of ``dfe_phase_hold`` converged at every crossing that was run, slow_cold included, with the new pd. The lane was not run at any crossing.
+
+Two blocks that stopped working at slow_cold in the previous run were mended then, and their cases stay in the table: the clkbuf (clk_i duty 38.4 %, note clkbuf duty cycle at slow and cold) and the clkmux (no clk_late edge at late code 15, note clkmux late code at slow and cold). ``make crossed-clkbuf-slow-cold`` and ``make crossed-clkmux-slow-cold`` rerun them.
+
+Figures without a rule
+----------------------
+
+Some figures that no rule holds moved at the crossings.
+
+- The largest cph step is 10.1 ps at slow_cold, against 10.0 ps at the slow corner, and the cph range shrinks to 155 ps at fast_hot, where code 31 puts clk_cal 425 ps after clk_i. The short channel's preamble crossings at the fast corner (627 to 662 ps) are out of reach there as well (note clkbuf cph step).
+- clk_cal's duty cycle lies between 46.4 % (slow_cold, code 0) and 51.6 % (skew_sf, code 31). The previous line's 32.8 % at fast_hot is gone.
+- ``slicer_resolve`` (a slicer with its two DACs) draws 849 µW at slow_cold at zero input, against 69 µW before the steered DACs, because the bit currents now flow in both clock halves.
+- The CTLE output common mode lies between 0.88 V (fast_hot) and 1.01 V (fast_wcs), and the CTLE draws 1.63 mA (slow_cold) to 2.46 mA (fast_wcs). The code-3 pulse peak is lowest at slow_bcs (172.5 mV).
+
+What did not run
+----------------
+
+These rows have no run on the present blocks and stand as failures, because the time for this run ended:
+
+- ``slicer_resolve`` at fast_wcs, skew_sf, skew_fs
+- ``ctle_slicer_timing`` at slow_bcs, fast_wcs
+
+These rows are carried from the previous run, whose decks and schematics have not changed:
+
+- ``bias_dc`` at fast_hot, slow_bcs, fast_wcs
+- ``rx_esd_cap`` at fast_hot, slow_bcs, fast_wcs
+- ``dfemux_select`` at slow_cold, fast_hot, slow_bcs, fast_wcs, skew_sf, skew_fs
+- ``deser_word`` at fast_hot, slow_bcs, fast_wcs, skew_sf, skew_fs
+
+``dfe_phase_hold`` and ``clkmux_delay``, which hold the pd, were not rerun at the locked corners after the pd change. ``pd_select`` was run at the locked corners only (``make pd-flags``).
 
 Caveats
 -------
