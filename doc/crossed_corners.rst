@@ -116,7 +116,7 @@ Results
 
 All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables, the CTLE with its tail reference from rsil, and the clkbuf's two-cell cph line. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
 
-Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of them fail a rule), 17 are carried from the previous run, and 5 were not rerun.
+Of the 71 rows, 63 were run on the present blocks and finished cleanly (8 of them fail a rule), 8 are carried from the previous run, and 0 were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +130,16 @@ Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of the
      - skew_fs
    * - bias_dc
      - fail
-     - fail (earlier)
-     - fail (earlier)
-     - pass (earlier)
+     - fail
+     - fail
+     - pass
      -
      -
    * - rx_esd_cap
      - pass
-     - pass (earlier)
-     - pass (earlier)
-     - pass (earlier)
+     - pass
+     - pass
+     - pass
      -
      -
    * - ctle_ac
@@ -181,9 +181,9 @@ Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of the
      - pass
      - pass
      - pass
-     - not rerun
-     - not rerun
-     - not rerun
+     - pass
+     - pass
+     - pass
    * - slicer_threshold
      - fail
      - fail
@@ -194,8 +194,8 @@ Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of the
    * - ctle_slicer_timing
      - pass
      - pass
-     - not rerun
-     - not rerun
+     - pass
+     - pass
      -
      -
    * - ctle_headroom
@@ -213,8 +213,8 @@ Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of the
      - pass
      - pass
    * - dfemux_select
-     - pass (earlier)
-     - pass (earlier)
+     - pass
+     - pass
      - pass (earlier)
      - pass (earlier)
      - pass (earlier)
@@ -228,13 +228,13 @@ Of the 71 rows, 49 were run on the present blocks and finished cleanly (6 of the
      - pass
    * - deser_word
      - pass
-     - pass (earlier)
+     - pass
      - pass (earlier)
      - pass (earlier)
      - pass (earlier)
      - pass (earlier)
 
-An empty cell is a crossing that the deck is not run at. "(earlier)" marks a row carried from the previous run of the crossed corners: the decks of bias, rx_esd, rx_term, dfemux, srlatch and deser, whose schematics and decks have not changed since, were rerun only where time allowed. "not rerun" is a failure, because no run on the present blocks exists.
+An empty cell is a crossing that the deck is not run at. "(earlier)" marks a row carried from the previous run of the crossed corners. The decks of dfemux, srlatch and deser, whose schematics and decks have not changed since, were rerun at slow_cold and fast_hot only, with the same results.
 
 Failures
 --------
@@ -269,7 +269,7 @@ Failures
 
 The pd case stays in the table. ``make crossed-corners CROSSED_BENCHES=pd_flags CROSSINGS=slow_cold`` reruns it, and ``make pd-flags`` runs the pd decks at the locked corners. After the pd change ``clkmux_delay`` and ``dfe_phase_hold``, which hold the pd, were run at every crossing that the table shows as run. ``dfe_phase_hold`` and ``clkmux_delay`` were not rerun at the locked corners.
 
-The clkmux passed at every crossing that was run. Its latest clk_late edge is 585.5 ps after clk_s at slow_cold, against 800 ps.
+The clkmux passed at every crossing that was run. Its latest clk_late edge is 585.5 ps after clk_s at slow_cold, against 800 ps. The slicer resolves 20 mV in at most 398 ps (slow_bcs), against 560 ps.
 
 The DC operating point of ``dfe_phase_hold`` converged at every crossing that was run, slow_cold included, with the new pd. The lane was not run at any crossing.
 
@@ -288,17 +288,10 @@ Some figures that no rule holds moved at the crossings.
 What did not run
 ----------------
 
-These rows have no run on the present blocks and stand as failures, because the time for this run ended:
-
-- ``slicer_resolve`` at fast_wcs, skew_sf, skew_fs
-- ``ctle_slicer_timing`` at slow_bcs, fast_wcs
-
 These rows are carried from the previous run, whose decks and schematics have not changed:
 
-- ``bias_dc`` at fast_hot, slow_bcs, fast_wcs
-- ``rx_esd_cap`` at fast_hot, slow_bcs, fast_wcs
-- ``dfemux_select`` at slow_cold, fast_hot, slow_bcs, fast_wcs, skew_sf, skew_fs
-- ``deser_word`` at fast_hot, slow_bcs, fast_wcs, skew_sf, skew_fs
+- ``dfemux_select`` at slow_bcs, fast_wcs, skew_sf, skew_fs
+- ``deser_word`` at slow_bcs, fast_wcs, skew_sf, skew_fs
 
 ``dfe_phase_hold`` and ``clkmux_delay``, which hold the pd, were not rerun at the locked corners after the pd change. ``pd_select`` was run at the locked corners only (``make pd-flags``).
 

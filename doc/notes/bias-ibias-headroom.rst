@@ -29,6 +29,6 @@ The input node carries the diode of four reference units with a second stack of 
      - 0.458
      - pass
 
-The figures come from ``make crossed-corners`` on the schematic. The 140 mV at slow and cold is the finding recorded in the design review. fast_hot misses by 3 mV because its supply is 1.14 V. The locked corners were not rerun here.
+The figures come from ``make crossed-corners`` on the schematic, and its rerun on the merged blocks gave the same four figures. The 140 mV at slow and cold is the finding recorded in the design review. fast_hot misses by 3 mV because its supply is 1.14 V. The locked corners were not rerun here.
 
 The block was not changed. The rows stand open in signoff/pending until the bias is repaired, and the crossed runs must then be repeated with ``make crossed-corners CROSSED_BENCHES=bias_dc``.
