@@ -8,7 +8,7 @@ import pathlib
 import re
 import subprocess
 
-from enatrim import spice
+from enatrim import headroom, spice
 
 ROOT = spice.ROOT
 CROSSINGS = list(spice.CROSSED)
@@ -28,6 +28,7 @@ BENCHES = {
     "slicer_resolve": CROSSINGS,
     "slicer_threshold": [c for c in CROSSINGS if c not in SKEWED],
     "ctle_slicer_timing": [c for c in CROSSINGS if c not in SKEWED],
+    "ctle_headroom": [c for c in CROSSINGS if c not in SKEWED],
     "pd_flags": CROSSINGS,
     "dfemux_select": CROSSINGS,
     "dfe_phase_hold": CROSSINGS,
@@ -37,7 +38,6 @@ BENCHES = {
 # decks left out of the crossings, each with its block's shortest bench listed above
 NOT_CROSSED = {
     "pd_select": "pd_flags is the pd's shortest bench; the two-phase select deck runs at the locked corners (make pd-flags)",
-    "ctle_headroom": "runs through its own runner at slow_cold among its corners (make ctle-headroom)",
 }
 
 MINUTES = {"term_powerup": 60, "clkbuf_phase": 40, "deser_word": 30}
@@ -51,19 +51,23 @@ FIGURES = {
     "ctle_pulse": ["pulse_peak_mv_code0", "pulse_peak_mv_code1", "pulse_peak_mv_code2",
                    "pulse_peak_mv_code3"],
     "term_powerup": ["zdiff_ohm", "tap_target_v", "term_cm_error_mv", "release_step_mv"],
-    "clkbuf_phase": ["meas_failed", "phase_q_deg", "duty_pct", "skew_ps", "clk_i_rise_ps",
-                     "cph_step_min_ps", "cph_step_max_ps", "cph_range_ps", "cal_duty31_pct",
-                     "qsel_shift_deg", "power_code0_uw"],
+    "clkbuf_phase": ["meas_failed", "duty_pct", "skew_ps", "clk_i_rise_ps", "cal_after_clk_i_cph0_ps",
+                     "cal_after_clk_i_cph31_ps", "cph_step_min_ps", "cph_step_max_ps", "cph_range_ps",
+                     "qsel_shift_error_max_ps", "clk_i_shift_cph31_ps", "cal_duty0_pct", "cal_duty31_pct",
+                     "power_code0_uw"],
     "clkmux_delay": ["meas_failed", "clk_s_from_data_rise_ps", "clk_s_duty_pct", "clk_s_rise_ps",
                      "late_min_ps", "late_max_ps", "late_step_min_ps", "late_step_max_ps",
                      "power_code0_uw"],
     "slicer_resolve": ["input_cm_mv", "offset_mv", "resolve_20mv_ps", "resolve_100mv_ps",
                        "resolve_250mv_ps", "unresolved", "kickback_mv", "power_zero_uw"],
-    "slicer_threshold": ["input_cm_mv", "offset", "th_lsb_mv", "th_range_mv", "trim_step1_mv",
-                         "trim_lsb_mv", "trim_range_mv", "both", "undecided"],
+    "slicer_threshold": ["input_cm_mv", "offset", "th_lsb_mv", "th_range_mv", "th_zero_sign_mv", "trim_step1_mv",
+                         "trim_lsb_mv", "trim_range_mv", "trim_zero_sign_mv", "both", "undecided"],
     "ctle_slicer_timing": ["rises_opep", "rises_onep", "rises_opem", "rises_onem", "rises_opop",
                            "rises_onop", "rises_opom", "rises_onom"],
-    "pd_flags": ["pd_flags_ok", "pd_power_uw"],
+    "ctle_headroom": ["ctle_ocm_v", "ctle_source_v", "pair_p_worst_mv", "pair_n_worst_mv",
+                      "tail_p_worst_mv", "tail_n_worst_mv", "headroom_mv", "output_mv"],
+    "pd_flags": ["pd_flags_failures", "pd_case16_xlu_min_v", "pd_race_overlap_ps", "pd_set_ps", "pd_clear_ps",
+                 "pd_power_uw"],
     "dfemux_select": ["select_hold_ok", "mux_delay_ps", "latch_delay_ps", "mux_latch_power_uw"],
     "dfe_phase_hold": ["hold_ok", "pattern_ok", "rest_ok", "q_delay_ps"],
     "deser_word": ["word_errors", "clk_to_wclk", "wclk_to_word", "wclk_to_word_min"],
@@ -85,7 +89,8 @@ CHECKS = {
                        ("resolve_20mv_ps", None, 560, "Enatrim architecture, Budgets")],
     "slicer_threshold": [("both", 0, 0, "bench"), ("trim_range_mv", 80, None, ARCHITECTURE),
                          ("trim_step1_mv", None, 2.5, ARCHITECTURE)],
-    "pd_flags": [("pd_flags_ok", 1, 1, "bench")],
+    "ctle_headroom": [("headroom_mv", 30, None, ARCHITECTURE)],
+    "pd_flags": [("pd_flags_failures", 0, 0, "bench")],
     "dfemux_select": [("select_hold_ok", 1, 1, "bench")],
     "dfe_phase_hold": [("hold_ok", 1, 1, "bench"), ("pattern_ok", 1, 1, "bench"),
                        ("rest_ok", 1, 1, "bench")],
@@ -95,8 +100,19 @@ CHECKS = {
 # notes that cover a failure, by bench and crossing ("*" for every crossing)
 NOTES = {
     ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
-    ("slicer_threshold", "*"): "note trim DAC first step, pending row trimdac_lsb",
+    ("slicer_threshold", "*"): "note trim DAC steering, pending row trimdac_lsb",
+    ("ctle_headroom", "fast_hot"): "note CTLE pair headroom at fast and hot",
+    ("slicer_threshold", "fast_wcs"): "note slicer threshold deck range at fast",
 }
+
+
+
+def ctle_sweep(folder):
+    return headroom.figures(headroom.read_sweep(pathlib.Path(folder) / "ctle_headroom.txt"), 0.5)
+
+
+# decks whose figures come from a sweep file that they write, read after the run
+SWEEPS = {"ctle_headroom": ctle_sweep}
 
 LINE = re.compile(r"^\s*([A-Za-z_][\w\[\]]*)\s*=\s*(\S+)\s*$")
 COLUMNS = ["bench", "crossing", "ran", "result", "misses", "figures", "note"]
@@ -142,6 +158,24 @@ def judge(bench, log, completed):
     return ("pass" if not misses else "fail"), misses, figures
 
 
+def with_sweep(bench, log, folder):
+    """The log with the figures of the deck's sweep file added, and the reason where it gave none."""
+    if bench not in SWEEPS:
+        return log, []
+    try:
+        found = SWEEPS[bench](folder)
+    except (OSError, ValueError) as error:
+        return log, [f"sweep unreadable ({error})"]
+    return log + "".join(f"{name} = {value:.6g}\n" for name, value in found.items()), []
+
+
+def judged(bench, log, completed, folder):
+    log, problems = with_sweep(bench, log, folder)
+    result, misses, figures = judge(bench, log, completed)
+    misses = problems + misses
+    return ("pass" if not misses else "fail"), misses, figures
+
+
 def bound(lowest, highest):
     if lowest is None:
         return f"at most {highest:g}"
@@ -182,7 +216,7 @@ def run_one(bench, crossing, rundir):
             log = logfile.read_text()
         else:
             ran = f"no ({error})"
-    result, misses, figures = judge(bench, log, completed)
+    result, misses, figures = judged(bench, log, completed, folder)
     return {
         "bench": bench,
         "crossing": crossing,
@@ -200,9 +234,20 @@ def rejudge(row, rundir):
     if row["ran"] != "yes" or not logfile.exists():
         return row
     completed = "no clean finish" not in row["misses"]
-    result, misses, figures = judge(row["bench"], logfile.read_text(), completed)
+    result, misses, figures = judged(row["bench"], logfile.read_text(), completed, logfile.parent)
     figures = " ".join(f"{name}={value:.4g}" for name, value in figures.items())
     return dict(row, result=result, misses="; ".join(misses), figures=figures)
+
+
+CARRIED = "yes (earlier run, netlist unchanged)"
+NOT_RERUN = "no (not rerun on the present blocks)"
+
+
+def stale(row, carried):
+    """A row from an earlier run: kept where its bench's netlist is unchanged, else a failure without figures."""
+    if row["bench"] in carried and row["ran"] in ("yes", CARRIED):
+        return dict(row, ran=CARRIED)
+    return dict(row, ran=NOT_RERUN, result="fail", misses="not rerun", figures="")
 
 
 def jobs(benches, crossings):
@@ -244,11 +289,18 @@ def main():
                         help="judge the table's runs again from the logs in their run folders")
     parser.add_argument("--merge", nargs="+", default=[], metavar="TABLE",
                         help="tables of other runs whose rows replace the same rows of the table")
+    parser.add_argument("--stale", metavar="CARRIED",
+                        help="with --merge, mark the rows of the table that no merged table replaces: those of the "
+                             "benches named here (comma-separated) as carried from an earlier run, the rest as not rerun")
     arguments = parser.parse_args()
     benches = arguments.benches.split(",")
     crossings = arguments.crossings.split(",")
     unknown = [name for name in benches if name not in BENCHES] + \
         [name for name in crossings if name not in spice.CROSSED]
+    if arguments.stale is not None:
+        unknown += [name for name in arguments.stale.split(",") if name and name not in BENCHES]
+        if not arguments.merge:
+            parser.error("--stale needs --merge")
     if unknown:
         parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
 
@@ -256,8 +308,11 @@ def main():
         write_table(arguments.out, read_table(arguments.out))
         return 0
     if arguments.rejudge or arguments.merge:
-        rows = {}
-        for path in [arguments.out] + arguments.merge:
+        rows = {(row["bench"], row["crossing"]): row for row in read_table(arguments.out)}
+        if arguments.stale is not None:
+            carried = [name for name in arguments.stale.split(",") if name]
+            rows = {key: stale(row, carried) for key, row in rows.items()}
+        for path in arguments.merge:
             rows.update({(row["bench"], row["crossing"]): row for row in read_table(path)})
         write_table(arguments.out, [rejudge(row, arguments.rundir) for row in rows.values()])
         return 0

@@ -59,9 +59,11 @@ def test_garbled_figure_fails():
 
 def test_empty_or_crashed_run_fails():
     assert crossed.judge("pd_flags", "", False)[0] == "fail"
-    log = "pd_flags_ok = 1\npd_power_uw = 32\n"
+    log = "".join(f"{name} = 0.4\n" for name in crossed.FIGURES["pd_flags"][1:]) + "pd_flags_failures = 0\n"
     assert crossed.judge("pd_flags", log, True)[0] == "pass"
     assert crossed.judge("pd_flags", log, False)[1] == ["no clean finish"]
+    result, misses, _ = crossed.judge("pd_flags", log.replace("failures = 0", "failures = 2"), True)
+    assert result == "fail" and misses == ["pd_flags_failures 2 outside 0"]
 
 
 def test_bench_flag_low_fails():
@@ -137,3 +139,81 @@ def test_merged_rows_replace_their_own_and_keep_the_rest(tmp_path):
     table = {row["crossing"]: row for row in crossed.read_table(main)}
     assert table["slow_cold"]["ran"] == "no (missing deck)" and table["fast_hot"]["ran"] == "timed out"
     assert all(row["result"] == "fail" for row in table.values())
+
+
+def write_ctle_sweep(folder, tail_n):
+    inputs = [round(-0.6 + 0.01 * step, 6) for step in range(121)]
+    lines = ["v-sweep input output pair_p pair_n tail_p tail_n"]
+    for x in inputs:
+        values = [2 * x, x, 0.6 * x, 0.2 - 0.3 * x, 0.2 + 0.3 * x, 0.15, tail_n - 0.1 * (x - 0.5)]
+        lines.append(" ".join(f"{value:.8e}" for value in values))
+    (folder / "ctle_headroom.txt").write_text("\n".join(lines) + "\n")
+
+
+CTLE = "ctle_ocm_v = 0.975\nctle_icm_v = 0.6\nctle_source_v = 0.31\n"
+
+
+def test_ctle_headroom_is_read_from_its_sweep(tmp_path):
+    write_ctle_sweep(tmp_path, 0.07)
+    result, misses, figures = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "pass" and misses == []
+    assert figures["tail_n_worst_mv"] == pytest.approx(70.0, abs=0.01)
+    assert figures["pair_p_worst_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["headroom_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["output_mv"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_ctle_headroom_below_the_rule_fails(tmp_path):
+    write_ctle_sweep(tmp_path, 0.015)
+    result, misses, figures = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "fail" and misses == ["headroom_mv 15 outside at least 30"]
+
+
+def test_ctle_sweep_missing_or_garbled_fails(tmp_path):
+    result, misses, _ = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "fail" and misses[0].startswith("sweep unreadable")
+    write_ctle_sweep(tmp_path, 0.07)
+    path = tmp_path / "ctle_headroom.txt"
+    path.write_text(path.read_text().replace("1.50000000e-01", "nan", 1))
+    result, misses, _ = crossed.judged("ctle_headroom", CTLE, True, tmp_path)
+    assert result == "fail" and misses[0].startswith("sweep unreadable")
+
+
+def test_stale_rows_are_carried_or_fail(tmp_path):
+    def row(bench, crossing, result="pass"):
+        return {"bench": bench, "crossing": crossing, "ran": "yes", "result": result, "misses": "",
+                "figures": "x=1", "note": ""}
+
+    main, part = tmp_path / "main.csv", tmp_path / "part.csv"
+    crossed.write_table(main, [row("bias_dc", "fast_hot", "fail"), row("deser_word", "skew_sf"),
+                               row("clkbuf_phase", "slow_cold"), row("clkbuf_phase", "fast_hot")])
+    crossed.write_table(part, [row("clkbuf_phase", "slow_cold")])
+    import sys
+    argv = sys.argv
+    sys.argv = ["crossed", "--out", str(main), "--rundir", str(tmp_path), "--merge", str(part),
+                "--stale", "deser_word,bias_dc"]
+    try:
+        assert crossed.main() == 0
+    finally:
+        sys.argv = argv
+    table = {(row["bench"], row["crossing"]): row for row in crossed.read_table(main)}
+    assert table[("deser_word", "skew_sf")]["ran"] == crossed.CARRIED
+    assert table[("deser_word", "skew_sf")]["result"] == "pass"
+    assert table[("bias_dc", "fast_hot")]["result"] == "fail"
+    stale = table[("clkbuf_phase", "fast_hot")]
+    assert stale["ran"] == crossed.NOT_RERUN and stale["result"] == "fail" and stale["figures"] == ""
+    assert table[("clkbuf_phase", "slow_cold")]["ran"] == "yes"
+    assert table[("clkbuf_phase", "slow_cold")]["result"] == "pass"
+
+
+def test_stale_needs_known_benches_and_a_merge(tmp_path):
+    import sys
+    argv = sys.argv
+    for extra in (["--stale", "deser_word"], ["--merge", str(tmp_path / "x.csv"), "--stale", "nokit"]):
+        sys.argv = ["crossed", "--out", str(tmp_path / "main.csv")] + extra
+        try:
+            with pytest.raises(SystemExit) as exit_info:
+                crossed.main()
+            assert exit_info.value.code == 2
+        finally:
+            sys.argv = argv
