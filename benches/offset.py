@@ -148,9 +148,6 @@ def phase_deck(setup, data):
     lines = [
         "Enatrim dfe phase, slicer offsets and trim transfer",
         *phase.phase_lines(setup, False, controls(), trim_sources({"p": 0, "m": 0}), data, 0.0),
-        "",
-        "* klu takes a quarter less cpu here and gave the same decisions at slow",
-        ".option klu",
         ".end",
     ]
     return "\n".join(lines) + "\n"

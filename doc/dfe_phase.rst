@@ -335,7 +335,7 @@ Resolve bench
 Offset bench
 ~~~~~~~~~~~~
 
-``benches/offset.py`` runs one mismatch sample with the threshold codes at 0 and sel high, with a 20 ps maximum step. Against a 10 ps step this moves the offsets at slow by up to 0.75 mV and the trim transfer by about a tenth (see the note offset bench on the model). Every search of the sample runs in one ngspice session, whose transient stays paused between task lists while the bench runs the logic. The deck selects the KLU solver. A task sets the trim codes of one or both slicers and bisects their thresholds, and every code change is followed by one period that is not counted.
+``benches/offset.py`` runs one mismatch sample with the threshold codes at 0 and sel high, with a 20 ps maximum step. Against a 10 ps step this moves the offsets at slow by up to 0.75 mV and the trim transfer by about a tenth (see the note offset bench on the model). Every search of the sample runs in one ngspice session, whose transient stays paused between task lists while the bench runs the logic. A task sets the trim codes of one or both slicers and bisects their thresholds, and every code change is followed by one period that is not counted.
 
 The first task list finds both slicers' offsets at trim code 0 to 0.5 mV, from ±32 mV. An offset outside that bracket is found by the search over ±200 mV. It then measures each slicer's trim transfer to 1 mV on the grid of the coarse search (multiples of 8), starting at code 8 toward the code that cancels the offset and jumping by whole grid steps to the first grid code whose threshold has the other sign. The first grid code is bracketed by ±8 mV about a nominal 1.5 mV a code, and every later code by ±6 mV about the mean step measured so far.
 

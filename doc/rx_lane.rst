@@ -89,7 +89,7 @@ uses the kit header of that corner with ``build/netlist/*.spice``. The channel s
 comes from ``build/channel``, so ``make channels`` must have run.
 
 The lane transient runs with a 2 ps step, a 30 ps maximum step and twice ngspice's default
-truncation error tolerance (``trtol`` 14) on its KLU solver.
+truncation error tolerance (``trtol`` 14), on ngspice's default solver.
 
 The deck places the following around ``rx_lane``.
 

@@ -196,3 +196,16 @@ resistors, and these runs did not split the device evaluation from the matrix so
 count the Newton iterations. A further loosening of the
 truncation error was not tried, because the eye already moved by 0.9 % and the slow and
 fast corners have not been run with these settings.
+
+KLU taken out
+-------------
+
+In the sign-off run of the merged tree (``.ci/run``, stopped once the row had failed) the long-channel lane at
+typical failed at its operating point under KLU: "singular matrix" at xlane.xeven.thnodep, failed gmin and
+source stepping, and then "Timestep too small" at the initial time point, so the threshold search wrote no
+record. The tree then held the seven-bit late code and the wider pd late stacks, which the runs above did not
+have. The same deck with ``op`` alone, run by hand from that run's folder, failed again under KLU (source
+stepping failed) and converged in 19 CPU seconds on the default solver. The lane deck therefore runs on the
+default solver with the 30 ps maximum step and ``trtol`` 14, and the offset bench's deck, which selected KLU for
+a quarter less CPU, went back to the default solver too. The CPU figures above were measured with KLU, whose own
+share of the gain was never separated from the larger steps.

@@ -87,7 +87,7 @@ The bench now runs every search of a sample in one ngspice session (``spice.Sess
 * Brackets come from the step measured so far: ±8 mV at the first code about a nominal 1.5 mV a code, ±6 mV past the measured codes and ±3 mV between them.
 * The codes of one round are measured in one task list, and the p and m codes whose brackets overlap most share a task.
 * The offsets are searched from ±32 mV instead of ±127 mV, the grid codes to 1 mV instead of 0.8 mV and the search ends to 1.5 mV. A search end is not measured where measured codes at most 4 apart bracket it.
-* The deck selects the KLU solver. At slow, seed 1, with ``--trim 9,-1``, every decision of the first task list was the same as with the default solver, and it took 113 CPU seconds against 147 s for the same task list with the default solver. The CPU time of the same work varies by about 10 % on this machine, which other runs share.
+* The deck selected the KLU solver for a while. At slow, seed 1, with ``--trim 9,-1``, every decision of the first task list was the same as with the default solver, and it took 113 CPU seconds against 147 s for the same task list with the default solver. The CPU time of the same work varies by about 10 % on this machine, which other runs share. KLU was taken out again after the lane deck's operating point failed under it (the note lane CPU time), because a failed operating point voids a whole sample.
 
 A maximum step of 40 ps was tried and dropped. With ``--trim 9,0`` at slow, seed 1, it moved both offsets by 0.50 mV and the thresholds at codes 8 and 9 by 2.2 to 3.4 mV, for 17 % less CPU time. The step stays at 20 ps.
 
