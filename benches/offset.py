@@ -54,9 +54,6 @@ INSIDE_HALF = 3e-3
 END_RESOLUTION = 1.5e-3
 END_SPAN = 4
 
-# after the last round a final code must lie between measured codes at most this far apart
-LAST_SPAN = 2
-
 # the logic leaves reset at boost 2, and the offset step uses no threshold or trim DAC of the model
 RESET_BOOST = 2
 MODEL_PARTS = (link.front_part("long", RESET_BOOST), "clocks", "decision")
@@ -365,15 +362,10 @@ def code_tasks(wanted, offsets, transfers):
 def last_tasks(codes, offsets, transfers):
     """Tasks for the final codes of the last round, which are measured without another run.
 
-    The state machine may still step between neighbouring codes after the last round, as each
-    round's measurements move the model's votes near its search ends. A final code is then
-    accepted only where measured codes at most LAST_SPAN apart bracket it.
+    The state machine may still move after the last round, as each round's measurements shift
+    the model's votes near its search ends. Its final code is the one the logic reached, so it
+    is measured and judged as it is.
     """
-    for slicer in SLICERS:
-        code = codes[slicer]
-        if code not in transfers[slicer] and not close(transfers[slicer], code, LAST_SPAN):
-            raise BenchError(f"the state machine still moved to new codes after {TRIM_ROUNDS} rounds "
-                             f"(slicer {slicer} at code {code})")
     return code_tasks([(codes, RESOLUTION, None)], offsets, transfers)
 
 
@@ -464,6 +456,8 @@ def run(setup, arguments):
                 break
             if round_index == TRIM_ROUNDS:
                 tasks = last_tasks(codes, offsets, transfers)
+                if not tasks:
+                    break
             run_tasks(session, setup, delay, tasks, round_index + 1, offsets, transfers)
             session_seconds.append(process_seconds(session.process.pid))
             if round_index == TRIM_ROUNDS:

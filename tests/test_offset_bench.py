@@ -134,10 +134,15 @@ def test_last_tasks_measure_a_final_code_between_neighbours():
     assert tasks[0]["m"][2] == offset.RESOLUTION
 
 
-def test_last_tasks_refuse_a_final_code_far_from_measured_ones():
+def test_last_tasks_measure_a_final_code_far_from_measured_ones():
     transfers = {"p": {0: 0.0, 8: -0.008}, "m": {0: 0.0, -8: 0.008, -10: 0.010}}
-    with pytest.raises(BenchError):
-        offset.last_tasks({"p": 5, "m": -9}, {"p": 0.010, "m": -0.009}, transfers)
+    tasks = offset.last_tasks({"p": 5, "m": -9}, {"p": 0.010, "m": -0.009}, transfers)
+    assert sorted((slicer, entry[0]) for task in tasks for slicer, entry in task.items()) == [("m", -9), ("p", 5)]
+
+
+def test_last_tasks_are_empty_when_the_final_codes_are_measured():
+    transfers = {"p": {0: 0.0, 5: -0.005}, "m": {0: 0.0, -9: 0.009}}
+    assert offset.last_tasks({"p": 5, "m": -9}, {"p": 0.010, "m": -0.009}, transfers) == []
 
 
 def test_close_needs_measured_codes_on_both_sides():

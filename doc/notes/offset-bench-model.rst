@@ -106,3 +106,10 @@ Rounds at fast
 The first run of the sign-off command at fast (``signoff sim`` with two samples on a configuration holding the offset bench) failed on sample 2 with "the state machine still moved to new codes after 3 rounds". The trim DAC steps about 1 mV a code at fast, so the model's two-sided votes span some 60 codes and the search ends lay near -36 and +41. Each round measured new codes near those ends, which moved the interpolated transfer there, and the final codes moved with them: 17 and -12, then 11 and -10, 10 and -8 and finally 10 and -9, where -10 and -8 were both measured. The search ends decide the midpoint, so the last step of one code is within what the measurements themselves repeat to.
 
 Fix: after the third round, a final code that measured codes at most 2 apart bracket is measured without a further run of the state machine, and the bench still fails where the final code lies farther from measured ones. Run again with that sample's header, netlist and model's decks, the bench measured code -9 in a last task list and gave ``before_mv = 11.62`` and ``after_mv = 2.16`` (p slicer at code 10), at 427 CPU seconds beside the model's decks.
+
+Two fast samples in the sign-off run
+------------------------------------
+
+The first sign-off run with the offset bench in its configuration (``.ci/run``) measured 28 of the 30 samples, with ``after_mv`` from 0.41 to 3.01 mV, and failed two samples at fast. Sample 7 failed with "the state machine still moved to new codes after 3 rounds (slicer p at code 11)": its final code lay more than two codes from any measured one, which the bench then refused. Sample 2 failed with an IndexError, because its final codes had been measured already while its search ends had not, so the last round was left with an empty task list and the bench asked the session to run it.
+
+Fix: after the last round the final code is measured wherever it lies, because it is the code that the logic reached on the model, and an empty last task list ends the rounds.

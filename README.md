@@ -14,7 +14,7 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
                          (boost[1:0]) +- dfe_phase odd  -+ d_odd  +- (wclk)
  ckp/ckn - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[4:0]), clkdiv - wclk
  ibias - bias - DAC references (the CTLE tails mirror their own rsil reference)
- dfe_phase = clkmux (late[3:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
+ dfe_phase = clkmux (late[6:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
 ```
 
 ## Results
@@ -47,12 +47,17 @@ estimates from the link model with its parameters taken from block simulations a
 | flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
 
 Every row that is not built or not met is listed with its reason in `signoff/pending`, which CI prints. The
-offset bench is built but left out of `signoff/lane.toml`, because a sample costs about 11 CPU minutes and the
-row needs ten samples at each corner. The three planted faults under `tests/faults/` are built but none is in
-`signoff/lane.toml` yet: the trim DAC sign fault is caught by hand (settle_positive_words 4001 against 1396 at
-typical) but costs three model runs, the mux select fault is not caught at the model's h1 code, and the logic
-fault raises the logic bench's failures from 1 to 6, which cannot count while the clean bench misses one case. The tracking case with a 20 mV offset step is the logic bench's one failure: one late-code step is as large
-as the change in decision time that such a step makes, so the trims hold.
+offset bench runs ten fixed mismatch samples at each corner: it measures both slicers' offsets by bisection on
+the schematic DFE phase, runs the logic's offset step on the link model with that sample's offsets and trim
+transfer, and measures the offsets again at the codes reached. The block simulations of the link model hold no
+mismatch, so the model, lane, offset and resolve benches of one corner share them through the deck cache in
+`build/cache` (`enatrim/deckcache.py`) and simulate each deck once.
+
+Three planted faults under `tests/faults/` are in `signoff/lane.toml`, each applied to a copy of the project by
+the sign-off run: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the mux
+select polarity swapped (against resolve_20mv, which runs the DFE phase at the model's h1 code of both channels,
+so that the short channel's thresholds lie far apart) and a vote filter that counts reads with both outputs fired
+as up votes (against logic_bench).
 
 The lane's codes come from training. Each lane bench first runs the block simulations of the link model at its
 corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
