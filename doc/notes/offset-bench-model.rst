@@ -113,3 +113,5 @@ Two fast samples in the sign-off run
 The first sign-off run with the offset bench in its configuration (``.ci/run``) measured 28 of the 30 samples, with ``after_mv`` from 0.41 to 3.01 mV, and failed two samples at fast. Sample 7 failed with "the state machine still moved to new codes after 3 rounds (slicer p at code 11)": its final code lay more than two codes from any measured one, which the bench then refused. Sample 2 failed with an IndexError, because its final codes had been measured already while its search ends had not, so the last round was left with an empty task list and the bench asked the session to run it.
 
 Fix: after the last round the final code is measured wherever it lies, because it is the code that the logic reached on the model, and an empty last task list ends the rounds.
+
+Both samples were run again by hand with the fix, from the sign-off run's own header and netlist of each sample (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_CORNER=fast`` and ``SIGNOFF_SEED`` set, then ``python3 benches/offset.py``): sample 2 gives ``before_mv = 10.25`` and ``after_mv = 1.88``, sample 7 ``before_mv = 10.62`` and ``after_mv = 1.10``, each after all three rounds and a last task list (529 and 640 CPU seconds with the model's decks at fast).
