@@ -19,8 +19,8 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
 
 ## Results
 
-The lane and model figures below come from the sign-off run in CI (`make test`, which runs `signoff run
-signoff/lane.toml`) on the commit that last changed them, where a row names no other command. Every lane figure
+The lane, model, offset, resolve and logic figures below come from the sign-off run in CI (`make test`, which
+runs `signoff run signoff/lane.toml`) of this design, where a row names no other command. Every lane figure
 comes from the whole receiver lane in transistors, with every leaf simulated from its schematic and the levels
 above carrying estimated wire loads (no layout is drawn yet). A PRBS7 run of 127 compared bits proves no low
 error rate, and ngspice's devices are silent in transient, so no error rate is claimed. Model figures are
@@ -30,19 +30,19 @@ estimates from the link model with its parameters taken from block simulations a
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | 0 | schematic, trained codes, 127 bits compared after 16 settling bits |
 | PRBS7 errors, short channel | 0 | 0 | 0 | 0 | schematic, trained codes, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | 273.5 mV | 390.9 mV | 137.2 mV | schematic (the extracted DFE phase is not drawn yet) |
-| vertical eye at the slicer inputs, short channel (reported) | none | 363.7 mV | 535.8 mV | 387.4 mV | schematic |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.31 UI | 10.32 UI | 10.28 UI | schematic, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | 6.48 pJ/bit | (5.32 pJ/bit) | (8.25 pJ/bit) | schematic, long channel, judged at typical only |
-| model against transistors, long-channel eye | at most 20 % | 0.6 % | 1.5 % | 3.7 % | model and schematic, same bits, instants and thresholds |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 271.0 mV | 388.2 mV | 138.7 mV | schematic (the extracted DFE phase is not drawn yet) |
+| vertical eye at the slicer inputs, short channel (reported) | none | 503.0 mV | 534.6 mV | 478.6 mV | schematic |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.32 UI | 10.32 UI | 10.30 UI | schematic, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 6.49 pJ/bit | (5.33 pJ/bit) | (8.27 pJ/bit) | schematic, long channel, judged at typical only |
+| model against transistors, long-channel eye | at most 20 % | 1.5 % | 2.3 % | 3.0 % | model and schematic, same bits, instants and thresholds |
 | peak-distortion eye, short channel, trained boost | at least 150 mV | 767.9 mV | 762.0 mV | 663.6 mV | model (`make model CORNER=...`) |
 | peak-distortion eye, long channel (reported) | none | 441.6 mV | 428.5 mV | 325.7 mV | model (`make model CORNER=...`) |
 | offset loop settling from +40 mV | at most 4000 word clocks | 1088 | 1214 | 1354 | model with the real logic under cocotb (`make model CORNER=...`) |
 | offset loop settling from -40 mV | at most 4000 word clocks | 1088 | 1228 | 1130 | model with the real logic under cocotb (`make model CORNER=...`) |
-| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits; the step is not removed by the trims (see below) |
-| offset after trim, worst slicer (before trim) | at most 10 mV | 3.32 (20.09), 7.94 (13.64) mV | 11.87 (19.60) mV | 6.25 (20.09) mV | schematic DFE phase at the codes the logic reaches on the model, seeds 1 and 2 at typical, seed 1 at slow and fast (`make offset CORNER=... SEED=...`); not in CI |
-| 20 mV resolve time, clock to mux output | at most 700 ps | 409.0 ps | 576.3 ps | 296.1 ps | schematic DFE phase at the model's h1 code (the extracted phase is not drawn yet) |
-| logic bench failures | 0 | 1 (offset_step_tracked) | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
+| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits; the trims remove the step to within 10 mV at typical and fast, not at slow (see below) |
+| offset after trim, worst slicer, ten mismatch samples (before trim) | at most 10 mV | 1.62 (20.88) mV | 3.01 (20.25) mV | 2.67 (23.62) mV | schematic DFE phase at the codes the logic reaches on the model, the worst of ten samples at each corner |
+| 20 mV resolve time, clock to mux output | at most 700 ps | 417.4 ps | 587.0 ps | 301.6 ps | schematic DFE phase at the model's h1 code of each channel (the extracted phase is not drawn yet) |
+| logic bench failures | 0 | 0 | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
 | outputs unknown after reset | 0 | 0 | | | RTL, Icarus (`make logic`) |
 | flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
 
@@ -57,7 +57,12 @@ Three planted faults under `tests/faults/` are in `signoff/lane.toml`, each appl
 the sign-off run: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the mux
 select polarity swapped (against resolve_20mv, which runs the DFE phase at the model's h1 code of both channels,
 so that the short channel's thresholds lie far apart) and a vote filter that counts reads with both outputs fired
-as up votes (against logic_bench).
+as up votes (against logic_bench). In the CI run each fault failed its row: settle_positive_words 4001, a
+delay_ps of 1000 (the wrong output rose), and 3 logic bench failures.
+
+In the model bench, tracking removes a 20 mV offset step to within 10 mV at typical and fast (residuals at most
+9.3 and 6.1 mV) with no bit error. At slow the trims hold and the step stays (residuals 19.9 to 22.2 mV), which
+is listed; no bit is lost there either.
 
 The lane's codes come from training. Each lane bench first runs the block simulations of the link model at its
 corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
@@ -66,19 +71,22 @@ in the CI run:
 
 | Channel | Typical | Slow | Fast |
 |---|---|---|---|
-| long | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 626 ps | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 289 ps | boost 1, h1 0, trims 0 0 0 0, sampling phase 5420 ps, clock delay 42 ps |
-| short | boost 0, h1 0, trims 63 63 63 63, sampling phase 1220 ps, clock delay 406 ps | boost 0, h1 0, trims 0 0 0 0, sampling phase 1380 ps, clock delay 229 ps | boost 0, h1 0, trims 63 63 63 63, sampling phase 1200 ps, clock delay 622 ps |
+| long | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 627 ps | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 289 ps | boost 1, h1 0, trims 0 0 0 0, sampling phase 5420 ps, clock delay 42 ps |
+| short | boost 0, h1 0, trims 0 0 0 0 (flagged), sampling phase 1220 ps, clock delay 407 ps | boost 0, h1 0, trims 0 0 0 0, sampling phase 1380 ps, clock delay 229 ps | boost 0, h1 0, trims 0 0 0 0 (flagged), sampling phase 1200 ps, clock delay 622 ps |
 
 The link model's figures, its assumptions and its residue at the calibration clock are in `doc/link_model.rst`,
 the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
 `doc/plots/training_trace.png` (`make training-trace`).
 
-A lane command runs the block simulations of the link model, one training run under cocotb and the lane
-transient with its threshold search in the same session. In the CI run the long-channel lane at typical took
-1315 CPU seconds of block simulations, 40 s of training and 2867 s for the lane session (168 UI of data and 56 UI
-of search), about 17 CPU seconds per UI of data on a machine loaded with eight benches at once, against about 10 on
-a quieter machine (`doc/notes/lane-cpu-time.rst`). That CI run started at 02:31 on 8 cores and its lane benches
-ended after about 76 minutes, so CI's wall time is above the 45 minutes aimed at and is listed.
+A lane command runs the block simulations of the link model (shared through the deck cache with the other
+benches of its corner), one training run under cocotb and the lane transient with its threshold search in the
+same session. In the CI run the long-channel lane at typical took 620 CPU seconds of block simulations (the decks
+that no other bench had run yet), 45 s of training and 1375 s for the lane session (160 UI of data after 48 UI of
+search), about 8.6 CPU seconds per UI of data on a machine loaded with eight benches at once
+(`doc/notes/lane-cpu-time.rst`). The thirty offset samples took 9390 CPU seconds beside the shared model decks.
+That CI run took 4555 s on 8 cores: 3388 s for the specification rows, whose six lane benches
+ended about 33 minutes after the start and whose offset samples took the rest, and 1136 s for the three faults.
+CI's wall time is therefore above the 45 minutes aimed at, and is listed.
 
 ## Building and testing
 
