@@ -307,7 +307,7 @@ Testbenches
 
 A flag counts as a failure when it reads wrong or lies within 10 % of the supply of mid-rail. The testbench prints the failures as ``pd_flags_failures`` along with xlu during read 5, the time op stays high after sel rises in read 6, the skews of reads 8 and 9, the set and clear delays and the pd power.
 
-``benches/pd_select.sp`` runs two DFE phases as in the lane, the even phase on clk_i and the odd phase on clk_ib, each selected by the other's q and qb. The input is 1100 at 20 mV through 350 Ω per side with the threshold codes at 0 and track high. Every even bit then follows its complement and every odd bit follows its own value, so each pd must see a single decision value. The testbench checks the eight fired flags and the four late flags of the wrong value after the loop has settled and prints ``pd_select_failures``, the least time from the select's last crossing to the closing of a pd enable latch, the select's lead on this phase's clk_s edge, and clk_data to the select. ``make pd-flags`` runs both testbenches at the three corners and prints ``pd_failures``, the sum of their failure counts.
+``benches/pd_select.sp`` runs two DFE phases as in the lane, the even phase on clk_i and the odd phase on clk_ib, each selected by the other's q and qb. The input is 1100 at 20 mV through 350 Ω per side with the threshold codes at 0 and track high. Every even bit then follows its complement and every odd bit follows its own value, so each pd must see a single decision value. The testbench checks the eight fired flags and the four late flags of the wrong value after the loop has settled and prints ``pd_select_failures``, the least time from the select's last crossing to the closing of a pd enable latch, the time by which the select precedes this phase's clk_s edge, and clk_data to the select. ``make pd-flags`` runs both testbenches at the three corners and prints ``pd_failures``, the sum of their failure counts.
 
 ``benches/dfemux_select.sp`` drives the four slicer outputs and the select through kit inverters, loads q and qb with another dfemux, a dff and the lane's wire, and runs seven bits through both select values. It prints the delays, ``mux_latch_power_uw`` and ``select_hold_ok``, which checks q and qb over every reset half.
 

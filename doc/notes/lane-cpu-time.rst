@@ -122,7 +122,7 @@ over at least one whole PRBS7 period.
   instead of 24, and the thresholds keep their 0.59 mV bracket.
 * The transmitter starts in whole words after time zero, as before, but it may start
   before the search ends, as long as its first edge reaches the pads at least 2 UI after
-  the last search edge. On the long channel (5.0 ns) this takes a word off the lead (48 UI
+  the last search edge. On the long channel (5.0 ns) this takes a word off the time before the data (48 UI
   instead of 56). The short channel keeps 56 UI.
 * The spare word at the end is dropped. The stream always starts at the first word clock
   edge, because the divider starts after the data reaches the pads on both channels, and
