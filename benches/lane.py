@@ -44,7 +44,7 @@ MODEL_OFFSETS_MV = [0.0, 0.0, 0.0, 0.0]
 
 # mid code, the pds count nothing while track is low
 LATE_CODE = 64
-LATE_BITS = 7
+LATE_BITS = link.LATE_BITS
 
 # slicers and dacs on one clk_s, as estimated in dfe_phase
 SLICER_CLOCK_LOAD = 80e-15

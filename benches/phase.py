@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from enatrim import measure, spice  # noqa: E402
+from enatrim import link, measure, spice  # noqa: E402
 
 PERIOD = 1.6e-9
 CLOCK_START = 0.5e-9
@@ -19,7 +19,7 @@ BIAS_CURRENT = 100e-6
 BIAS_SHUNT = 1e6
 CONTROL_RESISTANCE = 1e3
 LATE_CODE = 64
-LATE_BITS = 7
+LATE_BITS = link.LATE_BITS
 
 # the slicer resets when clk_s falls, so the input moves in the middle of the low half
 STOP_AFTER = 1.2e-9
