@@ -4,10 +4,12 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase offset resolve clean
+.PHONY: all deps netlists channels layout lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase offset resolve clean
 
-all: netlists channels
+all: netlists channels layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +25,17 @@ build/netlist:
 	mkdir -p $@ $(HOME)/.xschem
 
 channels: $(CHANNELS)
+
+# the drawn dfe core: magic draws it in a folder of its own, then the kit's marks that magic omits
+layout: build/layout/dfe_core.gds
+
+build/layout/dfe_core.gds: $(wildcard layout/*.tcl) layout/gds_marks.py
+	rm -rf build/layout/magic build/layout/dfe_core_magic.gds $@
+	mkdir -p build/layout/magic
+	cd build/layout/magic && DFE_CORE_GDS=../dfe_core_magic.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/dfe_core.tcl </dev/null >magic.log 2>&1; \
+	  test -s ../dfe_core_magic.gds || { tail -30 magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/gds_marks.py build/layout/dfe_core_magic.gds $@
 
 $(CHANNELS) &: enatrim/channel.py
 	$(PYTHON) -m enatrim.channel --out build/channel

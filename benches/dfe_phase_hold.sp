@@ -110,11 +110,11 @@ while k < 14
     echo "dfe_phase_hold bit $&k clk_s edge missing"
   end
 
-  meas tran firedp max v(xdut.opp) from=$&trise0 to=$&tfall
-  meas tran firedn max v(xdut.onp) from=$&trise0 to=$&tfall
+  meas tran firedp max v(xdut.xcore.opp) from=$&trise0 to=$&tfall
+  meas tran firedn max v(xdut.xcore.onp) from=$&trise0 to=$&tfall
   if selected[k] < 0.5
-    meas tran firedp max v(xdut.opm) from=$&trise0 to=$&tfall
-    meas tran firedn max v(xdut.onm) from=$&trise0 to=$&tfall
+    meas tran firedp max v(xdut.xcore.opm) from=$&trise0 to=$&tfall
+    meas tran firedn max v(xdut.xcore.onm) from=$&trise0 to=$&tfall
   end
   let decision = firedp gt vhalf
   if (firedp gt vhalf) eq (firedn gt vhalf)
@@ -144,10 +144,10 @@ while k < 14
 
   let from = tfall + 300p
   let rest = -1
-  meas tran rest max v(xdut.opp) from=$&from to=$&to
-  meas tran restn max v(xdut.onp) from=$&from to=$&to
-  meas tran restm max v(xdut.opm) from=$&from to=$&to
-  meas tran restmn max v(xdut.onm) from=$&from to=$&to
+  meas tran rest max v(xdut.xcore.opp) from=$&from to=$&to
+  meas tran restn max v(xdut.xcore.onp) from=$&from to=$&to
+  meas tran restm max v(xdut.xcore.opm) from=$&from to=$&to
+  meas tran restmn max v(xdut.xcore.onm) from=$&from to=$&to
   if rest > 0.1 * supply or restn > 0.1 * supply or restm > 0.1 * supply or restmn > 0.1 * supply
     let rz = 0
     echo "dfe_phase_hold bit $&k slicer output not at rest"

@@ -116,11 +116,11 @@ def clock_sources(delay):
 
 
 def includes(setup, extra=()):
-    paths = [setup["header"], *setup["netlists"], ROOT / "spice" / "dfe_phase.sp", *extra]
-    for path in paths:
-        if not pathlib.Path(path).is_file():
-            raise BenchError(f"missing {path}")
-    return [f".include {path}" for path in paths]
+    try:
+        return spice.design_includes(setup["header"], setup["netlists"],
+                                     [ROOT / "spice" / "dfe_phase.sp", *extra])
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
 
 
 # clock pair into clkbuf through 50 ohm, with the wire on its outputs

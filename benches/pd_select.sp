@@ -163,15 +163,15 @@ while k < 8
       let from = tclk - 1.2n
       meas tran tsel when v(qe)=vhalf cross=1 td=$&from
       meas tran tdata when v(clk_i)=vhalf rise=1 td=$&from
-      meas tran tgatep when v(xodd.xpdp.gate)=vhalf fall=1 td=$&tclk
-      meas tran tgatem when v(xodd.xpdm.gate)=vhalf fall=1 td=$&tclk
+      meas tran tgatep when v(xodd.xcore.xpdp.gate)=vhalf fall=1 td=$&tclk
+      meas tran tgatem when v(xodd.xcore.xpdm.gate)=vhalf fall=1 td=$&tclk
     else
       meas tran tclk when v(xeven.clk_s)=vhalf rise=1 td=$&start
       let from = tclk - 1.2n
       meas tran tsel when v(qo)=vhalf cross=1 td=$&from
       meas tran tdata when v(clk_ib)=vhalf rise=1 td=$&from
-      meas tran tgatep when v(xeven.xpdp.gate)=vhalf fall=1 td=$&tclk
-      meas tran tgatem when v(xeven.xpdm.gate)=vhalf fall=1 td=$&tclk
+      meas tran tgatep when v(xeven.xcore.xpdp.gate)=vhalf fall=1 td=$&tclk
+      meas tran tgatem when v(xeven.xcore.xpdm.gate)=vhalf fall=1 td=$&tclk
     end
     if tclk < start or tsel < from or tdata < from or tgatep < tclk or tgatem < tclk
       let failures = failures + 1

@@ -85,17 +85,10 @@ def supply(header):
 
 
 def includes(setup):
-    paths = [setup["header"], *setup["netlists"]]
-    for path in paths:
-        if not pathlib.Path(path).is_file():
-            raise BenchError(f"missing {path}")
-
-    # a drawn phase comes with the netlist, so the hand-written level is left out
-    drawn = any(re.search(r"^\s*\.subckt\s+dfe_phase\b", pathlib.Path(path).read_text(),
-                          re.MULTILINE | re.IGNORECASE) for path in setup["netlists"])
-    if not drawn:
-        paths.append(ROOT / "spice" / "dfe_phase.sp")
-    return [f".include {path}" for path in paths]
+    try:
+        return spice.design_includes(setup["header"], setup["netlists"], [ROOT / "spice" / "dfe_phase.sp"])
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
 
 
 def bus(name, code, width):
@@ -348,8 +341,8 @@ def search_loop(delay, cycles, settle, full_range, task_end=(), cases=(), finish
         f"  let finish = edge + {STOP_AFTER:g}",
     ]
     for slicer in SLICERS:
-        lines += [f"  meas tran op{slicer} max v(xdut.op{slicer}) from=$&edge to=$&finish",
-                  f"  meas tran on{slicer} max v(xdut.on{slicer}) from=$&edge to=$&finish"]
+        lines += [f"  meas tran op{slicer} max v(xdut.xcore.op{slicer}) from=$&edge to=$&finish",
+                  f"  meas tran on{slicer} max v(xdut.xcore.on{slicer}) from=$&edge to=$&finish"]
     lines += ["  let count = count + 1", "", "  * step that just ended", "  if stage eq 1"]
     for index, slicer in enumerate(SLICERS):
         lines += [

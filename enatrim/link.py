@@ -82,11 +82,7 @@ class ParameterError(ValueError):
 # decks
 
 def includes(setup, extra=()):
-    paths = [setup["header"], *setup["netlists"], *extra]
-    for path in paths:
-        if not pathlib.Path(path).is_file():
-            raise RuntimeError(f"missing {path}")
-    return [f".include {path}" for path in paths]
+    return spice.design_includes(setup["header"], setup["netlists"], extra)
 
 
 def bias_lines():

@@ -67,6 +67,40 @@ def netlists():
     return found + sorted((ROOT / "spice").glob("*.sp"))
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def defined_subckts(paths):
+    names = set()
+    for path in paths:
+        names.update(name.lower() for name in SUBCKT.findall(pathlib.Path(path).read_text()))
+    return names
+
+
+def design_includes(header_path, netlist_paths, levels=()):
+    """Include lines for a bench: the header, the netlists given, then the schematic of every
+    leaf and of the drawn core that those netlists lack, then the hand-written levels above.
+
+    The drawn core's own configuration hands over the extracted core alone, so the
+    blocks round it come from their schematics there."""
+    paths = [pathlib.Path(header_path), *map(pathlib.Path, netlist_paths)]
+    for path in paths:
+        if not path.is_file():
+            raise RuntimeError(f"missing {path}")
+    defined = defined_subckts(paths[1:])
+    added = []
+    for leaf in sorted(path.stem for path in (ROOT / "xschem").glob("*.sch")):
+        if leaf not in defined:
+            added.append(ROOT / "build" / "netlist" / f"{leaf}.spice")
+    if "dfe_core" not in defined:
+        added.append(ROOT / "spice" / "dfe_core.sp")
+    added += [pathlib.Path(level) for level in levels]
+    for path in added:
+        if not path.is_file():
+            raise RuntimeError(f"missing {path}; run make netlists")
+    return [f".include {path}" for path in [*paths, *added]]
+
+
 def spiceinit():
     return (pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
 
