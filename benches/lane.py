@@ -46,12 +46,12 @@ MODEL_OFFSETS_MV = [0.0, 0.0, 0.0, 0.0]
 LATE_CODE = 64
 LATE_BITS = link.LATE_BITS
 
-# slicers and dacs on one clk_s, as estimated in dfe_phase
+# gates and wire of one core on clk_s, the estimate that the clock mux drives in the input deck
 SLICER_CLOCK_LOAD = 80e-15
 
 # nets inside one dfe_phase
 PHASE_CLOCK = "clk_s"
-PHASE_OUTPUTS = {"p": ("opp", "onp"), "m": ("opm", "onm")}
+PHASE_OUTPUTS = {"p": ("xcore.opp", "xcore.onp"), "m": ("xcore.opm", "xcore.onm")}
 
 # threshold search ahead of the data, differential drive at the slicer inputs
 SEARCH_LIMIT = 0.3
