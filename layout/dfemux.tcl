@@ -155,11 +155,14 @@ proc draw_dfemux {} {
     }
 
     # select gates: sel and selb pass to seli and selbi while rest is high
-    foreach {x nname pname outside inside} {4.8 XMN18 XMP18 sel seli 6.4 XMN19 XMP19 selb selbi} {
+    foreach {x nname pname outside inside yport} {
+        4.8 XMN18 XMP18 sel seli 6.3
+        6.4 XMN19 XMP19 selb selbi 7.5
+    } {
         lassign [dfemux_mos $nname sg13_lv_nmos 0.6 0.13 $x $ngate] nl nr ny
         lassign [dfemux_mos $pname sg13_lv_pmos 0.6 0.13 $x $pgate] pl pr py
         dfemux_riser $nl [dfemux_drop $nl $ny n] [dfemux_drop $pl $py p]
-        set port($outside) [list [expr {$nl - 0.17}] 6.3]
+        set port($outside) [list [expr {$nl - 0.17}] $yport]
         dfemux_riser $nr [dfemux_drop $nr $ny n] [dfemux_drop $pr $py p]
         dfemux_via2 $nr [dict get $track $inside]
         dict lappend reach $inside $nr
@@ -174,17 +177,12 @@ proc draw_dfemux {} {
     }
 
     # keeper pair, then the restb inverter
-    foreach {x nname pname w l gate out} {
-        8.0 XMN21 XMP21 0.15 0.3 seli selbi
-        9.4 XMN20 XMP20 0.15 0.3 selbi seli
-        10.8 XMN17 XMP17 0.15 0.13 rest restb
+    foreach {x nname pname nw pw l gate out} {
+        8.0 XMN21 XMP21 0.15 0.15 0.3 seli selbi
+        9.4 XMN20 XMP20 0.15 0.15 0.3 selbi seli
+        10.8 XMN17 XMP17 0.15 0.3 0.13 rest restb
     } {
-        lassign [dfemux_mos $nname sg13_lv_nmos $w $l $x $ngate] nl nr ny
-        if {$nname eq "XMN17"} {
-            set pw 0.3
-        } else {
-            set pw $w
-        }
+        lassign [dfemux_mos $nname sg13_lv_nmos $nw $l $x $ngate] nl nr ny
         lassign [dfemux_mos $pname sg13_lv_pmos $pw $l $x $pgate] pl pr py
         dfemux_to_vss $nl $ny
         dfemux_to_vdd $pl $py
@@ -283,7 +281,8 @@ proc draw_dfemux {} {
         dict lappend reach $net $x
     }
 
-    # track segments from the first to the last drop of each net
+    # track segments from the first to the last drop of each net; nets that share a
+    # track were ordered so that their segments stay apart
     dict for {net drops} $reach {
         set drops [lsort -real $drops]
         set y [dict get $track $net]
@@ -291,12 +290,10 @@ proc draw_dfemux {} {
             [expr {[lindex $drops end] + 0.14}] [expr {$y + 0.15}]
     }
 
+    # ports in subckt order
     set index 1
     foreach net {ap an bp bn sel selb yp yn} {
         lassign $port($net) x y
-        if {$net eq "selb"} {
-            set y 7.5
-        }
         dfemux_port $net $index $x $y
         incr index
     }

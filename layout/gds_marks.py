@@ -1,9 +1,7 @@
-"""Add the EXTBlock layer that Magic leaves out over rppd resistors.
+"""Add the EXTBlock layer (111/0) that Magic leaves out over rppd resistors.
 
-Usage: gds_marks.py IN.gds OUT.gds
-
-The kit's DRC and LVS decks only see an rppd where EXTBlock (111/0) covers
-its body, and Rppd.d asks for 0.18 um of EXTBlock around its GatPoly.
+The kit's DRC and LVS decks only see an rppd where EXTBlock covers its body,
+and Rppd.d asks for 0.18 um of it around the resistor's poly.
 """
 
 import sys

@@ -3,7 +3,7 @@ proc slicer_paint {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# pcell placed with its own origin (the diffusion centre) at x y
+# place a pcell with its own origin at x y
 proc slicer_device {name device x y orient args} {
     box 0um 0um 0um 0um
     magic::gencell sg13g2::$device $name {*}$args
@@ -113,9 +113,9 @@ proc draw_slicer {} {
 
     # tail resistor across the centre line
     slicer_device XRB rppd $xc 2.2 90 w 1 l 0.9 m 1 nx 1 guard 0 bar 0 vias 0
-    set tap 0.73
+    set head 0.73
 
-    foreach {side p n} {-1 p n 1 n p} {
+    foreach side {-1 1} {
         set x0 [expr {$xc + $side * 2.04}]
         set x1 [expr {$xc + $side * 3.93}]
         set x3 [expr {$xc + $side * 5.6}]
@@ -124,18 +124,18 @@ proc draw_slicer {} {
         set x9 [expr {$xc + $side * 2.6}]
         if {$side < 0} {
             set names {XM0P XM1 XM3 XM11 XM12 XM5 XM7 XM9}
-            set own 6.3
-            set other 8.1
-            set track 6.9
+            set own_latch 6.3
+            set cross_latch 8.1
+            set integrating 6.9
         } else {
             set names {XM0N XM2 XM4 XM13 XM14 XM6 XM8 XM10}
-            set own 8.1
-            set other 6.3
-            set track 7.5
+            set own_latch 8.1
+            set cross_latch 6.3
+            set integrating 7.5
         }
         lassign $names tail input latch buffer pbuffer platch pprelatch ppreth
 
-        # nmos row, diffusion bottoms at 1.8
+        # nmos row; the pcell's w is per finger
         slicer_mos $tail sg13_lv_nmos 2 0.13 2 $x0 1.8
         slicer_mos $input sg13_lv_nmos 3 0.2 2 $x1 1.8
         slicer_mos $latch sg13_lv_nmos 2 0.2 1 $x3 1.8
@@ -159,22 +159,22 @@ proc draw_slicer {} {
         foreach dx {2.04 4.51 3.35} {
             slicer_via1 [expr {$xc + $side * $dx}] 2.2
         }
-        slicer_via1 [expr {$xc + $side * $tap}] 2.2
-        slicer_hwire metal2 [expr {$xc + $side * $tap}] [expr {$xc + $side * 4.51}] 2.2
+        slicer_via1 [expr {$xc + $side * $head}] 2.2
+        slicer_hwire metal2 [expr {$xc + $side * $head}] [expr {$xc + $side * 4.51}] 2.2
 
         # integrating node from the input pair to the latch source
         slicer_via1 $x1 3.2
         slicer_stack [expr {$xc + $side * 5.31}] 3.2
         slicer_hwire metal2 $x1 [expr {$xc + $side * 5.31}] 3.2
-        slicer_vwire metal3 [expr {$xc + $side * 5.31}] 3.05 [expr {$track + 0.15}]
-        slicer_via2 [expr {$xc + $side * 5.31}] $track
+        slicer_vwire metal3 [expr {$xc + $side * 5.31}] 3.05 [expr {$integrating + 0.15}]
+        slicer_via2 [expr {$xc + $side * 5.31}] $integrating
 
         # latch node, nmos drain up to the pmos drains
         set xl [expr {$xc + $side * 5.89}]
         slicer_stack $xl 3.2
         set yd [expr {$pbottom + 0.5}]
         slicer_vwire metal3 $xl 3.05 [expr {$yd + 0.15}]
-        slicer_via2 $xl $own
+        slicer_via2 $xl $own_latch
         slicer_stack $xl $yd
         slicer_via1 [expr {$xc + $side * 4.255}] $yd
         slicer_hwire metal2 $xl [expr {$xc + $side * 4.255}] $yd
@@ -188,8 +188,8 @@ proc draw_slicer {} {
         # precharge of the integrating node
         set xt [expr {$xc + $side * 2.345}]
         slicer_stack $xt $yd
-        slicer_vwire metal3 $xt [expr {$track - 0.15}] [expr {$yd + 0.15}]
-        slicer_via2 $xt $track
+        slicer_vwire metal3 $xt [expr {$integrating - 0.15}] [expr {$yd + 0.15}]
+        slicer_via2 $xt $integrating
 
         # gates: tails on the lower clk track, precharge on the upper one
         slicer_paint metal1 [expr {$x0 - 0.45}] 3.92 [expr {$x0 + 0.45}] 4.12
@@ -200,9 +200,9 @@ proc draw_slicer {} {
             slicer_via1 $x 8.7
         }
         slicer_vwire metal1 $x3 4.0 $pgate 0.1
-        slicer_via1 $x3 $other
+        slicer_via1 $x3 $cross_latch
         slicer_vwire metal1 $x11 4.0 $pgate 0.1
-        slicer_via1 $x11 $own
+        slicer_via1 $x11 $own_latch
 
         # input gate straight up to its port
         slicer_paint metal1 [expr {$x1 - 0.5}] 4.92 [expr {$x1 + 0.5}] 5.12
