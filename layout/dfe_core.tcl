@@ -165,14 +165,17 @@ core_net $track(onm) {xslicerm on xpdm on xmux bn}
 set start(sel) [core_net $track(sel) {xpdp sel xmux sel}]
 set start(selb) [core_net $track(selb) {xpdm sel xmux selb}]
 
-# dac outputs to the integrating nodes, run at the slicer pin's height
-foreach half {p m} {
+# dac outputs to the integrating nodes, in runs just off the slicer pins, the
+# -h1 row being upside down
+foreach half {p m} sense {1 -1} {
     set through [expr {$half eq "p" ? {outn outp} : {outp outn}}]
-    foreach node {thp thn} source $through {
-        core_net [lindex [core_pin xslicer$half $node] 1] [list xslicer$half $node xthdac$half $source]
+    foreach node {thp thn} source $through offset {-0.4 0.4} {
+        set y [expr {[lindex [core_pin xslicer$half $node] 1] + $sense * $offset}]
+        core_net $y [list xslicer$half $node xthdac$half $source]
     }
-    foreach node {trp trn} source {outp outn} {
-        core_net [lindex [core_pin xslicer$half $node] 1] [list xslicer$half $node xtrim$half $source]
+    foreach node {trp trn} source {outp outn} offset {-0.4 0.4} {
+        set y [expr {[lindex [core_pin xslicer$half $node] 1] + $sense * $offset}]
+        core_net $y [list xslicer$half $node xtrim$half $source]
     }
 }
 
