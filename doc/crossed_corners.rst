@@ -116,7 +116,7 @@ Results
 
 All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables, the CTLE with its tail reference from rsil, and the clkbuf's two-cell cph line. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
 
-Of the 71 rows, 63 were run on the present blocks and finished cleanly (8 of them fail a rule), 8 are carried from the previous run, and 0 were not rerun.
+Of the 71 rows, 63 were run on the present blocks and finished cleanly (5 of them fail a rule), 8 are carried from the previous run, and 0 were not rerun. The four bias_dc rows were run again alone after the bias repair with ``python3 -m enatrim.crossed --benches bias_dc``, the command behind ``make crossed-corners CROSSED_BENCHES=bias_dc``, which replaced only those rows.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +129,9 @@ Of the 71 rows, 63 were run on the present blocks and finished cleanly (8 of the
      - skew_sf
      - skew_fs
    * - bias_dc
-     - fail
-     - fail
-     - fail
+     - pass
+     - pass
+     - pass
      - pass
      -
      -
@@ -265,7 +265,7 @@ Failures
    * - bias_dc
      - slow_cold, slow_bcs, fast_hot
      - ibias headroom 0.140, 0.246 and 0.447 V, against at least 0.45 V
-     - left for the later repair of the bias block, not edited (note bias input headroom at the crossed corners)
+     - mended: a plain input diode with a cascoded copier, headroom at least 0.756 V at every crossing and at the three locked corners (note bias input headroom at the crossed corners)
 
 The pd case stays in the table. ``make crossed-corners CROSSED_BENCHES=pd_flags CROSSINGS=slow_cold`` reruns it, and ``make pd-flags`` runs the pd decks at the locked corners. After the pd change ``clkmux_delay`` and ``dfe_phase_hold``, which hold the pd, were run at every crossing that the table shows as run. ``dfe_phase_hold`` and ``clkmux_delay`` were not rerun at the locked corners.
 
@@ -283,6 +283,7 @@ Some figures that no rule holds moved at the crossings.
 - The largest cph step is 10.1 ps at slow_cold, against 10.0 ps at the slow corner, and the cph range shrinks to 155 ps at fast_hot, where code 31 puts clk_cal 425 ps after clk_i. The short channel's preamble crossings at the fast corner (627 to 662 ps) are out of reach there as well (note clkbuf cph step).
 - clk_cal's duty cycle lies between 46.4 % (slow_cold, code 0) and 51.6 % (skew_sf, code 31). The previous line's 32.8 % at fast_hot is gone.
 - ``slicer_resolve`` (a slicer with its two DACs) draws 849 µW at slow_cold at zero input, against 69 µW before the steered DACs, because the bit currents now flow in both clock halves.
+- ``bias_dc`` keeps at least 39 mV of vds - vdsat on every mirror device (``sat_min_mv``, a diode-connected device at fast_hot) and its references come up within 1.2 µs of a 1 µs supply ramp (``startup_us``).
 - The CTLE output common mode lies between 0.88 V (fast_hot) and 1.01 V (fast_wcs), and the CTLE draws 1.63 mA (slow_cold) to 2.46 mA (fast_wcs). The code-3 pulse peak is lowest at slow_bcs (172.5 mV).
 
 What did not run

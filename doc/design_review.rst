@@ -191,7 +191,8 @@ it, and no requirement was eased. Rows 26 to 30 came from one more reading of th
        real PMOS source feeding the pin cannot serve.
      - serious at integration
      - ibias input at most vdd - 0.45 V at every corner, crossed ones included.
-     - ``benches/bias_dc.sp`` prints the input's headroom; ``make crossed-corners`` shows the miss (listed).
+     - ``benches/bias_dc.sp`` prints the input's headroom, at least 0.756 V at the three corners and every crossing
+       after the repair (note bias input headroom at the crossed corners).
    * - 19
      - ctle: at slow, 0.4 V of differential input drove the input device to vds - vdsat = -63 mV, so the first
        bit after a run was compressed, which a model built from small pulses cannot see.

@@ -44,7 +44,8 @@ MINUTES = {"term_powerup": 60, "clkbuf_phase": 40, "deser_word": 30}
 
 # figures each bench must print, shown in the table
 FIGURES = {
-    "bias_dc": ["ctle_ref_ua", "dac_ref_ua", "tail_ma", "dac_unit_ua", "ibias_v", "ibias_headroom_v"],
+    "bias_dc": ["ctle_ref_ua", "dac_ref_ua", "tail_ma", "dac_unit_ua", "ibias_v", "ibias_headroom_v",
+                "sat_min_mv", "startup_us"],
     "rx_esd_cap": ["esd_cap_ff", "esd_cap_100meg_ff"],
     "ctle_ac": ["ctle_ocm_v", "ctle_supply_ma", "dc_gain_db_code0", "peak_db_code0", "peak_db_code1",
                 "peak_db_code2", "peak_db_code3", "bandwidth_ghz_code0"],
@@ -99,7 +100,7 @@ CHECKS = {
 
 # notes that cover a failure, by bench and crossing ("*" for every crossing)
 NOTES = {
-    ("bias_dc", "*"): "note bias input headroom at the crossed corners, pending row crossed_bias_headroom",
+    ("bias_dc", "*"): "note bias input headroom at the crossed corners",
     ("slicer_threshold", "*"): "note trim DAC steering, pending row trimdac_lsb",
     ("ctle_headroom", "fast_hot"): "note CTLE pair headroom at fast and hot",
     ("slicer_threshold", "fast_wcs"): "note slicer threshold deck range at fast",
