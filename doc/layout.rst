@@ -1,0 +1,96 @@
+Layout
+======
+
+thdac
+-----
+
+The threshold DAC is drawn by ``draw_thdac`` in ``layout/thdac.tcl``. Its transistors are painted by hand, and
+the MIM capacitor is the kit's cap_cmim PCell. The cell is 93.6 µm wide and 28.4 µm high (2658 µm²), with its
+origin at the lower-left corner.
+
+The 26 µm by 26 µm capacitor on nbias fills the left end. Its Metal5 bottom plate reaches the vss strap through
+a row of Via4 and Via3 along the bottom edge, at least 0.81 µm from the MIM, and its TopMetal1 plate leaves to
+the right through TopVia1 onto a Metal5, Metal4 and Metal3 stack at x = 29.6 µm, which also carries the nbias
+pin. Metal4 and above are used only inside the rectangle from (0.4, 0.2) to (30.3, 28.2) µm, and the level
+above must route round it.
+
+To the right of the capacitor stand five bit columns, bit 4 first and bit 0 last, and a column at the right edge
+with the keepers, the clock and dump switches of both summing nodes, the sign latch and the clock inverter. A
+bit column is drawn by one loop over its 2^bit units and holds, from the bottom up:
+
+- the unit sinks (w = 2 µm, l = 1 µm) on one poly bar for nbias, strapped on Metal2 at every source contact,
+- a channel with the d track of the bit and the sump and sumn tracks on Metal2,
+- the steering switches in one row, enn gates joined by a poly bar below it and enp gates by one above it,
+- the dump switches to vdd, the two NOR gates and the code latch.
+
+Metal1 runs vertically, Metal2 horizontally, and Metal3 vertically between rows and down to the supply straps.
+Odd bits begin their switch row on sumn and even bits on sump, so that sump and sumn each carry 18 switch
+diffusions of equal area. The right-hand column is mirrored about x = 89.4 µm, so outp and outn leave at the
+same height and at the same distance from that axis. Both wells are more than 2.28 µm high (see the note
+Narrow wells read back as pnp).
+
+The clock tracks (clk and clkb, two of each) run along all six latches, above and below them, and reach the
+clock switches of the summing nodes through Metal3 in the right-hand column.
+
+.. list-table:: thdac pins, all on Metal3
+   :header-rows: 1
+   :widths: 16 20 20 24
+
+   * - Pin
+     - Centre x (µm)
+     - Centre y (µm)
+     - Size (µm)
+   * - code0
+     - 82.2
+     - 23.3
+     - 0.6 × 0.6
+   * - code1
+     - 78.2
+     - 23.3
+     - 0.6 × 0.6
+   * - code2
+     - 71.0
+     - 23.3
+     - 0.6 × 0.6
+   * - code3
+     - 57.4
+     - 23.3
+     - 0.6 × 0.6
+   * - code4
+     - 31.0
+     - 23.3
+     - 0.6 × 0.6
+   * - sign
+     - 86.2
+     - 23.3
+     - 0.6 × 0.6
+   * - clk
+     - 92.2
+     - 23.3
+     - 0.6 × 0.6
+   * - nbias
+     - 29.6
+     - 5.0
+     - 0.6 × 0.6
+   * - outp
+     - 88.5
+     - 10.2
+     - 0.6 × 0.6
+   * - outn
+     - 90.3
+     - 10.2
+     - 0.6 × 0.6
+   * - vdd
+     - 46.8
+     - 27.8
+     - 93.6 × 1.2, top edge
+   * - vss
+     - 46.8
+     - 0.6
+     - 93.6 × 1.2, bottom edge
+
+The drawn cell passes the drc item (the kit's KLayout deck, no error) and the lvs item (Magic extraction and
+netgen, matched) of ``signoff run`` on a configuration of kind analog that lists thdac alone. The project's
+configuration of the drawn DFE phase is not built yet, so no simulation of the extracted thdac has been run.
+Magic's own interactive check reports one MIM.e error (TopMetal1 near the MIM) on the hierarchical cell, which
+is gone once the cell is flattened, because that check does not follow the TopMetal1 plate into the PCell.

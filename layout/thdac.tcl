@@ -1,0 +1,485 @@
+proc thdac_box {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# contact cut with its metal1 landing, cut centred on (x, y)
+proc thdac_cont {type x y} {
+    thdac_box metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    thdac_box $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# contact column of a wide device
+proc thdac_cstrip {type x y1 y2} {
+    thdac_box metal1 [expr {$x - 0.08}] [expr {$y1 - 0.05}] [expr {$x + 0.08}] [expr {$y2 + 0.05}]
+    thdac_box $type [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+proc thdac_m1 {x y1 y2} {
+    thdac_box metal1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+proc thdac_m3 {x y1 y2} {
+    thdac_box metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# via1 with landings; metal1 pad v is the minimum, t and h are tall and wide enough to stand alone
+proc thdac_via1 {x y {pad v}} {
+    if {$pad eq "h"} {
+        thdac_box metal1 [expr {$x - 0.225}] [expr {$y - 0.145}] [expr {$x + 0.225}] [expr {$y + 0.145}]
+    } elseif {$pad eq "t"} {
+        thdac_box metal1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
+    } else {
+        thdac_box metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    }
+    thdac_box metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    thdac_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc thdac_via2 {x y} {
+    thdac_box metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    thdac_box metal3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    thdac_box via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal1 to metal3 stack, metal2 landing sized for its minimum area
+proc thdac_via12 {x y {pad v}} {
+    thdac_via1 $x $y $pad
+    thdac_box metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    thdac_via2 $x $y
+}
+
+# gate contact: poly pad, cut and metal1
+proc thdac_pcont {x y {pad t}} {
+    thdac_box poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    if {$pad eq "h"} {
+        thdac_box metal1 [expr {$x - 0.225}] [expr {$y - 0.145}] [expr {$x + 0.225}] [expr {$y + 0.145}]
+    } else {
+        thdac_box metal1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
+    }
+    thdac_box polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+proc thdac_gate {x y1 y2 {l 0.13}} {
+    thdac_box poly [expr {$x - $l / 2.0}] $y1 [expr {$x + $l / 2.0}] $y2
+}
+
+proc thdac_port {name index x1 y1 x2 y2} {
+    thdac_box metal3 $x1 $y1 $x2 $y2
+    label $name c metal3
+    port make $index
+}
+
+# code latch: transmission gate in, two inverters, transmission gate feedback
+proc thdac_latch {x} {
+    foreach j {0 1 2 3 4} {
+        set xc [expr {$x + 0.8 * $j}]
+        thdac_cont ndiffc $xc 17.5
+        thdac_cont pdiffc $xc 19.4
+    }
+    thdac_box ndiff [expr {$x - 0.15}] 17.35 [expr {$x + 3.35}] 17.65
+    thdac_box pdiff [expr {$x - 0.15}] 19.25 [expr {$x + 3.35}] 19.55
+    foreach j {0 1 2 4} {
+        thdac_m1 [expr {$x + 0.8 * $j}] 17.45 19.45
+    }
+    thdac_m1 [expr {$x + 2.4}] 15.6 17.55
+    thdac_m1 [expr {$x + 2.4}] 19.35 21.05
+
+    # clocked gates
+    thdac_gate [expr {$x + 0.4}] 16.0 17.83
+    thdac_pcont [expr {$x + 0.4}] 16.15
+    thdac_via1 [expr {$x + 0.4}] 16.15 t
+    thdac_gate [expr {$x + 1.2}] 16.65 17.83
+    thdac_pcont [expr {$x + 1.2}] 16.8
+    thdac_via1 [expr {$x + 1.2}] 16.8 t
+    thdac_gate [expr {$x + 0.4}] 19.07 20.2
+    thdac_pcont [expr {$x + 0.4}] 20.05 h
+    thdac_via1 [expr {$x + 0.4}] 20.05 h
+    thdac_gate [expr {$x + 1.2}] 19.07 20.8
+    thdac_pcont [expr {$x + 1.2}] 20.65 h
+    thdac_via1 [expr {$x + 1.2}] 20.65 h
+
+    # inverter gates
+    thdac_gate [expr {$x + 2.0}] 17.17 19.73
+    thdac_gate [expr {$x + 2.8}] 17.17 19.73
+    thdac_pcont [expr {$x + 2.0}] 18.0
+    thdac_box metal1 [expr {$x + 1.92}] 17.87 [expr {$x + 3.28}] 18.13
+    thdac_via12 [expr {$x + 2.4}] 18.0
+    thdac_pcont [expr {$x + 2.8}] 18.7
+    thdac_via1 [expr {$x + 2.8}] 18.7 t
+    thdac_box metal2 [expr {$x + 0.7}] 18.555 [expr {$x + 2.9}] 18.845
+    thdac_via1 [expr {$x + 0.8}] 18.7
+
+    # latch input to its port
+    thdac_via12 $x 18.0
+}
+
+# per-bit enables: enp = nor(codeb_q, sign_q), enn = nor(codeb_q, signb_q)
+proc thdac_nor {x} {
+    thdac_box pdiff [expr {$x - 0.15}] 11.0 [expr {$x + 3.35}] 11.3
+    foreach j {0 2 4} {
+        thdac_cont pdiffc [expr {$x + 0.8 * $j}] 11.15
+    }
+    thdac_m1 [expr {$x + 1.6}] 10.25 11.2
+
+    # narrow devices get wide diffusion only around their contacts
+    thdac_box ndiff [expr {$x - 0.15}] 12.975 [expr {$x + 3.35}] 13.125
+    foreach j {0 1 2 3 4} {
+        set xc [expr {$x + 0.8 * $j}]
+        thdac_box ndiff [expr {$xc - 0.15}] 12.9 [expr {$xc + 0.15}] 13.2
+        thdac_cont ndiffc $xc 13.05
+    }
+    foreach j {0 2 4} {
+        thdac_m1 [expr {$x + 0.8 * $j}] 13.0 15.0
+    }
+
+    # inputs
+    thdac_gate [expr {$x + 0.4}] 10.82 14.0
+    thdac_gate [expr {$x + 1.2}] 10.82 13.4
+    thdac_gate [expr {$x + 2.0}] 10.82 13.4
+    thdac_gate [expr {$x + 2.8}] 10.82 14.6
+    thdac_pcont [expr {$x + 0.4}] 13.85
+    thdac_via1 [expr {$x + 0.4}] 13.85 t
+    thdac_pcont [expr {$x + 2.8}] 14.45
+    thdac_via1 [expr {$x + 2.8}] 14.45 t
+    thdac_box poly [expr {$x + 1.135}] 11.65 [expr {$x + 2.065}] 11.95
+    thdac_pcont [expr {$x + 1.6}] 11.8
+    thdac_via1 [expr {$x + 1.6}] 11.8 t
+    thdac_box metal2 [expr {$x + 1.5}] 11.655 [expr {$x + 2.5}] 11.945
+    thdac_via2 [expr {$x + 2.4}] 11.8
+
+    # outputs, pmos drain to nmos drain
+    thdac_m1 $x 11.07 12.6
+    thdac_box metal1 [expr {$x - 0.08}] 12.3 [expr {$x + 0.88}] 12.6
+    thdac_m1 [expr {$x + 0.8}] 12.3 13.13
+    thdac_m1 [expr {$x + 3.2}] 11.07 12.6
+    thdac_box metal1 [expr {$x + 2.32}] 12.3 [expr {$x + 3.28}] 12.6
+    thdac_m1 [expr {$x + 2.4}] 12.3 13.13
+    thdac_via12 $x 11.8
+    thdac_via12 [expr {$x + 3.2}] 11.8
+}
+
+# bit slice: 2^bit unit sinks, their switches to sump and sumn, and the dump switches to vdd
+proc thdac_slice {x units flip} {
+    set switches [expr {2 * $units}]
+
+    # unit sinks on nbias
+    thdac_box ndiff [expr {$x - 0.15}] 1.3 [expr {$x + 1.6 * $units + 0.15}] 3.3
+    for {set j 0} {$j <= $units} {incr j} {
+        set xc [expr {$x + 1.6 * $j}]
+        thdac_cstrip ndiffc $xc 1.37 3.23
+        if {$j % 2 == 0} {
+            thdac_m1 $xc 0.3 3.28
+            thdac_pcont $xc 3.7
+            thdac_via1 $xc 3.7 t
+        } else {
+            thdac_m1 $xc 1.32 4.35
+            thdac_via1 $xc 4.35
+        }
+    }
+    for {set i 0} {$i < $units} {incr i} {
+        thdac_gate [expr {$x + 0.8 + 1.6 * $i}] 1.12 3.85 1.0
+    }
+    thdac_box metal2 [expr {$x - 0.15}] 4.2 [expr {$x + 1.6 * $units + 0.15}] 4.5
+
+    # switches: sump, d, sumn, d, sump ... with enp and enn gates
+    # odd bits start on sumn, so that both summing nodes carry 18 diffusions
+    set nodes [expr {$flip ? {5.65 5.0} : {5.0 5.65}}]
+    thdac_box ndiff [expr {$x - 0.15}] 6.85 [expr {$x + 0.8 * $switches + 0.15}] 7.15
+    for {set j 0} {$j <= $switches} {incr j} {
+        set xc [expr {$x + 0.8 * $j}]
+        thdac_cont ndiffc $xc 7.0
+        if {$j % 2 == 0} {
+            set yt [lindex $nodes [expr {($j % 4) / 2}]]
+            thdac_m1 $xc $yt 7.05
+            thdac_via1 $xc $yt
+        } else {
+            thdac_m1 $xc 4.35 8.45
+            thdac_via1 $xc 4.35
+        }
+    }
+    set enp {}
+    set enn {}
+    for {set i 0} {$i < $switches} {incr i} {
+        set xg [expr {$x + 0.4 + 0.8 * $i}]
+        set outer [expr {$i % 4 == 0 || $i % 4 == 3}]
+        if {$outer != $flip} {
+            thdac_gate $xg 6.67 7.85
+            lappend enp $xg
+            if {$i % 4 < 2} {
+                thdac_pcont $xg 7.7
+                thdac_via1 $xg 7.7 t
+            }
+        } else {
+            thdac_gate $xg 6.15 7.33
+            lappend enn $xg
+            if {$i % 4 < 2} {
+                thdac_pcont $xg 6.3
+                thdac_via1 $xg 6.3 t
+            }
+        }
+    }
+    thdac_box poly [expr {[lindex $enp 0] - 0.065}] 7.55 [expr {[lindex $enp end] + 0.065}] 7.85
+    thdac_box metal2 [expr {$x - 0.15}] 7.555 [expr {[lindex $enp end] + 0.15}] 7.845
+    thdac_box poly [expr {[lindex $enn 0] - 0.065}] 6.15 [expr {[lindex $enn end] + 0.065}] 6.45
+    thdac_box metal2 [expr {[lindex $enn 0] - 0.15}] 6.155 [expr {max([lindex $enn end] + 0.15, $x + 3.35)}] 6.445
+
+    # dump switches in islands of d, vdd, d
+    set pairs [expr {($units + 1) / 2}]
+    for {set p 0} {$p < $pairs} {incr p} {
+        set xp [expr {$x + 3.2 * $p}]
+        set gates [expr {$units == 1 ? 1 : 2}]
+        set right [expr {$gates == 1 ? 1.75 : 2.55}]
+        thdac_box ndiff [expr {$xp + 0.65}] 8.25 [expr {$xp + $right}] 8.55
+        thdac_cont ndiffc [expr {$xp + 0.8}] 8.4
+        thdac_cont ndiffc [expr {$xp + 1.6}] 8.4
+        thdac_m1 [expr {$xp + 1.6}] 8.35 9.7
+        thdac_gate [expr {$xp + 1.2}] 8.07 9.25
+        if {$gates == 2} {
+            thdac_cont ndiffc [expr {$xp + 2.4}] 8.4
+            thdac_gate [expr {$xp + 2.0}] 8.07 9.25
+        }
+        thdac_pcont [expr {$xp + 2.4}] 9.1
+        thdac_via1 [expr {$xp + 2.4}] 9.1 t
+    }
+    set mxEnd [expr {$x + 3.2 * ($pairs - 1) + 2.55}]
+    thdac_box poly [expr {$x + 1.135}] 8.95 $mxEnd 9.25
+    thdac_box metal2 [expr {$x + 1.05}] 8.955 $mxEnd 9.245
+
+    # enables and code down from the logic above
+    thdac_m3 $x 7.7 11.8
+    thdac_via2 $x 7.7
+    thdac_m3 [expr {$x + 3.2}] 6.3 11.8
+    thdac_via2 [expr {$x + 3.2}] 6.3
+    thdac_m3 [expr {$x + 2.4}] 9.1 18.0
+    thdac_via2 [expr {$x + 2.4}] 9.1
+}
+
+# keepers, clock switches and dumps of the summing nodes, clock inverter
+proc thdac_keeper {x} {
+    # keeper units: vss, sump, vss, sumn, vss
+    thdac_box ndiff [expr {$x - 0.15}] 1.3 [expr {$x + 6.55}] 3.3
+    foreach j {0 1 2 3 4} {
+        set xc [expr {$x + 1.6 * $j}]
+        thdac_cstrip ndiffc $xc 1.37 3.23
+        switch $j {
+            1 {
+                thdac_m1 $xc 1.32 5.0
+                thdac_via1 $xc 5.0
+            }
+            3 {
+                thdac_m1 $xc 1.32 5.65
+                thdac_via1 $xc 5.65
+            }
+            default {
+                thdac_m1 $xc 0.3 3.28
+                thdac_pcont $xc 3.7
+                thdac_via1 $xc 3.7 t
+            }
+        }
+    }
+    foreach i {0 1 2 3} {
+        thdac_gate [expr {$x + 0.8 + 1.6 * $i}] 1.12 3.85 1.0
+    }
+
+    # vdd, sump, outp | outn, sumn, vdd, mirrored about x + 3.2
+    thdac_box ndiff [expr {$x + 1.05}] 6.65 [expr {$x + 2.95}] 8.65
+    thdac_box ndiff [expr {$x + 3.45}] 6.65 [expr {$x + 5.35}] 8.65
+    foreach xl {1.2 2.0 2.8 3.6 4.4 5.2} {
+        thdac_cstrip ndiffc [expr {$x + $xl}] 6.72 8.58
+    }
+    thdac_m1 [expr {$x + 2.0}] 4.86 6.7
+    thdac_box metal1 [expr {$x + 1.52}] 4.86 [expr {$x + 2.08}] 5.14
+    thdac_m1 [expr {$x + 4.4}] 5.51 6.7
+    thdac_box metal1 [expr {$x + 4.32}] 5.51 [expr {$x + 4.88}] 5.79
+    thdac_m1 [expr {$x + 1.2}] 8.5 9.7
+    thdac_m1 [expr {$x + 5.2}] 8.5 9.7
+
+    # clk gates bridged below, clkb gates above
+    thdac_gate [expr {$x + 2.4}] 6.15 8.83
+    thdac_gate [expr {$x + 4.0}] 6.15 8.83
+    thdac_box poly [expr {$x + 2.335}] 6.15 [expr {$x + 4.065}] 6.45
+    thdac_pcont [expr {$x + 3.2}] 6.3 h
+    thdac_via1 [expr {$x + 3.2}] 6.3 h
+    thdac_box metal2 [expr {$x + 3.1}] 6.155 [expr {$x + 6.1}] 6.445
+    thdac_via2 [expr {$x + 6.0}] 6.3
+    thdac_gate [expr {$x + 1.6}] 6.47 9.35
+    thdac_gate [expr {$x + 4.8}] 6.47 9.35
+    thdac_box poly [expr {$x + 1.535}] 9.05 [expr {$x + 4.865}] 9.35
+    thdac_pcont [expr {$x + 2.0}] 9.2 h
+    thdac_via1 [expr {$x + 2.0}] 9.2 h
+    thdac_box metal2 [expr {$x + 0.7}] 9.055 [expr {$x + 2.1}] 9.345
+    thdac_via2 [expr {$x + 0.8}] 9.2
+    thdac_m3 [expr {$x + 0.8}] 9.2 16.15
+    thdac_via2 [expr {$x + 0.8}] 16.15
+    thdac_m3 [expr {$x + 6.0}] 6.3 23.0
+    thdac_via2 [expr {$x + 6.0}] 16.8
+    thdac_via2 [expr {$x + 6.0}] 20.05
+
+    # outputs up to their pins
+    foreach xl {2.8 3.6} xp {2.3 4.1} {
+        thdac_m1 [expr {$x + $xl}] 8.5 9.2
+        thdac_via1 [expr {$x + $xl}] 9.2
+        thdac_box metal2 [expr {$x + $xl - 0.1}] 9.055 [expr {$x + $xl + 0.1}] 10.35
+        thdac_box metal2 [expr {min($x + $xl, $x + $xp) - 0.15}] 10.05 [expr {max($x + $xl, $x + $xp) + 0.1}] 10.35
+        thdac_via2 [expr {$x + $xp}] 10.2
+    }
+
+    # clock inverter, input on both clk tracks, output on both clkb tracks
+    thdac_box ndiff [expr {$x + 4.65}] 17.35 [expr {$x + 5.75}] 17.85
+    thdac_box pdiff [expr {$x + 4.65}] 18.55 [expr {$x + 5.75}] 19.55
+    thdac_cstrip ndiffc [expr {$x + 4.8}] 17.42 17.78
+    thdac_cstrip ndiffc [expr {$x + 5.6}] 17.42 17.78
+    thdac_cstrip pdiffc [expr {$x + 4.8}] 18.62 19.48
+    thdac_cstrip pdiffc [expr {$x + 5.6}] 18.62 19.48
+    thdac_m1 [expr {$x + 4.8}] 15.6 17.83
+    thdac_m1 [expr {$x + 4.8}] 18.57 21.05
+    thdac_m1 [expr {$x + 5.6}] 16.0 20.8
+    thdac_via1 [expr {$x + 5.6}] 16.15
+    thdac_via1 [expr {$x + 5.6}] 20.65
+    thdac_gate [expr {$x + 5.2}] 16.65 20.2
+    thdac_pcont [expr {$x + 5.2}] 16.8
+    thdac_via1 [expr {$x + 5.2}] 16.8 t
+    thdac_pcont [expr {$x + 5.2}] 20.05
+    thdac_via1 [expr {$x + 5.2}] 20.05 t
+
+    # sign latch and its outputs to the sign tracks
+    thdac_latch $x
+    thdac_via12 [expr {$x + 1.6}] 18.0
+    thdac_m3 [expr {$x + 1.6}] 13.85 18.0
+    thdac_via2 [expr {$x + 1.6}] 13.85
+    thdac_m3 [expr {$x + 2.4}] 14.45 18.0
+    thdac_via2 [expr {$x + 2.4}] 14.45
+}
+
+proc draw_thdac {} {
+    load thdac
+    select top cell
+    select area
+    delete
+
+    # columns: bit 4 at the capacitor, keepers and outputs at the right edge
+    set xt 31.0
+    set x $xt
+    set columns {}
+    foreach bit {4 3 2 1 0} {
+        set units [expr {1 << $bit}]
+        lappend columns [list $bit $x $units]
+        set x [expr {$x + max(1.6 * $units + 0.8, 4.0)}]
+    }
+    set xk $x
+    set width [expr {$xk + 7.4}]
+    set height 28.4
+    set xl [expr {$xt - 0.5}]
+    set xr [expr {$width - 0.3}]
+
+    # rails and ties
+    thdac_box metal1 $xl 0.3 $xr 0.9
+    thdac_box ptap [expr {$xl + 0.1}] 0.4 [expr {$xr - 0.1}] 0.8
+    thdac_box metal1 $xl 9.6 $xr 10.3
+    thdac_box ntap [expr {$xl + 0.1}] 9.75 [expr {$xr - 0.1}] 10.15
+    # wells stay over 2.28 um high, or the gds read-back makes them pnp bases
+    thdac_box nwell [expr {$xl - 0.2}] 9.3 [expr {$xr + 0.2}] 11.9
+    thdac_box metal1 $xl 14.95 $xr 15.65
+    thdac_box ptap [expr {$xl + 0.1}] 15.1 [expr {$xr - 0.1}] 15.5
+    thdac_box metal1 $xl 21.0 $xr 21.6
+    thdac_box ntap [expr {$xl + 0.1}] 21.1 [expr {$xr - 0.1}] 21.5
+    thdac_box nwell [expr {$xl - 0.2}] 18.24 [expr {$xr + 0.2}] 21.75
+    for {set xc [expr {$xl + 0.4}]} {$xc < $xr - 0.3} {set xc [expr {$xc + 0.8}]} {
+        thdac_box ptapc [expr {$xc - 0.08}] 0.52 [expr {$xc + 0.08}] 0.68
+        thdac_box ntapc [expr {$xc - 0.08}] 9.87 [expr {$xc + 0.08}] 10.03
+        thdac_box ptapc [expr {$xc - 0.08}] 15.22 [expr {$xc + 0.08}] 15.38
+        thdac_box ntapc [expr {$xc - 0.08}] 21.22 [expr {$xc + 0.08}] 21.38
+    }
+
+    # shared tracks
+    thdac_box metal2 29.45 3.555 [expr {$xk + 6.5}] 3.845
+    thdac_box poly [expr {$xt - 0.15}] 3.55 [expr {$xk + 6.55}] 3.85
+    thdac_box metal2 [expr {$xt - 0.2}] 4.85 [expr {$xk + 4.95}] 5.15
+    thdac_box metal2 [expr {$xt - 0.2}] 5.5 [expr {$xk + 4.95}] 5.8
+    thdac_box metal2 [expr {$xt - 0.2}] 13.705 [expr {$xk + 2.55}] 13.995
+    thdac_box metal2 [expr {$xt - 0.2}] 14.305 [expr {$xk + 3.0}] 14.595
+    thdac_box metal2 [expr {$xt - 0.2}] 16.005 [expr {$xk + 5.75}] 16.295
+    thdac_box metal2 [expr {$xt - 0.2}] 16.655 [expr {$xk + 6.15}] 16.945
+    thdac_box metal2 [expr {$xt - 0.2}] 19.905 [expr {$xk + 6.15}] 20.195
+    thdac_box metal2 [expr {$xt - 0.2}] 20.505 [expr {$xk + 5.75}] 20.795
+
+    foreach column $columns {
+        lassign $column bit x units
+        thdac_slice $x $units [expr {$bit % 2}]
+        thdac_nor $x
+        thdac_latch $x
+        thdac_m3 $x 18.0 23.0
+    }
+    thdac_keeper $xk
+
+    # supply straps and their drops
+    thdac_box metal3 0 0 $width 1.2
+    thdac_box metal3 0 [expr {$height - 1.2}] $width $height
+    for {set xc [expr {$xl + 0.8}]} {$xc < $xr - 0.3} {set xc [expr {$xc + 3.2}]} {
+        thdac_via12 $xc 0.6
+    }
+    set vddDrops {}
+    set vssDrops {}
+    foreach column $columns {
+        lassign $column bit x units
+        lappend vddDrops [expr {$x + 1.2}]
+        for {set xs [expr {$x + 4.0}]} {$xs < $x + 1.6 * $units - 1.0} {set xs [expr {$xs + 8.0}]} {
+            lappend vssDrops $xs
+        }
+    }
+    lappend vddDrops [expr {$xk + 5.2}]
+    lappend vssDrops [expr {$xk + 6.8}]
+    foreach xs $vddDrops {
+        thdac_via12 $xs 9.95
+        thdac_via12 $xs 21.3
+        thdac_m3 $xs 9.95 [expr {$height - 1.2}]
+    }
+    foreach xs $vssDrops {
+        thdac_via12 $xs 15.3
+        thdac_m3 $xs 1.2 15.3
+    }
+
+    # mim capacitor: metal5 bottom plate on vss, topmetal1 plate on nbias
+    # vias to the bottom plate stay 0.81 um clear of the mim, so the plate gets a tab over the vss strap
+    box 0.4um 1.0um 0.4um 1.0um
+    magic::gencell sg13g2::cap_cmim thdac_cap w 26 l 26 m 1
+    thdac_box metal5 0.4 0.2 27.6 1.0
+    thdac_box metal6 25.8 13.7 30.3 15.5
+    thdac_box metal5 29.0 14.0 30.2 15.2
+    thdac_box via5 29.29 14.29 29.91 14.91
+    thdac_box metal4 29.3 13.7 29.9 14.5
+    thdac_box via4 29.5 14.2 29.7 14.4
+    thdac_box via3 29.5 13.8 29.7 14.0
+    thdac_box metal3 29.5 3.555 29.7 14.1
+    thdac_box metal3 29.45 13.65 29.75 14.15
+    thdac_via2 29.6 3.7
+    thdac_box metal4 0.6 0.2 27.4 1.0
+    for {set xc 1.0} {$xc < 27.0} {set xc [expr {$xc + 1.0}]} {
+        thdac_box via4 $xc 0.3 [expr {$xc + 0.2}] 0.5
+        thdac_box via3 $xc 0.7 [expr {$xc + 0.2}] 0.9
+    }
+
+    # pins, in the order of the subcircuit
+    set index 1
+    foreach bit {0 1 2 3 4} {
+        foreach column $columns {
+            lassign $column b x units
+            if {$b == $bit} {
+                thdac_port code$bit $index [expr {$x - 0.3}] 23.0 [expr {$x + 0.3}] 23.6
+            }
+        }
+        incr index
+    }
+    thdac_m3 $xk 18.0 23.0
+    thdac_port sign 6 [expr {$xk - 0.3}] 23.0 [expr {$xk + 0.3}] 23.6
+    thdac_port clk 7 [expr {$xk + 5.7}] 23.0 [expr {$xk + 6.3}] 23.6
+    thdac_port nbias 8 29.3 4.7 29.9 5.3
+    thdac_port outp 9 [expr {$xk + 2.0}] 9.9 [expr {$xk + 2.6}] 10.5
+    thdac_port outn 10 [expr {$xk + 3.8}] 9.9 [expr {$xk + 4.4}] 10.5
+    thdac_port vdd 11 0 [expr {$height - 1.2}] $width $height
+    thdac_port vss 12 0 0 $width 1.2
+
+    select top cell
+    save thdac
+}
