@@ -24,8 +24,11 @@ bit column is drawn by one loop over its 2^bit units and holds, from the bottom 
 - the dump switches to vdd, the two NOR gates and the code latch.
 
 Metal1 runs vertically, Metal2 horizontally, and Metal3 vertically between rows and down to the supply straps.
-Odd bits begin their switch row on sumn and even bits on sump, so that sump and sumn each carry 18 switch
-diffusions of equal area. The right-hand column is mirrored about x = 89.4 µm, so outp and outn leave at the
+The summing nodes are balanced in three ways. Odd bits begin their switch row on sumn and even bits on sump,
+so that sump and sumn each carry 18 switch diffusions of equal area. The two tracks swap places after bit 4, so
+that each node has as many long contact stubs as short ones. Bit 4 hangs its enn gates below the switch row,
+along the stubs, and the other bits hang their enp gates there, so that each node lies beside its own enable
+gates for about half the units. The right-hand column is mirrored about x = 89.4 µm, so outp and outn leave at the
 same height and at the same distance from that axis. Both wells are more than 2.28 µm high (see the note
 Narrow wells read back as pnp).
 

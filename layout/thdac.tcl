@@ -160,7 +160,7 @@ proc thdac_nor {x} {
 }
 
 # bit slice: 2^bit unit sinks, their switches to sump and sumn, and the dump switches to vdd
-proc thdac_slice {x units flip} {
+proc thdac_slice {x units flip ennBelow sumpY sumnY} {
     set switches [expr {2 * $units}]
 
     # unit sinks on nbias
@@ -184,7 +184,7 @@ proc thdac_slice {x units flip} {
 
     # switches: sump, d, sumn, d, sump ... with enp and enn gates
     # odd bits start on sumn, so that both summing nodes carry 18 diffusions
-    set nodes [expr {$flip ? {5.65 5.0} : {5.0 5.65}}]
+    set nodes [expr {$flip ? [list $sumnY $sumpY] : [list $sumpY $sumnY]}]
     thdac_box ndiff [expr {$x - 0.15}] 6.85 [expr {$x + 0.8 * $switches + 0.15}] 7.15
     for {set j 0} {$j <= $switches} {incr j} {
         set xc [expr {$x + 0.8 * $j}]
@@ -198,31 +198,37 @@ proc thdac_slice {x units flip} {
             thdac_via1 $xc 4.35
         }
     }
-    set enp {}
-    set enn {}
+    # the gates that hang below the row lie along the stubs, so bit 4 hangs enn there and the rest enp
+    set rows [expr {$ennBelow ? {enn 6.3 enp 7.7} : {enp 6.3 enn 7.7}}]
+    set enables(enp) {}
+    set enables(enn) {}
     for {set i 0} {$i < $switches} {incr i} {
         set xg [expr {$x + 0.4 + 0.8 * $i}]
         set outer [expr {$i % 4 == 0 || $i % 4 == 3}]
-        if {$outer != $flip} {
-            thdac_gate $xg 6.67 7.85
-            lappend enp $xg
-            if {$i % 4 < 2} {
-                thdac_pcont $xg 7.7
-                thdac_via1 $xg 7.7 t
-            }
-        } else {
+        set net [expr {$outer != $flip ? "enp" : "enn"}]
+        set yc [dict get $rows $net]
+        if {$yc < 7.0} {
             thdac_gate $xg 6.15 7.33
-            lappend enn $xg
-            if {$i % 4 < 2} {
-                thdac_pcont $xg 6.3
-                thdac_via1 $xg 6.3 t
-            }
+        } else {
+            thdac_gate $xg 6.67 7.85
+        }
+        lappend enables($net) $xg
+        if {$i % 4 < 2} {
+            thdac_pcont $xg $yc
+            thdac_via1 $xg $yc t
         }
     }
-    thdac_box poly [expr {[lindex $enp 0] - 0.065}] 7.55 [expr {[lindex $enp end] + 0.065}] 7.85
-    thdac_box metal2 [expr {$x - 0.15}] 7.555 [expr {[lindex $enp end] + 0.15}] 7.845
-    thdac_box poly [expr {[lindex $enn 0] - 0.065}] 6.15 [expr {[lindex $enn end] + 0.065}] 6.45
-    thdac_box metal2 [expr {[lindex $enn 0] - 0.15}] 6.155 [expr {max([lindex $enn end] + 0.15, $x + 3.35)}] 6.445
+    foreach net {enp enn} {
+        set yc [dict get $rows $net]
+        set first [lindex $enables($net) 0]
+        set last [lindex $enables($net) end]
+        thdac_box poly [expr {$first - 0.065}] [expr {$yc - 0.15}] [expr {$last + 0.065}] [expr {$yc + 0.15}]
+        if {$net eq "enp"} {
+            thdac_box metal2 [expr {$x - 0.15}] [expr {$yc - 0.145}] [expr {$last + 0.15}] [expr {$yc + 0.145}]
+        } else {
+            thdac_box metal2 [expr {$first - 0.15}] [expr {$yc - 0.145}] [expr {max($last + 0.15, $x + 3.35)}] [expr {$yc + 0.145}]
+        }
+    }
 
     # dump switches in islands of d, vdd, d
     set pairs [expr {($units + 1) / 2}]
@@ -247,16 +253,16 @@ proc thdac_slice {x units flip} {
     thdac_box metal2 [expr {$x + 1.05}] 8.955 $mxEnd 9.245
 
     # enables and code down from the logic above
-    thdac_m3 $x 7.7 11.8
-    thdac_via2 $x 7.7
-    thdac_m3 [expr {$x + 3.2}] 6.3 11.8
-    thdac_via2 [expr {$x + 3.2}] 6.3
+    thdac_m3 $x [dict get $rows enp] 11.8
+    thdac_via2 $x [dict get $rows enp]
+    thdac_m3 [expr {$x + 3.2}] [dict get $rows enn] 11.8
+    thdac_via2 [expr {$x + 3.2}] [dict get $rows enn]
     thdac_m3 [expr {$x + 2.4}] 9.1 18.0
     thdac_via2 [expr {$x + 2.4}] 9.1
 }
 
 # keepers, clock switches and dumps of the summing nodes, clock inverter
-proc thdac_keeper {x} {
+proc thdac_keeper {x sumpY sumnY} {
     # keeper units: vss, sump, vss, sumn, vss
     thdac_box ndiff [expr {$x - 0.15}] 1.3 [expr {$x + 6.55}] 3.3
     foreach j {0 1 2 3 4} {
@@ -264,12 +270,12 @@ proc thdac_keeper {x} {
         thdac_cstrip ndiffc $xc 1.37 3.23
         switch $j {
             1 {
-                thdac_m1 $xc 1.32 5.0
-                thdac_via1 $xc 5.0
+                thdac_m1 $xc 1.32 $sumpY
+                thdac_via1 $xc $sumpY
             }
             3 {
-                thdac_m1 $xc 1.32 5.65
-                thdac_via1 $xc 5.65
+                thdac_m1 $xc 1.32 $sumnY
+                thdac_via1 $xc $sumnY
             }
             default {
                 thdac_m1 $xc 0.3 3.28
@@ -288,10 +294,10 @@ proc thdac_keeper {x} {
     foreach xl {1.2 2.0 2.8 3.6 4.4 5.2} {
         thdac_cstrip ndiffc [expr {$x + $xl}] 6.72 8.58
     }
-    thdac_m1 [expr {$x + 2.0}] 4.86 6.7
-    thdac_box metal1 [expr {$x + 1.52}] 4.86 [expr {$x + 2.08}] 5.14
-    thdac_m1 [expr {$x + 4.4}] 5.51 6.7
-    thdac_box metal1 [expr {$x + 4.32}] 5.51 [expr {$x + 4.88}] 5.79
+    thdac_m1 [expr {$x + 2.0}] [expr {$sumpY - 0.14}] 6.7
+    thdac_box metal1 [expr {$x + 1.52}] [expr {$sumpY - 0.14}] [expr {$x + 2.08}] [expr {$sumpY + 0.14}]
+    thdac_m1 [expr {$x + 4.4}] [expr {$sumnY - 0.14}] 6.7
+    thdac_box metal1 [expr {$x + 4.32}] [expr {$sumnY - 0.14}] [expr {$x + 4.88}] [expr {$sumnY + 0.14}]
     thdac_m1 [expr {$x + 1.2}] 8.5 9.7
     thdac_m1 [expr {$x + 5.2}] 8.5 9.7
 
@@ -395,8 +401,18 @@ proc draw_thdac {} {
     # shared tracks
     thdac_box metal2 29.45 3.555 [expr {$xk + 6.5}] 3.845
     thdac_box poly [expr {$xt - 0.15}] 3.55 [expr {$xk + 6.55}] 3.85
-    thdac_box metal2 [expr {$xt - 0.2}] 4.85 [expr {$xk + 4.95}] 5.15
-    thdac_box metal2 [expr {$xt - 0.2}] 5.5 [expr {$xk + 4.95}] 5.8
+
+    # sump and sumn swap tracks after bit 4, so that each has as many long stubs as short ones
+    set xs [expr {$xt + 25.7}]
+    thdac_box metal2 [expr {$xt - 0.2}] 4.85 $xs 5.15
+    thdac_box metal2 [expr {$xt - 0.2}] 5.5 [expr {$xs + 0.42}] 5.8
+    thdac_box metal2 [expr {$xs + 0.22}] 4.85 [expr {$xs + 0.42}] 5.8
+    thdac_box metal2 [expr {$xs + 0.22}] 4.85 [expr {$xk + 4.95}] 5.15
+    thdac_via2 [expr {$xs - 0.5}] 5.0
+    thdac_box metal3 [expr {$xs - 0.6}] 4.855 [expr {$xs - 0.4}] 5.75
+    thdac_box metal3 [expr {$xs - 0.6}] 5.55 [expr {$xs + 1.2}] 5.75
+    thdac_via2 [expr {$xs + 1.1}] 5.65
+    thdac_box metal2 [expr {$xs + 0.95}] 5.5 [expr {$xk + 4.95}] 5.8
     thdac_box metal2 [expr {$xt - 0.2}] 13.705 [expr {$xk + 2.55}] 13.995
     thdac_box metal2 [expr {$xt - 0.2}] 14.305 [expr {$xk + 3.0}] 14.595
     thdac_box metal2 [expr {$xt - 0.2}] 16.005 [expr {$xk + 5.75}] 16.295
@@ -406,12 +422,16 @@ proc draw_thdac {} {
 
     foreach column $columns {
         lassign $column bit x units
-        thdac_slice $x $units [expr {$bit % 2}]
+        if {$bit == 4} {
+            thdac_slice $x $units 0 1 5.0 5.65
+        } else {
+            thdac_slice $x $units [expr {$bit % 2}] 0 5.65 5.0
+        }
         thdac_nor $x
         thdac_latch $x
         thdac_m3 $x 18.0 23.0
     }
-    thdac_keeper $xk
+    thdac_keeper $xk 5.65 5.0
 
     # supply straps and their drops
     thdac_box metal3 0 0 $width 1.2
