@@ -198,6 +198,7 @@ proc thdac_slice {x units flip ennBelow sumpY sumnY} {
             thdac_via1 $xc 4.35
         }
     }
+
     # the gates that hang below the row lie along the stubs, so bit 4 hangs enn there and the rest enp
     set rows [expr {$ennBelow ? {enn 6.3 enp 7.7} : {enp 6.3 enn 7.7}}]
     set enables(enp) {}
