@@ -20,7 +20,8 @@ bit column is drawn by one loop over its 2^bit units and holds, from the bottom 
 
 - the unit sinks (w = 2 µm, l = 1 µm) on one poly bar for nbias, strapped on Metal2 at every source contact,
 - a channel with the d track of the bit and the sump and sumn tracks on Metal2,
-- the steering switches in one row, enn gates joined by a poly bar below it and enp gates by one above it,
+- the steering switches in one row, with the enp gates joined by one poly bar and the enn gates by another, one
+  below the row and one above it,
 - the dump switches to vdd, the two NOR gates and the code latch.
 
 Metal1 runs vertically, Metal2 horizontally, and Metal3 vertically between rows and down to the supply straps.
