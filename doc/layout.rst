@@ -22,7 +22,7 @@ bit column is drawn by one loop over its 2^bit units and holds, from the bottom 
 - a channel with the d track of the bit and the sump and sumn tracks on Metal2,
 - the steering switches in one row, with the enp gates joined by one poly bar and the enn gates by another, one
   below the row and one above it,
-- the dump switches to vdd, the two NOR gates and the code latch.
+- the dump switches to vdd and the two NOR gates.
 
 Metal1 runs vertically, Metal2 horizontally, and Metal3 vertically between rows and down to the supply straps.
 The summing nodes are balanced in three ways. Odd bits begin their switch row on sumn and even bits on sump,
@@ -33,8 +33,11 @@ gates for about half the units. The right-hand column is mirrored about x = 89.4
 same height and at the same distance from that axis. Both wells are more than 2.28 µm high (see the note
 Narrow wells read back as pnp).
 
-The clock tracks (clk and clkb, two of each) run along all six latches, above and below them, and reach the
-clock switches of the summing nodes through Metal3 in the right-hand column.
+The six code latches stand in one row above the NOR gates, next to the clock inverter at the right edge, at a
+pitch of 4 µm (sign, then code0 to code4 towards the capacitor). The clock tracks (clk and clkb, two of each)
+therefore run only along that row, about 26 µm, and reach the clock switches of the summing nodes through Metal3
+in the right-hand column. The inverted code of bits 4, 3 and 2 reaches its bit column on a Metal2 track of its
+own below the latch row, and that of bits 1 and 0, whose latches stand above their columns, on Metal3.
 
 .. list-table:: thdac pins, all on Metal3
    :header-rows: 1
@@ -46,31 +49,31 @@ clock switches of the summing nodes through Metal3 in the right-hand column.
      - Size (µm)
    * - code0
      - 82.2
-     - 23.3
+     - 25.1
      - 0.6 × 0.6
    * - code1
      - 78.2
-     - 23.3
+     - 25.1
      - 0.6 × 0.6
    * - code2
-     - 71.0
-     - 23.3
+     - 74.2
+     - 25.1
      - 0.6 × 0.6
    * - code3
-     - 57.4
-     - 23.3
+     - 70.2
+     - 25.1
      - 0.6 × 0.6
    * - code4
-     - 31.0
-     - 23.3
+     - 66.2
+     - 25.1
      - 0.6 × 0.6
    * - sign
      - 86.2
-     - 23.3
+     - 25.1
      - 0.6 × 0.6
    * - clk
      - 92.2
-     - 23.3
+     - 25.1
      - 0.6 × 0.6
    * - nbias
      - 29.6

@@ -71,47 +71,47 @@ proc thdac_port {name index x1 y1 x2 y2} {
 }
 
 # code latch: transmission gate in, two inverters, transmission gate feedback
-proc thdac_latch {x} {
+proc thdac_latch {x y} {
     foreach j {0 1 2 3 4} {
         set xc [expr {$x + 0.8 * $j}]
-        thdac_cont ndiffc $xc 17.5
-        thdac_cont pdiffc $xc 19.4
+        thdac_cont ndiffc $xc [expr {$y + 1.5}]
+        thdac_cont pdiffc $xc [expr {$y + 3.4}]
     }
-    thdac_box ndiff [expr {$x - 0.15}] 17.35 [expr {$x + 3.35}] 17.65
-    thdac_box pdiff [expr {$x - 0.15}] 19.25 [expr {$x + 3.35}] 19.55
+    thdac_box ndiff [expr {$x - 0.15}] [expr {$y + 1.35}] [expr {$x + 3.35}] [expr {$y + 1.65}]
+    thdac_box pdiff [expr {$x - 0.15}] [expr {$y + 3.25}] [expr {$x + 3.35}] [expr {$y + 3.55}]
     foreach j {0 1 2 4} {
-        thdac_m1 [expr {$x + 0.8 * $j}] 17.45 19.45
+        thdac_m1 [expr {$x + 0.8 * $j}] [expr {$y + 1.45}] [expr {$y + 3.45}]
     }
-    thdac_m1 [expr {$x + 2.4}] 15.6 17.55
-    thdac_m1 [expr {$x + 2.4}] 19.35 21.05
+    thdac_m1 [expr {$x + 2.4}] 15.6 [expr {$y + 1.55}]
+    thdac_m1 [expr {$x + 2.4}] [expr {$y + 3.35}] [expr {$y + 5.05}]
 
     # clocked gates
-    thdac_gate [expr {$x + 0.4}] 16.0 17.83
-    thdac_pcont [expr {$x + 0.4}] 16.15
-    thdac_via1 [expr {$x + 0.4}] 16.15 t
-    thdac_gate [expr {$x + 1.2}] 16.65 17.83
-    thdac_pcont [expr {$x + 1.2}] 16.8
-    thdac_via1 [expr {$x + 1.2}] 16.8 t
-    thdac_gate [expr {$x + 0.4}] 19.07 20.2
-    thdac_pcont [expr {$x + 0.4}] 20.05 h
-    thdac_via1 [expr {$x + 0.4}] 20.05 h
-    thdac_gate [expr {$x + 1.2}] 19.07 20.8
-    thdac_pcont [expr {$x + 1.2}] 20.65 h
-    thdac_via1 [expr {$x + 1.2}] 20.65 h
+    thdac_gate [expr {$x + 0.4}] $y [expr {$y + 1.83}]
+    thdac_pcont [expr {$x + 0.4}] [expr {$y + 0.15}]
+    thdac_via1 [expr {$x + 0.4}] [expr {$y + 0.15}] t
+    thdac_gate [expr {$x + 1.2}] [expr {$y + 0.65}] [expr {$y + 1.83}]
+    thdac_pcont [expr {$x + 1.2}] [expr {$y + 0.8}]
+    thdac_via1 [expr {$x + 1.2}] [expr {$y + 0.8}] t
+    thdac_gate [expr {$x + 0.4}] [expr {$y + 3.07}] [expr {$y + 4.2}]
+    thdac_pcont [expr {$x + 0.4}] [expr {$y + 4.05}] h
+    thdac_via1 [expr {$x + 0.4}] [expr {$y + 4.05}] h
+    thdac_gate [expr {$x + 1.2}] [expr {$y + 3.07}] [expr {$y + 4.8}]
+    thdac_pcont [expr {$x + 1.2}] [expr {$y + 4.65}] h
+    thdac_via1 [expr {$x + 1.2}] [expr {$y + 4.65}] h
 
     # inverter gates
-    thdac_gate [expr {$x + 2.0}] 17.17 19.73
-    thdac_gate [expr {$x + 2.8}] 17.17 19.73
-    thdac_pcont [expr {$x + 2.0}] 18.0
-    thdac_box metal1 [expr {$x + 1.92}] 17.87 [expr {$x + 3.28}] 18.13
-    thdac_via12 [expr {$x + 2.4}] 18.0
-    thdac_pcont [expr {$x + 2.8}] 18.7
-    thdac_via1 [expr {$x + 2.8}] 18.7 t
-    thdac_box metal2 [expr {$x + 0.7}] 18.555 [expr {$x + 2.9}] 18.845
-    thdac_via1 [expr {$x + 0.8}] 18.7
+    thdac_gate [expr {$x + 2.0}] [expr {$y + 1.17}] [expr {$y + 3.73}]
+    thdac_gate [expr {$x + 2.8}] [expr {$y + 1.17}] [expr {$y + 3.73}]
+    thdac_pcont [expr {$x + 2.0}] [expr {$y + 2.0}]
+    thdac_box metal1 [expr {$x + 1.92}] [expr {$y + 1.87}] [expr {$x + 3.28}] [expr {$y + 2.13}]
+    thdac_via12 [expr {$x + 2.4}] [expr {$y + 2.0}]
+    thdac_pcont [expr {$x + 2.8}] [expr {$y + 2.7}]
+    thdac_via1 [expr {$x + 2.8}] [expr {$y + 2.7}] t
+    thdac_box metal2 [expr {$x + 0.7}] [expr {$y + 2.555}] [expr {$x + 2.9}] [expr {$y + 2.845}]
+    thdac_via1 [expr {$x + 0.8}] [expr {$y + 2.7}]
 
     # latch input to its port
-    thdac_via12 $x 18.0
+    thdac_via12 $x [expr {$y + 2.0}]
 }
 
 # per-bit enables: enp = nor(codeb_q, sign_q), enn = nor(codeb_q, signb_q)
@@ -160,7 +160,7 @@ proc thdac_nor {x} {
 }
 
 # bit slice: 2^bit unit sinks, their switches to sump and sumn, and the dump switches to vdd
-proc thdac_slice {x units flip ennBelow sumpY sumnY} {
+proc thdac_slice {x units flip ennBelow sumpY sumnY codeTop} {
     set switches [expr {2 * $units}]
 
     # unit sinks on nbias
@@ -258,12 +258,12 @@ proc thdac_slice {x units flip ennBelow sumpY sumnY} {
     thdac_via2 $x [dict get $rows enp]
     thdac_m3 [expr {$x + 3.2}] [dict get $rows enn] 11.8
     thdac_via2 [expr {$x + 3.2}] [dict get $rows enn]
-    thdac_m3 [expr {$x + 2.4}] 9.1 18.0
+    thdac_m3 [expr {$x + 2.4}] 9.1 $codeTop
     thdac_via2 [expr {$x + 2.4}] 9.1
 }
 
 # keepers, clock switches and dumps of the summing nodes, clock inverter
-proc thdac_keeper {x sumpY sumnY} {
+proc thdac_keeper {x sumpY sumnY ly} {
     # keeper units: vss, sump, vss, sumn, vss
     thdac_box ndiff [expr {$x - 0.15}] 1.3 [expr {$x + 6.55}] 3.3
     foreach j {0 1 2 3 4} {
@@ -317,11 +317,11 @@ proc thdac_keeper {x sumpY sumnY} {
     thdac_via1 [expr {$x + 2.0}] 9.2 h
     thdac_box metal2 [expr {$x + 0.7}] 9.055 [expr {$x + 2.1}] 9.345
     thdac_via2 [expr {$x + 0.8}] 9.2
-    thdac_m3 [expr {$x + 0.8}] 9.2 16.15
-    thdac_via2 [expr {$x + 0.8}] 16.15
-    thdac_m3 [expr {$x + 6.0}] 6.3 23.0
-    thdac_via2 [expr {$x + 6.0}] 16.8
-    thdac_via2 [expr {$x + 6.0}] 20.05
+    thdac_m3 [expr {$x + 0.8}] 9.2 [expr {$ly + 0.15}]
+    thdac_via2 [expr {$x + 0.8}] [expr {$ly + 0.15}]
+    thdac_m3 [expr {$x + 6.0}] 6.3 [expr {$ly + 7.0}]
+    thdac_via2 [expr {$x + 6.0}] [expr {$ly + 0.8}]
+    thdac_via2 [expr {$x + 6.0}] [expr {$ly + 4.05}]
 
     # outputs up to their pins
     foreach xl {2.8 3.6} xp {2.3 4.1} {
@@ -333,29 +333,29 @@ proc thdac_keeper {x sumpY sumnY} {
     }
 
     # clock inverter, input on both clk tracks, output on both clkb tracks
-    thdac_box ndiff [expr {$x + 4.65}] 17.35 [expr {$x + 5.75}] 17.85
-    thdac_box pdiff [expr {$x + 4.65}] 18.55 [expr {$x + 5.75}] 19.55
-    thdac_cstrip ndiffc [expr {$x + 4.8}] 17.42 17.78
-    thdac_cstrip ndiffc [expr {$x + 5.6}] 17.42 17.78
-    thdac_cstrip pdiffc [expr {$x + 4.8}] 18.62 19.48
-    thdac_cstrip pdiffc [expr {$x + 5.6}] 18.62 19.48
-    thdac_m1 [expr {$x + 4.8}] 15.6 17.83
-    thdac_m1 [expr {$x + 4.8}] 18.57 21.05
-    thdac_m1 [expr {$x + 5.6}] 16.0 20.8
-    thdac_via1 [expr {$x + 5.6}] 16.15
-    thdac_via1 [expr {$x + 5.6}] 20.65
-    thdac_gate [expr {$x + 5.2}] 16.65 20.2
-    thdac_pcont [expr {$x + 5.2}] 16.8
-    thdac_via1 [expr {$x + 5.2}] 16.8 t
-    thdac_pcont [expr {$x + 5.2}] 20.05
-    thdac_via1 [expr {$x + 5.2}] 20.05 t
+    thdac_box ndiff [expr {$x + 4.65}] [expr {$ly + 1.35}] [expr {$x + 5.75}] [expr {$ly + 1.85}]
+    thdac_box pdiff [expr {$x + 4.65}] [expr {$ly + 2.55}] [expr {$x + 5.75}] [expr {$ly + 3.55}]
+    thdac_cstrip ndiffc [expr {$x + 4.8}] [expr {$ly + 1.42}] [expr {$ly + 1.78}]
+    thdac_cstrip ndiffc [expr {$x + 5.6}] [expr {$ly + 1.42}] [expr {$ly + 1.78}]
+    thdac_cstrip pdiffc [expr {$x + 4.8}] [expr {$ly + 2.62}] [expr {$ly + 3.48}]
+    thdac_cstrip pdiffc [expr {$x + 5.6}] [expr {$ly + 2.62}] [expr {$ly + 3.48}]
+    thdac_m1 [expr {$x + 4.8}] 15.6 [expr {$ly + 1.83}]
+    thdac_m1 [expr {$x + 4.8}] [expr {$ly + 2.57}] [expr {$ly + 5.05}]
+    thdac_m1 [expr {$x + 5.6}] $ly [expr {$ly + 4.8}]
+    thdac_via1 [expr {$x + 5.6}] [expr {$ly + 0.15}]
+    thdac_via1 [expr {$x + 5.6}] [expr {$ly + 4.65}]
+    thdac_gate [expr {$x + 5.2}] [expr {$ly + 0.65}] [expr {$ly + 4.2}]
+    thdac_pcont [expr {$x + 5.2}] [expr {$ly + 0.8}]
+    thdac_via1 [expr {$x + 5.2}] [expr {$ly + 0.8}] t
+    thdac_pcont [expr {$x + 5.2}] [expr {$ly + 4.05}]
+    thdac_via1 [expr {$x + 5.2}] [expr {$ly + 4.05}] t
 
     # sign latch and its outputs to the sign tracks
-    thdac_latch $x
-    thdac_via12 [expr {$x + 1.6}] 18.0
-    thdac_m3 [expr {$x + 1.6}] 13.85 18.0
+    thdac_latch $x $ly
+    thdac_via12 [expr {$x + 1.6}] [expr {$ly + 2.0}]
+    thdac_m3 [expr {$x + 1.6}] 13.85 [expr {$ly + 2.0}]
     thdac_via2 [expr {$x + 1.6}] 13.85
-    thdac_m3 [expr {$x + 2.4}] 14.45 18.0
+    thdac_m3 [expr {$x + 2.4}] 14.45 [expr {$ly + 2.0}]
     thdac_via2 [expr {$x + 2.4}] 14.45
 }
 
@@ -380,6 +380,14 @@ proc draw_thdac {} {
     set xl [expr {$xt - 0.5}]
     set xr [expr {$width - 0.3}]
 
+    # code latches grouped next to the clock inverter, to keep the clock tracks short
+    set ly 17.8
+    set latches {}
+    foreach bit {4 3 2 1 0} {
+        lappend latches [list $bit [expr {$xk - 4.0 * ($bit + 1)}]]
+    }
+    set xg [expr {$xk - 20.5}]
+
     # rails and ties
     thdac_box metal1 $xl 0.3 $xr 0.9
     thdac_box ptap [expr {$xl + 0.1}] 0.4 [expr {$xr - 0.1}] 0.8
@@ -389,14 +397,16 @@ proc draw_thdac {} {
     thdac_box nwell [expr {$xl - 0.2}] 9.3 [expr {$xr + 0.2}] 11.9
     thdac_box metal1 $xl 14.95 $xr 15.65
     thdac_box ptap [expr {$xl + 0.1}] 15.1 [expr {$xr - 0.1}] 15.5
-    thdac_box metal1 $xl 21.0 $xr 21.6
-    thdac_box ntap [expr {$xl + 0.1}] 21.1 [expr {$xr - 0.1}] 21.5
-    thdac_box nwell [expr {$xl - 0.2}] 18.24 [expr {$xr + 0.2}] 21.75
+    thdac_box metal1 $xg [expr {$ly + 5.0}] $xr [expr {$ly + 5.6}]
+    thdac_box ntap [expr {$xg + 0.1}] [expr {$ly + 5.1}] [expr {$xr - 0.1}] [expr {$ly + 5.5}]
+    thdac_box nwell [expr {$xg - 0.2}] [expr {$ly + 2.24}] [expr {$xr + 0.2}] [expr {$ly + 5.75}]
     for {set xc [expr {$xl + 0.4}]} {$xc < $xr - 0.3} {set xc [expr {$xc + 0.8}]} {
         thdac_box ptapc [expr {$xc - 0.08}] 0.52 [expr {$xc + 0.08}] 0.68
         thdac_box ntapc [expr {$xc - 0.08}] 9.87 [expr {$xc + 0.08}] 10.03
         thdac_box ptapc [expr {$xc - 0.08}] 15.22 [expr {$xc + 0.08}] 15.38
-        thdac_box ntapc [expr {$xc - 0.08}] 21.22 [expr {$xc + 0.08}] 21.38
+        if {$xc > $xg + 0.3} {
+            thdac_box ntapc [expr {$xc - 0.08}] [expr {$ly + 5.22}] [expr {$xc + 0.08}] [expr {$ly + 5.38}]
+        }
     }
 
     # shared tracks
@@ -416,23 +426,33 @@ proc draw_thdac {} {
     thdac_box metal2 [expr {$xs + 0.95}] 5.5 [expr {$xk + 4.95}] 5.8
     thdac_box metal2 [expr {$xt - 0.2}] 13.705 [expr {$xk + 2.55}] 13.995
     thdac_box metal2 [expr {$xt - 0.2}] 14.305 [expr {$xk + 3.0}] 14.595
-    thdac_box metal2 [expr {$xt - 0.2}] 16.005 [expr {$xk + 5.75}] 16.295
-    thdac_box metal2 [expr {$xt - 0.2}] 16.655 [expr {$xk + 6.15}] 16.945
-    thdac_box metal2 [expr {$xt - 0.2}] 19.905 [expr {$xk + 6.15}] 20.195
-    thdac_box metal2 [expr {$xt - 0.2}] 20.505 [expr {$xk + 5.75}] 20.795
+    foreach {y1 end} {0.005 5.75 0.655 6.15 3.905 6.15 4.505 5.75} {
+        thdac_box metal2 [expr {$xg + 0.3}] [expr {$ly + $y1}] [expr {$xk + $end}] [expr {$ly + $y1 + 0.29}]
+    }
 
-    foreach column $columns {
+    # codeb of bits 4 to 2 crosses to its latch on its own track
+    set codeTracks {4 16.0 3 16.6 2 17.2}
+    foreach column $columns latch $latches {
         lassign $column bit x units
+        lassign $latch bit xlatch
+        set codeTop [expr {$ly + 2.0}]
+        if {[dict exists $codeTracks $bit]} {
+            set codeTop [dict get $codeTracks $bit]
+            thdac_box metal2 [expr {$x + 2.25}] [expr {$codeTop - 0.145}] [expr {$xlatch + 2.55}] [expr {$codeTop + 0.145}]
+            thdac_via2 [expr {$xlatch + 2.4}] $codeTop
+            thdac_m3 [expr {$xlatch + 2.4}] $codeTop [expr {$ly + 2.0}]
+        }
+        thdac_via2 [expr {$x + 2.4}] $codeTop
         if {$bit == 4} {
-            thdac_slice $x $units 0 1 5.0 5.65
+            thdac_slice $x $units 0 1 5.0 5.65 $codeTop
         } else {
-            thdac_slice $x $units [expr {$bit % 2}] 0 5.65 5.0
+            thdac_slice $x $units [expr {$bit % 2}] 0 5.65 5.0 $codeTop
         }
         thdac_nor $x
-        thdac_latch $x
-        thdac_m3 $x 18.0 23.0
+        thdac_latch $xlatch $ly
+        thdac_m3 $xlatch [expr {$ly + 2.0}] [expr {$ly + 7.0}]
     }
-    thdac_keeper $xk 5.65 5.0
+    thdac_keeper $xk 5.65 5.0 $ly
 
     # supply straps and their drops
     thdac_box metal3 0 0 $width 1.2
@@ -442,8 +462,14 @@ proc draw_thdac {} {
     }
     set vddDrops {}
     set vssDrops {}
+    # bit 2 keeps its drops clear of the latch of bit 3 above it
     foreach column $columns {
         lassign $column bit x units
+        if {$bit == 2} {
+            lappend vddDrops [expr {$x + 4.4}]
+            lappend vssDrops [expr {$x + 5.6}]
+            continue
+        }
         lappend vddDrops [expr {$x + 1.2}]
         for {set xs [expr {$x + 4.0}]} {$xs < $x + 1.6 * $units - 1.0} {set xs [expr {$xs + 8.0}]} {
             lappend vssDrops $xs
@@ -453,7 +479,9 @@ proc draw_thdac {} {
     lappend vssDrops [expr {$xk + 6.8}]
     foreach xs $vddDrops {
         thdac_via12 $xs 9.95
-        thdac_via12 $xs 21.3
+        if {$xs > $xg} {
+            thdac_via12 $xs [expr {$ly + 5.3}]
+        }
         thdac_m3 $xs 9.95 [expr {$height - 1.2}]
     }
     foreach xs $vssDrops {
@@ -482,19 +510,14 @@ proc draw_thdac {} {
     }
 
     # pins, in the order of the subcircuit
-    set index 1
+    set yp [expr {$ly + 7.0}]
     foreach bit {0 1 2 3 4} {
-        foreach column $columns {
-            lassign $column b x units
-            if {$b == $bit} {
-                thdac_port code$bit $index [expr {$x - 0.3}] 23.0 [expr {$x + 0.3}] 23.6
-            }
-        }
-        incr index
+        set xp [expr {$xk - 4.0 * ($bit + 1)}]
+        thdac_port code$bit [expr {$bit + 1}] [expr {$xp - 0.3}] $yp [expr {$xp + 0.3}] [expr {$yp + 0.6}]
     }
-    thdac_m3 $xk 18.0 23.0
-    thdac_port sign 6 [expr {$xk - 0.3}] 23.0 [expr {$xk + 0.3}] 23.6
-    thdac_port clk 7 [expr {$xk + 5.7}] 23.0 [expr {$xk + 6.3}] 23.6
+    thdac_m3 $xk [expr {$ly + 2.0}] $yp
+    thdac_port sign 6 [expr {$xk - 0.3}] $yp [expr {$xk + 0.3}] [expr {$yp + 0.6}]
+    thdac_port clk 7 [expr {$xk + 5.7}] $yp [expr {$xk + 6.3}] [expr {$yp + 0.6}]
     thdac_port nbias 8 29.3 4.7 29.9 5.3
     thdac_port outp 9 [expr {$xk + 2.0}] 9.9 [expr {$xk + 2.6}] 10.5
     thdac_port outn 10 [expr {$xk + 3.8}] 9.9 [expr {$xk + 4.4}] 10.5
