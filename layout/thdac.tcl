@@ -1,5 +1,6 @@
 proc thdac_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -160,42 +161,42 @@ proc thdac_nor {x} {
 }
 
 # bit slice: 2^bit unit sinks, their switches to sump and sumn, and the dump switches to vdd
-proc thdac_slice {x units flip ennBelow sumpY sumnY codeTop} {
+proc thdac_slice {x y units flip ennBelow sumpY sumnY codeTop} {
     set switches [expr {2 * $units}]
 
     # unit sinks on nbias
-    thdac_box ndiff [expr {$x - 0.15}] 1.3 [expr {$x + 1.6 * $units + 0.15}] 3.3
+    thdac_box ndiff [expr {$x - 0.15}] [expr {$y + 1.3}] [expr {$x + 1.6 * $units + 0.15}] [expr {$y + 3.3}]
     for {set j 0} {$j <= $units} {incr j} {
         set xc [expr {$x + 1.6 * $j}]
-        thdac_cstrip ndiffc $xc 1.37 3.23
+        thdac_cstrip ndiffc $xc [expr {$y + 1.37}] [expr {$y + 3.23}]
         if {$j % 2 == 0} {
-            thdac_m1 $xc 0.3 3.28
-            thdac_pcont $xc 3.7
-            thdac_via1 $xc 3.7 t
+            thdac_m1 $xc [expr {$y + 0.3}] [expr {$y + 3.28}]
+            thdac_pcont $xc [expr {$y + 3.7}]
+            thdac_via1 $xc [expr {$y + 3.7}] t
         } else {
-            thdac_m1 $xc 1.32 4.35
-            thdac_via1 $xc 4.35
+            thdac_m1 $xc [expr {$y + 1.32}] [expr {$y + 4.35}]
+            thdac_via1 $xc [expr {$y + 4.35}]
         }
     }
     for {set i 0} {$i < $units} {incr i} {
-        thdac_gate [expr {$x + 0.8 + 1.6 * $i}] 1.12 3.85 1.0
+        thdac_gate [expr {$x + 0.8 + 1.6 * $i}] [expr {$y + 1.12}] [expr {$y + 3.85}] 1.0
     }
-    thdac_box metal2 [expr {$x - 0.15}] 4.2 [expr {$x + 1.6 * $units + 0.15}] 4.5
+    thdac_box metal2 [expr {$x - 0.15}] [expr {$y + 4.2}] [expr {$x + 1.6 * $units + 0.15}] [expr {$y + 4.5}]
 
     # switches: sump, d, sumn, d, sump ... with enp and enn gates
     # odd bits start on sumn, so that both summing nodes carry 18 diffusions
     set nodes [expr {$flip ? [list $sumnY $sumpY] : [list $sumpY $sumnY]}]
-    thdac_box ndiff [expr {$x - 0.15}] 6.85 [expr {$x + 0.8 * $switches + 0.15}] 7.15
+    thdac_box ndiff [expr {$x - 0.15}] [expr {$y + 6.85}] [expr {$x + 0.8 * $switches + 0.15}] [expr {$y + 7.15}]
     for {set j 0} {$j <= $switches} {incr j} {
         set xc [expr {$x + 0.8 * $j}]
-        thdac_cont ndiffc $xc 7.0
+        thdac_cont ndiffc $xc [expr {$y + 7.0}]
         if {$j % 2 == 0} {
-            set yt [lindex $nodes [expr {($j % 4) / 2}]]
-            thdac_m1 $xc $yt 7.05
+            set yt [expr {$y + [lindex $nodes [expr {($j % 4) / 2}]]}]
+            thdac_m1 $xc $yt [expr {$y + 7.05}]
             thdac_via1 $xc $yt
         } else {
-            thdac_m1 $xc 4.35 8.45
-            thdac_via1 $xc 4.35
+            thdac_m1 $xc [expr {$y + 4.35}] [expr {$y + 8.45}]
+            thdac_via1 $xc [expr {$y + 4.35}]
         }
     }
 
@@ -207,11 +208,11 @@ proc thdac_slice {x units flip ennBelow sumpY sumnY codeTop} {
         set xg [expr {$x + 0.4 + 0.8 * $i}]
         set outer [expr {$i % 4 == 0 || $i % 4 == 3}]
         set net [expr {$outer != $flip ? "enp" : "enn"}]
-        set yc [dict get $rows $net]
-        if {$yc < 7.0} {
-            thdac_gate $xg 6.15 7.33
+        set yc [expr {$y + [dict get $rows $net]}]
+        if {$yc < $y + 7.0} {
+            thdac_gate $xg [expr {$y + 6.15}] [expr {$y + 7.33}]
         } else {
-            thdac_gate $xg 6.67 7.85
+            thdac_gate $xg [expr {$y + 6.67}] [expr {$y + 7.85}]
         }
         lappend enables($net) $xg
         if {$i % 4 < 2} {
@@ -220,7 +221,7 @@ proc thdac_slice {x units flip ennBelow sumpY sumnY codeTop} {
         }
     }
     foreach net {enp enn} {
-        set yc [dict get $rows $net]
+        set yc [expr {$y + [dict get $rows $net]}]
         set first [lindex $enables($net) 0]
         set last [lindex $enables($net) end]
         thdac_box poly [expr {$first - 0.065}] [expr {$yc - 0.15}] [expr {$last + 0.065}] [expr {$yc + 0.15}]
@@ -237,29 +238,29 @@ proc thdac_slice {x units flip ennBelow sumpY sumnY codeTop} {
         set xp [expr {$x + 3.2 * $p}]
         set gates [expr {$units == 1 ? 1 : 2}]
         set right [expr {$gates == 1 ? 1.75 : 2.55}]
-        thdac_box ndiff [expr {$xp + 0.65}] 8.25 [expr {$xp + $right}] 8.55
-        thdac_cont ndiffc [expr {$xp + 0.8}] 8.4
-        thdac_cont ndiffc [expr {$xp + 1.6}] 8.4
-        thdac_m1 [expr {$xp + 1.6}] 8.35 9.7
-        thdac_gate [expr {$xp + 1.2}] 8.07 9.25
+        thdac_box ndiff [expr {$xp + 0.65}] [expr {$y + 8.25}] [expr {$xp + $right}] [expr {$y + 8.55}]
+        thdac_cont ndiffc [expr {$xp + 0.8}] [expr {$y + 8.4}]
+        thdac_cont ndiffc [expr {$xp + 1.6}] [expr {$y + 8.4}]
+        thdac_m1 [expr {$xp + 1.6}] [expr {$y + 8.35}] [expr {$y + 9.7}]
+        thdac_gate [expr {$xp + 1.2}] [expr {$y + 8.07}] [expr {$y + 9.25}]
         if {$gates == 2} {
-            thdac_cont ndiffc [expr {$xp + 2.4}] 8.4
-            thdac_gate [expr {$xp + 2.0}] 8.07 9.25
+            thdac_cont ndiffc [expr {$xp + 2.4}] [expr {$y + 8.4}]
+            thdac_gate [expr {$xp + 2.0}] [expr {$y + 8.07}] [expr {$y + 9.25}]
         }
-        thdac_pcont [expr {$xp + 2.4}] 9.1
-        thdac_via1 [expr {$xp + 2.4}] 9.1 t
+        thdac_pcont [expr {$xp + 2.4}] [expr {$y + 9.1}]
+        thdac_via1 [expr {$xp + 2.4}] [expr {$y + 9.1}] t
     }
     set mxEnd [expr {$x + 3.2 * ($pairs - 1) + 2.55}]
-    thdac_box poly [expr {$x + 1.135}] 8.95 $mxEnd 9.25
-    thdac_box metal2 [expr {$x + 1.05}] 8.955 $mxEnd 9.245
+    thdac_box poly [expr {$x + 1.135}] [expr {$y + 8.95}] $mxEnd [expr {$y + 9.25}]
+    thdac_box metal2 [expr {$x + 1.05}] [expr {$y + 8.955}] $mxEnd [expr {$y + 9.245}]
 
-    # enables and code down from the logic above
-    thdac_m3 $x [dict get $rows enp] 11.8
-    thdac_via2 $x [dict get $rows enp]
-    thdac_m3 [expr {$x + 3.2}] [dict get $rows enn] 11.8
-    thdac_via2 [expr {$x + 3.2}] [dict get $rows enn]
-    thdac_m3 [expr {$x + 2.4}] 9.1 $codeTop
-    thdac_via2 [expr {$x + 2.4}] 9.1
+    # enables and code to the gates in the band at 11.8
+    thdac_m3 $x [expr {$y + [dict get $rows enp]}] 11.8
+    thdac_via2 $x [expr {$y + [dict get $rows enp]}]
+    thdac_m3 [expr {$x + 3.2}] [expr {$y + [dict get $rows enn]}] 11.8
+    thdac_via2 [expr {$x + 3.2}] [expr {$y + [dict get $rows enn]}]
+    thdac_m3 [expr {$x + 2.4}] [expr {min($y + 9.1, 11.8)}] $codeTop
+    thdac_via2 [expr {$x + 2.4}] [expr {$y + 9.1}]
 }
 
 # keepers, clock switches and dumps of the summing nodes, clock inverter
@@ -369,12 +370,17 @@ proc draw_thdac {} {
     set xt 31.0
     set x $xt
     set columns {}
-    foreach bit {4 3 2 1 0} {
+    foreach bit {4 2 1 0} {
         set units [expr {1 << $bit}]
-        lappend columns [list $bit $x $units]
+        lappend columns [list $bit $x 0 $units]
         set x [expr {$x + max(1.6 * $units + 0.8, 4.0)}]
     }
     set xk $x
+
+    # bit 3 stands on the vss rail of the gates, above bit 4, with its gates beside those of bit 4
+    set x3 [expr {$xt + 4.0}]
+    set y3 14.65
+    lappend columns [list 3 $x3 $y3 8]
     set width [expr {$xk + 7.4}]
     set height 28.4
     set xl [expr {$xt - 0.5}]
@@ -382,10 +388,6 @@ proc draw_thdac {} {
 
     # code latches grouped next to the clock inverter, to keep the clock tracks short
     set ly 17.8
-    set latches {}
-    foreach bit {4 3 2 1 0} {
-        lappend latches [list $bit [expr {$xk - 4.0 * ($bit + 1)}]]
-    }
     set xg [expr {$xk - 20.5}]
 
     # rails and ties
@@ -415,15 +417,15 @@ proc draw_thdac {} {
 
     # sump and sumn swap tracks after bit 4, so that each has as many long stubs as short ones
     set xs [expr {$xt + 25.7}]
-    thdac_box metal2 [expr {$xt - 0.2}] 4.85 $xs 5.15
-    thdac_box metal2 [expr {$xt - 0.2}] 5.5 [expr {$xs + 0.42}] 5.8
+    thdac_box metal2 [expr {$xt - 0.2}] 4.85 [expr {$xs + 0.42}] 5.15
     thdac_box metal2 [expr {$xs + 0.22}] 4.85 [expr {$xs + 0.42}] 5.8
-    thdac_box metal2 [expr {$xs + 0.22}] 4.85 [expr {$xk + 4.95}] 5.15
-    thdac_via2 [expr {$xs - 0.5}] 5.0
-    thdac_box metal3 [expr {$xs - 0.6}] 4.855 [expr {$xs - 0.4}] 5.75
-    thdac_box metal3 [expr {$xs - 0.6}] 5.55 [expr {$xs + 1.2}] 5.75
-    thdac_via2 [expr {$xs + 1.1}] 5.65
-    thdac_box metal2 [expr {$xs + 0.95}] 5.5 [expr {$xk + 4.95}] 5.8
+    thdac_box metal2 [expr {$xs + 0.22}] 5.5 [expr {$xk + 4.95}] 5.8
+    thdac_box metal2 [expr {$xt - 0.2}] 5.5 [expr {$xs - 0.2}] 5.8
+    thdac_via2 [expr {$xs - 0.35}] 5.65
+    thdac_box metal3 [expr {$xs - 0.45}] 4.9 [expr {$xs - 0.25}] 5.795
+    thdac_box metal3 [expr {$xs - 0.45}] 4.9 [expr {$xs + 1.2}] 5.1
+    thdac_via2 [expr {$xs + 1.1}] 5.0
+    thdac_box metal2 [expr {$xs + 0.65}] 4.85 [expr {$xk + 4.95}] 5.15
     thdac_box metal2 [expr {$xt - 0.2}] 13.705 [expr {$xk + 2.55}] 13.995
     thdac_box metal2 [expr {$xt - 0.2}] 14.305 [expr {$xk + 3.0}] 14.595
     foreach {y1 end} {0.005 5.75 0.655 6.15 3.905 6.15 4.505 5.75} {
@@ -431,10 +433,10 @@ proc draw_thdac {} {
     }
 
     # codeb of bits 4 to 2 crosses to its latch on its own track
-    set codeTracks {4 16.0 3 16.6 2 17.2}
-    foreach column $columns latch $latches {
-        lassign $column bit x units
-        lassign $latch bit xlatch
+    set codeTracks {4 16.0 3 25.5 2 17.2}
+    foreach column $columns {
+        lassign $column bit x y units
+        set xlatch [expr {$xk - 4.0 * ($bit + 1)}]
         set codeTop [expr {$ly + 2.0}]
         if {[dict exists $codeTracks $bit]} {
             set codeTop [dict get $codeTracks $bit]
@@ -444,15 +446,34 @@ proc draw_thdac {} {
         }
         thdac_via2 [expr {$x + 2.4}] $codeTop
         if {$bit == 4} {
-            thdac_slice $x $units 0 1 5.0 5.65 $codeTop
+            thdac_slice $x $y $units 0 1 5.0 5.65 $codeTop
         } else {
-            thdac_slice $x $units [expr {$bit % 2}] 0 5.65 5.0 $codeTop
+            thdac_slice $x $y $units [expr {$bit % 2}] 0 5.65 5.0 $codeTop
         }
         thdac_nor $x
         thdac_latch $xlatch $ly
         thdac_m3 $xlatch [expr {$ly + 2.0}] [expr {$ly + 7.0}]
     }
     thdac_keeper $xk 5.65 5.0 $ly
+
+    # services of bit 3: nbias, summing nodes and vdd
+    set x3end [expr {$x3 + 12.95}]
+    thdac_box poly [expr {$x3 - 0.15}] [expr {$y3 + 3.55}] [expr {$x3 + 12.95}] [expr {$y3 + 3.85}]
+    thdac_box metal2 29.45 [expr {$y3 + 3.555}] [expr {$x3end + 0.15}] [expr {$y3 + 3.845}]
+    thdac_m3 29.6 14.0 [expr {$y3 + 3.7}]
+    thdac_via2 29.6 [expr {$y3 + 3.7}]
+    thdac_box metal2 [expr {$x3 - 0.2}] [expr {$y3 + 4.85}] $x3end [expr {$y3 + 5.15}]
+    thdac_box metal2 [expr {$x3 - 0.2}] [expr {$y3 + 5.5}] $x3end [expr {$y3 + 5.8}]
+    foreach xlink {44.6 45.4} ylow {5.0 5.65} yhigh {5.65 5.0} {
+        thdac_via2 $xlink $ylow
+        thdac_m3 $xlink $ylow [expr {$y3 + $yhigh}]
+        thdac_via2 $xlink [expr {$y3 + $yhigh}]
+    }
+    thdac_box metal1 [expr {$x3 - 0.5}] [expr {$y3 + 9.6}] [expr {$x3end + 0.25}] [expr {$y3 + 10.3}]
+    foreach xs {36.2 46.6} {
+        thdac_via12 $xs [expr {$y3 + 9.95}]
+        thdac_m3 $xs [expr {$y3 + 9.95}] [expr {$height - 1.2}]
+    }
 
     # supply straps and their drops
     thdac_box metal3 0 0 $width 1.2
@@ -462,17 +483,22 @@ proc draw_thdac {} {
     }
     set vddDrops {}
     set vssDrops {}
-    # bit 2 keeps its drops clear of the latch of bit 3 above it
+    # bit 2 keeps its drops clear of the latches above it
     foreach column $columns {
-        lassign $column bit x units
-        if {$bit == 2} {
-            lappend vddDrops [expr {$x + 4.4}]
-            lappend vssDrops [expr {$x + 5.6}]
-            continue
-        }
-        lappend vddDrops [expr {$x + 1.2}]
-        for {set xs [expr {$x + 4.0}]} {$xs < $x + 1.6 * $units - 1.0} {set xs [expr {$xs + 8.0}]} {
-            lappend vssDrops $xs
+        lassign $column bit x y units
+        switch $bit {
+            4 {
+                lappend vddDrops [expr {$x + 1.2}]
+                lappend vssDrops [expr {$x + 5.6}] [expr {$x + 17.6}]
+            }
+            2 {
+                lappend vddDrops [expr {$x + 4.4}]
+                lappend vssDrops [expr {$x + 5.6}]
+            }
+            3 {}
+            default {
+                lappend vddDrops [expr {$x + 1.2}]
+            }
         }
     }
     lappend vddDrops [expr {$xk + 5.2}]
