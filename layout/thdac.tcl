@@ -381,6 +381,7 @@ proc draw_thdac {} {
     set x3 [expr {$xt + 4.0}]
     set y3 14.65
     lappend columns [list 3 $x3 $y3 8]
+
     set width [expr {$xk + 7.4}]
     set height 28.4
     set xl [expr {$xt - 0.5}]
