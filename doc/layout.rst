@@ -21,7 +21,7 @@ sump, so the extracted wiring capacitance is 29.6 fF on sump and 29.8 fF on sumn
 
 Above the tiers, each bit has a block with its code latch and its two enable gates, placed over the head of
 the bit, so the three Metal3 lines from the head rise straight into it. The sign latch and the clock inverter
-stand between the blocks of bits 5 and 3. Their outputs, clk and clkb run through all blocks as gate poly and
+stand between the blocks of bits 5 and 3. sign_q, signb_q, clk and clkb run through all blocks as gate poly and
 from block to block on Metal1. The wells of the blocks are 2.48 µm wide and the well of the clock inverter is
 2.34 µm wide, and every tap stands 0.4 µm from the transistors (see the note Taps beside gates in the trim DAC
 layout).

@@ -1,5 +1,3 @@
-# trimdac layout, drawn in a Magic session with the ihp-sg13g2 tech loaded
-
 proc trimdac_rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -33,7 +31,7 @@ proc trimdac_v2 {x y1 y2} {
     trimdac_rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.1}]
 }
 
-# via1 and via2 stacked, with enough metal2 for its minimum area
+# stacked via1 and via2, metal2 grown to its minimum area
 proc trimdac_stack {x y} {
     trimdac_via1 $x $y
     trimdac_via2 $x $y
@@ -46,7 +44,7 @@ proc trimdac_pcon {x y} {
     trimdac_rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# contact on diffusion, metal1 capped 0.05 beyond the cut along y
+# diffusion contact, metal1 capped along y
 proc trimdac_dcon {type x y {half 0.08}} {
     trimdac_rect metal1 [expr {$x - $half}] [expr {$y - 0.13}] [expr {$x + $half}] [expr {$y + 0.13}]
     trimdac_rect $type [expr {$x - $half}] [expr {$y - 0.08}] [expr {$x + $half}] [expr {$y + 0.08}]
@@ -59,7 +57,7 @@ proc trimdac_port {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# unit slice: MU, MX, MP and MN of one weight unit
+# unit slice
 proc trimdac_unit {x y} {
     set c [expr {$x + 0.65}]
     trimdac_rect ndiff [expr {$x + 0.15}] $y [expr {$x + 1.15}] [expr {$y + 1.68}]
@@ -73,14 +71,14 @@ proc trimdac_unit {x y} {
     trimdac_rect ndiff [expr {$c - 0.075}] [expr {$y + 2.76}] [expr {$c + 0.075}] [expr {$y + 3.60}]
 }
 
-# keep device: a unit source alone
+# keeper
 proc trimdac_keep {x y} {
     trimdac_rect ndiff [expr {$x + 0.15}] $y [expr {$x + 1.15}] [expr {$y + 1.68}]
     trimdac_rect ndc [expr {$x + 0.22}] [expr {$y + 0.07}] [expr {$x + 1.08}] [expr {$y + 0.23}]
     trimdac_rect ndc [expr {$x + 0.22}] [expr {$y + 1.45}] [expr {$x + 1.08}] [expr {$y + 1.61}]
 }
 
-# bit group: gate contacts at the head, then count unit slices
+# bit group with its gate contacts at the head
 proc trimdac_group {x y count} {
     set end [expr {$x + 2.1 + 1.3 * $count}]
     foreach {offset track} {0.35 1.75 1.05 2.83 1.75 3.40} {
@@ -105,8 +103,8 @@ proc trimdac_group {x y count} {
     return $end
 }
 
-# common rails and source gate band of a tier
-# the top vdd rail only shields sumn, mirroring the supply rail under sump
+# tier rails and nbias band
+# the upper vdd rail carries no current. it mirrors the supply rail under sump so that sumn sees the same wiring
 proc trimdac_tier_rails {x1 x2 y} {
     trimdac_rect poly $x1 [expr {$y + 0.34}] $x2 [expr {$y + 1.34}]
     foreach {y1 y2} {0.02 0.28 1.97 2.23 2.48 2.74 3.62 3.88 4.13 4.39} {
@@ -114,7 +112,7 @@ proc trimdac_tier_rails {x1 x2 y} {
     }
 }
 
-# code latch and, unless sign, the enable gates of one bit
+# code latch, with the enable gates unless sign
 proc trimdac_logic {x y sign} {
     set xn [expr {$x + 0.5}]
     set xp [expr {$x + 2.1}]
@@ -269,7 +267,6 @@ proc draw_trimdac {} {
     set oldsnap [snap]
     load trimdac
     snap internal
-    drc off
 
     # start from an empty cell even if an older trimdac.mag was read
     box values -1000000 -1000000 1000000 1000000
@@ -283,7 +280,7 @@ proc draw_trimdac {} {
     set ylog 12.7
     set height 28.0
 
-    # tier A: keep devices, then bit 5
+    # lower tier with the keepers and bit 5
     set xa [expr {$x0 + 5.2}]
     for {set k 0} {$k < 4} {incr k} {trimdac_keep [expr {$x0 + 1.3 * $k}] $ya}
     trimdac_rect metal1 [expr {$x0 + 0.2}] [expr {$ya + 1.40}] [expr {$x0 + 2.4}] [expr {$ya + 1.66}]
@@ -297,7 +294,7 @@ proc draw_trimdac {} {
     set head(5) $xa
     set enda [trimdac_group $xa $ya 32]
 
-    # tier B: bits 4 down to 0
+    # upper tier with bits 4 to 0
     set x $x0
     foreach bit {4 3 2 1 0} {
         set head($bit) $x
@@ -305,7 +302,7 @@ proc draw_trimdac {} {
     }
     set endb $x
 
-    # rails, sources and the right-hand spines
+    # rails, nbias contacts and supply spines
     set xr [expr {max($enda, $endb) + 0.4}]
     set xnb [expr {$xr + 0.3}]
     set xvss [expr {$xr + 1.0}]
@@ -329,7 +326,7 @@ proc draw_trimdac {} {
     trimdac_rect metal2 [expr {$x0 - 0.75}] [expr {$ya + 2.61}] [expr {$x0 - 0.55}] [expr {$yb + 2.61}]
     trimdac_rect metal2 [expr {$x0 - 1.35}] [expr {$ya + 3.75}] [expr {$x0 - 1.15}] [expr {$yb + 3.75}]
 
-    # logic row: latches and enable gates above their heads
+    # latch blocks above their heads
     set vssy [expr {$ylog - 1.0}]
     set vddy [expr {$ylog + 9.6}]
     set xlogic [list $head(4) 0 $head(5) 0 [expr {$x0 + 10.6}] 1 \
@@ -358,7 +355,7 @@ proc draw_trimdac {} {
     trimdac_via1 $xvss [expr {$vssy + 0.15}]
     trimdac_via1 $xvdd [expr {$vddy + 0.15}]
 
-    # heads to the logic: code_b, enp, enn on metal3
+    # code_b, enp and enn up from the heads
     foreach bit {5 4 3 2 1 0} {
         set hx $head($bit)
         set hy [expr {$bit == 5 ? $ya : $yb}]
@@ -368,7 +365,7 @@ proc draw_trimdac {} {
         }
     }
 
-    # clock pair and summing switches near the left edge
+    # clock and dump switches of the summing nodes
     set xm [expr {$x0 - 3.8}]
     set ym 6.5
     trimdac_rect ndiff [expr {$xm - 1.0}] [expr {$ym - 1.35}] [expr {$xm + 1.0}] [expr {$ym + 1.35}]
