@@ -401,7 +401,8 @@ proc draw_trimdac {} {
     trimdac_rect metal1 $xclk [expr {$g9 - 0.15}] [expr {$first - 0.75}] [expr {$g9 + 0.15}]
     trimdac_via1 $xclkb $g8
     trimdac_via1 $xclkb $ym
-    trimdac_rect metal2 [expr {$xclkb - 0.1}] $ym [expr {$xclkb + 0.1}] $g8
+    # clkb runs on past outp as far as it runs past outn, so both outputs couple to it alike
+    trimdac_rect metal2 [expr {$xclkb - 0.1}] [expr {$ym - 1.45}] [expr {$xclkb + 0.1}] $g8
     trimdac_via1 $xclk $g9
     trimdac_via1 $xclk [expr {$ym - 1.65}]
     trimdac_rect metal2 [expr {$xclk - 0.1}] [expr {$ym - 1.65}] [expr {$xclk + 0.1}] $g9
