@@ -275,39 +275,50 @@ proc draw_trimdac {} {
     box values 0 0 0 0
 
     set x0 6.3
-    set ya 1.5
-    set yb 6.6
-    set ylog 12.7
+    set ya 0.3
+    set yb 5.4
+    set yc 10.5
+    set ylog 16.8
     set height 28.0
 
-    # lower tier with the keepers and bit 5
-    set xa [expr {$x0 + 5.2}]
-    for {set k 0} {$k < 4} {incr k} {trimdac_keep [expr {$x0 + 1.3 * $k}] $ya}
-    trimdac_rect metal1 [expr {$x0 + 0.2}] [expr {$ya + 1.40}] [expr {$x0 + 2.4}] [expr {$ya + 1.66}]
-    trimdac_rect metal1 [expr {$x0 + 2.8}] [expr {$ya + 1.40}] [expr {$x0 + 5.0}] [expr {$ya + 1.66}]
-    trimdac_via1 [expr {$x0 + 1.3}] [expr {$ya + 1.53}]
-    trimdac_via1 [expr {$x0 + 1.3}] [expr {$ya + 2.61}]
-    trimdac_rect metal2 [expr {$x0 + 1.2}] [expr {$ya + 1.53}] [expr {$x0 + 1.4}] [expr {$ya + 2.61}]
-    trimdac_via1 [expr {$x0 + 3.9}] [expr {$ya + 1.53}]
-    trimdac_via1 [expr {$x0 + 3.9}] [expr {$ya + 3.75}]
-    trimdac_rect metal2 [expr {$x0 + 3.8}] [expr {$ya + 1.53}] [expr {$x0 + 4.0}] [expr {$ya + 3.75}]
-    set head(5) $xa
-    set enda [trimdac_group $xa $ya 32]
+    # lower tier with bit 5 and bit 3
+    set head(5) $x0
+    set enda [trimdac_group $x0 $ya 16]
+    set head(3) [expr {$x0 + 23.5}]
+    set enda [trimdac_group $head(3) $ya 8]
 
-    # upper tier with bits 4 to 0
-    set x $x0
-    foreach bit {4 3 2 1 0} {
-        set head($bit) $x
-        set x [trimdac_group $x $yb [expr {1 << $bit}]]
-    }
-    set endb $x
+    # middle tier with bit 5 again, the keepers and bit 2
+    set endb [trimdac_group $x0 $yb 16]
+    set xk $endb
+    for {set k 0} {$k < 4} {incr k} {trimdac_keep [expr {$xk + 1.3 * $k}] $yb}
+    trimdac_rect metal1 [expr {$xk + 0.2}] [expr {$yb + 1.40}] [expr {$xk + 2.4}] [expr {$yb + 1.66}]
+    trimdac_rect metal1 [expr {$xk + 2.8}] [expr {$yb + 1.40}] [expr {$xk + 5.0}] [expr {$yb + 1.66}]
+    trimdac_via1 [expr {$xk + 1.3}] [expr {$yb + 1.53}]
+    trimdac_via1 [expr {$xk + 1.3}] [expr {$yb + 2.61}]
+    trimdac_v2 [expr {$xk + 1.3}] [expr {$yb + 1.53}] [expr {$yb + 2.61}]
+    trimdac_via1 [expr {$xk + 3.9}] [expr {$yb + 1.53}]
+    trimdac_via1 [expr {$xk + 3.9}] [expr {$yb + 3.75}]
+    trimdac_v2 [expr {$xk + 3.9}] [expr {$yb + 1.53}] [expr {$yb + 3.75}]
+    set head(2) [expr {$x0 + 28.2}]
+    set endb [trimdac_group $head(2) $yb 4]
+
+    # both halves of bit 5 share d5
+    trimdac_v2 [expr {$x0 + 2.75}] [expr {$ya + 3.18}] [expr {$yb + 1.53}]
+
+    # upper tier with bits 0, 4 and 1
+    set head(0) [expr {$x0 + 4.7}]
+    trimdac_group $head(0) $yc 1
+    set head(4) [expr {$x0 + 9.4}]
+    trimdac_group $head(4) $yc 16
+    set head(1) [expr {$x0 + 32.9}]
+    set endc [trimdac_group $head(1) $yc 2]
 
     # rails, nbias contacts and supply spines
-    set xr [expr {max($enda, $endb) + 0.4}]
+    set xr [expr {max($enda, $endb, $endc) + 0.4}]
     set xnb [expr {$xr + 0.3}]
     set xvss [expr {$xr + 1.0}]
     set xvdd [expr {$xr + 1.7}]
-    foreach {ty tend} [list $ya $enda $yb $endb] {
+    foreach {ty tend} [list $ya $enda $yb $endb $yc $endc] {
         trimdac_tier_rails [expr {$x0 - 0.2}] $tend $ty
         trimdac_rect poly $tend [expr {$ty + 0.34}] [expr {$xnb + 0.2}] [expr {$ty + 1.34}]
         trimdac_rect metal1 $tend [expr {$ty + 0.02}] [expr {$xvss + 0.15}] [expr {$ty + 0.28}]
@@ -316,21 +327,22 @@ proc draw_trimdac {} {
         trimdac_via1 $xvdd [expr {$ty + 4.26}]
         trimdac_rect metal1 [expr {$x0 - 1.4}] [expr {$ty + 3.62}] $x0 [expr {$ty + 3.88}]
         trimdac_rect metal1 [expr {$x0 - 0.8}] [expr {$ty + 2.48}] $x0 [expr {$ty + 2.74}]
-        trimdac_pcon $xnb [expr {$ty + 0.84}]
-        trimdac_stack $xnb [expr {$ty + 0.84}]
+        trimdac_rect poly [expr {$xnb - 0.15}] [expr {$ty + 1.0}] [expr {$xnb + 0.15}] [expr {$ty + 1.75}]
+        trimdac_pcon $xnb [expr {$ty + 1.6}]
+        trimdac_stack $xnb [expr {$ty + 1.6}]
         trimdac_via1 $xvss [expr {$ty + 0.15}]
         trimdac_via1 $xvdd [expr {$ty + 2.10}]
         trimdac_via1 [expr {$x0 - 0.65}] [expr {$ty + 2.61}]
         trimdac_via1 [expr {$x0 - 1.25}] [expr {$ty + 3.75}]
     }
-    trimdac_rect metal2 [expr {$x0 - 0.75}] [expr {$ya + 2.61}] [expr {$x0 - 0.55}] [expr {$yb + 2.61}]
-    trimdac_rect metal2 [expr {$x0 - 1.35}] [expr {$ya + 3.75}] [expr {$x0 - 1.15}] [expr {$yb + 3.75}]
+    trimdac_v2 [expr {$x0 - 0.65}] [expr {$ya + 2.61}] [expr {$yc + 2.61}]
+    trimdac_v2 [expr {$x0 - 1.25}] [expr {$ya + 3.75}] [expr {$yc + 3.75}]
 
     # latch blocks above their heads
     set vssy [expr {$ylog - 1.0}]
     set vddy [expr {$ylog + 9.6}]
-    set xlogic [list $head(4) 0 $head(5) 0 [expr {$x0 + 10.6}] 1 \
-                    [expr {$x0 + 16.0}] inv $head(3) 0 $head(2) 0 $head(1) 0 $head(0) 0]
+    set xlogic [list $head(5) 0 $head(0) 0 $head(4) 0 [expr {$x0 + 14.1}] 1 \
+                    [expr {$x0 + 18.8}] inv $head(3) 0 $head(2) 0 $head(1) 0]
     set origins {}
     foreach {hx kind} $xlogic {
         set bx [expr {$hx + 0.1}]
@@ -358,7 +370,7 @@ proc draw_trimdac {} {
     # code_b, enp and enn up from the heads
     foreach bit {5 4 3 2 1 0} {
         set hx $head($bit)
-        set hy [expr {$bit == 5 ? $ya : $yb}]
+        set hy [expr {$bit in {5 3} ? $ya : ($bit == 2 ? $yb : $yc)}]
         foreach {offset top} [list 0.35 [expr {$ylog + 2.25}] 1.05 [expr {$ylog + 0.45}] 1.75 [expr {$ylog + 3.15}]] {
             set v [expr {$hx + $offset}]
             trimdac_rect metal3 [expr {$v - 0.1}] [expr {$hy + 4.75}] [expr {$v + 0.1}] $top
@@ -367,7 +379,7 @@ proc draw_trimdac {} {
 
     # clock and dump switches of the summing nodes
     set xm [expr {$x0 - 3.8}]
-    set ym 6.5
+    set ym 6.2
     trimdac_rect ndiff [expr {$xm - 1.0}] [expr {$ym - 1.35}] [expr {$xm + 1.0}] [expr {$ym + 1.35}]
     foreach dy {-1.2 -0.6 0 0.6 1.2} {trimdac_dcon ndc $xm [expr {$ym + $dy}] 0.85}
     set xclk [expr {$xm + 1.45}]
@@ -389,8 +401,6 @@ proc draw_trimdac {} {
     trimdac_via1 [expr {$x0 - 0.65}] [expr {$ym - 0.6}]
     trimdac_via1 [expr {$x0 - 1.25}] [expr {$ym + 0.6}]
     trimdac_via1 [expr {$x0 - 1.85}] $ym
-    trimdac_rect metal2 [expr {$x0 - 0.75}] [expr {$ya + 2.61}] [expr {$x0 - 0.55}] [expr {$ym - 0.6}]
-    trimdac_rect metal2 [expr {$x0 - 1.35}] [expr {$ya + 3.75}] [expr {$x0 - 1.15}] [expr {$ym + 0.6}]
     trimdac_via1 [expr {$x0 - 1.85}] [expr {$vddy + 0.15}]
     trimdac_rect metal2 [expr {$x0 - 1.95}] $ym [expr {$x0 - 1.75}] [expr {$vddy + 0.15}]
 
@@ -431,7 +441,7 @@ proc draw_trimdac {} {
     trimdac_rect metal6 [expr {$xnb - 0.7}] [expr {$ymid - 1.7}] [expr {$xcap + 1.5}] [expr {$ymid + 1.7}]
     trimdac_rect via3 [expr {$xnb - 0.3}] [expr {$ymid - 1.4}] [expr {$xnb + 0.3}] [expr {$ymid - 0.8}]
     trimdac_rect metal3 [expr {$xnb - 0.4}] [expr {$ymid - 1.5}] [expr {$xnb + 0.4}] [expr {$ymid - 0.7}]
-    trimdac_rect metal3 [expr {$xnb - 0.1}] [expr {$ya + 0.84}] [expr {$xnb + 0.1}] [expr {$ymid - 1.0}]
+    trimdac_rect metal3 [expr {$xnb - 0.1}] [expr {$ya + 1.6}] [expr {$xnb + 0.1}] [expr {$ymid - 1.0}]
 
     # supply spines and straps
     trimdac_rect metal2 [expr {$xvss - 0.1}] 0.6 [expr {$xvss + 0.1}] [expr {$vssy + 0.15}]
@@ -447,11 +457,11 @@ proc draw_trimdac {} {
         trimdac_port code$bit $index metal3 [expr {$bx - 0.3}] [expr {$cy9 - 0.3}] [expr {$bx + 0.3}] [expr {$cy9 + 0.3}]
         incr index
     }
-    set bx [expr {$x0 + 10.7 + 1.65}]
+    set bx [expr {$x0 + 14.2 + 1.65}]
     set cy9 [expr {$ylog + 8.1}]
     trimdac_port sign $index metal3 [expr {$bx - 0.3}] [expr {$cy9 - 0.3}] [expr {$bx + 0.3}] [expr {$cy9 + 0.3}]
     incr index
-    set xc [expr {$x0 + 14.75}]
+    set xc [expr {$x0 + 17.9}]
     trimdac_stack $xc $g9
     trimdac_port clk $index metal3 [expr {$xc - 0.3}] [expr {$g9 - 0.3}] [expr {$xc + 0.3}] [expr {$g9 + 0.3}]
     incr index
