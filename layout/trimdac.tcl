@@ -274,7 +274,7 @@ proc draw_trimdac {} {
     delete
     box values 0 0 0 0
 
-    set x0 6.3
+    set x0 6.5
     set ya 0.3
     set yb 5.4
     set yc 10.5
@@ -325,18 +325,23 @@ proc draw_trimdac {} {
         trimdac_rect metal1 $tend [expr {$ty + 1.97}] [expr {$xvdd + 0.15}] [expr {$ty + 2.23}]
         trimdac_rect metal1 $tend [expr {$ty + 4.13}] [expr {$xvdd + 0.15}] [expr {$ty + 4.39}]
         trimdac_via1 $xvdd [expr {$ty + 4.26}]
-        trimdac_rect metal1 [expr {$x0 - 1.4}] [expr {$ty + 3.62}] $x0 [expr {$ty + 3.88}]
-        trimdac_rect metal1 [expr {$x0 - 0.8}] [expr {$ty + 2.48}] $x0 [expr {$ty + 2.74}]
+        trimdac_rect metal1 [expr {$x0 - 1.6}] [expr {$ty + 3.62}] $x0 [expr {$ty + 3.88}]
+        trimdac_rect metal1 [expr {$x0 - 1.0}] [expr {$ty + 2.48}] $x0 [expr {$ty + 2.74}]
         trimdac_rect poly [expr {$xnb - 0.15}] [expr {$ty + 1.0}] [expr {$xnb + 0.15}] [expr {$ty + 1.75}]
         trimdac_pcon $xnb [expr {$ty + 1.6}]
         trimdac_stack $xnb [expr {$ty + 1.6}]
         trimdac_via1 $xvss [expr {$ty + 0.15}]
         trimdac_via1 $xvdd [expr {$ty + 2.10}]
-        trimdac_via1 [expr {$x0 - 0.65}] [expr {$ty + 2.61}]
-        trimdac_via1 [expr {$x0 - 1.25}] [expr {$ty + 3.75}]
+        trimdac_via1 [expr {$x0 - 0.85}] [expr {$ty + 2.61}]
+        trimdac_via1 [expr {$x0 - 1.45}] [expr {$ty + 3.75}]
     }
-    trimdac_v2 [expr {$x0 - 0.65}] [expr {$ya + 2.61}] [expr {$yc + 2.61}]
-    trimdac_v2 [expr {$x0 - 1.25}] [expr {$ya + 3.75}] [expr {$yc + 3.75}]
+    trimdac_v2 [expr {$x0 - 0.85}] [expr {$ya + 2.61}] [expr {$yc + 2.61}]
+    trimdac_v2 [expr {$x0 - 1.45}] [expr {$ya + 3.75}] [expr {$yc + 3.75}]
+
+    # a vdd line beside sump as long as the vdd drop beside sumn
+    trimdac_rect metal1 [expr {$x0 - 0.4}] [expr {$yb + 1.97}] $x0 [expr {$yb + 2.23}]
+    trimdac_via1 [expr {$x0 - 0.25}] [expr {$yb + 2.10}]
+    trimdac_v2 [expr {$x0 - 0.25}] [expr {$yc + 2.61 - 8.05}] [expr {$yc + 2.61}]
 
     # latch blocks above their heads
     set vssy [expr {$ylog - 1.0}]
@@ -362,8 +367,8 @@ proc draw_trimdac {} {
         }
     }
     set first [lindex $origins 0]
-    trimdac_rect metal1 [expr {$x0 - 2.6}] [expr {$vssy}] [expr {$xvss + 0.15}] [expr {$vssy + 0.3}]
-    trimdac_rect metal1 [expr {$x0 - 2.0}] [expr {$vddy}] [expr {$xvdd + 0.15}] [expr {$vddy + 0.3}]
+    trimdac_rect metal1 [expr {$x0 - 0.6}] [expr {$vssy}] [expr {$xvss + 0.15}] [expr {$vssy + 0.3}]
+    trimdac_rect metal1 [expr {$x0 - 2.2}] [expr {$vddy}] [expr {$xvdd + 0.15}] [expr {$vddy + 0.3}]
     trimdac_via1 $xvss [expr {$vssy + 0.15}]
     trimdac_via1 $xvdd [expr {$vddy + 0.15}]
 
@@ -378,7 +383,7 @@ proc draw_trimdac {} {
     }
 
     # clock and dump switches of the summing nodes
-    set xm [expr {$x0 - 3.8}]
+    set xm [expr {$x0 - 4.0}]
     set ym 6.2
     trimdac_rect ndiff [expr {$xm - 1.0}] [expr {$ym - 1.35}] [expr {$xm + 1.0}] [expr {$ym + 1.35}]
     foreach dy {-1.2 -0.6 0 0.6 1.2} {trimdac_dcon ndc $xm [expr {$ym + $dy}] 0.85}
@@ -395,14 +400,14 @@ proc draw_trimdac {} {
     trimdac_pcon $xclk [expr {$ym - 1.65}]
     trimdac_rect poly [expr {$xclkb - 0.15}] [expr {$ym - 0.365}] [expr {$xclkb + 0.15}] [expr {$ym + 0.365}]
     trimdac_pcon $xclkb $ym
-    trimdac_rect metal1 $xm [expr {$ym - 0.68}] [expr {$x0 - 0.65}] [expr {$ym - 0.52}]
-    trimdac_rect metal1 $xm [expr {$ym + 0.52}] [expr {$x0 - 1.25}] [expr {$ym + 0.68}]
-    trimdac_rect metal1 $xm [expr {$ym - 0.08}] [expr {$x0 - 1.85}] [expr {$ym + 0.08}]
-    trimdac_via1 [expr {$x0 - 0.65}] [expr {$ym - 0.6}]
-    trimdac_via1 [expr {$x0 - 1.25}] [expr {$ym + 0.6}]
-    trimdac_via1 [expr {$x0 - 1.85}] $ym
-    trimdac_via1 [expr {$x0 - 1.85}] [expr {$vddy + 0.15}]
-    trimdac_rect metal2 [expr {$x0 - 1.95}] $ym [expr {$x0 - 1.75}] [expr {$vddy + 0.15}]
+    trimdac_rect metal1 $xm [expr {$ym - 0.68}] [expr {$x0 - 0.85}] [expr {$ym - 0.52}]
+    trimdac_rect metal1 $xm [expr {$ym + 0.52}] [expr {$x0 - 1.45}] [expr {$ym + 0.68}]
+    trimdac_rect metal1 $xm [expr {$ym - 0.08}] [expr {$x0 - 2.05}] [expr {$ym + 0.08}]
+    trimdac_via1 [expr {$x0 - 0.85}] [expr {$ym - 0.6}]
+    trimdac_via1 [expr {$x0 - 1.45}] [expr {$ym + 0.6}]
+    trimdac_via1 [expr {$x0 - 2.05}] $ym
+    trimdac_via1 [expr {$x0 - 2.05}] [expr {$vddy + 0.15}]
+    trimdac_v2 [expr {$x0 - 2.05}] $ym [expr {$vddy + 0.15}]
 
     # clock lines from the logic row
     set g8 [expr {$ylog + 7.65}]
@@ -418,7 +423,7 @@ proc draw_trimdac {} {
     trimdac_rect metal2 [expr {$xclk - 0.1}] [expr {$ym - 1.65}] [expr {$xclk + 0.1}] $g9
 
     # outputs to the left edge
-    set xo [expr {$x0 - 5.9}]
+    set xo [expr {$x0 - 6.1}]
     trimdac_rect metal1 $xo [expr {$ym - 1.28}] $xm [expr {$ym - 1.12}]
     trimdac_rect metal1 $xo [expr {$ym + 1.12}] $xm [expr {$ym + 1.28}]
     foreach dy {-1.2 1.2} {
