@@ -281,15 +281,23 @@ proc draw_trimdac {} {
     set ylog 16.8
     set height 28.0
 
-    # lower tier with bit 5 and bit 3
-    set head(5) $x0
-    set enda [trimdac_group $x0 $ya 16]
-    set head(3) [expr {$x0 + 23.5}]
-    set enda [trimdac_group $head(3) $ya 8]
+    # bit groups, each head in its latch block's slot
+    # bit 5 is split over the lower and middle tiers, with both heads in slot 0
+    array set slot {5 0 0 1 4 2 3 5 2 6 1 7}
+    foreach ty [list $ya $yb $yc] {set end($ty) 0}
+    foreach {bit ty count} [list 5 $ya 16 5 $yb 16 3 $ya 8 2 $yb 4 0 $yc 1 4 $yc 16 1 $yc 2] {
+        set head($bit) [expr {$x0 + 4.7 * $slot($bit)}]
+        set end($ty) [expr {max($end($ty), [trimdac_group $head($bit) $ty $count])}]
+    }
+    set enda $end($ya)
+    set endb $end($yb)
+    set endc $end($yc)
 
-    # middle tier with bit 5 again, the keepers and bit 2
-    set endb [trimdac_group $x0 $yb 16]
-    set xk $endb
+    # both halves of bit 5 share d5
+    trimdac_v2 [expr {$x0 + 2.75}] [expr {$ya + 3.18}] [expr {$yb + 1.53}]
+
+    # keepers after the upper half of bit 5
+    set xk [expr {$x0 + 2.1 + 1.3 * 16}]
     for {set k 0} {$k < 4} {incr k} {trimdac_keep [expr {$xk + 1.3 * $k}] $yb}
     trimdac_rect metal1 [expr {$xk + 0.2}] [expr {$yb + 1.40}] [expr {$xk + 2.4}] [expr {$yb + 1.66}]
     trimdac_rect metal1 [expr {$xk + 2.8}] [expr {$yb + 1.40}] [expr {$xk + 5.0}] [expr {$yb + 1.66}]
@@ -299,19 +307,6 @@ proc draw_trimdac {} {
     trimdac_via1 [expr {$xk + 3.9}] [expr {$yb + 1.53}]
     trimdac_via1 [expr {$xk + 3.9}] [expr {$yb + 3.75}]
     trimdac_v2 [expr {$xk + 3.9}] [expr {$yb + 1.53}] [expr {$yb + 3.75}]
-    set head(2) [expr {$x0 + 28.2}]
-    set endb [trimdac_group $head(2) $yb 4]
-
-    # both halves of bit 5 share d5
-    trimdac_v2 [expr {$x0 + 2.75}] [expr {$ya + 3.18}] [expr {$yb + 1.53}]
-
-    # upper tier with bits 0, 4 and 1
-    set head(0) [expr {$x0 + 4.7}]
-    trimdac_group $head(0) $yc 1
-    set head(4) [expr {$x0 + 9.4}]
-    trimdac_group $head(4) $yc 16
-    set head(1) [expr {$x0 + 32.9}]
-    set endc [trimdac_group $head(1) $yc 2]
 
     # rails, nbias contacts and supply spines
     set xr [expr {max($enda, $endb, $endc) + 0.4}]
@@ -346,8 +341,8 @@ proc draw_trimdac {} {
     # latch blocks above their heads
     set vssy [expr {$ylog - 1.0}]
     set vddy [expr {$ylog + 9.6}]
-    set xlogic [list $head(5) 0 $head(0) 0 $head(4) 0 [expr {$x0 + 14.1}] 1 \
-                    [expr {$x0 + 18.8}] inv $head(3) 0 $head(2) 0 $head(1) 0]
+    set xlogic [list $head(5) 0 $head(0) 0 $head(4) 0 [expr {$x0 + 4.7 * 3}] 1 \
+                    [expr {$x0 + 4.7 * 4}] inv $head(3) 0 $head(2) 0 $head(1) 0]
     set origins {}
     foreach {hx kind} $xlogic {
         set bx [expr {$hx + 0.1}]
@@ -462,11 +457,11 @@ proc draw_trimdac {} {
         trimdac_port code$bit $index metal3 [expr {$bx - 0.3}] [expr {$cy9 - 0.3}] [expr {$bx + 0.3}] [expr {$cy9 + 0.3}]
         incr index
     }
-    set bx [expr {$x0 + 14.2 + 1.65}]
+    set bx [expr {$x0 + 4.7 * 3 + 0.1 + 1.65}]
     set cy9 [expr {$ylog + 8.1}]
     trimdac_port sign $index metal3 [expr {$bx - 0.3}] [expr {$cy9 - 0.3}] [expr {$bx + 0.3}] [expr {$cy9 + 0.3}]
     incr index
-    set xc [expr {$x0 + 17.9}]
+    set xc [expr {$x0 + 4.7 * 4 - 0.9}]
     trimdac_stack $xc $g9
     trimdac_port clk $index metal3 [expr {$xc - 0.3}] [expr {$g9 - 0.3}] [expr {$xc + 0.3}] [expr {$g9 + 0.3}]
     incr index
