@@ -29,7 +29,7 @@ Above the tiers, each bit has a block with its code latch and its two enable gat
 the bit, so the three Metal3 lines from the head rise straight into it. The blocks stand at a 4.7 µm pitch in
 the order bit 5, bit 0, bit 4, sign latch, clock inverter, bit 3, bit 2, bit 1. sign_q, signb_q, clk and clkb
 run through all blocks as gate poly and from block to block on Metal1. The wells of the blocks are 2.48 µm wide
-and the well of the clock inverter is 2.34 µm wide, and every tap stands 0.4 µm from the transistors (see the
+and the well of the clock inverter is 2.34 µm wide, and every tap stands at least 0.4 µm from the transistors (see the
 note Taps beside gates in the trim DAC layout).
 
 The 26 µm by 26 µm capacitor on nbias fills the right end. Its Metal5 bottom plate reaches the vss strap through
