@@ -32,9 +32,11 @@ layout: build/layout/dfe_core.gds
 build/layout/dfe_core.gds: $(wildcard layout/*.tcl) layout/gds_marks.py
 	rm -rf build/layout/magic build/layout/dfe_core_magic.gds $@
 	mkdir -p build/layout/magic
-	cd build/layout/magic && DFE_CORE_GDS=../dfe_core_magic.gds \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/dfe_core.tcl </dev/null >magic.log 2>&1; \
-	  test -s ../dfe_core_magic.gds || { tail -30 magic.log; exit 1; }
+	cd build/layout/magic && printf '%s\n' \
+	  'if {[catch {source ../../../layout/dfe_core.tcl} message]} {puts stderr $$message; exit 1}' \
+	  | DFE_CORE_GDS=../dfe_core_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) >magic.log 2>&1 \
+	  || { tail -5 magic.log; exit 1; }
+	test -s build/layout/dfe_core_magic.gds
 	$(KLAYOUT_PYTHON) layout/gds_marks.py build/layout/dfe_core_magic.gds $@
 
 $(CHANNELS) &: enatrim/channel.py
@@ -153,8 +155,7 @@ offset: deps all
 resolve: deps all
 	$(PYTHON) benches/resolve.py --corner $(CORNER) --rundir build/runs/resolve/$(CORNER)
 
-# a drawn leaf cell, layout/CELL.tcl with its draw_CELL, written by Magic into build/gds
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# a drawn leaf cell alone, layout/CELL.tcl with its draw_CELL, written by Magic into build/gds
 
 build/gds/%.gds: layout/%.tcl | build/gds
 	cd build/gds && rm -f $*.gds && printf '%s\n' \

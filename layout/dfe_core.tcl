@@ -185,12 +185,19 @@ set signals(slicer) {inp inn clk op on thp thn trp trn}
 set signals(trimdac) {code0 code1 code2 code3 code4 code5 sign clk nbias outp outn}
 set signals(pd) {op on clk_late cal track sel clr up dn lateup latedn}
 set signals(dfemux) {ap an bp bn sel selb yp yn}
-set supply {}
+# the dacs' capacitors carry metal4 to their plates, so no riser lands over them
+set riser_span(thdac) {31.5 79.0}
+set riser_span(slicer) {1.0 20.0}
+set riser_span(trimdac) {1.0 43.5}
+set riser_span(pd) {1.0 100.0}
+set riser_span(dfemux) {1.0 32.0}
 foreach leaf {thdac slicer trimdac pd dfemux} {
     set taken [lmap port $signals($leaf) {lindex [core_pin_local $leaf $port] 0}]
     lassign [core_pin_local $leaf vdd] dummy strap_y
     set clear {}
-    for {set x 1.0} {$x <= [lindex $size($leaf) 0] - 1.0} {set x [expr {$x + 0.5}]} {
+    lassign $riser_span($leaf) low high
+    set high [expr {min($high, [lindex $size($leaf) 0] - 1.0)}]
+    for {set x $low} {$x <= $high} {set x [expr {$x + 0.5}]} {
         if {[tcl::mathfunc::min {*}[lmap t $taken {expr {abs($t - $x)}}]] >= 1.0} {
             lappend clear $x
         }
