@@ -44,11 +44,17 @@ signoff:
 	signoff run signoff/lane.toml; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# rx_term power-up from a discharged start, at the three corners
+# rx_term power-up from a discharged start at the three corners, pre released after the
+# logic's default reset count; fails where the common mode is more than 1 mV off
 term-powerup: all
+	words=$$($(PYTHON) -m enatrim.rtl RESET_WORDS) || exit 1; \
 	for corner in typical slow fast; do \
-	  $(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
-	    --rundir build/runs/term_powerup_$$corner | grep -E '^(term_cm_error_mv|zdiff_ohm)' || exit 1; \
+	  log=$$($(PYTHON) -m enatrim.spice benches/term_powerup.sp --corner $$corner \
+	    --param reset_words=$$words --rundir build/runs/term_powerup_$$corner) || exit 1; \
+	  echo "corner = $$corner"; \
+	  echo "$$log" | grep -E '^(release_us|term_cm_error_mv[a-z_]*|zdiff_ohm) = ' || exit 1; \
+	  echo "$$log" | awk '$$1 == "term_cm_error_mv" && $$2 == "=" { found = 1; if ($$3 + 0 > 1.0) bad = 1 } \
+	    END { exit !(found && !bad) }' || { echo "term_cm_error_mv above 1 mV or missing"; exit 1; }; \
 	done
 
 # clkbuf phase, duty, skew and the cph table at the three corners

@@ -298,4 +298,4 @@ These rows are carried from the previous run, whose decks and schematics have no
 Caveats
 -------
 
-The slicer decks (``slicer_resolve``, ``slicer_threshold``) choose their input common mode from the supply (0.70 V at 1.14 V, 1.05 V at 1.26 V). At the crossings this is not the CTLE's output common mode, which ``ctle_ac`` prints as ``ctle_ocm_v``, so the slicer figures there hold at the common mode of the deck. ``term_powerup`` releases pre after 209.7 µs, as at the locked corners.
+The slicer decks (``slicer_resolve``, ``slicer_threshold``) choose their input common mode from the supply (0.70 V at 1.14 V, 1.05 V at 1.26 V). At the crossings this is not the CTLE's output common mode, which ``ctle_ac`` prints as ``ctle_ocm_v``, so the slicer figures there hold at the common mode of the deck. ``term_powerup`` releases pre after the logic's default reset count with the transmitter common mode at 0 V, 0.6 V and vdd, as at the locked corners, and its row was run again alone after that change.

@@ -68,7 +68,7 @@ The last column names the testbench or run that covers the finding, or says that
        time constant, so training ended with the input common mode at 0.16 V.
      - serious
      - rx_term precharges its centre tap through a low resistance while pre is high, and the reset step lasts
-       a register-set count (16384 word clocks by default).
+       a register-set count (32768 word clocks by default).
      - Termination power-up bench from a discharged start at three corners (make term-powerup).
    * - 8
      - The CPU budget was 1.5 to 2.5 times low.
@@ -210,7 +210,8 @@ it, and no requirement was eased. Rows 26 to 30 came from one more reading of th
      - The termination power-up bench released pre after 209.7 us, twice the real reset step of 104.9 us.
      - moderate
      - The bench uses the real reset length; the reset count default rises if the 1 mV check then fails.
-     - Not built yet (listed).
+     - ``make term-powerup`` at three corners with the transmitter common mode at 0 V, 0.6 V and vdd. At
+       16384 word clocks the error reached 7.7 mV, so the default rose to 32768 (note rx_term reset length).
    * - 22
      - Design notes gave scratch folders outside the repository as their runs, and the lane's codes were
        picked by hand with no pending row saying so.

@@ -56,7 +56,7 @@ Training sequence
    * - reset
      - any
      - pre high, cal and track low, every code at its reset value
-     - reset_words word clocks (16384 by default)
+     - reset_words word clocks (32768 by default)
    * - offset
      - 1100 preamble
      - qsel read, cph scan at trims of +63 and -63, then one coarse and fine search per slicer at the chosen
@@ -309,7 +309,7 @@ state machines' codes, not the overrides.
    * - 0x00
      - reset_words
      - RW
-     - 16384
+     - 32768
      - [15:0] length of the reset step in word clocks. A write right after rst_n rises shortens it.
    * - 0x01
      - offset_words

@@ -8,7 +8,7 @@ import pathlib
 import re
 import subprocess
 
-from enatrim import headroom, spice
+from enatrim import headroom, rtl, spice
 
 ROOT = spice.ROOT
 CROSSINGS = list(spice.CROSSED)
@@ -41,6 +41,11 @@ NOT_CROSSED = {
 }
 
 MINUTES = {"term_powerup": 60, "clkbuf_phase": 40, "deser_word": 30}
+
+# parameters that a deck leaves to its caller, as make passes them
+CALLER_PARAMETERS = {
+    "term_powerup": lambda: {"reset_words": rtl.parameter("RESET_WORDS")},
+}
 
 # figures each bench must print, shown in the table
 FIGURES = {
@@ -205,7 +210,9 @@ def run_one(bench, crossing, rundir):
     body = (ROOT / "benches" / f"{bench}.sp").read_text()
     ran, completed, log = "yes", True, ""
     try:
-        deck = spice.assemble(body, spice.header(crossing), spice.netlists())
+        settings = CALLER_PARAMETERS.get(bench, dict)()
+        given = spice.parameters(f"{name}={value}" for name, value in settings.items())
+        deck = spice.assemble(body, spice.header(crossing) + given, spice.netlists())
         log = spice.run(deck, folder, minutes=MINUTES.get(bench, 20))
     except subprocess.TimeoutExpired:
         ran, completed = "timed out", False

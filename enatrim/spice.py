@@ -226,6 +226,17 @@ def continued(words, width=100):
     return "\n".join(lines)
 
 
+def parameters(settings):
+    """.param lines for NAME=VALUE settings; raise on one without a name or a value."""
+    lines = []
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        if not re.fullmatch(r"[A-Za-z_]\w*", name.strip()) or not value.strip():
+            raise ValueError(f"parameter {setting!r} is not NAME=VALUE")
+        lines.append(f".param {name.strip()}={value.strip()}")
+    return "".join(line + "\n" for line in lines)
+
+
 def assemble(body, header_text, netlist_paths):
     title, _, rest = body.partition("\n")
     parts = [title, header_text]
@@ -240,9 +251,11 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--rundir", required=True)
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a parameter that the deck leaves to its caller")
     arguments = parser.parse_args()
     body = pathlib.Path(arguments.deck).read_text()
-    deck = assemble(body, header(arguments.corner, arguments.seed), netlists())
+    deck = assemble(body, header(arguments.corner, arguments.seed) + parameters(arguments.param), netlists())
     print(run(deck, arguments.rundir))
 
 

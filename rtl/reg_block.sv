@@ -1,4 +1,6 @@
-module reg_block (
+module reg_block #(
+  parameter logic [15:0] RESET_WORDS = 16'd32768
+) (
   input  logic        wclk,
   input  logic        rst_n,
   input  logic [5:0]  reg_addr,
@@ -46,7 +48,7 @@ module reg_block (
   // writable registers
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      reset_words        <= 16'd16384;
+      reset_words        <= RESET_WORDS;
       offset_words       <= 16'd4000;
       lock_timeout_words <= 16'd4096;
       lock_words         <= 8'd16;

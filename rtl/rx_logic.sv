@@ -35,6 +35,10 @@ module rx_logic (
   localparam logic [4:0]        RESET_CPH   = 5'd16;
   localparam logic [6:0]        RESET_LATE  = 7'd64;
 
+  // the termination's common mode settles to 1 mV in about 25000 word clocks at slow with a
+  // transmitter common mode of 0 V (make term-powerup reads this value)
+  localparam logic [15:0]       RESET_WORDS = 16'd32768;
+
   logic [7:0]        word_in;
   logic [7:0]        word_aligned;
   logic [2:0]        word_before;
@@ -112,7 +116,7 @@ module rx_logic (
     .pd_clr      (pd_clr)
   );
 
-  reg_block registers (
+  reg_block #(.RESET_WORDS(RESET_WORDS)) registers (
     .wclk               (wclk),
     .rst_n              (rst_n),
     .reg_addr           (reg_addr),

@@ -1,6 +1,6 @@
 import pytest
 
-from enatrim import crossed, spice
+from enatrim import crossed, rtl, spice
 
 BIAS = """Circuit: bias operating point and mirror accuracy
 ctle_ref_ua = 24.75
@@ -217,3 +217,9 @@ def test_stale_needs_known_benches_and_a_merge(tmp_path):
             assert exit_info.value.code == 2
         finally:
             sys.argv = argv
+
+
+def test_term_powerup_gets_the_logic_reset_count():
+    settings = crossed.CALLER_PARAMETERS["term_powerup"]()
+    assert settings == {"reset_words": rtl.parameter("RESET_WORDS")}
+    assert settings["reset_words"] > 0

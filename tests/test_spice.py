@@ -113,3 +113,13 @@ def test_session_changes_a_source_while_paused(tmp_path):
 def test_session_error_raises(tmp_path):
     with pytest.raises(RuntimeError):
         session_record(tmp_path, [["tran 10p 10n", "wrdata out.txt nosuchnode"]])
+
+
+def test_caller_parameters_become_param_lines():
+    assert spice.parameters(["reset_words=32768", " txcm = 0 "]) == ".param reset_words=32768\n.param txcm=0\n"
+
+
+@pytest.mark.parametrize("setting", ["reset_words", "=3", "reset words=3", "reset_words="])
+def test_malformed_caller_parameters_raise(setting):
+    with pytest.raises(ValueError):
+        spice.parameters([setting])
