@@ -10,6 +10,10 @@ vckn ckn_src 0 pwl(0 {vdd/2} 0.1n {vdd/2} 0.125n 0 0.875n 0 0.925n {vdd} 1.675n 
 rckp ckp_src ckp 50
 rckn ckn_src ckn 50
 
+* clock pads carry the same esd cells as the data pads
+xesdckp ckp vdd 0 rx_esd
+xesdckn ckn vdd 0 rx_esd
+
 * delay code, one code every three clock periods from 16 ns, codes 0 to 31 at qsel = 0 and then
 * again at qsel = 1
 .param start=16n window=4.8n
@@ -27,8 +31,8 @@ x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf
 * the deserialiser and divider clock pins (about 5 and 10 ff) are folded into the wire capacitors,
 * because their flip-flops make this bench five times slower
 vload vload 0 {vdd}
-xmux_even clk_i clk_cal 0 0 0 0 0 s_even l_even vload 0 clkmux
-xmux_odd clk_ib clk_cal 0 0 0 0 0 s_odd l_odd vload 0 clkmux
+xmux_even clk_i clk_cal 0 0 0 0 0 0 0 0 s_even l_even vload 0 clkmux
+xmux_odd clk_ib clk_cal 0 0 0 0 0 0 0 0 s_odd l_odd vload 0 clkmux
 xwire_i clk_i 0 cap_cmim w=9.6u l=9.6u m=1
 xwire_ib clk_ib 0 cap_cmim w=9.6u l=9.6u m=1
 xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
@@ -66,7 +70,11 @@ meas tran t_f2 when v(clk_i)=$&low fall=1 td=$&tw
 let t_ckp = -1
 let tb = t_i - period
 meas tran t_ckp when v(ckp)=$&half rise=1 td=$&tb
-if t_if < 0 | t_ibf < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0
+let t_ckp1 = -1
+let t_ckp2 = -1
+meas tran t_ckp1 when v(ckp)=$&low rise=1 td=$&tb
+meas tran t_ckp2 when v(ckp)=$&high rise=1 td=$&tb
+if t_if < 0 | t_ibf < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0 | t_ckp1 < 0 | t_ckp2 < 0
   let failed = failed + 1
 end
 let skew = t_ibf - t_i
@@ -77,7 +85,12 @@ let clk_i_after_ckp_ps = (t_i - t_ckp)*1e12
 let duty_pct = (t_if - t_i)/period*100
 let skew_ps = skew*1e12
 let rise_ps = (t_r2 - t_r1)*1e12
+let ckp_rise_ps = (t_ckp2 - t_ckp1)*1e12
+let source_edges = floor((t_ckp - 0.1n)/period + 0.5)
+let ckp_after_source_ps = (t_ckp - 0.1n - source_edges*period)*1e12
 let fall_ps = (t_f2 - t_f1)*1e12
+echo "ckp_rise_ps = $&ckp_rise_ps"
+echo "ckp_after_source_ps = $&ckp_after_source_ps"
 echo "clk_i_after_ckp_ps = $&clk_i_after_ckp_ps"
 echo "duty_pct = $&duty_pct"
 echo "skew_ps = $&skew_ps"

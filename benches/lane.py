@@ -123,10 +123,12 @@ def includes(setup, extra=()):
     return [f".include {path}" for path in paths]
 
 
-# clock pair into clkbuf through 50 ohm, with the wire on its outputs
+# clock pair through 50 ohm into the pads' esd and clkbuf, with the wire on its outputs
 CLOCK_FRONT = (
     "rckp cksp ckp 50",
     "rckn cksn ckn 50",
+    "xesdckp ckp vdd 0 rx_esd",
+    "xesdckn ckn vdd 0 rx_esd",
     "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
     "cwclki clk_i 0 50f",
     "cwclkib clk_ib 0 50f",

@@ -161,6 +161,8 @@ def receiver(name, pad_bench, slicers, clocked):
 
 def clocks(delay, slicers_clocked):
     lines = clock_sources(delay) + [
+        "xesdckp ckp vdd 0 rx_esd",
+        "xesdckn ckn vdd 0 rx_esd",
         "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
         "cwclki clk_i 0 50f",
         "cwclkib clk_ib 0 50f",

@@ -1,22 +1,23 @@
 rx_lane
 =======
 
-The lane is the hand-written SPICE level above the leaves. It contains the two pad ESD
-cells, the termination, the bias mirror, the CTLE, the clock buffer, the even and the odd
-DFE phase, the clock divider and the deserialiser, and it carries the estimated wire loads
-of the nets between them.
+The lane is the hand-written SPICE level above the leaves. It contains the ESD cells of
+the four pads, the termination, the bias mirror, the CTLE, the clock buffer, the even and
+the odd DFE phase, the clock divider and the deserialiser, and it carries the estimated
+wire loads of the nets between them.
 
 Structure
 ---------
 
-The pads feed rx_esd (one a pad), rx_term and the CTLE inputs directly. The CTLE output
-pair (``datap``, ``datan``) goes to both DFE phases. The even phase samples on ``clk_i``
-and the odd phase on ``clk_ib``. Each phase's mux is selected by the other phase's latched
+The data pads feed rx_esd (one a pad), rx_term and the CTLE inputs directly. The clock
+pads carry the same rx_esd cells (see Clock pad ESD) and feed clkbuf. The CTLE output pair
+(``datap``, ``datan``) goes to both DFE phases. The even phase samples on ``clk_i`` and
+the odd phase on ``clk_ib``. Each phase's mux is selected by the other phase's latched
 decision, so the even phase takes ``q_odd``/``qb_odd`` as ``sel``/``selb`` and the odd
 phase takes ``q_even``/``qb_even``. The latched decisions also feed the deserialiser as
-``d_even`` and ``d_odd``. The divider runs on ``clk_i`` and makes ``wclk``, on whose rising
-edge the deserialiser presents an 8-bit word with ``word0`` as the oldest bit. Both phases
-share the calibration clock ``clk_cal``, the late-clock code and the DAC reference
+``d_even`` and ``d_odd``. The divider runs on ``clk_i`` and makes ``wclk``, on whose
+rising edge the deserialiser presents an 8-bit word with ``word0`` as the oldest bit. Both
+phases share the calibration clock ``clk_cal``, the late-clock code and the DAC reference
 ``nbias_dac``.
 
 Wire loads are capacitors to ``vss`` at 0.2 fF/um (metal 2 and 3 at minimum width with
@@ -33,8 +34,8 @@ The four slicers are named ``evenp`` and ``evenm`` (even phase, +h1 and -h1 slic
 =============================================  ======  ==========================================================
 Port                                           Dir     Function
 =============================================  ======  ==========================================================
-``padp``, ``padn``                             in      receiver pads, AC coupled off chip
-``ckp``, ``ckn``                               in      625 MHz clock pair, rail to rail
+``padp``, ``padn``                             in      data pads, AC coupled off chip
+``ckp``, ``ckn``                               in      clock pads, 625 MHz pair, rail to rail
 ``ibias``                                      in      100 uA bias current
 ``pre``                                        in      precharge of the termination centre tap
 ``cal``                                        in      all slicers on ``clk_cal`` (offset calibration)
@@ -103,7 +104,8 @@ pad capacitance       a capacitor a pad making up 200 fF with the rx_esd capacit
                       which is simulated at 625 MHz and the centre-tap voltage in the same
                       command
 clock                 rail to rail pair from 50 ohm a side, 50 ps 20-80 % edges, rising
-                      ``ckp`` at the sampling delay after the transmitter's bit boundary
+                      ``ckp`` at the sampling delay after the transmitter's bit boundary,
+                      with no bench capacitor beside the pads' rx_esd
 bias                  100 uA with 1 Mohm in parallel
 static controls       DC levels through 1 kohm, ``pre``, ``cal``, ``qsel``, ``track`` and
                       ``clr`` low

@@ -428,6 +428,8 @@ def clock_deck(setup):
         "rckn cksn ckn 50",
         "cwckp ckp 0 16f",
         "cwckn ckn 0 16f",
+        "xesdckp ckp vdd 0 rx_esd",
+        "xesdckn ckn vdd 0 rx_esd",
         *spice.control_sources({"cal": 0}, CONTROL_RESISTANCE),
         "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
         "cwclki clk_i 0 50f",

@@ -20,6 +20,8 @@ xbias ibias nbias_ctle nbias_dac vdd vss bias
 xctle padp padn datap datan boost0 boost1 nbias_ctle vdd vss ctle
 
 * clocks
+xesdckp ckp vdd vss rx_esd
+xesdckn ckn vdd vss rx_esd
 xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd vss clkbuf
 xclkdiv clk_i rst wclk vdd vss clkdiv
 

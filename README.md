@@ -12,7 +12,7 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
 ```
  padp/padn - rx_esd - rx_term - ctle -+- dfe_phase even -+ d_even +- deser - word[7:0] -- rx_logic - data[15:0], oclk
                          (boost[1:0]) +- dfe_phase odd  -+ d_odd  +- (wclk)
- ckp/ckn - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[4:0]), clkdiv - wclk
+ ckp/ckn - rx_esd - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[4:0]), clkdiv - wclk
  ibias - bias - DAC references (the CTLE tails mirror their own rsil reference)
  dfe_phase = clkmux (late[6:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
 ```
@@ -115,7 +115,7 @@ longer sweeps outside CI:
 | `make pd-flags`, `make ctle-headroom`, `make clkbuf-phase`, `make dac-transfer-short`, `make trim-carry` | block benches at the three corners (slow and cold too for the CTLE) |
 | `make crossed-corners` | every block bench at the crossed corners, writing `doc/crossed_corners.csv` |
 | `make lane-sweep` | the hand sweep of lane codes and sampling phase, writing `doc/tables/lane-sampling-sweep.rst` |
-| `make term-powerup` | the termination power-up at three corners |
+| `make term-powerup` | the termination power-up at three corners, pre released after the logic's default reset count |
 
 ## Layout of the repository
 
