@@ -1,10 +1,11 @@
 # enatrim dfe core: slicers, dacs, pds and mux of one dfe phase
 #
-# The +h1 row (thdac, slicer, trimdac, pd, then the mux) sits at the bottom; the -h1
-# row is the same cells flipped upside down above a routing channel, so that every
-# cell faces the channel with its vdd strap and every shared net meets its twin at
-# one x. Leaf cells use metal1 to metal3; this level runs metal4 vertically and
-# metal5 horizontally. Output: the GDS named by DFE_CORE_GDS.
+# The +h1 half sits at the bottom: thdac, slicer and trimdac in a row, and its pd
+# above the slicer and the trim dac. The -h1 half is the same cells flipped upside
+# down at the top, so that each shared net meets its twin at one x. The mux sits in
+# the routing channel between the halves, beside the slicers' outputs. Leaf cells
+# use metal1 to metal3; this level runs metal4 vertically and metal5 horizontally.
+# Output: the GDS named by DFE_CORE_GDS.
 
 drc off
 set here [file dirname [file normalize [info script]]]
@@ -70,36 +71,75 @@ proc core_pin {name port} {
     return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
-# a net: one metal5 run at height y, a metal4 riser and a via3 at each pin
-proc core_net {y pins} {
-    set points {}
-    foreach {name port} $pins {
-        lappend points [core_pin $name $port]
+# wiring drawn so far, to refuse a short between two nets
+set risers {}
+set runs {}
+set clearance 0.65
+
+proc core_claim_riser {net x y1 y2} {
+    global risers clearance
+    foreach riser $risers {
+        lassign $riser other ox oy1 oy2
+        if {$other ne $net && abs($ox - $x) < $clearance
+                && min($y2, $oy2) > max($y1, $oy1) - $clearance} {
+            error "riser of $net at x $x, y $y1 to $y2 meets $other at x $ox, y $oy1 to $oy2"
+        }
     }
-    return [core_points $y $points]
+    lappend risers [list $net $x $y1 $y2]
 }
 
-proc core_points {y points} {
+proc core_claim_run {net y x1 x2} {
+    global runs clearance
+    foreach run $runs {
+        lassign $run other oy ox1 ox2
+        if {$other ne $net && abs($oy - $y) < $clearance
+                && min($x2, $ox2) > max($x1, $ox1) - $clearance} {
+            error "run of $net at y $y, x $x1 to $x2 meets $other at y $oy, x $ox1 to $ox2"
+        }
+    }
+    lappend runs [list $net $y $x1 $x2]
+}
+
+# a net: one metal5 run at height y, and a metal4 riser with a via3 at each pin;
+# the run may reach further left, to a spine
+proc core_points {net y points {reach {}}} {
     global cut
     load dfe_core
-    set xs [lmap point $points {lindex $point 0}]
     set h [expr {$cut / 2}]
-    core_paint metal5 [expr {[tcl::mathfunc::min {*}$xs] - $h}] [expr {$y - $h}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + $h}] [expr {$y + $h}]
+    set xs [lmap point $points {lindex $point 0}]
+    if {$reach ne {}} {
+        lappend xs $reach
+    }
     set left [expr {[tcl::mathfunc::min {*}$xs] - $h}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + $h}]
+    core_claim_run $net $y $left $right
+    core_paint metal5 $left [expr {$y - $h}] $right [expr {$y + $h}]
     foreach point $points {
         lassign $point px py
+        core_claim_riser $net $px [expr {min($py, $y)}] [expr {max($py, $y)}]
         core_paint metal4 [expr {$px - $h}] [expr {min($py, $y) - $h}] [expr {$px + $h}] [expr {max($py, $y) + $h}]
         core_paint via3 [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]
         core_paint via4 [expr {$px - $h}] [expr {$y - $h}] [expr {$px + $h}] [expr {$y + $h}]
     }
+    if {$reach ne {}} {
+        core_paint via4 [expr {$reach - $h}] [expr {$y - $h}] [expr {$reach + $h}] [expr {$y + $h}]
+    }
     return $left
+}
+
+proc core_net {net y pins {reach {}}} {
+    set points {}
+    foreach {name port} $pins {
+        lappend points [core_pin $name $port]
+    }
+    return [core_points $net $y $points $reach]
 }
 
 # a port on a metal4 pad over one leaf pin
 proc core_port {label name port} {
     global cut
     lassign [core_pin $name $port] px py
+    core_claim_riser $label $px $py $py
     load dfe_core
     set h [expr {$cut / 2 + 0.1}]
     core_paint metal4 [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]
@@ -120,50 +160,65 @@ proc core_label {label layer x1 y1 x2 y2} {
 foreach leaf {thdac slicer trimdac pd dfemux} {
     core_measure $leaf
 }
+lassign $size(pd) pd_width pd_height
+lassign $size(dfemux) mux_width mux_height
 set row 0.0
-foreach leaf {thdac slicer trimdac pd dfemux} {
-    set row [expr {max($row, [lindex $size($leaf) 1])}]
-}
 set x 0.0
-foreach leaf {thdac slicer trimdac pd} {
+foreach leaf {thdac slicer trimdac} {
     set column($leaf) $x
     set x [expr {$x + [lindex $size($leaf) 0] + $gap}]
+    set row [expr {max($row, [lindex $size($leaf) 1])}]
 }
-set column(dfemux) $x
-set width [expr {$x + [lindex $size(dfemux) 0]}]
+set width [expr {$x - $gap}]
 
-# channel tracks from the bottom: +h1 nets, shared nets, -h1 nets
-set tracks {opp onp sel vdd inp inn clk_s clk_late nbias cal track clr selb opm onm}
-set channel [expr {$row + $gap + $pitch}]
-foreach net $tracks {
-    set track($net) [expr {$channel + [lsearch $tracks $net] * $pitch}]
+# the pd's op and on land between the slicer's inp, inn and on risers
+set column(pd) [expr {$column(slicer) - 2.0}]
+set supply_run [expr {$row + 1.0}]
+set pd_y [expr {$row + 2 * $gap}]
+
+# channel from the bottom: +h1 tracks, the mux under the shared tracks, -h1 tracks
+set channel [expr {$pd_y + $pd_height + $gap}]
+foreach net {opp onp sel} index {0 1 2} {
+    set track($net) [expr {$channel + $index * $pitch}]
 }
-set top [expr {$track([lindex $tracks end]) + $pitch + $gap + $row}]
+set mux_y [expr {$channel + 3 * $pitch + 0.6}]
+set column(dfemux) [expr {$column(trimdac) - 5.5}]
+foreach net {vss vdd inp inn clk_s clk_late nbias cal track clr} index {0 1 2 3 4 5 6 7 8 9} {
+    set track($net) [expr {$mux_y + 2.0 + $index * $pitch}]
+}
+foreach net {selb onm opm} index {0 1 2} {
+    set track($net) [expr {$mux_y + $mux_height + $pitch + $index * $pitch}]
+}
+set pd_m_y [expr {$track(opm) + $pitch + $gap}]
+set top [expr {$pd_m_y + $pd_height + 2 * $gap + $row}]
+set supply_run_m [expr {$top - $row - 1.0}]
 
 load dfe_core
-foreach leaf {thdac slicer trimdac pd} suffix {thdac slicer trim pd} {
+foreach leaf {thdac slicer trimdac} suffix {thdac slicer trim} {
     core_place x${suffix}p $leaf $column($leaf) 0.0 0
     core_place x${suffix}m $leaf $column($leaf) [expr {$top - [lindex $size($leaf) 1]}] 1
 }
-core_place xmux dfemux $column(dfemux) 0.0 0
-
-# shared nets
-set start(inp) [core_net $track(inp) {xslicerp inp xslicerm inp}]
-set start(inn) [core_net $track(inn) {xslicerp inn xslicerm inn}]
-set start(clk_s) [core_net $track(clk_s) {xthdacp clk xslicerp clk xtrimp clk xthdacm clk xslicerm clk xtrimm clk}]
-set start(clk_late) [core_net $track(clk_late) {xpdp clk_late xpdm clk_late}]
-set start(nbias) [core_net $track(nbias) {xthdacp nbias xtrimp nbias xthdacm nbias xtrimm nbias}]
-foreach net {cal track clr} {
-    set start($net) [core_net $track($net) [list xpdp $net xpdm $net]]
-}
+core_place xpdp pd $column(pd) $pd_y 0
+core_place xpdm pd $column(pd) $pd_m_y 1
+core_place xmux dfemux $column(dfemux) $mux_y 0
 
 # slicer outputs to the pds and the mux, selects to the pds and the mux
-core_net $track(opp) {xslicerp op xpdp op xmux ap}
-core_net $track(onp) {xslicerp on xpdp on xmux an}
-core_net $track(opm) {xslicerm op xpdm op xmux bp}
-core_net $track(onm) {xslicerm on xpdm on xmux bn}
-set start(sel) [core_net $track(sel) {xpdp sel xmux sel}]
-set start(selb) [core_net $track(selb) {xpdm sel xmux selb}]
+core_net opp $track(opp) {xslicerp op xpdp op xmux ap}
+core_net onp $track(onp) {xslicerp on xpdp on xmux an}
+core_net opm $track(opm) {xslicerm op xpdm op xmux bp}
+core_net onm $track(onm) {xslicerm on xpdm on xmux bn}
+set start(sel) [core_net sel $track(sel) {xpdp sel xmux sel}]
+set start(selb) [core_net selb $track(selb) {xpdm sel xmux selb}]
+
+# shared nets
+set start(inp) [core_net inp $track(inp) {xslicerp inp xslicerm inp}]
+set start(inn) [core_net inn $track(inn) {xslicerp inn xslicerm inn}]
+set start(clk_s) [core_net clk_s $track(clk_s) {xthdacp clk xslicerp clk xtrimp clk xthdacm clk xslicerm clk xtrimm clk}]
+set start(clk_late) [core_net clk_late $track(clk_late) {xpdp clk_late xpdm clk_late}]
+set start(nbias) [core_net nbias $track(nbias) {xthdacp nbias xtrimp nbias xthdacm nbias xtrimm nbias}]
+foreach net {cal track clr} {
+    set start($net) [core_net $net $track($net) [list xpdp $net xpdm $net]]
+}
 
 # dac outputs to the integrating nodes, in runs just off the slicer pins, the
 # -h1 row being upside down
@@ -171,59 +226,86 @@ foreach half {p m} sense {1 -1} {
     set through [expr {$half eq "p" ? {outn outp} : {outp outn}}]
     foreach node {thp thn} source $through offset {-0.4 0.4} {
         set y [expr {[lindex [core_pin xslicer$half $node] 1] + $sense * $offset}]
-        core_net $y [list xslicer$half $node xthdac$half $source]
+        core_net th$node$half $y [list xslicer$half $node xthdac$half $source]
     }
     foreach node {trp trn} source {outp outn} offset {-0.4 0.4} {
         set y [expr {[lindex [core_pin xslicer$half $node] 1] + $sense * $offset}]
-        core_net $y [list xslicer$half $node xtrim$half $source]
+        core_net tr$node$half $y [list xslicer$half $node xtrim$half $source]
     }
 }
 
-# supplies: vdd straps up to the vdd track, clear of every signal riser of the leaf
+# vdd risers on each leaf's strap, clear of its signal pins; the dacs' capacitors
+# carry metal4 to their plates, so no riser lands over them
 set signals(thdac) {code0 code1 code2 code3 code4 sign clk nbias outp outn}
 set signals(slicer) {inp inn clk op on thp thn trp trn}
 set signals(trimdac) {code0 code1 code2 code3 code4 code5 sign clk nbias outp outn}
 set signals(pd) {op on clk_late cal track sel clr up dn lateup latedn}
 set signals(dfemux) {ap an bp bn sel selb yp yn}
-# the dacs' capacitors carry metal4 to their plates, so no riser lands over them
 set riser_span(thdac) {31.5 79.0}
 set riser_span(slicer) {1.0 20.0}
 set riser_span(trimdac) {1.0 43.5}
-set riser_span(pd) {1.0 100.0}
-set riser_span(dfemux) {1.0 32.0}
+set riser_span(pd) {1.0 86.8}
+set riser_span(dfemux) {8.0 27.0}
 foreach leaf {thdac slicer trimdac pd dfemux} {
     set taken [lmap port $signals($leaf) {lindex [core_pin_local $leaf $port] 0}]
-    lassign [core_pin_local $leaf vdd] dummy strap_y
     set clear {}
     lassign $riser_span($leaf) low high
-    set high [expr {min($high, [lindex $size($leaf) 0] - 1.0)}]
     for {set x $low} {$x <= $high} {set x [expr {$x + 0.5}]} {
         if {[tcl::mathfunc::min {*}[lmap t $taken {expr {abs($t - $x)}}]] >= 1.0} {
             lappend clear $x
         }
     }
     if {[llength $clear] < 2} {
-        error "no room for two vdd risers on $leaf"
+        error "no room for two supply risers on $leaf"
     }
-    set risers($leaf) [list [lindex $clear 0] [lindex $clear end]]
-    set strap_height($leaf) $strap_y
+    set supply_x($leaf) [list [lindex $clear 0] [lindex $clear end]]
 }
-set points {}
-foreach name {xthdacp xslicerp xtrimp xpdp xmux xthdacm xslicerm xtrimm xpdm} {
-    lassign $placed($name) leaf x y flipped
-    set sy [expr {$flipped ? $y + [lindex $size($leaf) 1] - $strap_height($leaf) : $y + $strap_height($leaf)}]
-    foreach rx $risers($leaf) {
-        lappend points [list [expr {$x + $rx}] $sy]
-    }
-}
-set start(vdd) [core_points $track(vdd) $points]
 
-# vss straps joined by metal3 bars and a metal4 spine at the left
-core_paint metal3 -3.0 0.0 $width $strap
-core_paint metal3 -3.0 [expr {$top - $strap}] [expr {$column(pd) + [lindex $size(pd) 0]}] $top
-core_paint metal4 -3.0 0.0 [expr {-3.0 + $strap}] $top
-core_paint via3 -2.8 0.4 -2.2 0.8
-core_paint via3 -2.8 [expr {$top - 0.8}] -2.2 [expr {$top - 0.4}]
+proc core_strap {name port} {
+    global placed size supply_x
+    lassign $placed($name) leaf x y flipped
+    lassign [core_pin_local $leaf $port] dummy sy
+    if {$flipped} {
+        set sy [expr {$y + [lindex $size($leaf) 1] - $sy}]
+    } else {
+        set sy [expr {$y + $sy}]
+    }
+    return [lmap rx $supply_x($leaf) {list [expr {$x + $rx}] $sy}]
+}
+
+# vdd: a run over each row, the pds and the mux on the channel's track, one spine at the left
+set spine_vdd -1.0
+set row_points {}
+foreach name {xthdacp xslicerp xtrimp} {
+    lappend row_points {*}[core_strap $name vdd]
+}
+core_points vdd $supply_run $row_points $spine_vdd
+set row_points {}
+foreach name {xthdacm xslicerm xtrimm} {
+    lappend row_points {*}[core_strap $name vdd]
+}
+core_points vdd $supply_run_m $row_points $spine_vdd
+set channel_points {}
+foreach name {xpdp xpdm xmux} {
+    lappend channel_points {*}[core_strap $name vdd]
+}
+set start(vdd) [core_points vdd $track(vdd) $channel_points $spine_vdd]
+core_claim_riser vdd $spine_vdd $supply_run $supply_run_m
+core_paint metal4 [expr {$spine_vdd - 0.2}] [expr {$supply_run - 0.2}] [expr {$spine_vdd + 0.2}] [expr {$supply_run_m + 0.2}]
+
+# vss: metal3 bars on the row and pd straps, the mux on the channel's track, one spine further left
+set spine_vss -2.4
+core_claim_riser vss $spine_vss 0.0 $top
+core_paint metal4 -3.0 0.0 -1.8 $top
+foreach bar [list [list 0.0 $width] \
+                  [list [expr {$top - $strap}] $width] \
+                  [list $pd_y [expr {$column(pd) + 1.0}]] \
+                  [list [expr {$pd_m_y + $pd_height - $strap}] [expr {$column(pd) + 1.0}]]] {
+    lassign $bar low right
+    core_paint metal3 -3.0 $low $right [expr {$low + $strap}]
+    core_paint via3 -2.8 [expr {$low + 0.4}] -2.2 [expr {$low + 0.8}]
+}
+core_points vss $track(vss) [core_strap xmux vss] $spine_vss
 
 # ports
 foreach net {inp inn clk_s clk_late nbias cal track clr sel selb vdd} {
