@@ -1,0 +1,324 @@
+proc pd_box {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc pd_geometry {name} {
+    # slot pitch 0.48 leaves 0.24 between 0.24 wide metal2 stubs
+    dict get {
+        slot 0.48 column 1.44 left 1.0 right 1.0
+        nrow 1.9 ntap 0.6 track0 3.1 prow_gap 1.1 ptap 1.25
+        half 0.12 via 0.1 overhang 0.145
+    } $name
+}
+
+# kit pcell, placed by the centre of its channel
+proc pd_fet {cells kind w l x y} {
+    upvar 1 $cells cache
+    set key "$kind $w $l"
+    if {![info exists cache($key)]} {
+        if {$kind eq "n"} {
+            set contacts {topc 1 botc 0}
+        } else {
+            set contacts {topc 0 botc 1}
+        }
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_${kind}mos pd_probe w $w l $l nf 1 m 1 \
+            guard 0 {*}$contacts viasrc 0 viadrn 0 viagate 0
+        set def [instance list celldef pd_probe]
+        select cell pd_probe
+        delete
+        set parent [cellname list self]
+        load $def
+        select top cell
+        set whole [box values]
+        select area ${kind}mos
+        set channel [select bbox]
+        select clear
+        box values {*}$whole
+        select area pc
+        set contact [select bbox]
+        select clear
+        load $parent
+        set cx [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0}]
+        set cy [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0}]
+        set gy [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0 - $cy}]
+        set cache($key) [list $def $cx $cy $gy]
+    }
+    lassign $cache($key) def cx cy gy
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $def child [format %.3fum $cx] [format %.3fum $cy] parent [format %.3fum $x] [format %.3fum $y]
+    return $gy
+}
+
+# one device of a column: terminals out to slots, supply on metal1 to the tap
+proc pd_device {cells kind device x y} {
+    upvar 1 $cells cache
+    lassign $device w l left gate right port
+    set slot [pd_geometry slot]
+    set half [pd_geometry half]
+    set over [pd_geometry overhang]
+    set gy [pd_fet cache $kind $w $l $x $y]
+    if {$w < 0.3} {set reach [expr {$l / 2.0 + 0.22}]} else {set reach [expr {$l / 2.0 + 0.19}]}
+    # metal1 pads grow away from the gate contact to reach the minimum area
+    if {$kind eq "n"} {
+        set supply vss
+        set sign 1
+    } else {
+        set supply vdd
+        set sign -1
+    }
+    set stubs {}
+    foreach net [list $left $right] side {-1 1} tag {l r} {
+        set sx [expr {$x + $side * $slot}]
+        set inner [expr {$x + $side * $reach}]
+        pd_box metal1 [expr {min($inner, $sx - $over)}] [expr {$y - 0.105 - ($sign > 0 ? 0.1 : 0)}] \
+            [expr {max($inner, $sx + $over)}] [expr {$y + 0.105 + ($sign < 0 ? 0.1 : 0)}]
+        if {$net eq $supply} {
+            set end [expr {$kind eq "n" ? [pd_geometry ntap] : $y + [pd_geometry ptap]}]
+            pd_box metal1 [expr {$sx - $half}] [expr {min($y, $end)}] [expr {$sx + $half}] [expr {max($y, $end)}]
+        } else {
+            lappend stubs [list $net $sx $y $kind [expr {$port eq $tag}]]
+        }
+    }
+
+    # gate via sits 0.1 beyond the poly contact to keep clear of the source and drain metal
+    set vy [expr {$y + $gy + $sign * 0.1}]
+    pd_box metal1 [expr {$x - 0.15}] [expr {min($y + $gy - $sign * 0.08, $vy + $sign * $over)}] \
+        [expr {$x + 0.15}] [expr {max($y + $gy - $sign * 0.08, $vy + $sign * $over)}]
+    lappend stubs [list $gate $x $vy $kind [expr {$port eq "g"}]]
+    return $stubs
+}
+
+proc pd_inverter {in out wp lp wn ln {port ""}} {
+    list [list $wp $lp $out $in vdd ""] [list $wn $ln $out $in vss $port]
+}
+
+# flag stack from the foot up, a keeper on every inner node, the top device on en
+proc pd_stack {out gates keepers nodes w} {
+    set columns {}
+    set below vss
+    set count [llength $gates]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set above [expr {$k == 0 ? $out : [lindex $nodes [expr {$k - 1}]]}]
+        lappend columns [list {} [list $w 0.13 $below [lindex $gates $k] $above ""]]
+        if {$k > 0} {
+            lappend columns [list {} [list 0.15 0.13 $above [lindex $keepers [expr {$k - 1}]] vss ""]]
+        }
+        set below $above
+    }
+    return $columns
+}
+
+# flag latch: weak long pmos on x, reset on y, output buffer
+proc pd_latch {x y out} {
+    list [pd_inverter $y $x 0.15 0.25 0.15 0.13] \
+        [pd_inverter $x $y 0.3 0.13 0.15 0.13] \
+        [list {} [list 0.6 0.13 $y clr vss ""]] \
+        [pd_inverter $x $out 0.6 0.13 0.3 0.13 l]
+}
+
+proc pd_via {x y layers} {
+    foreach layer $layers {
+        pd_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc draw_pd {} {
+    load pd
+    drc off
+    snap internal
+    select top cell
+    erase *
+    foreach use [cellname list childinst pd] {
+        select cell $use
+        delete
+    }
+
+    # input inverters at the left edge, next to the slicer outputs
+    set columns [list \
+        [pd_inverter op opb 0.3 0.13 0.15 0.13 g] \
+        [pd_inverter on onb 0.3 0.13 0.15 0.13 g] \
+        [pd_inverter clk_late clk_lateb 0.3 0.13 0.15 0.13 g]]
+
+    # late window and its keeper
+    lappend columns \
+        [list {} {0.6 0.13 vss clk_lateb no1 ""}] \
+        [list {0.15 0.13 vdd opb po1 ""} {0.15 0.13 vss opb no1 ""}] \
+        [list {0.45 0.13 po1 op po2 ""} {0.6 0.13 no1 op open ""}] \
+        [list {0.45 0.13 po2 on open ""} {0.6 0.13 open on no2 ""}] \
+        [list {0.15 0.13 vdd onb po2 ""} {0.15 0.13 vss onb no2 ""}] \
+        [list {0.45 0.13 vdd clk_late po1 ""} {0.6 0.13 vss clk_lateb no2 ""}] \
+        [pd_inverter open decided 0.15 0.13 0.15 0.13] \
+        [list {0.15 0.13 vdd decided pk ""} {0.15 0.13 vss decided nk ""}] \
+        [list {0.15 0.13 vdd clk_late pk ""} {0.15 0.13 open clk_late nk ""}] \
+        [list {0.15 0.13 pk clk_lateb open ""} {0.15 0.13 nk clk_lateb vss ""}]
+
+    # late flags next to the window, which keeps the clock wires short
+    foreach flag {lateup latedn} gates {{en op clk_late open} {en on clk_late open}} \
+        keepers {{enb opb clk_lateb} {enb onb clk_lateb}} nodes {{lu1 lu2 lu3} {ld1 ld2 ld3}} \
+        x {xlu xld} y {ylu yld} {
+        lappend columns {*}[pd_stack $x $gates $keepers $nodes 1] {*}[pd_latch $x $y $flag]
+    }
+
+    # enable sampling
+    lappend columns \
+        [pd_inverter cal calb 0.3 0.13 0.15 0.13 g] \
+        [pd_inverter track trackb 0.3 0.13 0.15 0.13 g] \
+        [list {0.3 0.13 ey cal disabled ""} {0.15 0.13 vss cal disabled ""}] \
+        [list {0.3 0.13 ey track vdd ""} {0.3 0.13 ex track disabled ""}] \
+        [list {0.3 0.13 ey sel vdd ""} {0.3 0.13 ex sel vss g}] \
+        [list {0.15 0.13 ey calb vdd ""} {0.15 0.13 ex trackb vss ""}] \
+        [list {0.45 0.13 vdd op g1 ""} {0.3 0.13 vss op gate ""}] \
+        [list {0.45 0.13 g1 on gate ""} {0.3 0.13 vss on gate ""}] \
+        [list {0.15 0.13 g1 onb vdd ""} {}] \
+        [pd_inverter gate gateb 0.3 0.13 0.15 0.13] \
+        [list {0.3 0.13 disabled gateb stored ""} {0.3 0.13 disabled gate stored ""}] \
+        [pd_inverter stored storedb 0.3 0.13 0.15 0.13] \
+        [pd_inverter storedb feedback 0.3 0.13 0.15 0.13] \
+        [list {0.15 0.13 feedback gate stored ""} {}] \
+        [list {} {0.15 0.13 feedback gateb stored ""}] \
+        [list {0.8 0.13 vdd clr en1 ""} {0.4 0.13 en clr vss g}] \
+        [list {0.8 0.13 en1 stored en ""} {0.4 0.13 vss stored en ""}] \
+        [list {0.15 0.13 en1 storedb vdd ""} {}] \
+        [pd_inverter en enb 0.3 0.13 0.15 0.13]
+
+    # early flags
+    foreach flag {up dn} data {op on} node {ua da} x {xup xdn} y {yup ydn} {
+        lappend columns {*}[pd_stack $x [list en $data] enb $node 0.5] {*}[pd_latch $x $y $flag]
+    }
+
+    set tracks {
+        opb 0 lu1 0 xlu 0 ld3 0 ld2 0 ld1 0 xld 0 cal 0 ex 0 gate 0 en1 0 ua 0 xup 0 da 0 xdn 0
+        op 1 yup 1 ydn 1 onb 2 gateb 2 on 3 clk_lateb 4 yld 4 trackb 4 g1 4 stored 4
+        no1 5 no2 5 nk 5 lu3 5 lu2 5 enb 5 clk_late 6 calb 6 storedb 6
+        po1 7 pk 7 en 7 open 8 track 8 feedback 8 decided 9 ylu 9 ey 9 po2 10 clr 10 disabled 11
+    }
+    set top 0
+    foreach {net index} $tracks {set top [expr {max($top, $index)}]}
+    set prow [expr {[pd_geometry track0] + $top * [pd_geometry slot] + [pd_geometry prow_gap]}]
+    set width [expr {[pd_geometry left] + ([llength $columns] - 1) * [pd_geometry column] + [pd_geometry right]}]
+
+    set stubs [pd_devices $columns $prow]
+    set pads [pd_wires $stubs $tracks]
+    pd_rails $width $prow [llength $columns]
+    pd_ports $pads $width [expr {$prow + 2.1}]
+    save pd
+}
+
+proc pd_devices {columns prow} {
+    set stubs {}
+    set x [pd_geometry left]
+    foreach column $columns {
+        lassign $column pdevice ndevice
+        if {$pdevice ne ""} {lappend stubs {*}[pd_device cells p $pdevice $x $prow]}
+        if {$ndevice ne ""} {lappend stubs {*}[pd_device cells n $ndevice $x [pd_geometry nrow]]}
+        set x [expr {$x + [pd_geometry column]}]
+    }
+    return $stubs
+}
+
+# metal2 stubs down or up to their metal3 tracks, joined where both rows meet on one net
+proc pd_wires {stubs tracks} {
+    set slot [pd_geometry slot]
+    set half [pd_geometry half]
+    set over [pd_geometry overhang]
+    set track0 [pd_geometry track0]
+    set vias {}
+    set pads {}
+    foreach stub $stubs {
+        lassign $stub net sx sy kind port
+        set key [format %.3f $sx]
+        dict lappend slots $key $stub
+        dict lappend reach $net $key
+        lappend vias [list $sx $sy via1]
+        if {$port} {lappend pads [list $net $sx $sy]}
+    }
+    set tracked {}
+    dict for {net keys} $reach {
+        if {[llength [lsort -unique $keys]] > 1} {
+            if {![dict exists $tracks $net]} {error "pd: net $net has no track"}
+            dict set tracked $net [expr {$track0 + [dict get $tracks $net] * $slot}]
+        }
+    }
+    dict for {key list} $slots {
+        set nets [lsort -unique [lmap stub $list {lindex $stub 0}]]
+        if {[llength $list] > 2} {error "pd: slot $key is used [llength $list] times"}
+        if {[llength $list] == 2 && [llength $nets] == 1} {
+            set net [lindex $nets 0]
+            set ys [lmap stub $list {lindex $stub 2}]
+            pd_box metal2 [expr {$key - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $over}] \
+                [expr {$key + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $over}]
+            if {[dict exists $tracked $net]} {lappend vias [list $key [dict get $tracked $net] via2]}
+            continue
+        }
+        if {[llength $list] == 2} {
+            lassign [lsort -index 3 $list] lower upper
+            if {[dict get $tracks [lindex $upper 0]] < [dict get $tracks [lindex $lower 0]] + 2} {
+                error "pd: slot $key crosses [lindex $lower 0] and [lindex $upper 0]"
+            }
+        }
+        foreach stub $list {
+            lassign $stub net sx sy
+            set ty [dict get $tracked $net]
+            pd_box metal2 [expr {$sx - $half}] [expr {min($sy, $ty) - $over}] \
+                [expr {$sx + $half}] [expr {max($sy, $ty) + $over}]
+            lappend vias [list $sx $ty via2]
+        }
+    }
+    dict for {net ty} $tracked {
+        set xs [lsort -real [dict get $reach $net]]
+        pd_box metal3 [expr {[lindex $xs 0] - $over}] [expr {$ty - $half}] \
+            [expr {[lindex $xs end] + $over}] [expr {$ty + $half}]
+    }
+    foreach pad $pads {
+        lassign $pad net x y
+        pd_box metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        lappend vias [list $x $y via2]
+    }
+    foreach via $vias {
+        lassign $via x y layer
+        pd_via $x $y $layer
+    }
+    return $pads
+}
+
+# taps under the straps, tied at every column
+proc pd_rails {width prow count} {
+    set ntap [pd_geometry ntap]
+    set ptap [expr {$prow + [pd_geometry ptap]}]
+    pd_box nwell 0 [expr {$prow - 0.95}] $width [expr {$prow + 2.05}]
+    pd_box psd 0.3 [expr {$ntap - 0.35}] [expr {$width - 0.3}] [expr {$ntap + 0.35}]
+    pd_box psc 0.45 [expr {$ntap - 0.15}] [expr {$width - 0.45}] [expr {$ntap + 0.15}]
+    pd_box metal1 0.4 [expr {$ntap - 0.2}] [expr {$width - 0.4}] [expr {$ntap + 0.2}]
+    pd_box nsd 0.3 [expr {$ptap - 0.5}] [expr {$width - 0.3}] [expr {$ptap + 0.5}]
+    pd_box nsc 0.45 [expr {$ptap - 0.15}] [expr {$width - 0.45}] [expr {$ptap + 0.15}]
+    pd_box metal1 0.4 [expr {$ptap - 0.2}] [expr {$width - 0.4}] [expr {$ptap + 0.2}]
+    pd_box metal3 0 0 $width 1.2
+    pd_box metal3 0 [expr {$prow + 0.9}] $width [expr {$prow + 2.1}]
+    set x [pd_geometry left]
+    for {set k 0} {$k < $count} {incr k} {
+        foreach y [list $ntap $ptap] {
+            pd_box metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            pd_via $x $y {via1 via2}
+        }
+        set x [expr {$x + [pd_geometry column]}]
+    }
+}
+
+proc pd_ports {pads width height} {
+    foreach pad $pads {
+        lassign $pad net x y
+        set at($net) [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]]
+    }
+    set at(vss) [list 0 0 $width 1.2]
+    set at(vdd) [list 0 [expr {$height - 1.2}] $width $height]
+    set index 1
+    foreach net {op on clk_late cal track sel clr up dn lateup latedn vdd vss} {
+        if {![info exists at($net)]} {error "pd: port $net has no pad"}
+        box {*}[lmap value $at($net) {format %.3fum $value}]
+        label $net c metal3
+        port make $index
+        incr index
+    }
+}
