@@ -4,11 +4,11 @@ proc pd_box {layer x1 y1 x2 y2} {
 }
 
 proc pd_geometry {name} {
-    # slot pitch 0.48 leaves 0.24 between 0.24 wide metal2 stubs
+    # slot pitch 0.44 leaves 0.22 between 0.22 wide metal2 stubs
     dict get {
-        slot 0.48 column 1.44 left 1.0 right 1.0
-        nrow 1.9 ntap 0.6 track0 3.1 prow_gap 1.1 ptap 1.25
-        half 0.12 via 0.1 overhang 0.145
+        slot 0.44 column 1.32 track 0.48 left 1.0 right 1.0
+        nrow 1.9 ntap 0.6 track0 3.1 prow_gap 0.8 ptap 1.25
+        half 0.11 via 0.1 overhang 0.145
     } $name
 }
 
@@ -60,7 +60,7 @@ proc pd_device {cells kind device x y} {
     set over [pd_geometry overhang]
     set gy [pd_fet cache $kind $w $l $x $y]
     if {$w < 0.3} {set reach [expr {$l / 2.0 + 0.22}]} else {set reach [expr {$l / 2.0 + 0.19}]}
-    # metal1 pads grow away from the gate contact to reach the minimum area
+    # via1 pads take their end cap vertically, away from the gate contact
     if {$kind eq "n"} {
         set supply vss
         set sign 1
@@ -72,8 +72,10 @@ proc pd_device {cells kind device x y} {
     foreach net [list $left $right] side {-1 1} tag {l r} {
         set sx [expr {$x + $side * $slot}]
         set inner [expr {$x + $side * $reach}]
-        pd_box metal1 [expr {min($inner, $sx - $over)}] [expr {$y - 0.105 - ($sign > 0 ? 0.1 : 0)}] \
-            [expr {max($inner, $sx + $over)}] [expr {$y + 0.105 + ($sign < 0 ? 0.1 : 0)}]
+        pd_box metal1 [expr {min($inner, $sx - 0.105)}] [expr {$y - 0.105}] \
+            [expr {max($inner, $sx + 0.105)}] [expr {$y + 0.105}]
+        pd_box metal1 [expr {$sx - 0.105}] [expr {$y - 0.145 - ($sign > 0 ? 0.06 : 0)}] \
+            [expr {$sx + 0.105}] [expr {$y + 0.145 + ($sign < 0 ? 0.06 : 0)}]
         if {$net eq $supply} {
             set end [expr {$kind eq "n" ? [pd_geometry ntap] : $y + [pd_geometry ptap]}]
             pd_box metal1 [expr {$sx - $half}] [expr {min($y, $end)}] [expr {$sx + $half}] [expr {max($y, $end)}]
@@ -94,20 +96,20 @@ proc pd_inverter {in out wp lp wn ln {port ""}} {
     list [list $wp $lp $out $in vdd ""] [list $wn $ln $out $in vss $port]
 }
 
-# flag stack from the foot up, a keeper on every inner node, the top device on en
+# flag stack: en on top, the data device apart, a keeper on every inner node
 proc pd_stack {out gates keepers nodes w} {
-    set columns {}
-    set below vss
-    set count [llength $gates]
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+    set last [expr {[llength $gates] - 1}]
+    set level {}
+    for {set k 0} {$k <= $last} {incr k} {
         set above [expr {$k == 0 ? $out : [lindex $nodes [expr {$k - 1}]]}]
-        lappend columns [list {} [list $w 0.13 $below [lindex $gates $k] $above ""]]
-        if {$k > 0} {
-            lappend columns [list {} [list 0.15 0.13 $above [lindex $keepers [expr {$k - 1}]] vss ""]]
-        }
-        set below $above
+        set below [expr {$k == $last ? "vss" : [lindex $nodes $k]}]
+        lappend level [list $w 0.13 $below [lindex $gates $k] $above ""]
     }
-    return $columns
+    set rest {}
+    foreach node $nodes keeper $keepers k [lrange {0 2 3} 0 [expr {$last - 1}]] {
+        lappend rest [list {} [list 0.15 0.13 vss $keeper $node ""]] [list {} [lindex $level $k]]
+    }
+    list [lindex $level 1] $rest
 }
 
 # flag latch: weak long pmos on x, reset on y, output buffer
@@ -125,9 +127,12 @@ proc pd_via {x y layers} {
 }
 
 proc draw_pd {} {
+    set snap [snap]
+    set units [units]
     load pd
     drc off
     snap internal
+    units microns
     select top cell
     erase *
     foreach use [cellname list childinst pd] {
@@ -135,43 +140,50 @@ proc draw_pd {} {
         delete
     }
 
-    # input inverters at the left edge, next to the slicer outputs
-    set columns [list \
+    # inputs at the left edge, then every op and on gate within eight columns,
+    # which keeps the slicer's load low
+    set inputs [list \
+        [pd_inverter clk_late clk_lateb 0.3 0.13 0.15 0.13 g] \
         [pd_inverter op opb 0.3 0.13 0.15 0.13 g] \
         [pd_inverter on onb 0.3 0.13 0.15 0.13 g] \
-        [pd_inverter clk_late clk_lateb 0.3 0.13 0.15 0.13 g]]
-
-    # late window and its keeper
-    lappend columns \
-        [list {} {0.6 0.13 vss clk_lateb no1 ""}] \
-        [list {0.15 0.13 vdd opb po1 ""} {0.15 0.13 vss opb no1 ""}] \
+        [list {0.45 0.13 vdd op g1 ""} {0.3 0.13 vss op gate ""}] \
+        [list {0.45 0.13 g1 on gate ""} {0.3 0.13 vss on gate ""}] \
         [list {0.45 0.13 po1 op po2 ""} {0.6 0.13 no1 op open ""}] \
-        [list {0.45 0.13 po2 on open ""} {0.6 0.13 open on no2 ""}] \
-        [list {0.15 0.13 vdd onb po2 ""} {0.15 0.13 vss onb no2 ""}] \
-        [list {0.45 0.13 vdd clk_late po1 ""} {0.6 0.13 vss clk_lateb no2 ""}] \
+        [list {0.45 0.13 po2 on open ""} {0.6 0.13 open on no2 ""}]]
+
+    # flag stacks, their data devices under spare pmos of the window and the gate
+    set data {}
+    set stacks {}
+    foreach gates {{en op} {en on} {en op clk_late open} {en on clk_late open}} \
+        keepers {enb enb {enb opb clk_lateb} {enb onb clk_lateb}} \
+        nodes {ua da {lu1 lu2 lu3} {ld1 ld2 ld3}} x {xup xdn xlu xld} w {0.5 0.5 1 1} \
+        pdevice {{0.15 0.13 vdd opb po1 ""} {0.15 0.13 vdd onb po2 ""}
+            {0.45 0.13 vdd clk_late po1 ""} {0.15 0.13 g1 onb vdd ""}} {
+        lassign [pd_stack $x $gates $keepers $nodes $w] device more
+        lappend data [list $pdevice $device]
+        lappend stacks {*}$more
+    }
+
+    # rest of the late window and its keeper
+    set window [list \
+        [list {} {0.15 0.13 vss opb no1 ""}] \
+        [list {} {0.6 0.13 vss clk_lateb no1 ""}] \
+        [list {} {0.15 0.13 vss onb no2 ""}] \
+        [list {} {0.6 0.13 vss clk_lateb no2 ""}] \
         [pd_inverter open decided 0.15 0.13 0.15 0.13] \
         [list {0.15 0.13 vdd decided pk ""} {0.15 0.13 vss decided nk ""}] \
         [list {0.15 0.13 vdd clk_late pk ""} {0.15 0.13 open clk_late nk ""}] \
-        [list {0.15 0.13 pk clk_lateb open ""} {0.15 0.13 nk clk_lateb vss ""}]
+        [list {0.15 0.13 pk clk_lateb open ""} {0.15 0.13 nk clk_lateb vss ""}]]
 
-    # late flags next to the window, which keeps the clock wires short
-    foreach flag {lateup latedn} gates {{en op clk_late open} {en on clk_late open}} \
-        keepers {{enb opb clk_lateb} {enb onb clk_lateb}} nodes {{lu1 lu2 lu3} {ld1 ld2 ld3}} \
-        x {xlu xld} y {ylu yld} {
-        lappend columns {*}[pd_stack $x $gates $keepers $nodes 1] {*}[pd_latch $x $y $flag]
-    }
-
-    # enable sampling
-    lappend columns \
+    set sampling [list \
         [pd_inverter cal calb 0.3 0.13 0.15 0.13 g] \
         [pd_inverter track trackb 0.3 0.13 0.15 0.13 g] \
         [list {0.3 0.13 ey cal disabled ""} {0.15 0.13 vss cal disabled ""}] \
         [list {0.3 0.13 ey track vdd ""} {0.3 0.13 ex track disabled ""}] \
         [list {0.3 0.13 ey sel vdd ""} {0.3 0.13 ex sel vss g}] \
-        [list {0.15 0.13 ey calb vdd ""} {0.15 0.13 ex trackb vss ""}] \
-        [list {0.45 0.13 vdd op g1 ""} {0.3 0.13 vss op gate ""}] \
-        [list {0.45 0.13 g1 on gate ""} {0.3 0.13 vss on gate ""}] \
-        [list {0.15 0.13 g1 onb vdd ""} {}] \
+        [list {0.15 0.13 ey calb vdd ""} {0.15 0.13 ex trackb vss ""}]]
+
+    set enable [list \
         [pd_inverter gate gateb 0.3 0.13 0.15 0.13] \
         [list {0.3 0.13 disabled gateb stored ""} {0.3 0.13 disabled gate stored ""}] \
         [pd_inverter stored storedb 0.3 0.13 0.15 0.13] \
@@ -181,22 +193,24 @@ proc draw_pd {} {
         [list {0.8 0.13 vdd clr en1 ""} {0.4 0.13 en clr vss g}] \
         [list {0.8 0.13 en1 stored en ""} {0.4 0.13 vss stored en ""}] \
         [list {0.15 0.13 en1 storedb vdd ""} {}] \
-        [pd_inverter en enb 0.3 0.13 0.15 0.13]
+        [pd_inverter en enb 0.3 0.13 0.15 0.13]]
 
-    # early flags
-    foreach flag {up dn} data {op on} node {ua da} x {xup xdn} y {yup ydn} {
-        lappend columns {*}[pd_stack $x [list en $data] enb $node 0.5] {*}[pd_latch $x $y $flag]
+    set latches {}
+    foreach flag {up dn lateup latedn} x {xup xdn xlu xld} y {yup ydn ylu yld} {
+        lappend latches {*}[pd_latch $x $y $flag]
     }
 
+    set columns [concat $inputs $data $window $stacks $sampling $enable $latches]
+
     set tracks {
-        opb 0 lu1 0 xlu 0 ld3 0 ld2 0 ld1 0 xld 0 cal 0 ex 0 gate 0 en1 0 ua 0 xup 0 da 0 xdn 0
-        op 1 yup 1 ydn 1 onb 2 gateb 2 on 3 clk_lateb 4 yld 4 trackb 4 g1 4 stored 4
-        no1 5 no2 5 nk 5 lu3 5 lu2 5 enb 5 clk_late 6 calb 6 storedb 6
-        po1 7 pk 7 en 7 open 8 track 8 feedback 8 decided 9 ylu 9 ey 9 po2 10 clr 10 disabled 11
+        no2 0 nk 0 lu3 0 ld3 0 cal 0 ex 0 stored 0 yup 0 ydn 0 ylu 0 yld 0 op 1 ld2 1 trackb 1
+        feedback 1 en1 1 open 2 ey 2 clr 2 gate 3 da 4 xlu 4 on 5 pk 5 xdn 5 ua 6 xup 6 no1 7
+        decided 7 en 7 po2 8 lu1 8 track 8 gateb 8 onb 9 calb 9 storedb 9 po1 10 ld1 10 xld 10
+        g1 11 enb 11 opb 12 disabled 12 clk_late 13 lu2 14 clk_lateb 15
     }
     set top 0
     foreach {net index} $tracks {set top [expr {max($top, $index)}]}
-    set prow [expr {[pd_geometry track0] + $top * [pd_geometry slot] + [pd_geometry prow_gap]}]
+    set prow [expr {[pd_geometry track0] + $top * [pd_geometry track] + [pd_geometry prow_gap]}]
     set width [expr {[pd_geometry left] + ([llength $columns] - 1) * [pd_geometry column] + [pd_geometry right]}]
 
     set stubs [pd_devices $columns $prow]
@@ -204,6 +218,8 @@ proc draw_pd {} {
     pd_rails $width $prow [llength $columns]
     pd_ports $pads $width [expr {$prow + 2.1}]
     save pd
+    snap $snap
+    units {*}$units
 }
 
 proc pd_devices {columns prow} {
@@ -220,7 +236,7 @@ proc pd_devices {columns prow} {
 
 # metal2 stubs down or up to their metal3 tracks, joined where both rows meet on one net
 proc pd_wires {stubs tracks} {
-    set slot [pd_geometry slot]
+    set pitch [pd_geometry track]
     set half [pd_geometry half]
     set over [pd_geometry overhang]
     set track0 [pd_geometry track0]
@@ -238,7 +254,7 @@ proc pd_wires {stubs tracks} {
     dict for {net keys} $reach {
         if {[llength [lsort -unique $keys]] > 1} {
             if {![dict exists $tracks $net]} {error "pd: net $net has no track"}
-            dict set tracked $net [expr {$track0 + [dict get $tracks $net] * $slot}]
+            dict set tracked $net [expr {$track0 + [dict get $tracks $net] * $pitch}]
         }
     }
     dict for {key list} $slots {
