@@ -139,3 +139,15 @@ offset: deps all
 # resolve bench by hand
 resolve: deps all
 	$(PYTHON) benches/resolve.py --corner $(CORNER) --rundir build/runs/resolve/$(CORNER)
+
+# a drawn leaf cell, layout/CELL.tcl with its draw_CELL, written by Magic into build/gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/gds/%.gds: layout/%.tcl | build/gds
+	cd build/gds && rm -f $*.gds && printf '%s\n' \
+	  'if {[catch {source ../../layout/$*.tcl; draw_$*; gds write $*.gds} message]} {puts stderr $$message; exit 1}' \
+	  'quit -noprompt' | magic -dnull -noconsole -rcfile $(MAGICRC) >$*.log 2>&1 || { tail -5 $*.log; exit 1; }
+	test -s $@
+
+build/gds:
+	mkdir -p $@

@@ -7,8 +7,8 @@ proc pd_geometry {name} {
     # slot pitch 0.44 leaves 0.22 between 0.22 wide metal2 stubs
     dict get {
         slot 0.44 column 1.32 track 0.48 left 1.0 right 1.0
-        nrow 1.9 ntap 0.6 track0 3.1 prow_gap 0.8 ptap 1.25
-        half 0.11 via 0.1 overhang 0.145
+        nrow 1.9 vsstap 0.6 track0 3.1 prow_gap 0.8 vddtap 1.25
+        half 0.11 overhang 0.145
     } $name
 }
 
@@ -77,7 +77,7 @@ proc pd_device {cells kind device x y} {
         pd_box metal1 [expr {$sx - 0.105}] [expr {$y - 0.145 - ($sign > 0 ? 0.06 : 0)}] \
             [expr {$sx + 0.105}] [expr {$y + 0.145 + ($sign < 0 ? 0.06 : 0)}]
         if {$net eq $supply} {
-            set end [expr {$kind eq "n" ? [pd_geometry ntap] : $y + [pd_geometry ptap]}]
+            set end [expr {$kind eq "n" ? [pd_geometry vsstap] : $y + [pd_geometry vddtap]}]
             pd_box metal1 [expr {$sx - $half}] [expr {min($y, $end)}] [expr {$sx + $half}] [expr {max($y, $end)}]
         } else {
             lappend stubs [list $net $sx $y $kind [expr {$port eq $tag}]]
@@ -133,12 +133,9 @@ proc draw_pd {} {
     drc off
     snap internal
     units microns
-    select top cell
-    erase *
-    foreach use [cellname list childinst pd] {
-        select cell $use
-        delete
-    }
+    box -1000um -1000um 1000um 1000um
+    select area
+    delete
 
     # inputs at the left edge, then every op and on gate within eight columns,
     # which keeps the slicer's load low
@@ -301,20 +298,22 @@ proc pd_wires {stubs tracks} {
 
 # taps under the straps, tied at every column
 proc pd_rails {width prow count} {
-    set ntap [pd_geometry ntap]
-    set ptap [expr {$prow + [pd_geometry ptap]}]
+    set vsstap [pd_geometry vsstap]
+    set vddtap [expr {$prow + [pd_geometry vddtap]}]
     pd_box nwell 0 [expr {$prow - 0.95}] $width [expr {$prow + 2.05}]
-    pd_box psd 0.3 [expr {$ntap - 0.35}] [expr {$width - 0.3}] [expr {$ntap + 0.35}]
-    pd_box psc 0.45 [expr {$ntap - 0.15}] [expr {$width - 0.45}] [expr {$ntap + 0.15}]
-    pd_box metal1 0.4 [expr {$ntap - 0.2}] [expr {$width - 0.4}] [expr {$ntap + 0.2}]
-    pd_box nsd 0.3 [expr {$ptap - 0.5}] [expr {$width - 0.3}] [expr {$ptap + 0.5}]
-    pd_box nsc 0.45 [expr {$ptap - 0.15}] [expr {$width - 0.45}] [expr {$ptap + 0.15}]
-    pd_box metal1 0.4 [expr {$ptap - 0.2}] [expr {$width - 0.4}] [expr {$ptap + 0.2}]
+    pd_box psd 0.3 [expr {$vsstap - 0.35}] [expr {$width - 0.3}] [expr {$vsstap + 0.35}]
+    pd_box psc 0.45 [expr {$vsstap - 0.15}] [expr {$width - 0.45}] [expr {$vsstap + 0.15}]
+    pd_box metal1 0.4 [expr {$vsstap - 0.2}] [expr {$width - 0.4}] [expr {$vsstap + 0.2}]
+
+    # the ntap is 1 um wide for NBL.a
+    pd_box nsd 0.3 [expr {$vddtap - 0.5}] [expr {$width - 0.3}] [expr {$vddtap + 0.5}]
+    pd_box nsc 0.45 [expr {$vddtap - 0.15}] [expr {$width - 0.45}] [expr {$vddtap + 0.15}]
+    pd_box metal1 0.4 [expr {$vddtap - 0.2}] [expr {$width - 0.4}] [expr {$vddtap + 0.2}]
     pd_box metal3 0 0 $width 1.2
     pd_box metal3 0 [expr {$prow + 0.9}] $width [expr {$prow + 2.1}]
     set x [pd_geometry left]
     for {set k 0} {$k < $count} {incr k} {
-        foreach y [list $ntap $ptap] {
+        foreach y [list $vsstap $vddtap] {
             pd_box metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
             pd_via $x $y {via1 via2}
         }
