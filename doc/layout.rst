@@ -13,9 +13,9 @@ The figures below come from the drawn layout written by ``make build/gds/pd.gds`
    * - Width
      - Height
      - Area
-   * - 89.12 µm
+   * - 87.80 µm
      - 13.20 µm
-     - 1176 µm²
+     - 1159 µm²
 
 Layers and bands
 ----------------
@@ -83,26 +83,26 @@ Every signal port is a 0.6 µm square Metal3 pad stacked on the via of a gate or
      - 2.42
      - gate of the clr pull-down of en
    * - up
-     - 71.84
+     - 70.52
      - 1.90
      - drain of the up buffer
    * - dn
-     - 77.12
+     - 75.80
      - 1.90
      - drain of the dn buffer
    * - lateup
-     - 82.40
+     - 81.08
      - 1.90
      - drain of the lateup buffer
    * - latedn
-     - 87.68
+     - 86.36
      - 1.90
      - drain of the latedn buffer
    * - vdd
-     - 44.56
+     - 43.90
      - 12.60
-     - strap, 89.12 µm by 1.2 µm
+     - strap, 87.80 µm by 1.2 µm
    * - vss
-     - 44.56
+     - 43.90
      - 0.60
-     - strap, 89.12 µm by 1.2 µm
+     - strap, 87.80 µm by 1.2 µm

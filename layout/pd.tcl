@@ -186,10 +186,9 @@ proc draw_pd {} {
         [pd_inverter stored storedb 0.3 0.13 0.15 0.13] \
         [pd_inverter storedb feedback 0.3 0.13 0.15 0.13] \
         [list {0.15 0.13 feedback gate stored ""} {}] \
-        [list {} {0.15 0.13 feedback gateb stored ""}] \
-        [list {0.8 0.13 vdd clr en1 ""} {0.4 0.13 en clr vss g}] \
+        [list {0.15 0.13 en1 storedb vdd ""} {0.15 0.13 feedback gateb stored ""}] \
+        [list {0.8 0.13 en1 clr vdd ""} {0.4 0.13 vss clr en g}] \
         [list {0.8 0.13 en1 stored en ""} {0.4 0.13 vss stored en ""}] \
-        [list {0.15 0.13 en1 storedb vdd ""} {}] \
         [pd_inverter en enb 0.3 0.13 0.15 0.13]]
 
     set latches {}
@@ -200,10 +199,10 @@ proc draw_pd {} {
     set columns [concat $inputs $data $window $stacks $sampling $enable $latches]
 
     set tracks {
-        no2 0 nk 0 lu3 0 ld3 0 cal 0 ex 0 stored 0 yup 0 ydn 0 ylu 0 yld 0 op 1 ld2 1 trackb 1
-        feedback 1 en1 1 open 2 ey 2 clr 2 gate 3 da 4 xlu 4 on 5 pk 5 xdn 5 ua 6 xup 6 no1 7
-        decided 7 en 7 po2 8 lu1 8 track 8 gateb 8 onb 9 calb 9 storedb 9 po1 10 ld1 10 xld 10
-        g1 11 enb 11 opb 12 disabled 12 clk_late 13 lu2 14 clk_lateb 15
+        gate 0 yup 0 ydn 0 ylu 0 yld 0 no2 1 nk 1 lu3 1 ld3 1 trackb 1 feedback 1 clr 1 op 2
+        ld2 2 cal 2 ex 2 gateb 2 ua 3 xlu 3 open 4 ey 4 storedb 4 da 5 xdn 5 on 6 pk 6 enb 6
+        po2 7 lu1 7 track 7 stored 7 no1 8 decided 8 en 8 opb 9 calb 9 en1 9 po1 10 ld1 10
+        xld 10 onb 11 disabled 11 lu2 12 clk_late 13 g1 14 xup 14 clk_lateb 15
     }
     set top 0
     foreach {net index} $tracks {set top [expr {max($top, $index)}]}
@@ -274,8 +273,12 @@ proc pd_wires {stubs tracks} {
         foreach stub $list {
             lassign $stub net sx sy
             set ty [dict get $tracked $net]
-            pd_box metal2 [expr {$sx - $half}] [expr {min($sy, $ty) - $over}] \
-                [expr {$sx + $half}] [expr {max($sy, $ty) + $over}]
+
+            # a stub to a track next to its device grows into the device row for M2.d
+            set grow [expr {max(0, 0.66 - abs($sy - $ty) - 2 * $over)}]
+            set low [expr {min($sy, $ty) - $over - ($sy < $ty ? $grow : 0)}]
+            set high [expr {max($sy, $ty) + $over + ($sy > $ty ? $grow : 0)}]
+            pd_box metal2 [expr {$sx - $half}] $low [expr {$sx + $half}] $high
             lappend vias [list $sx $ty via2]
         }
     }
