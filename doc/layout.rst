@@ -14,8 +14,8 @@ The figures below come from the drawn layout written by ``make build/gds/pd.gds`
      - Height
      - Area
    * - 87.80 µm
-     - 13.20 µm
-     - 1159 µm²
+     - 12.45 µm
+     - 1093 µm²
 
 Layers and bands
 ----------------
@@ -30,17 +30,17 @@ Only Metal1, Metal2 and Metal3 are used, so Metal4 from the level above can cros
    * - vss strap (Metal3) over the ptap strip
      - 0 to 1.20
    * - NMOS row (channel centres)
-     - 1.90
-   * - Metal3 tracks, 16 at a 0.48 µm pitch
-     - 2.99 to 10.41
+     - 1.80
+   * - Metal3 tracks, 16 at a 0.44 µm pitch
+     - 2.84 to 9.66
    * - PMOS row (channel centres)
-     - 11.10
+     - 10.35
    * - NWell, over the whole width
-     - 10.15 to 13.15
+     - 9.40 to 12.40
    * - ntap, 1 µm wide
-     - 11.85 to 12.85
+     - 11.10 to 12.10
    * - vdd strap (Metal3)
-     - 12.00 to 13.20
+     - 11.25 to 12.45
 
 Pin plan
 --------
@@ -56,51 +56,51 @@ Every signal port is a 0.6 µm square Metal3 pad stacked on the via of a gate or
      - Pad on
    * - op
      - 2.32
-     - 2.37
+     - 2.27
      - gate of the op inverter
    * - on
      - 3.64
-     - 2.37
+     - 2.27
      - gate of the on inverter
    * - clk_late
      - 1.00
-     - 2.37
+     - 2.27
      - gate of the clk_late inverter
    * - cal
      - 47.20
-     - 2.37
+     - 2.27
      - gate of the cal inverter
    * - track
      - 48.52
-     - 2.37
+     - 2.27
      - gate of the track inverter
    * - sel
      - 52.48
-     - 2.37
+     - 2.27
      - gate of the sel pull-down
    * - clr
      - 63.04
-     - 2.42
+     - 2.32
      - gate of the clr pull-down of en
    * - up
      - 70.52
-     - 1.90
+     - 1.80
      - drain of the up buffer
    * - dn
      - 75.80
-     - 1.90
+     - 1.80
      - drain of the dn buffer
    * - lateup
      - 81.08
-     - 1.90
+     - 1.80
      - drain of the lateup buffer
    * - latedn
      - 86.36
-     - 1.90
+     - 1.80
      - drain of the latedn buffer
    * - vdd
      - 43.90
-     - 12.60
+     - 11.85
      - strap, 87.80 µm by 1.2 µm
    * - vss
      - 43.90

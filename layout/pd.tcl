@@ -6,8 +6,8 @@ proc pd_box {layer x1 y1 x2 y2} {
 proc pd_geometry {name} {
     # slot pitch 0.44 leaves 0.22 between 0.22 wide metal2 stubs
     dict get {
-        slot 0.44 column 1.32 track 0.48 left 1.0 right 1.0
-        nrow 1.9 vsstap 0.6 track0 3.1 prow_gap 0.8 vddtap 1.25
+        slot 0.44 column 1.32 track 0.44 left 1.0 right 1.0
+        nrow 1.8 vsstap 0.6 track0 2.95 prow_gap 0.8 vddtap 1.25
         half 0.11 overhang 0.145
     } $name
 }
@@ -304,7 +304,7 @@ proc pd_rails {width prow count} {
     set vsstap [pd_geometry vsstap]
     set vddtap [expr {$prow + [pd_geometry vddtap]}]
     pd_box nwell 0 [expr {$prow - 0.95}] $width [expr {$prow + 2.05}]
-    pd_box psd 0.3 [expr {$vsstap - 0.35}] [expr {$width - 0.3}] [expr {$vsstap + 0.35}]
+    pd_box psd 0.3 [expr {$vsstap - 0.3}] [expr {$width - 0.3}] [expr {$vsstap + 0.3}]
     pd_box psc 0.45 [expr {$vsstap - 0.15}] [expr {$width - 0.45}] [expr {$vsstap + 0.15}]
     pd_box metal1 0.4 [expr {$vsstap - 0.2}] [expr {$width - 0.4}] [expr {$vsstap + 0.2}]
 
