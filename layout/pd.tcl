@@ -96,28 +96,30 @@ proc pd_inverter {in out wp lp wn ln {port ""}} {
     list [list $wp $lp $out $in vdd ""] [list $wn $ln $out $in vss $port]
 }
 
-# flag stack: en on top, the data device apart, a keeper on every inner node
-proc pd_stack {out gates keepers nodes w} {
+# one flag: its stack from the foot to en, a keeper on every inner node,
+# then its latch with the set node next to en
+proc pd_flag {out x y gates keepers nodes w spares} {
     set last [expr {[llength $gates] - 1}]
-    set level {}
-    for {set k 0} {$k <= $last} {incr k} {
-        set above [expr {$k == 0 ? $out : [lindex $nodes [expr {$k - 1}]]}]
+    set columns {}
+    for {set k $last} {$k >= 0} {incr k -1} {
+        set above [expr {$k == 0 ? $x : [lindex $nodes [expr {$k - 1}]]}]
         set below [expr {$k == $last ? "vss" : [lindex $nodes $k]}]
-        lappend level [list $w 0.13 $below [lindex $gates $k] $above ""]
+        if {$k < $last} {
+            lappend columns [list {} [list 0.15 0.13 vss [lindex $keepers $k] $below ""]]
+        }
+        lappend columns [list {} [list $w 0.13 $below [lindex $gates $k] $above ""]]
     }
-    set rest {}
-    foreach node $nodes keeper $keepers k [lrange {0 2 3} 0 [expr {$last - 1}]] {
-        lappend rest [list {} [list 0.15 0.13 vss $keeper $node ""]] [list {} [lindex $level $k]]
-    }
-    list [lindex $level 1] $rest
-}
-
-# flag latch: weak long pmos on x, reset on y, output buffer
-proc pd_latch {x y out} {
-    list [pd_inverter $y $x 0.15 0.25 0.15 0.13] \
+    lappend columns \
+        [pd_inverter $y $x 0.15 0.25 0.15 0.13] \
         [pd_inverter $x $y 0.3 0.13 0.15 0.13] \
         [list {} [list 0.6 0.13 $y clr vss ""]] \
         [pd_inverter $x $out 0.6 0.13 0.3 0.13 l]
+    set index 0
+    foreach spare $spares {
+        lset columns $index 0 $spare
+        incr index
+    }
+    return $columns
 }
 
 proc pd_via {x y layers} {
@@ -137,10 +139,20 @@ proc draw_pd {} {
     select area
     delete
 
-    # inputs at the left edge, then every op and on gate within eight columns,
-    # which keeps the slicer's load low
-    set inputs [list \
+    # late clock input, the late window and its keeper at the left edge
+    set window [list \
         [pd_inverter clk_late clk_lateb 0.3 0.13 0.15 0.13 g] \
+        [list {} {0.6 0.13 vss clk_lateb no1 ""}] \
+        [list {} {0.15 0.13 vss opb no1 ""}] \
+        [list {} {0.6 0.13 vss clk_lateb no2 ""}] \
+        [list {} {0.15 0.13 vss onb no2 ""}] \
+        [list {0.15 0.13 pk clk_lateb open ""} {0.15 0.13 nk clk_lateb vss ""}] \
+        [list {0.15 0.13 vdd clk_late pk ""} {0.15 0.13 open clk_late nk ""}] \
+        [list {0.15 0.13 vdd decided pk ""} {0.15 0.13 vss decided nk ""}] \
+        [pd_inverter open decided 0.15 0.13 0.15 0.13]]
+
+    # op and on inputs with every other op and on gate beside them, which keeps the slicer's load low
+    set inputs [list \
         [pd_inverter op opb 0.3 0.13 0.15 0.13 g] \
         [pd_inverter on onb 0.3 0.13 0.15 0.13 g] \
         [list {0.45 0.13 vdd op g1 ""} {0.3 0.13 vss op gate ""}] \
@@ -148,29 +160,16 @@ proc draw_pd {} {
         [list {0.45 0.13 po1 op po2 ""} {0.6 0.13 no1 op open ""}] \
         [list {0.45 0.13 po2 on open ""} {0.6 0.13 open on no2 ""}]]
 
-    # flag stacks, their data devices under spare pmos of the window and the gate
-    set data {}
-    set stacks {}
-    foreach gates {{en op} {en on} {en op clk_late open} {en on clk_late open}} \
+    # flags, data device first, spare pmos of the window and the gate over the early stacks
+    set flags {}
+    foreach flag {up dn lateup latedn} x {xup xdn xlu xld} y {yup ydn ylu yld} \
+        gates {{en op} {en on} {en op clk_late open} {en on clk_late open}} \
         keepers {enb enb {enb opb clk_lateb} {enb onb clk_lateb}} \
-        nodes {ua da {lu1 lu2 lu3} {ld1 ld2 ld3}} x {xup xdn xlu xld} w {0.5 0.5 1 1} \
-        pdevice {{0.15 0.13 vdd opb po1 ""} {0.15 0.13 vdd onb po2 ""}
-            {0.45 0.13 vdd clk_late po1 ""} {0.15 0.13 g1 onb vdd ""}} {
-        lassign [pd_stack $x $gates $keepers $nodes $w] device more
-        lappend data [list $pdevice $device]
-        lappend stacks {*}$more
+        nodes {ua da {lu1 lu2 lu3} {ld1 ld2 ld3}} w {0.5 0.5 1 1} \
+        spares {{{0.15 0.13 vdd opb po1 ""} {0.15 0.13 g1 onb vdd ""}}
+            {{0.15 0.13 vdd onb po2 ""} {0.45 0.13 vdd clk_late po1 ""}} {} {}} {
+        lappend flags {*}[pd_flag $flag $x $y $gates $keepers $nodes $w $spares]
     }
-
-    # rest of the late window and its keeper
-    set window [list \
-        [list {} {0.15 0.13 vss opb no1 ""}] \
-        [list {} {0.6 0.13 vss clk_lateb no1 ""}] \
-        [list {} {0.15 0.13 vss onb no2 ""}] \
-        [list {} {0.6 0.13 vss clk_lateb no2 ""}] \
-        [pd_inverter open decided 0.15 0.13 0.15 0.13] \
-        [list {0.15 0.13 vdd decided pk ""} {0.15 0.13 vss decided nk ""}] \
-        [list {0.15 0.13 vdd clk_late pk ""} {0.15 0.13 open clk_late nk ""}] \
-        [list {0.15 0.13 pk clk_lateb open ""} {0.15 0.13 nk clk_lateb vss ""}]]
 
     set sampling [list \
         [pd_inverter cal calb 0.3 0.13 0.15 0.13 g] \
@@ -191,18 +190,13 @@ proc draw_pd {} {
         [list {0.8 0.13 en1 stored en ""} {0.4 0.13 vss stored en ""}] \
         [pd_inverter en enb 0.3 0.13 0.15 0.13]]
 
-    set latches {}
-    foreach flag {up dn lateup latedn} x {xup xdn xlu xld} y {yup ydn ylu yld} {
-        lappend latches {*}[pd_latch $x $y $flag]
-    }
-
-    set columns [concat $inputs $data $window $stacks $sampling $enable $latches]
+    set columns [concat $window $inputs $flags $sampling $enable]
 
     set tracks {
-        gate 0 yup 0 ydn 0 ylu 0 yld 0 no2 1 nk 1 lu3 1 ld3 1 trackb 1 feedback 1 clr 1 op 2
-        ld2 2 cal 2 ex 2 gateb 2 ua 3 xlu 3 open 4 ey 4 storedb 4 da 5 xdn 5 on 6 pk 6 enb 6
-        po2 7 lu1 7 track 7 stored 7 no1 8 decided 8 en 8 opb 9 calb 9 en1 9 po1 10 ld1 10
-        xld 10 onb 11 disabled 11 lu2 12 clk_late 13 g1 14 xup 14 clk_lateb 15
+        nk 0 gate 0 no2 1 ua 1 xup 1 da 1 xdn 1 lu3 1 lu2 1 lu1 1 ylu 1 ld3 1 ld2 1 ld1 1 yld 1
+        trackb 1 feedback 1 decided 2 on 2 xld 2 cal 2 ex 2 gateb 2 pk 3 op 3 xlu 3 track 3
+        stored 3 no1 4 enb 4 open 5 ey 5 storedb 5 g1 6 clr 6 po2 7 ydn 7 disabled 7 en1 7 en 8
+        opb 9 calb 9 onb 10 po1 11 clk_late 12 yup 13 clk_lateb 14
     }
     set top 0
     foreach {net index} $tracks {set top [expr {max($top, $index)}]}
