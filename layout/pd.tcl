@@ -8,7 +8,7 @@ proc pd_geometry {name} {
     dict get {
         slot 0.44 column 1.32 track 0.44 left 1.0 right 1.0
         nrow 1.8 vsstap 0.6 track0 2.95 prow_gap 0.8 vddtap 1.25
-        half 0.11 overhang 0.145
+        half 0.11 overhang 0.145 nbus 1.2 pbus 0.5
     } $name
 }
 
@@ -193,10 +193,10 @@ proc draw_pd {} {
     set columns [concat $window $inputs $flags $sampling $enable]
 
     set tracks {
-        nk 0 gate 0 no2 1 ua 1 xup 1 da 1 xdn 1 lu3 1 lu2 1 lu1 1 ylu 1 ld3 1 ld2 1 ld1 1 yld 1
-        trackb 1 feedback 1 decided 2 on 2 xld 2 cal 2 ex 2 gateb 2 pk 3 op 3 xlu 3 track 3
-        stored 3 no1 4 enb 4 open 5 ey 5 storedb 5 g1 6 clr 6 po2 7 ydn 7 disabled 7 en1 7 en 8
-        opb 9 calb 9 onb 10 po1 11 clk_late 12 yup 13 clk_lateb 14
+        no2 0 enb 0 nk 1 gate 1 open 2 ld2 2 ld1 2 yld 2 trackb 2 feedback 2 pk 3 op 3 ylu 3
+        ld3 3 cal 3 ex 3 gateb 3 no1 4 ua 4 yup 4 da 4 ydn 4 lu3 4 lu2 4 lu1 4 calb 4 en1 4
+        decided 5 on 5 ey 5 storedb 5 g1 6 clr 6 opb 7 track 7 stored 7 onb 8 disabled 8 po1 9
+        clk_late 10 en 11 po2 12 clk_lateb 13
     }
     set top 0
     foreach {net index} $tracks {set top [expr {max($top, $index)}]}
@@ -204,7 +204,7 @@ proc draw_pd {} {
     set width [expr {[pd_geometry left] + ([llength $columns] - 1) * [pd_geometry column] + [pd_geometry right]}]
 
     set stubs [pd_devices $columns $prow]
-    set pads [pd_wires $stubs $tracks]
+    set pads [pd_wires $stubs $tracks {xup xdn xlu xld} $prow]
     pd_rails $width $prow [llength $columns]
     pd_ports $pads $width [expr {$prow + 2.1}]
     save pd
@@ -224,12 +224,15 @@ proc pd_devices {columns prow} {
     return $stubs
 }
 
-# metal2 stubs down or up to their metal3 tracks, joined where both rows meet on one net
-proc pd_wires {stubs tracks} {
+# metal2 stubs down or up to their metal3 tracks, joined where both rows meet on one net;
+# a bused net crosses once and runs along metal2 buses under its nmos and over its pmos
+proc pd_wires {stubs tracks buses prow} {
     set pitch [pd_geometry track]
     set half [pd_geometry half]
     set over [pd_geometry overhang]
     set track0 [pd_geometry track0]
+    set rail(n) [pd_geometry nbus]
+    set rail(p) [expr {$prow + [pd_geometry pbus]}]
     set vias {}
     set pads {}
     foreach stub $stubs {
@@ -240,31 +243,66 @@ proc pd_wires {stubs tracks} {
         lappend vias [list $sx $sy via1]
         if {$port} {lappend pads [list $net $sx $sy]}
     }
+
+    # bused nets
+    set crossing {}
+    foreach net $buses {
+        foreach key [lsort -real -unique [dict get $reach $net]] {
+            set kinds [lmap stub [dict get $slots $key] {
+                expr {[lindex $stub 0] eq $net ? [lindex $stub 3] : [continue]}
+            }]
+            if {[llength $kinds] == 2} {
+                dict set crossing $net $key
+                break
+            }
+        }
+        if {![dict exists $crossing $net]} {error "pd: bused net $net has no slot shared by both rows"}
+        foreach kind {n p} {
+            set xs [lmap stub $stubs {
+                expr {[lindex $stub 0] eq $net && [lindex $stub 3] eq $kind ? [lindex $stub 1] : [continue]}
+            }]
+            pd_box metal2 [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$rail($kind) - $half}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$rail($kind) + $half}]
+        }
+    }
+
     set tracked {}
     dict for {net keys} $reach {
-        if {[llength [lsort -unique $keys]] > 1} {
+        if {$net ni $buses && [llength [lsort -unique $keys]] > 1} {
             if {![dict exists $tracks $net]} {error "pd: net $net has no track"}
             dict set tracked $net [expr {$track0 + [dict get $tracks $net] * $pitch}]
         }
     }
     dict for {key list} $slots {
-        set nets [lsort -unique [lmap stub $list {lindex $stub 0}]]
-        if {[llength $list] > 2} {error "pd: slot $key is used [llength $list] times"}
-        if {[llength $list] == 2 && [llength $nets] == 1} {
+        set channel {}
+        foreach stub $list {
+            lassign $stub net sx sy kind
+            if {$net ni $buses} {
+                lappend channel $stub
+            } elseif {[dict get $crossing $net] eq $key} {
+                pd_box metal2 [expr {$sx - $half}] [expr {$rail(n) - $half}] [expr {$sx + $half}] [expr {$rail(p) + $half}]
+            } else {
+                pd_box metal2 [expr {$sx - $half}] [expr {min($sy - $over, $rail($kind) - $half)}] \
+                    [expr {$sx + $half}] [expr {max($sy + $over, $rail($kind) + $half)}]
+            }
+        }
+        set nets [lsort -unique [lmap stub $channel {lindex $stub 0}]]
+        if {[llength $channel] > 2} {error "pd: slot $key is used [llength $channel] times"}
+        if {[llength $channel] == 2 && [llength $nets] == 1} {
             set net [lindex $nets 0]
-            set ys [lmap stub $list {lindex $stub 2}]
+            set ys [lmap stub $channel {lindex $stub 2}]
             pd_box metal2 [expr {$key - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $over}] \
                 [expr {$key + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $over}]
             if {[dict exists $tracked $net]} {lappend vias [list $key [dict get $tracked $net] via2]}
             continue
         }
-        if {[llength $list] == 2} {
-            lassign [lsort -index 3 $list] lower upper
+        if {[llength $channel] == 2} {
+            lassign [lsort -index 3 $channel] lower upper
             if {[dict get $tracks [lindex $upper 0]] < [dict get $tracks [lindex $lower 0]] + 2} {
                 error "pd: slot $key crosses [lindex $lower 0] and [lindex $upper 0]"
             }
         }
-        foreach stub $list {
+        foreach stub $channel {
             lassign $stub net sx sy
             set ty [dict get $tracked $net]
 
