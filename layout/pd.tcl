@@ -160,17 +160,18 @@ proc draw_pd {} {
         [list {0.45 0.13 po1 op po2 ""} {0.6 0.13 no1 op open ""}] \
         [list {0.45 0.13 po2 on open ""} {0.6 0.13 open on no2 ""}]]
 
-    # flags, data device first, spare pmos of the window and the gate over the early stacks
+    # flags, late ones first next to open, spare pmos of the window and the gate over the late feet
     set flags {}
-    foreach flag {up dn lateup latedn} x {xup xdn xlu xld} y {yup ydn ylu yld} \
-        gates {{en op} {en on} {en op clk_late open} {en on clk_late open}} \
-        keepers {enb enb {enb opb clk_lateb} {enb onb clk_lateb}} \
-        nodes {ua da {lu1 lu2 lu3} {ld1 ld2 ld3}} w {0.5 0.5 1 1} \
-        spares {{{0.15 0.13 vdd opb po1 ""} {0.15 0.13 g1 onb vdd ""}}
-            {{0.15 0.13 vdd onb po2 ""} {0.45 0.13 vdd clk_late po1 ""}} {} {}} {
+    foreach flag {lateup latedn up dn} x {xlu xld xup xdn} y {ylu yld yup ydn} \
+        gates {{en op clk_late open} {en on clk_late open} {en op} {en on}} \
+        keepers {{enb opb clk_lateb} {enb onb clk_lateb} enb enb} \
+        nodes {{lu1 lu2 lu3} {ld1 ld2 ld3} ua da} w {1 1 0.5 0.5} \
+        spares {{{0.15 0.13 vdd opb po1 ""} {0.45 0.13 vdd clk_late po1 ""}}
+            {{0.15 0.13 vdd onb po2 ""} {0.15 0.13 g1 onb vdd ""}} {} {}} {
         lappend flags {*}[pd_flag $flag $x $y $gates $keepers $nodes $w $spares]
     }
 
+    # enable sampling
     set sampling [list \
         [pd_inverter cal calb 0.3 0.13 0.15 0.13 g] \
         [pd_inverter track trackb 0.3 0.13 0.15 0.13 g] \
@@ -179,6 +180,7 @@ proc draw_pd {} {
         [list {0.3 0.13 ey sel vdd ""} {0.3 0.13 ex sel vss g}] \
         [list {0.15 0.13 ey calb vdd ""} {0.15 0.13 ex trackb vss ""}]]
 
+    # enable latch
     set enable [list \
         [pd_inverter gate gateb 0.3 0.13 0.15 0.13] \
         [list {0.3 0.13 disabled gateb stored ""} {0.3 0.13 disabled gate stored ""}] \
@@ -190,13 +192,13 @@ proc draw_pd {} {
         [list {0.8 0.13 en1 stored en ""} {0.4 0.13 vss stored en ""}] \
         [pd_inverter en enb 0.3 0.13 0.15 0.13]]
 
-    set columns [concat $window $inputs $flags $sampling $enable]
+    set columns [concat $window $inputs $flags $enable $sampling]
 
     set tracks {
-        no2 0 enb 0 nk 1 gate 1 open 2 ld2 2 ld1 2 yld 2 trackb 2 feedback 2 pk 3 op 3 ylu 3
-        ld3 3 cal 3 ex 3 gateb 3 no1 4 ua 4 yup 4 da 4 ydn 4 lu3 4 lu2 4 lu1 4 calb 4 en1 4
-        decided 5 on 5 ey 5 storedb 5 g1 6 clr 6 opb 7 track 7 stored 7 onb 8 disabled 8 po1 9
-        clk_late 10 en 11 po2 12 clk_lateb 13
+        clk_lateb 0 ld2 0 ld1 0 yld 0 ua 0 yup 0 da 0 ydn 0 stored 0 cal 0 ex 0 no1 1 lu3 1
+        lu2 1 lu1 1 clr 1 trackb 1 decided 2 gate 2 ey 2 no2 3 ylu 3 ld3 3 feedback 3 calb 3
+        nk 4 on 4 gateb 4 track 4 open 5 disabled 5 pk 6 po1 6 enb 6 onb 7 en1 7 opb 8 en 8
+        po2 9 storedb 9 clk_late 10 g1 11 op 12
     }
     set top 0
     foreach {net index} $tracks {set top [expr {max($top, $index)}]}
