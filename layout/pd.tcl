@@ -59,8 +59,8 @@ proc pd_device {cells kind device x y} {
     set half [pd_geometry half]
     set over [pd_geometry overhang]
     set gy [pd_fet cache $kind $w $l $x $y]
+    # the pcell sets its contacts further out on a dogbone diffusion
     if {$w < 0.3} {set reach [expr {$l / 2.0 + 0.22}]} else {set reach [expr {$l / 2.0 + 0.19}]}
-    # via1 pads take their end cap vertically, away from the gate contact
     if {$kind eq "n"} {
         set supply vss
         set sign 1
@@ -68,6 +68,8 @@ proc pd_device {cells kind device x y} {
         set supply vdd
         set sign -1
     }
+
+    # via1 pads take their end cap vertically, away from the gate contact
     set stubs {}
     foreach net [list $left $right] side {-1 1} tag {l r} {
         set sx [expr {$x + $side * $slot}]
