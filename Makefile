@@ -79,12 +79,14 @@ rtl-lint:
 logic: deps
 	$(PYTHON) benches/logic.py --rundir build/runs/logic $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
-# pd flag cases and the select against the pd enable in two DFE phases, at the three corners
+# pd flag cases and the select against the pd enable in two DFE phases, at the three corners;
+# DRAWN=pd runs them on the extracted layout of the cells named
 PD_RUNS ?= build/runs/pd
-pd-flags: all
+DRAWN ?=
+pd-flags: all $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 	@total=0; for corner in typical slow fast; do for bench in pd_flags pd_select; do \
 	  echo "corner = $$corner"; \
-	  log=$$($(PYTHON) -m enatrim.spice benches/$$bench.sp --corner $$corner \
+	  log=$$($(PYTHON) -m enatrim.spice benches/$$bench.sp --corner $$corner $(addprefix --drawn ,$(DRAWN)) \
 	    --rundir $(PD_RUNS)/$${bench}_$$corner) || { echo "$$bench: ngspice failed"; total=$$((total + 1)); continue; }; \
 	  echo "$$log" | grep -E '^pd_'; \
 	  count=$$(echo "$$log" | sed -n "s/^$${bench}_failures = \([0-9]*\)$$/\1/p"); \
@@ -151,3 +153,12 @@ build/gds/%.gds: layout/%.tcl | build/gds
 
 build/gds:
 	mkdir -p $@
+
+# its extracted netlist (capacitance only), written by signoff extract from a configuration of its own
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	mkdir -p build/layout
+	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["$*"]' \
+	  'layout = "build/gds/{cell}.gds"' 'schematic = "build/netlist/{cell}.spice"' \
+	  '[[corner]]' 'name = "typical"' 'process = "tt"' 'vdd = 1.2' 'temp = 27' >build/layout/$*.toml
+	signoff extract build/layout/$*.toml $*
+	test -s $@

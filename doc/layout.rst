@@ -7,6 +7,8 @@ The four flag nodes (xup, xdn, xlu, xld) cross the channel only once. Their othe
 
 From the left edge the columns hold the clk_late inverter with the rest of the late window and its keeper, then the op and on inverters with the other devices that have an op or on gate outside the flag stacks (the NOR that makes gate and the first pair of the late window). The four flags follow, lateup and latedn first so that open stays short. Each flag is drawn by one loop as its stack from the foot up, with a keeper beside every inner node, and then its latch, whose set node sits next to the en device. The enable latch and the enable sampling close the row.
 
+With its extracted wiring the drawn pd does not yet pass the pd testbenches, as the note "pd layout: flags with the drawn wiring" describes, so it must not replace the schematic in the phase yet.
+
 The figures below come from the drawn layout written by ``make build/gds/pd.gds``.
 
 .. list-table::

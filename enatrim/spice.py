@@ -60,10 +60,16 @@ def header(name, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def netlists():
+def netlists(drawn=()):
+    """Leaf netlists and the levels above; a cell in drawn comes from its extracted layout."""
     found = sorted((ROOT / "build" / "netlist").glob("*.spice"))
     if not found:
         raise RuntimeError("no leaf netlists in build/netlist; run make netlists")
+    for cell in drawn:
+        extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not extracted.exists():
+            raise RuntimeError(f"no extracted netlist for {cell}; run make build/extracted/{cell}.spice")
+        found = [extracted if path.stem == cell else path for path in found]
     return found + sorted((ROOT / "spice").glob("*.sp"))
 
 
@@ -240,9 +246,11 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--rundir", required=True)
+    parser.add_argument("--drawn", action="append", default=[],
+                        help="a leaf cell taken from its extracted layout in build/extracted")
     arguments = parser.parse_args()
     body = pathlib.Path(arguments.deck).read_text()
-    deck = assemble(body, header(arguments.corner, arguments.seed), netlists())
+    deck = assemble(body, header(arguments.corner, arguments.seed), netlists(arguments.drawn))
     print(run(deck, arguments.rundir))
 
 

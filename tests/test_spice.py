@@ -28,6 +28,11 @@ def test_mismatch_header_uses_the_mismatch_section():
     assert ".option seed=3" in spice.header("typical", seed=3)
 
 
+def test_drawn_cell_without_extraction_raises():
+    with pytest.raises(RuntimeError, match="nocell"):
+        spice.netlists(drawn=["nocell"])
+
+
 def test_unknown_corner_raises():
     with pytest.raises(KeyError):
         spice.header("nokit")

@@ -1,0 +1,44 @@
+pd layout: flags with the drawn wiring
+======================================
+
+The drawn pd is clean in DRC and matches its schematic, but with its extracted wiring it fails the pd testbenches at every corner. ``make pd-flags DRAWN=pd`` runs pd_flags and pd_select on the extracted layout (``make build/extracted/pd.spice``, capacitance only), against the schematic's figures from ``make pd-flags`` in the DFE phase document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Unit
+   * - pd_flags failures, drawn
+     - 16
+     - 13
+     - 9
+     -
+   * - pd_select failures, drawn
+     - 5
+     - no result
+     - 5
+     -
+   * - op to up, drawn
+     - 462
+     - 766
+     - 249
+     - ps
+   * - clr to up cleared, drawn
+     - 869
+     - 1327
+     - 619
+     - ps
+   * - pd power, drawn
+     - 149.5
+     - 107.9
+     - 178.0
+     - µW
+
+At slow, pd_select stops because gate never falls far enough for its measurement in the window given. Both benches pass on the schematic.
+
+The cell carries 241 fF of wiring in the extracted netlist, against none in the schematic. The largest loads sit on nets that every decision moves: gate (27 fF), en (21 fF), open (20 fF) and enb (19 fF). The flag nodes carry about 6 fF each, after they were moved onto their own Metal2 buses. The set delay grows 1.7 to 2.7 times, the clear delay about twice and the power three to four times. The late window, whose boundary lies only 45 ps and 35 ps from the test edges, then calls an early decision late (read 8), and en, which clr holds low, is still rising when the next decision arrives.
+
+The cause is the pd's small margin against wire load, which the layout can only reduce. en must reach four stacks whose en devices sit beside their own latches, and open must reach both late stacks from the window, so a row of columns keeps these nets long. The drawn cell must not replace the schematic until the circuit tolerates the wiring of its layout, for example with stronger drivers on en, enb, gate and open and a late window centred again on the extracted netlist, and the layout is then drawn again.
