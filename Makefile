@@ -81,7 +81,7 @@ logic: deps
 
 # pd flag cases and the select against the pd enable in two DFE phases, at the three corners;
 # DRAWN=pd runs them on the extracted layout of the cells named
-PD_RUNS ?= build/runs/pd
+PD_RUNS ?= build/runs/pd$(if $(DRAWN),_drawn)
 DRAWN ?=
 pd-flags: all $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 	@total=0; for corner in typical slow fast; do for bench in pd_flags pd_select; do \

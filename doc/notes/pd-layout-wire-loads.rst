@@ -1,7 +1,7 @@
 pd layout: flags with the drawn wiring
 ======================================
 
-The drawn pd is clean in DRC and matches its schematic, but with its extracted wiring it fails the pd testbenches at every corner. ``make pd-flags DRAWN=pd`` runs pd_flags and pd_select on the extracted layout (``make build/extracted/pd.spice``, capacitance only), against the schematic's figures from ``make pd-flags`` in the DFE phase document.
+The drawn pd is clean in DRC and matches its schematic, but with its extracted wiring it fails the pd testbenches at every corner. ``make pd-flags DRAWN=pd`` runs pd_flags and pd_select on the extracted layout, in build/runs/pd_drawn (``make build/extracted/pd.spice``, capacitance only), against the schematic's figures from ``make pd-flags`` in the DFE phase document.
 
 .. list-table::
    :header-rows: 1
