@@ -46,8 +46,9 @@ MODEL_OFFSETS_MV = [0.0, 0.0, 0.0, 0.0]
 LATE_CODE = 64
 LATE_BITS = link.LATE_BITS
 
-# gates and wire of one core on clk_s, the estimate that the clock mux drives in the input deck
-SLICER_CLOCK_LOAD = 80e-15
+# gates of one core on clk_s (about 30 fF) and its extracted wire, as the clock mux's load in
+# the input deck
+SLICER_CLOCK_LOAD = 30e-15 + link.CORE_CLOCK_WIRE
 
 # nets inside one dfe_phase
 PHASE_CLOCK = "clk_s"

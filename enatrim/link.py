@@ -65,6 +65,10 @@ WINDOW_PERIODS = 3
 CLOCK_STEP = "2p"
 CLOCK_MAXIMUM_STEP = "10p"
 
+# wire of clk_s and clk_late in the drawn core, extracted
+CORE_CLOCK_WIRE = 89e-15
+CORE_LATE_WIRE = 42e-15
+
 # decks a parameter set can hold, longest first
 PARTS = ("clocks", "threshold_dac", "trim_dac",
          *[f"front_{name}_{boost}" for name in ("long", "short") for boost in range(BOOSTS)], "decision")
@@ -445,16 +449,17 @@ def clock_deck(setup):
             f"cff_{net} ff_{net} 0 5f",
         ]
 
-    # two slicers and four dacs on each clk_s, two pds on each clk_late
+    # two slicers and four dacs on each clk_s, two pds on each clk_late, with the drawn
+    # core's wires (python3 -m enatrim.wireload on its extraction)
     for phase in ("even", "odd"):
         lines += [
             f"xtail_{phase} 0 s_{phase} 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=2",
             f"xpre_{phase} vdd s_{phase} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8",
             f"xdac_{phase} 0 s_{phase} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=8",
-            f"cws_{phase} s_{phase} 0 16f",
+            f"cws_{phase} s_{phase} 0 {CORE_CLOCK_WIRE:g}",
             f"xpda_{phase} 0 0 late_{phase} vdd 0 0 0 upa_{phase} dna_{phase} lua_{phase} lda_{phase} vdd 0 pd",
             f"xpdb_{phase} 0 0 late_{phase} vdd 0 0 0 upb_{phase} dnb_{phase} lub_{phase} ldb_{phase} vdd 0 pd",
-            f"cwl_{phase} late_{phase} 0 8f",
+            f"cwl_{phase} late_{phase} 0 {CORE_LATE_WIRE:g}",
         ]
     lines += [
         ".control",
