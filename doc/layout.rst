@@ -347,6 +347,9 @@ lists trimdac alone, and its pex item gives 233 fF of wiring capacitance. The ca
 ``signoff extract`` on the same configuration, capacitance only. The project's configuration of the drawn DFE
 phase is not built yet, so no simulation of the extracted trimdac has been run.
 
+pd
+--
+
 The pd is drawn by ``draw_pd`` in ``layout/pd.tcl`` from the kit's sg13_lv_nmos and sg13_lv_pmos PCells, one PCell for every device of the schematic at its own width and length. The cell is one row of columns at a 1.32 µm pitch. A column holds at most one NMOS, in the row above the vss strap, and one PMOS, in the row below the vdd strap. Every source, drain and gate that is not on a supply leaves its device on a vertical Metal2 stub in its own 0.44 µm slot and is joined to the other terminals of its net on a horizontal Metal3 track in the channel between the two rows. Where the NMOS and the PMOS of a column have the same net on one slot, the stub runs straight from one row to the other. Supply terminals reach their taps on Metal1.
 
 The four flag nodes (xup, xdn, xlu, xld) cross the channel only once. Their other NMOS terminals are joined by a Metal2 bus under the NMOS row and their other PMOS terminals by a Metal2 bus over the PMOS row. This keeps the wire short on the node that the weak pull-up must charge when a flag is cleared.
@@ -367,8 +370,8 @@ The figures below come from the drawn layout written by ``make build/gds/pd.gds`
      - 11.13 µm
      - 977 µm²
 
-Layers and bands
-----------------
+Layers and bands of the pd
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Only Metal1, Metal2 and Metal3 are used, so Metal4 from the level above can cross the cell anywhere. The bands run across the whole width, with y measured from the cell's lower edge.
 
@@ -396,8 +399,8 @@ Only Metal1, Metal2 and Metal3 are used, so Metal4 from the level above can cros
    * - vdd strap (Metal3)
      - 9.93 to 11.13
 
-Pin plan
---------
+Pin plan of the pd
+~~~~~~~~~~~~~~~~~~
 
 Every signal port is a 0.6 µm square Metal3 pad stacked on the via of a gate or drain in the NMOS row, and no two pads share an x position within 1.3 µm. The order is that of the schematic's subcircuit.
 
