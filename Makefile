@@ -55,9 +55,14 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# the drawn core's configuration runs beside the lane's and prints after it
 signoff:
-	signoff run signoff/lane.toml; status=$$?; \
-	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	mkdir -p build
+	signoff run signoff/dfe_phase.toml >build/signoff-dfe_phase.log 2>&1 & phase=$$!; \
+	signoff run signoff/lane.toml; lane=$$?; \
+	wait $$phase; drawn=$$?; cat build/signoff-dfe_phase.log; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	test $$lane -eq 0 -a $$drawn -eq 0
 
 # rx_term power-up from a discharged start at the three corners, pre released after the
 # logic's default reset count; fails where the common mode is more than 1 mV off
