@@ -7,7 +7,7 @@ CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists channels layout lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase offset resolve clean
+.PHONY: all deps netlists channels layout layout-plot layout-loads lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase offset resolve clean
 
 all: netlists channels layout
 
@@ -38,6 +38,14 @@ build/layout/dfe_core.gds: $(wildcard layout/*.tcl) layout/gds_marks.py
 	  || { tail -5 magic.log; exit 1; }
 	test -s build/layout/dfe_core_magic.gds
 	$(KLAYOUT_PYTHON) layout/gds_marks.py build/layout/dfe_core_magic.gds $@
+
+# the drawn core's picture in the documents, and its extracted wire loads against the estimates
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/dfe_core.gds doc/plots/dfe_core_layout.png
+
+layout-loads: layout netlists
+	signoff extract signoff/dfe_phase.toml dfe_core
+	$(PYTHON) -m enatrim.wireload build/extracted/dfe_core.spice
 
 $(CHANNELS) &: enatrim/channel.py
 	$(PYTHON) -m enatrim.channel --out build/channel
