@@ -26,13 +26,13 @@ xslicer inp inn clk op on thp thn trp trn vdd 0 slicer
 xthdac 0 0 0 0 thc4 0 clk nbias thn thp vdd 0 thdac
 xtrimdac 0 0 0 0 0 trc5 0 clk nbias trp trn vdd 0 trimdac
 
-* dfemux input, pd clock input and wire on each output
+* gates of the pd and the dfemux on each output, and 30 fF of drawn wire
 .subckt rzload in vdd vss
-xmuxn muxn in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmuxp muxp in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xpdn pdck in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xpdp pdck in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-cwire in vss 5f
+xmuxn muxn in vss vss sg13_lv_nmos w=1.55u l=0.13u ng=1 m=1
+xmuxp muxp in vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 m=1
+xpdn pdck in vss vss sg13_lv_nmos w=2.55u l=0.13u ng=1 m=1
+xpdp pdck in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+cwire in vss 30f
 .ends
 xloadp op vdd 0 rzload
 xloadn on vdd 0 rzload

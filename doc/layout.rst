@@ -22,6 +22,8 @@ slicer
 
 The slicer is 21.0 µm wide and 13.6 µm high (285.6 µm²). The NMOS devices sit in one row above the vss strap and the PMOS devices in one row below the vdd strap, mirrored about the vertical line x = 9.4 µm. The tail resistor XRB lies on that line between the two tail devices, turned so that its heads face tailp and tailn. From the centre outwards each half holds the tail device, the input device, the latch NMOS and the output inverter's NMOS, with the precharge devices, the latch PMOS and the inverter's PMOS above them. The input devices, the latch devices and the routes of thp, thn, latp and latn are mirror images of each other.
 
+The output inverter's NMOS has two 3 µm fingers with the source in the middle. Its inner drain sits under the op or on line, and the outer drain joins it on Metal2. The gate contacts of the two fingers are tied by a Metal1 bar above the row, from which the gate line runs up to the inverter's PMOS (1.8 µm, one finger).
+
 Six Metal2 tracks run between the rows, from the bottom: clk, latp, thp, thn, latn, clk. The order is symmetric, so thp and thn each have their own latch node on one side and the other integrating node on the other. The clk track under latp is drawn as long as the one over latn (8.3 µm), although only the tail gates need it, so that the clock couples equally into both latch nodes. The trim links XR1 and XR2 sit at the right end, turned so that each head lands on its track, and thp and thn run on their tracks to the ports at the left edge.
 
 .. list-table::

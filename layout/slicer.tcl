@@ -139,10 +139,11 @@ proc draw_slicer {} {
         slicer_mos $tail sg13_lv_nmos 2 0.13 2 $x0 1.8
         slicer_mos $input sg13_lv_nmos 3 0.2 2 $x1 1.8
         slicer_mos $latch sg13_lv_nmos 2 0.2 1 $x3 1.8
-        slicer_mos $buffer sg13_lv_nmos 2 0.13 1 $x11 1.8
+        # inverter nmos with its source in the middle, so the inner drain stays under the op and on pins
+        slicer_mos $buffer sg13_lv_nmos 3 0.13 2 [expr {$xc + $side * 7.3}] 1.8
 
         # pmos row
-        slicer_mos $pbuffer sg13_lv_pmos 0.6 0.13 1 $x11 $pbottom
+        slicer_mos $pbuffer sg13_lv_pmos 1.8 0.13 1 $x11 $pbottom
         slicer_mos $platch sg13_lv_pmos 2 0.2 1 $x3 $pbottom
         slicer_mos $pprelatch sg13_lv_pmos 1 0.13 1 $x7 $pbottom
         slicer_mos $ppreth sg13_lv_pmos 1 0.13 1 $x9 $pbottom
@@ -182,6 +183,8 @@ proc draw_slicer {} {
         # output inverter drains up to the port
         set xo [expr {$xc + $side * 6.79}]
         slicer_stack $xo 3.2
+        slicer_via1 [expr {$xc + $side * 7.81}] 3.2
+        slicer_hwire metal2 $xo [expr {$xc + $side * 7.81}] 3.2
         slicer_stack $xo [expr {$pbottom + 0.3}]
         slicer_vwire metal3 $xo 3.05 $top
 
@@ -201,7 +204,8 @@ proc draw_slicer {} {
         }
         slicer_vwire metal1 $x3 4.0 $pgate 0.1
         slicer_via1 $x3 $cross_latch
-        slicer_vwire metal1 $x11 4.0 $pgate 0.1
+        slicer_paint metal1 [expr {$xc + $side * 7.3 - 0.5}] 4.92 [expr {$xc + $side * 7.3 + 0.5}] 5.12
+        slicer_vwire metal1 $x11 5.02 $pgate 0.1
         slicer_via1 $x11 $own_latch
 
         # input gate straight up to its port

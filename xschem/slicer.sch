@@ -115,27 +115,28 @@ port on the integrating node, which a netlist
 can't give one net under two names} 800 620 0 0 0.2 0.2 {}
 
 T {return-to-zero outputs} 1300 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 150 0 0 {name=M12 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 150 0 0 {name=l55 lab=latp}
 C {lab_pin.sym} 1320 120 2 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 1320 180 2 0 {name=l57 lab=op}
 C {lab_pin.sym} 1320 150 2 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=M11 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 280 0 0 {name=l59 lab=latp}
 C {lab_pin.sym} 1320 250 2 0 {name=l60 lab=op}
 C {lab_pin.sym} 1320 310 2 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1320 280 2 0 {name=l62 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M14 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 150 0 0 {name=l63 lab=latn}
 C {lab_pin.sym} 1620 120 2 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 1620 180 2 0 {name=l65 lab=on}
 C {lab_pin.sym} 1620 150 2 0 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=M13 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 280 0 0 {name=l67 lab=latn}
 C {lab_pin.sym} 1620 250 2 0 {name=l68 lab=on}
 C {lab_pin.sym} 1620 310 2 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1620 280 2 0 {name=l70 lab=vss}
-T {p 0.6u n 2u: switches near 0.4 V, below the
-latch's metastable level (about 0.55 V), so an
-undecided latch leaves both outputs low.
-still drives the 11 fF of mux, pd and wire} 1300 350 0 0 0.2 0.2 {}
+T {p 1.8u n 6u: the p to n ratio of 0.3 switches
+near 0.4 V, below the latch's metastable level
+(about 0.55 V), so an undecided latch leaves both
+outputs low. three times the first size drives
+30 fF of drawn wire plus the pd and mux gates} 1300 350 0 0 0.2 0.2 {}
