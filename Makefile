@@ -5,7 +5,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 CHANNELS := build/channel/channel_short.sp build/channel/channel_long.sp
 CORNER ?= typical
 
-.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase offset resolve clean
+.PHONY: all deps netlists channels lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase clkbuf-mismatch offset resolve clean
 
 all: netlists channels
 
@@ -57,6 +57,12 @@ clkbuf-phase: all
 	  $(PYTHON) -m enatrim.spice benches/clkbuf_phase.sp --corner $$corner \
 	    --rundir build/runs/clkbuf_phase_$$corner | grep -E '^[a-z_0-9]+(\[[0-9]+\])? = ' || exit 1; \
 	done
+
+# clkbuf even-to-odd spacing and duty cycle over ten mismatch seeds at typical, and their table
+# doc/tables/clkbuf-mismatch.rst
+JOBS ?= 1
+clkbuf-mismatch: all
+	$(PYTHON) benches/clkbuf_mismatch.py --rundir build/runs/clkbuf_mismatch --jobs $(JOBS) --table
 
 # link model: block simulations at one corner, then the model's figures; link-parameters
 # writes the typical set that the tests and the logic bench read

@@ -27,8 +27,8 @@ x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf
 * the deserialiser and divider clock pins (about 5 and 10 ff) are folded into the wire capacitors,
 * because their flip-flops make this bench five times slower
 vload vload 0 {vdd}
-xmux_even clk_i clk_cal 0 0 0 0 0 s_even l_even vload 0 clkmux
-xmux_odd clk_ib clk_cal 0 0 0 0 0 s_odd l_odd vload 0 clkmux
+xmux_even clk_i clk_cal 0 0 0 0 0 0 0 0 s_even l_even vload 0 clkmux
+xmux_odd clk_ib clk_cal 0 0 0 0 0 0 0 0 s_odd l_odd vload 0 clkmux
 xwire_i clk_i 0 cap_cmim w=9.6u l=9.6u m=1
 xwire_ib clk_ib 0 cap_cmim w=9.6u l=9.6u m=1
 xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
@@ -55,6 +55,10 @@ let t_if = -1
 meas tran t_if when v(clk_i)=$&half fall=1 td=$&t_i
 let t_ibf = -1
 meas tran t_ibf when v(clk_ib)=$&half fall=1 td=$&tw
+let t_ibr = -1
+meas tran t_ibr when v(clk_ib)=$&half rise=1 td=$&t_i
+let t_ibr_f = -1
+meas tran t_ibr_f when v(clk_ib)=$&half fall=1 td=$&t_ibr
 let t_r1 = -1
 let t_r2 = -1
 let t_f1 = -1
@@ -66,7 +70,7 @@ meas tran t_f2 when v(clk_i)=$&low fall=1 td=$&tw
 let t_ckp = -1
 let tb = t_i - period
 meas tran t_ckp when v(ckp)=$&half rise=1 td=$&tb
-if t_if < 0 | t_ibf < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0
+if t_if < 0 | t_ibf < 0 | t_ibr < 0 | t_ibr_f < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0
   let failed = failed + 1
 end
 let skew = t_ibf - t_i
@@ -76,11 +80,15 @@ end
 let clk_i_after_ckp_ps = (t_i - t_ckp)*1e12
 let duty_pct = (t_if - t_i)/period*100
 let skew_ps = skew*1e12
+let spacing_error_ps = (t_ibr - t_i - period/2)*1e12
+let clk_ib_duty_pct = (t_ibr_f - t_ibr)/period*100
 let rise_ps = (t_r2 - t_r1)*1e12
 let fall_ps = (t_f2 - t_f1)*1e12
 echo "clk_i_after_ckp_ps = $&clk_i_after_ckp_ps"
 echo "duty_pct = $&duty_pct"
 echo "skew_ps = $&skew_ps"
+echo "spacing_error_ps = $&spacing_error_ps"
+echo "clk_ib_duty_pct = $&clk_ib_duty_pct"
 echo "clk_i_rise_ps = $&rise_ps"
 echo "clk_i_fall_ps = $&fall_ps"
 

@@ -205,7 +205,9 @@ it, and no requirement was eased. Rows 26 to 30 came from one more reading of th
        46 ps of even-to-odd spacing error and 5.7 % of duty-cycle error at 3 sigma.
      - serious
      - Data clocks built from both inputs.
-     - Not built yet (listed).
+     - Built: a differential first stage of two self-biased complementary amplifiers. ``make
+       clkbuf-mismatch`` (ten seeds at typical) gives -11.8 to 14.2 ps and 48.5 to 51.5 % at 3 sigma,
+       but forty seeds give 8.0 ps of spacing sigma, and slow_cold lost its duty cycle fix (listed).
    * - 21
      - The termination power-up bench released pre after 209.7 us, twice the real reset step of 104.9 us.
      - moderate

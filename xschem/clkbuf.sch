@@ -49,15 +49,15 @@ T {rc branch, 10 kohm x 26 ff = 1/(2 pi 625 mhz), sets ap 45 deg after ip} 1220 
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=C4 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l lab=qp}
 C {lab_pin.sym} 1400 30 0 0 {name=l lab=vss}
-T {26 ff, equal to c5 so ap sits midway between the branches} 1420 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C5 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+T {26 ff, rc branch corner at 625 mhz with r4} 1420 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C5 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l lab=ap}
 C {lab_pin.sym} 1600 30 0 0 {name=l lab=ip}
-T {cr branch, as c4} 1620 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R5 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {cr branch, 52 ff, twice c4 so the differential stage gates take less of the ip swing} 1620 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R5 w=0.5e-6 l=13.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l lab=ip}
 C {lab_pin.sym} 1800 30 0 0 {name=l lab=vt}
-T {cr branch, as r4} 1820 40 0 0 0.15 0.15 {}
+T {7 kohm, keeps ip and in at vt, with c5 and the stage gates puts ip where the 10 kohm and 26 ff branch had it} 1820 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R6 w=1e-6 l=2.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l lab=ckn}
 C {lab_pin.sym} 0 330 0 0 {name=l lab=n1n}
@@ -90,11 +90,11 @@ C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=C9 model=cap_cmim w=4.1e-6 l=4.1e-
 C {lab_pin.sym} 1400 270 0 0 {name=l lab=qn}
 C {lab_pin.sym} 1400 330 0 0 {name=l lab=vss}
 T {as c4} 1420 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C10 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C10 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l lab=an}
 C {lab_pin.sym} 1600 330 0 0 {name=l lab=in}
 T {as c5} 1620 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R10 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R10 w=0.5e-6 l=13.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l lab=in}
 C {lab_pin.sym} 1800 330 0 0 {name=l lab=vt}
 T {as r5} 1820 340 0 0 0.15 0.15 {}
@@ -109,25 +109,14 @@ C {lab_pin.sym} 2120 120 0 1 {name=l lab=vt}
 C {lab_pin.sym} 2120 180 0 1 {name=l lab=vt}
 C {lab_pin.sym} 2120 210 0 1 {name=l lab=vss}
 C {lab_pin.sym} 2120 240 0 1 {name=l lab=vss}
-T {replica of the first limiter stage, about 10 uA} 2150 130 0 0 0.15 0.15 {}
+T {replica of the 45 deg limiter stage, about 10 uA} 2150 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 150 0 0 {name=C11 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 120 0 0 {name=l lab=vt}
 C {lab_pin.sym} 2500 180 0 0 {name=l lab=vss}
 T {220 ff, holds vt against common-mode kicks} 2520 190 0 0 0.15 0.15 {}
-T {0 deg limiters and drivers} 0 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 640 0 0 {name=l lab=ip}
-C {lab_pin.sym} -20 760 0 0 {name=l lab=ip}
-C {lab_pin.sym} 20 610 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 640 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 670 0 1 {name=l lab=i1p}
-C {lab_pin.sym} 20 730 0 1 {name=l lab=i1p}
-C {lab_pin.sym} 20 760 0 1 {name=l lab=vss}
-C {lab_pin.sym} 20 790 0 1 {name=l lab=vss}
-T {small, self-biased at vt, matches m1 m2} 50 680 0 0 0.15 0.15 {}
+T {0 deg drivers} 0 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=M5 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 640 0 0 {name=l lab=i1p}
 C {lab_pin.sym} 380 760 0 0 {name=l lab=i1p}
 C {lab_pin.sym} 420 610 0 1 {name=l lab=vdd}
@@ -136,7 +125,7 @@ C {lab_pin.sym} 420 670 0 1 {name=l lab=i2p}
 C {lab_pin.sym} 420 730 0 1 {name=l lab=i2p}
 C {lab_pin.sym} 420 760 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 790 0 1 {name=l lab=vss}
-T {second gain stage, n 1.3u balances the chain duty cycle} 450 680 0 0 0.15 0.15 {}
+T {n 2.1u balances the chain duty cycle behind the differential stage} 450 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M9 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 640 0 0 {name=l lab=i2p}
@@ -159,19 +148,8 @@ C {lab_pin.sym} 1620 730 0 1 {name=l lab=clk_i}
 C {lab_pin.sym} 1620 760 0 1 {name=l lab=vss}
 C {lab_pin.sym} 1620 790 0 1 {name=l lab=vss}
 T {150 ff in about 55 ps at typical} 1650 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1040 0 0 {name=l lab=in}
-C {lab_pin.sym} -20 1160 0 0 {name=l lab=in}
-C {lab_pin.sym} 20 1010 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 1040 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 1070 0 1 {name=l lab=i1n}
-C {lab_pin.sym} 20 1130 0 1 {name=l lab=i1n}
-C {lab_pin.sym} 20 1160 0 1 {name=l lab=vss}
-C {lab_pin.sym} 20 1190 0 1 {name=l lab=vss}
-T {as m3 m4} 50 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1040 0 0 {name=M15 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=M16 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1160 0 0 {name=M16 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1040 0 0 {name=l lab=i1n}
 C {lab_pin.sym} 380 1160 0 0 {name=l lab=i1n}
 C {lab_pin.sym} 420 1010 0 1 {name=l lab=vdd}
@@ -214,7 +192,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l lab=ap}
 C {lab_pin.sym} 20 1530 0 1 {name=l lab=a1p}
 C {lab_pin.sym} 20 1560 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 1590 0 1 {name=l lab=vss}
-T {as m3 m4, self-biased at vt} 50 1480 0 0 0.15 0.15 {}
+T {small, self-biased at vt, matches m1 m2} 50 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1440 0 0 {name=M25 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1440 0 0 {name=l lab=a1p}
 C {lab_pin.sym} 420 1410 0 1 {name=l lab=vdd}
@@ -481,46 +459,91 @@ C {lab_pin.sym} 420 4030 0 1 {name=l lab=clk_cal}
 C {lab_pin.sym} 420 4060 0 1 {name=l lab=vss}
 C {lab_pin.sym} 420 4090 0 1 {name=l lab=vss}
 T {100 ff of clkmux cal inputs in about 50 ps} 450 3980 0 0 0.15 0.15 {}
-T {cross-coupled inverters between the complementary chains} 0 4160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=M119 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 4300 0 0 {name=l lab=i2p}
-C {lab_pin.sym} 20 4270 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 4300 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 20 4330 0 1 {name=l lab=i2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4420 0 0 {name=M120 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 4420 0 0 {name=l lab=i2p}
-C {lab_pin.sym} 20 4390 0 1 {name=l lab=i2n}
-C {lab_pin.sym} 20 4420 0 1 {name=l lab=vss}
-C {lab_pin.sym} 20 4450 0 1 {name=l lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 4300 0 0 {name=M121 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 4300 0 0 {name=l lab=i2n}
-C {lab_pin.sym} 420 4270 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 420 4300 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 420 4330 0 1 {name=l lab=i2p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4420 0 0 {name=M122 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 4420 0 0 {name=l lab=i2n}
-C {lab_pin.sym} 420 4390 0 1 {name=l lab=i2p}
-C {lab_pin.sym} 420 4420 0 1 {name=l lab=vss}
-C {lab_pin.sym} 420 4450 0 1 {name=l lab=vss}
-T {about 60 % of m5 m6, pulls i2p and i2n to cross together, which holds clk_i duty at ss -40 c 1.14 v where the first stage swings off centre} 50 4500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4300 0 0 {name=M123 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 4300 0 0 {name=l lab=i3p}
-C {lab_pin.sym} 1020 4270 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1020 4300 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1020 4330 0 1 {name=l lab=i3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4420 0 0 {name=M124 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 4420 0 0 {name=l lab=i3p}
-C {lab_pin.sym} 1020 4390 0 1 {name=l lab=i3n}
-C {lab_pin.sym} 1020 4420 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1020 4450 0 1 {name=l lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4300 0 0 {name=M125 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 4300 0 0 {name=l lab=i3n}
-C {lab_pin.sym} 1420 4270 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1420 4300 0 1 {name=l lab=vdd}
-C {lab_pin.sym} 1420 4330 0 1 {name=l lab=i3p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4420 0 0 {name=M126 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 4420 0 0 {name=l lab=i3n}
-C {lab_pin.sym} 1420 4390 0 1 {name=l lab=i3p}
-C {lab_pin.sym} 1420 4420 0 1 {name=l lab=vss}
-C {lab_pin.sym} 1420 4450 0 1 {name=l lab=vss}
-T {half of m9 m10, second averaging stage for clk_i and clk_ib} 1050 4500 0 0 0.15 0.15 {}
+T {differential stage, each output from both inputs} 0 4160 0 0 0.25 0.25 {}
+T {two self-biased complementary amplifiers: the output inverter takes one input and the bias inverter the other, whose output sets both tails} 0 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=M63 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4400 0 0 {name=l lab=ip}
+C {lab_pin.sym} 20 4370 0 1 {name=l lab=spa}
+C {lab_pin.sym} 20 4400 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 4430 0 1 {name=l lab=i1p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4520 0 0 {name=M64 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 4520 0 0 {name=l lab=ip}
+C {lab_pin.sym} 20 4490 0 1 {name=l lab=i1p}
+C {lab_pin.sym} 20 4520 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 4550 0 1 {name=l lab=sna}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4400 0 0 {name=M65 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 4400 0 0 {name=l lab=in}
+C {lab_pin.sym} 420 4370 0 1 {name=l lab=spa}
+C {lab_pin.sym} 420 4400 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 4430 0 1 {name=l lab=ba}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4520 0 0 {name=M66 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 4520 0 0 {name=l lab=in}
+C {lab_pin.sym} 420 4490 0 1 {name=l lab=ba}
+C {lab_pin.sym} 420 4520 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 4550 0 1 {name=l lab=sna}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4260 0 0 {name=M67 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 4260 0 0 {name=l lab=ba}
+C {lab_pin.sym} 820 4230 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 4260 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 4290 0 1 {name=l lab=spa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4660 0 0 {name=M68 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 4660 0 0 {name=l lab=ba}
+C {lab_pin.sym} 820 4630 0 1 {name=l lab=sna}
+C {lab_pin.sym} 820 4660 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 4690 0 1 {name=l lab=vss}
+T {output inverter, 0.6 and 0.45 um2 gates, sized for mismatch against the ip slope} 50 4560 0 0 0.15 0.15 {}
+T {bias inverter, equal to m63 m64 so both inputs see the same load} 450 4560 0 0 0.15 0.15 {}
+T {tails, wide so the input devices set the gain} 850 4300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4900 0 0 {name=M69 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 4900 0 0 {name=l lab=in}
+C {lab_pin.sym} 20 4870 0 1 {name=l lab=spb}
+C {lab_pin.sym} 20 4900 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 4930 0 1 {name=l lab=i1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5020 0 0 {name=M70 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 5020 0 0 {name=l lab=in}
+C {lab_pin.sym} 20 4990 0 1 {name=l lab=i1n}
+C {lab_pin.sym} 20 5020 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 5050 0 1 {name=l lab=snb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4900 0 0 {name=M71 l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 4900 0 0 {name=l lab=ip}
+C {lab_pin.sym} 420 4870 0 1 {name=l lab=spb}
+C {lab_pin.sym} 420 4900 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 4930 0 1 {name=l lab=bb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5020 0 0 {name=M72 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 5020 0 0 {name=l lab=ip}
+C {lab_pin.sym} 420 4990 0 1 {name=l lab=bb}
+C {lab_pin.sym} 420 5020 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 5050 0 1 {name=l lab=snb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4760 0 0 {name=M73 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 4760 0 0 {name=l lab=bb}
+C {lab_pin.sym} 820 4730 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 4760 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 820 4790 0 1 {name=l lab=spb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 5160 0 0 {name=M74 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 5160 0 0 {name=l lab=bb}
+C {lab_pin.sym} 820 5130 0 1 {name=l lab=snb}
+C {lab_pin.sym} 820 5160 0 1 {name=l lab=vss}
+C {lab_pin.sym} 820 5190 0 1 {name=l lab=vss}
+T {as m63 to m68 with ip and in swapped} 50 5060 0 0 0.15 0.15 {}
+T {cross-coupled inverters at the predriver outputs} 0 5400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5540 0 0 {name=M123 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 5540 0 0 {name=l lab=i3p}
+C {lab_pin.sym} 20 5510 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 5540 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 20 5570 0 1 {name=l lab=i3n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5660 0 0 {name=M124 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 5660 0 0 {name=l lab=i3p}
+C {lab_pin.sym} 20 5630 0 1 {name=l lab=i3n}
+C {lab_pin.sym} 20 5660 0 1 {name=l lab=vss}
+C {lab_pin.sym} 20 5690 0 1 {name=l lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 5540 0 0 {name=M125 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 5540 0 0 {name=l lab=i3n}
+C {lab_pin.sym} 420 5510 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 5540 0 1 {name=l lab=vdd}
+C {lab_pin.sym} 420 5570 0 1 {name=l lab=i3p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5660 0 0 {name=M126 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 5660 0 0 {name=l lab=i3n}
+C {lab_pin.sym} 420 5630 0 1 {name=l lab=i3p}
+C {lab_pin.sym} 420 5660 0 1 {name=l lab=vss}
+C {lab_pin.sym} 420 5690 0 1 {name=l lab=vss}
+T {quarter of m9 m10, ties each clk_i edge to the opposite clk_ib edge, which narrows the duty cycle spread from mismatch by about a third for about 10 ps of delay} 50 5740 0 0 0.15 0.15 {}

@@ -141,3 +141,5 @@ The locked figures before the change are those of the clkbuf first cut. The slow
 The duty cycle and skew now hold at the three locked corners and at slow_cold. The pairs cost power, because each one fights the inverter that drives its node until the other side has switched. The block draws 177 µW more at typical, 158 µW more at slow and 201 µW more at fast. With two clkmux at late code 0 the clock path takes about 1.58 mW at typical and cph 0, against its 1.4 mW line. clk_q moves by 6 to 10 degrees against clk_i, which the cph search absorbs. clk_cal loses 5 % more duty cycle at the slow corner at code 31, so the slicers evaluate for about 560 ps of the period during calibration there. The clk_i edges at the slow corner improve from 81 to 74 ps.
 
 The calibration path was later rebuilt from the 45 degree node with a finer cph line (see the clkbuf cph step note), which removed the clk_q limiters and their pairs. The two data-clock pairs were kept on the new cell. ``python3 -m enatrim.spice benches/clkbuf_phase.sp --corner slow_cold`` then gives a clk_i duty of 49.86 %, a skew of -9.4 ps, cph steps of 6.7 to 10.1 ps and a clk_cal duty of 46.4 % at code 0 and 47.9 % at code 31. At typical the same deck gives 50.17 %, 2.0 ps and 5.5 to 7.7 ps. The slow and fast corners and the other crossings were not rerun on the merged cell.
+
+The pairs at i2 and the full pair at i3 were removed with the differential first stage (note clkbuf data clocks from both inputs), and slow_cold gives a clk_i duty cycle of 55.4 % and a skew of 84.6 ps again.

@@ -113,6 +113,7 @@ longer sweeps outside CI:
 | `make offset CORNER=typical SEED=1` | one mismatch sample of the offset bench |
 | `make resolve CORNER=slow` | the 20 mV resolve bench on one DFE phase |
 | `make pd-flags`, `make ctle-headroom`, `make clkbuf-phase`, `make dac-transfer-short`, `make trim-carry` | block benches at the three corners (slow and cold too for the CTLE) |
+| `make clkbuf-mismatch JOBS=3` | the clkbuf phase bench over ten mismatch seeds at typical, writing `doc/tables/clkbuf-mismatch.rst` |
 | `make crossed-corners` | every block bench at the crossed corners, writing `doc/crossed_corners.csv` |
 | `make lane-sweep` | the hand sweep of lane codes and sampling phase, writing `doc/tables/lane-sampling-sweep.rst` |
 | `make term-powerup` | the termination power-up at three corners |
