@@ -159,7 +159,8 @@ Ten seeds give a loose estimate of sigma. The same netlist over seeds 1 to 40, w
 at 20 ns, gave a spacing sigma of 8.0 ps and a mean of 2.5 ps, so -21.6 to 26.6 ps at 3 sigma,
 with the largest sample at 20.4 ps. The duty cycles stay within 48.4 to 51.7 % at 3 sigma over
 the 40 seeds. The spacing limit is therefore met on the ten seeds of the make target but not on
-the wider sample.
+the wider sample. Larger input devices behind a lower-impedance CR branch narrow it further
+(6.9 ps sigma with the last attempt below), but not yet to 20 ps at 3 sigma.
 
 The previous schematic over the same 40 seeds gave a spacing sigma of 27.4 ps (-82.8 to
 81.7 ps at 3 sigma) and a duty cycle sigma of 1.6 to 1.7 % (45.1 to 55.4 % at 3 sigma), so the
@@ -246,6 +247,11 @@ kept. The delay is that of the run without mismatch.
      - 0.45 / 0.47
      - 602
      - -19.9 to 24.6 ps at 3 sigma, 54.5 % duty cycle at slow_cold
+   * - the same with inputs of 4/0.2 µm (PMOS) and 2.5/0.3 µm (NMOS), seeds 1 to 40
+     - 6.9
+     - 0.40 / 0.43
+     - 596
+     - -18.2 to 23.0 ps at 3 sigma, 884 µW at typical
 
 Caveats
 -------
