@@ -59,6 +59,10 @@ let t_if = -1
 meas tran t_if when v(clk_i)=$&half fall=1 td=$&t_i
 let t_ibf = -1
 meas tran t_ibf when v(clk_ib)=$&half fall=1 td=$&tw
+let t_ibr = -1
+meas tran t_ibr when v(clk_ib)=$&half rise=1 td=$&t_i
+let t_ibr_f = -1
+meas tran t_ibr_f when v(clk_ib)=$&half fall=1 td=$&t_ibr
 let t_r1 = -1
 let t_r2 = -1
 let t_f1 = -1
@@ -74,7 +78,7 @@ let t_ckp1 = -1
 let t_ckp2 = -1
 meas tran t_ckp1 when v(ckp)=$&low rise=1 td=$&tb
 meas tran t_ckp2 when v(ckp)=$&high rise=1 td=$&tb
-if t_if < 0 | t_ibf < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0 | t_ckp1 < 0 | t_ckp2 < 0
+if t_if < 0 | t_ibf < 0 | t_ibr < 0 | t_ibr_f < 0 | t_r1 < 0 | t_r2 < 0 | t_f1 < 0 | t_f2 < 0 | t_ckp < 0 | t_ckp1 < 0 | t_ckp2 < 0
   let failed = failed + 1
 end
 let skew = t_ibf - t_i
@@ -84,6 +88,8 @@ end
 let clk_i_after_ckp_ps = (t_i - t_ckp)*1e12
 let duty_pct = (t_if - t_i)/period*100
 let skew_ps = skew*1e12
+let spacing_error_ps = (t_ibr - t_i - period/2)*1e12
+let clk_ib_duty_pct = (t_ibr_f - t_ibr)/period*100
 let rise_ps = (t_r2 - t_r1)*1e12
 let ckp_rise_ps = (t_ckp2 - t_ckp1)*1e12
 let source_edges = floor((t_ckp - 0.1n)/period + 0.5)
@@ -94,6 +100,8 @@ echo "ckp_after_source_ps = $&ckp_after_source_ps"
 echo "clk_i_after_ckp_ps = $&clk_i_after_ckp_ps"
 echo "duty_pct = $&duty_pct"
 echo "skew_ps = $&skew_ps"
+echo "spacing_error_ps = $&spacing_error_ps"
+echo "clk_ib_duty_pct = $&clk_ib_duty_pct"
 echo "clk_i_rise_ps = $&rise_ps"
 echo "clk_i_fall_ps = $&fall_ps"
 
