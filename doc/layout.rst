@@ -83,7 +83,7 @@ The top ports are 0.6 µm squares just under the vdd strap, at the ends of the M
 dfemux
 ------
 
-The mux is 33.0 µm wide and 13.3 µm high (438.9 µm²). It is one NMOS row and one PMOS row in columns, and every column whose two devices share a gate net has one Metal1 gate line across the channel. From left to right the columns are the two select transmission gates (XMN18 with XMP18, XMN19 with XMP19), the two keeper inverters, the restb inverter, the rest detector (four parallel NMOS and the series PMOS stack), the four input NAND gates (ap, an, bp, bn) and the two output NAND gates (yp, yn). The series devices of a gate stand side by side and are joined by short Metal1 links. Eight Metal2 tracks in the channel carry rest, restb, seli, selbi, ap, an, bp and bn, and the same tracks carry the NAND outputs and yp and yn where the select nets have ended. Drains reach their tracks on Metal3.
+The mux is 33.0 µm wide and 14.7 µm high (485.1 µm²). The row is 1.4 µm taller than its other devices need, because the input NAND gates have 2.8 µm NMOS stacks (note slicer output drive). It is one NMOS row and one PMOS row in columns, and every column whose two devices share a gate net has one Metal1 gate line across the channel. From left to right the columns are the two select transmission gates (XMN18 with XMP18, XMN19 with XMP19), the two keeper inverters, the restb inverter, the rest detector (four parallel NMOS and the series PMOS stack), the four input NAND gates (ap, an, bp, bn) and the two output NAND gates (yp, yn). The series devices of a gate stand side by side and are joined by short Metal1 links. Eight Metal2 tracks in the channel carry rest, restb, seli, selbi, ap, an, bp and bn, and the same tracks carry the NAND outputs and yp and yn where the select nets have ended. Drains reach their tracks on Metal3.
 
 .. list-table::
    :header-rows: 1
@@ -94,46 +94,46 @@ The mux is 33.0 µm wide and 13.3 µm high (438.9 µm²). It is one NMOS row and
      - Side
    * - ap
      - 0.35
-     - 6.30
+     - 7.70
      - left
    * - an
      - 1.35
-     - 6.90
+     - 8.30
      - left
    * - bp
      - 2.35
-     - 7.50
+     - 8.90
      - left
    * - bn
      - 3.35
-     - 8.10
+     - 9.50
      - left
    * - sel
      - 4.375
-     - 6.30
+     - 7.70
      - left
    * - selb
      - 5.975
-     - 7.50
+     - 8.90
      - left
    * - yp
      - 31.30
-     - 5.70
+     - 7.10
      - right
    * - yn
      - 32.40
-     - 3.90
+     - 5.30
      - right
    * - vdd
      - strap
-     - 12.00 to 13.30
+     - 13.40 to 14.70
      - top edge
    * - vss
      - strap
      - 0.00 to 1.30
      - bottom edge
 
-The ports sel and selb are drawn on the Metal3 line that joins the two sides of their transmission gate, which runs from y = 2.63 µm to 9.37 µm. Every signal port has its own x, at least 1.0 µm from the next.
+The ports sel and selb are drawn on the Metal3 line that joins the two sides of their transmission gate, which runs from y = 4.03 µm to 10.77 µm. Every signal port has its own x, at least 1.0 µm from the next.
 
 thdac
 -----

@@ -86,7 +86,8 @@ proc dfemux_to_vss {x y} {
 }
 
 proc dfemux_to_vdd {x y} {
-    dfemux_paint metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] 12.0
+    global dfemux_lift
+    dfemux_paint metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {12.0 + $dfemux_lift}]
 }
 
 proc dfemux_jumper {x1 y1 x2 y2} {
@@ -117,16 +118,20 @@ proc draw_dfemux {} {
     delete
     select clear
 
+    # the input nands' nmos stacks sit 1.4 um taller than the rest of the row
+    global dfemux_lift
+    set dfemux_lift 1.4
+    set lift $dfemux_lift
     set width 33.0
-    set height 13.3
-    set ngate 3.4
-    set pgate 8.6
+    set height [expr {13.3 + $lift}]
+    set ngate [expr {3.4 + $lift}]
+    set pgate [expr {8.6 + $lift}]
     set pitch 1.11
 
     # channel tracks, bottom up
     set k 0
     foreach net {rest restb seli selbi ap an bp bn} {
-        dict set track $net [expr {3.9 + 0.6 * $k}]
+        dict set track $net [expr {3.9 + $lift + 0.6 * $k}]
         incr k
     }
     foreach {net like} {nap rest yn rest nan restb nbn seli yp selbi nbp ap} {
@@ -141,14 +146,14 @@ proc draw_dfemux {} {
     dfemux_paint metal2 0.2 0.2 [expr {$width - 0.2}] 1.2
 
     # nwell, well tap and vdd rail
-    dfemux_paint nwell 3.9 8.3 31.0 13.2
-    dfemux_paint ntap 4.2 11.9 30.7 12.9
-    dfemux_paint ntapc 4.45 12.15 30.45 12.65
-    dfemux_paint metal1 0.2 11.9 [expr {$width - 0.2}] 12.9
-    dfemux_paint metal2 0.2 11.9 [expr {$width - 0.2}] 12.9
+    dfemux_paint nwell 3.9 [expr {8.3 + $lift}] 31.0 [expr {13.2 + $lift}]
+    dfemux_paint ntap 4.2 [expr {11.9 + $lift}] 30.7 [expr {12.9 + $lift}]
+    dfemux_paint ntapc 4.45 [expr {12.15 + $lift}] 30.45 [expr {12.65 + $lift}]
+    dfemux_paint metal1 0.2 [expr {11.9 + $lift}] [expr {$width - 0.2}] [expr {12.9 + $lift}]
+    dfemux_paint metal2 0.2 [expr {11.9 + $lift}] [expr {$width - 0.2}] [expr {12.9 + $lift}]
 
     for {set x 0.7} {$x < $width - 0.4} {set x [expr {$x + 1.0}]} {
-        foreach y {0.7 12.4} {
+        foreach y [list 0.7 [expr {12.4 + $lift}]] {
             dfemux_paint via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
             dfemux_paint via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
@@ -159,6 +164,7 @@ proc draw_dfemux {} {
         4.8 XMN18 XMP18 sel seli 6.3
         6.4 XMN19 XMP19 selb selbi 7.5
     } {
+        set yport [expr {$yport + $lift}]
         lassign [dfemux_mos $nname sg13_lv_nmos 0.6 0.13 $x $ngate] nl nr ny
         lassign [dfemux_mos $pname sg13_lv_pmos 0.6 0.13 $x $pgate] pl pr py
         dfemux_riser $nl [dfemux_drop $nl $ny n] [dfemux_drop $pl $py p]
@@ -232,10 +238,10 @@ proc draw_dfemux {} {
 
     # nand pairs: four input gates, then the two outputs
     foreach {x first second out nw pw1 pw2 names} {
-        17.0 ap seli nap 1.4 0.6 0.3 {XMN1 XMN2 XMP1 XMP2}
-        19.4 an seli nan 1.4 0.6 0.3 {XMN7 XMN8 XMP7 XMP8}
-        21.8 bp selbi nbp 1.4 0.6 0.3 {XMN3 XMN4 XMP3 XMP4}
-        24.2 bn selbi nbn 1.4 0.6 0.3 {XMN9 XMN10 XMP9 XMP10}
+        17.0 ap seli nap 2.8 0.6 0.3 {XMN1 XMN2 XMP1 XMP2}
+        19.4 an seli nan 2.8 0.6 0.3 {XMN7 XMN8 XMP7 XMP8}
+        21.8 bp selbi nbp 2.8 0.6 0.3 {XMN3 XMN4 XMP3 XMP4}
+        24.2 bn selbi nbn 2.8 0.6 0.3 {XMN9 XMN10 XMP9 XMP10}
         26.6 nap nbp yp 0.6 2.6 2.6 {XMN5 XMN6 XMP5 XMP6}
         29.0 nan nbn yn 0.6 2.6 2.6 {XMN11 XMN12 XMP11 XMP12}
     } {

@@ -46,20 +46,20 @@ C {lab_pin.sym} 340 -310 0 1 {name=l7 lab=nap}
 C {lab_pin.sym} 340 -340 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -220 0 0 {name=MN1
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {data input at the top, its fall is the timed edge} 240 -230 0 0 0.15 0.15 {}
+T {data input at the top, its fall is the timed edge; 2.8u halves the fall into the drawn wire and gate load} 240 -230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -250 0 1 {name=l9 lab=nap}
 C {lab_pin.sym} 180 -220 0 0 {name=l10 lab=ap}
 C {lab_pin.sym} 220 -190 0 1 {name=l11 lab=sap}
 C {lab_pin.sym} 220 -220 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MN2
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -99,7 +99,7 @@ C {lab_pin.sym} 640 -310 0 1 {name=l23 lab=nbp}
 C {lab_pin.sym} 640 -340 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -220 0 0 {name=MN3
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -112,7 +112,7 @@ C {lab_pin.sym} 520 -190 0 1 {name=l27 lab=sbp}
 C {lab_pin.sym} 520 -220 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -140 0 0 {name=MN4
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -205,7 +205,7 @@ C {lab_pin.sym} 340 90 0 1 {name=l55 lab=nan}
 C {lab_pin.sym} 340 60 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 180 0 0 {name=MN7
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -218,7 +218,7 @@ C {lab_pin.sym} 220 210 0 1 {name=l59 lab=san}
 C {lab_pin.sym} 220 180 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MN8
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -258,7 +258,7 @@ C {lab_pin.sym} 640 90 0 1 {name=l71 lab=nbn}
 C {lab_pin.sym} 640 60 0 1 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=MN9
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -271,7 +271,7 @@ C {lab_pin.sym} 520 210 0 1 {name=l75 lab=sbn}
 C {lab_pin.sym} 520 180 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN10
 l=0.13u
-w=1.4u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
