@@ -1,24 +1,69 @@
 Layout
 ======
 
-Every drawn leaf cell of a DFE phase's core is a Magic Tcl script in ``layout/``. The script defines ``draw_<cell>``, which draws the cell in a running Magic session with the PDK's technology and saves it under the schematic's subcircuit name. Devices are the PDK's PCells with the schematic's type, w, l and ng, and the wiring is hand-placed Metal1 to Metal3. Each cell has its origin at the lower-left corner, a vss strap along the bottom edge and a vdd strap along the top edge on Metal3 (1.3 µm wide, across the whole cell), and its signal ports on Metal3 rectangles of at least 0.6 µm by 0.6 µm that a via3 can reach from above. Nothing is drawn on Metal4 or above.
+The core of each DFE phase is drawn: its two slicers with their threshold and trim DACs, its two pds and its mux (``dfe_core`` in ``spice/dfe_core.sp``). The clock mux and the SR latch of the phase stay schematic in ``spice/dfe_phase.sp``, which keeps an estimated wire load of 4 fF on clk_s and clk_late from the clock mux and 2 fF on yp and yn to the latch. ``make layout`` draws the core with Magic from ``layout/dfe_core.tcl``, which sources one script a leaf cell, and writes ``build/layout/dfe_core.gds``. ``signoff/dfe_phase.toml`` signs the drawn core off as a block of kind analog, with DRC in the PDK's KLayout deck, LVS against the schematic and the resolve bench on the capacitance-only extraction, and ``signoff/lane.toml`` takes the same extraction in every bench that holds a DFE phase.
+
+Top cell
+--------
+
+The +h1 half sits at the bottom: the threshold DAC, the slicer and the trim DAC in a row, with the DAC outputs against the slicer's integrating-node pins, and the pd above the slicer and the trim DAC. The -h1 half is the same cells flipped upside down at the top, so that each net the halves share (inp, inn, clk_s, clk_late, nbias, cal, track, clr) meets its twin at one x. The mux sits in the routing channel between the two pds, beside the slicer outputs. The leaf cells use Metal1 to Metal3. The top cell runs Metal4 vertically from each leaf pin and Metal5 horizontally in the channel, and the script refuses to draw a riser or a run closer than 0.65 µm to one of another net, so a routing slip stops ``make layout`` before LVS. vdd reaches every leaf through Metal4 risers on its strap and a Metal4 spine at the left edge. vss is a Metal3 bar over the row and pd straps, joined by a second spine.
+
+The core is 20 567 µm² (``signoff run signoff/dfe_phase.toml``, figure dfe_core.area_um2), and its wires carry 1669 fF in all (dfe_core.wiring_fF). The table below compares the extracted wire capacitance of the nets that the schematic level used to estimate (``make layout-loads``). The extracted figures include each net's wiring inside the leaf cells, which the estimates left out, so the integrating nodes (thnodep to thnodemn) and the clock nets are far above their estimates. The DAC outputs themselves are short (trnodep to trnodemn). The slicer outputs carry four times the estimate, and the slicer's output inverters and the mux's input gates were sized up for it (note slicer output drive).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Extracted (fF)
+   * - inp, inn
+     - 8
+     - 10.8, 11.3
+   * - clk_s
+     - 16
+     - 89.3
+   * - clk_late
+     - 8
+     - 42.3
+   * - opp, onp, opm, onm
+     - 8
+     - 34.4, 39.6, 35.8, 38.3
+   * - thnodep, thnoden, thnodemp, thnodemn
+     - 2
+     - 10.5, 10.9, 10.5, 10.7
+   * - trnodep, trnoden, trnodemp, trnodemn
+     - 2
+     - 2.0, 1.6, 2.0, 1.6
+   * - yp, yn
+     - 2
+     - 3.5, 2.6
+   * - sel, selb
+     - 8
+     - 11.0, 11.2
+   * - nbias
+     - 12
+     - 171.5
+
+The model's clock deck and the lane's input deck load the clock mux with this clk_s and clk_late wire (``enatrim/link.py``, CORE_CLOCK_WIRE and CORE_LATE_WIRE). The model's slicer decks still load each slicer output with the schematic-level estimate.
+
+.. image:: plots/dfe_core_layout.png
+   :alt: drawn DFE-phase core
+
+Leaf cells
+----------
+
+Every leaf cell is a Magic Tcl script in ``layout/``. The script defines ``draw_<cell>``, which draws the cell in a running Magic session with the PDK's technology and saves it under the schematic's subcircuit name. Devices are the PDK's PCells with the schematic's type, w, l and ng, and the wiring is hand-placed Metal1 to Metal3. Each cell has its origin at the lower-left corner, a vss strap along the bottom edge and a vdd strap along the top edge on Metal3 (1.3 µm wide, across the whole cell), and its signal ports on Metal3 rectangles of at least 0.6 µm by 0.6 µm that a via3 can reach from above. Nothing is drawn on Metal4 or above, except the DACs' MIM capacitors and the vias to their plates.
 
 The substrate is tied to vss by a ptap strip under the vss strap and every NWell to vdd by an ntap strip 1 µm wide under the vdd strap. There is no other substrate or well connection.
 
-A cell's GDS is written and marked as follows, from an empty folder such as ``build/layout``:
+``make build/gds/CELL.gds`` draws one leaf cell alone into ``build/gds``.
 
-.. code-block:: sh
+``gds_marks.py`` needs the ``klayout`` Python module. Magic writes rppd resistors without the EXTBlock layer (111/0), and the PDK's DRC and LVS decks then see no resistor. The script adds EXTBlock over every rppd it finds (PolyRes over pSD and SalBlock, with no nSD and no RES), 0.18 µm beyond the resistor's poly, in the cell that holds it. It leaves every other shape alone and can be run on a GDS that already carries the mark. ``make layout`` runs it on the top cell's GDS.
 
-   echo 'source ../../layout/slicer.tcl; draw_slicer; gds write slicer_magic.gds; quit -noprompt' |
-     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-   python3 ../../layout/gds_marks.py slicer_magic.gds slicer.gds
-
-``gds_marks.py`` needs the ``klayout`` Python module. Magic writes rppd resistors without the EXTBlock layer (111/0), and the PDK's DRC and LVS decks then see no resistor. The script adds EXTBlock over every rppd it finds (PolyRes over pSD and SalBlock, with no nSD and no RES), 0.18 µm beyond the resistor's poly, in the cell that holds it. It leaves every other shape alone and can be run on a GDS that already carries the mark. It must run on every GDS that Magic writes with an rppd in it, the top cell's included.
-
-The sizes and pin positions below are those that the scripts draw. Both cells give zero errors in the PDK's KLayout DRC deck and match their schematics in Magic extraction with netgen. This was checked by ``signoff run`` on a configuration of kind analog that lists the one cell, with the marked GDS as its layout and the netlist from ``make netlists`` as its schematic.
+The sizes and pin positions below are those that the scripts draw. While they were drawn, each cell was run through ``signoff run`` on a configuration of kind analog that listed it alone, with zero DRC errors and an LVS match. CI checks the cells only inside the top cell.
 
 slicer
-------
+~~~~~~
 
 The slicer is 21.0 µm wide and 13.6 µm high (285.6 µm²). The NMOS devices sit in one row above the vss strap and the PMOS devices in one row below the vdd strap, mirrored about the vertical line x = 9.4 µm. The tail resistor XRB lies on that line between the two tail devices, turned so that its heads face tailp and tailn. From the centre outwards each half holds the tail device, the input device, the latch NMOS and the output inverter's NMOS, with the precharge devices, the latch PMOS and the inverter's PMOS above them. The input devices, the latch devices and the routes of thp, thn, latp and latn are mirror images of each other.
 
@@ -81,7 +126,7 @@ Six Metal2 tracks run between the rows, from the bottom: clk, latp, thp, thn, la
 The top ports are 0.6 µm squares just under the vdd strap, at the ends of the Metal3 lines that bring inp, inn, clk, op and on up from the devices. Every signal port has its own x, and the closest two are 1.0 µm apart. The -h1 row uses the cell flipped upside down, which puts these ports next to the channel between the two rows.
 
 dfemux
-------
+~~~~~~
 
 The mux is 33.0 µm wide and 14.7 µm high (485.1 µm²). The row is 1.4 µm taller than its other devices need, because the input NAND gates have 2.8 µm NMOS stacks (note slicer output drive). It is one NMOS row and one PMOS row in columns, and every column whose two devices share a gate net has one Metal1 gate line across the channel. From left to right the columns are the two select transmission gates (XMN18 with XMP18, XMN19 with XMP19), the two keeper inverters, the restb inverter, the rest detector (four parallel NMOS and the series PMOS stack), the four input NAND gates (ap, an, bp, bn) and the two output NAND gates (yp, yn). The series devices of a gate stand side by side and are joined by short Metal1 links. Eight Metal2 tracks in the channel carry rest, restb, seli, selbi, ap, an, bp and bn, and the same tracks carry the NAND outputs and yp and yn where the select nets have ended. Drains reach their tracks on Metal3.
 
@@ -136,7 +181,7 @@ The mux is 33.0 µm wide and 14.7 µm high (485.1 µm²). The row is 1.4 µm tal
 The ports sel and selb are drawn on the Metal3 line that joins the two sides of their transmission gate, which runs from y = 4.03 µm to 10.77 µm. Every signal port has its own x, at least 1.0 µm from the next.
 
 thdac
------
+~~~~~
 
 The threshold DAC is drawn by ``draw_thdac`` in ``layout/thdac.tcl``. Its transistors are painted by hand, and
 the MIM capacitor is the kit's cap_cmim PCell. The cell is 80.0 µm wide and 28.4 µm high (2272 µm²), with its
@@ -243,7 +288,7 @@ Magic's own interactive check reports one MIM.e error (TopMetal1 near the MIM) o
 is gone once the cell is flattened, because that check does not follow the TopMetal1 plate into the PCell.
 
 trimdac
--------
+~~~~~~~
 
 The trim DAC is drawn by ``draw_trimdac`` in ``layout/trimdac.tcl``. Its transistors are painted by hand, and the
 MIM capacitor is the kit's cap_cmim PCell. The cell is 75.7 µm wide and 28.0 µm high (2120 µm²), with its origin
@@ -350,7 +395,7 @@ lists trimdac alone, and its pex item gives 233 fF of wiring capacitance. The ca
 phase is not built yet, so no simulation of the extracted trimdac has been run.
 
 pd
---
+~~
 
 The pd is drawn by ``draw_pd`` in ``layout/pd.tcl`` from the kit's sg13_lv_nmos and sg13_lv_pmos PCells, one PCell for every device of the schematic at its own width and length. The cell is one row of columns at a 1.32 µm pitch. A column holds at most one NMOS, in the row above the vss strap, and one PMOS, in the row below the vdd strap. Every source, drain and gate that is not on a supply leaves its device on a vertical Metal2 stub in its own 0.44 µm slot and is joined to the other terminals of its net on a horizontal Metal3 track in the channel between the two rows. Where the NMOS and the PMOS of a column have the same net on one slot, the stub runs straight from one row to the other. Supply terminals reach their taps on Metal1.
 
@@ -373,7 +418,7 @@ The figures below come from the drawn layout written by ``make build/gds/pd.gds`
      - 977 µm²
 
 Layers and bands of the pd
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Only Metal1, Metal2 and Metal3 are used, so Metal4 from the level above can cross the cell anywhere. The bands run across the whole width, with y measured from the cell's lower edge.
 
@@ -402,7 +447,7 @@ Only Metal1, Metal2 and Metal3 are used, so Metal4 from the level above can cros
      - 9.93 to 11.13
 
 Pin plan of the pd
-~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^
 
 Every signal port is a 0.6 µm square Metal3 pad stacked on the via of a gate or drain in the NMOS row, and no two pads share an x position within 1.3 µm. The order is that of the schematic's subcircuit.
 
