@@ -3,7 +3,7 @@ DFE phase
 
 One DFE phase samples the CTLE output on its own data clock and makes one decision per clock period (1.6 ns). It contains the clock mux (clkmux), two StrongARM slicers with their threshold DAC (thdac), trim DAC (trimdac) and phase detector (pd), the decision mux (dfemux) and the SR latch (srlatch). The slicer ``p`` decides against +h1 and the slicer ``m`` against -h1 (Enatrim architecture, Block diagram). The mux passes the slicer that matches the other phase's last decision, and the latch holds that decision for the deserialiser and for the other phase's mux.
 
-The phase is hand-written SPICE (``spice/dfe_phase.sp``) over the leaf schematics, and carries estimated wire loads as capacitors to vss.
+The phase is hand-written SPICE (``spice/dfe_phase.sp``): the clock mux and the latch from their schematics around the drawn core (``dfe_core``: the two slicers with their DACs, the two pds and the mux, in ``spice/dfe_core.sp``). Every sign-off bench simulates the core's extracted layout (the Layout document). The nets from the clock mux and to the latch carry estimated wire loads as capacitors to vss.
 
 Connections
 -----------
@@ -114,12 +114,12 @@ A NOR latch (q = nor(r, qb), qb = nor(s, q)), which holds while both inputs rest
 Wire loads
 ----------
 
-The loads in ``spice/dfe_phase.sp`` assume 0.2 fF/µm and a 100 µm by 80 µm phase with the clock mux at the left edge, the two slicers stacked in the middle and the mux and latch at the right. The DACs are placed against their slicer, so the integrating nodes carry 2 fF each. The wire from q and qb to the other phase and the deserialiser is in the lane (``spice/rx_lane.sp``).
+The loads in ``spice/dfe_phase.sp`` assume 0.2 fF/µm, with the clock mux and the latch placed against the core's clock and output pins: 4 fF on clk_s and clk_late and 2 fF on yp and yn. Inside the core the extraction replaces the estimates that the phase carried before it was drawn (0.2 fF/µm in a 100 µm by 80 µm phase); the Layout document compares the two. The wire from q and qb to the other phase and the deserialiser is in the lane (``spice/rx_lane.sp``).
 
 Results
 -------
 
-Figures from the schematic with estimated wire loads. The phase testbench used the slicer, thdac, trimdac and clkmux schematics as netlisted at the time of the run, and those blocks were still being designed, so its figures must be taken again once they are final. The pd rows are made by ``make pd-flags``, which runs pd_flags and pd_select at the three corners.
+Figures from the schematic with the estimated wire loads of the phase before its core was drawn. The phase testbench used the slicer, thdac, trimdac and clkmux schematics as netlisted at the time of the run, and those blocks were still being designed, so its figures must be taken again once they are final. The pd rows are made by ``make pd-flags``, which runs pd_flags and pd_select at the three corners.
 
 .. list-table::
    :header-rows: 1
