@@ -49,6 +49,8 @@ The model's clock deck and the lane's input deck load the clock mux with this cl
 .. image:: plots/dfe_core_layout.png
    :alt: drawn DFE-phase core
 
+The picture is drawn from the built GDS by ``make layout-plot`` (``layout/plot.py``).
+
 Leaf cells
 ----------
 
