@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from enatrim import spice  # noqa: E402
+from enatrim import rst, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "clkbuf_phase.sp"
 TABLE = ROOT / "doc" / "tables" / "clkbuf-mismatch.rst"
@@ -37,17 +37,6 @@ def spread(values):
     mean = statistics.mean(values)
     sigma = statistics.stdev(values)
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
-
-
-def simple_table(header, rows):
-    columns = list(zip(header, *rows))
-    widths = [max(len(cell) for cell in column) for column in columns]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule]) + "\n"
 
 
 def main():
@@ -86,9 +75,9 @@ def main():
     if arguments.table:
         text = (f".. Written by benches/clkbuf_mismatch.py (make clkbuf-mismatch) from the schematic, "
                 f"{len(SEEDS)} mismatch seeds at {CORNER}.\n\n"
-                "Samples\n-------\n\n" + simple_table(header, rows) +
+                "Samples\n-------\n\n" + rst.simple_table(header, rows) +
                 "\nSpread\n------\n\n" +
-                simple_table(("Figure", "Mean", "Sigma", "Mean - 3 sigma", "Mean + 3 sigma", "Limit", "Result"),
+                rst.simple_table(("Figure", "Mean", "Sigma", "Mean - 3 sigma", "Mean + 3 sigma", "Limit", "Result"),
                              summary))
         TABLE.write_text(text)
     return 0 if all(verdicts) else 1

@@ -8,6 +8,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from enatrim import rst  # noqa: E402
+
 TABLE = ROOT / "doc" / "tables" / "lane-sampling-sweep.rst"
 CORNER = "typical"
 SLICERS = ("evenp", "evenm", "oddp", "oddm")
@@ -32,17 +36,6 @@ def command(run, rundir):
     return [sys.executable, str(ROOT / "benches" / "lane.py"), "--channel", channel, "--corner", CORNER,
             "--rundir", str(rundir / name), "--boost", str(boost), "--h1-code", str(h1_code),
             "--clock-delay-ps", str(delay), "--compare", str(compare), "--parameters", str(PARAMETERS)]
-
-
-def simple_table(header, rows):
-    columns = list(zip(header, *rows))
-    widths = [max(len(cell) for cell in column) for column in columns]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *[line(row) for row in rows], rule]) + "\n"
 
 
 def load(rundir, name):
@@ -72,7 +65,7 @@ def table(rundir):
     parts = [
         f".. Written by benches/lane_sweep.py (make lane-sweep) from the lane runs at {CORNER}.\n",
         "Runs\n----\n",
-        simple_table(header, rows),
+        rst.simple_table(header, rows),
     ]
     for name, *_ in RUNS:
         results = found[name]
@@ -82,7 +75,7 @@ def table(rundir):
                  f"{point['main_mv']:.1f}", f"{point['h1_mv']:.1f}"] for point in results["phase_scan"]]
         title = f"Scan of {name}"
         parts += [f"{title}\n{'-' * len(title)}\n",
-                  simple_table(["Delay (ps)", "Eye (mV)", "Main (mV)", "h1 (mV)"], scan)]
+                  rst.simple_table(["Delay (ps)", "Eye (mV)", "Main (mV)", "h1 (mV)"], scan)]
     return "\n".join(parts)
 
 

@@ -72,32 +72,20 @@ proc core_pin {name port} {
 }
 
 # wiring drawn so far, to refuse a short between two nets
-set risers {}
-set runs {}
+set claims {riser {} run {}}
 set clearance 0.65
 
-proc core_claim_riser {net x y1 y2} {
-    global risers clearance
-    foreach riser $risers {
-        lassign $riser other ox oy1 oy2
-        if {$other ne $net && abs($ox - $x) < $clearance
-                && min($y2, $oy2) > max($y1, $oy1) - $clearance} {
-            error "riser of $net at x $x, y $y1 to $y2 meets $other at x $ox, y $oy1 to $oy2"
+# a riser claims an x over a span of y, a run a y over a span of x
+proc core_claim {kind net at low high} {
+    global claims clearance
+    foreach claim [dict get $claims $kind] {
+        lassign $claim other other_at other_low other_high
+        if {$other ne $net && abs($other_at - $at) < $clearance
+                && min($high, $other_high) > max($low, $other_low) - $clearance} {
+            error "$kind of $net at $at, $low to $high meets $other at $other_at, $other_low to $other_high"
         }
     }
-    lappend risers [list $net $x $y1 $y2]
-}
-
-proc core_claim_run {net y x1 x2} {
-    global runs clearance
-    foreach run $runs {
-        lassign $run other oy ox1 ox2
-        if {$other ne $net && abs($oy - $y) < $clearance
-                && min($x2, $ox2) > max($x1, $ox1) - $clearance} {
-            error "run of $net at y $y, x $x1 to $x2 meets $other at y $oy, x $ox1 to $ox2"
-        }
-    }
-    lappend runs [list $net $y $x1 $x2]
+    dict lappend claims $kind [list $net $at $low $high]
 }
 
 # a net: one metal5 run at height y, and a metal4 riser with a via3 at each pin;
@@ -112,11 +100,11 @@ proc core_points {net y points {reach {}}} {
     }
     set left [expr {[tcl::mathfunc::min {*}$xs] - $h}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + $h}]
-    core_claim_run $net $y $left $right
+    core_claim run $net $y $left $right
     core_paint metal5 $left [expr {$y - $h}] $right [expr {$y + $h}]
     foreach point $points {
         lassign $point px py
-        core_claim_riser $net $px [expr {min($py, $y)}] [expr {max($py, $y)}]
+        core_claim riser $net $px [expr {min($py, $y)}] [expr {max($py, $y)}]
         core_paint metal4 [expr {$px - $h}] [expr {min($py, $y) - $h}] [expr {$px + $h}] [expr {max($py, $y) + $h}]
         core_paint via3 [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]
         core_paint via4 [expr {$px - $h}] [expr {$y - $h}] [expr {$px + $h}] [expr {$y + $h}]
@@ -139,7 +127,7 @@ proc core_net {net y pins {reach {}}} {
 proc core_port {label name port} {
     global cut
     lassign [core_pin $name $port] px py
-    core_claim_riser $label $px $py $py
+    core_claim riser $label $px $py $py
     load dfe_core
     set h [expr {$cut / 2 + 0.1}]
     core_paint metal4 [expr {$px - $h}] [expr {$py - $h}] [expr {$px + $h}] [expr {$py + $h}]
@@ -290,12 +278,12 @@ foreach name {xpdp xpdm xmux} {
     lappend channel_points {*}[core_strap $name vdd]
 }
 set start(vdd) [core_points vdd $track(vdd) $channel_points $spine_vdd]
-core_claim_riser vdd $spine_vdd $supply_run $supply_run_m
+core_claim riser vdd $spine_vdd $supply_run $supply_run_m
 core_paint metal4 [expr {$spine_vdd - 0.2}] [expr {$supply_run - 0.2}] [expr {$spine_vdd + 0.2}] [expr {$supply_run_m + 0.2}]
 
 # vss: metal3 bars on the row and pd straps, the mux on the channel's track, one spine further left
 set spine_vss -2.4
-core_claim_riser vss $spine_vss 0.0 $top
+core_claim riser vss $spine_vss 0.0 $top
 core_paint metal4 -3.0 0.0 -1.8 $top
 foreach bar [list [list 0.0 $width] \
                   [list [expr {$top - $strap}] $width] \
