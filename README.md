@@ -90,8 +90,9 @@ CI's wall time is therefore above the 45 minutes aimed at, and is listed.
 
 ## Building and testing
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is the verdict,
+The project needs ngspice, xschem, Magic, netgen, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with the
+packages in `requirements.txt`, a Python with KLayout's module named by `PYTHON_EXE`, and `signoff`, the project's
+sign-off tool. The last line of `signoff run` is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
@@ -99,7 +100,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, netlists the schematics, writes the channels and runs the typical long-channel lane in transistors, printing its errors, bits, eye, latency and energy and writing `doc/plots/eye_long_typical.png` |
-| `make test` | the same set-up, then `pytest` on the measurement code and `signoff run signoff/lane.toml`, and prints `signoff/pending` |
+| `make test` | the same set-up and the drawn core's layout, then `pytest` on the measurement code, `signoff run signoff/dfe_phase.toml` beside `signoff run signoff/lane.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs its Debian packages and calls `make test`. Other make targets run single benches and the
 longer sweeps outside CI:
@@ -111,7 +112,10 @@ longer sweeps outside CI:
 | `make logic` | the logic bench (cocotb on Icarus) and the reset test |
 | `make rtl-lint` | Yosys reads `rtl/` and synthesises it, failing on any latch |
 | `make offset CORNER=typical SEED=1` | one mismatch sample of the offset bench |
-| `make resolve CORNER=slow` | the 20 mV resolve bench on one DFE phase |
+| `make resolve CORNER=slow` | the 20 mV resolve bench on one DFE phase (schematic core) |
+| `make layout` | draws the DFE phase's core with Magic into `build/layout/dfe_core.gds` |
+| `make layout-loads`, `make layout-plot` | the core's extracted wire loads against the estimates, and `doc/plots/dfe_core_layout.png` |
+| `make build/gds/pd.gds`, `make pd-flags DRAWN=pd` | one leaf cell drawn alone, and the pd benches on its extraction |
 | `make pd-flags`, `make ctle-headroom`, `make clkbuf-phase`, `make dac-transfer-short`, `make trim-carry` | block benches at the three corners (slow and cold too for the CTLE) |
 | `make clkbuf-mismatch JOBS=3` | the clkbuf phase bench over ten mismatch seeds at typical, writing `doc/tables/clkbuf-mismatch.rst` |
 | `make crossed-corners` | every block bench at the crossed corners, writing `doc/crossed_corners.csv` |
@@ -123,10 +127,11 @@ longer sweeps outside CI:
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic a block |
-| `spice/` | the hand-written levels above the leaves (`dfe_phase`, `rx_lane`) with estimated wire loads |
+| `spice/` | the hand-written levels above the leaves (`dfe_core`, `dfe_phase`, `rx_lane`), with estimated wire loads outside the drawn core |
+| `layout/` | the Magic Tcl scripts of the drawn core (`dfe_core.tcl`) and of its leaf cells, the GDS marks Magic omits, the picture script |
 | `rtl/` | rx_logic in SystemVerilog |
 | `benches/` | ngspice block testbenches, the command benches of the sign-off run (`lane.py`, `model.py`, `logic.py`, `resolve.py`) and `offset.py` |
 | `enatrim/` | channel models, PRBS7 stimulus, the link model (`link.py`), measurement code and the ngspice runner |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`lane.toml`, `dfe_phase.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | the design review, block documents, design notes and plots |
 | `tests/` | pytest on the measurement code, channels, stimulus and model; `tests/cases/` holds the link model's typical parameter set, `tests/faults/` the planted faults |
