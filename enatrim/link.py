@@ -65,6 +65,10 @@ WINDOW_PERIODS = 3
 CLOCK_STEP = "2p"
 CLOCK_MAXIMUM_STEP = "10p"
 
+# codes change half a period into a window, clear of the clk_late edge that follows the
+# previous window's last clk_s edge by up to 0.6 ns on the drawn core's wire at slow
+CODE_CHANGE = PERIOD / 2
+
 # wire of clk_s and clk_late in the drawn core, extracted
 CORE_CLOCK_WIRE = 89e-15
 CORE_LATE_WIRE = 42e-15
@@ -413,7 +417,7 @@ def clock_deck(setup):
     stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + PERIOD
     changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(LATE_BITS)]}
     for window, (qsel, code, late) in enumerate(schedule):
-        at = start + window * WINDOW_PERIODS * PERIOD
+        at = start + window * WINDOW_PERIODS * PERIOD + CODE_CHANGE
         changes["qsel"].append((at, qsel))
         for bit in range(5):
             changes[f"cph{bit}"].append((at, (code >> bit) & 1))
