@@ -60,8 +60,10 @@ def threshold(steps, half, resolution, open_span):
     if not ones or not zeros:
         raise ValueError("the slicer never decided both ways, threshold outside the searched range")
 
+    # two passes may cross by less than the resolution where the slicer keeps a trace of
+    # its last decision; that is the threshold's own spread, a wider crossing is an error
     low, high = max(zeros), min(ones)
-    if low >= high:
+    if low - high > resolution:
         raise ValueError(f"decisions are not monotonic ({low * 1e3:.2f} mV decided 0, "
                          f"{high * 1e3:.2f} mV decided 1)")
     if high - low > resolution:

@@ -57,6 +57,19 @@ def test_threshold_undecided_near_counts_by_the_larger_output():
     assert threshold(steps, HALF, 1.5e-3, 2e-3) == pytest.approx(0.0, abs=1e-9)
 
 
+def test_threshold_passes_crossing_within_the_resolution_give_their_middle():
+    steps = steps_around(0.01, [0.0, 0.02, 0.0104, 0.0096])
+    steps += [Step(0, 0, 0.0098, HIGH, LOW), Step(0, 0, 0.0101, LOW, HIGH)]
+    assert threshold(steps, HALF, 1e-3, 2e-3) == pytest.approx(0.00995, abs=1e-9)
+
+
+def test_threshold_passes_crossing_by_more_than_the_resolution_fail():
+    steps = steps_around(0.01, [0.0, 0.02, 0.0104, 0.0096])
+    steps += [Step(0, 0, 0.0090, HIGH, LOW), Step(0, 0, 0.0101, LOW, HIGH)]
+    with pytest.raises(ValueError, match="not monotonic"):
+        threshold(steps, HALF, 1e-3, 2e-3)
+
+
 def test_threshold_swapped_outputs_are_not_monotonic():
     steps = [Step(0, 0, level, on, op) for _, _, level, op, on in steps_around(0.01, [0.0, 0.02, 0.009, 0.011])]
     with pytest.raises(ValueError):
