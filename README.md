@@ -19,36 +19,51 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
 
 ## Results
 
-The lane, model, offset, resolve and logic figures below come from the sign-off run in CI (`make test`, which
-runs `signoff run signoff/lane.toml`) of this design, where a row names no other command. Every lane figure
-comes from the whole receiver lane in transistors, with every leaf simulated from its schematic and the levels
-above carrying estimated wire loads (no layout is drawn yet). A PRBS7 run of 127 compared bits proves no low
-error rate, and ngspice's devices are silent in transient, so no error rate is claimed. Model figures are
-estimates from the link model with its parameters taken from block simulations at the same corner.
+The figures below come from the sign-off run in CI (`make test`, which runs `signoff run signoff/dfe_phase.toml`
+beside `signoff run signoff/lane.toml`) of the design with its DFE-phase core drawn, before its last two repairs,
+where a row names no other command. In that run the lane, model and offset benches stopped at the slow corner,
+because the link model's clock deck changed the late code while a late edge was still on its way on the drawn
+core's wire (`enatrim/link.py`, CODE_CHANGE, repaired since), so the slow column is empty for them; that repair
+and the one to the threshold reading below have not been through CI yet. Every lane, offset and resolve figure
+comes from transistors, with the DFE-phase core (slicers, DACs, pds and mux) simulated from its extracted layout
+(capacitance only) and every other block from its schematic with estimated wire loads. A PRBS7 run of 127
+compared bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is
+claimed. Model figures are estimates from the link model with its parameters taken from block simulations at the
+same corner.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 | 0 | 0 | schematic, trained codes, 127 bits compared after 16 settling bits |
-| PRBS7 errors, short channel | 0 | 0 | 0 | 0 | schematic, trained codes, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | 271.0 mV | 388.2 mV | 138.7 mV | schematic (the extracted DFE phase is not drawn yet) |
-| vertical eye at the slicer inputs, short channel (reported) | none | 503.0 mV | 534.6 mV | 478.6 mV | schematic |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.32 UI | 10.32 UI | 10.30 UI | schematic, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | 6.49 pJ/bit | (5.33 pJ/bit) | (8.27 pJ/bit) | schematic, long channel, judged at typical only |
-| model against transistors, long-channel eye | at most 20 % | 1.5 % | 2.3 % | 3.0 % | model and schematic, same bits, instants and thresholds |
-| peak-distortion eye, short channel, trained boost | at least 150 mV | 767.9 mV | 762.0 mV | 663.6 mV | model (`make model CORNER=...`) |
-| peak-distortion eye, long channel (reported) | none | 441.6 mV | 428.5 mV | 325.7 mV | model (`make model CORNER=...`) |
-| offset loop settling from +40 mV | at most 4000 word clocks | 1088 | 1214 | 1354 | model with the real logic under cocotb (`make model CORNER=...`) |
-| offset loop settling from -40 mV | at most 4000 word clocks | 1088 | 1228 | 1130 | model with the real logic under cocotb (`make model CORNER=...`) |
-| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits; the trims remove the step to within 10 mV at typical and fast, not at slow (see below) |
-| offset after trim, worst slicer, ten mismatch samples (before trim) | at most 10 mV | 1.62 (20.88) mV | 3.01 (20.25) mV | 2.67 (23.62) mV | schematic DFE phase at the codes the logic reaches on the model, the worst of ten samples at each corner |
-| 20 mV resolve time, clock to mux output | at most 700 ps | 417.4 ps | 587.0 ps | 301.6 ps | schematic DFE phase at the model's h1 code of each channel (the extracted phase is not drawn yet) |
+| PRBS7 errors, long channel | 0 | 0 | not run | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
+| PRBS7 errors, short channel | 0 | 0 | not run | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 261.2 mV | not run | 134.0 mV | extracted core |
+| vertical eye at the slicer inputs, short channel (reported) | none | 499.3 mV | not run | 472.1 mV | extracted core |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.31 UI | not run | 10.31 UI | extracted core, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 7.31 pJ/bit | not run | (9.22 pJ/bit) | extracted core, long channel, judged at typical only |
+| model against transistors, long-channel eye | at most 20 % | 0.6 % | not run | 0.4 % | model and extracted core, same bits, instants and thresholds |
+| peak-distortion eye, short channel, trained boost | at least 150 mV | 775.7 mV | not run | 670.6 mV | model (`make model CORNER=...`) |
+| peak-distortion eye, long channel (reported) | none | 442.2 mV | not run | 325.2 mV | model (`make model CORNER=...`) |
+| offset loop settling from +40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
+| offset loop settling from -40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
+| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | not run | 0 | model, 31968 bits |
+| offset after trim, worst slicer, ten mismatch samples (before trim) | at most 10 mV | 1.96 (31.89) mV | not run | 5.40 (25.62) mV, nine samples | extracted core at the codes the logic reaches on the model; at fast the first sample stopped on a threshold reading that the repair below now accepts |
+| 20 mV resolve time, clock to mux output | at most 700 ps | 472.9 ps | 683.5 ps | 339.7 ps | extracted core at the model's h1 code of each channel (lane configuration) |
+| 20 mV resolve time on the drawn block alone | at most 700 ps | 472.9 ps | 683.5 ps | 339.7 ps | extracted core (`signoff run signoff/dfe_phase.toml`: DRC, LVS and this row passed, SIGNOFF PASS) |
 | logic bench failures | 0 | 0 | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
 | outputs unknown after reset | 0 | 0 | | | RTL, Icarus (`make logic`) |
 | flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
 
+At fast the offset loop does not settle: the long channel's calibration residue is 67.4 mV at the best cph code
+(model), above the 30 mV that the trim range allows, so the logic flags all four slicers and leaves their trims
+at zero. The clock buffer's new first stage and the drawn core's clock load moved the calibration clock against
+the preamble crossing there. This is listed in `signoff/pending`.
+
+The drawn core is 20 567 µm² with 1669 fF of wiring (`signoff run signoff/dfe_phase.toml`); the Layout document
+(`doc/layout.rst`) compares its extracted wire loads with the estimates they replace (`make layout-loads`) and
+shows it (`doc/plots/dfe_core_layout.png`, `make layout-plot`).
+
 Every row that is not built or not met is listed with its reason in `signoff/pending`, which CI prints. The
 offset bench runs ten fixed mismatch samples at each corner: it measures both slicers' offsets by bisection on
-the schematic DFE phase, runs the logic's offset step on the link model with that sample's offsets and trim
+the DFE phase with its extracted core, runs the logic's offset step on the link model with that sample's offsets and trim
 transfer, and measures the offsets again at the codes reached. The block simulations of the link model hold no
 mismatch, so the model, lane, offset and resolve benches of one corner share them through the deck cache in
 `build/cache` (`enatrim/deckcache.py`) and simulate each deck once.
@@ -60,9 +75,10 @@ so that the short channel's thresholds lie far apart) and a vote filter that cou
 as up votes (against logic_bench). In the CI run each fault failed its row: settle_positive_words 4001, a
 delay_ps of 1000 (the wrong output rose), and 3 logic bench failures.
 
-In the model bench, tracking removes a 20 mV offset step to within 10 mV at typical and fast (residuals at most
-9.3 and 6.1 mV) with no bit error. At slow the trims hold and the step stays (residuals 19.9 to 22.2 mV), which
-is listed; no bit is lost there either.
+In the model bench of that run, tracking removes a 20 mV offset step to within 10 mV at typical (residuals at
+most 8.6 mV) with no bit error. At fast, where calibration left the trims at zero, it moves them but leaves
+residuals up to 15.6 mV, with no bit error; slow was not run. In the CI run before the core was drawn, the slow
+trims held and the step stayed, which is listed.
 
 The lane's codes come from training. Each lane bench first runs the block simulations of the link model at its
 corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
@@ -71,8 +87,8 @@ in the CI run:
 
 | Channel | Typical | Slow | Fast |
 |---|---|---|---|
-| long | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 627 ps | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 289 ps | boost 1, h1 0, trims 0 0 0 0, sampling phase 5420 ps, clock delay 42 ps |
-| short | boost 0, h1 0, trims 0 0 0 0 (flagged), sampling phase 1220 ps, clock delay 407 ps | boost 0, h1 0, trims 0 0 0 0, sampling phase 1380 ps, clock delay 229 ps | boost 0, h1 0, trims 0 0 0 0 (flagged), sampling phase 1200 ps, clock delay 622 ps |
+| long | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 595 ps | not run | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 23 ps |
+| short | boost 0, h1 0, trims 0 0 0 0, sampling phase 1220 ps, clock delay 375 ps | not run | boost 0, h1 0, trims 0 0 0 0, sampling phase 1200 ps, clock delay 583 ps |
 
 The link model's figures, its assumptions and its residue at the calibration clock are in `doc/link_model.rst`,
 the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
@@ -80,10 +96,11 @@ the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace o
 
 A lane command runs the block simulations of the link model (shared through the deck cache with the other
 benches of its corner), one training run under cocotb and the lane transient with its threshold search in the
-same session. In the CI run the long-channel lane at typical took 620 CPU seconds of block simulations (the decks
-that no other bench had run yet), 45 s of training and 1375 s for the lane session (160 UI of data after 48 UI of
-search), about 8.6 CPU seconds per UI of data on a machine loaded with eight benches at once
-(`doc/notes/lane-cpu-time.rst`). The thirty offset samples took 9390 CPU seconds beside the shared model decks.
+same session. In the CI run with the drawn core the long-channel lane at typical took 115 CPU seconds of block
+simulations (the decks that no other bench had run yet), 18 s of training and 2000 s for the lane session (160 UI
+of data after 48 UI of search), about 12.5 CPU seconds per UI of data on a machine loaded with eight benches at
+once, against 8.6 s on the schematic core (`doc/notes/lane-cpu-time.rst`). The nineteen offset samples that ran
+at typical and fast took 8938 CPU seconds beside the shared model decks.
 That CI run took 4555 s on 8 cores: 3388 s for the specification rows, whose six lane benches
 ended about 33 minutes after the start and whose offset samples took the rest, and 1136 s for the three faults.
 CI's wall time is therefore above the 45 minutes aimed at, and is listed.
