@@ -23,8 +23,9 @@ The figures below come from the sign-off run in CI (`make test`, which runs `sig
 beside `signoff run signoff/lane.toml`) of the design with its DFE-phase core drawn, before its last two repairs,
 where a row names no other command. In that run the lane, model and offset benches stopped at the slow corner,
 because the link model's clock deck changed the late code while a late edge was still on its way on the drawn
-core's wire (`enatrim/link.py`, CODE_CHANGE, repaired since), so the slow column is empty for them; that repair
-and the one to the threshold reading below have not been through CI yet. Every lane, offset and resolve figure
+core's wire (`enatrim/link.py`, CODE_CHANGE, repaired since), so the slow column is empty for them. With that
+repair the slow lane now stops at the first time step of its transient, whose cause was not found
+(`signoff/pending`). Neither repair, nor the one to the threshold reading below, has been through CI yet. Every lane, offset and resolve figure
 comes from transistors, with the DFE-phase core (slicers, DACs, pds and mux) simulated from its extracted layout
 (capacitance only) and every other block from its schematic with estimated wire loads. A PRBS7 run of 127
 compared bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is
@@ -68,12 +69,14 @@ transfer, and measures the offsets again at the codes reached. The block simulat
 mismatch, so the model, lane, offset and resolve benches of one corner share them through the deck cache in
 `build/cache` (`enatrim/deckcache.py`) and simulate each deck once.
 
-Three planted faults under `tests/faults/` are in `signoff/lane.toml`, each applied to a copy of the project by
-the sign-off run: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the mux
-select polarity swapped (against resolve_20mv, which runs the DFE phase at the model's h1 code of both channels,
-so that the short channel's thresholds lie far apart) and a vote filter that counts reads with both outputs fired
-as up votes (against logic_bench). In the CI run each fault failed its row: settle_positive_words 4001, a
-delay_ps of 1000 (the wrong output rose), and 3 logic bench failures.
+Four planted faults under `tests/faults/` are applied to a copy of the project by the sign-off runs. In
+`signoff/lane.toml`: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the sel
+and selb pair swapped on the core instance of the DFE phase (against resolve_20mv, run at the model's h1 code of
+both channels) and a vote filter that counts reads with both outputs fired as up votes (against logic_bench). In
+`signoff/dfe_phase.toml`: one via2 left out of the slicer's clock wiring in the layout script (against LVS). In
+the CI run with the drawn core the mux fault gave a delay_ps of 1000 (the wrong output rose), the vote fault 3
+logic bench failures and the layout fault an LVS mismatch (clk_s lost four tail gates). The trim DAC fault could
+catch nothing, because offset_settle_positive already failed at fast without it; it is listed.
 
 In the model bench of that run, tracking removes a 20 mV offset step to within 10 mV at typical (residuals at
 most 8.6 mV) with no bit error. At fast, where calibration left the trims at zero, it moves them but leaves
@@ -101,9 +104,9 @@ simulations (the decks that no other bench had run yet), 18 s of training and 20
 of data after 48 UI of search), about 12.5 CPU seconds per UI of data on a machine loaded with eight benches at
 once, against 8.6 s on the schematic core (`doc/notes/lane-cpu-time.rst`). The nineteen offset samples that ran
 at typical and fast took 8938 CPU seconds beside the shared model decks.
-That CI run took 4555 s on 8 cores: 3388 s for the specification rows, whose six lane benches
-ended about 33 minutes after the start and whose offset samples took the rest, and 1136 s for the three faults.
-CI's wall time is therefore above the 45 minutes aimed at, and is listed.
+The CI run with the drawn core took about 91 minutes on 8 cores (3849 s for the lane's specification rows, beside
+1195 s for the drawn core's configuration, and 1404 s for the lane's faults), with the slow lane, model and offset
+benches stopped early, so CI's wall time is above the 45 minutes aimed at, and is listed.
 
 ## Building and testing
 
