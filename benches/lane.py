@@ -249,8 +249,12 @@ def change_time(plan, position):
 
 
 def search_drive(plan, levels, resistance):
-    """PWL corners of the search current, held after the last level set and zero after the search."""
-    times, values = [0.0], [levels[plan[0][2][0], plan[0][3]]]
+    """PWL corners of the search current, held after the last level set and zero after the search.
+
+    The current steps in one clock edge after time zero: at slow the lane's operating point with
+    the first level already applied does not converge once the DFE core is drawn.
+    """
+    times, values = [0.0, CLOCK_EDGE], [0.0, levels[plan[0][2][0], plan[0][3]]]
     for position, (_, _, slicers, turn) in enumerate(plan):
         if not level_set(levels, slicers, turn):
             break

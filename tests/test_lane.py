@@ -115,6 +115,14 @@ def test_search_drive_holds_levels_then_returns_to_zero():
     assert np.interp(edges[-1][0] + lane.UI, times, currents) == 0.0
 
 
+def test_search_drive_starts_from_zero_for_the_operating_point():
+    edges = plan()
+    levels = {(slicer, 0): -0.3 for slicer in lane.SLICERS}
+    times, currents = lane.search_drive(edges, levels, RESISTANCE)
+    assert (times[0], currents[0]) == (0.0, 0.0)
+    assert np.interp(lane.CLOCK_EDGE, times, currents) == pytest.approx(-0.3 / (2 * RESISTANCE))
+
+
 def test_search_drive_holds_last_level_set():
     edges = plan()
     levels = {(slicer, 0): -0.3 for slicer in lane.SLICERS}

@@ -24,8 +24,9 @@ beside `signoff run signoff/lane.toml`) of the design with its DFE-phase core dr
 where a row names no other command. In that run the lane, model and offset benches stopped at the slow corner,
 because the link model's clock deck changed the late code while a late edge was still on its way on the drawn
 core's wire (`enatrim/link.py`, CODE_CHANGE, repaired since), so the slow column is empty for them. With that
-repair the slow lane now stops at the first time step of its transient, whose cause was not found
-(`signoff/pending`). Neither repair, nor the one to the threshold reading below, has been through CI yet. Every lane, offset and resolve figure
+repair the slow lane then stopped at the first time step of its transient, because its operating point did not
+converge with the threshold search's current applied from time zero; the current now steps in after it
+(`benches/lane.py`). None of these repairs, nor the one to the threshold reading below, has been through CI yet. Every lane, offset and resolve figure
 comes from transistors, with the DFE-phase core (slicers, DACs, pds and mux) simulated from its extracted layout
 (capacitance only) and every other block from its schematic with estimated wire loads. A PRBS7 run of 127
 compared bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is
