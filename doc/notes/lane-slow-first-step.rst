@@ -11,4 +11,4 @@ The lane session applies the threshold search's first level (here -476 µA betwe
 Fix
 ---
 
-The search current now starts at zero and steps to its first level one clock edge (83 ps) later (``search_drive`` in ``benches/lane.py``), long before the first search edge at about 5 ns. The lane deck from the failed run, with its current set this way, converges and runs its first 200 ps at slow. Those checks used copies of the lane deck that are not in the repository. The whole slow lane bench has not yet been run to the end with the fix.
+The search current now starts at zero and steps to its first level one clock edge (83 ps) later (``search_drive`` in ``benches/lane.py``), long before the first search edge at about 5 ns. The lane deck from the failed run, with its current set this way, converges and runs its first 200 ps at slow. Those checks used copies of the lane deck that are not in the repository. With the fix, ``signoff sim signoff/lane.toml lane_long --corner slow`` ran to the end with 0 errors in 127 bits and a 375.8 mV eye, and lane_short with 0 errors and a 528 mV eye. These runs have not yet been through CI.

@@ -26,7 +26,7 @@ because the link model's clock deck changed the late code while a late edge was 
 core's wire (`enatrim/link.py`, CODE_CHANGE, repaired since), so the slow column is empty for them. With that
 repair the slow lane then stopped at the first time step of its transient, because its operating point did not
 converge with the threshold search's current applied from time zero; the current now steps in after it
-(`benches/lane.py`). None of these repairs, nor the one to the threshold reading below, has been through CI yet. Every lane, offset and resolve figure
+(`benches/lane.py`), and the slow lane benches then passed when run alone (marked (a)). None of these repairs, nor the one to the threshold reading below, has been through CI yet. Every lane, offset and resolve figure
 comes from transistors, with the DFE-phase core (slicers, DACs, pds and mux) simulated from its extracted layout
 (capacitance only) and every other block from its schematic with estimated wire loads. A PRBS7 run of 127
 compared bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is
@@ -35,13 +35,13 @@ same corner.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 | not run | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
-| PRBS7 errors, short channel | 0 | 0 | not run | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | 261.2 mV | not run | 134.0 mV | extracted core |
-| vertical eye at the slicer inputs, short channel (reported) | none | 499.3 mV | not run | 472.1 mV | extracted core |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.31 UI | not run | 10.31 UI | extracted core, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | 7.31 pJ/bit | not run | (9.22 pJ/bit) | extracted core, long channel, judged at typical only |
-| model against transistors, long-channel eye | at most 20 % | 0.6 % | not run | 0.4 % | model and extracted core, same bits, instants and thresholds |
+| PRBS7 errors, long channel | 0 | 0 | 0 (a) | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
+| PRBS7 errors, short channel | 0 | 0 | 0 (a) | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 261.2 mV | 375.8 mV (a) | 134.0 mV | extracted core |
+| vertical eye at the slicer inputs, short channel (reported) | none | 499.3 mV | 528 mV (a) | 472.1 mV | extracted core |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.31 UI | 10.3 UI (a) | 10.31 UI | extracted core, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 7.31 pJ/bit | (6.02 pJ/bit) (a) | (9.22 pJ/bit) | extracted core, long channel, judged at typical only |
+| model against transistors, long-channel eye | at most 20 % | 0.6 % | 2.3 % (a) | 0.4 % | model and extracted core, same bits, instants and thresholds |
 | peak-distortion eye, short channel, trained boost | at least 150 mV | 775.7 mV | not run | 670.6 mV | model (`make model CORNER=...`) |
 | peak-distortion eye, long channel (reported) | none | 442.2 mV | not run | 325.2 mV | model (`make model CORNER=...`) |
 | offset loop settling from +40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
@@ -53,6 +53,9 @@ same corner.
 | logic bench failures | 0 | 0 | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
 | outputs unknown after reset | 0 | 0 | | | RTL, Icarus (`make logic`) |
 | flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
+
+(a) From `signoff sim signoff/lane.toml lane_long --corner slow` and the same for lane_short, run once after the
+repairs to the clock deck and the search current, with the extracted core; not yet through CI.
 
 At fast the offset loop does not settle: the long channel's calibration residue is 67.4 mV at the best cph code
 (model), above the 30 mV that the trim range allows, so the logic flags all four slicers and leaves their trims
