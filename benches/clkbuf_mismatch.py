@@ -26,7 +26,7 @@ DUTY_LIMIT_PCT = 2.0
 def sample(seed, rundir):
     body = DECK.read_text()
     deck = spice.assemble(body, spice.header(CORNER, seed), spice.netlists())
-    log = spice.run(deck, rundir / f"seed{seed}", minutes=40)
+    log = spice.run(deck, rundir / f"seed{seed}")
     found = spice.numbers(log, FIGURES)
     if found["meas_failed"] != 0:
         raise RuntimeError(f"seed {seed}: {found['meas_failed']:g} measurements failed in {rundir / f'seed{seed}'}")

@@ -215,7 +215,7 @@ def measure(measured, corner, short, rundir, logs_only=False):
         body, swept = deck(common_mode(corner), measured)
         text = "\n".join(body + control(codes, swept, measured)) + "\n"
         full = spice.assemble(text, spice.header(corner), spice.netlists())
-        log = spice.run(full, rundir, minutes=600)
+        log = spice.run(full, rundir)
     points = dac.parse_points(log, codes)
     figures = spice.numbers(log, ["undecided", "widened"])
     print(f"{measured} {corner}: {int(figures['undecided'])} decisions still open at the end of the run,"

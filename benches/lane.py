@@ -816,7 +816,7 @@ def run(setup, arguments):
     deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, ([0.0, stop], [0.0, 0.0]))
 
     # thresholds first, then the data in the same transient
-    session = spice.Session(deck, rundir / "lane", 60)
+    session = spice.Session(deck, rundir / "lane")
     try:
         session.send("set wr_singlescale", "set wr_vecnames")
         threshold, pauses = search_thresholds(session, plan, found["output_resistance"], stop, rundir / "lane")

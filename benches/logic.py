@@ -149,7 +149,8 @@ def plot_trace(training, path):
 
 
 def run_all(parameters, channel, rundir, cases):
-    """The cases in two groups and the training run, two cocotb processes at a time, each with its own build.
+    """The cases in two groups and the training run, each with its own build, one cocotb process at a time
+    unless ENATRIM_LINK_WORKERS allows more.
 
     Returns {case: passed} and the training result (an exception when it failed).
     """
@@ -173,7 +174,9 @@ def run_all(parameters, channel, rundir, cases):
             return error
 
     outcome = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    from enatrim import link
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=link.side_by_side()) as pool:
         jobs = [pool.submit(one, index) for index, group in enumerate(groups) if group]
         trained = pool.submit(training)
         for job in jobs:

@@ -68,8 +68,9 @@ def figures(parameters):
 
 def report(parameters, results):
     cost = parameters["cost"]
-    print(f"block simulations: {cost['cpu_s']:.0f} CPU s, {cost['wall_s']:.0f} s wall on {cost['workers']} workers, "
-          f"{len(cost.get('cached', []))} of {len(cost['parts'])} decks from the deck cache")
+    print(f"block simulations: {cost['cpu_s']:.0f} CPU s, {cost['wall_s']:.0f} s wall on {cost['workers']} workers")
+    for part, seconds in cost.get("deck_cpu_s", {}).items():
+        print(f"deck {part}: {seconds:.0f} CPU s")
     print(f"slicer offset {parameters['slicer']['offset_mv']:.2f} mV, "
           f"sensitivity {parameters['slicer']['sensitivity_mv']:.3g} mV")
     for name, entry in results["channels"].items():
@@ -123,7 +124,7 @@ def logic_runs(parameters, rundir):
         options = dict(runs[name])
         return name, logic.train(parameters, "long", options.pop("offsets_mv"), rundir / f"logic_{name}", **options)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=link.side_by_side()) as pool:
         done = dict(pool.map(one, ["step", "positive", "negative"]))
     figures = {}
     for name in ("positive", "negative"):

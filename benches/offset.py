@@ -249,8 +249,7 @@ def nominal_header(text):
     """The header with every library's mismatch section replaced by its corner section.
 
     The sign-off command's header takes the mismatch sections of the resistor, capacitor and
-    bipolar libraries too. The seed drives mismatch alone, so it is set to 1, and every sample
-    of a corner shares the model's decks with the model bench.
+    bipolar libraries too. The seed drives mismatch alone, so it is set to 1.
     """
     text = re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$", r"\1", text, flags=re.MULTILINE)
     return re.sub(r"^(\.option\s+seed\s*=\s*)\d+", r"\g<1>1", text, flags=re.MULTILINE | re.IGNORECASE)
@@ -416,11 +415,11 @@ def run(setup, arguments):
 
     # offsets and transfer in one session, which stays paused for the codes reached; the
     # model's decks run beside it when two workers are allowed, before it otherwise
-    workers = 2 if int(os.environ.get("ENATRIM_LINK_WORKERS", "2")) > 1 else 1
+    workers = 2 if link.side_by_side() > 1 else 1
     parameters = None
     if not arguments.trim and workers == 1:
         parameters = model_parameters(setup)
-    session = spice.Session(phase_deck(setup, data), rundir / "phase", minutes=90)
+    session = spice.Session(phase_deck(setup, data), rundir / "phase")
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
             model = pool.submit(model_parameters, setup) if not (arguments.trim or parameters) else None

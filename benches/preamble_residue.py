@@ -333,7 +333,7 @@ def clock_sweep(corner, delay, folder):
         ".endc",
         ".end",
     ]
-    spice.run(deck("Enatrim calibration clock sweep", corner, body), folder, minutes=20)
+    spice.run(deck("Enatrim calibration clock sweep", corner, body), folder)
     return clock_offsets(folder, corner)
 
 
@@ -388,7 +388,7 @@ def steady_run(corner, name, boost, pad_bench, slicers, delay, folder):
         ".end",
     ]
     spice.run(deck(f"Enatrim preamble residue, {name} channel", corner, body, channel_file(name)),
-              folder, minutes=20)
+              folder)
     record = measure.read_wrdata(pathlib.Path(folder) / "steady.txt", ["data", "clock_i", "clock_ib", "clock_cal"])
     return record, steady, start
 

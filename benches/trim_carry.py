@@ -177,7 +177,7 @@ def main():
     for corner in arguments.corner:
         text = deck(corner) + "\n" + "\n".join(control()) + "\n"
         log = spice.run(spice.assemble(text, spice.header(corner), spice.netlists()),
-                        pathlib.Path(arguments.rundir) / corner, minutes=300)
+                        pathlib.Path(arguments.rundir) / corner)
         figures = spice.numbers(log, ["threshold31_mv", "threshold32_mv", "lsb_mv", "runs", "wrong",
                                       "undecided", "worst_phase"])
         phases = re.findall(r"^phase\s+(\S+)\s+wrong\s+(\S+)", log, re.MULTILINE)

@@ -196,7 +196,7 @@ the offset flags, and both settle figures come out as 4001 word clocks (the slic
      - 4001
      - 63 and 63
 
-The run was repeated on the present tree at typical with the deck cache, which took the nine decks that hold no
-trim DAC from the clean tree's run and simulated the other three (920 CPU s). The clean tree gives 1088 word
+The run was repeated on the present tree at typical, with the nine decks that hold no trim DAC taken from the
+clean tree's run and the other three simulated (920 CPU s). The clean tree gives 1088 word
 clocks from both starts and trims 30 and -29, the copy with the fault 4001 from both, with every trim at 63 and
 -63 and every flag raised. The fault is entered in the sign-off configuration against the positive settle row.

@@ -47,15 +47,8 @@ of thresholds exactly at :math:`c \pm h_1`. On the typical set the long channel 
 at 5420 ps at boost code 2, where the whole set gives 5440 ps, and the lane's default phase
 (the best boost code's, 5420 ps) is the same either way.
 
-The decks hold no mismatch, so they are the same for every bench and sample of one corner.
-Each deck's results are kept in ``build/cache/decks`` under the hash of its text, the
-spiceinit, the project files it includes and the subcircuits its instances reach
-(``enatrim/deckcache.py``), and a later run of the same deck copies them instead of
-simulating. The kit's model files are taken by path. A changed subcircuit, a patched one
-included, changes the key of exactly the decks that use it. A deck that another process is
-running is held back while any other deck is free, and then waited for, so that the model,
-lane, offset and resolve benches of one corner simulate each deck once between them. Remove
-``build/cache`` to run every deck again.
+The decks hold no mismatch. Every bench simulates the decks it needs at its own corner and
+keeps them in its own run folder, and no bench reads the results of another.
 
 .. list-table::
    :header-rows: 1

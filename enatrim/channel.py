@@ -250,7 +250,7 @@ def write_subcircuits(folder):
     return paths
 
 
-def run_ngspice(deck, rundir, minutes=5):
+def run_ngspice(deck, rundir):
     """Run a deck of plain R, L, C and sources in its own folder on one thread."""
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -258,7 +258,6 @@ def run_ngspice(deck, rundir, minutes=5):
     (rundir / "deck.sp").write_text(deck)
     result = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True,
-        timeout=60 * minutes,
     )
     log = result.stdout + result.stderr
     (rundir / "ngspice.log").write_text(log)

@@ -40,7 +40,8 @@ NOT_CROSSED = {
     "pd_select": "pd_flags is the pd's shortest bench; the two-phase select deck runs at the locked corners (make pd-flags)",
 }
 
-MINUTES = {"term_powerup": 60, "clkbuf_phase": 40, "deser_word": 30}
+# the longest decks start first
+LONGEST_FIRST = ("term_powerup", "clkbuf_phase", "deser_word")
 
 # parameters that a deck leaves to its caller, as make passes them
 CALLER_PARAMETERS = {
@@ -214,7 +215,7 @@ def run_one(bench, crossing, rundir):
         settings = CALLER_PARAMETERS.get(bench, dict)()
         given = spice.parameters(f"{name}={value}" for name, value in settings.items())
         deck = spice.assemble(body, spice.header(crossing) + given, spice.netlists())
-        log = spice.run(deck, folder, minutes=MINUTES.get(bench, 20))
+        log = spice.run(deck, folder)
     except subprocess.TimeoutExpired:
         ran, completed = "timed out", False
     except (RuntimeError, OSError) as error:
@@ -261,7 +262,7 @@ def stale(row, carried):
 def jobs(benches, crossings):
     chosen = [(bench, crossing) for bench, listed in BENCHES.items() if bench in benches
               for crossing in listed if crossing in crossings]
-    return sorted(chosen, key=lambda job: (CROSSINGS.index(job[1]), -MINUTES.get(job[0], 0)))
+    return sorted(chosen, key=lambda job: (CROSSINGS.index(job[1]), LONGEST_FIRST.index(job[0]) if job[0] in LONGEST_FIRST else len(LONGEST_FIRST)))
 
 
 def read_table(path):

@@ -7,13 +7,12 @@ import os
 import pathlib
 import re
 import resource
-import threading
 import time as clock
 
 import numpy as np
 from scipy.special import erfc
 
-from enatrim import channel, deckcache, measure, prbs, spice
+from enatrim import channel, measure, prbs, spice
 
 UI = prbs.UNIT_INTERVAL
 UI_PS = UI * 1e12
@@ -690,50 +689,31 @@ def sensitivity_mv(overdrive_mv, decision_ps, window_ps=UI_PS):
 
 
 def run_decks(jobs, workers):
-    """Run (name, deck, folder) jobs side by side; returns logs by name and wall seconds.
+    """Run (name, deck, folder) jobs, workers of them side by side; returns logs, wall and CPU seconds by name."""
+    logs, walls, cpu = {}, {}, {}
 
-    A deck that another process is running is put back and taken up again once no other deck
-    is free, so that the benches of one corner share their decks instead of queueing on one.
-    """
-    logs, walls = {}, {}
-    pending = list(jobs)
-    guard = threading.Lock()
-
-    def take(job, wait):
+    def one(job):
         name, deck, folder = job
         began = clock.monotonic()
-        log = deckcache.run(deck, folder, minutes=20, wait=wait)
-        with guard:
-            logs[name], walls[name] = log, clock.monotonic() - began
-
-    def worker():
-        while True:
-            with guard:
-                waiting = list(pending)
-            if not waiting:
-                return
-            for job in waiting:
-                with guard:
-                    if job not in pending:
-                        continue
-                    pending.remove(job)
-                try:
-                    take(job, wait=False)
-                    break
-                except deckcache.Busy:
-                    with guard:
-                        pending.append(job)
-            else:
-                with guard:
-                    if not pending:
-                        return
-                    job = pending.pop(0)
-                take(job, wait=True)
+        logs[name], cpu[name] = spice.execute(deck, folder)
+        walls[name] = clock.monotonic() - began
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for future in [pool.submit(worker) for _ in range(workers)]:
+        for future in [pool.submit(one, job) for job in jobs]:
             future.result()
-    return logs, walls
+    return logs, walls, cpu
+
+
+def side_by_side():
+    """Processes a bench may run at once: 1 unless ENATRIM_LINK_WORKERS asks for more on a hand run.
+
+    The sign-off command runs benches side by side already, so each of them runs one
+    simulation at a time there.
+    """
+    text = os.environ.get("ENATRIM_LINK_WORKERS", "1")
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"ENATRIM_LINK_WORKERS must be a whole number from 1 up, not {text!r}")
+    return int(text)
 
 
 def analysis_seconds(log):
@@ -750,7 +730,7 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
     parts = decks_of(parts)
     rundir = pathlib.Path(rundir).absolute()
     rundir.mkdir(parents=True, exist_ok=True)
-    workers = workers or int(os.environ.get("ENATRIM_LINK_WORKERS", "2"))
+    workers = workers or side_by_side()
     channels = spice.ROOT / "build" / "channel"
     for name in CHANNELS:
         if not (channels / f"channel_{name}.sp").is_file():
@@ -764,7 +744,7 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
 
     pad_bench = None
     if any(part.startswith("front_") for part in parts):
-        log = deckcache.run(pad_deck(setup), rundir / "pad")
+        log = spice.run(pad_deck(setup), rundir / "pad")
         pad = spice.numbers(log, ["esd", "common"])
         pad_bench = PAD_CAPACITANCE - pad["esd"]
         if not 0 < pad_bench < PAD_CAPACITANCE:
@@ -783,12 +763,12 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
             _, name, boost = part.split("_")
             deck = front_deck(setup, name, int(boost), pad_bench)
         jobs.append((part, deck, rundir / part))
-    logs, walls = run_decks(jobs, workers)
+    logs, walls, deck_cpu = run_decks(jobs, workers)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cost = {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "parts": parts,
-            "cached": sorted(part for part in parts if (rundir / part / "cached_from").is_file())}
+            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "deck_cpu_s": deck_cpu,
+            "parts": parts}
     (rundir / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
     header_text = setup["header"].read_text()
     named = re.match(r"\*\s*(\S+)", header_text)

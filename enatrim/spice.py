@@ -111,26 +111,37 @@ def spiceinit():
     return (pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
 
 
-def run(deck, rundir, minutes=30, paused=False):
+def run(deck, rundir, paused=False):
     """Run one deck in its own folder on one thread; raise if ngspice fails.
 
     paused allows the messages that ngspice prints when a transient stops at a
     "stop when" condition, for decks that alter sources and resume.
+    """
+    return execute(deck, rundir, paused)[0]
+
+
+def execute(deck, rundir, paused=False):
+    """run, returning the log and the CPU seconds (user and system) of its ngspice process.
+
+    There is no time-out: a stalled deck ends on ngspice's own step and iteration limits.
     """
     rundir = pathlib.Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\n")
     (rundir / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT)
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=rundir, env=environment,
-        capture_output=True, text=True, timeout=60 * minutes,
-    )
-    log = result.stdout + result.stderr
+    with open(rundir / "ngspice.out", "w") as out, open(rundir / "ngspice.err", "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=rundir, env=environment,
+                                   stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (rundir / "ngspice.out").read_text() + (rundir / "ngspice.err").read_text()
+    (rundir / "ngspice.out").unlink()
+    (rundir / "ngspice.err").unlink()
     (rundir / "ngspice.log").write_text(log)
-    if result.returncode != 0 or failed(log, paused):
+    if process.returncode != 0 or failed(log, paused):
         raise RuntimeError(f"ngspice failed in {rundir}, see ngspice.log")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
 
 
 PAUSE_MESSAGES = (
@@ -175,7 +186,7 @@ class Session:
 
     PAUSE_LINES = ("doanalyses: pause requested", "simulation interrupted", "tran simulation interrupted")
 
-    def __init__(self, deck, rundir, minutes=30):
+    def __init__(self, deck, rundir):
         self.rundir = pathlib.Path(rundir)
         self.rundir.mkdir(parents=True, exist_ok=True)
         (self.rundir / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\n")
@@ -186,11 +197,10 @@ class Session:
             ["ngspice", "-p", "deck.sp"], cwd=self.rundir, env=dict(os.environ, PDK=KIT),
             stdin=subprocess.PIPE, stdout=self.log, stderr=subprocess.STDOUT, text=True,
         )
-        self.deadline = time.monotonic() + 60 * minutes
         self.batches = 0
 
     def send(self, *commands):
-        """Carry out the commands and wait for them; raise if ngspice stops or runs out of time."""
+        """Carry out the commands and wait for them; raise if ngspice stops."""
         self.batches += 1
         marker = self.rundir / f"done{self.batches}"
         text = "\n".join(commands) + f"\necho done > {marker.name}\n"
@@ -204,9 +214,6 @@ class Session:
         while not marker.exists():
             if self.process.poll() is not None:
                 raise RuntimeError(f"ngspice stopped in {self.rundir}, see ngspice.log")
-            if time.monotonic() > self.deadline:
-                self.process.kill()
-                raise RuntimeError(f"ngspice ran out of time in {self.rundir}")
             time.sleep(0.1)
         marker.unlink()
 
@@ -220,11 +227,7 @@ class Session:
     def close(self):
         """Quit ngspice and return its log; raise on any error that it reported."""
         if self.process.poll() is None:
-            try:
-                self.process.communicate("quit\n", timeout=120)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.wait()
+            self.process.communicate("quit\n")
         self.record.close()
         self.log.close()
         log = (self.rundir / "ngspice.log").read_text()

@@ -667,3 +667,19 @@ def test_transfer_table_mirrors_a_sign_without_codes_and_from_one_code():
 def test_transfer_table_refuses_garbled_transfers(entry):
     with pytest.raises(link.ParameterError):
         link.transfer_table(entry, 6)
+
+
+@pytest.mark.parametrize("text, count", [(None, 1), ("1", 1), ("3", 3)])
+def test_side_by_side_defaults_to_one(monkeypatch, text, count):
+    if text is None:
+        monkeypatch.delenv("ENATRIM_LINK_WORKERS", raising=False)
+    else:
+        monkeypatch.setenv("ENATRIM_LINK_WORKERS", text)
+    assert link.side_by_side() == count
+
+
+@pytest.mark.parametrize("text", ["0", "two", "", "-1"])
+def test_side_by_side_refuses_garbled_counts(monkeypatch, text):
+    monkeypatch.setenv("ENATRIM_LINK_WORKERS", text)
+    with pytest.raises(ValueError, match="ENATRIM_LINK_WORKERS"):
+        link.side_by_side()

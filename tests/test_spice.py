@@ -128,3 +128,28 @@ def test_caller_parameters_become_param_lines():
 def test_malformed_caller_parameters_raise(setting):
     with pytest.raises(ValueError):
         spice.parameters([setting])
+
+
+RC_DECK = """rc
+v1 in 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran {step} {stop}
+print v(out)[length(v(out)) - 1]
+.endc
+.end
+"""
+
+
+def test_execute_counts_the_cpu_of_its_ngspice(tmp_path):
+    _, short = spice.execute(RC_DECK.format(step="1n", stop="20n"), tmp_path / "short")
+    log, long = spice.execute(RC_DECK.format(step="1p", stop="2u"), tmp_path / "long")
+    assert "v(out)" in log.lower() or "length" in log.lower()
+    assert 0 <= short < long
+    assert (tmp_path / "long" / "ngspice.log").read_text() == log
+
+
+def test_execute_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        spice.execute("broken\nr1 a 0 nonsense\n.tran 1p 1n\n.end\n", tmp_path)

@@ -70,8 +70,7 @@ Every row that is not built or not met is listed with its reason in `signoff/pen
 offset bench runs ten fixed mismatch samples at each corner: it measures both slicers' offsets by bisection on
 the DFE phase with its extracted core, runs the logic's offset step on the link model with that sample's offsets and trim
 transfer, and measures the offsets again at the codes reached. The block simulations of the link model hold no
-mismatch, so the model, lane, offset and resolve benches of one corner share them through the deck cache in
-`build/cache` (`enatrim/deckcache.py`) and simulate each deck once.
+mismatch. Every bench simulates the decks it needs at its own corner and reads no other bench's results.
 
 Four planted faults under `tests/faults/` are applied to a copy of the project by the sign-off runs. In
 `signoff/lane.toml`: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the sel
@@ -101,8 +100,7 @@ The link model's figures, its assumptions and its residue at the calibration clo
 the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
 `doc/plots/training_trace.png` (`make training-trace`).
 
-A lane command runs the block simulations of the link model (shared through the deck cache with the other
-benches of its corner), one training run under cocotb and the lane transient with its threshold search in the
+A lane command runs the block simulations of the link model that its channel needs, one training run under cocotb and the lane transient with its threshold search in the
 same session. In the CI run with the drawn core the long-channel lane at typical took 115 CPU seconds of block
 simulations (the decks that no other bench had run yet), 18 s of training and 2000 s for the lane session (160 UI
 of data after 48 UI of search), about 12.5 CPU seconds per UI of data on a machine loaded with eight benches at
