@@ -752,7 +752,7 @@ def trained_codes(setup, name, arguments):
         parameters = link.load_parameters(arguments.parameters)
     else:
         parameters = link.measure_parameters(setup["header"], setup["netlists"], rundir / "blocks",
-                                             corner=setup["corner"])
+                                             corner=setup["corner"], parts=link.lane_parts(name))
     link.save_parameters(parameters, rundir / "link_parameters.json")
     measured = user_seconds()
 

@@ -221,6 +221,55 @@ def slicer_copy(index, threshold_code=0, trim_code=0):
     ]
 
 
+NODESET = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def operating_point_deck(deck):
+    """The deck's circuit with a control section that saves its operating point to nodes.ic."""
+    circuit = deck[:deck.index("\n.control\n")]
+    return circuit + "\n.control\nop\nwrnodev nodes.ic\n.endc\n.end\n"
+
+
+def nodesets(path):
+    """.nodeset lines from the node voltages that wrnodev saved; raise on a missing or garbled file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no saved operating point {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if not raw.strip() or raw.startswith("*"):
+            continue
+        match = NODESET.match(raw.strip())
+        if not match:
+            raise RuntimeError(f"unreadable line {raw!r} in {path}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise RuntimeError(f"node {match.group(1)} has no finite voltage in {path}")
+        lines.append(f".nodeset v({match.group(1)})={value:.6g}")
+    if not lines:
+        raise RuntimeError(f"no node voltages in {path}")
+    return lines
+
+
+class GuidedDeck:
+    """A deck whose every operating point starts from node guesses.
+
+    ngspice recomputes the operating point at the start of each transient, which is about half
+    the cost of a bisection step. The guesses are the operating point of the same circuit,
+    solved once in a deck of its own, and the solution each transient finds is unchanged.
+    """
+
+    def __init__(self, deck):
+        self.deck = deck
+
+    def __call__(self, folder):
+        folder = pathlib.Path(folder)
+        _, seconds = spice.execute(operating_point_deck(self.deck), folder / "operating_point")
+        guesses = nodesets(folder / "operating_point" / "nodes.ic")
+        start = self.deck.index("\n.control\n")
+        return self.deck[:start] + "\n" + "\n".join(guesses) + self.deck[start:], seconds
+
+
 def slicer_bench(setup, title, copies):
     """Common part of the slicer decks: the ctle that sets common mode and source resistance."""
     period = PERIOD * 1e9
@@ -408,7 +457,66 @@ def clock_pair(first=0.2e-9):
     return sources
 
 
-def clock_deck(setup):
+def subckt_lines(paths, name):
+    """The logical lines of the first definition of a subcircuit in the files, .subckt to .ends."""
+    for path in paths:
+        lines, inside = [], False
+        for raw in pathlib.Path(path).read_text().splitlines():
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                inside = True
+            if inside:
+                lines.append(line)
+                if words[0].lower() == ".ends":
+                    return lines
+    raise RuntimeError(f"no subcircuit {name} in {', '.join(map(str, paths))}")
+
+
+def pd_clock_load(paths):
+    """The pd's clk_late input alone: its clock inverter and every transistor that clk_late or
+    the inverter's output gates, as subcircuit pd_clock_load (clk_late vdd vss).
+
+    Every other drain and source is tied to the device's bulk, where the clock deck's pd rests
+    (op, on, track and sel low, cal high). Four whole pds as clk_late's load held 428 of the
+    clock deck's 610 transistors.
+    """
+    lines = subckt_lines(paths, "pd")
+    pins = lines[0].split()[2:]
+    clock, vdd, vss = pins[2], pins[-2], pins[-1]
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0].lower() != "x" or len(words) < 6 or "mos" not in words[5]:
+            raise RuntimeError(f"pd line {line!r} is not a transistor, so its clock load is unknown")
+        devices.append(words)
+
+    # the clock inverter's output: the drain of a pmos and an nmos on clk_late, each from a rail
+    driven = {kind: {words[1] for words in devices if words[2] == clock and kind in words[5] and words[3] in (vdd, vss)}
+              for kind in ("pmos", "nmos")}
+    gates = {clock} | (driven["pmos"] & driven["nmos"])
+    body = [".subckt pd_clock_load clk_late vdd vss"]
+    for words in devices:
+        if words[2] not in gates:
+            continue
+        bulk = words[4]
+        nets = [net if net in gates | {vdd, vss} else bulk for net in (words[1], words[3])]
+        rename = {clock: "clk_late", vdd: "vdd", vss: "vss"}
+        body.append(" ".join([words[0], rename.get(nets[0], nets[0]), rename.get(words[2], words[2]),
+                              rename.get(nets[1], nets[1]), rename.get(bulk, bulk), *words[5:]]))
+    body.append(".ends")
+    if len(body) < 4:
+        raise RuntimeError("the pd has no transistor on clk_late")
+    return body
+
+
+def clock_deck(setup, pd_load="gates"):
+    """The clock deck with the pd's clock input (pd_load "gates") or four whole pds ("pd") on clk_late."""
     schedule = clock_schedule()
     start = CLOCK_SETTLE
 
@@ -460,10 +568,16 @@ def clock_deck(setup):
             f"xpre_{phase} vdd s_{phase} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8",
             f"xdac_{phase} 0 s_{phase} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=8",
             f"cws_{phase} s_{phase} 0 {CORE_CLOCK_WIRE:g}",
-            f"xpda_{phase} 0 0 late_{phase} vdd 0 0 0 upa_{phase} dna_{phase} lua_{phase} lda_{phase} vdd 0 pd",
-            f"xpdb_{phase} 0 0 late_{phase} vdd 0 0 0 upb_{phase} dnb_{phase} lub_{phase} ldb_{phase} vdd 0 pd",
             f"cwl_{phase} late_{phase} 0 {CORE_LATE_WIRE:g}",
         ]
+        for pd in ("a", "b"):
+            if pd_load == "pd":
+                lines.append(f"xpd{pd}_{phase} 0 0 late_{phase} vdd 0 0 0 up{pd}_{phase} dn{pd}_{phase} "
+                             f"lu{pd}_{phase} ld{pd}_{phase} vdd 0 pd")
+            else:
+                lines.append(f"xpd{pd}_{phase} late_{phase} vdd 0 pd_clock_load")
+    if pd_load != "pd":
+        lines += pd_clock_load([*setup["netlists"], spice.ROOT / "build" / "netlist" / "pd.spice"])
     lines += [
         ".control",
         "set wr_singlescale",
@@ -689,13 +803,21 @@ def sensitivity_mv(overdrive_mv, decision_ps, window_ps=UI_PS):
 
 
 def run_decks(jobs, workers):
-    """Run (name, deck, folder) jobs, workers of them side by side; returns logs, wall and CPU seconds by name."""
+    """Run (name, deck, folder) jobs, workers of them side by side; returns logs, wall and CPU seconds by name.
+
+    A deck may be a callable that prepares the text in its folder and returns it with the CPU
+    seconds it spent.
+    """
     logs, walls, cpu = {}, {}, {}
 
     def one(job):
         name, deck, folder = job
         began = clock.monotonic()
-        logs[name], cpu[name] = spice.execute(deck, folder)
+        before = 0.0
+        if callable(deck):
+            deck, before = deck(folder)
+        logs[name], seconds = spice.execute(deck, folder)
+        cpu[name] = before + seconds
         walls[name] = clock.monotonic() - began
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -756,9 +878,9 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
         if part == "clocks":
             deck = clock_deck(setup)
         elif part in copies:
-            deck = transfer_deck(setup, copies[part])
+            deck = GuidedDeck(transfer_deck(setup, copies[part]))
         elif part == "decision":
-            deck = decision_deck(setup)
+            deck = GuidedDeck(decision_deck(setup))
         else:
             _, name, boost = part.split("_")
             deck = front_deck(setup, name, int(boost), pad_bench)
@@ -1167,6 +1289,11 @@ def measured_boosts(parameters, name):
 def h1_parts(channel):
     """The parts that model_h1_code reads for one channel."""
     return (*[front_part(channel, boost) for boost in range(BOOSTS)], "threshold_dac", "decision")
+
+
+def lane_parts(channel):
+    """The parts that a training run on one channel reads: that channel's front ends and every other deck."""
+    return tuple(part for part in PARTS if not part.startswith("front_") or part.startswith(f"front_{channel}_"))
 
 
 def model_h1_code(parameters, channel):

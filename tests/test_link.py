@@ -683,3 +683,11 @@ def test_side_by_side_refuses_garbled_counts(monkeypatch, text):
     monkeypatch.setenv("ENATRIM_LINK_WORKERS", text)
     with pytest.raises(ValueError, match="ENATRIM_LINK_WORKERS"):
         link.side_by_side()
+
+
+def test_lane_parts_hold_their_own_channel_only():
+    long = link.lane_parts("long")
+    assert {"clocks", "threshold_dac", "trim_dac", "decision"} <= set(long)
+    assert [part for part in long if part.startswith("front_")] == [f"front_long_{boost}" for boost in range(4)]
+    assert not any(part.startswith("front_long") for part in link.lane_parts("short"))
+    assert link.decks_of(long) == list(long)
