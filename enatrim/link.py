@@ -51,8 +51,10 @@ SLICER_FIRST_EDGE = 0.1e-9
 OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
 OFFSET_STEPS = 12
 OFFSET_BRACKET = 0.1
-TRANSFER_STEPS = 11
-TRANSFER_BRACKET = 0.4
+# each code's bracket is centred where the codes below it point, and 7 steps over +-25 mV
+# give the 0.39 mV that 11 steps over +-400 mV gave
+TRANSFER_STEPS = 7
+TRANSFER_BRACKET = 0.025
 THRESHOLD_CODES = (1, 2, 4, 8, 16, 31)
 TRIM_CODES = (1, 2, 4, 8, 16, 32, 63)
 BISECTION_STEP = "10p"
@@ -201,9 +203,22 @@ def signed_pins(code, width):
     return names + ["vdd" if code < 0 else "0"]
 
 
-def slicer_copy(index, threshold_code=0, trim_code=0):
+def walking_pins(index, width):
+    """Code pins of a copy's walking DAC, each from a source that the deck alters, and those sources."""
+    pins = [f"code_{index}_{bit}" for bit in range(width)] + [f"code_{index}_sign"]
+    return pins, [f"v{pin} {pin} 0 dc 0" for pin in pins]
+
+
+def slicer_copy(index, threshold_code=0, trim_code=0, walking=None):
+    """One slicer copy; walking names the DAC ("threshold_dac" or "trim_dac") whose code pins
+    the deck sets, the other DAC staying at its code."""
     k = f"_{index}"
-    return [
+    threshold_pins, trim_pins, sources = signed_pins(threshold_code, 5), signed_pins(trim_code, 6), []
+    if walking == "threshold_dac":
+        threshold_pins, sources = walking_pins(index, 5)
+    elif walking == "trim_dac":
+        trim_pins, sources = walking_pins(index, 6)
+    return [*sources,
         f"vsp{k} sp{k} 0 dc 0.9",
         f"vsn{k} sn{k} 0 dc 0.9",
         f"rsp{k} sp{k} inp{k} 350",
@@ -212,9 +227,9 @@ def slicer_copy(index, threshold_code=0, trim_code=0):
         f"cwn{k} inn{k} 0 8f",
         f"rclk{k} clksrc clk{k} {SLICER_CLOCK_RESISTANCE:g}",
         f"xslicer{k} inp{k} inn{k} clk{k} op{k} on{k} thp{k} thn{k} trp{k} trn{k} vdd 0 slicer",
-        spice.continued([f"xthdac{k}", *signed_pins(threshold_code, 5), f"clk{k}", "nbias_dac",
+        spice.continued([f"xthdac{k}", *threshold_pins, f"clk{k}", "nbias_dac",
                          f"thn{k}", f"thp{k}", "vdd", "0", "thdac"]),
-        spice.continued([f"xtrim{k}", *signed_pins(trim_code, 6), f"clk{k}", "nbias_dac",
+        spice.continued([f"xtrim{k}", *trim_pins, f"clk{k}", "nbias_dac",
                          f"trp{k}", f"trn{k}", "vdd", "0", "trimdac"]),
         f"xloadp{k} op{k} vdd 0 rzload",
         f"xloadn{k} on{k} vdd 0 rzload",
@@ -270,7 +285,7 @@ class GuidedDeck:
         return self.deck[:start] + "\n" + "\n".join(guesses) + self.deck[start:], seconds
 
 
-def slicer_bench(setup, title, copies):
+def slicer_bench(setup, title, copies, walking=None):
     """Common part of the slicer decks: the ctle that sets common mode and source resistance."""
     period = PERIOD * 1e9
     high = (UI - SLICER_CLOCK_EDGE) * 1e9
@@ -291,7 +306,7 @@ def slicer_bench(setup, title, copies):
         *RZ_LOAD,
     ]
     for index, (threshold_code, trim_code) in enumerate(copies):
-        lines += slicer_copy(index, threshold_code, trim_code)
+        lines += slicer_copy(index, threshold_code, trim_code, walking)
     lines += [
         ".control",
         "let cm = 0",
@@ -350,9 +365,16 @@ def bisection(count, steps, bracket):
     lines = [
         f"let low = 0 * vector({max(count, 2)}) - {bracket}",
         f"let high = 0 * vector({max(count, 2)}) + {bracket}",
-        "let step = 0",
-        f"while step lt {steps}",
+        *bisection_loop(count, steps),
+        *[f"let threshold{index} = 500 * (low[{index}] + high[{index}])" for index in range(count)],
     ]
+    return declarations, lines
+
+
+def bisection_loop(count, steps):
+    """The steps of a bisection from the brackets in vectors low and high."""
+    edge, stop = evaluation()
+    lines = ["let step = 0", f"while step lt {steps}"]
     for index in range(count):
         lines += [f"  let m{index} = (low[{index}] + high[{index}]) / 2", *drive(index, f"m{index}")]
     lines += [f"  tran {BISECTION_STEP} {stop:.4g}n"]
@@ -370,15 +392,40 @@ def bisection(count, steps, bracket):
             "  end",
         ]
     lines += ["  let step = step + 1", "end"]
-    lines += [f"let threshold{index} = 500 * (low[{index}] + high[{index}])" for index in range(count)]
-    return declarations, lines
+    return lines
 
 
-def transfer_deck(setup, copies):
-    lines = slicer_bench(setup, "Enatrim link, threshold and trim dac transfer", copies)
-    declarations, loop = bisection(len(copies), TRANSFER_STEPS, TRANSFER_BRACKET)
-    lines += declarations + common_mode_steps(len(copies)) + loop
-    lines += [f"print threshold{index}" for index in range(len(copies))]
+def transfer_deck(setup, part):
+    """Two slicer copies that walk one DAC's codes upward, copy 0 the positive codes and copy 1
+    the negative ones. Each code is bisected in a bracket centred on the line from the copy's
+    code 0 through the code below it.
+    """
+    width, codes = TRANSFER_WALKS[part]
+    lines = slicer_bench(setup, "Enatrim link, threshold and trim dac transfer", [(0, 0), (0, 0)], walking=part)
+    declarations, _ = bisection(2, TRANSFER_STEPS, TRANSFER_BRACKET)
+    names = [f"{index}_{code}" for index in range(2) for code in codes]
+    lines += declarations + ["let supply = 0", "let centre = 0"]
+    lines += [f"let {kind}{name} = 0" for kind in ("threshold", "centre") for name in names]
+    lines += common_mode_steps(2) + ["let supply = 2 * half"]
+    for stage, code in enumerate(codes):
+        for index, sign in enumerate((1, -1)):
+            levels = [(code >> bit) & 1 for bit in range(width)] + [int(sign < 0 and code > 0)]
+            pins = [f"code_{index}_{bit}" for bit in range(width)] + [f"code_{index}_sign"]
+            lines += [f"alter @v{pin}[dc] = {'$&supply' if level else '0'}" for pin, level in zip(pins, levels)]
+            zero = f"threshold{index}_0"
+            if stage == 0:
+                lines.append("let centre = 0")
+            elif stage == 1:
+                lines.append(f"let centre = {zero} / 1000")
+            else:
+                below = f"threshold{index}_{codes[stage - 1]}"
+                lines.append(f"let centre = ({zero} + ({below} - {zero}) * {code / codes[stage - 1]:.6g}) / 1000")
+            lines += [f"let low[{index}] = centre - {TRANSFER_BRACKET}",
+                      f"let high[{index}] = centre + {TRANSFER_BRACKET}",
+                      f"let centre{index}_{code} = 1000 * centre"]
+        lines += bisection_loop(2, TRANSFER_STEPS)
+        lines += [f"let threshold{index}_{code} = 500 * (low[{index}] + high[{index}])" for index in range(2)]
+    lines += [f"print threshold{name} centre{name}" for name in names]
     lines += ["print both", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -391,28 +438,21 @@ def decision_deck(setup):
              for case in range(len(OVERDRIVES_MV)) for sign in (1, -1)]
     declarations, loop = bisection(1, OFFSET_STEPS, OFFSET_BRACKET)
     lines += declarations
-    lines += ["let value = 0", "let window = 0", "let clockrise = 0", "let fired = 0", "let wrong = 0"]
-    lines += [f"let {name} = 0" for name in names]
-    lines += [f"let wrong_{name} = 0" for name in names]
+    lines += ["let value = 0", "set wr_singlescale", "set wr_vecnames"]
     lines += common_mode_steps(1) + loop
     for case, overdrive in enumerate(OVERDRIVES_MV):
         for sign in (1, -1):
             name = f"{'positive' if sign > 0 else 'negative'}{case}"
-            own, other = ("op_0", "on_0") if sign > 0 else ("on_0", "op_0")
             lines += [
                 f"let value = threshold0 / 1000 + {sign * overdrive * 1e-3:.6g}",
                 *drive(0, "value"),
-                f"tran 2p {stop:.4g}n",
-                f"let window = (time gt {edge - 0.05:.4g}e-9) * (time lt {stop:.4g}e-9)",
-                "let clockrise = vecmin(time + 1 - (v(clk_0) gt half) * window)",
-                f"let fired = vecmin(time + 1 - (v({own}) gt half) * window)",
-                f"let wrong = vecmax(v({other}) * window)",
-                f"let {name} = 1e12 * (fired - clockrise)",
-                f"let wrong_{name} = wrong",
+                f"tran {BISECTION_STEP} {stop:.4g}n",
+                "let clock = v(clk_0)",
+                "let outp = v(op_0)",
+                "let outn = v(on_0)",
+                f"wrdata {name}.txt clock outp outn",
             ]
-    lines += ["print threshold0"]
-    lines += [f"print {name} wrong_{name}" for name in names]
-    lines += ["print both", "rusage time", ".endc", ".end"]
+    lines += ["print threshold0", "print both", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -728,11 +768,7 @@ def header_path(header, rundir):
     return path.absolute()
 
 
-def transfer_copies():
-    """Slicer copies of the threshold DAC deck and of the trim DAC deck, code 0 first in each."""
-    threshold = [(sign * code, 0) for code in THRESHOLD_CODES for sign in (1, -1)]
-    trim = [(0, sign * code) for code in TRIM_CODES for sign in (1, -1)]
-    return {"threshold_dac": [(0, 0)] + threshold, "trim_dac": [(0, 0)] + trim}
+TRANSFER_WALKS = {"threshold_dac": (5, (0, *THRESHOLD_CODES)), "trim_dac": (6, (0, *TRIM_CODES))}
 
 
 def front_part(name, boost):
@@ -747,35 +783,57 @@ def decks_of(parts):
     return [part for part in PARTS if part in parts]
 
 
-def transfer_figures(log, copies):
-    names = [f"threshold{index}" for index in range(len(copies))]
+def transfer_figures(log, part):
+    """(signed code, shift in mV from the same copy's code 0) of every code but 0 that the deck walked."""
+    _, codes = TRANSFER_WALKS[part]
+    names = [f"{kind}{index}_{code}" for kind in ("threshold", "centre") for index in range(2) for code in codes]
     found = spice.numbers(log, names + ["both"])
     if found["both"] > 0:
         raise RuntimeError("a slicer fired both outputs in the dac transfer")
     edge = TRANSFER_BRACKET * 1e3 * (1 - 2.0 ** (1 - TRANSFER_STEPS))
-    if any(abs(found[name]) >= edge for name in names):
-        raise RuntimeError("a dac transfer reached the end of the bisection range")
-    zero = found["threshold0"]
-    return [(threshold_code, trim_code, found[name] - zero)
-            for (threshold_code, trim_code), name in zip(copies[1:], names[1:])]
+    for index in range(2):
+        for code in codes:
+            if abs(found[f"threshold{index}_{code}"] - found[f"centre{index}_{code}"]) >= edge:
+                raise RuntimeError(f"the {part} transfer at code {code * (1 - 2 * index)} reached the end of its bracket")
+    return [(sign * code, found[f"threshold{index}_{code}"] - found[f"threshold{index}_0"])
+            for index, sign in enumerate((1, -1)) for code in codes[1:]]
 
 
-def decision_figures(log):
-    names = []
-    for case in range(len(OVERDRIVES_MV)):
-        for sign in ("positive", "negative"):
-            names += [f"{sign}{case}", f"wrong_{sign}{case}"]
-    found = spice.numbers(log, ["threshold0", "half", "both", "cm", "rout"] + names)
+def decision_ps(record, sign, half):
+    """Clock at half supply to the firing output at half supply (ps), both interpolated, in the
+    evaluation's window; infinite where the wrong output reached half supply or the right one never did."""
+    edge, stop = evaluation()
+    start, stop = (edge - 0.05) * 1e-9, stop * 1e-9
+    time = record["time"]
+    own, other = (record["outp"], record["outn"]) if sign > 0 else (record["outn"], record["outp"])
+    inside = (time > start) & (time < stop)
+    if not np.any(inside):
+        raise RuntimeError("the decision record does not cover the evaluation")
+    clock = measure.crossings(time, record["clock"], half, "rise")
+    clock = clock[(clock > start) & (clock < stop)]
+    if clock.size == 0:
+        raise RuntimeError("the slicer clock did not rise in the evaluation")
+    fired = measure.crossings(time, own, half, "rise")
+    fired = fired[(fired > start) & (fired < stop)]
+    if fired.size == 0 or np.max(other[inside]) > half:
+        return math.inf
+    return float(fired[0] - clock[0]) * 1e12
+
+
+def decision_figures(log, folder):
+    found = spice.numbers(log, ["threshold0", "half", "both", "cm", "rout"])
     if found["both"] > 0:
         raise RuntimeError("the slicer fired both outputs in the offset search")
     decision = []
     for case in range(len(OVERDRIVES_MV)):
         worst = 0.0
-        for sign in ("positive", "negative"):
-            delay = found[f"{sign}{case}"]
-            if found[f"wrong_{sign}{case}"] > found["half"] or delay > 1e9:
-                delay = math.inf
-            worst = max(worst, delay)
+        for sign, polarity in ((1, "positive"), (-1, "negative")):
+            path = pathlib.Path(folder) / f"{polarity}{case}.txt"
+            try:
+                record = measure.read_wrdata(path, ["clock", "outp", "outn"])
+            except ValueError as error:
+                raise RuntimeError(f"no decision record {path}: {error}") from error
+            worst = max(worst, decision_ps(record, sign, found["half"]))
         decision.append(worst)
     return {"offset_mv": found["threshold0"], "decision_ps": decision,
             "common_mode_v": found["cm"], "source_ohm": found["rout"]}
@@ -872,13 +930,12 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
         if not 0 < pad_bench < PAD_CAPACITANCE:
             raise RuntimeError(f"rx_esd capacitance {pad['esd']:.3g} F leaves no bench capacitor")
 
-    copies = transfer_copies()
     jobs = []
     for part in parts:
         if part == "clocks":
             deck = clock_deck(setup)
-        elif part in copies:
-            deck = GuidedDeck(transfer_deck(setup, copies[part]))
+        elif part in TRANSFER_WALKS:
+            deck = GuidedDeck(transfer_deck(setup, part))
         elif part == "decision":
             deck = GuidedDeck(decision_deck(setup))
         else:
@@ -935,17 +992,17 @@ def read_parameters(rundir, corner):
 
     # slicer and dacs
     if "decision" in parts:
-        slicer = decision_figures(logs.get("decision", ""))
+        slicer = decision_figures(logs.get("decision", ""), rundir / "decision")
         slicer["overdrive_mv"] = list(OVERDRIVES_MV)
         slicer["sensitivity_mv"] = sensitivity_mv(OVERDRIVES_MV, slicer["decision_ps"])
         slicer["decision_ps"] = [value if math.isfinite(value) else None for value in slicer["decision_ps"]]
         parameters["slicer"] = slicer
-    for part, copies in transfer_copies().items():
+    for part in TRANSFER_WALKS:
         if part not in parts:
             continue
         table = {"codes": [0], "shift_mv": [0.0]}
-        for threshold_code, trim_code, shift in transfer_figures(logs.get(part, ""), copies):
-            table["codes"].append(threshold_code or trim_code)
+        for code, shift in transfer_figures(logs.get(part, ""), part):
+            table["codes"].append(code)
             table["shift_mv"].append(shift)
         parameters[part] = table
 

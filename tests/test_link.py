@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from enatrim import link, measure, prbs
+from enatrim import link, measure, prbs, spice
 
 UI = link.UI_PS
 PEAK = 2000.0
@@ -469,30 +469,104 @@ def test_clock_figures_refuse_a_dead_clock():
         link.clock_figures(record)
 
 
-def test_transfer_log_is_read_against_the_zero_code():
-    copies = [(0, 0), (4, 0), (0, -8)]
-    log = "threshold0 = 1.5\nthreshold1 = 31.5\nthreshold2 = 17.5\nboth = 0\n"
-    assert link.transfer_figures(log, copies) == [(4, 0, pytest.approx(30.0)), (0, -8, pytest.approx(16.0))]
-    with pytest.raises(RuntimeError):
-        link.transfer_figures(log.replace("threshold2 = 17.5\n", ""), copies)
-    with pytest.raises(RuntimeError):
-        link.transfer_figures(log.replace("both = 0", "both = 2"), copies)
-    with pytest.raises(RuntimeError):
-        link.transfer_figures(log.replace("17.5", "399.9"), copies)
+def walk_log(thresholds, centres=None):
+    """A transfer deck's log for the threshold DAC's walk, thresholds by (copy, code)."""
+    centres = centres or thresholds
+    lines = [f"threshold{index}_{code} = {value}\ncentre{index}_{code} = {centres[(index, code)]}"
+             for (index, code), value in thresholds.items()]
+    return "\n".join(lines) + "\nboth = 0\n"
 
 
-def test_decision_log_takes_the_slower_polarity():
-    lines = ["threshold0 = 0.4", "half = 0.6", "both = 0", "cm = 0.9", "rout = 300"]
+def walk_thresholds():
+    _, codes = link.TRANSFER_WALKS["threshold_dac"]
+    found = {(0, code): 1.5 + 3.5 * code for code in codes}
+    found.update({(1, code): 1.0 - 4.0 * code for code in codes})
+    return found
+
+
+def test_transfer_log_is_read_against_each_copy_zero_code():
+    figures = dict(link.transfer_figures(walk_log(walk_thresholds()), "threshold_dac"))
+    assert figures[4] == pytest.approx(14.0) and figures[31] == pytest.approx(108.5)
+    assert figures[-4] == pytest.approx(-16.0) and figures[-31] == pytest.approx(-124.0)
+    assert 0 not in figures and len(figures) == 2 * len(link.THRESHOLD_CODES)
+
+
+def test_transfer_log_refuses_missing_or_doubtful_codes():
+    thresholds = walk_thresholds()
+    log = walk_log(thresholds)
+    with pytest.raises(RuntimeError):
+        link.transfer_figures(log.replace("threshold1_16 = ", "threshold1_16 ~ "), "threshold_dac")
+    with pytest.raises(RuntimeError):
+        link.transfer_figures(log.replace("both = 0", "both = 2"), "threshold_dac")
+    centres = dict(thresholds)
+    centres[(0, 8)] = thresholds[(0, 8)] - 1e3 * link.TRANSFER_BRACKET
+    with pytest.raises(RuntimeError, match="code 8 reached the end"):
+        link.transfer_figures(walk_log(thresholds, centres), "threshold_dac")
+    centres[(0, 8)] = thresholds[(0, 8)] - 20.0
+    assert len(link.transfer_figures(walk_log(thresholds, centres), "threshold_dac")) == 12
+
+
+def test_transfer_deck_walks_each_sign_from_code_zero(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n")
+    netlists = sorted((spice.ROOT / "build" / "netlist").glob("*.spice"))
+    if not netlists:
+        pytest.skip("no netlists built")
+    deck = link.transfer_deck({"header": header, "netlists": netlists}, "trim_dac")
+    assert deck.count(" slicer\n") == 2 and deck.count(f"while step lt {link.TRANSFER_STEPS}") == 8
+    assert "alter @vcode_1_sign[dc] = 0" in deck and "alter @vcode_1_sign[dc] = $&supply" in deck
+    assert "* 1.96875) / 1000" in deck
+
+
+DECISION_LOG = "threshold0 = 0.4\nhalf = 0.6\nboth = 0\ncm = 0.9\nrout = 300\n"
+
+
+def ramp(time, at, rise=40e-12):
+    return 1.2 * np.clip((time - at) / rise + 0.5, 0.0, 1.0)
+
+
+def write_decision(folder, name, fired_ps, wrong_v=0.05, step=7e-12):
+    """A decision record whose clock crosses half supply at 100 ps and whose firing output at fired_ps."""
+    time = np.arange(0.0, 0.9e-9 + step, step)
+    clock = ramp(time, 0.1e-9)
+    fired = ramp(time, 0.1e-9 + fired_ps * 1e-12) if fired_ps is not None else np.zeros(time.size)
+    quiet = np.full(time.size, wrong_v)
+    outp, outn = (fired, quiet) if name.startswith("positive") else (quiet, fired)
+    rows = ["time clock outp outn"] + [f"{a:.9e} {b:.6e} {c:.6e} {d:.6e}"
+                                       for a, b, c, d in zip(time, clock, outp, outn)]
+    (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def decision_folder(folder, positive, negative):
     for case in range(len(link.OVERDRIVES_MV)):
-        lines += [f"positive{case} = {400 - 20 * case}", f"wrong_positive{case} = 0.01",
-                  f"negative{case} = {410 - 20 * case}", f"wrong_negative{case} = 0.01"]
-    found = link.decision_figures("\n".join(lines))
-    assert found["decision_ps"][0] == pytest.approx(410.0)
+        write_decision(folder, f"positive{case}", positive[case])
+        write_decision(folder, f"negative{case}", negative[case])
+    return folder
+
+
+def test_decision_times_are_interpolated_and_take_the_slower_polarity(tmp_path):
+    positive = [400.0 - 20 * case for case in range(len(link.OVERDRIVES_MV))]
+    negative = [411.5 - 20 * case for case in range(len(link.OVERDRIVES_MV))]
+    found = link.decision_figures(DECISION_LOG, decision_folder(tmp_path, positive, negative))
+    assert found["decision_ps"] == pytest.approx(negative, abs=0.01)
     assert found["offset_mv"] == pytest.approx(0.4)
-    swapped = "\n".join(lines).replace("positive0 = 400", "positive0 = 420")
-    assert link.decision_figures(swapped)["decision_ps"][0] == pytest.approx(420.0)
-    wrong = "\n".join(lines).replace("wrong_negative2 = 0.01", "wrong_negative2 = 0.9")
-    assert link.decision_figures(wrong)["decision_ps"][2] == math.inf
+    swapped = link.decision_figures(DECISION_LOG, decision_folder(tmp_path, negative, positive))
+    assert swapped["decision_ps"] == pytest.approx(negative, abs=0.01)
+
+
+def test_decision_refuses_wrong_late_and_missing_outputs(tmp_path):
+    times = [400.0 - 20 * case for case in range(len(link.OVERDRIVES_MV))]
+    decision_folder(tmp_path, times, times)
+    write_decision(tmp_path, "negative2", times[2], wrong_v=0.7)
+    write_decision(tmp_path, "positive3", None)
+    found = link.decision_figures(DECISION_LOG, tmp_path)
+    assert found["decision_ps"][2] == math.inf and found["decision_ps"][3] == math.inf
+    assert found["decision_ps"][1] == pytest.approx(380.0, abs=0.01)
+    (tmp_path / "positive5.txt").unlink()
+    with pytest.raises(RuntimeError, match="positive5"):
+        link.decision_figures(DECISION_LOG, tmp_path)
+    with pytest.raises(RuntimeError):
+        link.decision_figures(DECISION_LOG.replace("both = 0", "both = 1"), tmp_path)
 
 
 def test_pattern_eye_matches_the_peak_eye_on_a_full_pattern():
