@@ -339,7 +339,7 @@ Offset bench
 
 The first task list finds both slicers' offsets at trim code 0 to 0.5 mV, from ±32 mV. An offset outside that bracket is found by the search over ±200 mV. It then measures each slicer's trim transfer to 1 mV on the grid of the coarse search (multiples of 8), starting at code 8 toward the code that cancels the offset and jumping by whole grid steps to the first grid code whose threshold has the other sign. The first grid code is bracketed by ±8 mV about a nominal 1.5 mV a code, and every later code by ±6 mV about the mean step measured so far.
 
-Beside this session the bench runs the link model's decks that the offset step reads, one at a time and with the corner's models without mismatch (the sample's header with ``_mismatch`` taken off the MOS library): the long channel's front end at boost code 2 (the logic's reset code), the clock delays for the cph scan and the slicer's decision time (parts ``front_long_2``, ``clocks`` and ``decision``). With ``ENATRIM_LINK_WORKERS=1`` they run before the session instead, so that the bench never holds more than one ngspice process. The trim codes then come from the offset step of the logic (``train_offset`` in ``benches/logic.py``) on a ``LaneModel`` of this set. Its evenp and oddp slicers both take the p slicer's offset and trim transfer, and its evenm and oddm slicers the m slicer's, so the model's other phase is a copy of this one and the cph scan is held back by the measured pair only. The model's own slicer offset is subtracted, so that every model slicer's threshold at trim 0 is the measured one. The codes in the transfer are interpolated between, and continued past the outermost measured code (Enatrim link model, Per-bit slicer and lane).
+The bench also runs the link model's decks that the offset step reads, one at a time and with the corner's models without mismatch (the sample's header with ``_mismatch`` taken off the MOS library): the long channel's front end at boost code 2 (the logic's reset code), the clock delays for the cph scan and the slicer's decision time (parts ``front_long_2``, ``clocks`` and ``decision``). They run before the session, so that the bench never holds more than one ngspice process, unless a hand run sets ``ENATRIM_LINK_WORKERS`` above 1. The trim codes then come from the offset step of the logic (``train_offset`` in ``benches/logic.py``) on a ``LaneModel`` of this set. Its evenp and oddp slicers both take the p slicer's offset and trim transfer, and its evenm and oddm slicers the m slicer's, so the model's other phase is a copy of this one and the cph scan is held back by the measured pair only. The model's own slicer offset is subtracted, so that every model slicer's threshold at trim 0 is the measured one. The codes in the transfer are interpolated between, and continued past the outermost measured code (Enatrim link model, Per-bit slicer and lane).
 
 The fine search sets the trim between the lowest and the highest code it visits, so those two codes decide the result as much as the final one. The bench reads them from the training trace and measures every one of the three codes that is not yet in the transfer in one task list of the same session: the final code to 0.5 mV and the two ends to 1 mV, each bracketed by ±3 mV where it lies between measured codes and by ±6 mV past them. The codes of the two slicers whose brackets overlap most share a task. The state machine is then run again, for at most three rounds. Where it still reaches an unmeasured final code after the third, that code is measured without a further run, because it is the code the logic reached on the model. It prints the worst slicer's absolute offset at trim 0 as ``before_mv`` and at the final codes as ``after_mv``, and the CPU time of its parts (``cpu s:``), which ``results.json`` keeps with the offsets, transfers and codes.
 

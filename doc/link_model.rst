@@ -14,8 +14,10 @@ Parameters from block simulations
 
 ``measure_parameters(header, netlists, rundir)`` runs the decks below through the given
 header and netlists and returns the parameter set as a dict. ``save_parameters`` and
-``load_parameters`` write and read it as JSON. The decks run side by side, one ngspice
-thread each (two workers unless ``ENATRIM_LINK_WORKERS`` or ``--workers`` says otherwise).
+``load_parameters`` write and read it as JSON. The decks run one at a time on one ngspice
+thread, because the sign-off command already runs benches side by side. A hand run can ask
+for more workers with ``ENATRIM_LINK_WORKERS`` or ``--workers``, and the model and logic
+benches then run their cocotb processes side by side as well.
 The bias current is 100 µA from a source with 1 MΩ in parallel in every deck that holds the
 bias block, and every code and control is a static logic level.
 
@@ -34,7 +36,7 @@ parts existed) holds all of them.
    * - ``clocks``
      - clock delays
    * - ``threshold_dac``, ``trim_dac``
-     - one DAC transfer deck each, 13 and 15 slicer copies
+     - one DAC transfer deck each, two slicer copies that walk the codes
    * - ``front_long_0`` to ``front_long_3``, ``front_short_0`` to ``front_short_3``
      - front end of one channel at one boost code
    * - ``decision``
@@ -72,24 +74,37 @@ keeps them in its own run folder, and no bench reads the results of another.
      - bisection on the differential input, 12 steps over ±100 mV
    * - decision time against overdrive
      - the same slicer at 0.1, 1, 3, 10, 30, 100 and 300 mV from its threshold
-     - clock at half supply to the firing output at half supply, slower polarity
+     - clock at half supply to the firing output at half supply, both interpolated between
+       time points, slower polarity
    * - sensitivity
      - from the decision times
      - overdrive decided in 800 ps on the log-linear curve through the measured points
    * - threshold and trim DAC transfers
-     - 28 slicer copies in two decks, each with its own source pair and clock resistor and
-       the threshold DAC wired as on the p slicer, at codes 0, ±1, ±2, ±4, ±8, ±16, ±31
-       (threshold) and 0, ±1, ±2, ±4, ±8, ±16, ±32, ±63 (trim)
-     - bisection inside one session, 11 steps over ±400 mV, relative to the code-0 copy of
-       the same deck
+     - two slicer copies in each DAC's deck, each with its own source pair and clock resistor
+       and the threshold DAC wired as on the p slicer. One copy walks the positive codes and
+       the other the negative ones, 0, 1, 2, 4, 8, 16, 31 (threshold) and 0, 1, 2, 4, 8, 16,
+       32, 63 (trim), the walking DAC's code pins set by sources between bisections
+     - bisection of each code in 7 steps over ±25 mV (0.39 mV), centred on the line from the
+       copy's code 0 through the code below, relative to the same copy's code 0
    * - clk_cal after clk_i, clk_late after clk_s, clk_s after ckp
-     - clkbuf and both clkmux with their loads, the clock pair rail to rail from 50 Ω with
+     - clkbuf and both clkmux with their loads (two pd clock inputs on each clk_late, see
+       below), the clock pair rail to rail from 50 Ω with
        50 ps edges, starting at half supply, thirteen code windows of three clock periods
        after 24 ns of settling and one period after them
      - last edge of each window
 
 Every slicer decision in these decks is the first evaluation from the precharged operating
-point, which more than halves the cost of a bisection step. From 1 mV of overdrive up, its
+point, which more than halves the cost of a bisection step. The slicer decks solve their
+circuit's operating point once in a deck of their own and give every node's voltage as a
+``.nodeset``, so that the operating point that starts each transient converges from there.
+The solutions are those found without the guesses.
+
+The pds load each clk_late through their clock input alone (``pd_clock_load``, taken from
+the pd's netlist by the deck): the clock inverter and every transistor that clk_late or the
+inverter's output gates, with their other drains and sources on their bulk. Against four
+whole pds it makes clk_late 0.18 to 0.24 ps later at every late code and corner and leaves
+clk_cal and clk_s unchanged (``python3 benches/clock_load.py --corner CORNER``, schematic),
+for a third of the clock deck's CPU time. The check must be run again when the pd changes. From 1 mV of overdrive up, its
 decision times lie within 6 ps of those of the second evaluation in a two-cycle deck at
 typical.
 

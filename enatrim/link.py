@@ -51,10 +51,13 @@ SLICER_FIRST_EDGE = 0.1e-9
 OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
 OFFSET_STEPS = 12
 OFFSET_BRACKET = 0.1
-# each code's bracket is centred where the codes below it point, and 7 steps over +-25 mV
-# give the 0.39 mV that 11 steps over +-400 mV gave
-TRANSFER_STEPS = 7
-TRANSFER_BRACKET = 0.025
+# each code's bracket is centred where the codes below it point, and 6 steps over +-12.5 mV
+# give the 0.39 mV that 11 steps over +-400 mV gave; the top code lies up to 12 mV off its
+# centre (trim code 63 at slow), so it takes 7 steps over +-25 mV
+TRANSFER_STEPS = 6
+TRANSFER_BRACKET = 0.0125
+TOP_STEPS = 7
+TOP_BRACKET = 0.025
 THRESHOLD_CODES = (1, 2, 4, 8, 16, 31)
 TRIM_CODES = (1, 2, 4, 8, 16, 32, 63)
 BISECTION_STEP = "10p"
@@ -403,11 +406,14 @@ def transfer_deck(setup, part):
     width, codes = TRANSFER_WALKS[part]
     lines = slicer_bench(setup, "Enatrim link, threshold and trim dac transfer", [(0, 0), (0, 0)], walking=part)
     declarations, _ = bisection(2, TRANSFER_STEPS, TRANSFER_BRACKET)
+    steps, bracket = TRANSFER_STEPS, TRANSFER_BRACKET
     names = [f"{index}_{code}" for index in range(2) for code in codes]
     lines += declarations + ["let supply = 0", "let centre = 0"]
     lines += [f"let {kind}{name} = 0" for kind in ("threshold", "centre") for name in names]
     lines += common_mode_steps(2) + ["let supply = 2 * half"]
     for stage, code in enumerate(codes):
+        if code == codes[-1]:
+            steps, bracket = TOP_STEPS, TOP_BRACKET
         for index, sign in enumerate((1, -1)):
             levels = [(code >> bit) & 1 for bit in range(width)] + [int(sign < 0 and code > 0)]
             pins = [f"code_{index}_{bit}" for bit in range(width)] + [f"code_{index}_sign"]
@@ -420,10 +426,9 @@ def transfer_deck(setup, part):
             else:
                 below = f"threshold{index}_{codes[stage - 1]}"
                 lines.append(f"let centre = ({zero} + ({below} - {zero}) * {code / codes[stage - 1]:.6g}) / 1000")
-            lines += [f"let low[{index}] = centre - {TRANSFER_BRACKET}",
-                      f"let high[{index}] = centre + {TRANSFER_BRACKET}",
+            lines += [f"let low[{index}] = centre - {bracket}", f"let high[{index}] = centre + {bracket}",
                       f"let centre{index}_{code} = 1000 * centre"]
-        lines += bisection_loop(2, TRANSFER_STEPS)
+        lines += bisection_loop(2, steps)
         lines += [f"let threshold{index}_{code} = 500 * (low[{index}] + high[{index}])" for index in range(2)]
     lines += [f"print threshold{name} centre{name}" for name in names]
     lines += ["print both", "rusage time", ".endc", ".end"]
@@ -790,9 +795,10 @@ def transfer_figures(log, part):
     found = spice.numbers(log, names + ["both"])
     if found["both"] > 0:
         raise RuntimeError("a slicer fired both outputs in the dac transfer")
-    edge = TRANSFER_BRACKET * 1e3 * (1 - 2.0 ** (1 - TRANSFER_STEPS))
     for index in range(2):
         for code in codes:
+            steps, bracket = (TOP_STEPS, TOP_BRACKET) if code == codes[-1] else (TRANSFER_STEPS, TRANSFER_BRACKET)
+            edge = bracket * 1e3 * (1 - 2.0 ** (1 - steps))
             if abs(found[f"threshold{index}_{code}"] - found[f"centre{index}_{code}"]) >= edge:
                 raise RuntimeError(f"the {part} transfer at code {code * (1 - 2 * index)} reached the end of its bracket")
     return [(sign * code, found[f"threshold{index}_{code}"] - found[f"threshold{index}_0"])
@@ -922,9 +928,9 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = clock.monotonic()
 
-    pad_bench = None
+    pad_bench, pad_cpu = None, {}
     if any(part.startswith("front_") for part in parts):
-        log = spice.run(pad_deck(setup), rundir / "pad")
+        log, pad_cpu["pad"] = spice.execute(pad_deck(setup), rundir / "pad")
         pad = spice.numbers(log, ["esd", "common"])
         pad_bench = PAD_CAPACITANCE - pad["esd"]
         if not 0 < pad_bench < PAD_CAPACITANCE:
@@ -946,7 +952,7 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cost = {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "deck_cpu_s": deck_cpu,
+            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "deck_cpu_s": {**pad_cpu, **deck_cpu},
             "parts": parts}
     (rundir / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
     header_text = setup["header"].read_text()

@@ -502,8 +502,12 @@ def test_transfer_log_refuses_missing_or_doubtful_codes():
     centres[(0, 8)] = thresholds[(0, 8)] - 1e3 * link.TRANSFER_BRACKET
     with pytest.raises(RuntimeError, match="code 8 reached the end"):
         link.transfer_figures(walk_log(thresholds, centres), "threshold_dac")
-    centres[(0, 8)] = thresholds[(0, 8)] - 20.0
+    centres[(0, 8)] = thresholds[(0, 8)] - 10.0
+    centres[(1, 31)] = thresholds[(1, 31)] + 20.0
     assert len(link.transfer_figures(walk_log(thresholds, centres), "threshold_dac")) == 12
+    centres[(1, 31)] = thresholds[(1, 31)] + 1e3 * link.TOP_BRACKET
+    with pytest.raises(RuntimeError, match="code -31 reached the end"):
+        link.transfer_figures(walk_log(thresholds, centres), "threshold_dac")
 
 
 def test_transfer_deck_walks_each_sign_from_code_zero(tmp_path):
@@ -513,7 +517,9 @@ def test_transfer_deck_walks_each_sign_from_code_zero(tmp_path):
     if not netlists:
         pytest.skip("no netlists built")
     deck = link.transfer_deck({"header": header, "netlists": netlists}, "trim_dac")
-    assert deck.count(" slicer\n") == 2 and deck.count(f"while step lt {link.TRANSFER_STEPS}") == 8
+    assert deck.count(" slicer\n") == 2 and deck.count(f"while step lt {link.TRANSFER_STEPS}") == 7
+    assert deck.count(f"while step lt {link.TOP_STEPS}") == 1
+    assert deck.rindex(f"centre + {link.TOP_BRACKET}") > deck.rindex(f"centre + {link.TRANSFER_BRACKET}")
     assert "alter @vcode_1_sign[dc] = 0" in deck and "alter @vcode_1_sign[dc] = $&supply" in deck
     assert "* 1.96875) / 1000" in deck
 

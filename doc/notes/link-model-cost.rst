@@ -64,8 +64,8 @@ offset, per sample         front_long_2, clocks, decision  327 (typical, seed 1)
 resolve, per corner        h1_parts("long"), 6 decks       312 (slow)
 =========================  ==============================  ======================
 
-What is left is the cost of the clock receiver and of bisection with 15 slicers in a
-circuit. The clock deck alone is about 260 to 310 s, and every offset sample needs it for
-the cph scan. The benches now share the decks' results through the deck cache (Enatrim link model,
-Parameters from block simulations), so each corner's decks run once in CI and not in each of
-the model, lane, offset and resolve benches.
+What was left was the cost of the clock receiver and of bisection with 15 slicers in a
+circuit. The clock deck alone was about 260 to 310 s, and every offset sample needs it for
+the cph scan. For a while the benches shared the decks' results between them. Every bench
+now simulates its own decks, and the note block simulation cost records how the decks were
+cut to make that affordable.
