@@ -461,18 +461,29 @@ trim follows the step, by 9 to 11 codes. The note on late-flag tracking records 
 Cost
 ----
 
-At typical the block simulations took 644 CPU seconds (793 s of wall time on one worker,
-on a shared machine). ngspice reported 165 s of analysis for the clock deck, 177 and 157 s
-for the two DAC transfer decks, 29 to 41 s for each long-channel front end, 8 to 15 s for
-each short-channel one and 52 s for the slicer deck. This is over the aim of 3 CPU minutes
-a corner, and the note link-model-cost records what was done to bring it down.
-The two transfer decks have since been regrouped into one deck a DAC, with the same copies.
+Every bench simulates the parts it needs at its own corner, one deck at a time. With
+``make model`` (schematic, one worker) the whole set took the CPU seconds below, and the
+whole command, logic runs included, took 228, 221 and 236 CPU seconds at typical, slow and
+fast.
 
-The benches that run some parts only pay for those. The offset bench's parts took 327 CPU
-seconds at typical (clock deck 298 s of analysis, front end 50 s, slicer deck 48 s, one
-deck at a time), and the resolve bench's took 312 CPU seconds at slow.
-The three logic runs add about 70 CPU seconds, and ``make model`` at typical took 10.8 CPU
-minutes and 6.2 minutes of wall time in all.
+============================  ==========  ==========  ==========
+Deck                          Typical     Slow        Fast
+============================  ==========  ==========  ==========
+clocks                        32          32          34
+threshold_dac                 53          47          48
+trim_dac                      57          58          57
+front_long_0 to 3, each       8           8           9 to 10
+front_short_0 to 3, each      3           3           3 to 4
+decision                      13          12          13
+all decks                     199         191         203
+============================  ==========  ==========  ==========
+
+This is still above the aim of 3 CPU minutes a corner. The offset bench's parts
+(``front_long_2``, ``clocks`` and ``decision``) come to about 55 CPU seconds, a lane's
+(its own channel's front ends and every other part) to about 190 s on the long channel and
+170 s on the short one, and the resolve bench's (``h1_parts("long")``) to about 100 s. The
+notes link model cost and block simulation cost record how the decks came down from about
+650 CPU seconds a corner.
 
 Tests
 -----

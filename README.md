@@ -70,7 +70,9 @@ Every row that is not built or not met is listed with its reason in `signoff/pen
 offset bench runs ten fixed mismatch samples at each corner: it measures both slicers' offsets by bisection on
 the DFE phase with its extracted core, runs the logic's offset step on the link model with that sample's offsets and trim
 transfer, and measures the offsets again at the codes reached. The block simulations of the link model hold no
-mismatch. Every bench simulates the decks it needs at its own corner and reads no other bench's results.
+mismatch. Every bench simulates the decks it needs at its own corner, one ngspice process at a time, and reads no
+other bench's results. The whole set of decks takes 191 to 203 CPU seconds a corner (`make model`, schematic), of
+which an offset sample reruns about 55 s and a lane about 190 s (`doc/notes/block-simulation-cost.rst`).
 
 Four planted faults under `tests/faults/` are applied to a copy of the project by the sign-off runs. In
 `signoff/lane.toml`: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the sel
@@ -100,12 +102,14 @@ The link model's figures, its assumptions and its residue at the calibration clo
 the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
 `doc/plots/training_trace.png` (`make training-trace`).
 
-A lane command runs the block simulations of the link model that its channel needs, one training run under cocotb and the lane transient with its threshold search in the
-same session. In the CI run with the drawn core the long-channel lane at typical took 115 CPU seconds of block
-simulations (the decks that no other bench had run yet), 18 s of training and 2000 s for the lane session (160 UI
-of data after 48 UI of search), about 12.5 CPU seconds per UI of data on a machine loaded with eight benches at
-once, against 8.6 s on the schematic core (`doc/notes/lane-cpu-time.rst`). The nineteen offset samples that ran
-at typical and fast took 8938 CPU seconds beside the shared model decks.
+A lane command runs the block simulations of the link model that its channel needs, one training run under
+cocotb and the lane transient with its threshold search in the same session. In the CI run with the drawn core,
+when the benches still shared their block simulations, the long-channel lane at typical took 115 CPU seconds of
+block simulations (the decks that no other bench had run yet), 18 s of training and 2000 s for the lane session
+(160 UI of data after 48 UI of search), about 12.5 CPU seconds per UI of data on a machine loaded with eight
+benches at once, against 8.6 s on the schematic core (`doc/notes/lane-cpu-time.rst`). The nineteen offset
+samples that ran at typical and fast took 8938 CPU seconds beside the model decks that the run shared. That CI
+run has not been repeated since every bench simulates its own decks.
 The CI run with the drawn core took about 91 minutes on 8 cores (3849 s for the lane's specification rows, beside
 1195 s for the drawn core's configuration, and 1404 s for the lane's faults), with the slow lane, model and offset
 benches stopped early, so CI's wall time is above the 45 minutes aimed at, and is listed.
