@@ -108,6 +108,11 @@ link-parameters: deps all
 	$(PYTHON) benches/model.py --corner typical --rundir build/runs/model/typical \
 	  --parameters tests/cases/link_typical.json --plot doc/plots/link_pulses_typical.png
 
+# the model's clock deck with the pd's clock input against four whole pds on clk_late
+.PHONY: clock-load
+clock-load: all
+	$(PYTHON) benches/clock_load.py --corner $(CORNER) --rundir build/runs/clock_load/$(CORNER)
+
 # rx_logic: synthesis that fails on any latch, and the cocotb bench around the lane model
 LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*
 

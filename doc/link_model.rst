@@ -103,7 +103,7 @@ The pds load each clk_late through their clock input alone (``pd_clock_load``, t
 the pd's netlist by the deck): the clock inverter and every transistor that clk_late or the
 inverter's output gates, with their other drains and sources on their bulk. Against four
 whole pds it makes clk_late 0.18 to 0.24 ps later at every late code and corner and leaves
-clk_cal and clk_s unchanged (``python3 benches/clock_load.py --corner CORNER``, schematic),
+clk_cal and clk_s unchanged (``make clock-load CORNER=CORNER``, schematic),
 for a third of the clock deck's CPU time. The check must be run again when the pd changes. From 1 mV of overdrive up, its
 decision times lie within 6 ps of those of the second evaluation in a two-cycle deck at
 typical.

@@ -272,8 +272,8 @@ def nodesets(path):
 class GuidedDeck:
     """A deck whose every operating point starts from node guesses.
 
-    ngspice recomputes the operating point at the start of each transient, which is about half
-    the cost of a bisection step. The guesses are the operating point of the same circuit,
+    ngspice recomputes the operating point at the start of each transient, which took about
+    half the cost of a bisection step from scratch. The guesses are the operating point of the same circuit,
     solved once in a deck of its own, and the solution each transient finds is unchanged.
     """
 
@@ -437,10 +437,8 @@ def transfer_deck(setup, part):
 
 def decision_deck(setup):
     """Offset at codes zero, then decision time at each overdrive and polarity."""
-    edge, stop = evaluation()
+    _, stop = evaluation()
     lines = slicer_bench(setup, "Enatrim link, slicer offset and decision time", [(0, 0)])
-    names = [f"{'positive' if sign > 0 else 'negative'}{case}"
-             for case in range(len(OVERDRIVES_MV)) for sign in (1, -1)]
     declarations, loop = bisection(1, OFFSET_STEPS, OFFSET_BRACKET)
     lines += declarations
     lines += ["let value = 0", "set wr_singlescale", "set wr_vecnames"]

@@ -76,7 +76,7 @@ Clock load
     They were replaced by the pd's clock input alone (``pd_clock_load``, taken from the pd
     netlist): its clock inverter and every transistor that clk_late or the inverter's output
     gates, with their other drains and sources on their bulk.
-    ``python3 benches/clock_load.py --corner CORNER --rundir FOLDER`` runs the deck both
+    ``make clock-load CORNER=CORNER`` (``python3 benches/clock_load.py``) runs the deck both
     ways. The pd's clock input makes clk_late later by 0.18 to 0.24 ps at every late code and
     leaves clk_cal and clk_s as they were.
 
