@@ -2,7 +2,6 @@
 """The link model's clock deck with the pd's clock input as clk_late's load, against four whole pds."""
 
 import argparse
-import concurrent.futures
 import json
 import pathlib
 import sys
