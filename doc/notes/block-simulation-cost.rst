@@ -57,6 +57,28 @@ before (the long channel's residue is 67.4 mV there), and the slow sensitivity o
 that of a slicer that does not decide 0.1 mV within the window, which the deck before these
 changes gives at slow as well.
 
+``signoff sim signoff/lane.toml model --corner slow`` gave the same five figures as
+``make model CORNER=slow`` in 225 CPU seconds, so the deck that carries the pd's clock input
+finds the pd in the sign-off netlist as well.
+
+One offset sample at each corner was run with ``make offset CORNER=CORNER SEED=SEED``
+(schematic, one ngspice process at a time). Each reran its own model decks
+(``front_long_2``, ``clocks`` and ``decision``).
+
+===============================  ==============  ==============  ==============  ==============
+Figure                           typical, 1      typical, 2      slow, 1         fast, 1
+===============================  ==============  ==============  ==============  ==============
+``before_mv``                    20.25           14.88           20.25           20.25
+``after_mv``                     2.02            1.28            1.69            2.14
+trim codes p and m               15, -14         12, 7           9, -9           24, -20
+CPU time of the command (s)      168             148             156             250
+of which the model's decks (s)   51              50              58              53
+===============================  ==============  ==============  ==============  ==============
+
+The offsets at trim 0 differ from those of the samples in Enatrim DFE phase, Resolve and
+offset results, which were taken before later changes to the design, so this table is not a
+comparison of the changes here. Every sample stays within 5 CPU minutes.
+
 Changes
 -------
 
