@@ -350,7 +350,7 @@ Resolve and offset results
 
 Figures from the schematic with estimated wire loads. CPU time is the user time of the child processes of one command (ngspice, and Icarus under cocotb for the offset bench).
 
-At the slow corner, ``python3 benches/resolve.py --corner slow --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1`` took the h1 code 0 from the model and printed ``delay_ps = 570.9`` (568.5 to 570.9 ps over the four cases, p and m thresholds at -0.24 mV). It used 431 CPU seconds, of which 312 s went to the model's decks (threshold DAC 167 s, the four front ends 36 to 46 s each and the slicer deck 64 s of analysis) and 132 s to the phase deck. The whole model set takes about 600 CPU seconds (Enatrim link model, Cost).
+At the slow corner, ``python3 benches/resolve.py --corner slow --rundir FOLDER`` with ``ENATRIM_LINK_WORKERS=1`` took the h1 code 0 from the model and printed ``delay_ps = 570.9`` (568.5 to 570.9 ps over the four cases, p and m thresholds at -0.24 mV). It used 431 CPU seconds, of which 312 s went to the model's decks (threshold DAC 167 s, the four front ends 36 to 46 s each and the slicer deck 64 s of analysis) and 132 s to the phase deck. The model's decks have since been cut, and the same six decks took about 100 CPU seconds in ``make model`` at typical and slow (Enatrim link model, Cost). The resolve bench was not run again.
 
 The offset figures with the state machine's codes come from ``make offset CORNER=CORNER SEED=SEED`` (``python3 benches/offset.py --corner CORNER --seed SEED --rundir FOLDER``) with ``ENATRIM_LINK_WORKERS=1``, and at fast from the sign-off command's way of calling the bench (``signoff sim`` on one corner with two samples, whose header takes the mismatch sections of every library). The typical sample read the model's decks of an earlier run of the same command at that corner. Fast sample 2 failed in the sign-off command's run (see the note offset bench on the model), and its figures come from the fixed bench run again with that sample's header, netlist and model's decks. Rounds counts the task lists after the first. CPU time is user and system time: the whole command, the model's decks, and the rest split into the phase session's first task list, its later task lists, the logic runs and the two set-up decks.
 
