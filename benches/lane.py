@@ -752,7 +752,7 @@ def trained_codes(setup, name, arguments):
         parameters = link.load_parameters(arguments.parameters)
     else:
         parameters = link.measure_parameters(setup["header"], setup["netlists"], rundir / "blocks",
-                                             corner=setup["corner"])
+                                             corner=setup["corner"], parts=link.lane_parts(name))
     link.save_parameters(parameters, rundir / "link_parameters.json")
     measured = user_seconds()
 
@@ -816,7 +816,7 @@ def run(setup, arguments):
     deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, ([0.0, stop], [0.0, 0.0]))
 
     # thresholds first, then the data in the same transient
-    session = spice.Session(deck, rundir / "lane", 60)
+    session = spice.Session(deck, rundir / "lane")
     try:
         session.send("set wr_singlescale", "set wr_vecnames")
         threshold, pauses = search_thresholds(session, plan, found["output_resistance"], stop, rundir / "lane")

@@ -7,13 +7,12 @@ import os
 import pathlib
 import re
 import resource
-import threading
 import time as clock
 
 import numpy as np
 from scipy.special import erfc
 
-from enatrim import channel, deckcache, measure, prbs, spice
+from enatrim import channel, measure, prbs, spice
 
 UI = prbs.UNIT_INTERVAL
 UI_PS = UI * 1e12
@@ -52,8 +51,13 @@ SLICER_FIRST_EDGE = 0.1e-9
 OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
 OFFSET_STEPS = 12
 OFFSET_BRACKET = 0.1
-TRANSFER_STEPS = 11
-TRANSFER_BRACKET = 0.4
+# each code's bracket is centred where the codes below it point, and 6 steps over +-12.5 mV
+# give the 0.39 mV that 11 steps over +-400 mV gave; the top code lies up to 12 mV off its
+# centre (trim code 63 at slow), so it takes 7 steps over +-25 mV
+TRANSFER_STEPS = 6
+TRANSFER_BRACKET = 0.0125
+TOP_STEPS = 7
+TOP_BRACKET = 0.025
 THRESHOLD_CODES = (1, 2, 4, 8, 16, 31)
 TRIM_CODES = (1, 2, 4, 8, 16, 32, 63)
 BISECTION_STEP = "10p"
@@ -202,9 +206,22 @@ def signed_pins(code, width):
     return names + ["vdd" if code < 0 else "0"]
 
 
-def slicer_copy(index, threshold_code=0, trim_code=0):
+def walking_pins(index, width):
+    """Code pins of a copy's walking DAC, each from a source that the deck alters, and those sources."""
+    pins = [f"code_{index}_{bit}" for bit in range(width)] + [f"code_{index}_sign"]
+    return pins, [f"v{pin} {pin} 0 dc 0" for pin in pins]
+
+
+def slicer_copy(index, threshold_code=0, trim_code=0, walking=None):
+    """One slicer copy; walking names the DAC ("threshold_dac" or "trim_dac") whose code pins
+    the deck sets, the other DAC staying at its code."""
     k = f"_{index}"
-    return [
+    threshold_pins, trim_pins, sources = signed_pins(threshold_code, 5), signed_pins(trim_code, 6), []
+    if walking == "threshold_dac":
+        threshold_pins, sources = walking_pins(index, 5)
+    elif walking == "trim_dac":
+        trim_pins, sources = walking_pins(index, 6)
+    return [*sources,
         f"vsp{k} sp{k} 0 dc 0.9",
         f"vsn{k} sn{k} 0 dc 0.9",
         f"rsp{k} sp{k} inp{k} 350",
@@ -213,16 +230,65 @@ def slicer_copy(index, threshold_code=0, trim_code=0):
         f"cwn{k} inn{k} 0 8f",
         f"rclk{k} clksrc clk{k} {SLICER_CLOCK_RESISTANCE:g}",
         f"xslicer{k} inp{k} inn{k} clk{k} op{k} on{k} thp{k} thn{k} trp{k} trn{k} vdd 0 slicer",
-        spice.continued([f"xthdac{k}", *signed_pins(threshold_code, 5), f"clk{k}", "nbias_dac",
+        spice.continued([f"xthdac{k}", *threshold_pins, f"clk{k}", "nbias_dac",
                          f"thn{k}", f"thp{k}", "vdd", "0", "thdac"]),
-        spice.continued([f"xtrim{k}", *signed_pins(trim_code, 6), f"clk{k}", "nbias_dac",
+        spice.continued([f"xtrim{k}", *trim_pins, f"clk{k}", "nbias_dac",
                          f"trp{k}", f"trn{k}", "vdd", "0", "trimdac"]),
         f"xloadp{k} op{k} vdd 0 rzload",
         f"xloadn{k} on{k} vdd 0 rzload",
     ]
 
 
-def slicer_bench(setup, title, copies):
+NODESET = re.compile(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def operating_point_deck(deck):
+    """The deck's circuit with a control section that saves its operating point to nodes.ic."""
+    circuit = deck[:deck.index("\n.control\n")]
+    return circuit + "\n.control\nop\nwrnodev nodes.ic\n.endc\n.end\n"
+
+
+def nodesets(path):
+    """.nodeset lines from the node voltages that wrnodev saved; raise on a missing or garbled file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no saved operating point {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if not raw.strip() or raw.startswith("*"):
+            continue
+        match = NODESET.match(raw.strip())
+        if not match:
+            raise RuntimeError(f"unreadable line {raw!r} in {path}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise RuntimeError(f"node {match.group(1)} has no finite voltage in {path}")
+        lines.append(f".nodeset v({match.group(1)})={value:.6g}")
+    if not lines:
+        raise RuntimeError(f"no node voltages in {path}")
+    return lines
+
+
+class GuidedDeck:
+    """A deck whose every operating point starts from node guesses.
+
+    ngspice recomputes the operating point at the start of each transient, which took about
+    half the cost of a bisection step from scratch. The guesses are the operating point of the same circuit,
+    solved once in a deck of its own, and the solution each transient finds is unchanged.
+    """
+
+    def __init__(self, deck):
+        self.deck = deck
+
+    def __call__(self, folder):
+        folder = pathlib.Path(folder)
+        _, seconds = spice.execute(operating_point_deck(self.deck), folder / "operating_point")
+        guesses = nodesets(folder / "operating_point" / "nodes.ic")
+        start = self.deck.index("\n.control\n")
+        return self.deck[:start] + "\n" + "\n".join(guesses) + self.deck[start:], seconds
+
+
+def slicer_bench(setup, title, copies, walking=None):
     """Common part of the slicer decks: the ctle that sets common mode and source resistance."""
     period = PERIOD * 1e9
     high = (UI - SLICER_CLOCK_EDGE) * 1e9
@@ -243,7 +309,7 @@ def slicer_bench(setup, title, copies):
         *RZ_LOAD,
     ]
     for index, (threshold_code, trim_code) in enumerate(copies):
-        lines += slicer_copy(index, threshold_code, trim_code)
+        lines += slicer_copy(index, threshold_code, trim_code, walking)
     lines += [
         ".control",
         "let cm = 0",
@@ -302,9 +368,16 @@ def bisection(count, steps, bracket):
     lines = [
         f"let low = 0 * vector({max(count, 2)}) - {bracket}",
         f"let high = 0 * vector({max(count, 2)}) + {bracket}",
-        "let step = 0",
-        f"while step lt {steps}",
+        *bisection_loop(count, steps),
+        *[f"let threshold{index} = 500 * (low[{index}] + high[{index}])" for index in range(count)],
     ]
+    return declarations, lines
+
+
+def bisection_loop(count, steps):
+    """The steps of a bisection from the brackets in vectors low and high."""
+    edge, stop = evaluation()
+    lines = ["let step = 0", f"while step lt {steps}"]
     for index in range(count):
         lines += [f"  let m{index} = (low[{index}] + high[{index}]) / 2", *drive(index, f"m{index}")]
     lines += [f"  tran {BISECTION_STEP} {stop:.4g}n"]
@@ -322,49 +395,67 @@ def bisection(count, steps, bracket):
             "  end",
         ]
     lines += ["  let step = step + 1", "end"]
-    lines += [f"let threshold{index} = 500 * (low[{index}] + high[{index}])" for index in range(count)]
-    return declarations, lines
+    return lines
 
 
-def transfer_deck(setup, copies):
-    lines = slicer_bench(setup, "Enatrim link, threshold and trim dac transfer", copies)
-    declarations, loop = bisection(len(copies), TRANSFER_STEPS, TRANSFER_BRACKET)
-    lines += declarations + common_mode_steps(len(copies)) + loop
-    lines += [f"print threshold{index}" for index in range(len(copies))]
+def transfer_deck(setup, part):
+    """Two slicer copies that walk one DAC's codes upward, copy 0 the positive codes and copy 1
+    the negative ones. Each code is bisected in a bracket centred on the line from the copy's
+    code 0 through the code below it.
+    """
+    width, codes = TRANSFER_WALKS[part]
+    lines = slicer_bench(setup, "Enatrim link, threshold and trim dac transfer", [(0, 0), (0, 0)], walking=part)
+    declarations, _ = bisection(2, TRANSFER_STEPS, TRANSFER_BRACKET)
+    steps, bracket = TRANSFER_STEPS, TRANSFER_BRACKET
+    names = [f"{index}_{code}" for index in range(2) for code in codes]
+    lines += declarations + ["let supply = 0", "let centre = 0"]
+    lines += [f"let {kind}{name} = 0" for kind in ("threshold", "centre") for name in names]
+    lines += common_mode_steps(2) + ["let supply = 2 * half"]
+    for stage, code in enumerate(codes):
+        if code == codes[-1]:
+            steps, bracket = TOP_STEPS, TOP_BRACKET
+        for index, sign in enumerate((1, -1)):
+            levels = [(code >> bit) & 1 for bit in range(width)] + [int(sign < 0 and code > 0)]
+            pins = [f"code_{index}_{bit}" for bit in range(width)] + [f"code_{index}_sign"]
+            lines += [f"alter @v{pin}[dc] = {'$&supply' if level else '0'}" for pin, level in zip(pins, levels)]
+            zero = f"threshold{index}_0"
+            if stage == 0:
+                lines.append("let centre = 0")
+            elif stage == 1:
+                lines.append(f"let centre = {zero} / 1000")
+            else:
+                below = f"threshold{index}_{codes[stage - 1]}"
+                lines.append(f"let centre = ({zero} + ({below} - {zero}) * {code / codes[stage - 1]:.6g}) / 1000")
+            lines += [f"let low[{index}] = centre - {bracket}", f"let high[{index}] = centre + {bracket}",
+                      f"let centre{index}_{code} = 1000 * centre"]
+        lines += bisection_loop(2, steps)
+        lines += [f"let threshold{index}_{code} = 500 * (low[{index}] + high[{index}])" for index in range(2)]
+    lines += [f"print threshold{name} centre{name}" for name in names]
     lines += ["print both", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def decision_deck(setup):
     """Offset at codes zero, then decision time at each overdrive and polarity."""
-    edge, stop = evaluation()
+    _, stop = evaluation()
     lines = slicer_bench(setup, "Enatrim link, slicer offset and decision time", [(0, 0)])
-    names = [f"{'positive' if sign > 0 else 'negative'}{case}"
-             for case in range(len(OVERDRIVES_MV)) for sign in (1, -1)]
     declarations, loop = bisection(1, OFFSET_STEPS, OFFSET_BRACKET)
     lines += declarations
-    lines += ["let value = 0", "let window = 0", "let clockrise = 0", "let fired = 0", "let wrong = 0"]
-    lines += [f"let {name} = 0" for name in names]
-    lines += [f"let wrong_{name} = 0" for name in names]
+    lines += ["let value = 0", "set wr_singlescale", "set wr_vecnames"]
     lines += common_mode_steps(1) + loop
     for case, overdrive in enumerate(OVERDRIVES_MV):
         for sign in (1, -1):
             name = f"{'positive' if sign > 0 else 'negative'}{case}"
-            own, other = ("op_0", "on_0") if sign > 0 else ("on_0", "op_0")
             lines += [
                 f"let value = threshold0 / 1000 + {sign * overdrive * 1e-3:.6g}",
                 *drive(0, "value"),
-                f"tran 2p {stop:.4g}n",
-                f"let window = (time gt {edge - 0.05:.4g}e-9) * (time lt {stop:.4g}e-9)",
-                "let clockrise = vecmin(time + 1 - (v(clk_0) gt half) * window)",
-                f"let fired = vecmin(time + 1 - (v({own}) gt half) * window)",
-                f"let wrong = vecmax(v({other}) * window)",
-                f"let {name} = 1e12 * (fired - clockrise)",
-                f"let wrong_{name} = wrong",
+                f"tran {BISECTION_STEP} {stop:.4g}n",
+                "let clock = v(clk_0)",
+                "let outp = v(op_0)",
+                "let outn = v(on_0)",
+                f"wrdata {name}.txt clock outp outn",
             ]
-    lines += ["print threshold0"]
-    lines += [f"print {name} wrong_{name}" for name in names]
-    lines += ["print both", "rusage time", ".endc", ".end"]
+    lines += ["print threshold0", "print both", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -409,7 +500,66 @@ def clock_pair(first=0.2e-9):
     return sources
 
 
-def clock_deck(setup):
+def subckt_lines(paths, name):
+    """The logical lines of the first definition of a subcircuit in the files, .subckt to .ends."""
+    for path in paths:
+        lines, inside = [], False
+        for raw in pathlib.Path(path).read_text().splitlines():
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                inside = True
+            if inside:
+                lines.append(line)
+                if words[0].lower() == ".ends":
+                    return lines
+    raise RuntimeError(f"no subcircuit {name} in {', '.join(map(str, paths))}")
+
+
+def pd_clock_load(paths):
+    """The pd's clk_late input alone: its clock inverter and every transistor that clk_late or
+    the inverter's output gates, as subcircuit pd_clock_load (clk_late vdd vss).
+
+    Every other drain and source is tied to the device's bulk, where the clock deck's pd rests
+    (op, on, track and sel low, cal high). Four whole pds as clk_late's load held 428 of the
+    clock deck's 610 transistors.
+    """
+    lines = subckt_lines(paths, "pd")
+    pins = lines[0].split()[2:]
+    clock, vdd, vss = pins[2], pins[-2], pins[-1]
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0].lower() != "x" or len(words) < 6 or "mos" not in words[5]:
+            raise RuntimeError(f"pd line {line!r} is not a transistor, so its clock load is unknown")
+        devices.append(words)
+
+    # the clock inverter's output: the drain of a pmos and an nmos on clk_late, each from a rail
+    driven = {kind: {words[1] for words in devices if words[2] == clock and kind in words[5] and words[3] in (vdd, vss)}
+              for kind in ("pmos", "nmos")}
+    gates = {clock} | (driven["pmos"] & driven["nmos"])
+    body = [".subckt pd_clock_load clk_late vdd vss"]
+    for words in devices:
+        if words[2] not in gates:
+            continue
+        bulk = words[4]
+        nets = [net if net in gates | {vdd, vss} else bulk for net in (words[1], words[3])]
+        rename = {clock: "clk_late", vdd: "vdd", vss: "vss"}
+        body.append(" ".join([words[0], rename.get(nets[0], nets[0]), rename.get(words[2], words[2]),
+                              rename.get(nets[1], nets[1]), rename.get(bulk, bulk), *words[5:]]))
+    body.append(".ends")
+    if len(body) < 4:
+        raise RuntimeError("the pd has no transistor on clk_late")
+    return body
+
+
+def clock_deck(setup, pd_load="gates"):
+    """The clock deck with the pd's clock input (pd_load "gates") or four whole pds ("pd") on clk_late."""
     schedule = clock_schedule()
     start = CLOCK_SETTLE
 
@@ -461,10 +611,16 @@ def clock_deck(setup):
             f"xpre_{phase} vdd s_{phase} vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=8",
             f"xdac_{phase} 0 s_{phase} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=8",
             f"cws_{phase} s_{phase} 0 {CORE_CLOCK_WIRE:g}",
-            f"xpda_{phase} 0 0 late_{phase} vdd 0 0 0 upa_{phase} dna_{phase} lua_{phase} lda_{phase} vdd 0 pd",
-            f"xpdb_{phase} 0 0 late_{phase} vdd 0 0 0 upb_{phase} dnb_{phase} lub_{phase} ldb_{phase} vdd 0 pd",
             f"cwl_{phase} late_{phase} 0 {CORE_LATE_WIRE:g}",
         ]
+        for pd in ("a", "b"):
+            if pd_load == "pd":
+                lines.append(f"xpd{pd}_{phase} 0 0 late_{phase} vdd 0 0 0 up{pd}_{phase} dn{pd}_{phase} "
+                             f"lu{pd}_{phase} ld{pd}_{phase} vdd 0 pd")
+            else:
+                lines.append(f"xpd{pd}_{phase} late_{phase} vdd 0 pd_clock_load")
+    if pd_load != "pd":
+        lines += pd_clock_load([*setup["netlists"], spice.ROOT / "build" / "netlist" / "pd.spice"])
     lines += [
         ".control",
         "set wr_singlescale",
@@ -615,11 +771,7 @@ def header_path(header, rundir):
     return path.absolute()
 
 
-def transfer_copies():
-    """Slicer copies of the threshold DAC deck and of the trim DAC deck, code 0 first in each."""
-    threshold = [(sign * code, 0) for code in THRESHOLD_CODES for sign in (1, -1)]
-    trim = [(0, sign * code) for code in TRIM_CODES for sign in (1, -1)]
-    return {"threshold_dac": [(0, 0)] + threshold, "trim_dac": [(0, 0)] + trim}
+TRANSFER_WALKS = {"threshold_dac": (5, (0, *THRESHOLD_CODES)), "trim_dac": (6, (0, *TRIM_CODES))}
 
 
 def front_part(name, boost):
@@ -634,35 +786,58 @@ def decks_of(parts):
     return [part for part in PARTS if part in parts]
 
 
-def transfer_figures(log, copies):
-    names = [f"threshold{index}" for index in range(len(copies))]
+def transfer_figures(log, part):
+    """(signed code, shift in mV from the same copy's code 0) of every code but 0 that the deck walked."""
+    _, codes = TRANSFER_WALKS[part]
+    names = [f"{kind}{index}_{code}" for kind in ("threshold", "centre") for index in range(2) for code in codes]
     found = spice.numbers(log, names + ["both"])
     if found["both"] > 0:
         raise RuntimeError("a slicer fired both outputs in the dac transfer")
-    edge = TRANSFER_BRACKET * 1e3 * (1 - 2.0 ** (1 - TRANSFER_STEPS))
-    if any(abs(found[name]) >= edge for name in names):
-        raise RuntimeError("a dac transfer reached the end of the bisection range")
-    zero = found["threshold0"]
-    return [(threshold_code, trim_code, found[name] - zero)
-            for (threshold_code, trim_code), name in zip(copies[1:], names[1:])]
+    for index in range(2):
+        for code in codes:
+            steps, bracket = (TOP_STEPS, TOP_BRACKET) if code == codes[-1] else (TRANSFER_STEPS, TRANSFER_BRACKET)
+            edge = bracket * 1e3 * (1 - 2.0 ** (1 - steps))
+            if abs(found[f"threshold{index}_{code}"] - found[f"centre{index}_{code}"]) >= edge:
+                raise RuntimeError(f"the {part} transfer at code {code * (1 - 2 * index)} reached the end of its bracket")
+    return [(sign * code, found[f"threshold{index}_{code}"] - found[f"threshold{index}_0"])
+            for index, sign in enumerate((1, -1)) for code in codes[1:]]
 
 
-def decision_figures(log):
-    names = []
-    for case in range(len(OVERDRIVES_MV)):
-        for sign in ("positive", "negative"):
-            names += [f"{sign}{case}", f"wrong_{sign}{case}"]
-    found = spice.numbers(log, ["threshold0", "half", "both", "cm", "rout"] + names)
+def decision_ps(record, sign, half):
+    """Clock at half supply to the firing output at half supply (ps), both interpolated, in the
+    evaluation's window; infinite where the wrong output reached half supply or the right one never did."""
+    edge, stop = evaluation()
+    start, stop = (edge - 0.05) * 1e-9, stop * 1e-9
+    time = record["time"]
+    own, other = (record["outp"], record["outn"]) if sign > 0 else (record["outn"], record["outp"])
+    inside = (time > start) & (time < stop)
+    if not np.any(inside):
+        raise RuntimeError("the decision record does not cover the evaluation")
+    clock = measure.crossings(time, record["clock"], half, "rise")
+    clock = clock[(clock > start) & (clock < stop)]
+    if clock.size == 0:
+        raise RuntimeError("the slicer clock did not rise in the evaluation")
+    fired = measure.crossings(time, own, half, "rise")
+    fired = fired[(fired > start) & (fired < stop)]
+    if fired.size == 0 or np.max(other[inside]) > half:
+        return math.inf
+    return float(fired[0] - clock[0]) * 1e12
+
+
+def decision_figures(log, folder):
+    found = spice.numbers(log, ["threshold0", "half", "both", "cm", "rout"])
     if found["both"] > 0:
         raise RuntimeError("the slicer fired both outputs in the offset search")
     decision = []
     for case in range(len(OVERDRIVES_MV)):
         worst = 0.0
-        for sign in ("positive", "negative"):
-            delay = found[f"{sign}{case}"]
-            if found[f"wrong_{sign}{case}"] > found["half"] or delay > 1e9:
-                delay = math.inf
-            worst = max(worst, delay)
+        for sign, polarity in ((1, "positive"), (-1, "negative")):
+            path = pathlib.Path(folder) / f"{polarity}{case}.txt"
+            try:
+                record = measure.read_wrdata(path, ["clock", "outp", "outn"])
+            except ValueError as error:
+                raise RuntimeError(f"no decision record {path}: {error}") from error
+            worst = max(worst, decision_ps(record, sign, found["half"]))
         decision.append(worst)
     return {"offset_mv": found["threshold0"], "decision_ps": decision,
             "common_mode_v": found["cm"], "source_ohm": found["rout"]}
@@ -690,50 +865,39 @@ def sensitivity_mv(overdrive_mv, decision_ps, window_ps=UI_PS):
 
 
 def run_decks(jobs, workers):
-    """Run (name, deck, folder) jobs side by side; returns logs by name and wall seconds.
+    """Run (name, deck, folder) jobs, workers of them side by side; returns logs, wall and CPU seconds by name.
 
-    A deck that another process is running is put back and taken up again once no other deck
-    is free, so that the benches of one corner share their decks instead of queueing on one.
+    A deck may be a callable that prepares the text in its folder and returns it with the CPU
+    seconds it spent.
     """
-    logs, walls = {}, {}
-    pending = list(jobs)
-    guard = threading.Lock()
+    logs, walls, cpu = {}, {}, {}
 
-    def take(job, wait):
+    def one(job):
         name, deck, folder = job
         began = clock.monotonic()
-        log = deckcache.run(deck, folder, minutes=20, wait=wait)
-        with guard:
-            logs[name], walls[name] = log, clock.monotonic() - began
-
-    def worker():
-        while True:
-            with guard:
-                waiting = list(pending)
-            if not waiting:
-                return
-            for job in waiting:
-                with guard:
-                    if job not in pending:
-                        continue
-                    pending.remove(job)
-                try:
-                    take(job, wait=False)
-                    break
-                except deckcache.Busy:
-                    with guard:
-                        pending.append(job)
-            else:
-                with guard:
-                    if not pending:
-                        return
-                    job = pending.pop(0)
-                take(job, wait=True)
+        before = 0.0
+        if callable(deck):
+            deck, before = deck(folder)
+        logs[name], seconds = spice.execute(deck, folder)
+        cpu[name] = before + seconds
+        walls[name] = clock.monotonic() - began
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for future in [pool.submit(worker) for _ in range(workers)]:
+        for future in [pool.submit(one, job) for job in jobs]:
             future.result()
-    return logs, walls
+    return logs, walls, cpu
+
+
+def side_by_side():
+    """Processes a bench may run at once: 1 unless ENATRIM_LINK_WORKERS asks for more on a hand run.
+
+    The sign-off command runs benches side by side already, so each of them runs one
+    simulation at a time there.
+    """
+    text = os.environ.get("ENATRIM_LINK_WORKERS", "1")
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"ENATRIM_LINK_WORKERS must be a whole number from 1 up, not {text!r}")
+    return int(text)
 
 
 def analysis_seconds(log):
@@ -750,7 +914,7 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
     parts = decks_of(parts)
     rundir = pathlib.Path(rundir).absolute()
     rundir.mkdir(parents=True, exist_ok=True)
-    workers = workers or int(os.environ.get("ENATRIM_LINK_WORKERS", "2"))
+    workers = workers or side_by_side()
     channels = spice.ROOT / "build" / "channel"
     for name in CHANNELS:
         if not (channels / f"channel_{name}.sp").is_file():
@@ -762,33 +926,32 @@ def measure_parameters(header, netlists, rundir, workers=None, corner=None, part
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = clock.monotonic()
 
-    pad_bench = None
+    pad_bench, pad_cpu = None, {}
     if any(part.startswith("front_") for part in parts):
-        log = deckcache.run(pad_deck(setup), rundir / "pad")
+        log, pad_cpu["pad"] = spice.execute(pad_deck(setup), rundir / "pad")
         pad = spice.numbers(log, ["esd", "common"])
         pad_bench = PAD_CAPACITANCE - pad["esd"]
         if not 0 < pad_bench < PAD_CAPACITANCE:
             raise RuntimeError(f"rx_esd capacitance {pad['esd']:.3g} F leaves no bench capacitor")
 
-    copies = transfer_copies()
     jobs = []
     for part in parts:
         if part == "clocks":
             deck = clock_deck(setup)
-        elif part in copies:
-            deck = transfer_deck(setup, copies[part])
+        elif part in TRANSFER_WALKS:
+            deck = GuidedDeck(transfer_deck(setup, part))
         elif part == "decision":
-            deck = decision_deck(setup)
+            deck = GuidedDeck(decision_deck(setup))
         else:
             _, name, boost = part.split("_")
             deck = front_deck(setup, name, int(boost), pad_bench)
         jobs.append((part, deck, rundir / part))
-    logs, walls = run_decks(jobs, workers)
+    logs, walls, deck_cpu = run_decks(jobs, workers)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cost = {"cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "parts": parts,
-            "cached": sorted(part for part in parts if (rundir / part / "cached_from").is_file())}
+            "wall_s": clock.monotonic() - began, "workers": workers, "deck_wall_s": walls, "deck_cpu_s": {**pad_cpu, **deck_cpu},
+            "parts": parts}
     (rundir / "cost.json").write_text(json.dumps(cost, indent=1) + "\n")
     header_text = setup["header"].read_text()
     named = re.match(r"\*\s*(\S+)", header_text)
@@ -833,17 +996,17 @@ def read_parameters(rundir, corner):
 
     # slicer and dacs
     if "decision" in parts:
-        slicer = decision_figures(logs.get("decision", ""))
+        slicer = decision_figures(logs.get("decision", ""), rundir / "decision")
         slicer["overdrive_mv"] = list(OVERDRIVES_MV)
         slicer["sensitivity_mv"] = sensitivity_mv(OVERDRIVES_MV, slicer["decision_ps"])
         slicer["decision_ps"] = [value if math.isfinite(value) else None for value in slicer["decision_ps"]]
         parameters["slicer"] = slicer
-    for part, copies in transfer_copies().items():
+    for part in TRANSFER_WALKS:
         if part not in parts:
             continue
         table = {"codes": [0], "shift_mv": [0.0]}
-        for threshold_code, trim_code, shift in transfer_figures(logs.get(part, ""), copies):
-            table["codes"].append(threshold_code or trim_code)
+        for code, shift in transfer_figures(logs.get(part, ""), part):
+            table["codes"].append(code)
             table["shift_mv"].append(shift)
         parameters[part] = table
 
@@ -1187,6 +1350,11 @@ def measured_boosts(parameters, name):
 def h1_parts(channel):
     """The parts that model_h1_code reads for one channel."""
     return (*[front_part(channel, boost) for boost in range(BOOSTS)], "threshold_dac", "decision")
+
+
+def lane_parts(channel):
+    """The parts that a training run on one channel reads: that channel's front ends and every other deck."""
+    return tuple(part for part in PARTS if not part.startswith("front_") or part.startswith(f"front_{channel}_"))
 
 
 def model_h1_code(parameters, channel):
