@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from enatrim import agreement, channel, link, measure, prbs, spice  # noqa: E402
+from enatrim import agreement, channel, link, measure, parallel, prbs, spice  # noqa: E402
 
 UI = prbs.UNIT_INTERVAL
 CLOCK_PERIOD = 2 * UI
@@ -680,8 +680,10 @@ def setup_from(arguments):
         if hand:
             raise BenchError(f"{', '.join(hand)} are for hand sweeps, the sign-off command trains the codes")
         rundir = pathlib.Path(signoff["SIGNOFF_DIR"])
+        # the extracted arrays' parallel units as one device each, exact without mismatch
+        merged = parallel.for_bench(signoff["SIGNOFF_NETLIST"], signoff["SIGNOFF_HEADER"], rundir)
         return {"header": pathlib.Path(signoff["SIGNOFF_HEADER"]),
-                "netlists": [pathlib.Path(signoff["SIGNOFF_NETLIST"])],
+                "netlists": [merged],
                 "corner": signoff["SIGNOFF_CORNER"], "rundir": rundir}
 
     if not arguments.rundir:

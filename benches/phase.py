@@ -10,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from enatrim import link, measure, spice  # noqa: E402
+from enatrim import link, measure, parallel, spice  # noqa: E402
 
 PERIOD = 1.6e-9
 CLOCK_START = 0.5e-9
@@ -53,7 +53,9 @@ def setup_from(arguments, seed=False):
         if missing:
             raise BenchError(f"{', '.join(missing)} not set")
         header = pathlib.Path(found["SIGNOFF_HEADER"])
-        setup = {"header": header, "netlists": [pathlib.Path(found["SIGNOFF_NETLIST"])],
+        # the extracted arrays' parallel units as one device each, exact without mismatch
+        merged = parallel.for_bench(found["SIGNOFF_NETLIST"], header, found["SIGNOFF_DIR"])
+        setup = {"header": header, "netlists": [merged],
                  "corner": found["SIGNOFF_CORNER"], "rundir": pathlib.Path(found["SIGNOFF_DIR"]),
                  "signoff": True, "seed": found.get("SIGNOFF_SEED")}
     else:
