@@ -255,7 +255,7 @@ def for_bench(netlist, header, folder):
     netlist = pathlib.Path(netlist)
     if MISMATCH.search(pathlib.Path(header).read_text()):
         return netlist
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).absolute()
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{netlist.stem}.merged.spice"
     target.write_text(merge(netlist.read_text()))

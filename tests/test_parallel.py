@@ -167,6 +167,14 @@ def test_nominal_bench_gets_a_merged_copy(tmp_path):
     assert source.read_text() == EXTRACTED
 
 
+def test_merged_copy_has_an_absolute_path(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    (tmp_path / "header.spice").write_text(spice.header("typical"))
+    monkeypatch.chdir(tmp_path)
+    used = parallel.for_bench("cells.spice", "header.spice", "run")
+    assert used.is_absolute() and used == tmp_path / "run" / "cells.merged.spice"
+
+
 def test_mismatch_bench_keeps_the_extraction(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text(EXTRACTED)
