@@ -1,11 +1,7 @@
-"""Exact merging of parallel devices in an extracted SPICE netlist.
+"""Exact merging of the parallel devices of an extracted SPICE netlist.
 
-Magic writes each unit of a drawn array as its own device, where the schematic gives one device
-with m. Devices of one subcircuit with the same model, the same nodes in the same order and the
-same parameters are written as the first of them with m equal to the sum, and capacitors between
-the same two nodes as one capacitor of the summed value. Without mismatch this leaves every
-equation of the circuit as it was; under the kit's mismatch sections each instance draws its own
-deviations, so a mismatch run keeps the netlist as extracted.
+Under the kit's mismatch sections every instance draws its own deviations, so merged units would
+no longer average them. A bench with mismatch therefore keeps the netlist as extracted.
 """
 
 import argparse
@@ -152,7 +148,7 @@ def device(words, line, number):
 
 
 def read(text):
-    """The netlist as a list of subcircuits; the first, named None, holds what is outside them."""
+    """The netlist in file order as subcircuits and, named None, the stretches outside them."""
     top = Subcircuit(None, [])
     blocks = [top]
     current = top
@@ -176,7 +172,8 @@ def read(text):
             if len(words) > 1 and words[1].lower() != current.name:
                 raise NetlistError(f"line {number}: .ends {words[1]} closes {current.name}")
             current.items.append(line)
-            current = top
+            top = current = Subcircuit(None, [])
+            blocks.append(top)
         elif card == ".end":
             if current is not top:
                 raise NetlistError(f"line {number}: .end inside {current.name}")
@@ -189,7 +186,7 @@ def read(text):
             current.items.append(device(words, line, number))
     if current is not top:
         raise NetlistError(f"subcircuit {current.name} has no .ends")
-    return blocks
+    return [block for block in blocks if block.items]
 
 
 def merged(first, total):
@@ -269,9 +266,9 @@ def main():
     arguments = parser.parse_args()
     try:
         text = pathlib.Path(arguments.source).read_text()
-        merged = merge(text)
-        pathlib.Path(arguments.target).write_text(merged)
-        before, after = counts(text), counts(merged)
+        result = merge(text)
+        pathlib.Path(arguments.target).write_text(result)
+        before, after = counts(text), counts(result)
     except (NetlistError, OSError) as error:
         print(f"parallel: {error}", file=sys.stderr)
         sys.exit(1)

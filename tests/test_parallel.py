@@ -108,6 +108,20 @@ def test_merge_keeps_order_and_is_stable():
     assert parallel.merge(once) == once
 
 
+def test_netlist_without_parallel_devices_is_written_back_as_it_was():
+    text = ("** sch_path: leaf.sch\n.subckt leaf a b vdd vss\n*.PININFO a:I b:O\n"
+            "XM1 b a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1\nXM2 b a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1\n"
+            ".ends\nxtop in out vdd 0 leaf\n.subckt next a b vdd vss\nXM1 b a vss vss sg13_lv_nmos w=1u l=0.13u\n"
+            ".ends\n.end\n")
+    assert parallel.merge(text) == text
+
+
+def test_top_level_stretches_keep_their_places():
+    text = ("X1 a b a b sg13_lv_nmos w=1u\n.subckt s a b\nX1 a b a b sg13_lv_nmos w=1u\n.ends\n"
+            "X2 a b a b sg13_lv_nmos w=1u\n.end\n")
+    assert parallel.merge(text) == text
+
+
 def test_unequal_m_add_in_both_orders():
     first = ".subckt s a b\nX1 a b a b sg13_lv_nmos w=1u l=1u m=3\nX2 a b a b sg13_lv_nmos w=1u l=1u\n.ends\n"
     second = ".subckt s a b\nX2 a b a b sg13_lv_nmos w=1u l=1u\nX1 a b a b sg13_lv_nmos w=1u l=1u m=3\n.ends\n"
