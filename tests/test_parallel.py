@@ -242,7 +242,7 @@ def test_kit_devices_take_m_as_parallel_units(tmp_path, model, gate, bulk):
         ".endc",
         ".end",
     ]) + "\n"
-    log = spice.run(deck, tmp_path, minutes=2)
+    log = spice.run(deck, tmp_path)
     op = dict(re.findall(r"^i\((\w+)\) = (\S+)", log, re.MULTILINE))
     ac = dict(re.findall(r"^mag\(i\((\w+)\)\) = (\S+)", log, re.MULTILINE))
     assert set(op) == set(ac) == {"vdrawn", "vmerged"}
