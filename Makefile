@@ -119,16 +119,16 @@ rtl-lint:
 logic: deps
 	$(PYTHON) benches/logic.py --rundir build/runs/logic $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
-# pd flag cases and the select against the pd enable in two DFE phases, at the three corners;
-# DRAWN=pd runs them on the extracted layout of the cells named
+# pd flag cases, the select against the pd enable in two DFE phases and the clear pulse over four
+# pds, at the three corners; DRAWN=pd runs them on the extracted layout of the cells named
 PD_RUNS ?= build/runs/pd$(if $(DRAWN),_drawn)
 DRAWN ?=
 pd-flags: all $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
-	@total=0; for corner in typical slow fast; do for bench in pd_flags pd_select; do \
+	@total=0; for corner in typical slow fast; do for bench in pd_flags pd_select clrpulse; do \
 	  echo "corner = $$corner"; \
 	  log=$$($(PYTHON) -m enatrim.spice benches/$$bench.sp --corner $$corner $(addprefix --drawn ,$(DRAWN)) \
 	    --rundir $(PD_RUNS)/$${bench}_$$corner) || { echo "$$bench: ngspice failed"; total=$$((total + 1)); continue; }; \
-	  echo "$$log" | grep -E '^pd_'; \
+	  echo "$$log" | grep -E '^(pd|clrpulse)_'; \
 	  count=$$(echo "$$log" | sed -n "s/^$${bench}_failures = \([0-9]*\)$$/\1/p"); \
 	  if [ -z "$$count" ]; then echo "$$bench: no failure count"; count=1; fi; \
 	  total=$$((total + count)); \

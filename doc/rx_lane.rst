@@ -20,6 +20,13 @@ rising edge the deserialiser presents an 8-bit word with ``word0`` as the oldest
 phases share the calibration clock ``clk_cal``, the late-clock code and the DAC reference
 ``nbias_dac``.
 
+The logic's ``clr`` does not reach the phases directly. clrpulse turns each of its rising
+edges into a clear of about 1 ns on ``clr_pulse``, which goes to the phase detectors of both
+phases, and holds ``clr_pulse`` low otherwise. The pulse is set by five inversions with
+0.65 um channels and lasts 920 ps at typical, 1333 ps at slow and 655 ps at fast (``make
+pd-flags``, schematic), so a read gathers the decisions of the remaining 5 ns of each word
+clock.
+
 Wire loads are capacitors to ``vss`` at 0.2 fF/um (metal 2 and 3 at minimum width with
 fringe), with lengths taken from a 300 um by 200 um floorplan that has the input at the
 left and the deserialiser at the right. Each group is commented in the netlist.
@@ -48,7 +55,7 @@ Port                                           Dir     Function
 ``tr_<slicer>0`` .. ``tr_<slicer>5``           in      trim DAC code of one slicer
 ``tr_<slicer>_sign``                           in      trim DAC sign
 ``track``                                      in      phase detectors count selected decisions
-``clr``                                        in      clears all phase detector flags
+``clr``                                        in      each rising edge clears all phase detector flags for about 1 ns
 ``rst``                                        in      holds the divider, ``wclk`` starts after its release
 ``word0`` .. ``word7``                         out     deserialised word, ``word0`` oldest
 ``wclk``                                       out     156.25 MHz word clock

@@ -117,12 +117,11 @@ Votes
 -----
 
 The pds are read once a word clock through two-flop synchronisers. pd_clr is high from every rising wclk to the
-next falling one, right after the first synchroniser stage has taken the flags, so the flags that are read hold
-the decisions of the second half of each word clock. The other half is given up on purpose. The pd clear is
-level-sensitive and needs 1 ns, so a shorter pulse would still lose decisions, and four decisions a read are
-enough: every slicer on clk_cal sees both preamble values in any four bits, and the offset step settles in
-about 1270 word clocks on the model. A vote waits vote_settle word clocks after its code
-changes and then reads 8 times. It is up when at least 5 reads had up set and dn clear, and dn when at least 5
+next falling one, right after the first synchroniser stage has taken the flags. The lane's clrpulse turns each
+rising edge of pd_clr into a level clear of about 1 ns (0.65 to 1.33 ns over the corners), so a read holds the
+decisions of the rest of the word clock, more than 3.2 ns and two or more of each slicer at any clk_cal phase.
+The logic runs on wclk alone and cannot make a pulse that short itself. A vote waits vote_settle word clocks
+after its code changes and then reads 8 times. It is up when at least 5 reads had up set and dn clear, and dn when at least 5
 had dn set and up clear. Otherwise it is two-sided.
 
 Tracking
@@ -235,7 +234,7 @@ Ports
      - pd flags, bit i from slicer i, asynchronous
    * - pd_clr
      - out
-     - clears every pd flag while high (first half of each word clock)
+     - clear request, high for the first half of each word clock; its rising edge starts the lane's clear pulse
    * - pre
      - out
      - centre-tap precharge, high during the reset step

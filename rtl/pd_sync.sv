@@ -30,9 +30,10 @@ module pd_sync (
 
   assign {latedn_sync, lateup_sync, dn_sync, up_sync} = second;
 
-  // clear pulse
+  // clear request
   // pd_clr is high from every rising wclk to the next falling one, right after the first
-  // synchroniser stage has taken the flags. The pd clear is level-sensitive and needs 1 ns.
+  // synchroniser stage has taken the flags. The lane's clrpulse turns each rising edge into a
+  // clear of about 1 ns, so the pds gather decisions for the rest of the word clock.
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n)
       rise_toggle <= 1'b0;
