@@ -44,3 +44,47 @@ The cell carries 241 fF of wiring in the extracted netlist, against none in the 
 The cause is the pd's small margin against wire load, which the layout can only reduce. en must reach four stacks whose en devices sit beside their own latches, and open must reach both late stacks from the window, so a row of columns keeps these nets long. The circuit must tolerate the wiring of its layout, for example with stronger drivers on en, enb, gate and open and a late window centred again on the extracted netlist, and the layout must then be drawn again. The core keeps this first drawing, so the extracted pd that every sign-off bench simulates has these misses. No sign-off row exercises the flags: the lane benches hold track and cal low, and the offset bench runs its state machine on the model.
 
 A second attempt was not kept. It gave the loaded nets stronger drivers (the gate NOR, the enable latch, the en pull-downs, the open pull-up and pull-down, and the opb, onb, enb and gateb inverters), switched the flag stacks' ties by long devices, clocked the late stacks from a delayed copy of clk_late and replaced the clocked keeper on open by an inverter and a transmission gate, with the same outline and pins. On the extracted pd it left 2, 5 and 1 pd_flags failures at typical, slow and fast (five late flags never set at slow, an op 28 to 35 ps before clk_late still judged late at typical and fast), a clear at slow of 1.63 ns against the 1 ns minimum clr width, and 185 µW of drawn pd power at typical. The schematic still passed. Its wider input gates added about 4 fF to each slicer output, and the core's 20 mV resolve time at the slow corner rose from 677 and 684 ps to 700.1 and 704.7 ps (h1 codes -19 and 0) against the 700 ps limit, so it was dropped. These figures come from the branch of that attempt (``make pd-flags DRAWN=pd`` and a development run of the resolve bench on the extracted core), which is not in the repository. The next attempt must keep the pd's load on op and on at the first drawing's, for example with one small inverter a slicer output inside the pd feeding the rest.
+
+A third attempt looked first at why the first drawing sets wrong flags. In read 0 at typical, xlu fell from 1.2 V to 0.29 V between 4.0 and 4.2 ns, before its decision was late, while en rose and enb (19 fF on a 0.15 µm pull-down) had only fallen to 0.86 V. Each inner stack node is tied to vss by a keeper on the complement of the gate above it (enb, opb, clk_lateb), so while a complement lags its signal on the drawn wires, the device above and the keeper below conduct together and pull the flag node to vss. The same happens at every rising op and clk_late.
+
+The attempt therefore removed the stacks. Each flag was set by one NMOS from a static gate (up from the NOR of enb and opb, lateup from the NOR of enb, opb and late), late was the NAND of a delayed clk_late and open, open was a clocked inverter from decided, the NAND of opb and onb, and each flag node had a pull-up on clrb while clr is high. op and on each drove one inverter. On the schematic, with a chain of six inverters on clk_late, this passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic
+     - typical
+     - slow
+     - fast
+     - Unit
+   * - pd_flags failures
+     - 0
+     - 0
+     - 0
+     -
+   * - op to up
+     - 231
+     - 325
+     - 162
+     - ps
+   * - clr to up cleared
+     - 212
+     - 310
+     - 150
+     - ps
+   * - xlu in case 16
+     - 1.197
+     - 1.138
+     - 1.258
+     - V
+   * - early to late boundary, op after clk_late at the pins
+     - -4
+     - -9
+     - -2
+     - ps
+
+Its drawing was clean in LVS, but PMOS wider than 0.8 µm leave the row's n-well and were extracted as thick-oxide devices, so every PMOS was held to 0.8 µm. On the extracted cell at typical every late flag was lost (5 pd_flags failures, 9 at slow) and op to up took 453 ps (739 ps at slow). The late clock chain took 515 ps over six inverters against 182 ps on the schematic, and 136 ps with the extracted capacitors removed, so the late clock reached the late NAND after clk_late had fallen. A chain of four inverters with doubled devices still took about 450 ps, and decided (19 fF) rose 250 ps after opb fell.
+
+In this cell's style every device terminal carries a Metal2 stub across the track channel, so each net carries 4 to 25 fF and each stage costs 60 to 110 ps at typical. A pd with more than one stage between op and the window, or between clk_late and the late set, cannot keep the window boundary between the 45 ps and 35 ps test edges. The next attempt should keep op on the window's pull-down directly, as the first cell did, with the static set gates and the clrb pull-ups of this attempt, or draw the pd's devices in abutted rows with short local wiring.
+
+These figures come from ``python3 -m enatrim.spice benches/pd_flags.sp`` with and without ``--drawn pd`` at each corner, and from scratch decks of the window boundary and the late chain, all run on edited copies of the pd schematic and layout script that are not in the repository.
