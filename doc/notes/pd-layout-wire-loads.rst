@@ -88,3 +88,36 @@ Its drawing was clean in LVS, but PMOS wider than 0.8 µm leave the row's n-well
 In this cell's style every device terminal carries a Metal2 stub across the track channel, so each net carries 4 to 25 fF and each stage costs 60 to 110 ps at typical. A pd with more than one stage between op and the window, or between clk_late and the late set, cannot keep the window boundary between the 45 ps and 35 ps test edges. The next attempt should keep op on the window's pull-down directly, as the first cell did, with the static set gates and the clrb pull-ups of this attempt, or draw the pd's devices in abutted rows with short local wiring.
 
 These figures come from ``python3 -m enatrim.spice benches/pd_flags.sp`` with and without ``--drawn pd`` at each corner, and from scratch decks of the window boundary and the late chain, all run on edited copies of the pd schematic and layout script that are not in the repository.
+
+A fourth attempt kept op and on on the window's own pull-up and pull-down, as in the first cell, so that open follows a decision in one stage, and took the static set gates and the clrb pull-ups from the third. The late condition became late_h, the inverted NAND of open and clk_late delayed by two inverters, driving both late flags, each set through late_h and its fired flag's set gate in series. Second input inverters beside the first kept the port pads on narrow devices, the enable request sat beside the enable latch to keep disabled short, and the request's pull-up and the latch's transmission gate were doubled, because on the drawing en fell 1.4 ns after sel and the unselected late op of case 16 set lateup. op and on carry 3.35 µm of gate in this cell against 3.75 µm in the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, fourth attempt
+     - typical
+     - slow
+     - fast
+     - Unit
+   * - pd_flags failures, schematic
+     - 0
+     - 0
+     - 0
+     -
+   * - pd_flags failures, drawn
+     - 2
+     - 12
+     - not run
+     -
+   * - op to up, drawn (read 0, just after a clear)
+     - 519
+     - 789
+     - not run
+     - ps
+   * - xlu in case 16, drawn
+     - 1.104
+     - 1.132
+     - not run
+     - V
+
+The schematic figures are from the version before the last resizing. On the drawing at typical two late flags were still rising at their reads, 800 ps after the decision. At slow the fired flags too were late, because the set path runs through opb (a long net), a NOR with two 0.8 µm PMOS in series, the set device and the flag's 20 fF output. The window itself held at both corners (op 52 ps before clk_late early, 27 ps after it late). The cell was not put into the core.
