@@ -93,7 +93,7 @@ The late flags record a decision that was still open at the rising edge of clk_l
 
 Every internal node of a series stack is tied to a rail by a minimum device while the device between that node and the stack's output is off. No node is then left without a DC path, whatever the inputs, and a tie never fights the stack.
 
-clr is asynchronous. A flag is cleared within 0.6 ns at the slow corner, so clr must stay high for at least 1 ns. The flags drive 20 fF of wire to the logic's synchronisers and up is set within 0.3 ns of op at the slow corner.
+clr is asynchronous and level-sensitive. A flag is cleared within 0.6 ns at the slow corner on the schematic, and the lane's clear pulse (clrpulse) holds clr high for 0.65 ns at fast to 1.33 ns at slow, which clears every flag of the schematic pd at each corner (``make pd-flags``). The drawn pd needs more than 1.33 ns at slow (note pd clear pulse). The flags drive 20 fF of wire to the logic's synchronisers and up is set within 0.3 ns of op at the slow corner.
 
 A select that arrives between the decisions of the p and the m slicer can be taken differently by their two pds. The mux then passes the faster slicer on the old select as well, so that decision is already wrong in the DFE. In the two-phase testbench the phase that sends the select decides bits of 20 mV and the other phase bits of 200 mV, which are its fastest decisions, and the select settles at least 492 ps before any pd latch closes.
 
