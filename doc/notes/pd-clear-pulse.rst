@@ -35,4 +35,4 @@ At the slow corner the drawn pd as it stands in the core is neither cleared by t
 
 In a first run with delaying inverters of 0.75 µm, loading four pds of the redesign described in the note pd layout: flags with the drawn wiring, the pulse was 1144 ps at typical and 1658 ps at slow, longer than needed. With 0.65 µm it is as above.
 
-At the slow and cold crossing the pulse is 982 ps wide and the schematic pd passes (``python3 -m enatrim.crossed --benches clrpulse --crossings slow_cold``, written to a scratch table). The figures above come from ``make pd-flags`` (schematic) and ``make pd-flags DRAWN=pd`` (the pd cell's extracted layout), which now run ``benches/clrpulse.sp`` beside pd_flags and pd_select. A deck of the whole lane with the schematic core (not in the repository) reached its operating point with clrpulse in place and gave a 921 ps pulse from the logic's clr at typical.
+At the slow and cold crossing the pulse is 982 ps wide and the schematic pd passes (``python3 -m enatrim.crossed --benches clrpulse --crossings slow_cold``, written to a scratch table). The figures above come from ``make pd-flags`` (schematic) and ``make pd-flags DRAWN=pd`` (the pd cell's extracted layout), which now run ``benches/clrpulse.sp`` beside pd_flags and pd_select. A deck of the whole lane with the schematic core (not in the repository) reached its operating point with clrpulse in place and gave pulses of 921, 1319 and 660 ps from the logic's clr at typical, slow and fast. The lane benches were not run again.
