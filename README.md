@@ -14,6 +14,7 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
                          (boost[1:0]) +- dfe_phase odd  -+ d_odd  +- (wclk)
  ckp/ckn - rx_esd - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[4:0]), clkdiv - wclk
  ibias - bias - DAC references (the CTLE tails mirror their own rsil reference)
+ rx_logic pd_clr - clrpulse - clear of about 1 ns to every pd
  dfe_phase = clkmux (late[6:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
 ```
 
