@@ -68,7 +68,22 @@ The bench's figure (the worst of both codes) is the same at every corner: 472.9,
 
 The equations are the same, but the sums are formed in another order. Every deck kept its number of time points, and at most 365 of about 4500 points moved, by up to 43 fs. The mux output latch, which is bistable before the first clock edge, came out of the operating point in the other state in four of the six decks. The first decision overwrites it, well before the measured cases. While a search decision close to a threshold resolves, the mux outputs of the two runs differ by up to 65 mV at fast and 150 mV at slow.
 
-Not measured
-------------
+Lane
+----
 
-The lane benches use the merged netlist as well. The lane's netlist has 2117 MOS definitions against 1505 merged, with the extracted core the only one that changes. The effect on the lane's CPU time and figures was not measured here.
+The lane's netlist holds the extracted core once and the lane instantiates it in both phases, so merging takes the lane from 2952 extracted MOS to 1728. ``/usr/bin/time -v signoff sim signoff/lane.toml lane_long --corner typical`` was run once with the merge and once without it (the hook left out of ``benches/lane.py`` for that run alone). The lane session's CPU time is the bench's own ``cpu user s`` line. The run without the merge took its block decks from the deck cache that the first run had filled, so only the session is compared.
+
+==========================================  ========  ========
+Long-channel lane, typical                  As drawn  Merged
+==========================================  ========  ========
+lane session, user time                     1208 s    827 s
+per UI of data (160 UI)                     7.6 s     5.2 s
+errors, bits                                0, 127    0, 127
+eye_mv                                      261.2     261.2
+latency_ui                                  10.31     10.31
+energy_pj                                   7.31      7.31
+model_error_pct                             0.6       0.6
+model_eye_mv                                262.7     262.6
+==========================================  ========  ========
+
+The session costs 32 % less. The four slicer thresholds that the lane measures moved by up to 0.04 mV, and the model's eye, which is taken at those thresholds, moved from 262.668 to 262.648 mV, across a rounding boundary of the printed figure. The lane benches at slow and fast and the short channel were not run.
