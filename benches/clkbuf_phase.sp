@@ -14,7 +14,7 @@ rckn ckn_src ckn 50
 xesdckp ckp vdd 0 rx_esd
 xesdckn ckn vdd 0 rx_esd
 
-* delay code, one code every three clock periods from 16 ns, codes 0 to 31 at qsel = 0 and then
+* delay code, one code every three clock periods from 16 ns, codes 0 to 63 at qsel = 0 and then
 * again at qsel = 1
 .param start=16n window=4.8n
 vcph0 cph0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
@@ -22,9 +22,10 @@ vcph1 cph1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
 vcph2 cph2 0 pulse(0 {vdd} {start+4*window} 20p 20p {4*window-20p} {8*window})
 vcph3 cph3 0 pulse(0 {vdd} {start+8*window} 20p 20p {8*window-20p} {16*window})
 vcph4 cph4 0 pulse(0 {vdd} {start+16*window} 20p 20p {16*window-20p} {32*window})
-vqsel qsel 0 pulse(0 {vdd} {start+32*window} 20p 20p {64*window} {128*window})
+vcph5 cph5 0 pulse(0 {vdd} {start+32*window} 20p 20p {32*window-20p} {64*window})
+vqsel qsel 0 pulse(0 {vdd} {start+64*window} 20p 20p {128*window} {256*window})
 
-x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf
+x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd 0 clkbuf
 
 * loads on their own supply: one clkmux per data clock and two clkmux cal inputs, the rest as
 * cap_cmim to about 150 ff per data clock and 100 ff on clk_cal
@@ -39,7 +40,7 @@ xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
 
 .control
 set num_threads=1
-tran 5p 324n 0
+tran 5p 632n 0
 
 let period = 1.6n
 let window = 4.8n
@@ -108,12 +109,12 @@ echo "clk_i_fall_ps = $&fall_ps"
 * cph sweep at both qsel settings
 * each delay runs from a clk_i edge in the middle period of the window to the next clk_cal edge,
 * so the edge was launched a whole period after the code change and lands inside the window
-let delays = vector(64)
-let clk_i_edges = vector(64)
+let delays = vector(128)
+let clk_i_edges = vector(128)
 let k = 0
 let turns = 0
 let last = 0
-while k < 64
+while k < 128
   let tw = 16n + k*window + period
   let ti_k = -1
   meas tran ti_k when v(clk_i)=$&half rise=1 td=$&tw
@@ -122,11 +123,11 @@ while k < 64
   if ti_k < 0 | tc_k < 0 | tc_k > ti_k + period
     let failed = failed + 1
   end
-  if k = 32
+  if k = 64
     let turns = 0
   end
   let d = tc_k - ti_k + turns*period
-  if k > 0 & k <> 32
+  if k > 0 & k <> 64
     if d < last - period/2
       let turns = turns + 1
       let d = d + period
@@ -139,49 +140,49 @@ while k < 64
 end
 
 * steps and range at qsel = 0, the shift of qsel = 1 against half a period at every code
-let steps = vector(31)
+let steps = vector(63)
 let k = 0
-while k < 31
+while k < 63
   let steps[k] = delays[k+1] - delays[k]
   let k = k + 1
 end
-let shift_error = vector(32)
+let shift_error = vector(64)
 let k = 0
-while k < 32
-  let s = delays[k+32] - delays[k]
+while k < 64
+  let s = delays[k+64] - delays[k]
   let s = s - floor(s/period)*period
   let shift_error[k] = s - period/2
   let k = k + 1
 end
 let step_min_ps = vecmin(steps)*1e12
 let step_max_ps = vecmax(steps)*1e12
-let range_ps = (delays[31] - delays[0])*1e12
+let range_ps = (delays[63] - delays[0])*1e12
 let cal_after_clk_i0_ps = delays[0]*1e12
-let cal_after_clk_i31_ps = delays[31]*1e12
+let cal_after_clk_i63_ps = delays[63]*1e12
 let qsel_shift0_ps = (shift_error[0] + period/2)*1e12
-let qsel_shift31_ps = (shift_error[31] + period/2)*1e12
+let qsel_shift63_ps = (shift_error[63] + period/2)*1e12
 let qsel_error_max_ps = vecmax(abs(shift_error))*1e12
 echo "cal_after_clk_i_cph0_ps = $&cal_after_clk_i0_ps"
-echo "cal_after_clk_i_cph31_ps = $&cal_after_clk_i31_ps"
+echo "cal_after_clk_i_cph63_ps = $&cal_after_clk_i63_ps"
 echo "cph_step_min_ps = $&step_min_ps"
 echo "cph_step_max_ps = $&step_max_ps"
 echo "cph_range_ps = $&range_ps"
 echo "qsel_shift_cph0_ps = $&qsel_shift0_ps"
-echo "qsel_shift_cph31_ps = $&qsel_shift31_ps"
+echo "qsel_shift_cph63_ps = $&qsel_shift63_ps"
 echo "qsel_shift_error_max_ps = $&qsel_error_max_ps"
 let k = 0
-while k < 32
+while k < 64
   let d_ps = delays[k]*1e12
-  let d1_ps = delays[k+32]*1e12
+  let d1_ps = delays[k+64]*1e12
   echo "cph_delay_ps[$&k] = $&d_ps $&d1_ps"
   let k = k + 1
 end
 
-* clk_i against the cph code, from the code 0 and code 31 windows at qsel = 0
-let moved = clk_i_edges[31] - clk_i_edges[0]
+* clk_i against the cph code, from the code 0 and code 63 windows at qsel = 0
+let moved = clk_i_edges[63] - clk_i_edges[0]
 let moved = moved - floor(moved/period + 0.5)*period
 let clk_i_shift_ps = moved*1e12
-echo "clk_i_shift_cph31_ps = $&clk_i_shift_ps"
+echo "clk_i_shift_cph63_ps = $&clk_i_shift_ps"
 
 * clk_cal duty cycle from the edge in the middle period of a window, whose fall is under the same code
 let t_c0 = -1
@@ -189,30 +190,30 @@ let t_cf0 = -1
 let tw = 16n + period
 meas tran t_c0 when v(clk_cal)=$&half rise=1 td=$&tw
 meas tran t_cf0 when v(clk_cal)=$&half fall=1 td=$&t_c0
-let t_c31 = -1
-let t_cf31 = -1
-let tw = 16n + 31*window + period
-meas tran t_c31 when v(clk_cal)=$&half rise=1 td=$&tw
-meas tran t_cf31 when v(clk_cal)=$&half fall=1 td=$&t_c31
-if t_c0 < 0 | t_cf0 < 0 | t_c31 < 0 | t_cf31 < 0
+let t_c63 = -1
+let t_cf63 = -1
+let tw = 16n + 63*window + period
+meas tran t_c63 when v(clk_cal)=$&half rise=1 td=$&tw
+meas tran t_cf63 when v(clk_cal)=$&half fall=1 td=$&t_c63
+if t_c0 < 0 | t_cf0 < 0 | t_c63 < 0 | t_cf63 < 0
   let failed = failed + 1
 end
 let cal_duty0_pct = (t_cf0 - t_c0)/period*100
-let cal_duty31_pct = (t_cf31 - t_c31)/period*100
+let cal_duty63_pct = (t_cf63 - t_c63)/period*100
 echo "cal_duty0_pct = $&cal_duty0_pct"
-echo "cal_duty31_pct = $&cal_duty31_pct"
+echo "cal_duty63_pct = $&cal_duty63_pct"
 
-* supply at code 0 and at code 31, two periods inside each window
+* supply at code 0 and at code 63, two periods inside each window
 let tw = 16n + period/2
 let tw2 = tw + 2*period
 meas tran i_code0 avg i(vdd) from=$&tw to=$&tw2
-let tw = 16n + 31*window + period/2
+let tw = 16n + 63*window + period/2
 let tw2 = tw + 2*period
-meas tran i_code31 avg i(vdd) from=$&tw to=$&tw2
+meas tran i_code63 avg i(vdd) from=$&tw to=$&tw2
 let power_code0_uw = -i_code0*v(vdd)[0]*1e6
-let power_code31_uw = -i_code31*v(vdd)[0]*1e6
+let power_code63_uw = -i_code63*v(vdd)[0]*1e6
 echo "power_code0_uw = $&power_code0_uw"
-echo "power_code31_uw = $&power_code31_uw"
+echo "power_code63_uw = $&power_code63_uw"
 
 echo "meas_failed = $&failed"
 .endc
