@@ -33,7 +33,7 @@ module reg_block #(
   input  logic [1:0]  boost,
   input  logic [5:0]  h1,
   input  logic [3:0][6:0] trim,
-  input  logic [4:0]  cph,
+  input  logic [5:0]  cph,
   input  logic        qsel,
   input  logic [6:0]  late,
   input  logic [3:0]  errors,
@@ -82,7 +82,7 @@ module reg_block #(
         6'h0b: trim_override[1]   <= reg_wdata & 16'h807f;
         6'h0c: trim_override[2]   <= reg_wdata & 16'h807f;
         6'h0d: trim_override[3]   <= reg_wdata & 16'h807f;
-        6'h0e: cph_override       <= reg_wdata & 16'h801f;
+        6'h0e: cph_override       <= reg_wdata & 16'h803f;
         6'h0f: qsel_override      <= reg_wdata & 16'h8001;
         6'h10: late_override      <= reg_wdata & 16'h807f;
         6'h11: late_start         <= reg_wdata[6:0];
@@ -131,7 +131,7 @@ module reg_block #(
         6'h24: reg_rdata <= {9'd0, trim[1]};
         6'h25: reg_rdata <= {9'd0, trim[2]};
         6'h26: reg_rdata <= {9'd0, trim[3]};
-        6'h27: reg_rdata <= {11'd0, cph};
+        6'h27: reg_rdata <= {10'd0, cph};
         6'h28: reg_rdata <= {15'd0, qsel};
         6'h29: reg_rdata <= {9'd0, late};
         6'h2a: reg_rdata <= error_count;

@@ -11,7 +11,7 @@ module rx_logic (
   output logic        cal,
   output logic        qsel,
   output logic        track,
-  output logic [4:0]  cph,
+  output logic [5:0]  cph,
   output logic [6:0]  late,
   output logic [1:0]  boost,
   output logic [19:0] th_code,
@@ -32,8 +32,13 @@ module rx_logic (
 
   localparam logic [1:0]        RESET_BOOST = 2'd2;
   localparam logic signed [5:0] RESET_H1    = 6'sd0;
-  localparam logic [4:0]        RESET_CPH   = 5'd16;
+  localparam logic [5:0]        RESET_CPH   = 6'd32;
   localparam logic [6:0]        RESET_LATE  = 7'd64;
+
+  // The scan votes at trims of +63 and -63, which saturate every slicer, so a stale read or two
+  // from the other end cannot turn the majority. Without the settle time the 64 codes take
+  // about 1600 word clocks, and a second scan at the other qsel still fits the offset step.
+  localparam logic [3:0]        SCAN_SETTLE = 4'd0;
 
   // the termination's common mode settles to 1 mV in about 25000 word clocks at slow with a
   // transmitter common mode of 0 V (make term-powerup reads this value)
@@ -57,7 +62,7 @@ module rx_logic (
   logic [2:0]        state;
   logic              locked;
   logic              cal_fsm, qsel_fsm, track_fsm;
-  logic [4:0]        cph_fsm;
+  logic [5:0]        cph_fsm;
   logic [1:0]        boost_fsm;
   logic signed [5:0] h1_fsm;
   logic [6:0]        late_fsm;
@@ -230,7 +235,7 @@ module rx_logic (
       .pair_latedn  (pair_latedn[i]),
       .word         (word_aligned),
       .previous     (word_before),
-      .settle       (vote_settle),
+      .settle       (force_enable ? SCAN_SETTLE : vote_settle),
       .tolerance    (balance_tolerance),
       .force_enable (force_enable),
       .force_high   (force_high),
@@ -275,7 +280,7 @@ module rx_logic (
   // register overrides
   assign h1_out  = h1_override[15] ? h1_override[5:0] : h1_found;
   assign boost   = boost_override[15] ? boost_override[1:0] : boost_fsm;
-  assign cph     = cph_override[15] ? cph_override[4:0] : cph_fsm;
+  assign cph     = cph_override[15] ? cph_override[5:0] : cph_fsm;
   assign qsel    = qsel_override[15] ? qsel_override[0] : qsel_fsm;
   assign late    = late_override[15] ? late_override[6:0] : late_fsm;
   assign cal     = cal_fsm;

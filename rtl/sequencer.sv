@@ -1,7 +1,7 @@
 module sequencer #(
   parameter logic [1:0]        RESET_BOOST = 2'd2,
   parameter logic signed [5:0] RESET_H1    = 6'sd0,
-  parameter logic [4:0]        RESET_CPH   = 5'd16
+  parameter logic [5:0]        RESET_CPH   = 6'd32
 ) (
   input  logic              wclk,
   input  logic              rst_n,
@@ -25,7 +25,7 @@ module sequencer #(
   output logic              cal,
   output logic              track,
   output logic              qsel,
-  output logic [4:0]        cph,
+  output logic [5:0]        cph,
   output logic [1:0]        boost,
   output logic signed [5:0] h1,
   output logic              force_enable,
@@ -63,14 +63,14 @@ module sequencer #(
   logic [3:0]  probe_low_pass;
   logic [2:0]  score;
   logic [2:0]  run_score;
-  logic [4:0]  run_start;
-  logic [5:0]  run_length;
+  logic [5:0]  run_start;
+  logic [6:0]  run_length;
   logic [2:0]  best_score;
-  logic [4:0]  best_start;
-  logic [5:0]  best_length;
+  logic [5:0]  best_start;
+  logic [6:0]  best_length;
   logic [2:0]  run_score_next;
-  logic [4:0]  run_start_next;
-  logic [5:0]  run_length_next;
+  logic [5:0]  run_start_next;
+  logic [6:0]  run_length_next;
   logic [2:0]  pair_equal;
   logic        search_started;
   logic        best_qsel;
@@ -92,14 +92,14 @@ module sequencer #(
     score = '0;
     for (int i = 0; i < 4; i++)
       score = score + {2'd0, high_pass[i] & probe_low_pass[i]};
-    if (cph != 5'd0 && score == run_score) begin
+    if (cph != 6'd0 && score == run_score) begin
       run_score_next  = run_score;
       run_start_next  = run_start;
-      run_length_next = run_length + 6'd1;
+      run_length_next = run_length + 7'd1;
     end else begin
       run_score_next  = score;
       run_start_next  = cph;
-      run_length_next = 6'd1;
+      run_length_next = 7'd1;
     end
   end
 
@@ -211,7 +211,7 @@ module sequencer #(
                   // equal pairs put the crossings 1.5 UI after the even clock
                   qsel           <= qsel_balance + 7'(signed'({1'b0, pair_equal})) - 7'sd2 > 0;
                   cal            <= 1'b1;
-                  cph            <= 5'd0;
+                  cph            <= 6'd0;
                   phase          <= SCAN_HIGH;
                   force_enable   <= 1'b1;
                   force_high     <= 1'b1;
@@ -248,8 +248,8 @@ module sequencer #(
                     best_length <= run_length_next;
                     best_qsel   <= qsel;
                   end
-                  if (cph != 5'd31) begin
-                    cph            <= cph + 5'd1;
+                  if (cph != 6'd63) begin
+                    cph            <= cph + 6'd1;
                     force_high     <= 1'b1;
                     phase          <= SCAN_HIGH;
                     probe          <= 1'b1;
@@ -258,7 +258,7 @@ module sequencer #(
                     // a slicer far off can spoil the preamble read, so the other qsel is scanned too
                     second_pass    <= 1'b1;
                     qsel           <= ~qsel;
-                    cph            <= 5'd0;
+                    cph            <= 6'd0;
                     force_high     <= 1'b1;
                     phase          <= SCAN_HIGH;
                     probe          <= 1'b1;
@@ -273,9 +273,9 @@ module sequencer #(
                     force_enable <= 1'b0;
                     search       <= 1'b1;
                     if (run_better) begin
-                      cph <= 5'(run_start_next + 5'((run_length_next - 6'd1) >> 1));
+                      cph <= 6'(run_start_next + 6'((run_length_next - 7'd1) >> 1));
                     end else begin
-                      cph  <= 5'(best_start + 5'((best_length - 6'd1) >> 1));
+                      cph  <= 6'(best_start + 6'((best_length - 7'd1) >> 1));
                       qsel <= best_qsel;
                     end
                   end
