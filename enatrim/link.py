@@ -28,7 +28,8 @@ THRESHOLD_RANGE = 31
 TRIM_RANGE = 63
 LATE_BITS = 7
 LATE_CODES = 1 << LATE_BITS
-CPH_CODES = 32
+CPH_CODES = 64
+CPH_BITS = 6
 
 # pd_clr holds every pd clear for the first half of each word clock, so a read holds only the
 # decisions of the second half, taken here as word positions 4 to 7
@@ -368,7 +369,8 @@ def decision_deck(setup):
     return "\n".join(lines) + "\n"
 
 
-# clocks: clk_cal against clk_i for every qsel and cph, clk_late after clk_s for every late code
+# clocks: the cal path's slicer clock against the data path's for every qsel and cph, clk_late
+# after clk_s for every late code
 
 def pwl_control(name, changes, edge=20e-12):
     points, level = ["0 0"], 0
@@ -383,13 +385,15 @@ def pwl_control(name, changes, edge=20e-12):
 def clock_schedule():
     """(qsel, cph, late) per window.
 
-    The cph line follows the qsel mux, so qsel 1 needs only its base and one check. Code 0
-    comes last at qsel 0 because the clock receiver is still settling in the first windows.
-    Late codes hold the fine bits below the coarse ones, and the fine bits are taken alone at
-    coarse code 0 and together at coarse code 4, where the late code sits on the long channel.
+    Every cph code is measured at qsel 0, from the top down, because the logic scans them all.
+    qsel swaps the interpolator's two outputs, so qsel 1 needs only codes 0 and 63. Late codes
+    hold the fine bits below the coarse ones, and the fine bits are taken alone at coarse code 0
+    and together at coarse code 4, where the late code sits on the long channel.
     """
-    return [(0, 31, 120), (0, 16, 64), (0, 8, 32), (0, 4, 16), (0, 2, 8), (0, 1, 0), (0, 1, 1), (0, 1, 2),
-            (0, 1, 4), (0, 1, 39), (0, 0, 40), (1, 0, 80), (1, 31, 120)]
+    late = [120, 64, 32, 16, 8, 0, 1, 2, 4, 39, 40, 80, 120]
+    cal = [(0, code) for code in reversed(range(CPH_CODES))] + [(1, 0), (1, CPH_CODES - 1)]
+    late += [40] * (len(cal) - len(late))
+    return [(qsel, code, late_code) for (qsel, code), late_code in zip(cal, late)]
 
 
 def clock_pair(first=0.2e-9):
@@ -415,11 +419,12 @@ def clock_deck(setup):
 
     # clk_late at the top late code follows the last window's clk_s by up to 0.7 ns at slow
     stop = start + len(schedule) * WINDOW_PERIODS * PERIOD + PERIOD
-    changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(LATE_BITS)]}
+    changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(CPH_BITS)]
+               + [f"late{bit}" for bit in range(LATE_BITS)]}
     for window, (qsel, code, late) in enumerate(schedule):
         at = start + window * WINDOW_PERIODS * PERIOD + CODE_CHANGE
         changes["qsel"].append((at, qsel))
-        for bit in range(5):
+        for bit in range(CPH_BITS):
             changes[f"cph{bit}"].append((at, (code >> bit) & 1))
         for bit in range(LATE_BITS):
             changes[f"late{bit}"].append((at, (late >> bit) & 1))
@@ -434,13 +439,13 @@ def clock_deck(setup):
         "cwckn ckn 0 16f",
         "xesdckp ckp vdd 0 rx_esd",
         "xesdckn ckn vdd 0 rx_esd",
-        *spice.control_sources({"cal": 0}, CONTROL_RESISTANCE),
-        "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+        *spice.control_sources({"cal": 0, "cal_odd": 1}, CONTROL_RESISTANCE),
+        "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd 0 clkbuf",
         "cwclki clk_i 0 50f",
         "cwclkib clk_ib 0 50f",
         "cwclkcal clk_cal 0 30f",
         "xmux_even clk_i clk_cal cal late0 late1 late2 late3 late4 late5 late6 s_even late_even vdd 0 clkmux",
-        "xmux_odd clk_ib clk_cal cal late0 late1 late2 late3 late4 late5 late6 s_odd late_odd vdd 0 clkmux",
+        "xmux_odd clk_ib clk_cal cal_odd late0 late1 late2 late3 late4 late5 late6 s_odd late_odd vdd 0 clkmux",
     ]
     for name, steps in changes.items():
         lines += pwl_control(name, steps)
@@ -472,7 +477,7 @@ def clock_deck(setup):
         f"tran {CLOCK_STEP} {stop:.6g} {start - 2 * PERIOD:.6g} {CLOCK_MAXIMUM_STEP}",
         "let clock_p = v(ckp)",
         "let clock_i = v(clk_i)",
-        "let clock_cal = v(clk_cal)",
+        "let clock_cal = v(s_odd)",
         "let clock_s = v(s_even)",
         "let clock_late = v(late_even)",
         "let vdd_level = v(vdd)",
@@ -485,7 +490,11 @@ def clock_deck(setup):
 
 
 def clock_figures(record):
-    """clk_cal after the clk_i edge before it and clk_late after clk_s, per window's codes."""
+    """The odd clk_s on clk_cal after the even clk_s before it, and clk_late after clk_s, per window's codes.
+
+    The odd clkmux holds cal high, so its clk_s carries clk_cal through the cal path, and the
+    delay is the shift of the slicers' instant from the data clock to the calibration clock.
+    """
     time = record["time"]
     level = 0.5 * float(np.mean(record["vdd_level"]))
     edges = {name: measure.crossings(time, record[name], level, "rise")
@@ -497,9 +506,9 @@ def clock_figures(record):
         inside = edges["clock_cal"][(edges["clock_cal"] >= end - PERIOD) & (edges["clock_cal"] < end)]
         if inside.size != 1:
             raise RuntimeError(f"clk_cal has {inside.size} edges in the last period at qsel {qsel} cph {code}")
-        before = edges["clock_i"][edges["clock_i"] <= inside[0]]
+        before = edges["clock_s"][edges["clock_s"] <= inside[0]]
         if before.size == 0:
-            raise RuntimeError("clk_cal edge before the first clk_i edge")
+            raise RuntimeError("clk_cal edge before the first clk_s edge")
         cal[qsel][code] = (inside[0] - before[-1]) * 1e12
         slicer = edges["clock_s"][(edges["clock_s"] >= end - PERIOD) & (edges["clock_s"] < end)]
         if slicer.size != 1:
@@ -587,10 +596,28 @@ def additive_table(codes, delays, bits, period=None):
     return table, error
 
 
+def measured_table(codes, delays, size, period):
+    """Delay at every code from a measurement of every code, unwrapped from code 0 upwards.
+
+    Each step is taken as the one of least magnitude modulo the period. Returns the table and
+    zero, since no code is fitted.
+    """
+    measured = dict(zip(codes, delays))
+    missing = [code for code in range(size) if code not in measured]
+    if missing:
+        raise ValueError(f"codes {missing} are not measured")
+    table = np.zeros(size)
+    table[0] = measured[0]
+    for code in range(1, size):
+        step = (measured[code] - measured[code - 1] + period / 2) % period - period / 2
+        table[code] = table[code - 1] + step
+    return table, 0.0
+
+
 def shifted_table(table, codes, delays, period):
     """The same line behind another source, moved to its measured code 0.
 
-    The difference at code 31 is spread in proportion to the code, because a bit step longer
+    The difference at the top code is spread in proportion to the code, because a bit step longer
     than the period is only known modulo it. Returns the table and that difference.
     """
     measured = dict(zip(codes, delays))
@@ -852,7 +879,7 @@ def read_parameters(rundir, corner):
         record = measure.read_wrdata(rundir / "clocks" / "clocks.txt",
                                      ["clock_p", "clock_i", "clock_cal", "clock_s", "clock_late", "vdd_level"])
         cal, late, clock_path = clock_figures(record)
-        cal_tables = [additive_table(cal["codes"][0], cal["delay_ps"][0], 5, PERIOD * 1e12)]
+        cal_tables = [measured_table(cal["codes"][0], cal["delay_ps"][0], CPH_CODES, PERIOD * 1e12)]
         cal_tables.append(shifted_table(cal_tables[0][0], cal["codes"][1], cal["delay_ps"][1], PERIOD * 1e12))
         late_table = additive_table(late["codes"], late["delay_ps"], LATE_BITS)
         parameters["clocks"] = {"cal_measured": cal, "late_measured": late,

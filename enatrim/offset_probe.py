@@ -2,6 +2,7 @@
 
 SLICERS = 4
 TRIM_END = 63
+CPH_CODES = 64
 VOTE_READS = 8
 VOTE_MAJORITY = 5
 BISECTION_SPAN_MV = 400.0
@@ -66,7 +67,7 @@ def passing(model, qsel, cph, boost, source):
     return [high[slicer] == "up" and low[slicer] == "dn" for slicer in range(SLICERS)]
 
 
-def passing_codes(model, qsel, boost, source, codes=range(32)):
+def passing_codes(model, qsel, boost, source, codes=range(CPH_CODES)):
     """The cph codes at which every slicer passes."""
     return [code for code in codes if all(passing(model, qsel, code, boost, source))]
 

@@ -49,8 +49,8 @@ def parameters(short=None, long=None, threshold_lsb=5.0, trim_lsb=-2.0, offset=0
                    "sensitivity_mv": math.exp(-6)},
         "threshold_dac": {"codes": threshold_codes, "shift_mv": [threshold_lsb * code for code in threshold_codes]},
         "trim_dac": {"codes": trim_codes, "shift_mv": [trim_lsb * code for code in trim_codes]},
-        "clocks": {"cal_after_clk_i_ps": [[400.0 + 10 * code for code in range(32)],
-                                          [1200.0 + 10 * code for code in range(32)]],
+        "clocks": {"cal_after_clk_i_ps": [[400.0 + 10 * code for code in range(link.CPH_CODES)],
+                                          [1200.0 + 10 * code for code in range(link.CPH_CODES)]],
                    "late_after_clk_s_ps": [100.0 + 3 * code for code in range(link.LATE_CODES)],
                    "clk_s_after_ckp_ps": 300.0},
     }
@@ -185,14 +185,14 @@ def test_threshold_polarities():
 def test_residue_at_the_crossing_and_at_the_centre():
     ramp = parameters(short=triangles({0: 200.0}))
     cal = ramp["clocks"]["cal_after_clk_i_ps"]
-    cal[0] = [400.0 + 10 * code for code in range(32)]
-    cal[1] = [1200.0 + 10 * code for code in range(32)]
+    cal[0] = [400.0 + 10 * code for code in range(link.CPH_CODES)]
+    cal[1] = [1200.0 + 10 * code for code in range(link.CPH_CODES)]
     residue, qsel = link.residue_mv(ramp, "short", 0, PEAK)
     assert residue[0] == pytest.approx(0.0, abs=1e-9)
     assert residue[20] == pytest.approx(200 * 2 * 200 / UI, rel=1e-6)
     assert sorted(qsel) == [0, 1]
-    cal[0] = [0.0] * 32
-    cal[1] = [0.0] * 32
+    cal[0] = [0.0] * link.CPH_CODES
+    cal[1] = [0.0] * link.CPH_CODES
     centre, _ = link.residue_mv(ramp, "short", 0, PEAK)
     assert centre[0] == pytest.approx(200.0)
 
@@ -328,7 +328,7 @@ def test_lane_refuses_bad_bits_and_codes():
     with pytest.raises(ValueError):
         lane.step([0, 1, 2, 0, 0, 0, 0, 0], controls())
     with pytest.raises(ValueError):
-        lane.step([0] * 8, controls(cal=1, cph=32))
+        lane.step([0] * 8, controls(cal=1, cph=link.CPH_CODES))
     with pytest.raises(ValueError):
         link.LaneModel(parameters(), "medium")
 
@@ -399,6 +399,21 @@ def test_additive_table_and_its_error():
         link.additive_table([0, 1, 2, 8, 16], [0.0] * 5, 5)
 
 
+def test_measured_table_unwraps_every_code():
+    delays = [(1500.0 + 7.0 * code) % 1600.0 for code in range(8)]
+    table, error = link.measured_table(list(range(8)), delays, 8, 1600.0)
+    assert table == pytest.approx([1500.0 + 7.0 * code for code in range(8)])
+    assert error == 0.0
+    # a step backwards stays a step backwards
+    table, _ = link.measured_table([0, 1, 2], [300.0, 290.0, 310.0], 3, 1600.0)
+    assert table == pytest.approx([300.0, 290.0, 310.0])
+
+
+def test_measured_table_refuses_a_missing_code():
+    with pytest.raises(ValueError):
+        link.measured_table([0, 1, 3], [300.0, 306.0, 318.0], 4, 1600.0)
+
+
 def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
     """Clock waveforms with linear 40 ps edges for every window of the clock schedule."""
     windows = link.clock_schedule()
@@ -417,7 +432,7 @@ def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
     for window, (qsel, code, late_code) in enumerate(windows):
         begin = link.CLOCK_SETTLE + window * link.WINDOW_PERIODS * link.PERIOD
         for edge in clock_i[(clock_i >= begin) & (clock_i < begin + link.WINDOW_PERIODS * link.PERIOD)]:
-            cal.append(edge + cal_delay(qsel, code))
+            cal.append(edge + path - 100e-12 + cal_delay(qsel, code))
             slicer.append(edge + path - 100e-12)
             late.append(edge + path - 100e-12 + late_delay(late_code))
     return {"time": time, "clock_p": square(first + np.arange(0, int(stop / link.PERIOD) + 1) * link.PERIOD),
@@ -426,12 +441,13 @@ def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
 
 
 def test_clock_figures_from_known_edges():
-    record = clock_record(lambda qsel, code: 400e-12 + qsel * 800e-12 + 10e-12 * code,
+    record = clock_record(lambda qsel, code: 400e-12 + qsel * 800e-12 + 5e-12 * code,
                           lambda code: 100e-12 + 3e-12 * code)
     cal, late, path = link.clock_figures(record)
-    assert cal["codes"][0] == [0, 1, 2, 4, 8, 16, 31]
-    assert cal["delay_ps"][0] == pytest.approx([400 + 10 * code for code in cal["codes"][0]], abs=0.5)
-    assert cal["delay_ps"][1] == pytest.approx([1200 + 10 * code for code in cal["codes"][1]], abs=0.5)
+    assert cal["codes"][0] == list(range(link.CPH_CODES))
+    assert cal["codes"][1] == [0, link.CPH_CODES - 1]
+    assert cal["delay_ps"][0] == pytest.approx([400 + 5 * code for code in cal["codes"][0]], abs=0.5)
+    assert cal["delay_ps"][1] == pytest.approx([(1200 + 5 * code) % 1600 for code in cal["codes"][1]], abs=0.5)
     assert late["delay_ps"] == pytest.approx([100 + 3 * code for code in late["codes"]], abs=0.5)
     assert path == pytest.approx(300.0, abs=0.5)
 
