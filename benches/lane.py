@@ -79,7 +79,7 @@ def bus(name, code, width):
 
 def control_values(boost, h1_code, trims):
     values = {"pre": 0, "cal": 0, "qsel": 0, "track": 0, "clr": 0}
-    values.update(bus("cph", 0, 5))
+    values.update(bus("cph", 0, 6))
     values.update(bus("late", LATE_CODE, LATE_BITS))
     values.update(bus("boost", boost, 2))
     for slicer, trim in zip(SLICERS, trims, strict=True):
@@ -97,7 +97,7 @@ def lane_ports(values):
         codes += [f"tr_{slicer}{bit}" for bit in range(6)] + [f"tr_{slicer}_sign"]
     flags = [f"{flag}_{slicer}" for slicer in SLICERS for flag in ("up", "dn", "lateup", "latedn")]
     ports = ["padp", "padn", "ckp", "ckn", "ibias", "pre", "cal", "qsel"]
-    ports += [f"cph{bit}" for bit in range(5)] + [f"late{bit}" for bit in range(LATE_BITS)]
+    ports += [f"cph{bit}" for bit in range(6)] + [f"late{bit}" for bit in range(LATE_BITS)]
     ports += ["boost0", "boost1"] + codes + ["track", "clr", "rst"]
     ports += [f"word{bit}" for bit in range(8)] + ["wclk"] + flags + ["vdd", "0"]
     missing = [name for name in codes if name not in values]
@@ -130,7 +130,7 @@ CLOCK_FRONT = (
     "rckn cksn ckn 50",
     "xesdckp ckp vdd 0 rx_esd",
     "xesdckn ckn vdd 0 rx_esd",
-    "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+    "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd 0 clkbuf",
     "cwclki clk_i 0 50f",
     "cwclkib clk_ib 0 50f",
     "cwclkcal clk_cal 0 30f",

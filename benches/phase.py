@@ -154,7 +154,7 @@ def clock_front(real_buffer):
         lines += [
             "xesdckp ckp vdd 0 rx_esd",
             "xesdckn ckn vdd 0 rx_esd",
-            "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+            "xclk ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd 0 clkbuf",
             "cwclki clk_i 0 50f",
             "cwclkib clk_ib 0 50f",
             "cwclkcal clk_cal 0 30f",

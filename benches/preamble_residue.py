@@ -29,7 +29,7 @@ SETTLE_UI = 40
 READ_PERIODS = 4
 WINDOW_PERIODS = 3
 CHECK_PERIODS = 4
-CODES = 32
+CODES = 64
 LIMIT_MV = 30.0
 PLACEMENT_TOLERANCE = 20e-12
 PHASE_STEP = 5e-12
@@ -103,9 +103,9 @@ def pulse_sources():
 
 def schedule_sources(start, schedule, periods=WINDOW_PERIODS):
     """qsel and cph held for one window per (qsel, cph) pair, from start on."""
-    changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(5)]}
+    changes = {name: [] for name in ["qsel"] + [f"cph{bit}" for bit in range(6)]}
     for window, (qsel, code) in enumerate(schedule):
-        levels = {"qsel": qsel, **{f"cph{bit}": (code >> bit) & 1 for bit in range(5)}}
+        levels = {"qsel": qsel, **{f"cph{bit}": (code >> bit) & 1 for bit in range(6)}}
         for name, level in levels.items():
             changes[name].append((start + window * periods * PERIOD, level))
     lines = []
@@ -163,7 +163,7 @@ def clocks(delay, slicers_clocked):
     lines = clock_sources(delay) + [
         "xesdckp ckp vdd 0 rx_esd",
         "xesdckn ckn vdd 0 rx_esd",
-        "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd 0 clkbuf",
+        "xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd 0 clkbuf",
         "cwclki clk_i 0 50f",
         "cwclkib clk_ib 0 50f",
         "cwclkcal clk_cal 0 30f",
@@ -243,7 +243,7 @@ def probe(corner, name, boost, pad_bench, slicers, folder):
     """Pulse at the CTLE output and the clock receiver's latency from ckp to clk_i."""
     arrival = TX_DELAY + channel.LINES[name].delay
     stop = max(arrival + 16 * UI, 16e-9)
-    static = {"qsel": 0, **{f"cph{bit}": 0 for bit in range(5)}}
+    static = {"qsel": 0, **{f"cph{bit}": 0 for bit in range(6)}}
     body = [
         "vdd vdd 0 {vdd}",
         *pulse_sources(),

@@ -52,7 +52,7 @@ def h1_codes(setup, arguments):
 
 def controls(code):
     static = {"cal": 0, "track": 0, "clr": 0, "qsel": 0}
-    static.update(phase.bus("cph", 0, 5))
+    static.update(phase.bus("cph", 0, 6))
     static.update(phase.bus("late", phase.LATE_CODE, phase.LATE_BITS))
     for slicer in SLICERS:
         static.update(phase.code_values(slicer, "th", code))

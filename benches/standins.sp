@@ -43,7 +43,7 @@ r4 n outn 300
 .ends
 
 * calibration clock is clk_i or clk_ib delayed by a quarter period, cph not modelled
-.subckt clkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd vss
+.subckt clkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd vss
 c1 ckp vss 50f
 c2 ckn vss 50f
 bi i vss v = v(vdd) * high(v(ckp) - v(ckn))

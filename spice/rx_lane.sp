@@ -1,7 +1,7 @@
 * enatrim receiver lane
 
 .subckt rx_lane padp padn ckp ckn ibias
-+ pre cal qsel cph0 cph1 cph2 cph3 cph4 late0 late1 late2 late3 late4 late5 late6 boost0 boost1
++ pre cal qsel cph0 cph1 cph2 cph3 cph4 cph5 late0 late1 late2 late3 late4 late5 late6 boost0 boost1
 + th_evenp0 th_evenp1 th_evenp2 th_evenp3 th_evenp4 th_evenp_sign tr_evenp0 tr_evenp1 tr_evenp2 tr_evenp3 tr_evenp4 tr_evenp5 tr_evenp_sign
 + th_evenm0 th_evenm1 th_evenm2 th_evenm3 th_evenm4 th_evenm_sign tr_evenm0 tr_evenm1 tr_evenm2 tr_evenm3 tr_evenm4 tr_evenm5 tr_evenm_sign
 + th_oddp0 th_oddp1 th_oddp2 th_oddp3 th_oddp4 th_oddp_sign tr_oddp0 tr_oddp1 tr_oddp2 tr_oddp3 tr_oddp4 tr_oddp5 tr_oddp_sign
@@ -22,7 +22,7 @@ xctle padp padn datap datan boost0 boost1 nbias_ctle vdd vss ctle
 * clocks
 xesdckp ckp vdd vss rx_esd
 xesdckn ckn vdd vss rx_esd
-xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 clk_i clk_ib clk_cal vdd vss clkbuf
+xclkbuf ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd vss clkbuf
 xclkdiv clk_i rst wclk vdd vss clkdiv
 
 * dfe phases, each selected by the other's last decision
