@@ -16,14 +16,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_reset  # noqa: E402
 
 CASES = (
-    "settle_positive", "settle_negative", "offset_beyond_range", "preamble_even", "preamble_odd",
-    "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "traffic_1100_1010",
+    "settle_positive", "settle_negative", "calibration_short", "offset_beyond_range", "preamble_even",
+    "preamble_odd", "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "traffic_1100_1010",
     "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late", "search_long",
     "search_short", "search_no_code",
 )
 GROUPS = (
-    ("settle_positive", "settle_negative", "offset_beyond_range", "preamble_even", "preamble_odd",
-     "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "search_no_code"),
+    ("settle_positive", "settle_negative", "calibration_short", "offset_beyond_range", "preamble_even",
+     "preamble_odd", "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "search_no_code"),
     ("traffic_1100_1010", "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late",
      "search_long", "search_short"),
 )

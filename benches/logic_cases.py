@@ -20,6 +20,7 @@ SHORT_RESET = 64
 SLICERS = 4
 RESET_BOOST = 2
 RESET_H1 = 0
+RESET_CPH = 32
 STATES = ("reset", "offset", "lock", "search", "track")
 PREAMBLE_HOLD_WORDS = 23438
 OFFSET_LIMIT_MV = 10.0
@@ -228,9 +229,9 @@ class Lane:
         return logic_trace.settle_words(self.trace, start, end)
 
 
-async def offset_case(dut, offsets_mv, alignment=0, flagged=(), sampling_phase_ps=None):
+async def offset_case(dut, offsets_mv, alignment=0, flagged=(), sampling_phase_ps=None, channel=None):
     settings = config()
-    lane = Lane(dut, settings, offsets_mv=offsets_mv, alignment=alignment,
+    lane = Lane(dut, settings, channel=channel, offsets_mv=offsets_mv, alignment=alignment,
                 sampling_phase_ps=sampling_phase_ps)
     await lane.start()
     await lane.wait_state("lock", SHORT_RESET + 4100)
@@ -289,6 +290,13 @@ async def settle_negative(dut):
     await offset_case(dut, [-40.0] * SLICERS)
 
 
+@cocotb.test()
+async def calibration_short(dut):
+    """short channel: the cph scan finds the crossing, every slicer converges and none is flagged"""
+    lane = await offset_case(dut, [40.0, -40.0, 25.0, -10.0], channel="short")
+    dut._log.info("short channel: qsel %d, cph %d", lane.read_controls()["qsel"], lane.read_controls()["cph"])
+
+
 def trim_range_mv(settings):
     """Offset that trim +63 removes, measured on the model alone at the middle passing cph code."""
     model = LaneModel(settings["parameters"], settings["channel"], seed=5)
@@ -342,7 +350,7 @@ def crossing_phase(settings, end):
             model = LaneModel(settings["parameters"], settings["channel"], sampling_phase_ps=phase, seed=3)
             model.offsets_mv = list(offsets)
             codes = offset_probe.passing_codes(model, qsel_of(model), RESET_BOOST, offset_probe.preamble(0))
-            if codes and (codes[0] == 0 if end == "low" else codes[-1] == 31) and len(codes) < 16:
+            if codes and (codes[0] == 0 if end == "low" else codes[-1] == offset_probe.CPH_CODES - 1) and len(codes) < 16:
                 return phase, codes, offsets
     raise RuntimeError(f"no sampling phase puts the crossing at the {end} end of the cph range")
 
@@ -350,7 +358,7 @@ def crossing_phase(settings, end):
 def qsel_of(model):
     """qsel from the preamble read on the data clocks, as the logic takes it."""
     source = offset_probe.preamble(0)
-    controls = dict(cal=0, qsel=0, cph=16, late=64, track=0, boost=RESET_BOOST, th=[0] * 4, tr=[0] * 4)
+    controls = dict(cal=0, qsel=0, cph=RESET_CPH, late=64, track=0, boost=RESET_BOOST, th=[0] * 4, tr=[0] * 4)
     equal = 0
     for _ in range(16):
         word = model.step(next(source), controls)["word"]

@@ -85,11 +85,14 @@ def report(parameters, results):
     logic_figures = results.get("logic")
     if logic_figures:
         for name in ("positive", "negative"):
-            entry = logic_figures[name]
-            note = "" if entry["settled"] else (f" (never within 10 mV in the offset step, so the row takes "
-                                                f"{entry['words']} word clocks)")
-            print(f"{name} start: trims {entry['trims']}, flags {entry['flags']}, residuals "
-                  f"{', '.join(f'{value:.1f}' for value in entry['residuals_mv'])} mV{note}")
+            for channel in link.CHANNELS:
+                entry = logic_figures[name][channel]
+                note = "" if entry["settled"] else (f" (never within 10 mV in the offset step, so the row takes "
+                                                    f"{entry['words']} word clocks)")
+                print(f"{name} start, {channel} channel: qsel {entry['qsel']}, cph {entry['cph']}, trims "
+                      f"{entry['trims']}, flags {entry['flags']}, residuals "
+                      f"{', '.join(f'{value:.1f}' for value in entry['residuals_mv'])} mV, "
+                      f"{entry['words']} word clocks{note}")
         step = logic_figures["step"]
         tracked = "" if step["settle_words"] is not None else ", not tracked to within 10 mV"
         print(f"offset step of {step['step_mv']:g} mV in tracking: trims {step['before']} to {step['after']}, "
@@ -102,36 +105,51 @@ def report(parameters, results):
     print(f"peak_eye_long_mv = {results['channels']['long']['best']['eye_mv']:.1f}")
 
 
-def logic_runs(parameters, rundir):
-    """The real logic under cocotb on this corner's lane model, long channel.
+def worse_words(channels):
+    """The larger settle figure over the channels, since one slice serves both."""
+    if set(channels) != set(link.CHANNELS):
+        raise BenchError(f"settle figures for {sorted(channels)}, not {sorted(link.CHANNELS)}")
+    words = [channels[name]["words"] for name in link.CHANNELS]
+    if any(not isinstance(value, int) or value < 0 for value in words):
+        raise BenchError(f"settle figures {words} are not word counts")
+    return max(words)
 
-    The +40 and -40 mV starts run the offset step only; a third run trains fully and tracks a
-    20 mV offset step during PRBS7.
+
+def logic_runs(parameters, rundir):
+    """The real logic under cocotb on this corner's lane model.
+
+    The +40 and -40 mV starts run the offset step only, on each channel, and each settle figure
+    is the worse channel's. A further run on the long channel trains fully and tracks a 20 mV
+    offset step during PRBS7.
     """
     import concurrent.futures
 
     sys.path.insert(0, str(ROOT / "benches"))
     import logic
 
-    runs = {
-        "positive": dict(offsets_mv=[SETTLE_START_MV] * 4, until="lock"),
-        "negative": dict(offsets_mv=[-SETTLE_START_MV] * 4, until="lock"),
-        "step": dict(offsets_mv=logic.DEFAULT_OFFSETS_MV, step_mv=STEP_MV, step_words=STEP_WORDS),
-    }
+    runs = {"step": ("long", dict(offsets_mv=logic.DEFAULT_OFFSETS_MV, step_mv=STEP_MV, step_words=STEP_WORDS))}
+    for channel in link.CHANNELS:
+        runs[f"positive_{channel}"] = (channel, dict(offsets_mv=[SETTLE_START_MV] * 4, until="lock"))
+        runs[f"negative_{channel}"] = (channel, dict(offsets_mv=[-SETTLE_START_MV] * 4, until="lock"))
 
     def one(name):
-        options = dict(runs[name])
-        return name, logic.train(parameters, "long", options.pop("offsets_mv"), rundir / f"logic_{name}", **options)
+        channel, options = runs[name]
+        options = dict(options)
+        return name, logic.train(parameters, channel, options.pop("offsets_mv"), rundir / f"logic_{name}", **options)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        done = dict(pool.map(one, ["step", "positive", "negative"]))
+        done = dict(pool.map(one, list(runs)))
     figures = {}
-    for name in ("positive", "negative"):
-        result = done[name]
-        settled = result["settle_words"]
-        figures[name] = {"words": result["offset_words"] + 1 if settled is None else settled,
-                         "settled": settled is not None, "trims": result["offset_trims"],
-                         "flags": result["offset_flag"], "residuals_mv": result["offset_residuals_mv"]}
+    for start in ("positive", "negative"):
+        figures[start] = {}
+        for channel in link.CHANNELS:
+            result = done[f"{start}_{channel}"]
+            settled = result["settle_words"]
+            figures[start][channel] = {
+                "words": result["offset_words"] + 1 if settled is None else settled,
+                "settled": settled is not None, "trims": result["offset_trims"], "flags": result["offset_flag"],
+                "residuals_mv": result["offset_residuals_mv"], "cph": result["cph"], "qsel": result["qsel"]}
+        figures[start]["words"] = worse_words(figures[start])
     step = done["step"]
     if "step_errors" not in step:
         raise RuntimeError("the offset step run ended before tracking")
