@@ -14,16 +14,26 @@ rckn ckn_src ckn 50
 xesdckp ckp vdd 0 rx_esd
 xesdckn ckn vdd 0 rx_esd
 
-* delay code, one code every three clock periods from 16 ns, codes 0 to 63 at qsel = 0 and then
-* again at qsel = 1
-.param start=16n window=4.8n
-vcph0 cph0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
-vcph1 cph1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
-vcph2 cph2 0 pulse(0 {vdd} {start+4*window} 20p 20p {4*window-20p} {8*window})
-vcph3 cph3 0 pulse(0 {vdd} {start+8*window} 20p 20p {8*window-20p} {16*window})
-vcph4 cph4 0 pulse(0 {vdd} {start+16*window} 20p 20p {16*window-20p} {32*window})
-vcph5 cph5 0 pulse(0 {vdd} {start+32*window} 20p 20p {32*window-20p} {64*window})
+* delay code, one code every four clock periods from 40 ns, codes 0 to 63 at qsel = 0 and then 63
+* down to 0 at qsel = 1, so the code never jumps across the range
+* the interpolator's coupling takes about 4 ns to settle after a major carry and some 30 ns after
+* the clock starts, hence the window and the start
+.param start=40n window=6.4n
+vcnt0 cnt0 0 pulse(0 {vdd} {start+window} 20p 20p {window-20p} {2*window})
+vcnt1 cnt1 0 pulse(0 {vdd} {start+2*window} 20p 20p {2*window-20p} {4*window})
+vcnt2 cnt2 0 pulse(0 {vdd} {start+4*window} 20p 20p {4*window-20p} {8*window})
+vcnt3 cnt3 0 pulse(0 {vdd} {start+8*window} 20p 20p {8*window-20p} {16*window})
+vcnt4 cnt4 0 pulse(0 {vdd} {start+16*window} 20p 20p {16*window-20p} {32*window})
+vcnt5 cnt5 0 pulse(0 {vdd} {start+32*window} 20p 20p {32*window-20p} {64*window})
 vqsel qsel 0 pulse(0 {vdd} {start+64*window} 20p 20p {128*window} {256*window})
+
+* cph = cnt at qsel = 0 and its complement at qsel = 1, an exclusive or of the two ramps
+bcph0 cph0 0 v = {vdd} * (v(cnt0)/{vdd} + v(qsel)/{vdd} - 2 * v(cnt0)/{vdd} * v(qsel)/{vdd})
+bcph1 cph1 0 v = {vdd} * (v(cnt1)/{vdd} + v(qsel)/{vdd} - 2 * v(cnt1)/{vdd} * v(qsel)/{vdd})
+bcph2 cph2 0 v = {vdd} * (v(cnt2)/{vdd} + v(qsel)/{vdd} - 2 * v(cnt2)/{vdd} * v(qsel)/{vdd})
+bcph3 cph3 0 v = {vdd} * (v(cnt3)/{vdd} + v(qsel)/{vdd} - 2 * v(cnt3)/{vdd} * v(qsel)/{vdd})
+bcph4 cph4 0 v = {vdd} * (v(cnt4)/{vdd} + v(qsel)/{vdd} - 2 * v(cnt4)/{vdd} * v(qsel)/{vdd})
+bcph5 cph5 0 v = {vdd} * (v(cnt5)/{vdd} + v(qsel)/{vdd} - 2 * v(cnt5)/{vdd} * v(qsel)/{vdd})
 
 x1 ckp ckn qsel cph0 cph1 cph2 cph3 cph4 cph5 clk_i clk_ib clk_cal vdd 0 clkbuf
 
@@ -40,10 +50,10 @@ xwire_cal clk_cal 0 cap_cmim w=7.9u l=7.9u m=1
 
 .control
 set num_threads=1
-tran 5p 632n 0
+tran 5p 864n 0
 
 let period = 1.6n
-let window = 4.8n
+let window = 6.4n
 let half = v(vdd)[0]/2
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
@@ -106,16 +116,16 @@ echo "clk_ib_duty_pct = $&clk_ib_duty_pct"
 echo "clk_i_rise_ps = $&rise_ps"
 echo "clk_i_fall_ps = $&fall_ps"
 
-* cph sweep at both qsel settings
-* each delay runs from a clk_i edge in the middle period of the window to the next clk_cal edge,
-* so the edge was launched a whole period after the code change and lands inside the window
+* cph sweep at both qsel settings, window k holds code k at qsel = 0 and code 127 - k at qsel = 1
+* each delay runs from a clk_i edge in the third period of the window to the next clk_cal edge,
+* so the edge was launched two periods after the code change and lands inside the window
 let delays = vector(128)
 let clk_i_edges = vector(128)
 let k = 0
 let turns = 0
 let last = 0
 while k < 128
-  let tw = 16n + k*window + period
+  let tw = 40n + k*window + 2*period
   let ti_k = -1
   meas tran ti_k when v(clk_i)=$&half rise=1 td=$&tw
   let tc_k = -1
@@ -131,6 +141,10 @@ while k < 128
     if d < last - period/2
       let turns = turns + 1
       let d = d + period
+    end
+    if d > last + period/2
+      let turns = turns - 1
+      let d = d - period
     end
   end
   let delays[k] = d
@@ -149,13 +163,21 @@ end
 let shift_error = vector(64)
 let k = 0
 while k < 64
-  let s = delays[k+64] - delays[k]
+  let s = delays[127-k] - delays[k]
   let s = s - floor(s/period)*period
   let shift_error[k] = s - period/2
   let k = k + 1
 end
+let steps1 = vector(63)
+let k = 0
+while k < 63
+  let steps1[k] = delays[126-k] - delays[127-k]
+  let k = k + 1
+end
 let step_min_ps = vecmin(steps)*1e12
 let step_max_ps = vecmax(steps)*1e12
+let step1_min_ps = vecmin(steps1)*1e12
+let step1_max_ps = vecmax(steps1)*1e12
 let range_ps = (delays[63] - delays[0])*1e12
 let cal_after_clk_i0_ps = delays[0]*1e12
 let cal_after_clk_i63_ps = delays[63]*1e12
@@ -166,6 +188,8 @@ echo "cal_after_clk_i_cph0_ps = $&cal_after_clk_i0_ps"
 echo "cal_after_clk_i_cph63_ps = $&cal_after_clk_i63_ps"
 echo "cph_step_min_ps = $&step_min_ps"
 echo "cph_step_max_ps = $&step_max_ps"
+echo "cph_step_min_qsel1_ps = $&step1_min_ps"
+echo "cph_step_max_qsel1_ps = $&step1_max_ps"
 echo "cph_range_ps = $&range_ps"
 echo "qsel_shift_cph0_ps = $&qsel_shift0_ps"
 echo "qsel_shift_cph63_ps = $&qsel_shift63_ps"
@@ -173,7 +197,7 @@ echo "qsel_shift_error_max_ps = $&qsel_error_max_ps"
 let k = 0
 while k < 64
   let d_ps = delays[k]*1e12
-  let d1_ps = delays[k+64]*1e12
+  let d1_ps = delays[127-k]*1e12
   echo "cph_delay_ps[$&k] = $&d_ps $&d1_ps"
   let k = k + 1
 end
@@ -184,15 +208,15 @@ let moved = moved - floor(moved/period + 0.5)*period
 let clk_i_shift_ps = moved*1e12
 echo "clk_i_shift_cph63_ps = $&clk_i_shift_ps"
 
-* clk_cal duty cycle from the edge in the middle period of a window, whose fall is under the same code
+* clk_cal duty cycle from the edge in the third period of a window, whose fall is under the same code
 let t_c0 = -1
 let t_cf0 = -1
-let tw = 16n + period
+let tw = 40n + 2*period
 meas tran t_c0 when v(clk_cal)=$&half rise=1 td=$&tw
 meas tran t_cf0 when v(clk_cal)=$&half fall=1 td=$&t_c0
 let t_c63 = -1
 let t_cf63 = -1
-let tw = 16n + 63*window + period
+let tw = 40n + 63*window + 2*period
 meas tran t_c63 when v(clk_cal)=$&half rise=1 td=$&tw
 meas tran t_cf63 when v(clk_cal)=$&half fall=1 td=$&t_c63
 if t_c0 < 0 | t_cf0 < 0 | t_c63 < 0 | t_cf63 < 0
@@ -204,10 +228,10 @@ echo "cal_duty0_pct = $&cal_duty0_pct"
 echo "cal_duty63_pct = $&cal_duty63_pct"
 
 * supply at code 0 and at code 63, two periods inside each window
-let tw = 16n + period/2
+let tw = 40n + 3*period/2
 let tw2 = tw + 2*period
 meas tran i_code0 avg i(vdd) from=$&tw to=$&tw2
-let tw = 16n + 63*window + period/2
+let tw = 40n + 63*window + 3*period/2
 let tw2 = tw + 2*period
 meas tran i_code63 avg i(vdd) from=$&tw to=$&tw2
 let power_code0_uw = -i_code0*v(vdd)[0]*1e6
