@@ -105,15 +105,19 @@ The bit currents of both DACs are exact binary ratios in the schematic, so their
 a smooth function of the code, with a step off zero and compression at high codes. The model
 interpolates each sign linearly in the code between its measured codes. A fit of bit weights
 is not used for the DACs, because through such a transfer it is not monotonic (it put trim
-code 7 below code 1). The delay lines are series stages, so the cph and late lines take
-every other code from a least-squares fit of a base delay and bit weights, and keep the
-measured codes as measured. The cph line
-follows the qsel mux, so qsel 1 is measured at codes 0 and 31 only and takes the qsel 0
-table moved to its code 0, with the difference at code 31 spread in proportion to the code.
+code 7 below code 1). The late line is a series of stages, so it takes every other code from a least-squares fit
+of a base delay and bit weights, and keeps the measured codes as measured. The cph
+interpolator is not additive, and the logic scans all its codes, so every cph code is
+measured at qsel 0. It is measured through the cal path of a clkmux whose cal input is held
+high, against the clk_s of a clkmux on the data clock, so the table holds the shift of the
+slicers' instant from the data clock to the calibration clock. qsel swaps the interpolator's
+two outputs, so qsel 1 is measured at codes 0 and 63 only and takes the qsel 0 table moved to
+its code 0, with the difference at code 63 spread in proportion to the code.
 The late code has seven bits, the three fine bits below the four coarse ones. The fine bits
 are measured alone at coarse code 0 and together at coarse code 4, where the late code sits
 on the long channel, and the table holds all 128 codes. The parameter set records the largest
-error of each fit (``cal_additivity_error_ps``, ``late_additivity_error_ps``).
+error of the late fit (``late_additivity_error_ps``). ``cal_additivity_error_ps`` is kept for
+the format and holds the qsel 1 difference at code 63.
 
 The m slicers take the threshold DAC's transfer with the opposite sign, because their DAC
 outputs are wired the other way round on the slicer, and the measured p wiring is mirrored

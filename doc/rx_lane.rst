@@ -40,7 +40,7 @@ Port                                           Dir     Function
 ``pre``                                        in      precharge of the termination centre tap
 ``cal``                                        in      all slicers on ``clk_cal`` (offset calibration)
 ``qsel``                                       in      ``clk_cal`` half a period later when high
-``cph0`` .. ``cph4``                           in      delay code of ``clk_cal``
+``cph0`` .. ``cph5``                           in      phase code of ``clk_cal``
 ``late0`` .. ``late6``                         in      delay code of ``clk_late`` in both phases
 ``boost0``, ``boost1``                         in      CTLE boost code
 ``th_<slicer>0`` .. ``th_<slicer>4``           in      threshold DAC code of one slicer

@@ -86,17 +86,18 @@ decision after it. When more pairs are equal than unequal, the preamble crossing
 clock and qsel = 1 (clk_qb), otherwise qsel = 0 (clk_q). The read is taken with the thresholds at zero and the
 reset boost, so the first bit after a run of the preamble must be decided correctly without the DFE.
 
-cal is then raised and cph is scanned from 0 to 31. At each code every trim is forced to +63 and one vote is
+cal is then raised and cph is scanned from 0 to 63. At each code every trim is forced to +63 and one vote is
 taken, then to -63 and another vote is taken. A slicer passes at a code when it votes up at +63 and dn at -63.
 The score of a code is the number of slicers that pass. The logic takes the longest run of consecutive codes
 with the highest score and sets cph to its middle (the lower of the two middle codes for an even run). A slicer
-that passes nowhere does not hold back the others. With the default vote settle time each vote costs 16 word
-clocks and the scan 1024.
+that passes nowhere does not hold back the others. The scan's votes skip the vote settle time, because at trims
+of +63 and -63 every slicer saturates and a stale read from the other end cannot turn a majority of five in
+eight. Each vote then costs 12 to 13 word clocks and the scan about 1600.
 
 A slicer whose offset lies far beyond the trim range decides wrongly on the data clocks too, and through the
 DFE muxes it can spoil the qsel read. When no code passes for all four slicers, the scan is therefore repeated
-with the other qsel, and the better of the two runs sets both qsel and cph. The two scans take 2048 word clocks
-and leave about 1900 for the search.
+with the other qsel, and the better of the two runs sets both qsel and cph. The two scans take about 3200 word clocks
+and leave about 800 for the search.
 
 Every offset loop then starts from trim 0. The coarse search steps 8 LSB against a one-sided vote and hands
 over to the fine search when the vote changes sign or is two-sided. The fine search steps 1 LSB to the lowest
@@ -205,7 +206,7 @@ Reset values
    * - trims
      - 0
    * - cph
-     - 16
+     - 32
    * - qsel
      - 0
    * - late
@@ -248,9 +249,9 @@ Ports
    * - track
      - out
      - pds enabled by the select
-   * - cph[4:0]
+   * - cph[5:0]
      - out
-     - clk_cal delay code
+     - clk_cal phase code, higher is later
    * - late[6:0]
      - out
      - clk_late delay code, higher is later: coarse code in [6:3], fine code in [2:0]
@@ -365,7 +366,7 @@ state machines' codes, not the overrides.
      - cph_override
      - RW
      - 0
-     - [15] enable, [4:0] cph
+     - [15] enable, [5:0] cph
    * - 0x0F
      - qsel_override
      - RW
@@ -406,7 +407,7 @@ state machines' codes, not the overrides.
      - cph
      - RO
      - 
-     - [4:0]
+     - [5:0]
    * - 0x28
      - qsel
      - RO
@@ -493,6 +494,9 @@ moves.
      - Expectation
    * - settle_positive, settle_negative
      - +40 mV or -40 mV on every slicer: no flag, every residual within 10 mV at the end of the offset step
+   * - calibration_short
+     - short channel, offsets of 40, -40, 25 and -10 mV: no flag and every residual within 10 mV at the end of the
+       offset step
    * - offset_beyond_range
      - slicer 2 set 30 mV beyond the offset that trim +63 removes (measured on the model alone at the middle of
        the cph codes that pass with zero offsets), the others
@@ -500,7 +504,7 @@ moves.
    * - preamble_even, preamble_odd
      - 11 starting on an even bit gives qsel 1, on an odd bit qsel 0, and every slicer within 10 mV
    * - crossing_low_end, crossing_high_end
-     - sampling phases (found on the model alone) that put the passing cph codes at code 0 or 31: cph inside
+     - sampling phases (found on the model alone) that put the passing cph codes at code 0 or 63: cph inside
        the passing codes and every slicer within 10 mV
    * - long_preamble
      - preamble held 23438 word clocks (150 µs) past the offset step: still in lock with lock_timeout set, no

@@ -12,7 +12,7 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
 ```
  padp/padn - rx_esd - rx_term - ctle -+- dfe_phase even -+ d_even +- deser - word[7:0] -- rx_logic - data[15:0], oclk
                          (boost[1:0]) +- dfe_phase odd  -+ d_odd  +- (wclk)
- ckp/ckn - rx_esd - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[4:0]), clkdiv - wclk
+ ckp/ckn - rx_esd - clkbuf - clk_i/clk_ib (data), clk_cal (qsel, cph[5:0]), clkdiv - wclk
  ibias - bias - DAC references (the CTLE tails mirror their own rsil reference)
  dfe_phase = clkmux (late[6:0]), 2 x (slicer + thdac + trimdac + pd), dfemux, srlatch
 ```
