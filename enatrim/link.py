@@ -388,14 +388,20 @@ def clock_schedule():
     Every cph code is measured at qsel 0, from the top down, because the logic scans them all.
     qsel swaps the interpolator's two outputs, so qsel 1 needs only codes 0 and 63. The code
     steps by one from window to window, because a jump across the range disturbs the
-    interpolator's coupling for about two windows. The first window is repeated later, since
-    the receiver is still settling in it. Late codes
+    interpolator's coupling for about two windows. A carry through three bits gets one more
+    window and a longer carry two more, because at the slow corner such a carry disturbs
+    the coupling for several periods, and only the last window of a code counts. The first window is repeated later,
+    since the receiver is still settling in it. Late codes
     hold the fine bits below the coarse ones, and the fine bits are taken alone at coarse code 0
     and together at coarse code 4, where the late code sits on the long channel.
     """
     late = [120, 64, 32, 16, 8, 0, 1, 2, 4, 39, 40, 80, 120]
     top = CPH_CODES - 1
-    cal = [(0, top), (1, top)] + [(0, code) for code in reversed(range(CPH_CODES))] + [(1, 0)]
+    cal = [(0, top), (1, top)]
+    for code in reversed(range(CPH_CODES)):
+        flipped = ((code + 1) ^ code).bit_length() if code < top else 0
+        cal += [(0, code)] * (1 + (flipped >= 3) + (flipped >= 4))
+    cal += [(1, 0)]
     late += [40] * (len(cal) - len(late))
     return [(qsel, code, late_code) for (qsel, code), late_code in zip(cal, late)]
 

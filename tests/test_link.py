@@ -414,6 +414,15 @@ def test_measured_table_refuses_a_missing_code():
         link.measured_table([0, 1, 3], [300.0, 306.0, 318.0], 4, 1600.0)
 
 
+def test_clock_schedule_steps_one_code_and_settles_long_carries():
+    codes = [code for qsel, code, _ in link.clock_schedule() if qsel == 0]
+    assert sorted(set(codes)) == list(range(link.CPH_CODES))
+    steps = np.diff(codes[1:])
+    assert set(steps.tolist()) <= {0, -1}
+    # 32 to 31 flips six bits and gets three windows, 62 to 61 flips two and gets one
+    assert codes.count(31) == 3 and codes.count(61) == 1 and codes.count(59) == 2
+
+
 def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
     """Clock waveforms with linear 40 ps edges for every window of the clock schedule."""
     windows = link.clock_schedule()
