@@ -166,3 +166,5 @@ The crossing table was taken from the same model runs with the model's own funct
 prototype netlists in the run folder and are not kept. Mismatch was not simulated, and the
 model at slow and fast was run once each, so the residues there carry the fit error of the
 cph table (up to 2.8 ps) as well.
+
+The line was later replaced by a phase interpolator with a six-bit code (see the clkbuf cph interpolator note).

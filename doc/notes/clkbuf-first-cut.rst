@@ -115,3 +115,6 @@ The clk_i edges meet 60 ps at typical and fast, but not at the slow corner (81 p
 With two clkmux at late code 0 (266 µW each, see clkmux first cut) the clock path takes 1.33 mW at typical and cph = 0, within its 1.4 mW line in the Enatrim architecture (Budgets). At mid codes (cph = 16, late code 8) it takes about 1.40 mW by interpolation, with about 826 µW in clkbuf and 285 µW in each clkmux. Most of the clkbuf power goes into the data clock and clk_cal drivers and their loads.
 
 ``make clkbuf-phase`` writes its run folders to ``build/runs/clkbuf_phase_<corner>``. One run takes about 300 s of CPU. Mismatch, supply noise and jitter were not simulated, and the deserialiser and divider were represented by their pin capacitance only.
+
+The cph line and the 45 degree limiters were later replaced by a phase interpolator with a six-bit code, and the
+port order gained cph5 (see the clkbuf cph interpolator note).
