@@ -111,13 +111,16 @@ interpolator is not additive, and the logic scans all its codes, so every cph co
 measured at qsel 0. It is measured through the cal path of a clkmux whose cal input is held
 high, against the clk_s of a clkmux on the data clock, so the table holds the shift of the
 slicers' instant from the data clock to the calibration clock. qsel swaps the interpolator's
-two outputs, so qsel 1 is measured at codes 0 and 63 only and takes the qsel 0 table moved to
-its code 0, with the difference at code 63 spread in proportion to the code.
+two outputs after it, so qsel 1 is measured at codes 0, 16, 32, 48 and 63, each right after
+the same code at qsel 0, and takes the qsel 0 table moved by the measured shift, interpolated
+linearly in the code between them. The code steps by one from window to window, and a code
+reached through a carry of three or more bits gets one or two more windows, because such a
+carry disturbs the interpolator's coupling for several periods at the slow corner.
 The late code has seven bits, the three fine bits below the four coarse ones. The fine bits
 are measured alone at coarse code 0 and together at coarse code 4, where the late code sits
 on the long channel, and the table holds all 128 codes. The parameter set records the largest
 error of the late fit (``late_additivity_error_ps``). ``cal_additivity_error_ps`` is kept for
-the format and holds the qsel 1 difference at code 63.
+the format and holds the largest change of the qsel 1 shift from code 0.
 
 The m slicers take the threshold DAC's transfer with the opposite sign, because their DAC
 outputs are wired the other way round on the slicer, and the measured p wiring is mirrored

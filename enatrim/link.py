@@ -30,6 +30,7 @@ LATE_BITS = 7
 LATE_CODES = 1 << LATE_BITS
 CPH_CODES = 64
 CPH_BITS = 6
+QSEL_CHECK = 16
 
 # pd_clr holds every pd clear for the first half of each word clock, so a read holds only the
 # decisions of the second half, taken here as word positions 4 to 7
@@ -386,22 +387,24 @@ def clock_schedule():
     """(qsel, cph, late) per window.
 
     Every cph code is measured at qsel 0, from the top down, because the logic scans them all.
-    qsel swaps the interpolator's two outputs, so qsel 1 needs only codes 0 and 63. The code
-    steps by one from window to window, because a jump across the range disturbs the
-    interpolator's coupling for about two windows. A carry through three bits gets one more
-    window and a longer carry two more, because at the slow corner such a carry disturbs
-    the coupling for several periods, and only the last window of a code counts. The first window is repeated later,
-    since the receiver is still settling in it. Late codes
-    hold the fine bits below the coarse ones, and the fine bits are taken alone at coarse code 0
-    and together at coarse code 4, where the late code sits on the long channel.
+    qsel swaps the interpolator's two outputs after it, so qsel 1 is measured every QSEL_CHECK
+    codes and at code 63, each time right after the same code at qsel 0. The code steps by one
+    from window to window, because a jump across the range disturbs the interpolator's coupling
+    for about two windows. A carry through three bits gets one more window and a longer carry
+    two more, since at the slow corner such a carry disturbs the coupling for several periods,
+    and only the last window of a code counts. Code 63 holds for four windows first, while the
+    receiver settles. Late codes hold the fine bits below the coarse ones, and the fine bits are
+    taken alone at coarse code 0 and together at coarse code 4, where the late code sits on the
+    long channel.
     """
     late = [120, 64, 32, 16, 8, 0, 1, 2, 4, 39, 40, 80, 120]
     top = CPH_CODES - 1
-    cal = [(0, top), (1, top)]
+    cal = [(0, top)] * 3
     for code in reversed(range(CPH_CODES)):
         flipped = ((code + 1) ^ code).bit_length() if code < top else 0
         cal += [(0, code)] * (1 + (flipped >= 3) + (flipped >= 4))
-    cal += [(1, 0)]
+        if code % QSEL_CHECK == 0 or code == top:
+            cal += [(1, code)]
     late += [40] * (len(cal) - len(late))
     return [(qsel, code, late_code) for (qsel, code), late_code in zip(cal, late)]
 
@@ -625,18 +628,22 @@ def measured_table(codes, delays, size, period):
 
 
 def shifted_table(table, codes, delays, period):
-    """The same line behind another source, moved to its measured code 0.
+    """The same line behind another source, moved to its measured codes.
 
-    The difference at the top code is spread in proportion to the code, because a bit step longer
-    than the period is only known modulo it. Returns the table and that difference.
+    The shift from the table is taken at every measured code, each modulo the period near the
+    shift at code 0, and interpolated linearly in the code between them. Codes 0 and the top
+    code are needed. Returns the table and the largest change of the shift from code 0.
     """
     measured = dict(zip(codes, delays))
     top = len(table) - 1
     if 0 not in measured or top not in measured:
         raise ValueError(f"codes 0 and {top} are needed to place the table")
-    error = (measured[top] - measured[0] - (table[top] - table[0]) + period / 2) % period - period / 2
-    moved = measured[0] + np.asarray(table) - table[0] + error * np.arange(top + 1) / top
-    return moved, float(abs(error))
+    table = np.asarray(table, dtype=float)
+    base = measured[0] - table[0]
+    points = sorted(measured)
+    shifts = [base + (measured[code] - table[code] - base + period / 2) % period - period / 2 for code in points]
+    moved = table + np.interp(np.arange(top + 1), points, shifts)
+    return moved, float(np.max(np.abs(np.asarray(shifts) - base)))
 
 
 # parameters from the decks

@@ -421,6 +421,21 @@ def test_clock_schedule_steps_one_code_and_settles_long_carries():
     assert set(steps.tolist()) <= {0, -1}
     # 32 to 31 flips six bits and gets three windows, 62 to 61 flips two and gets one
     assert codes.count(31) == 3 and codes.count(61) == 1 and codes.count(59) == 2
+    windows = link.clock_schedule()
+    checks = [index for index, (qsel, _, _) in enumerate(windows) if qsel == 1]
+    assert [windows[index][1] for index in checks] == [63, 48, 32, 16, 0]
+    assert all(windows[index - 1][:2] == (0, windows[index][1]) for index in checks)
+
+
+def test_shifted_table_follows_every_measured_code():
+    table = [100.0 + 5.0 * code for code in range(9)]
+    # shifts of 800, 804 and 802 ps at codes 0, 4 and 8, code 8 read one period late
+    moved, error = link.shifted_table(table, [0, 4, 8], [900.0, 924.0, (942.0 + 1600.0)], 1600.0)
+    assert moved == pytest.approx([table[code] + value for code, value in
+                                   enumerate([800, 801, 802, 803, 804, 803.5, 803, 802.5, 802])])
+    assert error == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        link.shifted_table(table, [0, 4], [900.0, 924.0], 1600.0)
 
 
 def clock_record(cal_delay, late_delay, path=300e-12, step=2e-12):
@@ -454,7 +469,7 @@ def test_clock_figures_from_known_edges():
                           lambda code: 100e-12 + 3e-12 * code)
     cal, late, path = link.clock_figures(record)
     assert cal["codes"][0] == list(range(link.CPH_CODES))
-    assert cal["codes"][1] == [0, link.CPH_CODES - 1]
+    assert cal["codes"][1] == [0, 16, 32, 48, link.CPH_CODES - 1]
     assert cal["delay_ps"][0] == pytest.approx([400 + 5 * code for code in cal["codes"][0]], abs=0.5)
     assert cal["delay_ps"][1] == pytest.approx([(1200 + 5 * code) % 1600 for code in cal["codes"][1]], abs=0.5)
     assert late["delay_ps"] == pytest.approx([100 + 3 * code for code in late["codes"]], abs=0.5)
