@@ -190,8 +190,8 @@ The model's clock deck measures every cph code at qsel 0 and five codes at qsel 
 the slow corner the table stepped by -2.0 and then 16.1 ps around the carry from 32 to 31, and code 63 at
 qsel 1, read in the second window, put the qsel 1 shift 10.3 ps off at the top. Codes reached through a carry
 of three or more bits now get one or two more windows, code 63 holds for four windows first, and qsel 1 is
-read every 16 codes. The deck then has 94 windows, and at typical it costs about 510 CPU seconds (423 s of
-wall time on two workers for the 67 windows of the first version).
+read every 16 codes. The deck then has 94 windows and costs about 510 CPU seconds at typical, against about
+420 for the 67 windows of the first version.
 
 From ``make link-parameters`` (typical) and ``make model CORNER=slow`` and ``CORNER=fast``, model, with the
 parameter set of each corner. The residue is the best over the cph codes at the qsel that the logic picks,
