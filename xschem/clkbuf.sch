@@ -605,7 +605,7 @@ T {as c5} 20 8240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 400 8200 0 0 {name=R29 w=0.5e-6 l=14.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 8170 0 0 {name=l lab=xp}
 C {lab_pin.sym} 400 8230 0 0 {name=l lab=vt}
-T {40 kohm to vt, settles within a code window} 420 8240 0 0 0.15 0.15 {}
+T {40 kohm to vt, about 8 degrees of lead at 625 mhz} 420 8240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 8200 0 0 {name=C37 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 8170 0 0 {name=l lab=outn}
 C {lab_pin.sym} 800 8230 0 0 {name=l lab=xn}
