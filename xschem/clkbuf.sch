@@ -596,7 +596,7 @@ C {lab_pin.sym} -20 7900 0 0 {name=l lab=nb}
 C {lab_pin.sym} 20 7870 0 1 {name=l lab=tq}
 C {lab_pin.sym} 20 7900 0 1 {name=l lab=vss}
 C {lab_pin.sym} 20 7930 0 1 {name=l lab=vss}
-T {fixed qp weight, 56 units, sets the range and keeps the middle steps under 8 ps} 50 7940 0 0 0.15 0.15 {}
+T {fixed qp weight, 56 units, trades the range against the middle step} 50 7940 0 0 0.15 0.15 {}
 T {output coupling and limiter, as the 0 deg front end} 0 8040 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 8200 0 0 {name=C36 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 8170 0 0 {name=l lab=outp}
