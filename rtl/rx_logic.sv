@@ -68,6 +68,7 @@ module rx_logic (
   logic              search_busy;
   logic [1:0]        search_boost, best_boost;
   logic signed [5:0] search_h1, best_h1;
+  logic [6:0]        search_late;
   logic [3:0][6:0]   trim_fsm;
   logic [3:0][6:0]   trim_found;
   logic [5:0]        h1_found;
@@ -203,11 +204,16 @@ module rx_logic (
     .span        (search_words),
     .errors      (errors),
     .nonzero     (nonzero),
+    .up          (up_sync),
+    .dn          (dn_sync),
+    .lateup      (lateup_sync),
+    .latedn      (latedn_sync),
     .reset_boost (RESET_BOOST),
     .reset_h1    (RESET_H1),
     .busy        (search_busy),
     .boost       (search_boost),
     .h1          (search_h1),
+    .late        (search_late),
     .best_boost  (best_boost),
     .best_h1     (best_h1),
     .no_code     (no_code)
@@ -277,9 +283,10 @@ module rx_logic (
   assign boost   = boost_override[15] ? boost_override[1:0] : boost_fsm;
   assign cph     = cph_override[15] ? cph_override[4:0] : cph_fsm;
   assign qsel    = qsel_override[15] ? qsel_override[0] : qsel_fsm;
-  assign late    = late_override[15] ? late_override[6:0] : late_fsm;
+  assign late    = late_override[15] ? late_override[6:0] : search_busy ? search_late : late_fsm;
   assign cal     = cal_fsm;
-  assign track   = track_fsm;
+  // the search counts late flags of the selected slicers while the trims stay frozen
+  assign track   = track_fsm || search_busy;
   assign trained = state == 3'd4;
 
   // the thresholds stay at zero while cal is high
