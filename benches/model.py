@@ -95,18 +95,27 @@ def report(parameters, results):
         print(f"offset step of {step['step_mv']:g} mV in tracking: trims {step['before']} to {step['after']}, "
               f"residuals {', '.join(f'{value:.1f}' for value in step['residuals_mv'])} mV{tracked}, "
               f"{step['errors']} bit errors in {step['bits']} bits")
+        for name in link.CHANNELS:
+            entry = logic_figures["trained"][name]
+            print(f"{name}: trained boost {entry['boost']} and h1 code {entry['code']}, eye {entry['eye_mv']:.1f} mV "
+                  f"against {entry['best_eye_mv']:.1f} mV at the model's best, boost {entry['best_boost']} and code "
+                  f"{entry['best_code']} ({entry['loss_pct']:.1f} % lost)")
         print(f"settle_positive_words = {logic_figures['positive']['words']}")
         print(f"settle_negative_words = {logic_figures['negative']['words']}")
         print(f"step_errors = {step['errors']}")
-    print(f"peak_eye_short_mv = {results['channels']['short']['best']['eye_mv']:.1f}")
-    print(f"peak_eye_long_mv = {results['channels']['long']['best']['eye_mv']:.1f}")
+        trained = logic_figures["trained"]
+        print(f"train_loss_pct = {worst_loss_pct(trained):.1f}")
+        print(f"peak_eye_short_mv = {trained['short']['eye_mv']:.1f}")
+        print(f"peak_eye_long_mv = {trained['long']['eye_mv']:.1f}")
 
 
 def logic_runs(parameters, rundir):
-    """The real logic under cocotb on this corner's lane model, long channel.
+    """The real logic under cocotb on this corner's lane model.
 
-    The +40 and -40 mV starts run the offset step only; a third run trains fully and tracks a
-    20 mV offset step during PRBS7.
+    The +40 and -40 mV starts run the offset step only, on the long channel. A third run trains
+    fully on the long channel and tracks a 20 mV offset step during PRBS7, and a fourth trains
+    fully on the short channel. The eyes at the codes of the two full trainings are taken against
+    the model's best.
     """
     import concurrent.futures
 
@@ -117,14 +126,16 @@ def logic_runs(parameters, rundir):
         "positive": dict(offsets_mv=[SETTLE_START_MV] * 4, until="lock"),
         "negative": dict(offsets_mv=[-SETTLE_START_MV] * 4, until="lock"),
         "step": dict(offsets_mv=logic.DEFAULT_OFFSETS_MV, step_mv=STEP_MV, step_words=STEP_WORDS),
+        "short": dict(offsets_mv=logic.DEFAULT_OFFSETS_MV, channel="short"),
     }
 
     def one(name):
         options = dict(runs[name])
-        return name, logic.train(parameters, "long", options.pop("offsets_mv"), rundir / f"logic_{name}", **options)
+        channel = options.pop("channel", "long")
+        return name, logic.train(parameters, channel, options.pop("offsets_mv"), rundir / f"logic_{name}", **options)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        done = dict(pool.map(one, ["step", "positive", "negative"]))
+        done = dict(pool.map(one, ["step", "short", "positive", "negative"]))
     figures = {}
     for name in ("positive", "negative"):
         result = done[name]
@@ -138,7 +149,27 @@ def logic_runs(parameters, rundir):
     figures["step"] = {"step_mv": step["step_mv"], "errors": step["step_errors"], "bits": step["step_bits"],
                        "before": step["step_trims_before"], "after": step["step_trims_after"],
                        "residuals_mv": step["step_residuals_mv"], "settle_words": step["step_settle_words"]}
+    figures["trained"] = trained_eyes(parameters, {"long": step, "short": done["short"]})
     return figures
+
+
+def worst_loss_pct(trained):
+    if set(trained) != set(link.CHANNELS):
+        raise RuntimeError(f"trained eyes of {sorted(trained)}, not of both channels")
+    return max(trained[name]["loss_pct"] for name in link.CHANNELS)
+
+
+def trained_eyes(parameters, trainings):
+    """Eye at each channel's trained boost and h1 code against the model's best over all codes."""
+    eyes = {}
+    for name in link.CHANNELS:
+        training = trainings.get(name)
+        if training is None or "boost" not in training or "h1" not in training:
+            raise RuntimeError(f"the {name} channel's training ended before tracking")
+        if training.get("no_code"):
+            print(f"{name}: the search found no error-free code and kept the reset codes")
+        eyes[name] = link.training_loss(parameters, name, training["boost"], training["h1"])
+    return eyes
 
 
 def plot(path, parameters, results):

@@ -1177,6 +1177,36 @@ def channel_summary(parameters, name, dac=None):
     return best, rows
 
 
+def code_eye_mv(parameters, name, boost, code, phase_ps=None, dac=None):
+    """Peak-distortion eye at one boost and signed threshold code, at the boost's own sampling phase by default."""
+    dac = dac or tables(parameters)
+    if dac[0] is None:
+        raise ParameterError("the parameter set holds no threshold_dac")
+    need(parameters, "decision")
+    code = int(code)
+    if abs(code) > THRESHOLD_RANGE or boost not in measured_boosts(parameters, name):
+        raise ValueError(f"no eye at boost {boost} and code {code}")
+    if phase_ps is None:
+        phase_ps = sampling_phase_ps(parameters, name, boost, dac)
+    pulse = Pulse(parameters, name, boost)
+    h, main = pulse.cursors(phase_ps)
+    offset = parameters["slicer"]["offset_mv"]
+    shift = dac[0][code + THRESHOLD_RANGE]
+    return float(unrolled_eye_mv(h, main, offset + shift, offset - shift, pulse.constant))
+
+
+def training_loss(parameters, name, boost, code, dac=None):
+    """Eye at trained codes against the model's best over every boost and code, each at its own phase."""
+    dac = dac or tables(parameters)
+    best, _ = channel_summary(parameters, name, dac)
+    trained = code_eye_mv(parameters, name, boost, code, dac=dac)
+    if best["eye_mv"] <= 0:
+        raise ValueError(f"the {name} channel has no open eye at any code")
+    return {"boost": int(boost), "code": int(code), "eye_mv": trained, "best_boost": best["boost"],
+            "best_code": best["code"], "best_eye_mv": best["eye_mv"],
+            "loss_pct": 100.0 * (1.0 - trained / best["eye_mv"])}
+
+
 def measured_boosts(parameters, name):
     boosts = [boost for boost in range(BOOSTS) if has(parameters, front_part(name, boost))]
     if not boosts:
