@@ -19,11 +19,12 @@ CASES = (
     "settle_positive", "settle_negative", "offset_beyond_range", "preamble_even", "preamble_odd",
     "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "traffic_1100_1010",
     "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late", "search_long",
-    "search_short", "search_no_code",
+    "search_short", "search_no_code", "search_known_pulses",
 )
 GROUPS = (
     ("settle_positive", "settle_negative", "offset_beyond_range", "preamble_even", "preamble_odd",
-     "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "search_no_code"),
+     "crossing_low_end", "crossing_high_end", "long_preamble", "lock_retry", "search_no_code",
+     "search_known_pulses"),
     ("traffic_1100_1010", "traffic_repeating_bytes", "offset_step_tracked", "late_from_early", "late_from_late",
      "search_long", "search_short"),
 )

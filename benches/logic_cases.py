@@ -6,6 +6,7 @@ import pathlib
 import sys
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge
 
@@ -13,6 +14,7 @@ ROOT = pathlib.Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from enatrim import logic_trace, offset_probe, prbs  # noqa: E402
+from enatrim import link  # noqa: E402
 from enatrim.link import LaneModel, load_parameters  # noqa: E402
 
 WORD_PERIOD_PS = 6400
@@ -22,6 +24,9 @@ RESET_BOOST = 2
 RESET_H1 = 0
 STATES = ("reset", "offset", "lock", "search", "track")
 PREAMBLE_HOLD_WORDS = 23438
+KNOWN_MAIN_MV = (150.0, 230.0, 190.0, 170.0)
+KNOWN_TAPS_MV = {-1: -6.0, 1: -40.0, 2: 15.0, 3: -10.0, 4: 5.0}
+KNOWN_PEAK_PS = 6000.0
 OFFSET_LIMIT_MV = 10.0
 TRACK_START = 32
 
@@ -505,6 +510,47 @@ async def search_long(dut):
 async def search_short(dut):
     """search on the short channel finds error-free codes"""
     await search_case(dut, "short")
+
+
+def known_pulses(parameters):
+    """The long channel replaced by triangles a UI to either side of each cursor.
+
+    Every boost code has the same postcursors and its own main cursor, and the main cursors stay
+    inside the slicer's measured overdrives, so the eye and its best code are known exactly.
+    """
+    known = json.loads(json.dumps(parameters))
+    entry = known["pulse"]["long"]
+    time = entry["start_ps"] + entry["step_ps"] * np.arange(len(entry["mv"][0]))
+    pulses = []
+    for main in KNOWN_MAIN_MV:
+        pulse = np.zeros(time.size)
+        for index, height in {0: main, **KNOWN_TAPS_MV}.items():
+            pulse += height * np.clip(1 - np.abs(time - KNOWN_PEAK_PS - index * link.UI_PS) / link.UI_PS, 0, None)
+        pulses.append(pulse.tolist())
+    entry.update(mv=pulses, constant_mv=[0.0] * link.BOOSTS, residual_mv=[0.0] * link.BOOSTS)
+    return known
+
+
+@cocotb.test()
+async def search_known_pulses(dut):
+    """known pulses where boost codes 1 to 3 are error-free over the whole DAC: the widest eye is taken"""
+    settings = dict(config())
+    settings["parameters"] = known_pulses(settings["parameters"])
+    eyes = []
+    for boost in range(link.BOOSTS):
+        pulse = link.Pulse(settings["parameters"], "long", boost)
+        h, main = pulse.cursors(KNOWN_PEAK_PS)
+        eyes.append(link.best_code(settings["parameters"], h, main, pulse.constant))
+    boost = max(range(link.BOOSTS), key=lambda code: eyes[code][1])
+    code = eyes[boost][0]
+    lane = await trained_lane(dut, settings, channel="long", offsets_mv=[0.0] * SLICERS,
+                              sampling_phase_ps=KNOWN_PEAK_PS)
+    controls = lane.read_controls()
+    dut._log.info("known pulses: boost %d, h1 %d, the model's best boost %d and code %d (eyes %s mV)",
+                  controls["boost"], controls["th"][0], boost, code, [round(eye) for _, eye in eyes])
+    assert int(dut.no_code.value) == 0
+    assert controls["boost"] == boost, f"boost {controls['boost']} taken where boost {boost} has the widest eye"
+    assert abs(controls["th"][0] - code) <= 2, f"h1 code {controls['th'][0]} where the best code is {code}"
 
 
 @cocotb.test()

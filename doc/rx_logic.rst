@@ -36,7 +36,7 @@ Modules
    * - late_hold
      - late code during tracking
    * - h1_search
-     - boost and h1 scan scored on PRBS7 errors, and the ranking
+     - late-code bisection, boost and h1 scan scored on PRBS7 errors and late flags, the ranking and placement
    * - sequencer
      - training steps, qsel read, cph scan, lock and its time-out
    * - reg_block
@@ -68,8 +68,9 @@ Training sequence
      - lock, never a time-out
    * - search
      - PRBS7
-     - every boost code and every h1 code from -31 to 31 scored on PRBS7 errors
-     - all 252 codes scored
+     - track high with the trims frozen, the late code bisected, every boost code and every h1 code from -31 to
+       31 scored on PRBS7 errors and on the late flags of the selected slicers
+     - all 329 measurements taken
    * - track
      - PRBS7 or traffic
      - track high, late-flag votes with 1-LSB trim steps, late code control
@@ -178,16 +179,67 @@ steps through 0, 8, -8, 16, -16, 24, -24 and back to 0. The search is never star
 Search
 ------
 
-For each boost code from 0 to 3 and each h1 code from -31 to 31 the logic waits search_settle word clocks and
-counts PRBS7 errors over search_words word clocks. A code is error-free when no word had an error and at least
-one word had a 1. The longest run of error-free codes at a boost code is its range. A range that reaches -31 or
-+31 is clipped by the DAC. Ranges are ranked by their seen width, because a clipped range is at least as wide
-as seen. An unclipped range wins a tie, and then the lower boost code.
-The h1 code is the middle of an unclipped range (the lower middle code for an even width). The middle of a
-clipped range is never taken, because the unseen middle lies beyond it. A range clipped at one end takes the
-code a quarter of its width in from the clipped end, and a range clipped at both ends takes 0. When no code is
-error-free, no_code is raised and the reset codes are kept. The search takes 36288 word clocks with the default
-registers.
+The search asserts track with every trim frozen, so each pd counts the decisions of its selected slicer only,
+and it sets the late code itself. Each measurement waits search_settle word clocks after its codes change and
+then counts over search_words word clocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Count
+     - Content
+   * - errors
+     - PRBS7 checker errors. A code is error-free when no word had an error and at least one word had a 1.
+   * - fired reads
+     - reads of a slicer that hold a selected decision (up or dn set)
+   * - late flags
+     - lateup and latedn set in the reads of all four slicers, so a read gives up to two
+   * - balance
+     - late ones of the p slicers and late zeros of the m slicers, less late zeros of the p slicers and late
+       ones of the m slicers
+
+A positive balance says that the h1 code lies above the centre of the sub-eyes, because the p slicer's ones
+and the m slicer's zeros then have the smaller overdrive. An offset common to both slicers of a phase moves
+their late flags in opposite directions and leaves the balance unchanged.
+
+The search runs in four steps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 28 54
+
+   * - Step
+     - Codes
+     - Result
+   * - late code
+     - reset boost and h1
+     - bisection over the late code in 7 measurements. The code moves later while the late flags are at least
+       a quarter of the fired reads, so clk_late ends just inside the smallest overdrives.
+   * - reset boost scan
+     - reset boost, h1 from -31 to 31
+     - the h1 code placed at the reset boost
+   * - late code
+     - reset boost and that h1 code
+     - the late code held for the last step
+   * - scan
+     - every boost code, h1 from -31 to 31
+     - boost and h1
+
+At each boost code the longest run of error-free codes is taken and h1 is placed where the balance changes
+sign: past the codes whose balance is negative, at the middle of those with zero balance (the lower middle
+code for an even count), or at the run's last code when every balance is negative. A run clipped by the DAC
+thus puts h1 at the DAC's end when the centre of the sub-eyes lies beyond it. The boost codes are ranked by
+the fewest late flags at any code of their run. A tie goes to the run with more codes that have no late flag,
+then to the fewest late flags summed over all 63 codes of the boost, then to the lower boost code. When no
+code is error-free, no_code is raised and the reset codes are kept.
+
+The late code is taken from the lane because a fixed code cannot serve both channels. On the model at typical
+the selected decisions at the best codes have overdrives of about 380 to 700 mV after the short channel and
+240 to 300 mV after the long one, and a late code outside the overdrives of the codes compared makes every
+count zero or full. The second bisection is taken at the reset boost's placed code, which lies near the final
+one on the model. The search takes 47376 word clocks with the default registers, (7 + 63 + 7 + 252)
+measurements of 144 word clocks.
 
 Reset values
 ------------
@@ -247,13 +299,14 @@ Ports
      - 1 selects clk_qb, 0 clk_q
    * - track
      - out
-     - pds enabled by the select
+     - pds enabled by the select, in the search and in tracking
    * - cph[4:0]
      - out
      - clk_cal delay code
    * - late[6:0]
      - out
-     - clk_late delay code, higher is later: coarse code in [6:3], fine code in [2:0]
+     - clk_late delay code, higher is later: coarse code in [6:3], fine code in [2:0]. The search's own code
+       while it runs.
    * - boost[1:0]
      - out
      - CTLE boost code

@@ -59,11 +59,13 @@ module h1_search (
   logic [6:0]        run_below;
   logic [6:0]        run_above;
   logic [12:0]       run_least;
+  logic [6:0]        run_open;
   logic signed [5:0] boost_start;
   logic [6:0]        boost_width;
   logic [6:0]        boost_below;
   logic [6:0]        boost_above;
   logic [12:0]       boost_least;
+  logic [6:0]        boost_open;
   logic [18:0]       boost_sum;
 
   logic signed [5:0] run_start_next;
@@ -71,17 +73,20 @@ module h1_search (
   logic [6:0]        run_below_next;
   logic [6:0]        run_above_next;
   logic [12:0]       run_least_next;
+  logic [6:0]        run_open_next;
   logic signed [5:0] boost_start_next;
   logic [6:0]        boost_width_next;
   logic [6:0]        boost_below_next;
   logic [6:0]        boost_above_next;
   logic [12:0]       boost_least_next;
+  logic [6:0]        boost_open_next;
   logic [18:0]       boost_sum_next;
   logic [6:0]        balanced;
   logic signed [5:0] placed;
 
   logic              found;
   logic [12:0]       best_least;
+  logic [6:0]        best_open;
   logic [18:0]       best_sum;
   logic              better;
 
@@ -106,9 +111,10 @@ module h1_search (
     balance_total = balance_sum + 13'(balance_read);
   end
 
-  // late code by bisection: half as many late flags as reads with a decision
+  // late code by bisection: late flags a quarter of the reads with a decision, which puts
+  // clk_late just inside the smallest overdrives of the code being measured
   always_comb begin
-    if ({late_total, 1'b0} >= {2'd0, fired_total}) begin
+    if ({late_total, 2'b00} >= {3'd0, fired_total}) begin
       late_low_next  = late + 7'd1;
       late_high_next = late_high;
     end else begin
@@ -124,12 +130,14 @@ module h1_search (
       run_below_next = (run_width == 7'd0 ? 7'd0 : run_below) + {6'd0, balance_total < 0};
       run_above_next = (run_width == 7'd0 ? 7'd0 : run_above) + {6'd0, balance_total > 0};
       run_least_next = run_width == 7'd0 || late_total < run_least ? late_total : run_least;
+      run_open_next  = (run_width == 7'd0 ? 7'd0 : run_open) + {6'd0, late_total == 13'd0};
     end else begin
       run_start_next = run_start;
       run_width_next = '0;
       run_below_next = '0;
       run_above_next = '0;
       run_least_next = '0;
+      run_open_next  = '0;
     end
     if (run_width_next > boost_width) begin
       boost_start_next = run_start_next;
@@ -137,12 +145,14 @@ module h1_search (
       boost_below_next = run_below_next;
       boost_above_next = run_above_next;
       boost_least_next = run_least_next;
+      boost_open_next  = run_open_next;
     end else begin
       boost_start_next = boost_start;
       boost_width_next = boost_width;
       boost_below_next = boost_below;
       boost_above_next = boost_above;
       boost_least_next = boost_least;
+      boost_open_next  = boost_open;
     end
     boost_sum_next = boost_sum + {6'd0, late_total};
 
@@ -156,11 +166,13 @@ module h1_search (
     else
       placed = 6'(7'(boost_start_next) + 7'(boost_below_next) + 7'((balanced - 7'd1) >> 1));
 
-    // fewer late decisions at the run's best code is a wider eye, and so is a smaller sum over
-    // every code of the boost; a full tie keeps the lower boost
+    // fewer late decisions at the run's best code is a wider eye. Where none is late, more codes
+    // with no late decision are a wider eye, and then a smaller sum over every code of the boost.
+    // A full tie keeps the lower boost.
     better = boost_width_next != 7'd0
           && (!found || boost_least_next < best_least
-              || (boost_least_next == best_least && boost_sum_next < best_sum));
+              || (boost_least_next == best_least && boost_open_next > best_open)
+              || (boost_least_next == best_least && boost_open_next == best_open && boost_sum_next < best_sum));
   end
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -187,14 +199,17 @@ module h1_search (
       run_below    <= '0;
       run_above    <= '0;
       run_least    <= '0;
+      run_open     <= '0;
       boost_start  <= '0;
       boost_width  <= '0;
       boost_below  <= '0;
       boost_above  <= '0;
       boost_least  <= '0;
+      boost_open   <= '0;
       boost_sum    <= '0;
       found        <= 1'b0;
       best_least   <= '0;
+      best_open    <= '0;
       best_sum     <= '0;
     end else if (start) begin
       step         <= LATE_FIRST;
@@ -262,11 +277,13 @@ module h1_search (
             run_below   <= run_below_next;
             run_above   <= run_above_next;
             run_least   <= run_least_next;
+            run_open    <= run_open_next;
             boost_start <= boost_start_next;
             boost_width <= boost_width_next;
             boost_below <= boost_below_next;
             boost_above <= boost_above_next;
             boost_least <= boost_least_next;
+            boost_open  <= boost_open_next;
             boost_sum   <= boost_sum_next;
             if (h1 != HIGHEST) begin
               h1 <= h1 + 6'sd1;
@@ -285,6 +302,7 @@ module h1_search (
                 if (better) begin
                   found      <= 1'b1;
                   best_least <= boost_least_next;
+                  best_open  <= boost_open_next;
                   best_sum   <= boost_sum_next;
                   best_boost <= boost;
                   best_h1    <= placed;
