@@ -49,7 +49,8 @@ PULSE_SPAN = {"short": 24, "long": 64}
 SLICER_CLOCK_EDGE = 50e-12
 SLICER_CLOCK_RESISTANCE = 200.0
 SLICER_FIRST_EDGE = 0.1e-9
-OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
+# the short channel's selected decisions reach 400 to 800 mV, where the search still reads late flags
+OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 500.0, 1000.0)
 OFFSET_STEPS = 12
 OFFSET_BRACKET = 0.1
 TRANSFER_STEPS = 11
