@@ -78,7 +78,7 @@ lane, offset and resolve benches of one corner simulate each deck once between t
        AC point of a CTLE in the same deck), outputs loaded by the mux and pd inputs
      - bisection on the differential input, 12 steps over ±100 mV
    * - decision time against overdrive
-     - the same slicer at 0.1, 1, 3, 10, 30, 100 and 300 mV from its threshold
+     - the same slicer at 0.1, 1, 3, 10, 30, 100, 300, 500 and 1000 mV from its threshold
      - clock at half supply to the firing output at half supply, slower polarity
    * - sensitivity
      - from the decision times
@@ -161,8 +161,13 @@ which equals :math:`2(h_0 - R)` when the thresholds sit exactly at :math:`c \pm 
 every boost code the model scans :math:`t_s` over ±400 ps around the pulse peak in 20 ps
 steps, takes at each instant the code :math:`n` with the widest eye, and picks the instant
 with the widest eye (``sampling_phase_ps``). The boost code with the widest eye is the
-channel's best, and ``model_h1_code`` returns its code. The bench prints the best boost
-code's eye as ``peak_eye_short_mv`` and ``peak_eye_long_mv``.
+channel's best, and ``model_h1_code`` returns its code.
+
+``code_eye_mv`` gives the eye at one boost and signed code, at the boost code's own sampling
+phase, which is where the lane samples once it is trained. ``training_loss`` sets it against
+the channel's best over every boost and code. The model bench prints the eye at each channel's
+trained codes as ``peak_eye_short_mv`` and ``peak_eye_long_mv``, and the larger of the two
+channels' losses as ``train_loss_pct``, which the lane configuration holds to 10 %.
 
 Residue at the calibration clock
 --------------------------------
@@ -206,8 +211,8 @@ Per-bit slicer and lane
 -----------------------
 
 The slicer function (``Slicer``) decides each input against its threshold. The decision
-time follows the measured decision times against the logarithm of the overdrive, and
-continues their first segment below 0.1 mV. A decision that would take longer than the half
+time follows the measured decision times against the logarithm of the overdrive, continues
+their first segment below 0.1 mV and keeps the time at 1000 mV above it. A decision that would take longer than the half
 period (800 ps) never comes, so neither output fires.
 
 ``LaneModel(parameters, channel, sampling_phase_ps=None, seed=1)`` keeps the bit history and
@@ -248,6 +253,16 @@ presents the first bit of a word 10.3 UI after the pad, so a word reaches the lo
 one word clock after its bits were sent. The logic delays the word and the flags by the same
 two flops, which is right as long as the flags it samples come from the decisions of the
 word it samples.
+
+The late flags assume that clk_late and the decision share the timing of the blocks
+measured: a decision sets its late flag when its decision time, taken from the measured
+curve at the sample's overdrive, exceeds the measured delay of clk_late after clk_s at the
+late code. The pd itself adds no delay, and every selected decision of a read is counted,
+so a read's lateup is set when any of its selected ones is late. Above 300 mV the decision
+time falls slowly (160, 154 and 148 ps at 300, 500 and 1000 mV at typical), while the short
+channel's selected decisions at its best codes lie between about 380 and 700 mV, so the
+search's late counts there rest on a few ps of the measured curve. Noise and jitter move
+the overdrive and so the flag, and the late line carries no jitter of its own.
 
 pd_clr holds every pd clear from the rising to the falling wclk, so the flags that the logic
 samples at a rising edge hold only the decisions of the second half of the word clock before
@@ -418,7 +433,9 @@ After the model's figures, the model bench runs the real logic (rx_logic under c
 corner's ``LaneModel``, long channel, through ``train`` in ``benches/logic.py``. Two runs end with the offset
 step, one with every slicer at +40 mV and one at -40 mV. A third trains fully with the logic bench's default
 offsets, adds 20 mV to every slicer 32 word clocks into tracking and records the received bits against those
-sent for the next 4000 word clocks of PRBS7. Two runs go side by side.
+sent for the next 4000 word clocks of PRBS7. A fourth trains fully on the short channel with the same offsets.
+The codes of the third and fourth runs give ``peak_eye_long_mv``, ``peak_eye_short_mv`` and ``train_loss_pct``.
+Two runs go side by side.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +448,12 @@ sent for the next 4000 word clocks of PRBS7. Two runs go side by side.
        and stays there to the end of the step, 4001 when some slicer is outside at the end
    * - ``step_errors``
      - received bits that differ from those sent (at the best alignment) while the offset step is tracked
+   * - ``peak_eye_long_mv``, ``peak_eye_short_mv``
+     - peak-distortion eye at the boost and h1 codes that the training reached, at the boost code's own
+       sampling phase
+   * - ``train_loss_pct``
+     - eye lost at the trained codes against the model's best over every boost and h1 code, the larger of the
+       two channels
 
 The bench also prints the trims, flags and offsets left, says when a start never settles, and says when the
 step is not tracked to within 10 mV. It exits non-zero when a run cannot run.
