@@ -489,7 +489,7 @@ Checks
 ------
 
 ``make rtl-lint`` reads ``rtl/*.sv`` with Yosys (read_slang), synthesises rx_logic and fails on any error or
-latch. It prints the count of generic Yosys cells (8426, of which 943 are flip-flops).
+latch. It prints the count of generic Yosys cells (9888, of which 1143 are flip-flops).
 
 ``benches/logic_reset.py`` runs ``benches/logic_reset.sv`` in Icarus. The testbench drives every input, holds
 rst_n low for 4 clocks, releases it and samples every output bit 8 times over the next 4 clocks. It prints
@@ -577,6 +577,10 @@ moves.
    * - search_no_code
      - every slicer forced to decide against its own sign during the search: no_code high and the reset
        codes kept
+   * - search_known_pulses
+     - the long channel's pulses replaced by triangles with main cursors of 150, 230, 190 and 170 mV at boost
+       codes 0 to 3 and the same postcursors (-40, 15, -10 and 5 mV, precursor -6 mV), so boost codes 1 to 3
+       are error-free over the whole DAC: boost 1 and an h1 code within 2 of the model's best code for it
 
 Results on the model
 --------------------
