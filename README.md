@@ -42,8 +42,9 @@ same corner.
 | latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.31 UI | 10.3 UI (a) | 10.31 UI | extracted core, long channel |
 | energy per bit, clock buffers included | at most 9 pJ/bit | 7.31 pJ/bit | (6.02 pJ/bit) (a) | (9.22 pJ/bit) | extracted core, long channel, judged at typical only |
 | model against transistors, long-channel eye | at most 20 % | 0.6 % | 2.3 % (a) | 0.4 % | model and extracted core, same bits, instants and thresholds |
-| peak-distortion eye, short channel, trained boost | at least 150 mV | 775.7 mV | not run | 670.6 mV | model (`make model CORNER=...`) |
-| peak-distortion eye, long channel (reported) | none | 442.2 mV | not run | 325.2 mV | model (`make model CORNER=...`) |
+| peak-distortion eye, short channel, trained boost | at least 150 mV | 736.4 mV | 758.7 mV | 649.0 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
+| peak-distortion eye, long channel (reported) | none | 435.2 mV | 403.0 mV | 304.5 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
+| eye lost at the trained codes against the best codes, worse channel | at most 10 % | 5.1 % | 5.9 % | 6.4 % | model with the real logic under cocotb (`make model CORNER=...`) |
 | offset loop settling from +40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
 | offset loop settling from -40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
 | bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | not run | 0 | model, 31968 bits |
