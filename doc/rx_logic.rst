@@ -598,16 +598,20 @@ Results on the model
    * - reset_unknowns
      - 0
    * - training codes, long channel
-     - boost 1, h1 0, trims 9, -5, 4 and -10, cph 16, qsel 1, late 64
+     - boost 3, h1 -4, trims 9, -5, 3 and -9, cph 16, qsel 1, late 64
+   * - search, long and short channel
+     - boost 3 and h1 -4, boost 3 and h1 -28 (search_long, search_short)
+   * - known pulses
+     - boost 1 and h1 -12, the model's best boost and code
    * - settle time of the training run
      - 1060 word clocks
    * - 20 mV step in tracking
-     - trims 9, -5, 4 and -10 to 20, 5, 15 and -1, offsets left 6.2, 5.4, 6.2 and 8.4 mV, 0 bit errors in
+     - trims 9, -5, 3 and -9 to 23, 10, 18 and 4, offsets left -0.4, -2.2, 0.4 and -1.9 mV, 0 bit errors in
        47992 bits
    * - late code reached in tracking
-     - 46 from 0 and 47 from 127
+     - 21 from 0 and 21 from 127
    * - cost
-     - 5.5 CPU minutes (3.2 minutes of wall time in two processes on a shared machine)
+     - 3.4 CPU minutes (2.0 minutes of wall time in two processes on a shared machine)
 
 The note on late-flag tracking records how the step came to be tracked.
 
