@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -56,3 +57,25 @@ def test_trained_eyes_need_both_trainings():
         model.trained_eyes(known, {"short": {"boost": 0, "h1": 10}, "long": {"trims": [0, 0, 0, 0]}})
     with pytest.raises(RuntimeError):
         model.trained_eyes(known, {"short": {"boost": 0, "h1": 10}})
+
+
+def test_decision_time_is_held_above_the_largest_overdrive():
+    slicer = link.Slicer(parameters())
+    top = 500 - 50 * math.log(300.0)
+    assert slicer.delay_ps(300.0) == pytest.approx(top)
+    assert slicer.delay_ps(2000.0) == pytest.approx(top)
+    assert slicer.delay_ps(-2000.0) == pytest.approx(top)
+    assert slicer.delay_ps(100.0) > top
+
+
+def test_known_pulses_of_the_logic_case():
+    import logic_cases
+
+    known = logic_cases.known_pulses(parameters())
+    for boost, main in enumerate(logic_cases.KNOWN_MAIN_MV):
+        pulse = link.Pulse(known, "long", boost)
+        h, index = pulse.cursors(logic_cases.KNOWN_PEAK_PS)
+        assert h[index] == pytest.approx(main)
+        for tap, height in logic_cases.KNOWN_TAPS_MV.items():
+            assert h[index + tap] == pytest.approx(height)
+    assert known["pulse"]["short"] == parameters()["pulse"]["short"]
