@@ -229,7 +229,9 @@ The search runs in four steps:
 At each boost code the longest run of error-free codes is taken and h1 is placed where the balance changes
 sign: past the codes whose balance is negative, at the middle of those with zero balance (the lower middle
 code for an even count), or at the run's last code when every balance is negative. A run clipped by the DAC
-thus puts h1 at the DAC's end when the centre of the sub-eyes lies beyond it. The boost codes are ranked by
+thus puts h1 at the DAC's end when the centre of the sub-eyes lies beyond it and the late flags show it.
+When the codes with zero balance reach the DAC's end, their middle is taken, although the centre may lie
+beyond it (the short channel at typical and fast on the model). The boost codes are ranked by
 the fewest late flags at any code of their run. A tie goes to the run with more codes that have no late flag,
 then to the fewest late flags summed over all 63 codes of the boost, then to the lower boost code. When no
 code is error-free, no_code is raised and the reset codes are kept.
