@@ -312,15 +312,15 @@ the clock source against the transmitter in ``benches/lane.py``.
 Figure                                        Short        Long
 ============================================  ===========  ===========
 best boost code                               2            3
-sampling phase                                1380 ps      5420 ps
-lane clock delay                              611 ps       651 ps
-h1 code                                       -27          -2
-main cursor h0                                519.0 mV     295.5 mV
-first postcursor h1                           -154.6 mV    -19.6 mV
-residual ISI R                                56.0 mV      47.2 mV
-peak-distortion eye (``peak_eye_*_mv``)       925.0 mV     496.2 mV
-residue s, best cph code                      18.4 mV      9.2 mV
-rms residual of the pulse fit                 11.5 mV      0.3 mV
+sampling phase                                1380 ps      5460 ps
+lane clock delay                              535 ps       615 ps
+h1 code                                       -31          -3
+main cursor h0                                463.0 mV     266.5 mV
+first postcursor h1                           -134.0 mV    -11.1 mV
+residual ISI R                                50.3 mV      45.0 mV
+peak-distortion eye at the best codes         775.7 mV     442.2 mV
+residue s, best cph code                      183.9 mV     0.4 mV
+rms residual of the pulse fit                 16.4 mV      0.4 mV
 ============================================  ===========  ===========
 
 Eye (mV) with the best code at each boost code's own sampling phase:
@@ -328,11 +328,16 @@ Eye (mV) with the best code at each boost code's own sampling phase:
 ==========  =============  =============
 Boost       Short          Long
 ==========  =============  =============
-0           673.2 (-7)     75.6 (+5)
-1           912.8 (-27)    235.3 (+1)
-2           925.0 (-27)    394.0 (-1)
-3           914.7 (-23)    496.2 (-2)
+0           650.5 (-21)    80.2 (+11)
+1           771.9 (-31)    232.9 (+3)
+2           775.7 (-31)    377.4 (-1)
+3           765.7 (-31)    442.2 (-3)
 ==========  =============  =============
+
+The two tables above come from the set taken again with decision times to 1000 mV
+(``make link-parameters``). The tables and figures below them in this section come from an
+earlier set and were not taken again. The short channel's first postcursor now lies beyond the
+threshold DAC's reach at boost codes 1 to 3, so its best code is -31.
 
 The short channel's pulse at boost codes 2 and 3 fits the CTLE's output only to 11.5 and
 20.4 mV rms, because the CTLE compresses the short channel's 0.5 V input, and its eye is
