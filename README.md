@@ -45,9 +45,9 @@ same corner.
 | peak-distortion eye, short channel, trained boost | at least 150 mV | 736.4 mV | 758.7 mV | 649.0 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
 | peak-distortion eye, long channel (reported) | none | 435.2 mV | 403.0 mV | 304.5 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
 | eye lost at the trained codes against the best codes, worse channel | at most 10 % | 5.1 % | 5.9 % | 6.4 % | model with the real logic under cocotb (`make model CORNER=...`) |
-| offset loop settling from +40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
-| offset loop settling from -40 mV | at most 4000 word clocks | 1088 | not run | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
-| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | not run | 0 | model, 31968 bits |
+| offset loop settling from +40 mV | at most 4000 word clocks | 1088 | 1298 | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
+| offset loop settling from -40 mV | at most 4000 word clocks | 1088 | 1298 | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
+| bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits |
 | offset after trim, worst slicer, ten mismatch samples (before trim) | at most 10 mV | 1.96 (31.89) mV | not run | 5.40 (25.62) mV, nine samples | extracted core at the codes the logic reaches on the model; at fast the first sample stopped on a threshold reading that the repair below now accepts |
 | 20 mV resolve time, clock to mux output | at most 700 ps | 472.9 ps | 683.5 ps | 339.7 ps | extracted core at the model's h1 code of each channel (lane configuration) |
 | 20 mV resolve time on the drawn block alone | at most 700 ps | 472.9 ps | 683.5 ps | 339.7 ps | extracted core (`signoff run signoff/dfe_phase.toml`: DRC, LVS and this row passed, SIGNOFF PASS) |
