@@ -37,11 +37,11 @@ same corner.
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 (a) | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
 | PRBS7 errors, short channel | 0 | 0 | 0 (a) | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | 467.2 mV (b) | 448.8 mV (b) | 134.0 mV | extracted core |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 467.2 mV (b) | 448.8 mV (b) | 359.3 mV (b) | extracted core |
 | vertical eye at the slicer inputs, short channel (reported) | none | 651.9 mV (b) | 528 mV (a) | 472.1 mV | extracted core |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.33 UI (b) | 10.4 UI (b) | 10.31 UI | extracted core, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | 7.25 pJ/bit (b) | (6.0 pJ/bit) (b) | (9.22 pJ/bit) | extracted core, long channel, judged at typical only |
-| model against transistors, long-channel eye | at most 20 % | 0.7 % (b) | 2.5 % (b) | 0.4 % | model and extracted core, same bits, instants and thresholds |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.33 UI (b) | 10.4 UI (b) | 10.21 UI (b) | extracted core, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 7.25 pJ/bit (b) | (6.0 pJ/bit) (b) | (9.16 pJ/bit) (b) | extracted core, long channel, judged at typical only |
+| model against transistors, long-channel eye | at most 20 % | 0.7 % (b) | 2.5 % (b) | 1.9 % (b) | model and extracted core, same bits, instants and thresholds |
 | peak-distortion eye, short channel, trained boost | at least 150 mV | 736.4 mV | 758.7 mV | 649.0 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
 | peak-distortion eye, long channel (reported) | none | 435.2 mV | 403.0 mV | 304.5 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
 | eye lost at the trained codes against the best codes, worse channel | at most 10 % | 5.1 % | 5.9 % | 6.4 % | model with the real logic under cocotb (`make model CORNER=...`) |
@@ -59,9 +59,9 @@ same corner.
 repairs to the clock deck and the search current, with the extracted core; not yet through CI.
 
 (b) From `signoff sim signoff/lane.toml lane_long --corner typical` and the same for lane_short, and from
-lane_long at slow, with the extracted core, at the codes that the late-flag search trains to (typical: long
-channel boost 3 and h1 -4, short channel boost 3 and h1 -26; slow: long channel boost 2 and h1 -1), with 0 PRBS7
-errors in 127 bits in each; not yet through CI. The other entries of these
+lane_long at slow and fast, with the extracted core, at the codes that the late-flag search trains to (typical:
+long channel boost 3 and h1 -4, short channel boost 3 and h1 -26; slow: long channel boost 2 and h1 -1; fast: long
+channel boost 3 and h1 -4), with 0 PRBS7 errors in 127 bits in each; not yet through CI. The other entries of these
 rows come from runs at the earlier codes (boost 1 and h1 0 on the long channel, boost 0 and h1 0 on the short
 one).
 
