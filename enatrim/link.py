@@ -50,7 +50,8 @@ PULSE_SPAN = {"short": 24, "long": 64}
 SLICER_CLOCK_EDGE = 50e-12
 SLICER_CLOCK_RESISTANCE = 200.0
 SLICER_FIRST_EDGE = 0.1e-9
-OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0)
+# the short channel's selected decisions reach 400 to 800 mV, where the search still reads late flags
+OVERDRIVES_MV = (0.1, 1.0, 3.0, 10.0, 30.0, 100.0, 300.0, 500.0, 1000.0)
 OFFSET_STEPS = 12
 OFFSET_BRACKET = 0.1
 # each code's bracket is centred where the codes below it point, and 6 steps over +-12.5 mV
@@ -1382,6 +1383,36 @@ def channel_summary(parameters, name, dac=None):
                      "h3_mv": float(h[main + 3])})
     best = max(rows, key=lambda row: row["eye_mv"])
     return best, rows
+
+
+def code_eye_mv(parameters, name, boost, code, phase_ps=None, dac=None):
+    """Peak-distortion eye at one boost and signed threshold code, at the boost's own sampling phase by default."""
+    dac = dac or tables(parameters)
+    if dac[0] is None:
+        raise ParameterError("the parameter set holds no threshold_dac")
+    need(parameters, "decision")
+    code = int(code)
+    if abs(code) > THRESHOLD_RANGE or boost not in measured_boosts(parameters, name):
+        raise ValueError(f"no eye at boost {boost} and code {code}")
+    if phase_ps is None:
+        phase_ps = sampling_phase_ps(parameters, name, boost, dac)
+    pulse = Pulse(parameters, name, boost)
+    h, main = pulse.cursors(phase_ps)
+    offset = parameters["slicer"]["offset_mv"]
+    shift = dac[0][code + THRESHOLD_RANGE]
+    return float(unrolled_eye_mv(h, main, offset + shift, offset - shift, pulse.constant))
+
+
+def training_loss(parameters, name, boost, code, dac=None):
+    """Eye at trained codes against the model's best over every boost and code, each at its own phase."""
+    dac = dac or tables(parameters)
+    best, _ = channel_summary(parameters, name, dac)
+    trained = code_eye_mv(parameters, name, boost, code, dac=dac)
+    if best["eye_mv"] <= 0:
+        raise ValueError(f"the {name} channel has no open eye at any code")
+    return {"boost": int(boost), "code": int(code), "eye_mv": trained, "best_boost": best["boost"],
+            "best_code": best["code"], "best_eye_mv": best["eye_mv"],
+            "loss_pct": 100.0 * (1.0 - trained / best["eye_mv"])}
 
 
 def measured_boosts(parameters, name):
