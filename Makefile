@@ -7,7 +7,7 @@ CORNER ?= typical
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlists channels layout layout-plot layout-loads lane lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase clkbuf-mismatch offset resolve clean
+.PHONY: all deps netlists channels layout layout-plot layout-loads lane lane-short lane-sweep test signoff term-powerup rtl-lint logic pd-flags dac-transfer dac-transfer-short trim-carry crossed-corners crossed-clkbuf-slow-cold crossed-clkmux-slow-cold clkbuf-phase clkbuf-mismatch offset resolve clean
 
 all: netlists channels layout
 
@@ -54,6 +54,11 @@ $(CHANNELS) &: enatrim/channel.py
 lane: deps all
 	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) \
 	  --rundir build/runs/lane_long_$(CORNER) --plot doc/plots/eye_long_typical.png
+
+# the typical short-channel lane and its eye plot
+lane-short: deps all
+	$(PYTHON) benches/lane.py --channel short --corner typical \
+	  --rundir build/runs/lane_short_typical --plot doc/plots/eye_short_typical.png
 
 # the lane sampling sweep at typical and its table doc/tables/lane-sampling-sweep.rst
 lane-sweep: deps all
