@@ -272,3 +272,147 @@ it, and no requirement was eased. Rows 26 to 30 came from one more reading of th
      - Slicer line 2.6 mW, total 7.4 mW (5.9 pJ/bit).
      - Energy row of the lane benches. The slicers with their DACs draw 3.8 mW at typical, above the line
        (listed).
+
+Review of the drawn phase and the trained lane
+----------------------------------------------
+
+The lane with its DFE-phase core drawn and extracted was read against its netlists, waveforms, benches and model by
+reviewers who had no part in it. Rows 42 to 46 came from one more reading of the amended plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The drawn pd failed its own flag benches on its extraction at every corner (16, 13 and 8 failures at
+       typical, slow and fast), because its gate node rose about 1 ns after op fell, from the row's wires and the
+       coupling from clr. A decision of the slicer not selected set a flag again.
+     - serious
+     - The pd is redrawn or resized so that its flags hold on the extracted core at every corner, within the
+       resolve limit.
+     - Not met: the locked row pd_flags_drawn and its bench ``pd`` on the drawn block are not built. ``make pd-
+       flags DRAWN=pd`` still gives 16, 13 and 8 pd_flags failures; two further redesigns passed on the
+       schematic and failed on the drawn wiring (note pd layout: flags with the drawn wiring). Listed.
+   * - 32
+     - Every sign-off bench held cal, track and clr low, and the model's pd was an ideal function of decision time,
+       so a pd that set wrong flags or lost decisions moved no row.
+     - serious
+     - The model takes the pd as the extracted core behaves at the corner, from a block simulation of the drawn
+       phase.
+     - Not built: the model's pd is still an ideal function of decision time (listed).
+   * - 33
+     - On the drawn core at slow, 8 of 15 calibration phases lost the later decision of a read, and with one
+       decision lost a read the fine search settles at plus or minus the residue with no flag.
+     - serious
+     - The read window covers every clk_cal phase that the logic can choose at every corner.
+     - Not built: the calibration read window is not yet measured on the drawn phase (listed with pd_flags_drawn).
+   * - 34
+     - The short channel never calibrated (best residue 183.9, 39.4 and 311.5 mV at typical, slow and fast; the
+       long channel 67.4 mV at fast), because the cph line's 142 to 276 ps range and corner-following step do not
+       reach crossings that lie 337 to 662 ps after clk_i. No row ran the short channel's offset step.
+     - serious
+     - A calibration phase whose step does not follow the corner and whose range reaches both channels; the
+       settle figures and the trimmed offset are the worse of both channels.
+     - Built: cph[5:0] drives a phase interpolator in the clock buffer; the model bench prints the best residue of
+       each channel (8.2, 17.7 and 16.8 mV short, 4.9, 5.2 and 2.1 mV long at typical, slow and fast, ``make
+       model CORNER=...``) and runs the offset step on both channels; the logic bench's case
+       calibration_short. The -40 mV start at fast still fails on the trim range (listed).
+   * - 35
+     - Three benches calibrated at fast under three clock-to-data phases, and the trim range at fast was 54, 49.9
+       and 82.9 mV in three decks.
+     - serious
+     - One training result and one block simulation per corner give every bench its phase, calibration boost
+       and transfers, and one trim range is measured on the drawn core.
+     - Partly: each bench now runs its own decks at its corner. The trim ranges at fast are not yet reconciled on
+       the drawn core (listed).
+   * - 36
+     - Training picked h1 code 0 on both channels and the lowest tied boost, which lost 228 mV (long) and
+       259 mV (short) of peak-distortion eye on the model's typical pulses.
+     - serious
+     - A search score that keeps growing as the eye opens, ties to the larger eye, h1 at the centre of the
+       sub-eyes.
+     - Built: the search ranks error-free codes by late flags of the selected slicers and places h1 where late ones
+       and zeros balance; the project row train_loss in the lane configuration (5.1, 5.9 and 6.4 % at
+       typical, slow and fast, ``make model CORNER=...``) and the logic bench case search_known_pulses. The
+       lowest boost keeps its peaking (note CTLE lowest boost).
+   * - 37
+     - peak_eye_short and peak_eye_long printed the model's best codes while their rows state the trained ones,
+       and the resolve bench ran at the model's h1 code.
+     - serious for honesty
+     - Both rows at the trained codes, and the resolve bench at the trained h1 codes.
+     - Built for the eyes: peak_eye_short and peak_eye_long print the eye at the trained codes. The resolve bench
+       still runs at the model's h1 code (listed).
+   * - 38
+     - CI on a clean clone failed after 112 minutes on wall-clock time-outs inside benches, with two ngspice
+       workers a bench beside eight benches on eight cores, and the mux fault added a 30-minute tail.
+     - serious
+     - Limits by count, one ngspice process a bench under the sign-off command, bench minutes well above the
+       measured CPU time, and the mux fault on the drawn block's own configuration.
+     - Built: no wall-clock limit inside a bench, one ngspice process a bench by default, and the mux fault in the
+       drawn block's configuration, where it gives delay_ps = 1000 at typical. CI on a clean clone (README,
+       Results).
+   * - 39
+     - The benches shared block results through a deck cache, and without it the block simulations cost 650 to
+       1320 CPU seconds a corner in every lane, model and offset bench.
+     - serious against CI's limit
+     - No cache, and block simulations short enough to run in every bench.
+     - Built: the deck cache is removed and every bench simulates its own decks; the model's decks cost 191 to 203
+       CPU seconds a corner against 3 minutes (note block simulation cost; listed).
+   * - 40
+     - The eye plot was the first lane's and the training trace predated the DAC repair.
+     - moderate
+     - Every plot is remade from the present design by the make target named beside it.
+     - The training trace and the link pulses are remade on the merged design (``make training-trace``, ``make
+       link-parameters``), and the eyes of both channels at the trained codes by ``make lane`` and ``make
+       lane-short``.
+   * - 41
+     - The extracted core held 1476 MOS against 792 in the schematic, and ngspice evaluates every PSP device at
+       every iteration. The clock deck carried four whole pds as clk_late's load.
+     - serious against the 30-minute aim
+     - Exact merging of parallel devices, loads modelled by the gates they present, operating points reused.
+     - Built: ``enatrim/parallel.py`` merges exactly parallel devices where no mismatch is drawn
+       (``tests/test_parallel.py``), 1476 MOS to 864, resolve at typical 35 % cheaper with the same delay
+       (note extracted device merging); the clock deck carries only the gates that the pd presents to
+       clk_late, checked by ``make clock-load``.
+   * - 42
+     - Five cph bits of 10 ps cannot span the crossings' 325 ps, and an interpolator's steps run 0.64 to 1.27
+       times their mean.
+     - serious
+     - cph[5:0] with a largest step of about 8 ps, interpolation error and cal-path skew included.
+     - Built: the clock buffer's phase bench over 64 codes gives a largest step of 7.1 to 8.1 ps in settled windows
+       at the three corners, and the model's table 7.4 to 8.7 ps (note clkbuf cph interpolator).
+   * - 43
+     - A search score that ignores DAC-clipped ranges leaves no scored code on the short channel.
+     - serious
+     - Error-free codes ranked by the count of selected decisions still open at a fixed late code, h1 where late
+       ones and late zeros balance.
+     - Built with row 36: the ranking and the placement, the logic bench case on known pulses (note search late
+       ranking).
+   * - 44
+     - With pd_clr high for half of every word clock a read holds exactly two decisions of each slicer, and the
+       band of clk_cal phases that keeps both is narrower than the logic's choice.
+     - serious
+     - A clear pulse of about 1 ns, so every read gathers more than 3.2 ns of decisions.
+     - Built: a transistor pulse generator (clrpulse) in the lane turns each rising pd_clr into a clear of 0.65 to
+       1.33 ns (``make pd-flags``, note pd clear pulse). The drawn pd is not cleared within the slow
+       corner's pulse (listed with pd_flags_drawn), and the model's read positions do not yet follow
+       (listed).
+   * - 45
+     - An offset sample reran 327 CPU seconds of block simulations beside its own bisection.
+     - serious against CI
+     - An offset sample at most 5 CPU minutes, the clock deck cut to the codes the scan visits.
+     - Partly: an offset sample cost 148 to 250 CPU seconds with its own decks before the six-bit cph (``make
+       offset``, one sample a corner), and about 443 CPU seconds at fast after it (``signoff sim
+       signoff/lane.toml offset --corner fast --samples 2``), because the clock deck measures all 64 codes;
+       it is not cut to the scan's codes (listed).
+   * - 46
+     - A pd fault that acts only in tracking moved no binding row.
+     - moderate to serious
+     - The model bench tracks with the measured pd over PRBS7, 1100 and 1010, and a project row holds the trim
+       drift to 2 LSB.
+     - Not built: the trims-held row and the model's measured pd (listed).
