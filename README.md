@@ -143,6 +143,8 @@ longer sweeps outside CI:
 | Command | What it does |
 |---|---|
 | `make model CORNER=slow` | block simulations at one corner, the link model's figures and the real logic on that model |
+| `make lane-short` | the typical short-channel lane in transistors and `doc/plots/eye_short_typical.png` |
+| `make clock-load CORNER=typical` | the link model's clock deck with the gates that the pd presents to clk_late against the deck with four whole pds |
 | `make link-parameters` | the typical parameter set `tests/cases/link_typical.json` that the logic bench reads, and `doc/plots/link_pulses_typical.png` |
 | `make logic` | the logic bench (cocotb on Icarus) and the reset test |
 | `make rtl-lint` | Yosys reads `rtl/` and synthesises it, failing on any latch |
