@@ -76,7 +76,32 @@ The DFE phase deck holds one ``dfe_phase`` (schematic core, its clkmux and latch
 
 The rows other than the first two come from scratch decks built from the transfer bench's ``deck`` and from ``benches/phase.py``, which are not kept. Each phase deck run took about 365 CPU seconds.
 
+Slow corner and reference current
+---------------------------------
+
+The same DFE phase deck at the slow corner (CTLE common mode 0.925 V, 315 ohm) gives -117.2 and +117.7 mV at codes +63 and -63, a mean step of 1.86 mV. The transfer bench reads 2.9 to 4.8 mV steps at slow with its faster clock, so the trim DAC's step figures at slow are overstated by the same cause. The slow to fast ratio of the reach is 2.35 in the DFE phase deck.
+
+Two scratch changes of the DAC reference in a copy of the bias netlist were run in the DFE phase deck at fast only, to see how the reach follows the unit current. Neither was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC reference
+     - +63 (mV)
+     - -63 (mV)
+   * - 5 µA into M9, 1 µm by 1 µm (the cell)
+     - -49.3
+     - +50.2
+   * - 5 µA into M9 at 1.25 µm long, about 6.25 µA a unit
+     - -61.4
+     - +62.3
+   * - 10 µA into M9 (M6 at m = 2)
+     - -136.7
+     - +137.7
+
+A reference that is the same at every corner and reaches ±80 mV at fast would give about 190 mV at slow, a mean step near 3 mV, so raising nbias_dac alone trades the fast range for the slow step. A reference that grows from slow to fast, or a DAC whose reach does not follow the clock edge, is needed. The DAC cell is part of the drawn core and was not changed.
+
 Status
 ------
 
-The model's deck is the nearest of the three to the lane but still 4 to 5 mV optimistic, and the transfer bench is 34 mV optimistic. The DAC needs about 1.6 times its present reach at fast. The reference current cannot simply be raised, because the thdac shares nbias_dac and the trim steps at slow (2.9 to 4.8 mV) already exceed 2.5 mV. The circuit was not changed here.
+The DAC as the lane runs it reaches about ±50 mV at fast. The model's deck is the nearest of the three decks to the lane but still 4 to 5 mV optimistic, and the transfer bench is 34 mV optimistic. The circuit and the decks were not changed here. With the present cell ``make model CORNER=fast`` gives ``settle_positive_words = 2132`` and ``settle_negative_words = 4001``. The negative start on the short channel ends at trim -63 on all four slicers with a residual of 14.9 mV at cph 60, and every slicer is flagged.
