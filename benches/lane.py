@@ -375,6 +375,21 @@ def search_thresholds(session, plan, resistance, stop, folder):
 
 # lane transient
 
+def operating_point(deck, folder):
+    """.nodeset lines from the deck's operating point, solved in a folder of its own."""
+    circuit = deck[:deck.rindex("\n.end")]
+    spice.run(circuit + "\n.control\nop\nwrnodev nodes.ic\n.endc\n.end\n", folder)
+    return link.nodesets(pathlib.Path(folder) / "nodes.ic")
+
+
+def guided(deck, guesses):
+    """The deck with node guesses for its operating point, which leave its solution unchanged."""
+    if not guesses:
+        raise BenchError("no node guesses for the lane's operating point")
+    end = deck.rindex("\n.end")
+    return deck[:end] + "\n" + "\n".join(guesses) + deck[end:]
+
+
 def lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, drive):
     """The lane with the search current at the slicer inputs, then PRBS7 at the pads after lead.
 
@@ -816,6 +831,12 @@ def run(setup, arguments):
     bits = prbs.prbs7(count, SEED)
     early = prbs.prbs7(prbs.PERIOD, SEED)[-EARLY_BITS:]
     deck, vectors = lane_deck(setup, values, name, clock_delay, pad_bench, bits, lead, ([0.0, stop], [0.0, 0.0]))
+
+    # The operating point starts from that of the reset codes (h1 and trims at 0), because at
+    # slow some trained codes leave gmin and source stepping without a solution.
+    reset, _ = lane_deck(setup, control_values(boost, 0, [0] * len(SLICERS)), name, clock_delay, pad_bench, bits,
+                         lead, ([0.0, stop], [0.0, 0.0]))
+    deck = guided(deck, operating_point(reset, rundir / "operating_point"))
 
     # thresholds first, then the data in the same transient
     session = spice.Session(deck, rundir / "lane")

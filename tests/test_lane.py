@@ -247,3 +247,24 @@ def test_signoff_refuses_hand_codes(monkeypatch, tmp_path, option, value):
     setattr(arguments, option, value)
     with pytest.raises(lane.BenchError, match="hand sweeps"):
         lane.setup_from(arguments)
+
+
+def test_guided_deck_takes_the_guesses_before_its_end():
+    deck = "lane\nr1 a 0 1\nr2 a b 1\n.end\n"
+    guided = lane.guided(deck, [".nodeset v(a)=0.5", ".nodeset v(b)=0.25"])
+    assert guided == "lane\nr1 a 0 1\nr2 a b 1\n.nodeset v(a)=0.5\n.nodeset v(b)=0.25\n.end\n"
+
+
+def test_guided_deck_refuses_no_guesses_or_no_end():
+    with pytest.raises(lane.BenchError):
+        lane.guided("lane\nr1 a 0 1\n.end\n", [])
+    with pytest.raises(ValueError):
+        lane.guided("lane\nr1 a 0 1\n", [".nodeset v(a)=0.5"])
+
+
+def test_operating_point_guesses_solve_a_divider(tmp_path):
+    deck = "divider\nv1 top 0 1.2\nr1 top mid 1k\nr2 mid 0 3k\n.end\n"
+    guesses = lane.operating_point(deck, tmp_path)
+    values = dict(line.removeprefix(".nodeset v(").split(")=") for line in guesses)
+    assert float(values["mid"]) == pytest.approx(0.9, abs=1e-4)
+    assert float(values["top"]) == pytest.approx(1.2, abs=1e-4)
