@@ -407,9 +407,8 @@ reviewers who had no part in it. Rows 42 to 46 came from one more reading of the
      - serious against CI
      - An offset sample at most 5 CPU minutes, the clock deck cut to the codes the scan visits.
      - Partly: an offset sample cost 148 to 250 CPU seconds with its own decks before the six-bit cph (``make
-       offset``, one sample a corner), and about 443 CPU seconds at fast after it (``signoff sim
-       signoff/lane.toml offset --corner fast --samples 2``), because the clock deck measures all 64 codes;
-       it is not cut to the scan's codes (listed).
+       offset``, one sample a corner), and 357 to 681 CPU seconds in the CI run after it, because the clock
+       deck measures all 64 codes; it is not cut to the scan's codes (listed).
    * - 46
      - A pd fault that acts only in tracking moved no binding row.
      - moderate to serious

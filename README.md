@@ -20,56 +20,56 @@ coarse and fine state machine that step a signed current DAC at the slicer's int
 
 ## Results
 
-The figures below come from the sign-off run in CI (`make test`, which runs `signoff run signoff/dfe_phase.toml`
-beside `signoff run signoff/lane.toml`) of the design with its DFE-phase core drawn, before its last two repairs,
-where a row names no other command. In that run the lane, model and offset benches stopped at the slow corner,
-because the link model's clock deck changed the late code while a late edge was still on its way on the drawn
-core's wire (`enatrim/link.py`, CODE_CHANGE, repaired since), so the slow column is empty for them. With that
-repair the slow lane then stopped at the first time step of its transient, because its operating point did not
-converge with the threshold search's current applied from time zero; the current now steps in after it
-(`benches/lane.py`), and the slow lane benches then passed when run alone (marked (a)). None of these repairs, nor the one to the threshold reading below, has been through CI yet. Every lane, offset and resolve figure
-comes from transistors, with the DFE-phase core (slicers, DACs, pds and mux) simulated from its extracted layout
-(capacitance only) and every other block from its schematic with estimated wire loads. A PRBS7 run of 127
-compared bits proves no low error rate, and ngspice's devices are silent in transient, so no error rate is
-claimed. Model figures are estimates from the link model with its parameters taken from block simulations at the
-same corner.
+The figures below come from the sign-off run in CI on a clean clone (`.ci/run`, which calls `make test`:
+`signoff run signoff/dfe_phase.toml` beside `signoff run signoff/lane.toml`), where a row names no other command.
+Every lane, offset and resolve figure comes from transistors, with the DFE-phase core (slicers, DACs, pds and mux)
+simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated
+wire loads. Where no mismatch is drawn, the extraction's exactly parallel devices are merged into one device each
+(`enatrim/parallel.py`). A PRBS7 run of 127 compared bits proves no low error rate, and ngspice's devices are
+silent in transient, so no error rate is claimed. Model figures are estimates from the link model with its
+parameters taken from block simulations at the same corner, assuming 1.0 mV rms of noise and 2.0 ps rms of
+jitter.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 | 0 (a) | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
-| PRBS7 errors, short channel | 0 | 0 | 0 (a) | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
-| vertical eye at the slicer inputs, long channel | at least 60 mV | 467.2 mV (b) | 448.8 mV (b) | 359.3 mV (b) | extracted core |
-| vertical eye at the slicer inputs, short channel (reported) | none | 651.9 mV (b) | 528 mV (a) | 472.1 mV | extracted core |
-| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.33 UI (b) | 10.4 UI (b) | 10.21 UI (b) | extracted core, long channel |
-| energy per bit, clock buffers included | at most 9 pJ/bit | 7.25 pJ/bit (b) | (6.0 pJ/bit) (b) | (9.16 pJ/bit) (b) | extracted core, long channel, judged at typical only |
-| model against transistors, long-channel eye | at most 20 % | 0.7 % (b) | 2.5 % (b) | 1.9 % (b) | model and extracted core, same bits, instants and thresholds |
-| peak-distortion eye, short channel, trained boost | at least 150 mV | 736.4 mV | 758.7 mV | 649.0 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
-| peak-distortion eye, long channel (reported) | none | 435.2 mV | 403.0 mV | 304.5 mV | model at the codes the real logic trained to (`make model CORNER=...`) |
-| eye lost at the trained codes against the best codes, worse channel | at most 10 % | 5.1 % | 5.9 % | 6.4 % | model with the real logic under cocotb (`make model CORNER=...`) |
-| offset loop settling from +40 mV | at most 4000 word clocks | 1088 | 1298 | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
-| offset loop settling from -40 mV | at most 4000 word clocks | 1088 | 1298 | 4001 (unmet) | model with the real logic under cocotb (`make model CORNER=...`) |
+| PRBS7 errors, long channel | 0 | 0 | 0 | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
+| PRBS7 errors, short channel | 0 | 0 | 0 | 0 | extracted core, trained codes, 127 bits compared after 16 settling bits |
+| vertical eye at the slicer inputs, long channel | at least 60 mV | 466.7 mV | 445.8 mV | 364.4 mV | extracted core |
+| vertical eye at the slicer inputs, short channel (reported) | none | 635.7 mV | 647.2 mV | 583.3 mV | extracted core |
+| latency, pad to the word-clock edge presenting the word | at most 24 UI | 10.33 UI | 10.42 UI | 10.20 UI | extracted core, long channel |
+| energy per bit, clock buffers included | at most 9 pJ/bit | 7.33 pJ/bit | (6.02 pJ/bit) | (9.33 pJ/bit) | extracted core, long channel, judged at typical only |
+| model against transistors, long-channel eye | at most 20 % | 0.8 % | 2.7 % | 0.3 % | model and extracted core, same bits, instants and thresholds |
+| peak-distortion eye, short channel, trained codes | at least 150 mV | 725.2 mV | 715.7 mV | 632.2 mV | model at the codes the real logic trained to |
+| peak-distortion eye, long channel, trained codes (reported) | none | 435.5 mV | 392.1 mV | 325.2 mV | model at the codes the real logic trained to |
+| eye lost at the trained codes against the best codes, worse channel (project row) | at most 10 % | 6.7 % | 8.5 % | 5.8 % | model with the real logic under cocotb |
+| offset loop settling from +40 mV, worse channel | at most 4000 word clocks | 1600 | 1978 | 2132 | model with the real logic under cocotb |
+| offset loop settling from -40 mV, worse channel | at most 4000 word clocks | 1600 | 1908 | 4001 (unmet) | model with the real logic under cocotb |
 | bit errors while a 20 mV offset step is tracked (stretch) | 0 | 0 | 0 | 0 | model, 31968 bits |
-| offset after trim, worst slicer, ten mismatch samples (before trim) | at most 10 mV | 1.96 (31.89) mV | not run | 5.40 (25.62) mV, nine samples | extracted core at the codes the logic reaches on the model; at fast the first sample stopped on a threshold reading that the repair below now accepts |
-| 20 mV resolve time, clock to mux output | at most 700 ps | 472.9 ps | 683.5 ps | 339.7 ps | extracted core at the model's h1 code of each channel (lane configuration) |
-| 20 mV resolve time on the drawn block alone | at most 700 ps | 472.9 ps | 683.5 ps | 339.7 ps | extracted core (`signoff run signoff/dfe_phase.toml`: DRC, LVS and this row passed, SIGNOFF PASS) |
-| logic bench failures | 0 | 0 | | | RTL under cocotb on Icarus around the link model's typical set (`make logic`) |
-| outputs unknown after reset | 0 | 0 | | | RTL, Icarus (`make logic`) |
+| offset after trim, worst slicer, ten mismatch samples (before trim) | at most 10 mV | 2.25 (31.89) mV | 2.54 (30.62) mV | 1.91 (32.23) mV | extracted core at the codes the logic reaches on the model |
+| 20 mV resolve time, clock to mux output | at most 700 ps | 473.9 ps | 683.5 ps | 338.9 ps | extracted core at the model's h1 code of each channel (lane configuration) |
+| 20 mV resolve time on the drawn block alone | at most 700 ps | 473.9 ps | 683.5 ps | 338.9 ps | extracted core (`signoff run signoff/dfe_phase.toml`, with DRC and LVS clean) |
+| pd flags on the drawn block alone | 0 failures | not built | | | listed (the drawn pd fails its own flag benches) |
+| logic bench failures | 0 | 0 | | | RTL under cocotb on Icarus around the link model's typical set |
+| outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | flow routing, setup and hold slack | no violation, slack at least 0 | not built | | | |
 
-(a) From `signoff sim signoff/lane.toml lane_long --corner slow` and the same for lane_short, run once after the
-repairs to the clock deck and the search current, with the extracted core; not yet through CI.
+At fast the -40 mV start does not settle on the short channel. The calibration residue is 2.0 mV there, but the
+trim DAC reaches only about ±50 mV at fast as the lane runs it, less than 40 mV of offset and the residue need, so
+the logic flags all four slicers. This is listed in `signoff/pending` with the trim range and its attempts.
 
-(b) From `signoff sim signoff/lane.toml lane_long --corner typical` and the same for lane_short, and from
-lane_long at slow and fast, with the extracted core, at the codes that the late-flag search trains to (typical:
-long channel boost 3 and h1 -4, short channel boost 3 and h1 -26; slow: long channel boost 2 and h1 -1; fast: long
-channel boost 3 and h1 -4), with 0 PRBS7 errors in 127 bits in each; not yet through CI. The other entries of these
-rows come from runs at the earlier codes (boost 1 and h1 0 on the long channel, boost 0 and h1 0 on the short
-one).
+The lane's codes come from training. Each lane bench first runs the block simulations that its channel needs at
+its corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
+track), and drives the transistor lane with the boost, h1, trim and sampling-phase codes it found. The codes found
+in the CI run:
 
-At fast the offset loop does not settle: the long channel's calibration residue is 67.4 mV at the best cph code
-(model), above the 30 mV that the trim range allows, so the logic flags all four slicers and leaves their trims
-at zero. The clock buffer's new first stage and the drawn core's clock load moved the calibration clock against
-the preamble crossing there. This is listed in `signoff/pending`.
+| Channel | Typical | Slow | Fast |
+|---|---|---|---|
+| long | boost 3, h1 -4, trims 0 0 0 0, sampling phase 5460 ps | boost 3, h1 3, trims 0 0 0 0, sampling phase 5540 ps | boost 3, h1 -3, trims 0 0 0 0, sampling phase 5360 ps |
+| short | boost 3, h1 -24, trims 0 0 0 0, sampling phase 1400 ps | boost 2, h1 -17, trims 1 1 1 1, sampling phase 1400 ps | boost 3, h1 -21, trims 2 2 2 2, sampling phase 1220 ps |
+
+The eyes at these codes are drawn in `doc/plots/eye_long_typical.png` (`make lane`) and
+`doc/plots/eye_short_typical.png` (`make lane-short`), both from the schematic core at typical, and a training
+trace on the model in `doc/plots/training_trace.png` (`make training-trace`).
 
 The drawn core is 20 567 µm² with 1669 fF of wiring (`signoff run signoff/dfe_phase.toml`); the Layout document
 (`doc/layout.rst`) compares its extracted wire loads with the estimates they replace (`make layout-loads`) and
@@ -77,51 +77,35 @@ shows it (`doc/plots/dfe_core_layout.png`, `make layout-plot`).
 
 Every row that is not built or not met is listed with its reason in `signoff/pending`, which CI prints. The
 offset bench runs ten fixed mismatch samples at each corner: it measures both slicers' offsets by bisection on
-the DFE phase with its extracted core, runs the logic's offset step on the link model with that sample's offsets and trim
-transfer, and measures the offsets again at the codes reached. The block simulations of the link model hold no
-mismatch. Every bench simulates the decks it needs at its own corner, one ngspice process at a time, and reads no
-other bench's results. The whole set of decks takes 191 to 203 CPU seconds a corner (`make model`, schematic), of
-which an offset sample reruns about 55 s and a lane about 190 s (`doc/notes/block-simulation-cost.rst`).
+the DFE phase with its extracted core, runs the logic's offset step on the link model with that sample's offsets
+and trim transfer, and measures the offsets again at the codes reached. The block simulations of the link model
+hold no mismatch.
 
 Four planted faults under `tests/faults/` are applied to a copy of the project by the sign-off runs. In
-`signoff/lane.toml`: the trim DAC's sign swapped (against offset_settle_positive, through the model bench), the sel
-and selb pair swapped on the core instance of the DFE phase (against resolve_20mv, run at the model's h1 code of
-both channels) and a vote filter that counts reads with both outputs fired as up votes (against logic_bench). In
-`signoff/dfe_phase.toml`: one via2 left out of the slicer's clock wiring in the layout script (against LVS). In
-the CI run with the drawn core the mux fault gave a delay_ps of 1000 (the wrong output rose), the vote fault 3
-logic bench failures and the layout fault an LVS mismatch (clk_s lost four tail gates). The trim DAC fault could
-catch nothing, because offset_settle_positive already failed at fast without it; it is listed.
+`signoff/lane.toml`: the trim DAC's sign swapped (against offset_settle_positive, through the model bench) and a
+vote filter that counts reads with both outputs fired as up votes (against logic_bench). In
+`signoff/dfe_phase.toml`: one via2 left out of the slicer's clock wiring in the layout script (against LVS) and
+the sel and selb pair swapped on the core instance of the DFE phase (against resolve_20mv_drawn). In the CI run the trim DAC fault gave
+4001 word clocks at every corner, the vote fault 6 logic bench failures, the layout fault an LVS mismatch (clk_s
+lost four tail gates) and the mux fault a delay_ps of 1000 at every corner (the wrong output rose).
 
-In the model bench of that run, tracking removes a 20 mV offset step to within 10 mV at typical (residuals at
-most 8.6 mV) with no bit error. At fast, where calibration left the trims at zero, it moves them but leaves
-residuals up to 15.6 mV, with no bit error; slow was not run. In the CI run before the core was drawn, the slow
-trims held and the step stayed, which is listed.
+### Cost
 
-The lane's codes come from training. Each lane bench first runs the block simulations of the link model at its
-corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
-track), and drives the transistor lane with the boost, h1, trim and sampling-phase codes it found. The codes found
-in the CI run:
+Every bench simulates the decks it needs at its own corner, one ngspice process at a time, and reads no other
+bench's results. CPU seconds of the CI run, user and system time of each bench's processes as the benches print
+them:
 
-| Channel | Typical | Slow | Fast |
+| Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| long | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 595 ps | not run | boost 1, h1 0, trims 0 0 0 0, sampling phase 5440 ps, clock delay 23 ps |
-| short | boost 0, h1 0, trims 0 0 0 0, sampling phase 1220 ps, clock delay 375 ps | not run | boost 0, h1 0, trims 0 0 0 0, sampling phase 1200 ps, clock delay 583 ps |
+| lane_long: block simulations, training, lane session | 356, 16, 743 | 350, 16, 669 | 361, 16, 778 |
+| lane_short: block simulations, training, lane session | 337, 15, 751 | 320, 16, 638 | 336, 15, 759 |
+| model: block simulations | 369 | 360 | 377 |
+| offset, one sample with its block simulations | 357 to 502 | 445 to 681 | 388 to 599 |
 
-The link model's figures, its assumptions and its residue at the calibration clock are in `doc/link_model.rst`,
-the logic's sequence and registers in `doc/rx_logic.rst`, and a training trace on the model in
-`doc/plots/training_trace.png` (`make training-trace`).
-
-A lane command runs the block simulations of the link model that its channel needs, one training run under
-cocotb and the lane transient with its threshold search in the same session. In the CI run with the drawn core,
-when the benches still shared their block simulations, the long-channel lane at typical took 115 CPU seconds of
-block simulations (the decks that no other bench had run yet), 18 s of training and 2000 s for the lane session
-(160 UI of data after 48 UI of search), about 12.5 CPU seconds per UI of data on a machine loaded with eight
-benches at once, against 8.6 s on the schematic core (`doc/notes/lane-cpu-time.rst`). The nineteen offset
-samples that ran at typical and fast took 8938 CPU seconds beside the model decks that the run shared. That CI
-run has not been repeated since every bench simulates its own decks.
-The CI run with the drawn core took about 91 minutes on 8 cores (3849 s for the lane's specification rows, beside
-1195 s for the drawn core's configuration, and 1404 s for the lane's faults), with the slow lane, model and offset
-benches stopped early, so CI's wall time is above the 45 minutes aimed at, and is listed.
+The lane sessions run 208 UI (long) and 216 UI (short) each, 48 and 56 UI of them the threshold search, so they cost
+3.0 to 3.7 CPU seconds a simulated UI. The model, resolve and logic benches print no total of their own CPU time;
+signoff's report gives their wall time only. CI took 65 minutes on 8 cores (3913 s; 3453 s for the lane's specification rows and 423 s for its faults, beside 580 s and 524 s for the drawn block's), against the 60-minute
+interim bound, and is listed.
 
 ## Building and testing
 
