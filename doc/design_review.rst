@@ -361,8 +361,9 @@ reviewers who had no part in it. Rows 42 to 46 came from one more reading of the
        1320 CPU seconds a corner in every lane, model and offset bench.
      - serious against CI's limit
      - No cache, and block simulations short enough to run in every bench.
-     - Built: the deck cache is removed and every bench simulates its own decks; the model's decks cost 191 to 203
-       CPU seconds a corner against 3 minutes (note block simulation cost; listed).
+     - Built: the deck cache is removed and every bench simulates its own decks. The model's decks cost 360 to 377
+       CPU seconds a corner in the CI run with the clock deck over 64 cph codes, 191 to 203 before it, against 3
+       minutes (note block simulation cost; listed). CI took 65 minutes on a clean clone.
    * - 40
      - The eye plot was the first lane's and the training trace predated the DAC repair.
      - moderate
