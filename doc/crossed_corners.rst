@@ -114,9 +114,9 @@ A run passes only when ngspice finished cleanly, every listed figure was printed
 Results
 -------
 
-All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables, the CTLE with its tail reference from rsil, and the clkbuf's two-cell cph line. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
+All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables and the CTLE with its tail reference from rsil. The clkbuf_phase rows come from the earlier clock buffer, before the differential first stage and the phase interpolator, with five cph bits on its two-cell line, except at slow_cold, where the present clock buffer was run with ``make crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold``. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
 
-Of the 71 rows, 63 were run on the present blocks and finished cleanly (5 of them fail a rule), 8 are carried from the previous run, and 0 were not rerun. The four bias_dc rows were run again alone after the bias repair with ``python3 -m enatrim.crossed --benches bias_dc``, the command behind ``make crossed-corners CROSSED_BENCHES=bias_dc``, which replaced only those rows.
+Of the 71 rows, 57 were run on the present blocks and finished cleanly (5 of them fail a rule), 1 was run on the present blocks and failed without a clean finish (clkbuf_phase at slow_cold), 5 come from the earlier clock buffer (clkbuf_phase at the other crossings), 8 are carried from the previous run, and 0 were not rerun. The four bias_dc rows were run again alone after the bias repair with ``python3 -m enatrim.crossed --benches bias_dc``, the command behind ``make crossed-corners CROSSED_BENCHES=bias_dc``, which replaced only those rows.
 
 .. list-table::
    :header-rows: 1
@@ -164,12 +164,12 @@ Of the 71 rows, 63 were run on the present blocks and finished cleanly (5 of the
      -
      -
    * - clkbuf_phase
-     - pass
-     - pass
-     - pass
-     - pass
-     - pass
-     - pass
+     - fail
+     - pass (earlier clkbuf)
+     - pass (earlier clkbuf)
+     - pass (earlier clkbuf)
+     - pass (earlier clkbuf)
+     - pass (earlier clkbuf)
    * - clkmux_delay
      - pass
      - pass
@@ -234,7 +234,7 @@ Of the 71 rows, 63 were run on the present blocks and finished cleanly (5 of the
      - pass (earlier)
      - pass (earlier)
 
-An empty cell is a crossing that the deck is not run at. "(earlier)" marks a row carried from the previous run of the crossed corners. The decks of dfemux, srlatch and deser, whose schematics and decks have not changed since, were rerun at slow_cold and fast_hot only, with the same results.
+An empty cell is a crossing that the deck is not run at. "(earlier)" marks a row carried from the previous run of the crossed corners, and "(earlier clkbuf)" a row run on the clock buffer before the phase interpolator and not rerun on the present one. The decks of dfemux, srlatch and deser, whose schematics and decks have not changed since, were rerun at slow_cold and fast_hot only, with the same results.
 
 Failures
 --------
@@ -246,6 +246,10 @@ Failures
      - Crossings
      - Figure
      - Status
+   * - clkbuf_phase
+     - slow_cold
+     - with the phase interpolator no rising clk_cal edge in any of the 128 windows (every cph code at both qsel settings), and a clk_i duty cycle of 56.2 % with 98.1 ps of skew
+     - not mended, so the offset step cannot trim at slow_cold (pending rows clkbuf_interpolator_checks and clkbuf_slow_cold_duty)
    * - pd_flags
      - slow_cold
      - four of the ten reads failed, because a decision 200 ps after clk_late left its late flag clear
@@ -273,15 +277,15 @@ The clkmux passed at every crossing that was run. Its latest clk_late edge is 58
 
 The DC operating point of ``dfe_phase_hold`` converged at every crossing that was run, slow_cold included, with the new pd. The lane was not run at any crossing.
 
-Two blocks that stopped working at slow_cold in the previous run were mended then, and their cases stay in the table: the clkbuf (clk_i duty 38.4 %, note clkbuf duty cycle at slow and cold) and the clkmux (no clk_late edge at late code 15, note clkmux late code at slow and cold). ``make crossed-clkbuf-slow-cold`` and ``make crossed-clkmux-slow-cold`` rerun them.
+Two blocks that stopped working at slow_cold in the previous run were mended then, and their cases stay in the table: the clkbuf (clk_i duty 38.4 %, note clkbuf duty cycle at slow and cold) and the clkmux (no clk_late edge at late code 15, note clkmux late code at slow and cold). ``make crossed-clkbuf-slow-cold`` and ``make crossed-clkmux-slow-cold`` rerun them. The clkbuf with the phase interpolator fails at slow_cold again (see Failures).
 
 Figures without a rule
 ----------------------
 
 Some figures that no rule holds moved at the crossings.
 
-- The largest cph step is 10.1 ps at slow_cold, against 10.0 ps at the slow corner, and the cph range shrinks to 155 ps at fast_hot, where code 31 puts clk_cal 425 ps after clk_i. The short channel's preamble crossings at the fast corner (627 to 662 ps) are out of reach there as well (note clkbuf cph step).
-- clk_cal's duty cycle lies between 46.4 % (slow_cold, code 0) and 51.6 % (skew_sf, code 31). The previous line's 32.8 % at fast_hot is gone.
+- On the earlier clock buffer, with five cph bits, the largest cph step was 10.1 ps at slow_cold, against 10.0 ps at the slow corner, and the cph range shrank to 155 ps at fast_hot, where code 31 put clk_cal 425 ps after clk_i. The short channel's preamble crossings at the fast corner (627 to 662 ps) were out of its reach there as well (note clkbuf cph step).
+- On the earlier clock buffer clk_cal's duty cycle lay between 46.4 % (slow_cold, code 0) and 51.6 % (skew_sf, code 31), and the line before it had given 32.8 % at fast_hot. With the phase interpolator clk_cal does not toggle at slow_cold.
 - ``slicer_resolve`` (a slicer with its two DACs) draws 849 µW at slow_cold at zero input, against 69 µW before the steered DACs, because the bit currents now flow in both clock halves.
 - ``bias_dc`` keeps at least 39 mV of vds - vdsat on every mirror device (``sat_min_mv``, a diode-connected device at fast_hot) and its references come up within 1.2 µs of a 1 µs supply ramp (``startup_us``).
 - The CTLE output common mode lies between 0.88 V (fast_hot) and 1.01 V (fast_wcs), and the CTLE draws 1.63 mA (slow_cold) to 2.46 mA (fast_wcs). The code-3 pulse peak is lowest at slow_bcs (172.5 mV).
@@ -293,6 +297,8 @@ These rows are carried from the previous run, whose decks and schematics have no
 
 - ``dfemux_select`` at slow_bcs, fast_wcs, skew_sf, skew_fs
 - ``deser_word`` at slow_bcs, fast_wcs, skew_sf, skew_fs
+
+The clock buffer with the phase interpolator was run at slow_cold only. Its ``clkbuf_phase`` rows at fast_hot, slow_bcs, fast_wcs, skew_sf and skew_fs come from the earlier clock buffer, and ``make clkbuf-mismatch`` was not run on it.
 
 ``dfe_phase_hold`` and ``clkmux_delay``, which hold the pd, were not rerun at the locked corners after the pd change. ``pd_select`` was run at the locked corners only (``make pd-flags``).
 

@@ -416,3 +416,8 @@ reviewers who had no part in it. Rows 42 to 46 came from one more reading of the
      - The model bench tracks with the measured pd over PRBS7, 1100 and 1010, and a project row holds the trim
        drift to 2 LSB.
      - Not built: the trims-held row and the model's measured pd (listed).
+   * - 47
+     - With the phase interpolator clk_cal does not toggle at slow_cold, so calibration makes no decision there.
+     - serious
+     - A calibration path that switches at every crossing.
+     - Not mended (listed): ``make crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold``.

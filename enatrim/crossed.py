@@ -113,6 +113,7 @@ NOTES = {
     ("slicer_threshold", "*"): "note trim DAC steering, pending row trimdac_lsb",
     ("ctle_headroom", "fast_hot"): "note CTLE pair headroom at fast and hot",
     ("slicer_threshold", "fast_wcs"): "note slicer threshold deck range at fast",
+    ("clkbuf_phase", "slow_cold"): "pending rows clkbuf_interpolator_checks and clkbuf_slow_cold_duty",
 }
 
 

@@ -57,6 +57,9 @@ At fast the -40 mV start does not settle on the short channel. The calibration r
 trim DAC reaches only about ±50 mV at fast as the lane runs it, less than 40 mV of offset and the residue need, so
 the logic flags all four slicers. This is listed in `signoff/pending` with the trim range and its attempts.
 
+At slow_cold (ss, 1.14 V, -40 °C) clk_cal does not toggle, so the offset step cannot trim there. This is listed in
+the pending list.
+
 The lane's codes come from training. Each lane bench first runs the block simulations that its channel needs at
 its corner, then one full training run of rx_logic under cocotb on that model (reset, offset step, lock, search and
 track), and drives the transistor lane with the boost, h1, trim and sampling-phase codes it found. The codes found
