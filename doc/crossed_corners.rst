@@ -114,7 +114,7 @@ A run passes only when ngspice finished cleanly, every listed figure was printed
 Results
 -------
 
-All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables and the CTLE with its tail reference from rsil. The clkbuf_phase rows come from the earlier clock buffer, before the differential first stage and the phase interpolator, with five cph bits on its two-cell line, except at slow_cold, where the present clock buffer was run with ``make crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold``. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
+All figures come from the schematics through ``python3 -m enatrim.crossed``, the command behind ``make crossed-corners``, on the blocks as merged with the steered threshold and trim DACs, the pd with its own enables and the CTLE with its tail reference from rsil. The clkbuf_phase rows come from the earlier clock buffer, before the differential first stage and the phase interpolator, with five cph bits on its two-cell line, except at slow_cold, where the present clock buffer was run with ``make crossed-clkbuf-slow-cold``. The runner was started in narrowed parts of at most two ngspice processes, each writing its own table, and the parts were joined into ``doc/crossed_corners.csv`` with ``--merge`` and ``--stale bias_dc,rx_esd_cap,term_powerup,dfemux_select,deser_word``, which judges every new row again from its log. Every figure of a run is in that table.
 
 Of the 71 rows, 57 were run on the present blocks and finished cleanly (5 of them fail a rule), 1 was run on the present blocks and failed without a clean finish (clkbuf_phase at slow_cold), 5 come from the earlier clock buffer (clkbuf_phase at the other crossings), 8 are carried from the previous run, and 0 were not rerun. The four bias_dc rows were run again alone after the bias repair with ``python3 -m enatrim.crossed --benches bias_dc``, the command behind ``make crossed-corners CROSSED_BENCHES=bias_dc``, which replaced only those rows.
 

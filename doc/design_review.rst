@@ -277,7 +277,8 @@ Review of the drawn phase and the trained lane
 ----------------------------------------------
 
 The lane with its DFE-phase core drawn and extracted was read against its netlists, waveforms, benches and model by
-reviewers who had no part in it. Rows 42 to 46 came from one more reading of the amended plan.
+reviewers who had no part in it. Rows 42 to 46 came from one more reading of the amended plan. Row 47 came from a
+run of the clock buffer at the slow and cold crossing.
 
 .. list-table::
    :header-rows: 1
@@ -420,4 +421,4 @@ reviewers who had no part in it. Rows 42 to 46 came from one more reading of the
      - With the phase interpolator clk_cal does not toggle at slow_cold, so calibration makes no decision there.
      - serious
      - A calibration path that switches at every crossing.
-     - Not mended (listed): ``make crossed-corners CROSSED_BENCHES=clkbuf_phase CROSSINGS=slow_cold``.
+     - Not mended (listed): ``make crossed-clkbuf-slow-cold``.
